@@ -5,7 +5,7 @@ BUILD := build/signoff
 PROJECT_BENCHES := pfd pump divider buffer
 CORNERS := tt ss ff
 
-.PHONY: all lock check unit signoff pending project plots clean
+.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -34,13 +34,19 @@ project: all
 	cat build/project/*.log; \
 	if grep -l "exited with\|had not finished" build/project/*.log; then status=1; fi; exit $$status
 
-check: all unit pending project signoff
+# the block benches run beside the signoff run, which the whole loop at tt holds up
+check: all unit pending
+	$(MAKE) --no-print-directory -j2 project signoff
 
-plots:
-	$(SIGNOFF) sim $(CONFIG) vco --corner tt
-	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt
-	$(PYTHON) doc/plot.py $(BUILD)/konringlock.sim.vco/spec/vco/tt/tuning.csv \
-		$(BUILD)/konringlock.sim.loop_phase/spec/loop_phase/tt/lock_transient.csv doc
+plots: plot-tuning plot-lock
+
+plot-tuning: all
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/plots/vco
+	$(PYTHON) doc/plot.py tuning build/plots/vco/spec/vco/tt/tuning.csv doc
+
+plot-lock: all
+	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out build/plots/loop_phase
+	$(PYTHON) doc/plot.py lock build/plots/loop_phase/spec/loop_phase/tt/lock_transient.csv doc
 
 clean:
 	rm -rf build

@@ -15,13 +15,13 @@ RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 PHASE_STEP_S = 100e-12
 CYCLES_BEFORE_STEP = 3
-SETTLE_NS = 320
+SETTLE_NS = 300
 SLICE_NS = 50
 FULL_RUN_CORNERS = ("tt",)
 START_NS = 30
 HOLD_NS = 20
 TRIM_NS = 45
-STEP_PS = float(os.environ.get("LOOP_STEP_PS", 5))
+STEP_PS = float(os.environ.get("LOOP_STEP_PS", 2.5))
 LOOP_ZERO_CAP = 14e-12
 LOOP_POLE_CAP = 0.7e-12
 CROSSOVER_HZ = 5.4e6
@@ -30,6 +30,8 @@ KIT_CELLS = oscillator.KIT_CELLS + ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "N
 SOURCE_OHMS = float(os.environ.get("LOOP_SOURCE_OHMS", 1000))
 WIRE_FF = 10
 EDGE_PS = 15
+# about 10 CPU seconds a nanosecond on a loaded machine, with room for a slower one
+LOOP_SECONDS_PER_NS = 20
 
 
 def pump_code(kvco_hz_per_v, cscale):
@@ -206,7 +208,8 @@ def main():
     reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
     waveform = os.path.join(folder, "loop.txt")
     values = run(folder, "loop", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform,
-                                           pump_on_ns=first_edge * 1e9 - 1.0, reference=reference))
+                                           pump_on_ns=first_edge * 1e9 - 1.0, reference=reference),
+                 timeout=LOOP_SECONDS_PER_NS * stop_ns)
     supply = need(values, "supply", "loop")
     columns = read_columns(waveform, "loop")
     children = os.times()

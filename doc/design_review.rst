@@ -90,7 +90,7 @@ Findings on the plan
      - Loop benches start in lock, the transistor loop is timed at tt and as a 50 ns slice at ss, and
        a corner over 30 minutes uses the two-run form.
      - cpu_s of every bench in the CI log and the README's table of CPU times. The whole loop at tt
-       needs about 47 minutes, so CI is over its budget (pending).
+       takes about 4900 CPU seconds with the 2.5 ps step, so CI is over its budget (pending).
    * - DR11
      - The varactors see the output common mode, which moves with vtail, so amplitude chatter
        modulates the frequency.
@@ -141,3 +141,88 @@ Cases from the second review
        search start waits for the amplitude, and the model takes both figures.
      - vco bench start_ns and vtail_droop_mv. The model and logic that use them are not built yet
        (pending).
+
+Findings on the first landing
+-----------------------------
+
+The transistor design of the first landing was reviewed in turn, by rerunning its failing cases at
+the stated corners. The oscillator carries most of these findings, and the oscillator's rework
+covers them. Until it lands they stand in signoff/pending under review-DR13 to review-DR22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - With a 5 ps largest step a Newton iterate turns NaN at the pfd's reset release and the loop
+       run ends in "timestep too small". The ring's frequency also moves 0.7% between 5 ps and 1 ps.
+     - Blocks lock_typical and every frequency figure
+     - The loop deck and its preset runs take a 2.5 ps largest step. The vco bench and a kept
+       step-halving check follow with the oscillator's rework.
+     - loop_phase at tt runs through (lock_typical). The step-halving check stands in pending.
+   * - DR13
+     - At ss with vtail held at vdd, band 12 reaches 163 to 171 mV against the 200 mV target, so
+       vtail runs to the rail and the loop runs away after the phase step.
+     - Blocks amplitude, lock_corners and cold_lock at ss
+     - Ring headroom of at least 216 mV at ss with vtail at vdd, settled vtail at least 0.1 V
+       below vdd at every corner.
+     - The vco bench's held-vtail run, with the oscillator's rework (pending).
+   * - DR14
+     - df/dvtail of 8.97 GHz/V rivals the local Kvco, because the varactors see the output common
+       mode, which the tail current sets.
+     - Blocks lock_corners, risk to jitter
+     - \|df/dvtail\| at most 0.25 times the local Kvco at the lock point at every corner.
+     - The vco bench's kvtail_ratio, with the oscillator's rework (pending).
+   * - DR15
+     - The comparator's flip point is 192 to 199 mV at tt, 222 to 225 mV at ss and 152 to 159 mV at
+       ff, because the target current is proportional to absolute temperature.
+     - Blocks amplitude at ss and ff
+     - A target current whose product with the detector's resistor is flat over temperature,
+       within 2%.
+     - The amp_threshold bench at every corner, with the oscillator's rework (pending).
+   * - DR16
+     - The 100 kohm vmid divider leaves vctrl at 0.09 V (tt) after the 48-cycle preset from a
+       discharged filter.
+     - Blocks cold_lock and restarts
+     - A stronger divider enabled only in preset, onto vctrl and Cz's node.
+     - The pump bench's preset from either rail, with the loop at every corner (pending).
+   * - DR17
+     - Band 12's local Kvco runs from 8.9 to 1.6 GHz/V across the window, so a lock point near the
+       top gives 2.5 MHz of bandwidth and 45 degrees of margin.
+     - Blocks bandwidth_low, phase_margin and the band search
+     - The varactor's C-V step centred in the window, local Kvco within 1.6:1 over 0.27 to 0.43 V.
+     - The vco bench's five points a band (kvco_ratio), with the oscillator's rework (pending).
+   * - DR18
+     - The pump's mirrors run in weak inversion, so the UP/DN sigma is 9 to 13%.
+     - Blocks lock qualification on a share of parts
+     - Mirrors out of weak inversion, matched pairs at equal size, sigma at most 1%.
+     - A 20-seed run of the pump bench, with the loop at every corner (pending).
+   * - DR19
+     - The bands span 1.60 to 11.47 GHz at tt and crowd below 3.3 GHz.
+     - Kvco and spur at 5 GHz, divider margin
+     - Band 15 top between 6.6 and 8 GHz and band 0 bottom at most 1.8 GHz at tt, with fixed
+       capacitance.
+     - The vco and divider benches at every corner, with the oscillator's rework (pending).
+   * - DR20
+     - The ring draws about 0.35 mW of its 2 mW budget, which leaves the jitter row little margin.
+     - Jitter margin
+     - The ring at its budgeted power.
+     - The model's jitter by source at tt (pending).
+   * - DR21
+     - The vco bench alone takes 251 CPU minutes over three corners, and loop_phase allowed 150
+       minutes.
+     - CI over its limit on fewer cores
+     - The vco bench within 15 CPU minutes a corner, the sum of cpu_s of one CI run within 240 CPU
+       minutes.
+     - cpu_s of every bench in the CI log (pending as ci-time).
+   * - DR22
+     - No device of the project's blocks carries junction areas, so the schematics have no junction
+       capacitance.
+     - Every frequency and delay figure
+     - Areas and perimeters on every device from its fin count by one rule.
+     - A netlist test on every block, and every bench rerun (pending).

@@ -47,7 +47,7 @@ def transient(path, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot.py TUNING_CSV LOCK_CSV OUTPUT_FOLDER")
-    tuning(sys.argv[1], sys.argv[3])
-    transient(sys.argv[2], sys.argv[3])
+    plots = {"tuning": tuning, "lock": transient}
+    if len(sys.argv) != 4 or sys.argv[1] not in plots:
+        sys.exit("usage: plot.py tuning|lock CSV OUTPUT_FOLDER")
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3])

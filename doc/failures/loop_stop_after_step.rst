@@ -1,13 +1,17 @@
-Whole loop stops at the first edge after the phase step (open)
-==============================================================
+Whole loop stopped at the first edge after the phase step
+=========================================================
 
-The whole transistor loop at tt runs through its preset, trim and alignment, tracks the reference
-for three cycles, and then stops in ngspice ("timestep too small", named at the reference input) at
-the first reference edge after the 100 ps step, where the feedback edge leads the reference by about
-100 ps. It stopped at the same edge with trapezoidal and with gear integration, with 100 ohm and 2 fF
-or 1 kohm and 10 fF on the reference, with itl4 = 100, with gmin = 1e-10, with reltol = 1e-4 (one edge
-earlier), and with the kit cells' full parasitic networks. The pfd alone, driven with the feedback
-115 ps ahead, runs cleanly. A run that saved the pfd and pump nodes shows up and dn both high and
-both flip-flops being ended through SETN in the last 20 ps before the stop, with vcp and vctrl
-steady, so the set-based reset of the pfd's kit flip-flops is the first suspect. The cause is not
-found yet, so lock_typical stands in pending.
+The whole transistor loop at tt ran through its preset, trim and alignment, tracked the reference
+for three cycles, and then stopped in ngspice ("timestep too small", named at the reference input)
+at the first reference edge after the 100 ps step. Trapezoidal and gear integration, 100 ohm and
+2 fF or 1 kohm and 10 fF on the reference, itl4 = 100, gmin = 1e-10, reltol = 1e-4 and the kit
+cells' full parasitic networks all stopped at the same edge or one edge earlier.
+
+The cause was the integration step, not the circuit. With a 5 ps largest step a Newton iterate
+turns NaN at the pfd's reset release. The OSDI BSIM-CMG devices read their bias from the last
+iterate, so every retry starts from NaN and the run ends at whichever free node comes first. The
+reference input named in the message is innocent. Circuit changes only moved the stop to another
+reset edge.
+
+Every deck of the loop bench now takes a 2.5 ps largest step, its preset oscillator runs included,
+and the loop runs through.

@@ -10,10 +10,9 @@ small pump on a hold capacitor sets the ring's tail. Every other block is plain:
 cascoded pump, a second-order passive filter, a TSPC-first divider, a bias cell and CML-to-CMOS phase
 buffers.
 
-This first release holds the whole loop as transistor-level schematics. Every block works on its
-own bench, but the whole transistor loop does not yet complete its locking run at tt: ngspice stops
-at the first reference edge after the phase step (see Results). The control logic, the loop model and
-the other corners follow in later releases.
+This first release holds the whole loop as transistor-level schematics, and the whole transistor
+loop locks at tt after a 100 ps reference step (see Results). The oscillator's rework for the slow
+and fast corners, the control logic and the loop model follow in later releases.
 
 ```
 ref ─► pfd ─up/dn─► charge_pump ─vcp─► loop_filter ─vctrl─┬─► vctrl_monitor ─► hi, lo
@@ -53,18 +52,22 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | phase buffer duty at 5 GHz (%), delay (ps) | 52.1, 43.7 | 50.8, 57.2 | 52.0, 34.0 | 50 +- 5 | buffer bench, `make check` |
 | phase buffer power with its load (uW), input capacitance (fF) | 42.5, 0.71 | 36.9, 0.66 | 51.2, 0.73 | 500 | buffer bench, `make check` |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.7 | 10 | buffer bench, `make check` |
-| whole deck supply, open loop at 5 GHz (mW) | 0.71 | | | 16 (power row) | loop_phase trim run at tt |
-| lock_err_ps after a 100 ps reference step, N = 16 | not reached | slice only | stops | 10 (lock_typical at tt) | loop_phase |
+| supply power in lock at 5 GHz, buffers included (mW) | 0.744 | | | 16 (power row) | loop_phase, `signoff sim` at tt, 280 ns settling run |
+| lock_err_ps after a 100 ps reference step, N = 16 | 8.1 | slice only | stops | 10 (lock_typical at tt) | loop_phase, `signoff sim` at tt, 280 ns settling run |
+| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 12, 0.344, 7.26, 2 (8.1) | | | | loop_phase, `signoff sim` at tt |
 
-The whole loop at tt stops in ngspice with "timestep too small" at the first reference edge after
-the step, where the feedback edge first leads the reference by about 100 ps. Before the step the
-feedback edges sit 16 ps ahead of the reference at tt, because the reference is placed on the
-divider's edges without its own source delay, and within 9 ps at ss. This stands in
-`signoff/pending` as lock_typical, with its attempts.
+The lock figures come from a `signoff sim` run of loop_phase at tt with a 280 ns settling run on a
+loaded machine. After the 100 ps step the error peaked at -111 ps, overshot to +18 ps near 130 ns and
+fell to 4.4 ps by 272 ns, so the largest error over the last 16 reference cycles was 8.1 ps. The
+bench now settles for 300 ns, which puts that window about 2 ps lower, and CI's run gives its figure.
+Before the step the feedback edges sit 16 ps ahead of the reference, because the reference is placed
+on the divider's edges without its own source delay.
 
 `doc/tuning_tt.png` shows the tuning curves of every band at vctrl 0.25 and 0.45 V, drawn by
-`doc/plot.py` from the tuning table of the same vco run at tt (schematic). The lock transient plot
-waits for a loop run that completes.
+`doc/plot.py` from the tuning table of the vco run at tt (schematic). `doc/lock_transient_tt.png`
+shows the feedback error at each reference edge after the step, drawn by the same script from the
+loop_phase run at tt named above (schematic). `make plot-tuning` and `make plot-lock` remake each
+from a fresh run at tt, and need matplotlib.
 
 ## Blocks
 
@@ -131,11 +134,15 @@ the divider's period and trims vctrl by the local gain. A second open-loop run f
 first edge after 30 ns, the reference is placed on the divider's edges, and the pump is enabled 1 ns
 before the first reference edge. vtail is held at its preset for the first 20 ns of every deck while
 the rest settles. The reference (15 ps edges through 1 kohm and 10 fF of wire) steps 100 ps late after
-three cycles, and the run goes on for 320 ns. lock_err_ps is the largest reference-to-feedback edge
+three cycles, and the run goes on for 300 ns. lock_err_ps is the largest reference-to-feedback edge
 error over the last 16 reference cycles, measured at the pfd's inputs.
 
-Every deck uses second-order gear integration with a 5 ps largest step and a 0.2 ps first step,
-because trapezoidal integration stopped on stiff nodes at ff and at the reference input.
+Every deck uses second-order gear integration with a 0.2 ps first step, because trapezoidal
+integration stopped on stiff nodes at ff and at the reference input. The loop bench's decks, its
+preset oscillator runs included, take a 2.5 ps largest step. With 5 ps a Newton iterate turned NaN
+at the pfd's reset release and ended the loop run. The vco bench still takes 4 to 5 ps below
+band 13 and 2.5 ps above, and the step-halving check of both benches comes with the oscillator's
+rework (pending).
 
 Kit cells (the lane's INVx4 load and the pfd's gates) are written at run time by
 `bench/kitcells.py` from the kit's netlists. Their parasitic resistors, all under 60 ohm, are merged
@@ -143,12 +150,12 @@ and every parasitic capacitance is kept.
 
 ### Time of the transistor loop
 
-The whole loop holds about 570 BSIM-CMG devices, and every one is evaluated at every time step, so a
-nanosecond of loop time costs about 10 CPU seconds with the 5 ps largest step. The settling run at tt
-(300 ns after the step, plus 22 ns of start and three cycles) therefore passes the 30 minutes that a
-corner is given. It still runs whole at tt, because lock_typical is judged on it. At ss and ff,
-loop_phase runs the same deck for 50 ns after the step and reports that slice's CPU time
-(slice_cpu_s), and lock_corners stands in pending.
+The whole loop holds about 570 BSIM-CMG devices, and every one is evaluated at every time step. With
+the 2.5 ps largest step a nanosecond of loop time costs about 7 CPU seconds on an idle machine and
+about 11 on a loaded one, so the tt deck of about 342 ns takes about an hour and the whole bench
+passes the 30 minutes that a corner is given. It still runs whole at tt, because lock_typical is
+judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports that
+slice's CPU time (slice_cpu_s), and lock_corners stands in pending.
 
 The two-run form will stand in at ss and ff. The settling run uses the behavioural oscillator and
 divider of `bench/behavioural.sp`, fitted at that corner to the vco and divider benches (frequency
@@ -157,17 +164,17 @@ pfd, pump and filter, and it gives lock_err_ps. A second run of ten reference cy
 alone, started in lock with a small phase error, must show the divider's count of 16 and a pump
 correction of the right sign. Each figure names its run.
 
-CPU times on this machine (8 cores shared by the other benches of the same run):
+CPU times on this machine, 8 cores shared with other runs:
 
-| run | corner | time |
+| run | corner | CPU time |
 |---|---|---|
-| loop_phase preset, trim and align runs | tt | 17 min wall |
-| loop_phase whole loop, 42 ns before it stopped | tt | 3.4 min wall, so about 30 min for the 362 ns run |
-| loop_phase with a 50 ns slice after the step, whole bench | ss | 1834 CPU s |
-| vco, whole bench | tt | 5013 CPU s; over 45 min wall with two workers in CI, so its limit is now 100 min |
-| pfd, pump, divider, buffer | each corner | about 130, 75, 190 and 20 CPU s |
+| loop_phase, whole bench with a 280 ns settling run | tt | 4948 s (`signoff sim`) |
+| loop_phase, whole bench with a 50 ns slice after the step | ss | CICI |
+| vco, whole bench | tt | 5013 s (`signoff sim` of the previous release) |
+| pfd, pump, divider, buffer | each corner | about 130, 75, 190 and 20 s (previous release) |
 
-CI therefore takes well over the plan's 45 minutes. It stands in `signoff/pending` as ci-time.
+CI therefore takes well over the plan's 45 minutes, and over its 240 CPU minutes. It stands in
+`signoff/pending` as ci-time.
 
 ## Setting up and running
 
