@@ -1,7 +1,6 @@
 CONFIG := signoff/konringlock.toml
 SIGNOFF := signoff
 PYTHON := python3
-BUILD := build/signoff
 PROJECT_BENCHES := pfd pump divider buffer
 CORNERS := tt ss ff
 
