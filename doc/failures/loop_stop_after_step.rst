@@ -15,3 +15,7 @@ reset edge.
 
 Every deck of the loop bench now takes a 2.5 ps largest step, its preset oscillator runs included,
 and the loop runs through.
+
+At ff the same stop returns with the 2.5 ps step. In the CI run the preset, trim and align runs
+passed, and the loop slice stopped at 55 ns, about 14 ns after the phase step, again named at the
+reference input. This is open and stands in pending under lock_corners.

@@ -52,21 +52,22 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | phase buffer duty at 5 GHz (%), delay (ps) | 52.1, 43.7 | 50.8, 57.2 | 52.0, 34.0 | 50 +- 5 | buffer bench, `make check` |
 | phase buffer power with its load (uW), input capacitance (fF) | 42.5, 0.71 | 36.9, 0.66 | 51.2, 0.73 | 500 | buffer bench, `make check` |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.7 | 10 | buffer bench, `make check` |
-| supply power in lock at 5 GHz, buffers included (mW) | 0.744 | | | 16 (power row) | loop_phase, `signoff sim` at tt, 280 ns settling run |
-| lock_err_ps after a 100 ps reference step, N = 16 | 8.1 | slice only | stops | 10 (lock_typical at tt) | loop_phase, `signoff sim` at tt, 280 ns settling run |
-| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 12, 0.344, 7.26, 2 (8.1) | | | | loop_phase, `signoff sim` at tt |
+| supply power in lock at 5 GHz, buffers included (mW) | 0.744 | | | 16 (power row) | loop_phase, clean-clone CI run |
+| lock_err_ps after a 100 ps reference step, N = 16 | 6.18 | slice only, 537 ps early at 90 ns | slice stops at 55 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run |
+| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 12, 0.344, 7.26, 2 (8.1) | | | | loop_phase, clean-clone CI run |
 
-The lock figures come from a `signoff sim` run of loop_phase at tt with a 280 ns settling run on a
-loaded machine. After the 100 ps step the error peaked at -111 ps, overshot to +18 ps near 130 ns and
-fell to 4.4 ps by 272 ns, so the largest error over the last 16 reference cycles was 8.1 ps. The
-bench now settles for 300 ns, which puts that window about 2 ps lower, and CI's run gives its figure.
-Before the step the feedback edges sit 16 ps ahead of the reference, because the reference is placed
-on the divider's edges without its own source delay.
+The lock figures at tt come from loop_phase in a clean-clone run of `.ci/run` (schematic). After the
+100 ps step the error peaked at -114 ps, overshot to about +18 ps near 130 ns and fell slowly, because
+of the filter's 1.4 MHz zero, so the largest error over the last 16 reference cycles of the 300 ns
+settling run was 6.18 ps. An earlier `signoff sim` run with 280 ns of settling read 8.1 ps. Before
+the step the feedback edges sit 16 ps ahead of the reference, because the reference is placed on
+the divider's edges without its own source delay. At ss the 50 ns slice runs away after the step
+(review findings DR13 and DR14), and at ff the slice stops in ngspice at 55 ns.
 
 `doc/tuning_tt.png` shows the tuning curves of every band at vctrl 0.25 and 0.45 V, drawn by
 `doc/plot.py` from the tuning table of the vco run at tt (schematic). `doc/lock_transient_tt.png`
 shows the feedback error at each reference edge after the step, drawn by the same script from the
-loop_phase run at tt named above (schematic). `make plot-tuning` and `make plot-lock` remake each
+loop_phase run of the same clean-clone CI run (schematic). `make plot-tuning` and `make plot-lock` remake each
 from a fresh run at tt, and need matplotlib.
 
 ## Blocks
@@ -168,13 +169,14 @@ CPU times on this machine, 8 cores shared with other runs:
 
 | run | corner | CPU time |
 |---|---|---|
-| loop_phase, whole bench with a 280 ns settling run | tt | 4948 s (`signoff sim`) |
-| loop_phase, whole bench with a 50 ns slice after the step | ss | CICI |
-| vco, whole bench | tt | 5013 s (`signoff sim` of the previous release) |
-| pfd, pump, divider, buffer | each corner | about 130, 75, 190 and 20 s (previous release) |
+| loop_phase, whole bench with the 300 ns settling run | tt | 5252 s (clean-clone CI run) |
+| loop_phase, whole bench with a 50 ns slice after the step | ss | 2880 s (clean-clone CI run) |
+| vco, whole bench | tt | 4638 s (clean-clone CI run) |
+| pfd, pump, divider, buffer | each corner | 102 to 119, 61 to 67, 158 to 175 and 15 to 20 s (clean-clone CI run) |
 
-CI therefore takes well over the plan's 45 minutes, and over its 240 CPU minutes. It stands in
-`signoff/pending` as ci-time.
+That clean-clone run of `.ci/run` took about 90 minutes on 8 cores, well over the plan's 45
+minutes, and its benches' CPU time passes the 240 minutes allowed. It stands in `signoff/pending` as
+ci-time.
 
 ## Setting up and running
 
