@@ -31,37 +31,37 @@ Xwin vss vdd upx dnx lead NAND2xp5_ASAP7_75t_R
 
 * lead sampled when the later input arrives, held through the cycle
 Xckn vss vdd qnup qndn bothn NAND2xp5_ASAP7_75t_R
-Nckn both bothn vss vss nmos_rvt nfin=1 l=20n ; drives two gates
-Nckp both bothn vdd vdd pmos_rvt nfin=1 l=20n ; drives two gates
-Nsmtn lead bothn smaster vss nmos_rvt nfin=3 l=20n ; setup well inside the window
-Nsmtp lead both smaster vdd pmos_rvt nfin=3 l=20n ; setup well inside the window
-Nsmin smasterb smaster vss vss nmos_rvt nfin=1 l=20n ; drives the slave write only
-Nsmip smasterb smaster vdd vdd pmos_rvt nfin=1 l=20n ; drives the slave write only
-Nsstn smasterb both sslave vss nmos_rvt nfin=1 l=20n ; overpowers the slave keeper
-Nsstp smasterb bothn sslave vdd pmos_rvt nfin=1 l=20n ; overpowers the slave keeper
-Nssin sampled sslave vss vss nmos_rvt nfin=1 l=20n ; drives the capture latch
-Nssip sampled sslave vdd vdd pmos_rvt nfin=1 l=20n ; drives the capture latch
-Nsskn sslave sampled vss vss nmos_rvt nfin=1 l=100n ; weak keeper, written through the gate
-Nsskp sslave sampled vdd vdd pmos_rvt nfin=1 l=100n ; weak keeper, written through the gate
-Nsclr sslave en vdd vdd pmos_rvt nfin=1 l=20n ; clears while en is low, slave is then opaque
+Nckn both bothn vss vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives two gates
+Nckp both bothn vdd vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives two gates
+Nsmtn lead bothn smaster vss nmos_rvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; setup well inside the window
+Nsmtp lead both smaster vdd pmos_rvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; setup well inside the window
+Nsmin smasterb smaster vss vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives the slave write only
+Nsmip smasterb smaster vdd vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives the slave write only
+Nsstn smasterb both sslave vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; overpowers the slave keeper
+Nsstp smasterb bothn sslave vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; overpowers the slave keeper
+Nssin sampled sslave vss vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives the capture latch
+Nssip sampled sslave vdd vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives the capture latch
+Nsskn sslave sampled vss vss nmos_rvt nfin=1 l=100n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; weak keeper, written through the gate
+Nsskp sslave sampled vdd vdd pmos_rvt nfin=1 l=100n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; weak keeper, written through the gate
+Nsclr sslave en vdd vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; clears while en is low, slave is then opaque
 
 * capture at the falling edge of the received reference
-Ncmtn sampled refr cmaster vss nmos_rvt nfin=1 l=20n ; overpowers the master keeper
-Ncmtp sampled refa cmaster vdd pmos_rvt nfin=1 l=20n ; overpowers the master keeper
-Ncmin cmasterb cmaster vss vss nmos_rvt nfin=1 l=20n ; drives the slave write
-Ncmip cmasterb cmaster vdd vdd pmos_rvt nfin=1 l=20n ; drives the slave write
-Ncmkn cmaster cmasterb vss vss nmos_rvt nfin=1 l=100n ; weak keeper, written through the gate
-Ncmkp cmaster cmasterb vdd vdd pmos_rvt nfin=1 l=100n ; weak keeper, written through the gate
-Ncstn cmasterb refa cslave vss nmos_rvt nfin=1 l=20n ; overpowers the slave keeper
-Ncstp cmasterb refr cslave vdd pmos_rvt nfin=1 l=20n ; overpowers the slave keeper
-Ncskn cslave skew vss vss nmos_rvt nfin=1 l=100n ; weak keeper, written through the gate
-Ncskp cslave skew vdd vdd pmos_rvt nfin=1 l=100n ; weak keeper, written through the gate
+Ncmtn sampled refr cmaster vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; overpowers the master keeper
+Ncmtp sampled refa cmaster vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; overpowers the master keeper
+Ncmin cmasterb cmaster vss vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives the slave write
+Ncmip cmasterb cmaster vdd vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; drives the slave write
+Ncmkn cmaster cmasterb vss vss nmos_rvt nfin=1 l=100n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; weak keeper, written through the gate
+Ncmkp cmaster cmasterb vdd vdd pmos_rvt nfin=1 l=100n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; weak keeper, written through the gate
+Ncstn cmasterb refa cslave vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; overpowers the slave keeper
+Ncstp cmasterb refr cslave vdd pmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; overpowers the slave keeper
+Ncskn cslave skew vss vss nmos_rvt nfin=1 l=100n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; weak keeper, written through the gate
+Ncskp cslave skew vdd vdd pmos_rvt nfin=1 l=100n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; weak keeper, written through the gate
 
 * skew output, nor with enb so it is low while en is low
-Nsoen skew cslave vss vss nmos_rvt nfin=1 l=20n ; a few femtofarads in a half period
-Nsoe skew enb vss vss nmos_rvt nfin=1 l=20n ; same as its pair
-Nsopn skewstack enb vdd vdd pmos_rvt nfin=2 l=20n ; two in series match one nmos
-Nsops skew cslave skewstack vdd pmos_rvt nfin=2 l=20n ; two in series match one nmos
+Nsoen skew cslave vss vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; a few femtofarads in a half period
+Nsoe skew enb vss vss nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; same as its pair
+Nsopn skewstack enb vdd vdd pmos_rvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; two in series match one nmos
+Nsops skew cslave skewstack vdd pmos_rvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; two in series match one nmos
 
 * wire load
 Cw_refa refa vss {cwire}

@@ -71,3 +71,40 @@ def test_block_follows_the_netlist_rules(path):
         nets.update(element_nets(fields))
     created = nets - set(ports) - SUPPLIES
     assert not created - wired, f"nets without a wire load: {sorted(created - wired)}"
+
+
+def _junction_rule():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("junctions", os.path.join(ROOT, "tools", "junctions.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("path", CELLS, ids=[os.path.basename(path) for path in CELLS])
+def test_every_device_carries_junction_areas_by_the_rule(path):
+    rule = _junction_rule()
+    _, _, body = subcircuit(path)
+    for line in body:
+        fields = line.split()
+        if fields[0][0].upper() != "N":
+            continue
+        given = dict(field.split("=", 1) for field in fields if "=" in field)
+        expected = rule.fields(int(given["nfin"]))
+        for name, value in expected.items():
+            assert name in given, f"{fields[0]} in {os.path.basename(path)} has no {name}"
+            assert float(given[name]) == pytest.approx(float(value), rel=1e-3), \
+                f"{fields[0]} in {os.path.basename(path)}: {name}={given[name]}, the rule gives {value}"
+
+
+def test_junction_rule_known_values():
+    rule = _junction_rule()
+    area, perimeter = rule.junction(10)
+    assert area == pytest.approx(270e-9 * 34e-9)
+    assert perimeter == pytest.approx(270e-9 + 68e-9)
+
+
+def test_junction_rule_refuses_a_device_without_a_fin_count():
+    rule = _junction_rule()
+    with pytest.raises(ValueError):
+        rule.rewrite("Nbad a b c d nmos_lvt l=20n\n")
