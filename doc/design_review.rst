@@ -30,7 +30,7 @@ Findings on the plan
      - Ideal bank capacitors follow cscale while the FinFET varactor does not, so the bottom band rises
        above 2.5 GHz at ff and the overlap collapses at ss.
      - Blocks range_low, band_overlap
-     - Bank and varactor are the same 100 nm nmos_lvt gate capacitance, so step and fine range track.
+     - Bank and varactor are the same 100 nm nmos_slvt gate capacitance, so step and fine range track.
      - vco bench at ss and ff (fmin_ghz, fmax_ghz, overlap_min_pct). The passives-against-transistors
        crossings are not run yet and stand in pending.
    * - DR3
@@ -147,7 +147,7 @@ Findings on the first landing
 
 The transistor design of the first landing was reviewed in turn, by rerunning its failing cases at
 the stated corners. The oscillator carries most of these findings, and the oscillator's rework
-covers them. Until it lands they stand in signoff/pending under review-DR13 to review-DR22.
+covers them. Until it lands they stand in signoff/pending under review-DR13 to review-DR21.
 
 .. list-table::
    :header-rows: 1
@@ -225,4 +225,5 @@ covers them. Until it lands they stand in signoff/pending under review-DR13 to r
        capacitance.
      - Every frequency and delay figure
      - Areas and perimeters on every device from its fin count by one rule.
-     - A netlist test on every block, and every bench rerun (pending).
+     - The netlist test of every block, which checks each device against the rule, and every bench
+       rerun with the areas in the clean-clone CI run of this release.

@@ -75,6 +75,11 @@ from a fresh run at tt, and need matplotlib.
 Each leaf block is one subcircuit in `spice/`, with the reason for each size beside the device.
 `vco.sp`, `divider.sp` and `konringlock.sp` only wire leaves together. Ideal resistors and capacitors
 are written `{value*rscale}` and `{value*cscale}`, and every net a subcircuit creates carries `{cwire}`.
+Every device carries junction areas and perimeters (asej, adej, psej, pdej), without which the kit's
+cards give no junction capacitance. They follow from the fin count by the rule in `tools/junctions.py`,
+which writes them: each contacted source or drain is nfin times the 27 nm fin pitch wide and 34 nm long
+(the 54 nm contacted gate pitch less the 20 nm gate, from the ASAP7 design rules). The netlist test
+checks every device against the rule.
 
 | block | contents |
 |---|---|
@@ -152,9 +157,8 @@ and every parasitic capacitance is kept.
 ### Time of the transistor loop
 
 The whole loop holds about 570 BSIM-CMG devices, and every one is evaluated at every time step. With
-the 2.5 ps largest step a nanosecond of loop time costs about 7 CPU seconds on an idle machine and
-about 11 on a loaded one, so the tt deck of about 342 ns takes about an hour and the whole bench
-passes the 30 minutes that a corner is given. It still runs whole at tt, because lock_typical is
+the 2.5 ps largest step the tt deck of about 342 ns took 5252 CPU seconds in the clean-clone CI run
+(the table below), so the whole bench passes the 30 minutes that a corner is given. It still runs whole at tt, because lock_typical is
 judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports that
 slice's CPU time (slice_cpu_s), and lock_corners stands in pending.
 
