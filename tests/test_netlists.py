@@ -73,7 +73,7 @@ def test_block_follows_the_netlist_rules(path):
     assert not created - wired, f"nets without a wire load: {sorted(created - wired)}"
 
 
-def _junction_rule():
+def _load_junction_rule():
     import importlib.util
     spec = importlib.util.spec_from_file_location("junctions", os.path.join(ROOT, "tools", "junctions.py"))
     module = importlib.util.module_from_spec(spec)
@@ -81,9 +81,11 @@ def _junction_rule():
     return module
 
 
+rule = _load_junction_rule()
+
+
 @pytest.mark.parametrize("path", CELLS, ids=[os.path.basename(path) for path in CELLS])
 def test_every_device_carries_junction_areas_by_the_rule(path):
-    rule = _junction_rule()
     _, _, body = subcircuit(path)
     for line in body:
         fields = line.split()
@@ -98,13 +100,11 @@ def test_every_device_carries_junction_areas_by_the_rule(path):
 
 
 def test_junction_rule_known_values():
-    rule = _junction_rule()
     area, perimeter = rule.junction(10)
     assert area == pytest.approx(270e-9 * 34e-9)
     assert perimeter == pytest.approx(270e-9 + 68e-9)
 
 
 def test_junction_rule_refuses_a_device_without_a_fin_count():
-    rule = _junction_rule()
     with pytest.raises(ValueError):
         rule.rewrite("Nbad a b c d nmos_lvt l=20n\n")
