@@ -45,21 +45,22 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, `make check` |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, `make check` |
 | pump mismatch over 0.25 to 0.45 V, codes 6 and 31 (%) | 0.62 | 1.64 | 0.62 | 3 at ss | pump bench, `make check` |
-| pump static offset at zero phase error (ps) | -0.18 | -2.33 | 4.54 | 4 | pump bench, `make check` |
+| pump static offset at zero phase error (ps) | 0.97 | 0.30 | 5.33 | 4 | pump bench, `make check` |
 | pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, `make check` |
 | divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, `make check` |
 | divider power at 5 GHz, N = 16 (uW) | 6.8 | 6.1 | 8.1 | 400 | divider bench, `make check` |
 | phase buffer duty at 5 GHz (%), delay (ps) | 52.1, 43.7 | 50.8, 57.2 | 52.0, 34.0 | 50 +- 5 | buffer bench, `make check` |
 | phase buffer power with its load (uW), input capacitance (fF) | 42.5, 0.71 | 36.9, 0.66 | 51.2, 0.73 | 500 | buffer bench, `make check` |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.7 | 10 | buffer bench, `make check` |
-| supply power in lock at 5 GHz, buffers included (mW) | 0.744 | | | 16 (power row) | loop_phase, clean-clone CI run |
-| lock_err_ps after a 100 ps reference step, N = 16 | 6.18 | slice only, 537 ps early at 90 ns | slice stops at 55 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run |
-| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 12, 0.344, 7.26, 2 (8.1) | | | | loop_phase, clean-clone CI run |
+| supply power in lock at 5 GHz, buffers included (mW) | 0.755 | | | 16 (power row) | loop_phase, clean-clone CI run |
+| lock_err_ps after a 100 ps reference step, N = 16 | 4.13 | slice only, 502 ps early at 89 ns | slice only, 56 ps early at 90 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run |
+| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 12, 0.344, 7.15, 2 (8.1) | | | | loop_phase, clean-clone CI run |
 
 The lock figures at tt come from loop_phase in a clean-clone run of `.ci/run` (schematic). After the
 100 ps step the error peaked at -114 ps, overshot to about +18 ps near 130 ns and fell slowly, because
 of the filter's 1.4 MHz zero, so the largest error over the last 16 reference cycles of the 300 ns
-settling run was 6.18 ps. An earlier `signoff sim` run with 280 ns of settling read 8.1 ps. Before
+settling run was 4.13 ps with junction areas on every device (6.18 ps without them in the previous
+clean-clone run). Before
 the step the feedback edges sit 16 ps ahead of the reference, because the reference is placed on
 the divider's edges without its own source delay. At ss the 50 ns slice runs away after the step
 (review findings DR13 and DR14), and at ff the slice stops in ngspice at 55 ns.
@@ -157,7 +158,8 @@ and every parasitic capacitance is kept.
 ### Time of the transistor loop
 
 The whole loop holds about 570 BSIM-CMG devices, and every one is evaluated at every time step. With
-the 2.5 ps largest step the tt deck of about 342 ns took 5252 CPU seconds in the clean-clone CI run
+the 2.5 ps largest step the whole tt bench (a loop deck of about 342 ns) took 4529 CPU seconds in the
+clean-clone CI run
 (the table below), so the whole bench passes the 30 minutes that a corner is given. It still runs whole at tt, because lock_typical is
 judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports that
 slice's CPU time (slice_cpu_s), and lock_corners stands in pending.
@@ -173,9 +175,9 @@ CPU times on this machine, 8 cores shared with other runs:
 
 | run | corner | CPU time |
 |---|---|---|
-| loop_phase, whole bench with the 300 ns settling run | tt | 5252 s (clean-clone CI run) |
-| loop_phase, whole bench with a 50 ns slice after the step | ss | 2880 s (clean-clone CI run) |
-| vco, whole bench | tt | 4638 s (clean-clone CI run) |
+| loop_phase, whole bench with the 300 ns settling run | tt | 4529 s (clean-clone CI run) |
+| loop_phase, whole bench with a 50 ns slice after the step | ss | 2438 s (clean-clone CI run) |
+| vco, whole bench | tt | 3998 s (clean-clone CI run) |
 | pfd, pump, divider, buffer | each corner | 102 to 119, 61 to 67, 158 to 175 and 15 to 20 s (clean-clone CI run) |
 
 That clean-clone run of `.ci/run` took about 90 minutes on 8 cores, well over the plan's 45
