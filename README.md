@@ -60,10 +60,9 @@ The lock figures at tt come from loop_phase in a clean-clone run of `.ci/run` (s
 100 ps step the error peaked at -114 ps, overshot to about +18 ps near 130 ns and fell slowly, because
 of the filter's 1.4 MHz zero, so the largest error over the last 16 reference cycles of the 300 ns
 settling run was 4.13 ps with junction areas on every device (6.18 ps without them in the previous
-clean-clone run). Before
-the step the feedback edges sit 16 ps ahead of the reference, because the reference is placed on
+clean-clone run). Before the step the feedback edges sit 16 ps ahead of the reference, because the reference is placed on
 the divider's edges without its own source delay. At ss the 50 ns slice runs away after the step
-(review findings DR13 and DR14), and at ff the slice stops in ngspice at 55 ns.
+(review findings DR13 and DR14), and at ff the slice runs through but is still settling at 90 ns.
 
 `doc/tuning_tt.png` shows the tuning curves of every band at vctrl 0.25 and 0.45 V, drawn by
 `doc/plot.py` from the tuning table of the vco run at tt (schematic). `doc/lock_transient_tt.png`
@@ -159,9 +158,8 @@ and every parasitic capacitance is kept.
 
 The whole loop holds about 570 BSIM-CMG devices, and every one is evaluated at every time step. With
 the 2.5 ps largest step the whole tt bench (a loop deck of about 342 ns) took 4529 CPU seconds in the
-clean-clone CI run
-(the table below), so the whole bench passes the 30 minutes that a corner is given. It still runs whole at tt, because lock_typical is
-judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports that
+clean-clone CI run (the table below), so the whole bench passes the 30 minutes that a corner is
+given. It still runs whole at tt, because lock_typical is judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports that
 slice's CPU time (slice_cpu_s), and lock_corners stands in pending.
 
 The two-run form will stand in at ss and ff. The settling run uses the behavioural oscillator and
@@ -178,9 +176,9 @@ CPU times on this machine, 8 cores shared with other runs:
 | loop_phase, whole bench with the 300 ns settling run | tt | 4529 s (clean-clone CI run) |
 | loop_phase, whole bench with a 50 ns slice after the step | ss | 2438 s (clean-clone CI run) |
 | vco, whole bench | tt | 3998 s (clean-clone CI run) |
-| pfd, pump, divider, buffer | each corner | 102 to 119, 61 to 67, 158 to 175 and 15 to 20 s (clean-clone CI run) |
+| pfd, pump, divider, buffer | each corner | 89 to 93, 52 to 54, 138 to 142 and 14 to 16 s (clean-clone CI run) |
 
-That clean-clone run of `.ci/run` took about 90 minutes on 8 cores, well over the plan's 45
+That clean-clone run of `.ci/run` took about 85 minutes on 8 cores, well over the plan's 45
 minutes, and its benches' CPU time passes the 240 minutes allowed. It stands in `signoff/pending` as
 ci-time.
 
