@@ -39,9 +39,13 @@ check: all unit pending
 
 plots: plot-tuning plot-lock
 
+RUN := commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
 plot-tuning: all
-	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/plots/vco
-	$(PYTHON) doc/plot.py tuning build/plots/vco/spec/vco/tt/tuning.csv doc
+	@pids=""; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) vco --corner $$corner --out build/plots/vco-$$corner & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) doc/plot.py tuning "$(RUN)" doc $(foreach corner,$(CORNERS),$(corner)=build/plots/vco-$(corner)/spec/vco/$(corner)/tuning.csv)
 
 plot-lock: all
 	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out build/plots/loop_phase

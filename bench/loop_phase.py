@@ -32,6 +32,7 @@ WIRE_FF = 10
 EDGE_PS = 15
 # about 10 CPU seconds a nanosecond on a loaded machine, with room for a slower one
 LOOP_SECONDS_PER_NS = 20
+STEP_CHECK_NS = 60
 
 
 def pump_code(kvco_hz_per_v, cscale):
@@ -55,7 +56,17 @@ def preset(folder, context):
                     for key in runs}
             return collect(jobs)
 
-    coarse = sweep([(band, 0.35) for band in range(10, 16)])
+    # the frequency rises with the band code, so a bisection at vmid finds the two bands around 5 GHz
+    coarse = {}
+    low, high = 0, 15
+    while high - low > 1:
+        middle = (low + high) // 2
+        coarse.update(sweep([(middle, 0.35)]))
+        if coarse[(middle, 0.35)][0] < TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    coarse.update(sweep([(edge, 0.35) for edge in (low, high) if (edge, 0.35) not in coarse]))
     band = min(coarse, key=lambda key: abs(coarse[key][0] - TARGET_HZ))[0]
     fine = sweep([(band, 0.30), (band, 0.40)])
     points = [(0.30, fine[(band, 0.30)][0]), (0.35, coarse[(band, 0.35)][0]), (0.40, fine[(band, 0.40)][0])]
@@ -103,7 +114,7 @@ def reference_source(first_edge, stop, vdd):
 
 
 def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform, pump_on_ns=None,
-              reference=None):
+              reference=None, step_ps=STEP_PS):
     lines = [
         "* loop_phase",
         f".include {header}",
@@ -150,7 +161,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         ".option klu",
         ".save v(ref) v(fb) v(vctrl) i(vsupply)",
         # 0.2 ps first step: a uic start from the preset nodes failed at 5 ps
-        f".tran 0.2p {stop_ns}n 0 {STEP_PS}p uic",
+        f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
         ".control",
         "run",
         f"wrdata {waveform} v(ref) v(fb) v(vctrl)",
@@ -167,6 +178,44 @@ def feedback_after(folder, name, deck, after_ns, vdd):
     run(folder, name, deck(waveform))
     columns = read_columns(waveform, name)
     return [edge for edge in measure.crossings(columns[2], columns[3], vdd / 2, "rise") if edge > after_ns * 1e-9]
+
+
+def step_check(folder, setting, first_edge, started):
+    """The loop's first STEP_CHECK_NS at the bench's step and at half of it, from the same presets."""
+    vdd = setting[3]
+    stop_ns = STEP_CHECK_NS
+    reference, _ = reference_source(first_edge, stop_ns * 1e-9, vdd)
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        for label, step in (("full", STEP_PS), ("half", STEP_PS / 2)):
+            name = f"step_{label}"
+            waveform = os.path.join(folder, name + ".txt")
+            deck = loop_deck(*setting, stop_ns, waveform, pump_on_ns=first_edge * 1e9 - 1.0, reference=reference,
+                             step_ps=step)
+            jobs[label] = pool.submit(step_check_run, folder, name, deck, waveform, stop_ns, vdd)
+        errors = collect(jobs)
+    if len(errors["full"]) != len(errors["half"]) or not errors["full"]:
+        raise BenchError(f"runs step_full and step_half: {len(errors['full'])} and {len(errors['half'])} "
+                         "reference edges with a feedback edge")
+    for (edge, full), (_, half) in zip(errors["full"], errors["half"]):
+        print(f"edge at {edge * 1e9:.2f} ns, feedback minus reference {full * 1e12:.2f} ps at {STEP_PS:g} ps "
+              f"and {half * 1e12:.2f} ps at {STEP_PS / 2:g} ps", file=sys.stderr)
+    report("step_ps", STEP_PS)
+    report("step_check_ns", stop_ns)
+    report("step_edges", len(errors["full"]))
+    report("step_shift_ps", max(abs(full - half) for (_, full), (_, half) in zip(errors["full"], errors["half"])) * 1e12)
+    children = os.times()
+    report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
+
+
+def step_check_run(folder, name, deck, waveform, stop_ns, vdd):
+    run(folder, name, deck, timeout=LOOP_SECONDS_PER_NS * stop_ns * 2)
+    columns = read_columns(waveform, name)
+    try:
+        return measure.edge_errors(measure.crossings(columns[0], columns[1], vdd / 2, "rise"),
+                                   measure.crossings(columns[0], columns[3], vdd / 2, "rise"))
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
 
 
 def main():
@@ -197,6 +246,10 @@ def main():
     if not feedback:
         raise BenchError(f"run align: the divider gave no feedback edge after {START_NS} ns")
     first_edge = feedback[0]
+
+    if os.environ.get("LOOP_STEP_CHECK"):
+        step_check(folder, (header, netlist, kit, vdd, bias, band, code, vctrl, vtail), first_edge, started)
+        return
 
     # the settling run passes 30 minutes a corner, so outside tt only a slice of it is timed
     settle_ns = SETTLE_NS if os.environ.get("SIGNOFF_CORNER") in FULL_RUN_CORNERS else SLICE_NS

@@ -19,18 +19,22 @@ def read(path):
     return rows
 
 
-def tuning(path, out):
-    rows = read(path)
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
-    for band in sorted({int(row["band"]) for row in rows}):
-        points = sorted((float(row["vctrl"]), float(row["frequency_ghz"])) for row in rows if int(row["band"]) == band)
-        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=2, linewidth=1)
-    axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curves, bands 0 to 15, tt (schematic)", fontsize=9)
+def tuning(paths, out, run):
+    """One panel a corner, every band at its five vctrl points."""
+    figure, panels = plt.subplots(1, len(paths), figsize=(3.2 * len(paths), 3.6), dpi=110, sharey=True)
+    for axes, (corner, path) in zip(panels, paths):
+        rows = read(path)
+        for band in sorted({int(row["band"]) for row in rows}):
+            points = sorted((float(row["vctrl"]), float(row["frequency_ghz"])) for row in rows
+                            if int(row["band"]) == band and row["frequency_ghz"])
+            axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=2, linewidth=1)
+        axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
+        axes.set_xlabel("vctrl (V)")
+        axes.set_title(corner, fontsize=9)
+    panels[0].set_ylabel("frequency (GHz)")
+    figure.suptitle(f"Tuning curves, bands 0 to 15 (schematic, vco bench, {run})", fontsize=9)
     figure.tight_layout()
-    figure.savefig(os.path.join(out, "tuning_tt.png"))
+    figure.savefig(os.path.join(out, "tuning.png"))
 
 
 def transient(path, out):
@@ -47,7 +51,14 @@ def transient(path, out):
 
 
 if __name__ == "__main__":
-    plots = {"tuning": tuning, "lock": transient}
-    if len(sys.argv) != 4 or sys.argv[1] not in plots:
-        sys.exit("usage: plot.py tuning|lock CSV OUTPUT_FOLDER")
-    plots[sys.argv[1]](sys.argv[2], sys.argv[3])
+    usage = ("usage: plot.py tuning RUN OUTPUT_FOLDER CORNER=CSV...\n"
+             "       plot.py lock CSV OUTPUT_FOLDER")
+    if len(sys.argv) >= 5 and sys.argv[1] == "tuning":
+        corners = [argument.split("=", 1) for argument in sys.argv[4:]]
+        if any(len(pair) != 2 for pair in corners):
+            sys.exit(usage)
+        tuning(corners, sys.argv[3], sys.argv[2])
+    elif len(sys.argv) == 4 and sys.argv[1] == "lock":
+        transient(sys.argv[2], sys.argv[3])
+    else:
+        sys.exit(usage)
