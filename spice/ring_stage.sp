@@ -1,24 +1,79 @@
 .subckt ring_stage inp inn outp outn vctrl vtail en vdd vss
 * loads
-Rloadp outp vdd {3k*rscale} ; 3k sets the top band near 6.6 GHz with the bank's least capacitance
-Rloadn outn vdd {3k*rscale}
+Rloadp outp vdd {590*rscale}
+Rloadn outn vdd {590*rscale}
+* The ring runs faster as its tail current grows, by about the same fraction in every band.
+* These loads in parallel with the resistors lose conductance as vtail rises, which takes out most of it
+* at tt; they undercompensate at ss and overcompensate at ff.
+Ncompp outp vtail vdd vdd pmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Ncompn outn vtail vdd vdd pmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 
 * pair
-* 16 fins hold the pair near weak inversion, gm*R about 3 at 130 uA
-Npairp outn inp tail vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-Npairn outp inn tail vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Npairp outn inp tail vss nmos_slvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06 ; wide for gain at the target swing with 590 ohm loads
+Npairn outp inn tail vss nmos_slvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
 
 * tail and enable
-* twice minimum length for output resistance and lower flicker noise
-Ntail tail vtail foot vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07
-* wide so that it drops under 10 mV when on
-Nenable foot en vss vss nmos_slvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
+Ntail tail vtail foot vss nmos_slvt nfin=80 l=40n asej=7.344e-14 adej=7.344e-14 psej=2.228e-06 pdej=2.228e-06 ; twice minimum length for output resistance and lower flicker noise
+Nenable foot en vss vss nmos_slvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05 ; five times the tail, so the foot stays near vss
+
+* common-mode lift
+* The sources carry a fixed share of the tail current past the loads, which lifts the output
+* common mode to about 0.50 V at ss and 0.60 V at ff.
+Nreplica lift vtail foot vss nmos_slvt nfin=4 l=40n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; a twentieth of the tail
+Nliftdiode lift lift vdd vdd pmos_slvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07 ; low current density keeps the sources saturated at 0.15 V
+Nliftp outp lift vdd vdd pmos_slvt nfin=66 l=40n asej=6.059e-14 adej=6.059e-14 psej=1.85e-06 pdej=1.85e-06 ; 5.5 diodes a side, about half the tail in all
+Nliftn outn lift vdd vdd pmos_slvt nfin=66 l=40n asej=6.059e-14 adej=6.059e-14 psej=1.85e-06 pdej=1.85e-06
+
+* varactor bias taps
+* Each slice's gate sits at its own tap, so the four capacitance steps fall at evenly spread
+* vctrl and the sum stays near linear over the window.
+Rtap4 vdd tap3 {7k*rscale}
+Rtap3 tap3 tap2 {15.4k*rscale}
+Rtap2 tap2 tap1 {15.4k*rscale}
+Rtap1 tap1 tap0 {15.4k*rscale}
+Rtap0 tap0 vss {86.8k*rscale}
 
 * fine tune
-* gate on the output, channel on vctrl, so a rising vctrl lowers the capacitance and raises the frequency
-Nvarp vctrl outp vctrl vctrl nmos_slvt nfin=60 l=100n asej=5.508e-14 adej=5.508e-14 psej=1.688e-06 pdej=1.688e-06 ; long channel for the largest swing over the window, slvt centres the capacitance step on the window at a 0.5 V common mode, 60 fins give about 1.8 band steps
-Nvarn vctrl outn vctrl vctrl nmos_slvt nfin=60 l=100n asej=5.508e-14 adej=5.508e-14 psej=1.688e-06 pdej=1.688e-06
+* Ideal coupling capacitors keep the output common mode off the varactors, so their capacitance
+* follows vctrl alone; each is five times its slice's largest capacitance.
+Ccoup0p outp gatep0 {170f*cscale}
+Ccoup0n outn gaten0 {170f*cscale}
+Rfeed0p tap0 gatep0 {20k*rscale}
+Rfeed0n tap0 gaten0 {20k*rscale}
+Nvar0p vctrl gatep0 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06 ; long channel for a wide capacitance swing
+Nvar0n vctrl gaten0 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06
+Ccoup1p outp gatep1 {170f*cscale}
+Ccoup1n outn gaten1 {170f*cscale}
+Rfeed1p tap1 gatep1 {20k*rscale}
+Rfeed1n tap1 gaten1 {20k*rscale}
+Nvar1p vctrl gatep1 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06
+Nvar1n vctrl gaten1 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06
+Ccoup2p outp gatep2 {170f*cscale}
+Ccoup2n outn gaten2 {170f*cscale}
+Rfeed2p tap2 gatep2 {20k*rscale}
+Rfeed2n tap2 gaten2 {20k*rscale}
+Nvar2p vctrl gatep2 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06
+Nvar2n vctrl gaten2 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06
+Ccoup3p outp gatep3 {170f*cscale}
+Ccoup3n outn gaten3 {170f*cscale}
+Rfeed3p tap3 gatep3 {20k*rscale}
+Rfeed3n tap3 gaten3 {20k*rscale}
+Nvar3p vctrl gatep3 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06
+Nvar3n vctrl gaten3 vctrl vctrl nmos_slvt nfin=136 l=100n asej=1.248e-13 adej=1.248e-13 psej=3.74e-06 pdej=3.74e-06
 
 Cw_tail tail vss {cwire}
 Cw_foot foot vss {cwire}
+Cw_lift lift vss {cwire}
+Cw_tap0 tap0 vss {cwire}
+Cw_tap1 tap1 vss {cwire}
+Cw_tap2 tap2 vss {cwire}
+Cw_tap3 tap3 vss {cwire}
+Cw_gatep0 gatep0 vss {cwire}
+Cw_gaten0 gaten0 vss {cwire}
+Cw_gatep1 gatep1 vss {cwire}
+Cw_gaten1 gaten1 vss {cwire}
+Cw_gatep2 gatep2 vss {cwire}
+Cw_gaten2 gaten2 vss {cwire}
+Cw_gatep3 gatep3 vss {cwire}
+Cw_gaten3 gaten3 vss {cwire}
 .ends ring_stage
