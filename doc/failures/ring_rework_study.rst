@@ -53,7 +53,7 @@ detector, comparator and amp_pump (the vco parent as wired, vctrl at 0.35 V, hol
 runs in the table at the end).
 
 At tt the loop settles at 198 mV in bands 0, 13 and 15, within 194 ns from vtail at 0 and 125 ns
-from vdd, with vtail at 0.421 V. The vtail ripple is 0.95 to 1.2 mV pp in bands 13 and 15 and 2.08
+from vdd, with vtail at 0.421 V. The vtail ripple is 0.95 to 1.2 mV pp in bands 13 and 15 and 2.03 to 2.08
 mV pp in band 0, just over the 2 mV budget. At ff band 0 reaches 2.96 mV pp, so the ripple in the
 bottom band is open. At ss and ff the loop settles where the present comparator flips, 226.5 mV at
 ss and 158.4 mV at ff, outside ±8% of 200 mV at both corners. That offset belongs to the comparator,
@@ -148,6 +148,12 @@ The loop runs used the same blocks, 2.5 ps largest step and a 0.2 ps first step.
      - 194
      - 0.421
      - 2.08
+   * - tt, 0, vdd
+     - 300
+     - 198.5
+     - 125
+     - 0.421
+     - 2.03
    * - tt, 13, 0
      - 300
      - 198.3
@@ -160,6 +166,12 @@ The loop runs used the same blocks, 2.5 ps largest step and a 0.2 ps first step.
      - 125
      - 0.421
      - 1.15
+   * - tt, 15, 0
+     - 300
+     - 198.1
+     - 194
+     - 0.422
+     - 1.01
    * - tt, 15, vdd
      - 300
      - 198.1
@@ -202,7 +214,13 @@ The loop runs used the same blocks, 2.5 ps largest step and a 0.2 ps first step.
      - 115
      - 0.388
      - 1.71
+   * - ff, 15, vdd
+     - 300
+     - 158.2
+     - 115
+     - 0.388
+     - 1.45
 
-Of the eighteen loop starts planned (bands 0, 13 and 15 from vtail at 0 and at vdd at each corner),
-these were not run: band 0 from vdd and band 15 from 0 at tt, bands 0 and 15 from 0 and band 0 from
-vdd at ss, and band 0 from vdd and band 15 from either end at ff.
+Of the eighteen loop starts planned (bands 0, 13 and 15 from vtail at 0 and at vdd at each
+corner), these were not run: bands 0 and 15 from 0 and band 0 from vdd at ss, and band 0 from vdd
+and band 15 from 0 at ff.
