@@ -4,7 +4,7 @@ PYTHON := python3
 PROJECT_BENCHES := pfd pump divider buffer
 CORNERS := tt ss ff
 
-.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock clean
+.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock step-check clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -36,6 +36,10 @@ project: all
 # the block benches run beside the signoff run, which the whole loop at tt holds up
 check: all unit pending
 	$(MAKE) --no-print-directory -j2 project signoff
+
+# each figure must move less than its margin when the largest step is halved
+step-check: all
+	VCO_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/step-check/vco
 
 plots: plot-tuning plot-lock
 

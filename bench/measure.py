@@ -278,3 +278,120 @@ def worst(values, sense):
         raise ValueError("no values to pick from")
     _finite(values, "values")
     return max(values) if sense == "max" else min(values)
+
+
+def oscillation(times, plus, minus, start, stop, silent):
+    """Frequency and differential peak amplitude between start and stop, or (None, 0.0) for a silent ring.
+
+    The ring counts as silent when half the peak-to-peak difference stays under the silent level.
+    """
+    _check_waveform(times, plus, minus)
+    _finite([start, stop, silent], "settings")
+    if not stop > start:
+        raise ValueError(f"stop {stop!r} is not after start {start!r}")
+    if silent <= 0:
+        raise ValueError(f"silent level {silent!r} is not positive")
+    first = bisect.bisect_left(times, start)
+    last = bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise ValueError(f"fewer than 2 samples between {start} and {stop}")
+    window = list(times[first:last])
+    difference = [plus[index] - minus[index] for index in range(first, last)]
+    if (max(difference) - min(difference)) / 2 < silent:
+        return None, 0.0
+
+    # cycles are bounded by rising passes of the midpoint to avoid an error from offset
+    middle = (max(difference) + min(difference)) / 2
+    edges = crossings(window, difference, middle, "rise")
+    if len(edges) < 2:
+        raise ValueError(f"no full cycle between {start} and {stop}")
+    amplitudes = []
+    for begin, end in zip(edges, edges[1:]):
+        cycle = difference[bisect.bisect_left(window, begin):bisect.bisect_right(window, end)]
+        amplitudes.append((max(cycle) - min(cycle)) / 2)
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    return 1 / period, sum(amplitudes) / len(amplitudes)
+
+
+def mean_value(times, values, start, stop):
+    """Time average between start and stop by the trapezoid rule."""
+    _check_waveform(times, values)
+    _finite([start, stop], "window")
+    if not stop > start:
+        raise ValueError(f"stop {stop!r} is not after start {start!r}")
+    if start < times[0] or stop > times[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} lies outside the waveform ({times[0]!r} to {times[-1]!r})")
+    points = [start] + [moment for moment in times if start < moment < stop] + [stop]
+    samples = [_interpolate(times, values, moment) for moment in points]
+    area = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(points, points[1:], samples, samples[1:]))
+    return area / (stop - start)
+
+
+def _interpolate(times, values, moment):
+    index = min(max(bisect.bisect_right(times, moment) - 1, 0), len(times) - 2)
+    fraction = (moment - times[index]) / (times[index + 1] - times[index])
+    return values[index] + fraction * (values[index + 1] - values[index])
+
+
+def local_gains(controls, frequencies):
+    """Slopes df/dv between adjacent points of one band."""
+    if len(controls) != len(frequencies):
+        raise ValueError(f"{len(controls)} control points against {len(frequencies)} frequencies")
+    if len(controls) < 2:
+        raise ValueError(f"{len(controls)} points given, at least 2 are needed")
+    _finite(controls, "controls")
+    _finite(frequencies, "frequencies")
+    for index in range(1, len(controls)):
+        if not controls[index] > controls[index - 1]:
+            raise ValueError(f"control points do not strictly increase at point {index}")
+    return [(f1 - f0) / (v1 - v0) for v0, v1, f0, f1 in zip(controls, controls[1:], frequencies, frequencies[1:])]
+
+
+def gain_at(controls, frequencies, index):
+    """Local gain at one point: the slope across its neighbours, or to its one neighbour at an end."""
+    local_gains(controls, frequencies)
+    if not 0 <= index < len(controls):
+        raise ValueError(f"point {index} is outside the {len(controls)} points")
+    low = max(index - 1, 0)
+    high = min(index + 1, len(controls) - 1)
+    return (frequencies[high] - frequencies[low]) / (controls[high] - controls[low])
+
+
+def gain_ratio(gains):
+    """Largest over least magnitude of the local gains."""
+    if len(gains) == 0:
+        raise ValueError("no gains given")
+    _finite(gains, "gains")
+    magnitudes = [abs(gain) for gain in gains]
+    if min(magnitudes) == 0:
+        raise ValueError("a local gain is zero")
+    return max(magnitudes) / min(magnitudes)
+
+
+def overlap_with_silent_pct(bands):
+    """Least overlap of adjacent bands, where None stands for a silent band and overlaps nothing."""
+    if len(bands) < 2:
+        raise ValueError(f"{len(bands)} bands given, at least 2 are needed")
+    overlaps = []
+    for pair in zip(bands, bands[1:]):
+        if pair[0] is None or pair[1] is None:
+            overlaps.append(0.0)
+        else:
+            overlaps.append(band_overlap_pct(list(pair)))
+    return min(overlaps)
+
+
+def slope(times, values, start, stop):
+    """Least-squares slope of values between start and stop."""
+    _check_waveform(times, values)
+    _finite([start, stop], "window")
+    first = bisect.bisect_left(times, start)
+    last = bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise ValueError(f"fewer than 2 samples between {start} and {stop}")
+    window = times[first:last]
+    samples = values[first:last]
+    mean_time = sum(window) / len(window)
+    average = sum(samples) / len(samples)
+    spread = sum((moment - mean_time) ** 2 for moment in window)
+    return sum((moment - mean_time) * (sample - average) for moment, sample in zip(window, samples)) / spread

@@ -1,12 +1,15 @@
 """Oscillator decks shared by the vco and loop benches: the vco with bias and loaded phase buffers."""
 import os
 
-from ngspice_run import ROOT, need, run
+from ngspice_run import ROOT, BenchError, need, read_columns, run
 
 TARGET_AMPLITUDE = 0.200
 AMPLITUDE_CODE = 4
 LANE_LOAD = "INVx4_ASAP7_75t_R"
 KIT_CELLS = [LANE_LOAD]
+BAND_STOP_NS = 36
+BAND_WINDOW_NS = 8
+WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
 
 def hold_source(vdd, hold=False, hold_ns=3):
@@ -20,7 +23,7 @@ def bits(value, width, vdd):
     return [vdd * ((value >> k) & 1) for k in range(width)]
 
 
-def bias_point(folder, header, netlist, vdd):
+def bias_point(folder, header, netlist, vdd, step_ps=5):
     """vbn and vbp of the bias cell after it has started, from a short transient of the cell alone."""
     workdir = os.path.join(folder, "bias_point")
     os.makedirs(workdir, exist_ok=True)
@@ -32,7 +35,7 @@ venable en 0 pwl(0 0 1n 0 1.05n {vdd})
 Xbias en vbn vbp vdd 0 bias
 Nload_n 0 vbn 0 0 nmos_lvt nfin=60 l=40n
 Nload_p vdd vbp vdd vdd pmos_lvt nfin=60 l=40n
-.tran 5p 60n 0 5p uic
+.tran {step_ps}p 60n 0 {step_ps}p uic
 .control
 run
 meas tran vbn_final avg v(vbn) from=50n to=60n
@@ -103,3 +106,24 @@ def read_run(columns, start):
     period = measure.mean_period(times, [p - m for p, m in zip(plus, minus)], 0.0, skip=1)
     amplitude = measure.diff_amplitude(times, plus, minus, start)
     return 1.0 / period, amplitude, sum(vtail) / len(vtail), times, vtail
+
+
+def waveform_run(folder, name, stop_ns, **settings):
+    """Runs one oscillator deck in its own folder and returns its wrdata columns (o0, o3, vtail)."""
+    header, netlist, kit, vdd, bias = settings.pop("context")
+    workdir = os.path.join(folder, name)
+    os.makedirs(workdir, exist_ok=True)
+    waveform = os.path.join(workdir, "wave.txt")
+    deck = frequency_run(header, netlist, kit, vdd, bias=bias, stop_ns=stop_ns, waveform=waveform, **settings)
+    values = run(workdir, name, deck)
+    need(values, "supply", name)
+    return read_columns(waveform, name)
+
+
+def oscillator_run(folder, name, stop_ns, window_ns=10, **settings):
+    """Runs one oscillator deck and returns (frequency, amplitude, vtail, times, vtail trace)."""
+    columns = waveform_run(folder, name, stop_ns, window_ns=window_ns, **settings)
+    try:
+        return read_run(columns, stop_ns * 1e-9 - window_ns * 1e-9)
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")

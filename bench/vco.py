@@ -1,66 +1,203 @@
-"""vco bench: every band at both ends of the vctrl window, the start from either rail, and the tail's pull."""
+"""vco bench: every band at five vctrl points with the amplitude loop running, the start from either rail,
+the headroom with vtail at vdd, the tail's pull and the loop's chatter, all through bench/vco.sp."""
 import concurrent.futures
 import os
+import subprocess
 import sys
 import time
 
 import measure
 import oscillator
-from ngspice_run import BenchError, collect, corner_value, environment, kit_cells, need, read_columns, report, run
+from ngspice_run import (FAILURES, OSDI, ROOT, RUNNING, VALUE, BenchError, collect, corner_value, environment,
+                         kit_cells, need, read_columns, report, run)
 
-WINDOW = (0.25, 0.45)
-BAND_STOP_NS = 36
-BAND_WINDOW_NS = 8
-START_STOP_NS = 300
-WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
+# the loop bench takes its oscillator runs from here
+from oscillator import BAND_STOP_NS, BAND_WINDOW_NS, WORKERS, oscillator_run  # noqa: F401
+
+DECK = os.path.join(ROOT, "bench", "vco.sp")
+PARENT = os.path.join(ROOT, "spice", "vco.sp")
+POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
+VMID = 0.35
+TARGET = oscillator.TARGET_AMPLITUDE
+STEP_PS = 2.5
+SILENT_V = 0.020
+
+# staircase timing (ns)
+HOLD_NS = 2.0
+SETTLE_NS = 2.0
+RETRY_SETTLE_NS = 8.0
+MEASURE_NS = 2.0
+DRIFT_V = 0.0025
+
+# start from a rail
+START_LIMIT_NS = 400
+START_CHECK_NS = 10
+START_SPAN_NS = 30
+START_WINDOW_NS = 2
+TOLERANCE = 0.08
+
+HEADROOM_NS = 4.0
+PULL_V = 0.010
+PULL_NS = 5.0
+CHATTER_NS = 30.0
+CHATTER_FROM_NS = 10.0
+TIMEOUT_S = 3600
 
 
-MAX_STEP_PS = 5
+class Context:
+    def __init__(self, folder, header, netlist, kit, vdd, bias):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.kit = kit
+        self.vdd = vdd
+        self.bias = bias
 
 
-def step_ps(band):
-    """Near 50 steps a cycle at the band's top frequency, never over 5 ps."""
-    if band >= 13:
-        return 2.5
-    return 4 if band >= 9 else MAX_STEP_PS
+def staircase(levels, first_ns, level_ns):
+    """PWL text for vctrl holding each level in turn, and each level's (begin, end) in ns."""
+    windows = []
+    points = []
+    begin = 0.0
+    for index, level in enumerate(levels):
+        end = begin + (first_ns if index == 0 else level_ns)
+        points.append(f"{begin if index == 0 else begin + 0.02:.3f}n {level}")
+        points.append(f"{end:.3f}n {level}")
+        windows.append((begin, end))
+        begin = end
+    return "pwl(" + " ".join(points) + ")", windows
 
 
-def waveform_run(folder, name, stop_ns, **settings):
-    """Runs one oscillator deck in its own folder and returns its wrdata columns (o0, o3, vtail)."""
-    header, netlist, kit, vdd, bias = settings.pop("context")
-    workdir = os.path.join(folder, name)
+def settings(context, name, band, vtail, stop_ns, levels=(VMID,), release_ns=HOLD_NS, step_ps=STEP_PS,
+             first_ns=None, level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0):
+    """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
+    source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
+    text = f"""* {name}
+.include {context.header}
+.include {context.netlist}
+.include {context.kit}
+.include {PARENT}
+.param band={band} vtail_start={vtail:.5f} release={release_ns}n
+.param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
+.param step={step_ps}p stop={stop_ns}n record={record_ns}n
+.param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
+vcontrol vctrl 0 {source}
+.control
+set wavefile=wave.txt
+.endc
+"""
+    return text, windows
+
+
+def spice(context, name, band, vtail, stop_ns, **options):
+    """Writes run.sp for one run of bench/vco.sp, runs it and returns (columns, level windows in ns)."""
+    workdir = os.path.join(context.folder, name)
     os.makedirs(workdir, exist_ok=True)
-    waveform = os.path.join(workdir, "wave.txt")
-    deck = oscillator.frequency_run(header, netlist, kit, vdd, bias=bias, stop_ns=stop_ns, waveform=waveform,
-                                    **settings)
-    values = run(workdir, name, deck)
+    text, windows = settings(context, name, band, vtail, stop_ns, **options)
+    early = options.get("settle_every_ns", 0.0) > 0
+    with open(os.path.join(workdir, "run.sp"), "w") as out:
+        out.write(text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as init:
+        init.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {OSDI}\n")
+
+    log_path = os.path.join(workdir, "vco.log")
+    wave = os.path.join(workdir, "wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    process = subprocess.Popen(["ngspice", "-b", DECK], cwd=workdir, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    RUNNING.add(process)
+    try:
+        log, _ = process.communicate(timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise BenchError(f"run {name}: ngspice passed its {TIMEOUT_S} s limit")
+    finally:
+        RUNNING.discard(process)
+    with open(log_path, "w") as out:
+        out.write(log)
+    if process.returncode != 0:
+        raise BenchError(f"run {name}: ngspice exited with {process.returncode}, see {log_path}")
+
+    # a start run's own pauses print "simulation interrupted"
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("warning") or "unrecognized parameter" in lowered:
+            continue
+        if early and "simulation interrupted" in lowered:
+            continue
+        if any(word in lowered for word in FAILURES):
+            raise BenchError(f"run {name}: '{line.strip()}' in {log_path}")
+    values = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
     need(values, "supply", name)
-    return read_columns(waveform, name)
+    columns = read_columns(wave, name)
+    if len(columns) != 6:
+        raise BenchError(f"run {name}: {wave} holds {len(columns)} columns, 6 are expected")
+    return columns, windows
 
 
-def oscillator_run(folder, name, stop_ns, window_ns=10, **settings):
-    """Runs one oscillator deck and returns (frequency, amplitude, vtail, times, vtail trace)."""
-    columns = waveform_run(folder, name, stop_ns, window_ns=window_ns, **settings)
+def point(name, columns, begin_ns, end_ns):
+    """Frequency (None when silent), amplitude, mean vtail and vtail's drift over one window."""
+    times, plus, minus, vtail = columns[0], columns[1], columns[3], columns[5]
+    begin, end = begin_ns * 1e-9, min(end_ns * 1e-9, times[-1])
     try:
-        return oscillator.read_run(columns, stop_ns * 1e-9 - window_ns * 1e-9)
+        frequency, amplitude = measure.oscillation(times, plus, minus, begin, end, SILENT_V)
+        level = measure.mean_value(times, vtail, begin, end)
+        drift = measure.slope(times, vtail, begin, end) * (end - begin)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
+    return frequency, amplitude, level, drift
 
 
-def start_run(folder, name, context, band, vtail):
-    """Start from a preset vtail: time until the amplitude stays within 8% and the final amplitude.
+def band_run(context, band, vtail, settle_ns, step_ps=STEP_PS, tag=""):
+    """One band at the five points as a staircase, each level measured over its last MEASURE_NS."""
+    first = HOLD_NS + settle_ns + MEASURE_NS
+    level = settle_ns + MEASURE_NS
+    stop = first + level * (len(POINTS) - 1)
+    name = f"band{band}{tag}"
+    columns, windows = spice(context, name, band, vtail, stop, levels=POINTS, step_ps=step_ps, first_ns=first,
+                             level_ns=level)
+    return [point(name, columns, end - MEASURE_NS, end) for _, end in windows]
 
-    The step is up to twice the band runs' (about 25 points a cycle), which reads a peak at most 1% low.
-    """
-    columns = waveform_run(folder, name, START_STOP_NS, context=context, band=band, vctrl=0.35, vtail=vtail,
-                           step_ps=min(2 * step_ps(band), MAX_STEP_PS), window_ns=START_STOP_NS)
-    times, plus, minus = (columns[index] for index in (0, 1, 3))
+
+def settled(results):
+    """A level has settled when vtail drifts less than DRIFT_V over its measuring window."""
+    return all(abs(result[3]) <= DRIFT_V for result in results)
+
+
+def settled_band(context, band, vtail):
+    """A band's points, rerun once with longer levels from its own first vtail when a level had not settled."""
+    results = band_run(context, band, vtail, SETTLE_NS)
+    if settled(results):
+        return results, True, SETTLE_NS, vtail
+    preset = results[0][2]
+    results = band_run(context, band, preset, RETRY_SETTLE_NS, tag="_long")
+    return results, settled(results), RETRY_SETTLE_NS, preset
+
+
+def start_run(context, band, vtail, label):
+    """Start from a preset vtail with the loop running, ended once the amplitude has settled."""
+    name = f"start_band{band}_{label}"
+    columns, _ = spice(context, name, band, vtail, START_LIMIT_NS, settle_every_ns=START_CHECK_NS,
+                       settle_span_ns=START_SPAN_NS)
+    times, plus, minus = columns[0], columns[1], columns[3]
+    end = times[-1]
     try:
-        settled = measure.amplitude_settle_time(times, plus, minus, oscillator.TARGET_AMPLITUDE, 0.08, 2e-9)
-        amplitude = measure.diff_amplitude(times, plus, minus, times[-1] - 20e-9)
-    except ValueError as error:
-        raise BenchError(f"run {name}: {error}")
-    return settled, amplitude
+        settled = measure.amplitude_settle_time(times, plus, minus, TARGET, TOLERANCE, START_WINDOW_NS * 1e-9)
+    except ValueError:
+        settled = None
+    _, amplitude, final, _ = point(name, columns, end * 1e9 - 10, end * 1e9 + 1)
+    return {"settled": settled, "end": end, "amplitude": amplitude, "vtail": final}
+
+
+def held_run(context, name, band, vctrl, vtail, stop_ns):
+    """vtail held at its preset for the whole run, measured over the last MEASURE_NS."""
+    columns, _ = spice(context, name, band, vtail, stop_ns, levels=(vctrl,), release_ns=stop_ns + 1)
+    return point(name, columns, stop_ns - MEASURE_NS, stop_ns)
 
 
 def hold_droop(folder, header, netlist, vdd, cscale):
@@ -94,85 +231,180 @@ print leak_low leak_high
     return leakage * 100e-6 / (2e-12 * cscale)
 
 
-def main():
+def amplitude_error(amplitude):
+    return abs(amplitude / TARGET - 1) * 100
+
+
+def sweep(context, pool, starts):
+    """Every band's points with presets between the settled vtail of bands 0 and 15 from the vdd starts."""
+    low, high = starts[0], starts[15]
+    jobs = {}
+    for band in range(16):
+        vtail = low["vtail"] + (high["vtail"] - low["vtail"]) * band / 15
+        jobs[band] = pool.submit(settled_band, context, band, vtail)
+    return collect(jobs)
+
+
+def setup():
     started = time.process_time()
     header, netlist, folder = environment()
     vdd = corner_value("vdd")
     kit = kit_cells(folder, oscillator.KIT_CELLS)
-    context = (header, netlist, kit, vdd, oscillator.bias_point(folder, header, netlist, vdd))
+    bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=STEP_PS)
+    return started, Context(folder, header, netlist, kit, vdd, bias)
 
-    # amplitude loop settles once, then presets every band
-    _, _, vtail_settled, _, _ = oscillator_run(folder, "settle", 60, context=context, band=8, vctrl=0.35,
-                                               vtail=0.5, step_ps=4)
 
-    jobs = {}
+def nearest_point(bands, frequency):
+    """(band, point index) of the oscillating point nearest a frequency."""
+    candidates = [(band, index) for band, results in bands.items() for index, result in enumerate(results[0])
+                  if result[0] is not None]
+    if not candidates:
+        raise BenchError("every band point is silent, so no point is near 5 GHz")
+    return min(candidates, key=lambda key: abs(bands[key[0]][0][key[1]][0] - frequency))
+
+
+def cpu_seconds(started):
+    children = os.times()
+    return time.process_time() - started + children.children_user + children.children_system
+
+
+def step_check():
+    started, context = setup()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        for band in range(16):
-            for vctrl in WINDOW:
-                name = f"band{band}_v{int(vctrl * 100)}"
-                jobs[(band, vctrl)] = pool.submit(oscillator_run, folder, name, BAND_STOP_NS,
-                                                  window_ns=BAND_WINDOW_NS, context=context,
-                                                  band=band, vctrl=vctrl, vtail=vtail_settled,
-                                                  step_ps=step_ps(band))
-        starts = {}
-        for band in (0, 15):
-            for label, vtail in (("zero", 0.0), ("vdd", vdd)):
-                name = f"start_band{band}_{label}"
-                starts[name] = pool.submit(start_run, folder, name, context, band, vtail)
-        results = collect(jobs)
-        start_results = collect(starts)
+        starts = collect({band: pool.submit(start_run, context, band, context.vdd, "vdd") for band in (0, 15)})
+        bands = sweep(context, pool, starts)
+    centre, _ = nearest_point(bands, 5e9)
+    normal = bands[centre][0]
+    _, _, settle_ns, preset = bands[centre]
+    half = band_run(context, centre, preset, settle_ns, step_ps=STEP_PS / 2, tag="_half_step")
+    frequency_shifts = []
+    amplitude_shifts = []
+    for index, (coarse, fine) in enumerate(zip(normal, half)):
+        if coarse[0] is None or fine[0] is None:
+            raise BenchError(f"run band{centre}_half_step: point {POINTS[index]} V is silent at one of the steps")
+        frequency_shifts.append(abs(fine[0] / coarse[0] - 1) * 100)
+        amplitude_shifts.append(abs(fine[1] / coarse[1] - 1) * 100)
+    report("centre_band", centre)
+    report("step_shift_pct", measure.worst(frequency_shifts, "max"))
+    report("step_amp_shift_pct", measure.worst(amplitude_shifts, "max"))
+    report("cpu_s", cpu_seconds(started))
 
-    bands = []
-    amplitude_errors = []
-    with open(os.path.join(folder, "tuning.csv"), "w") as table:
-        table.write("band,vctrl,frequency_ghz,amplitude_mv,vtail_v\n")
-        for band in range(16):
-            low, high = (results[(band, vctrl)] for vctrl in WINDOW)
-            bands.append((low[0], high[0]))
-            for vctrl in WINDOW:
-                frequency, amplitude, vtail, _, _ = results[(band, vctrl)]
-                amplitude_errors.append(abs(amplitude / oscillator.TARGET_AMPLITUDE - 1) * 100)
-                table.write(f"{band},{vctrl},{frequency / 1e9:.4f},{amplitude * 1e3:.1f},{vtail:.4f}\n")
-    frequencies = [f for pair in bands for f in pair]
-    start_errors = [abs(result[1] / oscillator.TARGET_AMPLITUDE - 1) * 100 for result in start_results.values()]
-    start_time = max(result[0] for result in start_results.values())
-    droop = hold_droop(folder, header, netlist, vdd, corner_value("cscale"))
 
-    # tail pull and chatter in the band nearest 5 GHz
-    centre = min(range(16), key=lambda band: abs(sum(bands[band]) / 2 - 5e9))
-    pulls = []
-    for offset in (-0.01, 0.01):
-        frequency, _, _, _, _ = oscillator_run(folder, f"pull{'up' if offset > 0 else 'down'}", 15, window_ns=8,
-                                               context=context, band=centre, vctrl=0.35,
-                                               vtail=vtail_settled + offset, hold=True, step_ps=3)
-        pulls.append(frequency)
-    kvtail = (pulls[1] - pulls[0]) / 0.02
-    _, _, _, times, vtail_trace = oscillator_run(folder, "chatter", 90, window_ns=40, context=context,
-                                                 band=centre, vctrl=0.35, vtail=vtail_settled, step_ps=3)
+def main():
+    started, context = setup()
+    vdd = context.vdd
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        # the vdd starts settle first and preset the band runs
+        from_vdd = {band: pool.submit(start_run, context, band, vdd, "vdd") for band in (0, 15)}
+        from_zero = {band: pool.submit(start_run, context, band, 0.0, "zero") for band in (0, 15)}
+        from_vdd = collect(from_vdd)
+        bands = sweep(context, pool, from_vdd)
+        from_zero = collect(from_zero)
+
+        # tuning table and band figures
+        frequencies = []
+        amplitude_errors = []
+        ranges = []
+        vtails = []
+        ratios = []
+        unsettled = 0
+        with open(os.path.join(context.folder, "tuning.csv"), "w") as table:
+            table.write("band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n")
+            for band in range(16):
+                results, steady, _, _ = bands[band]
+                if not steady:
+                    unsettled += 1
+                found = []
+                for vctrl, (frequency, amplitude, vtail, _) in zip(POINTS, results):
+                    amplitude_errors.append(amplitude_error(amplitude))
+                    vtails.append(vtail)
+                    shown = "" if frequency is None else f"{frequency / 1e9:.4f}"
+                    table.write(f"{band},{vctrl},{shown},{amplitude * 1e3:.1f},{vtail:.4f}\n")
+                    if frequency is not None:
+                        found.append((vctrl, frequency))
+                frequencies += [frequency for _, frequency in found]
+                ranges.append((min(f for _, f in found), max(f for _, f in found)) if len(found) >= 2 else None)
+                if len(found) == len(POINTS):
+                    gains = measure.local_gains([v for v, _ in found], [f for _, f in found])
+                    try:
+                        ratios.append(measure.gain_ratio(gains))
+                    except ValueError as error:
+                        raise BenchError(f"run band{band}: {error}")
+
+        # headroom with vtail held at vdd, each band at its fastest point
+        headroom_jobs = {}
+        for band in range(16):
+            results = bands[band][0]
+            fastest = max(range(len(POINTS)), key=lambda index: results[index][0] or 0)
+            headroom_jobs[band] = pool.submit(held_run, context, f"headroom_band{band}", band, POINTS[fastest], vdd,
+                                              HEADROOM_NS)
+
+        # tail pull and chatter at the point nearest 5 GHz
+        centre, index = nearest_point(bands, 5e9)
+        results = bands[centre][0]
+        vtail = results[index][2]
+        pull_jobs = {offset: pool.submit(held_run, context, f"pull_{'up' if offset > 0 else 'down'}", centre,
+                                         POINTS[index], vtail + offset, PULL_NS) for offset in (-PULL_V, PULL_V)}
+        chatter_job = pool.submit(spice, context, "chatter", centre, vtail, CHATTER_NS, levels=(POINTS[index],))
+        headroom = collect(headroom_jobs)
+        pulls = collect(pull_jobs)
+        chatter_columns, _ = collect({"chatter": chatter_job})["chatter"]
+
+    for offset, result in pulls.items():
+        if result[0] is None:
+            raise BenchError(f"run pull_{'up' if offset > 0 else 'down'}: the ring is silent")
+    kvtail = (pulls[PULL_V][0] - pulls[-PULL_V][0]) / (2 * PULL_V)
+    oscillating = [(v, result[0]) for v, result in zip(POINTS, results) if result[0] is not None]
+    position = [v for v, _ in oscillating].index(POINTS[index])
     try:
-        ripple_frequency, ripple = measure.tone(times, vtail_trace, times[0], times[-1])
+        kvco = measure.gain_at([v for v, _ in oscillating], [f for _, f in oscillating], position)
+    except ValueError as error:
+        raise BenchError(f"run band{centre}: {error}")
+    times, trace = chatter_columns[0], chatter_columns[5]
+    try:
+        ripple_frequency, ripple = measure.tone(times, trace, CHATTER_FROM_NS * 1e-9, times[-1])
         spur = measure.fm_spur_dbc(kvtail, ripple, ripple_frequency)
     except ValueError as error:
         raise BenchError(f"run chatter: {error}")
+    droop = hold_droop(context.folder, context.header, context.netlist, vdd, corner_value("cscale"))
 
-    report("fmin_ghz", measure.worst(frequencies, "min") / 1e9)
-    report("fmax_ghz", measure.worst(frequencies, "max") / 1e9)
-    report("overlap_min_pct", measure.band_overlap_pct(bands))
+    start_errors = [amplitude_error(result["amplitude"]) for result in list(from_zero.values())
+                    + list(from_vdd.values())]
+    start_times = [result["end"] if result["settled"] is None else result["settled"]
+                   for result in list(from_zero.values()) + list(from_vdd.values())]
+    start_unsettled = sum(result["settled"] is None for result in list(from_zero.values()) + list(from_vdd.values()))
+
+    if frequencies:
+        report("fmin_ghz", measure.worst(frequencies, "min") / 1e9)
+        report("fmax_ghz", measure.worst(frequencies, "max") / 1e9)
+    report("overlap_min_pct", measure.overlap_with_silent_pct(ranges))
     report("amp_err_pct", measure.worst(amplitude_errors + start_errors, "max"))
-    report("start_amp_err_pct", measure.worst(start_errors, "max"))
-    report("start_ns", start_time * 1e9)
-    report("vtail_droop_mv", droop * 1e3)
+    if ratios:
+        report("kvco_ratio", measure.worst(ratios, "max"))
+    report("kvtail_ratio", abs(kvtail / kvco))
     report("kvtail_ghz_per_v", kvtail / 1e9)
+    report("kvco_centre_ghz_per_v", kvco / 1e9)
+    report("headroom_mv", measure.worst([result[1] for result in headroom.values()], "min") * 1e3)
+    report("vtail_margin_v", vdd - measure.worst(vtails, "max"))
+    report("start_ns", measure.worst(start_times, "max") * 1e9)
+    report("start_amp_err_pct", measure.worst(start_errors, "max"))
+    report("start_unsettled", start_unsettled)
     report("chatter_spur_dbc", spur)
     report("chatter_mhz", ripple_frequency / 1e6)
     report("vtail_ripple_mv", 2 * ripple * 1e3)
+    report("vtail_droop_mv", droop * 1e3)
     report("centre_band", centre)
-    children = os.times()
-    report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
+    report("centre_vctrl_v", POINTS[index])
+    report("silent_points", sum(error == 100 for error in amplitude_errors))
+    report("unsettled_bands", unsettled)
+    report("cpu_s", cpu_seconds(started))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if os.environ.get("VCO_STEP_CHECK") == "1":
+            step_check()
+        else:
+            main()
     except BenchError as error:
         sys.exit(f"vco bench: {error}")

@@ -175,3 +175,57 @@ def test_read_columns_fails_on_missing_and_garbled_files(tmp_path):
     empty.write_text("")
     with pytest.raises(ngspice_run.BenchError):
         ngspice_run.read_columns(str(empty), "x")
+
+
+# vco bench deck settings
+
+import re  # noqa: E402
+
+import vco  # noqa: E402
+
+
+def pwl_points(text):
+    body = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    return [(float(body[k][:-1]), float(body[k + 1])) for k in range(0, len(body), 2)]
+
+
+def test_staircase_holds_each_level_in_its_window():
+    source, windows = vco.staircase((0.25, 0.30, 0.35), 5.0, 3.0)
+    assert windows == [(0.0, 5.0), (5.0, 8.0), (8.0, 11.0)]
+    points = pwl_points(source)
+    times = [moment for moment, _ in points]
+    assert times == sorted(times)
+    for (begin, end), level in zip(windows, (0.25, 0.30, 0.35)):
+        inside = [value for moment, value in points if begin + 0.02 <= moment <= end]
+        assert inside and all(value == level for value in inside)
+
+
+class FakeContext:
+    header = "/corner/header.spice"
+    netlist = "/corner/cells.spice"
+    kit = "/corner/kitcells.sp"
+    bias = (0.37, 0.29)
+
+
+def test_settings_give_every_parameter_the_deck_reads():
+    text, windows = vco.settings(FakeContext(), "band3", 3, 0.51, 13.0, levels=vco.POINTS, first_ns=5.0,
+                                 level_ns=2.0)
+    with open(vco.DECK) as deck:
+        body = deck.read()
+    expressions = " ".join(re.findall(r"\{([^}]*)\}", body))
+    used = set(re.findall(r"(?<![0-9.])\b([a-z_][a-z_0-9]*)", expressions)) - {"floor", "abs"}
+    defined = set(re.findall(r"^\.param (\w+) =", body, re.MULTILINE))
+    given = set(re.findall(r"\b(\w+)=", " ".join(line for line in text.splitlines() if line.startswith(".param"))))
+    assert defined == {"bit0", "bit1", "bit2", "bit3"}
+    assert used - defined - {"vdd"} == given
+    assert ".param band=3 " in text
+    assert windows[-1] == (11.0, 13.0)
+    assert "vcontrol vctrl 0 pwl(" in text
+    assert "set wavefile=" in text
+
+
+def test_settled_needs_every_level_still():
+    still = [(5e9, 0.2, 0.5, 0.001), (5.1e9, 0.2, 0.5, -0.002)]
+    drifting = still + [(5.2e9, 0.19, 0.49, -0.004)]
+    assert vco.settled(still)
+    assert not vco.settled(drifting)

@@ -493,3 +493,175 @@ def test_settle_time_rejects_garbled_input():
         measure.amplitude_settle_time(times, plus, plus, 0.2, 0.08, 20 * NS)
     with pytest.raises(ValueError):
         measure.amplitude_settle_time([], [], [], 0.2, 0.08, 2 * NS)
+
+
+# oscillation in one window
+
+def differential_pair(frequency, amplitude, common=0.5):
+    """plus and minus of a differential sine whose difference peaks at amplitude."""
+    return sine(frequency, amplitude / 2, common), sine(frequency, -amplitude / 2, common)
+
+
+def window_of(frequency, amplitude, stop=2 * NS, step=2.5 * PS):
+    count = int(round(stop / step)) + 1
+    plus, minus = differential_pair(frequency, amplitude)
+    times, high = sampled(plus, 0, stop, count)
+    _, low = sampled(minus, 0, stop, count)
+    return times, high, low
+
+
+def test_oscillation_of_a_known_sine():
+    times, plus, minus = window_of(4.3e9, 0.2)
+    frequency, amplitude = measure.oscillation(times, plus, minus, 0, 2 * NS, 0.02)
+    assert frequency == pytest.approx(4.3e9, rel=2e-3)
+    assert amplitude == pytest.approx(0.2, rel=5e-3)
+
+
+def test_oscillation_tells_frequency_and_amplitude_apart():
+    times, plus, minus = window_of(1.7e9, 0.1)
+    frequency, amplitude = measure.oscillation(times, plus, minus, 0, 2 * NS, 0.02)
+    assert frequency == pytest.approx(1.7e9, rel=2e-3)
+    assert amplitude == pytest.approx(0.1, rel=5e-3)
+
+
+def test_oscillation_with_swapped_sides_reads_the_same():
+    times, plus, minus = window_of(5e9, 0.2)
+    straight = measure.oscillation(times, plus, minus, 0, 2 * NS, 0.02)
+    swapped = measure.oscillation(times, minus, plus, 0, 2 * NS, 0.02)
+    assert swapped[0] == pytest.approx(straight[0], rel=2e-3)
+    assert swapped[1] == pytest.approx(straight[1], rel=2e-3)
+
+
+def test_oscillation_reads_only_its_window():
+    times, plus = sampled(lambda moment: 0.5 + (0.1 if moment < 2 * NS else 0.05)
+                          * math.sin(2 * math.pi * 5e9 * moment), 0, 4 * NS, 1601)
+    minus = [1.0 - value for value in plus]
+    _, early = measure.oscillation(times, plus, minus, 0, 2 * NS, 0.02)
+    _, late = measure.oscillation(times, plus, minus, 2 * NS, 4 * NS, 0.02)
+    assert early == pytest.approx(0.2, rel=0.01)
+    assert late == pytest.approx(0.1, rel=0.01)
+
+
+def test_a_silent_ring_has_no_frequency_and_zero_amplitude():
+    times, plus, minus = window_of(5e9, 0.01)
+    assert measure.oscillation(times, plus, minus, 0, 2 * NS, 0.02) == (None, 0.0)
+    flat = [0.7] * len(times)
+    assert measure.oscillation(times, flat, flat, 0, 2 * NS, 0.02) == (None, 0.0)
+
+
+def test_oscillation_rejects_garbled_input():
+    times, plus, minus = window_of(5e9, 0.2)
+    with pytest.raises(ValueError):
+        measure.oscillation(times, plus, minus[:-1], 0, 2 * NS, 0.02)
+    with pytest.raises(ValueError):
+        measure.oscillation(times, plus, [NAN] * len(minus), 0, 2 * NS, 0.02)
+    with pytest.raises(ValueError):
+        measure.oscillation(times, plus, minus, 2 * NS, 1 * NS, 0.02)
+    with pytest.raises(ValueError):
+        measure.oscillation(times, plus, minus, 5 * NS, 6 * NS, 0.02)
+    with pytest.raises(ValueError):
+        measure.oscillation(times, plus, minus, 0, 2 * NS, 0)
+
+
+def test_oscillation_needs_a_full_cycle():
+    times, plus, minus = window_of(0.3e9, 0.2)
+    with pytest.raises(ValueError):
+        measure.oscillation(times, plus, minus, 0, 2 * NS, 0.02)
+
+
+# mean and slope of a trace
+
+def test_mean_value_of_a_ramp_and_a_step():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.mean_value(times, [0.0, 1.0, 2.0, 3.0, 4.0], 1.0, 3.0) == pytest.approx(2.0)
+    assert measure.mean_value(times, [0.0, 0.0, 1.0, 1.0, 1.0], 0.5, 3.5) == pytest.approx(2.0 / 3.0)
+
+
+def test_mean_value_rejects_a_window_outside_the_trace():
+    with pytest.raises(ValueError):
+        measure.mean_value([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+    with pytest.raises(ValueError):
+        measure.mean_value([0.0, 1.0], [0.0, 1.0], 0.8, 0.2)
+    with pytest.raises(ValueError):
+        measure.mean_value([0.0, 1.0], [0.0, NAN], 0.0, 1.0)
+
+
+def test_slope_of_rising_and_falling_ramps():
+    times = [index * 0.1 for index in range(11)]
+    assert measure.slope(times, [0.5 + 2.0 * moment for moment in times], 0.0, 1.0) == pytest.approx(2.0)
+    assert measure.slope(times, [0.5 - 3.0 * moment for moment in times], 0.2, 0.8) == pytest.approx(-3.0)
+
+
+def test_slope_rejects_short_and_garbled_traces():
+    with pytest.raises(ValueError):
+        measure.slope([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 0.5, 0.9)
+    with pytest.raises(ValueError):
+        measure.slope([0.0, 1.0, 2.0], [0.0, NAN, 2.0], 0.0, 2.0)
+
+
+# local gain of a band
+
+# a band read at 0.25 to 0.45 V: slopes 4, 6, 8 and 2 GHz/V
+BAND_CONTROLS = [0.25, 0.30, 0.35, 0.40, 0.45]
+BAND_FREQUENCIES = [4.0e9, 4.2e9, 4.5e9, 4.9e9, 5.0e9]
+
+
+def test_local_gains_from_a_known_table():
+    gains = measure.local_gains(BAND_CONTROLS, BAND_FREQUENCIES)
+    assert gains == pytest.approx([4e9, 6e9, 8e9, 2e9])
+    assert measure.gain_ratio(gains) == pytest.approx(4.0)
+
+
+def test_gain_at_a_point_spans_its_neighbours():
+    assert measure.gain_at(BAND_CONTROLS, BAND_FREQUENCIES, 2) == pytest.approx(7e9)
+    assert measure.gain_at(BAND_CONTROLS, BAND_FREQUENCIES, 0) == pytest.approx(4e9)
+    assert measure.gain_at(BAND_CONTROLS, BAND_FREQUENCIES, 4) == pytest.approx(2e9)
+
+
+def test_gain_ratio_in_either_order_and_sign():
+    assert measure.gain_ratio([2e9, 8e9, 4e9]) == pytest.approx(4.0)
+    assert measure.gain_ratio([8e9, 4e9, 2e9]) == pytest.approx(4.0)
+    assert measure.gain_ratio([-2e9, -8e9]) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("controls, frequencies", [
+    ([0.25, 0.30], [4e9]),
+    ([0.25], [4e9]),
+    ([0.30, 0.25], [4e9, 4.2e9]),
+    ([0.25, 0.25], [4e9, 4.2e9]),
+    ([0.25, 0.30], [4e9, NAN]),
+])
+def test_local_gains_reject_bad_tables(controls, frequencies):
+    with pytest.raises(ValueError):
+        measure.local_gains(controls, frequencies)
+
+
+def test_gain_at_and_ratio_reject_bad_input():
+    with pytest.raises(ValueError):
+        measure.gain_at(BAND_CONTROLS, BAND_FREQUENCIES, 5)
+    with pytest.raises(ValueError):
+        measure.gain_ratio([])
+    with pytest.raises(ValueError):
+        measure.gain_ratio([1e9, 0.0])
+
+
+# overlap with silent bands
+
+def test_overlap_with_a_silent_neighbour_is_zero():
+    bands = [(1.0, 2.0), (1.8, 3.0), None, (3.5, 4.5)]
+    assert measure.overlap_with_silent_pct(bands) == 0.0
+    assert measure.overlap_with_silent_pct(bands[:2]) == pytest.approx(20.0)
+
+
+def test_overlap_with_silent_picks_the_least_in_either_order():
+    rising = [(1.0, 2.0), (1.8, 3.0), (2.5, 4.0)]
+    falling = [(2.5, 4.0), (1.8, 3.0), (1.0, 2.0)]
+    assert measure.overlap_with_silent_pct(rising) == pytest.approx(20.0)
+    assert measure.overlap_with_silent_pct(falling) == pytest.approx(20.0)
+
+
+def test_overlap_with_silent_rejects_bad_bands():
+    with pytest.raises(ValueError):
+        measure.overlap_with_silent_pct([(1.0, 2.0)])
+    with pytest.raises(ValueError):
+        measure.overlap_with_silent_pct([(2.0, 1.0), (1.5, 3.0)])
