@@ -23,24 +23,25 @@ STEP_PS = 2.5
 SILENT_V = 0.020
 
 # staircase timing (ns)
+# the loop swings vtail about 12 mV and back within 16 ns of its release, whatever the preset
 HOLD_NS = 2.0
-SETTLE_NS = 2.0
-RETRY_SETTLE_NS = 8.0
+FIRST_SETTLE_NS = 16.0
+SETTLE_NS = 3.0
 MEASURE_NS = 2.0
 DRIFT_V = 0.0025
 
 # start from a rail
 START_LIMIT_NS = 400
 START_CHECK_NS = 10
-START_SPAN_NS = 30
+START_SPAN_NS = 20
 START_WINDOW_NS = 2
 TOLERANCE = 0.08
 
-HEADROOM_NS = 4.0
+HEADROOM_NS = 6.0
 PULL_V = 0.010
 PULL_NS = 5.0
-CHATTER_NS = 30.0
-CHATTER_FROM_NS = 10.0
+CHATTER_NS = 40.0
+CHATTER_FROM_NS = 20.0
 TIMEOUT_S = 3600
 
 
@@ -153,10 +154,10 @@ def point(name, columns, begin_ns, end_ns):
     return frequency, amplitude, level, drift
 
 
-def band_run(context, band, vtail, settle_ns, step_ps=STEP_PS, tag=""):
+def band_run(context, band, vtail, step_ps=STEP_PS, tag=""):
     """One band at the five points as a staircase, each level measured over its last MEASURE_NS."""
-    first = HOLD_NS + settle_ns + MEASURE_NS
-    level = settle_ns + MEASURE_NS
+    first = HOLD_NS + FIRST_SETTLE_NS + MEASURE_NS
+    level = SETTLE_NS + MEASURE_NS
     stop = first + level * (len(POINTS) - 1)
     name = f"band{band}{tag}"
     columns, windows = spice(context, name, band, vtail, stop, levels=POINTS, step_ps=step_ps, first_ns=first,
@@ -164,19 +165,9 @@ def band_run(context, band, vtail, settle_ns, step_ps=STEP_PS, tag=""):
     return [point(name, columns, end - MEASURE_NS, end) for _, end in windows]
 
 
-def settled(results):
-    """A level has settled when vtail drifts less than DRIFT_V over its measuring window."""
-    return all(abs(result[3]) <= DRIFT_V for result in results)
-
-
-def settled_band(context, band, vtail):
-    """A band's points, rerun once with longer levels from its own first vtail when a level had not settled."""
-    results = band_run(context, band, vtail, SETTLE_NS)
-    if settled(results):
-        return results, True, SETTLE_NS, vtail
-    preset = results[0][2]
-    results = band_run(context, band, preset, RETRY_SETTLE_NS, tag="_long")
-    return results, settled(results), RETRY_SETTLE_NS, preset
+def unsettled(results):
+    """Points whose vtail drifts more than DRIFT_V over the measuring window."""
+    return sum(abs(result[3]) > DRIFT_V for result in results)
 
 
 def start_run(context, band, vtail, label):
@@ -241,7 +232,7 @@ def sweep(context, pool, starts):
     jobs = {}
     for band in range(16):
         vtail = low["vtail"] + (high["vtail"] - low["vtail"]) * band / 15
-        jobs[band] = pool.submit(settled_band, context, band, vtail)
+        jobs[band] = pool.submit(band_run, context, band, vtail)
     return collect(jobs)
 
 
@@ -256,11 +247,11 @@ def setup():
 
 def nearest_point(bands, frequency):
     """(band, point index) of the oscillating point nearest a frequency."""
-    candidates = [(band, index) for band, results in bands.items() for index, result in enumerate(results[0])
+    candidates = [(band, index) for band, results in bands.items() for index, result in enumerate(results)
                   if result[0] is not None]
     if not candidates:
         raise BenchError("every band point is silent, so no point is near 5 GHz")
-    return min(candidates, key=lambda key: abs(bands[key[0]][0][key[1]][0] - frequency))
+    return min(candidates, key=lambda key: abs(bands[key[0]][key[1]][0] - frequency))
 
 
 def cpu_seconds(started):
@@ -274,9 +265,9 @@ def step_check():
         starts = collect({band: pool.submit(start_run, context, band, context.vdd, "vdd") for band in (0, 15)})
         bands = sweep(context, pool, starts)
     centre, _ = nearest_point(bands, 5e9)
-    normal = bands[centre][0]
-    _, _, settle_ns, preset = bands[centre]
-    half = band_run(context, centre, preset, settle_ns, step_ps=STEP_PS / 2, tag="_half_step")
+    normal = bands[centre]
+    preset = starts[0]["vtail"] + (starts[15]["vtail"] - starts[0]["vtail"]) * centre / 15
+    half = band_run(context, centre, preset, step_ps=STEP_PS / 2, tag="_half_step")
     frequency_shifts = []
     amplitude_shifts = []
     for index, (coarse, fine) in enumerate(zip(normal, half)):
@@ -307,13 +298,12 @@ def main():
         ranges = []
         vtails = []
         ratios = []
-        unsettled = 0
+        drifting = 0
         with open(os.path.join(context.folder, "tuning.csv"), "w") as table:
             table.write("band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n")
             for band in range(16):
-                results, steady, _, _ = bands[band]
-                if not steady:
-                    unsettled += 1
+                results = bands[band]
+                drifting += unsettled(results)
                 found = []
                 for vctrl, (frequency, amplitude, vtail, _) in zip(POINTS, results):
                     amplitude_errors.append(amplitude_error(amplitude))
@@ -334,14 +324,14 @@ def main():
         # headroom with vtail held at vdd, each band at its fastest point
         headroom_jobs = {}
         for band in range(16):
-            results = bands[band][0]
+            results = bands[band]
             fastest = max(range(len(POINTS)), key=lambda index: results[index][0] or 0)
             headroom_jobs[band] = pool.submit(held_run, context, f"headroom_band{band}", band, POINTS[fastest], vdd,
                                               HEADROOM_NS)
 
         # tail pull and chatter at the point nearest 5 GHz
         centre, index = nearest_point(bands, 5e9)
-        results = bands[centre][0]
+        results = bands[centre]
         vtail = results[index][2]
         pull_jobs = {offset: pool.submit(held_run, context, f"pull_{'up' if offset > 0 else 'down'}", centre,
                                          POINTS[index], vtail + offset, PULL_NS) for offset in (-PULL_V, PULL_V)}
@@ -396,7 +386,7 @@ def main():
     report("centre_band", centre)
     report("centre_vctrl_v", POINTS[index])
     report("silent_points", sum(error == 100 for error in amplitude_errors))
-    report("unsettled_bands", unsettled)
+    report("unsettled_points", drifting)
     report("cpu_s", cpu_seconds(started))
 
 

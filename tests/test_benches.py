@@ -224,8 +224,8 @@ def test_settings_give_every_parameter_the_deck_reads():
     assert "set wavefile=" in text
 
 
-def test_settled_needs_every_level_still():
+def test_unsettled_counts_drifting_levels():
     still = [(5e9, 0.2, 0.5, 0.001), (5.1e9, 0.2, 0.5, -0.002)]
     drifting = still + [(5.2e9, 0.19, 0.49, -0.004)]
-    assert vco.settled(still)
-    assert not vco.settled(drifting)
+    assert vco.unsettled(still) == 0
+    assert vco.unsettled(drifting) == 1
