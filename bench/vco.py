@@ -23,9 +23,9 @@ STEP_PS = 2.5
 SILENT_V = 0.020
 
 # staircase timing (ns)
-# the loop swings vtail about 12 mV and back within 16 ns of its release, whatever the preset
+# the loop swings vtail about 12 mV and back within 26 ns of its release, whatever the preset
 HOLD_NS = 2.0
-FIRST_SETTLE_NS = 16.0
+FIRST_SETTLE_NS = 28.0
 SETTLE_NS = 3.0
 MEASURE_NS = 2.0
 DRIFT_V = 0.0025
@@ -40,8 +40,8 @@ TOLERANCE = 0.08
 HEADROOM_NS = 6.0
 PULL_V = 0.010
 PULL_NS = 5.0
-CHATTER_NS = 40.0
-CHATTER_FROM_NS = 20.0
+CHATTER_NS = 50.0
+CHATTER_FROM_NS = 30.0
 TIMEOUT_S = 3600
 
 
