@@ -278,3 +278,55 @@ def worst(values, sense):
         raise ValueError("no values to pick from")
     _finite(values, "values")
     return max(values) if sense == "max" else min(values)
+
+
+def phase_spacings(edges, cycles=None):
+    """Mean spacing in degrees from each phase's rising edge to the next phase's, and the mean period.
+
+    edges holds one list of rising-edge times for each phase in order. Each cycle starts at an edge of the
+    first phase and steps to the next phase's first edge after it, the last step back to the first phase.
+    A cycle counts only when that last edge is the first phase's next edge, so phases out of order or a
+    missing edge fail instead of reading as a spacing near 0 or 360 degrees. The last cycles are used.
+    """
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} phases given, at least 2 are needed")
+    for index, phase in enumerate(edges):
+        _check_edges(phase, f"phase {index}")
+    count = len(edges)
+    chains = []
+    for begin, following in zip(edges[0], edges[0][1:]):
+        chain = [begin]
+        for step in range(1, count + 1):
+            phase = edges[step % count]
+            position = bisect.bisect_right(phase, chain[-1])
+            if position == len(phase):
+                break
+            chain.append(phase[position])
+        if len(chain) == count + 1:
+            if chain[-1] != following:
+                raise ValueError(f"the phases are not in order around one cycle from {begin!r}")
+            chains.append(chain)
+    if cycles is not None:
+        if cycles < 1:
+            raise ValueError(f"cycles must be at least 1 ({cycles})")
+        if len(chains) < cycles:
+            raise ValueError(f"{len(chains)} complete cycles found, {cycles} are needed")
+        chains = chains[-cycles:]
+    if not chains:
+        raise ValueError("no complete cycle through every phase")
+    spacings = [0.0] * count
+    for chain in chains:
+        period = chain[-1] - chain[0]
+        for step in range(count):
+            spacings[step] += 360.0 * (chain[step + 1] - chain[step]) / period / len(chains)
+    period = sum(chain[-1] - chain[0] for chain in chains) / len(chains)
+    return spacings, period
+
+
+def spacing_error_rms(spacings, ideal):
+    """rms of (spacing - ideal) over every spacing of every sample."""
+    flat = [value for sample in spacings for value in sample]
+    if not flat:
+        raise ValueError("no spacings given")
+    _finite(flat + [ideal], "spacings")
+    return math.sqrt(sum((value - ideal) ** 2 for value in flat) / len(flat))

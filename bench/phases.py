@@ -1,0 +1,408 @@
+"""phases bench: the six phase spacings and the ring's amplitude at 5 GHz over 20 fixed mismatch seeds."""
+import concurrent.futures
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+import time
+
+import measure
+import oscillator
+from ngspice_run import (FAILURES, OSDI, ROOT, RUNNING, VALUE, BenchError, collect, corner_value, environment,
+                         kit_cells, need, read_columns, report)
+
+SEEDS = list(range(20))
+SEED_COUNT = 20
+SIGMA_ONE_FIN = 0.015
+TARGET_HZ = 5e9
+WINDOW = (0.25, 0.45)
+STEP_PS = 2.5
+VMID = 0.35
+VTAIL_START = 0.5
+SEARCH_STOP_NS = 8
+SEARCH_WINDOW_NS = 4
+PART_NS = 14
+MEASURE_NS = 5
+MAX_PARTS = 20
+HOLD_FREE_NS = 0.01
+SETTLED_VTAIL_V = 2e-3
+SETTLED_AMPLITUDE = 0.01
+DECK = os.path.join(ROOT, "bench", "phases.sp")
+WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
+
+# the deck's own subcircuits, each a copy with its own offsets
+TOP = [("phases_vco", "vco"), ("phases_bias", "bias")] + [(f"phases_buffer{k}", "cml2cmos") for k in range(6)]
+DRIVEN = {"vdd", "en", "hold", "vctrl", "b0", "b1", "b2", "b3", "a0", "a1", "a2"}
+COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail"]
+
+
+def subcircuits(text):
+    """Subcircuit definitions of a netlist: name to (port list, body lines), continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    found = {}
+    name = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise BenchError(f"subcircuit {name} has no .ends")
+            name, ports, body = words[1], words[2:], []
+        elif keyword == ".ends":
+            if name is None:
+                raise BenchError(".ends without .subckt")
+            found[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(line)
+    if name is not None:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def with_offset(line, offset):
+    """A device line with delvtrand set, its comment dropped."""
+    code = line.split(";")[0].split()
+    fins = re.search(r"\bnfin=(\d+)\b", " ".join(code))
+    if not fins:
+        raise BenchError(f"device without a literal fin count: {line.strip()}")
+    code = [word for word in code if word.split("=")[0].lower() != "delvtrand"]
+    return " ".join(code + [f"delvtrand={offset(int(fins.group(1))):.6g}"])
+
+
+def unique_copy(definitions, name, copy_name, offset, out):
+    """Writes name as copy_name with a copy of every child of its own, devices given offsets when set."""
+    ports, body = definitions[name]
+    lines = [f".subckt {copy_name} {' '.join(ports)}"]
+    for line in body:
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        kind = words[0][0].lower()
+        if kind == "n" and offset is not None:
+            lines.append(with_offset(line, offset))
+        elif kind == "x":
+            child = [word for word in words[1:] if "=" not in word][-1]
+            if child in definitions:
+                child_copy = f"{copy_name}_{words[0][1:]}"
+                unique_copy(definitions, child, child_copy, offset, out)
+                words = [child_copy if word == child else word for word in words]
+            lines.append(" ".join(words))
+        else:
+            lines.append(line)
+    lines.append(f".ends {copy_name}")
+    out.append("\n".join(lines))
+
+
+def seed_netlist(netlist_text, vco_text, seed):
+    """The cell netlist plus the deck's own copies, with offsets drawn from a seeded normal (none for None)."""
+    definitions = subcircuits(netlist_text)
+    definitions.update(subcircuits(vco_text))
+    offset = None
+    if seed is not None:
+        generator = random.Random(seed)
+
+        def offset(fins):
+            return generator.gauss(0.0, SIGMA_ONE_FIN / math.sqrt(fins))
+    out = []
+    for copy_name, name in TOP:
+        if name not in definitions:
+            raise BenchError(f"subcircuit {name} is in neither the cell netlist nor vco.sp")
+        unique_copy(definitions, name, copy_name, offset, out)
+    return netlist_text + "\n" + vco_text + "\n" + "\n\n".join(out) + "\n"
+
+
+def run_name(seed):
+    return "nominal" if seed is None else f"seed{seed}"
+
+
+def read_state(path, name):
+    """Every node voltage at the last point of a binary raw file."""
+    import struct
+    if not os.path.isfile(path):
+        raise BenchError(f"run {name}: {path} was not written")
+    with open(path, "rb") as source:
+        data = source.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"run {name}: {path} is not a binary raw file")
+    lines = data[:marker].decode().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"run {name}: unreadable header in {path}")
+    variables = [line.split()[:3] for line in lines[first:first + count]]
+    if len(variables) != count or any(len(variable) != 3 for variable in variables):
+        raise BenchError(f"run {name}: unreadable variable list in {path}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < points * count * 8 or points < 1:
+        raise BenchError(f"run {name}: {path} is shorter than its header says")
+    last = struct.unpack_from(f"<{count}d", body, (points - 1) * count * 8)
+    state = {}
+    for (_, variable, kind), value in zip(variables, last):
+        if kind == "voltage" and variable.startswith("v(") and "#" not in variable:
+            state[variable[2:-1]] = value
+    if not all(math.isfinite(value) for value in state.values()):
+        raise BenchError(f"run {name}: a node in {path} is not finite")
+    return state
+
+
+def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
+    """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state."""
+    header, kit, vdd, bias = context
+    workdir = os.path.join(folder, name)
+    os.makedirs(workdir, exist_ok=True)
+    output = os.path.join(workdir, "phases.txt")
+    state_path = os.path.join(workdir, "state.raw")
+    start = {"vtail": VTAIL_START, "o0": 0.65, "o3": 0.55, "vbn": bias[0], "vbp": bias[1]}
+    initial = []
+    if state is not None:
+        for node, value in state.items():
+            if node in start:
+                start[node] = value
+            elif node not in DRIVEN:
+                initial.append(f".ic v({node})={value:.7g}")
+    if vtail is not None:
+        start["vtail"] = vtail
+    bits = " ".join(f"band{k}={(band >> k) & 1}" for k in range(4))
+    with open(os.path.join(workdir, "phases_run.sp"), "w") as out:
+        out.write(f""".include {header}
+.include {kit}
+.include {netlist}
+.param {bits} vctrl={vctrl:.6g}
+.param vtail={start['vtail']:.7g} vbn={start['vbn']:.7g} vbp={start['vbp']:.7g}
+.param start0={start['o0']:.7g} start3={start['o3']:.7g}
+.param hold={hold_ns}n step={STEP_PS}p start={stop_ns - window_ns}n stop={stop_ns}n
+.control
+set output = "{output}"
+set state = "{state_path}"
+.endc
+""" + "\n".join(initial) + "\n")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as init:
+        init.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {OSDI}\n")
+    process = subprocess.Popen(["ngspice", "-b", DECK], cwd=workdir, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    RUNNING.add(process)
+    try:
+        log, _ = process.communicate(timeout=1800)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise BenchError(f"run {name}: ngspice passed its 1800 s limit")
+    finally:
+        RUNNING.discard(process)
+    log_path = os.path.join(workdir, "phases.log")
+    with open(log_path, "w") as out:
+        out.write(log)
+    if process.returncode != 0:
+        raise BenchError(f"run {name}: ngspice exited with {process.returncode}, see {log_path}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("warning") or "unrecognized parameter" in lowered:
+            continue
+        if any(word in lowered for word in FAILURES):
+            raise BenchError(f"run {name}: '{line.strip()}' in {log_path}")
+    values = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    need(values, "supply", name)
+    columns = read_columns(output, name)
+    if len(columns) != 2 * len(COLUMNS):
+        raise BenchError(f"run {name}: {output} has {len(columns)} columns, {2 * len(COLUMNS)} expected")
+    times = columns[0]
+    if times[-1] < (stop_ns - 0.01) * 1e-9:
+        raise BenchError(f"run {name}: the waveform ends at {times[-1] * 1e9:.3f} ns, before {stop_ns} ns")
+    waves = {key: columns[2 * index + 1] for index, key in enumerate(COLUMNS)}
+    final = read_state(state_path, name)
+    os.remove(state_path)
+    return times, waves, final
+
+
+def figures(name, times, waves, vdd, start, stop):
+    """Frequency, six spacings, stage amplitudes and mean vtail between start and stop."""
+    import bisect
+    first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+    times = times[first:last]
+    waves = {key: values[first:last] for key, values in waves.items()}
+    try:
+        edges = [measure.crossings(times, waves[f"ph{k}"], vdd / 2, "rise") for k in range(6)]
+        spacings, period = measure.phase_spacings(edges)
+        amplitudes = [measure.diff_amplitude(times, waves[f"o{k}"], waves[f"o{k + 3}"], times[0])
+                      for k in range(3)]
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+    vtail = sum(waves["vtail"]) / len(waves["vtail"])
+    return {"frequency": 1 / period, "spacings": spacings, "amplitudes": amplitudes, "vtail": vtail}
+
+
+def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None):
+    """Ring frequency at a held vtail from a short run (the buffers need not follow the top bands)."""
+    times, waves, final = simulate(folder, name, context, netlist, band, vctrl, SEARCH_STOP_NS, SEARCH_WINDOW_NS,
+                                   SEARCH_STOP_NS + 1, state, vtail)
+    difference = [plus - minus for plus, minus in zip(waves["o0"], waves["o3"])]
+    try:
+        period = measure.mean_period(times, difference, 0.0)
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+    return {"frequency": 1 / period, "state": final}
+
+
+def settled_run(folder, name, context, netlist, band, vctrl, state):
+    """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
+
+    A part has settled when vtail's mean and the o0-o3 amplitude of its last two windows agree within
+    SETTLED_VTAIL_V and SETTLED_AMPLITUDE. A slewing loop moves vtail about 2.5 mV/ns, so a window of
+    MEASURE_NS sees over 10 mV while it slews, and the loop's own chatter stays under 1 mV.
+    """
+    for part in range(1, MAX_PARTS + 1):
+        part_name = name if part == 1 else f"{name}_part{part}"
+        times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, PART_NS, 2 * MEASURE_NS,
+                                       HOLD_FREE_NS, state)
+        end = times[-1]
+        before = figures(part_name, times, waves, context[2], end - 2 * MEASURE_NS * 1e-9, end - MEASURE_NS * 1e-9)
+        result = figures(part_name, times, waves, context[2], end - MEASURE_NS * 1e-9, end)
+        drift = abs(result["vtail"] - before["vtail"])
+        change = abs(result["amplitudes"][0] / before["amplitudes"][0] - 1)
+        if drift <= SETTLED_VTAIL_V and change <= SETTLED_AMPLITUDE:
+            result.update(state=state, parts=part, drift=drift, change=change)
+            return result
+    raise BenchError(f"run {name}: the amplitude loop has not settled after {MAX_PARTS * PART_NS} ns "
+                     f"(vtail moved {drift * 1e3:.2f} mV between the last two {MEASURE_NS} ns windows)")
+
+
+def parallel(jobs):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return collect({key: pool.submit(*job) for key, job in jobs.items()})
+
+
+def operating_point(folder, context, netlist):
+    """Band nearest 5 GHz at vmid, vctrl for 5 GHz in it, and the nominal design's settled state there."""
+    ends = parallel({band: (held_run, folder, f"search_band{band}", context, netlist, band, VMID)
+                     for band in (0, 15)})
+    low, high = (1 / ends[band]["frequency"] for band in (0, 15))
+    if not high < 1 / TARGET_HZ < low:
+        raise BenchError(f"runs search_band0 and search_band15: 5 GHz lies outside "
+                         f"{1e-9 / low:.3f} to {1e-9 / high:.3f} GHz at vmid")
+
+    # the period falls nearly linearly with the band code
+    band = min(15, max(0, round((low - 1 / TARGET_HZ) / (low - high) * 15)))
+    settle = settled_run(folder, "search_settle", context, netlist, band, VMID, ends[15]["state"])
+    vtail = settle["vtail"]
+    tried = {band: settle}
+    while True:
+        toward = 1 if tried[band]["frequency"] < TARGET_HZ else -1
+        neighbour = band + toward
+        if not 0 <= neighbour <= 15:
+            break
+        if neighbour not in tried:
+            tried[neighbour] = held_run(folder, f"search_band{neighbour}", context, netlist, neighbour, VMID,
+                                        settle["state"], vtail)
+        if (tried[neighbour]["frequency"] < TARGET_HZ) != (toward > 0):
+            break
+        band = neighbour
+    band = min(tried, key=lambda key: abs(tried[key]["frequency"] - TARGET_HZ))
+
+    # quadratic through vmid and two points either side, solved for 5 GHz
+    sides = parallel({level: (held_run, folder, f"search_band{band}_v{round(level * 100)}", context, netlist, band,
+                              level, settle["state"], vtail) for level in (VMID - 0.05, VMID + 0.05)})
+    centre = tried[band]["frequency"]
+    x0, x1, x2 = VMID - 0.05, VMID, VMID + 0.05
+    y0, y1, y2 = sides[x0]["frequency"], centre, sides[x2]["frequency"]
+    slope_low, slope_high = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1)
+    curvature = (slope_high - slope_low) / (x2 - x0)
+    vctrl = x1
+    for _ in range(20):
+        gain = (slope_low + slope_high) / 2 + 2 * curvature * (vctrl - x1)
+        if gain <= 0:
+            raise BenchError(f"run search_band{band}: the frequency does not rise with vctrl")
+        vctrl -= (y1 + (slope_low + slope_high) / 2 * (vctrl - x1) + curvature * (vctrl - x1) ** 2
+                  - TARGET_HZ) / gain
+    if not WINDOW[0] <= vctrl <= WINDOW[1]:
+        raise BenchError(f"run search_band{band}: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
+    return band, vctrl, settle["state"]
+
+
+def main():
+    started = cpu()
+    if len(SEEDS) != SEED_COUNT or len(set(SEEDS)) != SEED_COUNT:
+        raise BenchError(f"the seed list holds {len(set(SEEDS))} distinct seeds, {SEED_COUNT} are needed")
+    header, netlist_path, folder = environment()
+    vdd = corner_value("vdd")
+    with open(netlist_path) as source:
+        netlist_text = source.read()
+    with open(os.path.join(ROOT, "spice", "vco.sp")) as source:
+        vco_text = source.read()
+    netlists = {}
+    for seed in [None] + SEEDS:
+        netlists[seed] = os.path.join(folder, f"netlist_{run_name(seed)}.sp")
+        with open(netlists[seed], "w") as out:
+            out.write(seed_netlist(netlist_text, vco_text, seed))
+    kit = kit_cells(folder, oscillator.KIT_CELLS)
+    context = (header, kit, vdd, oscillator.bias_point(folder, header, netlist_path, vdd))
+
+    # operating point of the nominal design
+    clock = [cpu()]
+    band, vctrl, state = operating_point(folder, context, netlists[None])
+    nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state)
+    clock.append(cpu())
+
+    # every seed from the nominal state
+    results = parallel({seed: (settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
+                               nominal["state"]) for seed in SEEDS})
+    clock.append(cpu())
+
+    with open(os.path.join(folder, "phases.csv"), "w") as table:
+        table.write("seed," + ",".join(f"spacing{k}_deg" for k in range(6))
+                    + ",amplitude_o0_mv,amplitude_o1_mv,amplitude_o2_mv,vtail_v,frequency_ghz,settle_ns\n")
+        for seed in [None] + SEEDS:
+            result = nominal if seed is None else results[seed]
+            table.write(",".join([run_name(seed)] + [f"{value:.4f}" for value in result["spacings"]]
+                                 + [f"{value * 1e3:.2f}" for value in result["amplitudes"]]
+                                 + [f"{result['vtail']:.4f}", f"{result['frequency'] / 1e9:.4f}",
+                                    f"{result['parts'] * PART_NS}"]) + "\n")
+
+    spacings = [results[seed]["spacings"] for seed in SEEDS]
+    errors = [abs(value - 60) for sample in spacings for value in sample]
+    amplitude_errors = [abs(amplitude / oscillator.TARGET_AMPLITUDE - 1) * 100
+                        for seed in SEEDS for amplitude in results[seed]["amplitudes"]]
+    report("spacing_rms_deg", measure.spacing_error_rms(spacings, 60.0))
+    report("spacing_worst_deg", measure.worst(errors, "max"))
+    report("amp_err_pct", measure.worst(amplitude_errors, "max"))
+    report("amp_err_o0_pct", measure.worst([abs(results[seed]["amplitudes"][0] / oscillator.TARGET_AMPLITUDE - 1)
+                                            * 100 for seed in SEEDS], "max"))
+    report("nominal_spacing_worst_deg", measure.worst([abs(value - 60) for value in nominal["spacings"]], "max"))
+    report("nominal_amp_err_pct", measure.worst([abs(amplitude / oscillator.TARGET_AMPLITUDE - 1) * 100
+                                                 for amplitude in nominal["amplitudes"]], "max"))
+    report("frequency_ghz", nominal["frequency"] / 1e9)
+    report("band", band)
+    report("vctrl_v", vctrl)
+    report("vtail_v", nominal["vtail"])
+    report("settle_ns_max", max(results[seed]["parts"] for seed in SEEDS) * PART_NS)
+    report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
+    report("search_cpu_s", clock[1] - clock[0])
+    report("seeds_cpu_s", clock[2] - clock[1])
+    report("cpu_s", cpu() - started)
+
+
+def cpu():
+    children = os.times()
+    return time.process_time() + children.children_user + children.children_system
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"phases bench: {error}")
