@@ -25,10 +25,14 @@ SEARCH_STOP_NS = 8
 SEARCH_WINDOW_NS = 4
 PART_NS = 14
 MEASURE_NS = 5
-MAX_PARTS = 20
+MAX_PARTS = 8
 HOLD_FREE_NS = 0.01
 SETTLED_VTAIL_V = 2e-3
-SETTLED_AMPLITUDE = 0.01
+SETTLED_AMPLITUDE = 0.03
+PROBE_NS = 6
+MAX_PROBES = 10
+FIRST_JUMP_V = 0.02
+BRACKET_V = 0.006
 DECK = os.path.join(ROOT, "bench", "phases.sp")
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
@@ -119,6 +123,22 @@ def seed_netlist(netlist_text, vco_text, seed):
             raise BenchError(f"subcircuit {name} is in neither the cell netlist nor vco.sp")
         unique_copy(definitions, name, copy_name, offset, out)
     return netlist_text + "\n" + vco_text + "\n" + "\n\n".join(out) + "\n"
+
+
+def check_seeds(seeds):
+    if len(seeds) != SEED_COUNT or len(set(seeds)) != SEED_COUNT:
+        raise BenchError(f"the seed list holds {len(set(seeds))} distinct seeds of {len(seeds)}, "
+                         f"{SEED_COUNT} are needed")
+
+
+def spacing_worst_deg(spacings):
+    """Largest distance of any spacing from 60 degrees, either side."""
+    return measure.worst([abs(value - 60.0) for sample in spacings for value in sample], "max")
+
+
+def amplitude_error_pct(amplitudes):
+    """Largest distance of any amplitude from the target, in percent, either side."""
+    return measure.worst([abs(value / oscillator.TARGET_AMPLITUDE - 1) * 100 for value in amplitudes], "max")
 
 
 def run_name(seed):
@@ -259,26 +279,86 @@ def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None
     return {"frequency": 1 / period, "state": final}
 
 
+def mean_between(times, values, start, stop):
+    import bisect
+    first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise ValueError(f"fewer than 2 samples between {start} and {stop}")
+    return sum(values[first:last]) / (last - first)
+
+
+def vtail_drift(name, times, waves, span):
+    """Change of vtail's mean from the first to the second half of the last span seconds."""
+    end = times[-1]
+    try:
+        return (mean_between(times, waves["vtail"], end - span / 2, end)
+                - mean_between(times, waves["vtail"], end - span, end - span / 2))
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+
+
+def find_vtail(folder, name, context, netlist, band, vctrl, state, direction):
+    """Brackets the vtail at which the amplitude loop stops slewing, by short probe runs.
+
+    Each probe starts from the last state with vtail moved ahead and reads only which way vtail then
+    moves, so a seed whose loop settles far from the preset needs no run of several hundred ns at the
+    pump's slew rate. The settling parts that follow still decide whether the loop has settled.
+    """
+    vdd = context[2]
+    behind, ahead = state["vtail"], None
+    jump = FIRST_JUMP_V
+    for probe in range(1, MAX_PROBES + 1):
+        if ahead is None:
+            candidate = min(vdd, max(0.0, behind + direction * jump))
+        else:
+            candidate = (behind + ahead) / 2
+        state = dict(state, vtail=candidate)
+        probe_name = f"{name}_probe{probe}"
+        times, waves, state = simulate(folder, probe_name, context, netlist, band, vctrl, PROBE_NS, PROBE_NS / 2,
+                                       HOLD_FREE_NS, state)
+        drift = vtail_drift(probe_name, times, waves, PROBE_NS / 2 * 1e-9)
+        if abs(drift) <= SETTLED_VTAIL_V / 2 or candidate in (0.0, vdd) and drift * direction > 0:
+            break
+        if (drift > 0) == (direction > 0):
+            behind = candidate
+            jump *= 2
+        else:
+            ahead = candidate
+        if ahead is not None and abs(ahead - behind) <= BRACKET_V:
+            break
+    return state, probe
+
+
 def settled_run(folder, name, context, netlist, band, vctrl, state):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
     A part has settled when vtail's mean and the o0-o3 amplitude of its last two windows agree within
     SETTLED_VTAIL_V and SETTLED_AMPLITUDE. A slewing loop moves vtail about 2.5 mV/ns, so a window of
-    MEASURE_NS sees over 10 mV while it slews, and the loop's own chatter stays under 1 mV.
+    MEASURE_NS sees over 10 mV while it slews, and the loop's own chatter moves the mean far less. The
+    amplitude bound is loose because a loop settled far below its target chatters by a few percent. A loop still
+    slewing after the first part is first brought near its end point by find_vtail.
     """
+    simulated = 0.0
+    probes = 0
     for part in range(1, MAX_PARTS + 1):
         part_name = name if part == 1 else f"{name}_part{part}"
         times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, PART_NS, 2 * MEASURE_NS,
                                        HOLD_FREE_NS, state)
-        end = times[-1]
-        before = figures(part_name, times, waves, context[2], end - 2 * MEASURE_NS * 1e-9, end - MEASURE_NS * 1e-9)
-        result = figures(part_name, times, waves, context[2], end - MEASURE_NS * 1e-9, end)
-        drift = abs(result["vtail"] - before["vtail"])
-        change = abs(result["amplitudes"][0] / before["amplitudes"][0] - 1)
-        if drift <= SETTLED_VTAIL_V and change <= SETTLED_AMPLITUDE:
-            result.update(state=state, parts=part, drift=drift, change=change)
-            return result
-    raise BenchError(f"run {name}: the amplitude loop has not settled after {MAX_PARTS * PART_NS} ns "
+        simulated += PART_NS
+        drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
+        if abs(drift) <= SETTLED_VTAIL_V:
+            end = times[-1]
+            before = figures(part_name, times, waves, context[2], end - 2 * MEASURE_NS * 1e-9,
+                             end - MEASURE_NS * 1e-9)
+            result = figures(part_name, times, waves, context[2], end - MEASURE_NS * 1e-9, end)
+            change = abs(result["amplitudes"][0] / before["amplitudes"][0] - 1)
+            if change <= SETTLED_AMPLITUDE:
+                result.update(state=state, simulated=simulated, drift=abs(drift), change=change, probes=probes)
+                return result
+        elif part == 1:
+            state, probes = find_vtail(folder, name, context, netlist, band, vctrl, state, 1 if drift > 0 else -1)
+            simulated += probes * PROBE_NS
+    raise BenchError(f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns "
                      f"(vtail moved {drift * 1e3:.2f} mV between the last two {MEASURE_NS} ns windows)")
 
 
@@ -336,8 +416,7 @@ def operating_point(folder, context, netlist):
 
 def main():
     started = cpu()
-    if len(SEEDS) != SEED_COUNT or len(set(SEEDS)) != SEED_COUNT:
-        raise BenchError(f"the seed list holds {len(set(SEEDS))} distinct seeds, {SEED_COUNT} are needed")
+    check_seeds(SEEDS)
     header, netlist_path, folder = environment()
     vdd = corner_value("vdd")
     with open(netlist_path) as source:
@@ -371,26 +450,23 @@ def main():
             table.write(",".join([run_name(seed)] + [f"{value:.4f}" for value in result["spacings"]]
                                  + [f"{value * 1e3:.2f}" for value in result["amplitudes"]]
                                  + [f"{result['vtail']:.4f}", f"{result['frequency'] / 1e9:.4f}",
-                                    f"{result['parts'] * PART_NS}"]) + "\n")
+                                    f"{result['simulated']:.0f}"]) + "\n")
 
     spacings = [results[seed]["spacings"] for seed in SEEDS]
-    errors = [abs(value - 60) for sample in spacings for value in sample]
-    amplitude_errors = [abs(amplitude / oscillator.TARGET_AMPLITUDE - 1) * 100
-                        for seed in SEEDS for amplitude in results[seed]["amplitudes"]]
     report("spacing_rms_deg", measure.spacing_error_rms(spacings, 60.0))
-    report("spacing_worst_deg", measure.worst(errors, "max"))
-    report("amp_err_pct", measure.worst(amplitude_errors, "max"))
-    report("amp_err_o0_pct", measure.worst([abs(results[seed]["amplitudes"][0] / oscillator.TARGET_AMPLITUDE - 1)
-                                            * 100 for seed in SEEDS], "max"))
-    report("nominal_spacing_worst_deg", measure.worst([abs(value - 60) for value in nominal["spacings"]], "max"))
-    report("nominal_amp_err_pct", measure.worst([abs(amplitude / oscillator.TARGET_AMPLITUDE - 1) * 100
-                                                 for amplitude in nominal["amplitudes"]], "max"))
+    report("spacing_worst_deg", spacing_worst_deg(spacings))
+    report("amp_err_pct", amplitude_error_pct([value for seed in SEEDS for value in results[seed]["amplitudes"]]))
+    report("amp_err_o0_pct", amplitude_error_pct([results[seed]["amplitudes"][0] for seed in SEEDS]))
+    report("nominal_spacing_worst_deg", spacing_worst_deg([nominal["spacings"]]))
+    report("nominal_amp_err_pct", amplitude_error_pct(nominal["amplitudes"]))
     report("frequency_ghz", nominal["frequency"] / 1e9)
     report("band", band)
     report("vctrl_v", vctrl)
     report("vtail_v", nominal["vtail"])
-    report("settle_ns_max", max(results[seed]["parts"] for seed in SEEDS) * PART_NS)
+    report("settle_ns_max", max(results[seed]["simulated"] for seed in SEEDS))
+    report("probe_runs", sum(results[seed]["probes"] for seed in SEEDS))
     report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
+    report("settle_amp_change_pct", max(results[seed]["change"] for seed in SEEDS) * 100)
     report("search_cpu_s", clock[1] - clock[0])
     report("seeds_cpu_s", clock[2] - clock[1])
     report("cpu_s", cpu() - started)

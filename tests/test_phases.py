@@ -1,0 +1,276 @@
+import math
+import os
+import statistics
+import struct
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import measure  # noqa: E402
+import phases  # noqa: E402
+from ngspice_run import BenchError  # noqa: E402
+
+PERIOD = 200e-12
+
+
+def phase_edges(spacings, cycles=10, period=PERIOD, first=1e-9, starts=None):
+    """Rising edges of each phase for fixed spacings in degrees, each list from its own start."""
+    offsets = [sum(spacings[:k]) / 360 * period for k in range(len(spacings))]
+    edges = []
+    for k, offset in enumerate(offsets):
+        times = [first + cycle * period + offset for cycle in range(cycles)]
+        if starts is not None:
+            times = [moment for moment in times if moment >= starts[k]]
+        edges.append(times)
+    return edges
+
+
+# spacing of the six phases
+
+def test_equal_phases_read_60_degrees():
+    spacings, period = measure.phase_spacings(phase_edges([60] * 6))
+    assert spacings == pytest.approx([60] * 6, abs=1e-9)
+    assert period == pytest.approx(PERIOD)
+
+
+def test_unequal_spacings_in_degrees_not_radians_or_half_cycles():
+    wanted = [50, 70, 60, 55, 65, 60]
+    spacings, _ = measure.phase_spacings(phase_edges(wanted))
+    assert spacings == pytest.approx(wanted, abs=1e-9)
+
+
+def test_last_spacing_wraps_to_the_next_cycle():
+    # ph5 sits 2 degrees before the next ph0, and every list starts at a different point of the cycle
+    wanted = [60, 60, 60, 60, 118, 2]
+    starts = [1.15e-9, 1.0e-9, 1.05e-9, 1.1e-9, 1.12e-9, 1.13e-9]
+    spacings, _ = measure.phase_spacings(phase_edges(wanted, starts=starts))
+    assert spacings == pytest.approx(wanted, abs=1e-9)
+    assert sum(spacings) == pytest.approx(360)
+
+
+def test_swapped_phases_fail():
+    edges = phase_edges([60] * 6)
+    edges[1], edges[2] = edges[2], edges[1]
+    with pytest.raises(ValueError, match="not in order"):
+        measure.phase_spacings(edges)
+
+
+def test_reversed_order_fails():
+    edges = phase_edges([60] * 6)
+    with pytest.raises(ValueError, match="not in order"):
+        measure.phase_spacings([edges[0]] + edges[:0:-1])
+
+
+def test_missing_edge_fails():
+    edges = phase_edges([60] * 6)
+    del edges[3][4]
+    with pytest.raises(ValueError, match="not in order"):
+        measure.phase_spacings(edges)
+
+
+def test_only_the_last_cycles_count():
+    early = phase_edges([50, 70, 60, 60, 60, 60], cycles=5)
+    late = phase_edges([60] * 6, cycles=6, first=1e-9 + 5 * PERIOD)
+    edges = [a + b for a, b in zip(early, late)]
+    spacings, _ = measure.phase_spacings(edges, cycles=4)
+    assert spacings == pytest.approx([60] * 6, abs=1e-9)
+    with pytest.raises(ValueError, match="complete cycles"):
+        measure.phase_spacings(edges, cycles=20)
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    [[1e-9, 2e-9]],
+    [[1e-9, 2e-9], []],
+    [[1e-9, float("nan")], [1.5e-9, 2.5e-9]],
+    [[2e-9, 1e-9], [1.5e-9, 2.5e-9]],
+    [["1e-9", 2e-9], [1.5e-9, 2.5e-9]],
+    [[1e-9], [1.5e-9]],
+])
+def test_missing_or_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        measure.phase_spacings(edges)
+
+
+def test_rms_of_the_spacing_errors():
+    assert measure.spacing_error_rms([[61, 59, 60, 60, 62, 58]], 60) == pytest.approx(math.sqrt(10 / 6))
+    assert measure.spacing_error_rms([[60] * 6, [63] * 6], 60) == pytest.approx(math.sqrt(4.5))
+    with pytest.raises(ValueError):
+        measure.spacing_error_rms([], 60)
+    with pytest.raises(ValueError):
+        measure.spacing_error_rms([[60, float("inf")]], 60)
+
+
+# worst of the seeds
+
+def test_worst_spacing_either_side_in_both_orders():
+    assert phases.spacing_worst_deg([[57, 61], [62, 60]]) == pytest.approx(3)
+    assert phases.spacing_worst_deg([[62, 60], [57, 61]]) == pytest.approx(3)
+    assert phases.spacing_worst_deg([[64, 61], [57, 60]]) == pytest.approx(4)
+
+
+def test_worst_amplitude_either_side_in_both_orders():
+    assert phases.amplitude_error_pct([0.190, 0.214]) == pytest.approx(7)
+    assert phases.amplitude_error_pct([0.214, 0.190]) == pytest.approx(7)
+    assert phases.amplitude_error_pct([0.184, 0.206]) == pytest.approx(8)
+    with pytest.raises(ValueError):
+        phases.amplitude_error_pct([])
+
+
+# seeds and mismatch netlists
+
+NETLIST = """* cells
+.subckt stage inp outp vdd vss
+Rload outp vdd {3k*rscale}
+Npair outp inp tail vss nmos_slvt nfin=16 l=20n
+Ntail tail vdd vss vss nmos_lvt nfin=4 l=40n
+.ends stage
+
+.subckt bias en vbn vbp vdd vss
+Nref vbn vbn vss vss nmos_lvt nfin=1 l=40n
+.ends bias
+
+.subckt cml2cmos inp inn out en vbn vdd vss
+Nin out inp vss vss nmos_lvt nfin=9 l=20n
+.ends cml2cmos
+"""
+
+VCO = """.subckt vco a b vdd vss
+Xstage0 a b vdd vss stage
+Xstage1 b a vdd vss stage
+.ends vco
+"""
+
+
+def offsets(text, device):
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            current = words[1]
+        elif words and words[0] == device:
+            value = [word for word in words if word.startswith("delvtrand=")]
+            found[current] = float(value[0].split("=")[1]) if value else None
+    return found
+
+
+def test_every_stage_and_buffer_gets_its_own_offsets():
+    text = phases.seed_netlist(NETLIST, VCO, 3)
+    pairs = offsets(text, "Npair")
+    copies = {name: value for name, value in pairs.items() if name.startswith("phases_vco")}
+    assert len(copies) == 2 and len(set(copies.values())) == 2
+    buffers = offsets(text, "Nin")
+    copies = [value for name, value in buffers.items() if name.startswith("phases_buffer")]
+    assert len(copies) == 6 and len(set(copies)) == 6
+    assert "Xstage0 a b vdd vss phases_vco_stage0" in text
+
+
+def test_nominal_copy_has_no_offsets_and_keeps_the_cells():
+    text = phases.seed_netlist(NETLIST, VCO, None)
+    assert "delvtrand" not in text
+    assert ".subckt phases_buffer5 inp inn out en vbn vdd vss" in text
+    assert text.startswith(NETLIST)
+
+
+def test_seeds_repeat_and_differ():
+    assert phases.seed_netlist(NETLIST, VCO, 7) == phases.seed_netlist(NETLIST, VCO, 7)
+    assert phases.seed_netlist(NETLIST, VCO, 7) != phases.seed_netlist(NETLIST, VCO, 8)
+
+
+def test_offset_sigma_falls_with_the_root_of_the_fin_count():
+    one, sixteen = [], []
+    for seed in range(300):
+        text = phases.seed_netlist(NETLIST, VCO, seed)
+        one.append(offsets(text, "Nref")["phases_bias"])
+        sixteen += [value for name, value in offsets(text, "Npair").items() if name.startswith("phases_vco")]
+    assert statistics.pstdev(one) == pytest.approx(0.015, rel=0.15)
+    assert statistics.pstdev(sixteen) == pytest.approx(0.015 / 4, rel=0.15)
+
+
+def test_device_without_fin_count_fails():
+    with pytest.raises(BenchError, match="fin count"):
+        phases.seed_netlist(NETLIST.replace("nfin=9 ", ""), VCO, 1)
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(BenchError, match="no .ends"):
+        phases.seed_netlist(NETLIST.replace(".ends cml2cmos", ""), VCO, 1)
+
+
+def test_missing_block_fails():
+    with pytest.raises(BenchError, match="cml2cmos"):
+        phases.seed_netlist(NETLIST.replace("cml2cmos", "other"), VCO, 1)
+
+
+def test_seed_list_must_hold_twenty_distinct_seeds():
+    phases.check_seeds(list(range(20)))
+    assert phases.SEEDS == list(range(20))
+    with pytest.raises(BenchError):
+        phases.check_seeds(list(range(19)))
+    with pytest.raises(BenchError):
+        phases.check_seeds(list(range(19)) + [3])
+
+
+# state handed from one run to the next
+
+def raw_file(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    with open(path, "wb") as out:
+        out.write(("\n".join(header) + "\nBinary:\n").encode())
+        for row in rows:
+            out.write(struct.pack(f"<{len(row)}d", *row))
+
+
+def test_state_is_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    raw_file(path, ["time", "v(a)", "v(x1.b)", "v(n.x1.m#di)"], [[0, 0.1, 0.2, 0.3], [1e-9, 0.4, 0.5, 0.6]])
+    assert phases.read_state(str(path), "run") == {"a": 0.4, "x1.b": 0.5}
+
+
+def test_missing_or_short_state_fails(tmp_path):
+    with pytest.raises(BenchError, match="seed4"):
+        phases.read_state(str(tmp_path / "none.raw"), "seed4")
+    path = tmp_path / "short.raw"
+    raw_file(path, ["time", "v(a)"], [[0, 0.1]], points=2)
+    with pytest.raises(BenchError, match="shorter"):
+        phases.read_state(str(path), "seed4")
+    path.write_bytes(b"garbage")
+    with pytest.raises(BenchError, match="not a binary raw"):
+        phases.read_state(str(path), "seed4")
+
+
+# figures of one run
+
+def ring_waves(spacings, cycles=20, points=40):
+    times, waves = [], {key: [] for key in phases.COLUMNS}
+    offsets = [sum(spacings[:k]) / 360 for k in range(6)]
+    for index in range(cycles * points):
+        moment = index * PERIOD / points
+        times.append(moment)
+        for k in range(6):
+            angle = 2 * math.pi * (moment / PERIOD - offsets[k])
+            waves[f"ph{k}"].append(0.35 + 0.35 * math.sin(angle))
+            waves[f"o{k}"].append(0.5 + 0.1 * math.sin(angle))
+        waves["vtail"].append(0.5)
+    return times, waves
+
+
+def test_figures_of_a_synthetic_run():
+    times, waves = ring_waves([55, 65, 60, 60, 60, 60])
+    result = phases.figures("seed2", times, waves, 0.7, 0.0, times[-1])
+    assert result["spacings"] == pytest.approx([55, 65, 60, 60, 60, 60], abs=0.05)
+    assert result["frequency"] == pytest.approx(1 / PERIOD, rel=1e-6)
+    assert result["amplitudes"] == pytest.approx([0.2] * 3, rel=0.01)
+
+
+def test_figures_name_the_run_when_a_phase_is_still():
+    times, waves = ring_waves([60] * 6)
+    waves["ph4"] = [0.0] * len(times)
+    with pytest.raises(BenchError, match="run seed11"):
+        phases.figures("seed11", times, waves, 0.7, 0.0, times[-1])
