@@ -1,9 +1,11 @@
 """phases bench: the six phase spacings and the ring's amplitude at 5 GHz over 20 fixed mismatch seeds."""
+import bisect
 import concurrent.futures
 import math
 import os
 import random
 import re
+import struct
 import subprocess
 import sys
 import time
@@ -147,7 +149,6 @@ def run_name(seed):
 
 def read_state(path, name):
     """Every node voltage at the last point of a binary raw file."""
-    import struct
     if not os.path.isfile(path):
         raise BenchError(f"run {name}: {path} was not written")
     with open(path, "rb") as source:
@@ -252,7 +253,6 @@ set state = "{state_path}"
 
 def figures(name, times, waves, vdd, start, stop):
     """Frequency, six spacings, stage amplitudes and mean vtail between start and stop."""
-    import bisect
     first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
     times = times[first:last]
     waves = {key: values[first:last] for key, values in waves.items()}
@@ -280,7 +280,6 @@ def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None
 
 
 def mean_between(times, values, start, stop):
-    import bisect
     first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
     if last - first < 2:
         raise ValueError(f"fewer than 2 samples between {start} and {stop}")
@@ -437,20 +436,36 @@ def main():
     nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state)
     clock.append(cpu())
 
-    # every seed from the nominal state
-    results = parallel({seed: (settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                               nominal["state"]) for seed in SEEDS})
+    # every seed from the nominal state, all run even when one fails so that the table is whole
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
+                                  nominal["state"]) for seed in SEEDS}
+    results, failures = {}, {}
+    for seed, job in jobs.items():
+        error = job.exception()
+        if error is None:
+            results[seed] = job.result()
+        elif isinstance(error, BenchError):
+            failures[seed] = str(error)
+        else:
+            raise error
     clock.append(cpu())
 
     with open(os.path.join(folder, "phases.csv"), "w") as table:
         table.write("seed," + ",".join(f"spacing{k}_deg" for k in range(6))
-                    + ",amplitude_o0_mv,amplitude_o1_mv,amplitude_o2_mv,vtail_v,frequency_ghz,settle_ns\n")
+                    + ",amplitude_o0_mv,amplitude_o1_mv,amplitude_o2_mv,vtail_v,frequency_ghz,settle_ns,failure\n")
         for seed in [None] + SEEDS:
+            if seed in failures:
+                table.write(f"{run_name(seed)}" + "," * 13 + f"\"{failures[seed]}\"\n")
+                continue
             result = nominal if seed is None else results[seed]
             table.write(",".join([run_name(seed)] + [f"{value:.4f}" for value in result["spacings"]]
                                  + [f"{value * 1e3:.2f}" for value in result["amplitudes"]]
                                  + [f"{result['vtail']:.4f}", f"{result['frequency'] / 1e9:.4f}",
-                                    f"{result['simulated']:.0f}"]) + "\n")
+                                    f"{result['simulated']:.0f}", ""]) + "\n")
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed (table in phases.csv): "
+                         + "; ".join(failures.values()))
 
     spacings = [results[seed]["spacings"] for seed in SEEDS]
     report("spacing_rms_deg", measure.spacing_error_rms(spacings, 60.0))
