@@ -259,12 +259,19 @@ def figures(name, times, waves, vdd, start, stop):
     try:
         edges = [measure.crossings(times, waves[f"ph{k}"], vdd / 2, "rise") for k in range(6)]
         spacings, period = measure.phase_spacings(edges)
+
+        # the ring's own spacings, at the zero crossings of each buffer's differential input
+        ring_edges = [measure.crossings(times, [plus - minus for plus, minus in
+                                                zip(waves[f"o{k}"], waves[f"o{(k + 3) % 6}"])], 0.0, "rise")
+                      for k in range(6)]
+        ring_spacings, _ = measure.phase_spacings(ring_edges)
         amplitudes = [measure.diff_amplitude(times, waves[f"o{k}"], waves[f"o{k + 3}"], times[0])
                       for k in range(3)]
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
     vtail = sum(waves["vtail"]) / len(waves["vtail"])
-    return {"frequency": 1 / period, "spacings": spacings, "amplitudes": amplitudes, "vtail": vtail}
+    return {"frequency": 1 / period, "spacings": spacings, "ring_spacings": ring_spacings, "amplitudes": amplitudes,
+            "vtail": vtail}
 
 
 def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None):
@@ -453,13 +460,15 @@ def main():
 
     with open(os.path.join(folder, "phases.csv"), "w") as table:
         table.write("seed," + ",".join(f"spacing{k}_deg" for k in range(6))
+                    + "," + ",".join(f"ring_spacing{k}_deg" for k in range(6))
                     + ",amplitude_o0_mv,amplitude_o1_mv,amplitude_o2_mv,vtail_v,frequency_ghz,settle_ns,failure\n")
         for seed in [None] + SEEDS:
             if seed in failures:
-                table.write(f"{run_name(seed)}" + "," * 13 + f"\"{failures[seed]}\"\n")
+                table.write(f"{run_name(seed)}" + "," * 19 + f"\"{failures[seed]}\"\n")
                 continue
             result = nominal if seed is None else results[seed]
             table.write(",".join([run_name(seed)] + [f"{value:.4f}" for value in result["spacings"]]
+                                 + [f"{value:.4f}" for value in result["ring_spacings"]]
                                  + [f"{value * 1e3:.2f}" for value in result["amplitudes"]]
                                  + [f"{result['vtail']:.4f}", f"{result['frequency'] / 1e9:.4f}",
                                     f"{result['simulated']:.0f}", ""]) + "\n")
@@ -470,6 +479,7 @@ def main():
     spacings = [results[seed]["spacings"] for seed in SEEDS]
     report("spacing_rms_deg", measure.spacing_error_rms(spacings, 60.0))
     report("spacing_worst_deg", spacing_worst_deg(spacings))
+    report("ring_spacing_rms_deg", measure.spacing_error_rms([results[seed]["ring_spacings"] for seed in SEEDS], 60.0))
     report("amp_err_pct", amplitude_error_pct([value for seed in SEEDS for value in results[seed]["amplitudes"]]))
     report("amp_err_o0_pct", amplitude_error_pct([results[seed]["amplitudes"][0] for seed in SEEDS]))
     report("nominal_spacing_worst_deg", spacing_worst_deg([nominal["spacings"]]))

@@ -269,6 +269,13 @@ def test_figures_of_a_synthetic_run():
     assert result["amplitudes"] == pytest.approx([0.2] * 3, rel=0.01)
 
 
+def test_ring_spacings_from_the_differential_crossings():
+    # each pair of opposite nodes stays 180 degrees apart, so the ring reads the same spacings
+    times, waves = ring_waves([50, 70, 60, 50, 70, 60])
+    result = phases.figures("seed5", times, waves, 0.7, 0.0, times[-1])
+    assert result["ring_spacings"] == pytest.approx([50, 70, 60, 50, 70, 60], abs=0.05)
+
+
 def test_figures_name_the_run_when_a_phase_is_still():
     times, waves = ring_waves([60] * 6)
     waves["ph4"] = [0.0] * len(times)
