@@ -51,6 +51,9 @@ Xload5 ph5 vdd 0 phase_load
 * one node set apart starts the ring
 .ic v(o0)={start0} v(o3)={start3} v(vtail)={vtail} v(vbn)={vbn} v(vbp)={vbp}
 
+* The operating point at ff stopped at the bias cell's enable node without a shunt. A 1 Tohm shunt
+* on every node lets it converge and passes under 1 pA.
+.options rshunt=1e12
 .tran 0.2p {stop} {start} {step}
 .control
 run
