@@ -375,8 +375,10 @@ def parallel(jobs):
 
 def operating_point(folder, context, netlist):
     """Band nearest 5 GHz at vmid, vctrl for 5 GHz in it, and the nominal design's settled state there."""
-    ends = parallel({band: (held_run, folder, f"search_band{band}", context, netlist, band, VMID)
-                     for band in (0, 15)})
+    # one start from an operating point, every other run from a saved state, because the operating
+    # point alone converges only now and then at ff
+    ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
+    ends[15] = held_run(folder, "search_band15", context, netlist, 15, VMID, ends[0]["state"])
     low, high = (1 / ends[band]["frequency"] for band in (0, 15))
     if not high < 1 / TARGET_HZ < low:
         raise BenchError(f"runs search_band0 and search_band15: 5 GHz lies outside "
