@@ -475,6 +475,9 @@ def main():
                                  + [f"{result['vtail']:.4f}", f"{result['frequency'] / 1e9:.4f}",
                                     f"{result['simulated']:.0f}", ""]) + "\n")
     if failures:
+        report("search_cpu_s", clock[1] - clock[0])
+        report("seeds_cpu_s", clock[2] - clock[1])
+        report("cpu_s", cpu() - started)
         raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed (table in phases.csv): "
                          + "; ".join(failures.values()))
 
