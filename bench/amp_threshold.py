@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Amplitude threshold of the detector, target pair and comparator at 5 GHz, nominal and over 20 seeds."""
+import bisect
+import concurrent.futures
+import math
+import os
+import random
+import re
+import statistics
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import crossings
+from ngspice_run import BenchError, ROOT, collect, corner_value, environment, read_columns, report, run
+
+DECK = os.path.join(ROOT, "bench", "amp_threshold.sp")
+PARAMETERS = "amp_threshold_param.sp"
+DATA = "amp_threshold.data"
+TARGET_MV = 200.0
+COMMON_MODE = 0.55
+CODE = 4
+AMP_LOW = 0.17
+AMP_HIGH = 0.23
+SETTLE = 5e-9
+RAMP = 25e-9
+MISMATCHED = ("norm_detector", "amp_reference", "current_comparator")
+SIGMA_ONE_FIN = 0.015
+SEEDS = tuple(range(1, 21))
+WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
+
+
+def check_seeds(seeds):
+    if len(seeds) != 20:
+        raise BenchError(f"run seeds: {len(seeds)} seeds given, the study takes exactly 20")
+    if len(set(seeds)) != len(seeds):
+        raise BenchError("run seeds: the seed list repeats a seed")
+    return tuple(seeds)
+
+
+def seeds_from_environment():
+    text = os.environ.get("AMP_THRESHOLD_SEEDS")
+    if text is None:
+        return check_seeds(SEEDS)
+    try:
+        seeds = [int(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise BenchError(f"run seeds: AMP_THRESHOLD_SEEDS is not a list of integers: {text!r}")
+    return check_seeds(seeds)
+
+
+def mismatched_netlist(text, seed):
+    """The netlist with delvtrand on every device of the mismatched cells, from one seed."""
+    draw = random.Random(seed)
+    lines = []
+    inside = False
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] in MISMATCHED
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "Nn":
+            found = re.search(r"\bnfin=(\d+)\b", line)
+            if not found:
+                raise BenchError(f"run seed{seed}: device without a fin count: {line.strip()}")
+            sigma = SIGMA_ONE_FIN / math.sqrt(int(found.group(1)))
+            code, sep, comment = line.partition(";")
+            line = f"{code.rstrip()} delvtrand={draw.gauss(0.0, sigma):.6g}" + (" ;" + comment if sep else "")
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise BenchError(f"run seed{seed}: no device of {', '.join(MISMATCHED)} found in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def parameter_file(header, netlist, common_mode, code=CODE, low=AMP_LOW, high=AMP_HIGH, ramp=RAMP):
+    return "\n".join([
+        "* amp_threshold parameters",
+        f".include {header}",
+        f".include {netlist}",
+        f".param cm={common_mode} code={code}",
+        f".param amp_low={low} amp_high={high} settle={SETTLE} ramp={ramp}",
+        "",
+    ])
+
+
+def threshold(times, dec, envelope, vdd, name, turn=None):
+    """Differential peaks where dec rises on the rising ramp and falls on the falling ramp (volts)."""
+    if turn is None:
+        turn = SETTLE + RAMP
+    level = vdd / 2
+    rises = [t for t in crossings(times, dec, level, "rise") if t < turn]
+    falls = [t for t in crossings(times, dec, level, "fall") if t > turn]
+    if len(rises) != 1 or len(falls) != 1:
+        raise BenchError(f"run {name}: dec crossed {len(rises)} times rising before the turn and "
+                         f"{len(falls)} times falling after it, exactly one of each is needed")
+
+    def envelope_at(moment):
+        index = bisect.bisect_left(times, moment)
+        if index == 0 or index >= len(times):
+            raise BenchError(f"run {name}: crossing at {moment} s lies outside the waveform")
+        before, after = times[index - 1], times[index]
+        fraction = (moment - before) / (after - before)
+        return envelope[index - 1] + fraction * (envelope[index] - envelope[index - 1])
+
+    return envelope_at(rises[0]), envelope_at(falls[0])
+
+
+def run_case(folder, name, header, netlist_text, common_mode, vdd, seed=None):
+    """One deck in its own folder; returns (rising, falling, supply current)."""
+    if not os.path.isfile(DECK):
+        raise BenchError(f"run {name}: the deck {DECK} does not exist")
+    with open(DECK) as source:
+        deck = source.read()
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    netlist = os.path.join(path, "netlist.sp")
+    with open(netlist, "w") as out:
+        out.write(netlist_text if seed is None else mismatched_netlist(netlist_text, seed))
+    with open(os.path.join(path, PARAMETERS), "w") as out:
+        out.write(parameter_file(header, netlist, common_mode))
+    run(path, name, deck)
+    times, dec, envelope, supply, _, _ = read_columns(os.path.join(path, DATA), name)
+    rising, falling = threshold(times, dec, envelope, vdd, name)
+    return rising, falling, -statistics.fmean(supply)
+
+
+def main():
+    started = time.process_time()
+    header, netlist_path, folder = environment()
+    vdd = corner_value("vdd")
+    seeds = seeds_from_environment()
+    with open(netlist_path) as source:
+        netlist_text = source.read()
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {"nominal": pool.submit(run_case, folder, "nominal", header, netlist_text, COMMON_MODE, vdd)}
+        for seed in seeds:
+            jobs[seed] = pool.submit(run_case, folder, f"seed{seed:02d}", header, netlist_text, COMMON_MODE,
+                                     vdd, seed)
+        results = collect(jobs)
+
+    rising, falling, supply = results["nominal"]
+    report("common_mode_v", COMMON_MODE)
+    report("threshold_mv", 1e3 * (rising + falling) / 2)
+    report("threshold_rise_mv", 1e3 * rising)
+    report("threshold_fall_mv", 1e3 * falling)
+    report("power_uw", 1e6 * supply * vdd)
+    spread = [1e3 * (results[seed][0] + results[seed][1]) / 2 for seed in seeds]
+    report("threshold_sigma_pct", 100 * statistics.stdev(spread) / TARGET_MV)
+    report("threshold_seed_worst_mv", max(spread, key=lambda value: abs(value - TARGET_MV)))
+    children = os.times()
+    report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"amp_threshold: {error}", file=sys.stderr)
+        sys.exit(1)

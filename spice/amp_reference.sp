@@ -1,0 +1,36 @@
+.subckt amp_reference det rep a0 a1 a2 outd outr vbn vdd vss
+* target pair
+* An sram device on the detector and an rvt device on the replica differ in threshold by about
+* 80 mV at every corner. The sram device has 3.2 times the fins at the same current, which takes
+* nVT*ln(3.2) off that difference, so the pair balances at the offset that six weak-inversion
+* followers read for 200 mV of differential peak at any temperature.
+Npaird outd det srcd vss nmos_sram nfin=12700 l=20n asej=1.166e-11 adej=1.166e-11 psej=0.000343 pdej=0.000343
+Npairr outr rep srcr vss nmos_rvt nfin=4000 l=20n asej=3.672e-12 adej=3.672e-12 psej=0.0001081 pdej=0.0001081
+
+* code steps, 6.6 mV at tt
+* code 4 leaves no resistor in either source, so the pair keeps its full gain
+Rdown srcd downd {660*rscale} ; four steps below code 4
+Nbypass4 srcd a2 downd vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
+Ndummy downd vdd tail vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06 ; matches the two switches on the replica side
+Rup2 srcr up1 {330*rscale}
+Nbypass2 srcr a1b up1 vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
+Rup1 up1 tail {165*rscale}
+Nbypass1 up1 a0b tail vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
+
+* tail, 80 uA from the 10 uA bias
+Ntail tail vbn vss vss nmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+
+* code inverses
+Na1n a1b a1 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Na1p a1b a1 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Na0n a0b a0 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Na0p a0b a0 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+
+Cw_srcd srcd vss {cwire}
+Cw_srcr srcr vss {cwire}
+Cw_downd downd vss {cwire}
+Cw_up1 up1 vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_a1b a1b vss {cwire}
+Cw_a0b a0b vss {cwire}
+.ends amp_reference
