@@ -22,11 +22,13 @@ COMMON_MODE = 0.55
 CODE = 4
 AMP_LOW = 0.17
 AMP_HIGH = 0.23
-SETTLE = 5e-9
+SETTLE = 8e-9
 RAMP = 25e-9
 MISMATCHED = ("norm_detector", "amp_reference", "current_comparator")
 SIGMA_ONE_FIN = 0.015
 SEEDS = tuple(range(1, 21))
+SILENT_COMMON_MODES = (0.35, 0.45, 0.55, 0.65)
+SILENT_RAMP = 1e-9
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
 
@@ -87,11 +89,13 @@ def parameter_file(header, netlist, common_mode, code=CODE, low=AMP_LOW, high=AM
 
 
 def threshold(times, dec, envelope, vdd, name, turn=None):
-    """Differential peaks where dec rises on the rising ramp and falls on the falling ramp (volts)."""
+    """Differential peaks where dec rises on the rising ramp and falls on the falling ramp (volts).
+
+    Edges before the settling time belong to the supply's start and are left out."""
     if turn is None:
         turn = SETTLE + RAMP
     level = vdd / 2
-    rises = [t for t in crossings(times, dec, level, "rise") if t < turn]
+    rises = [t for t in crossings(times, dec, level, "rise") if SETTLE < t < turn]
     falls = [t for t in crossings(times, dec, level, "fall") if t > turn]
     if len(rises) != 1 or len(falls) != 1:
         raise BenchError(f"run {name}: dec crossed {len(rises)} times rising before the turn and "
@@ -127,6 +131,27 @@ def run_case(folder, name, header, netlist_text, common_mode, vdd, seed=None):
     return rising, falling, -statistics.fmean(supply)
 
 
+def run_silent(folder, name, header, netlist_text, common_mode):
+    """A ring with no swing at one common mode; returns the highest dec after the settling time."""
+    if not os.path.isfile(DECK):
+        raise BenchError(f"run {name}: the deck {DECK} does not exist")
+    with open(DECK) as source:
+        deck = source.read()
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    netlist = os.path.join(path, "netlist.sp")
+    with open(netlist, "w") as out:
+        out.write(netlist_text)
+    with open(os.path.join(path, PARAMETERS), "w") as out:
+        out.write(parameter_file(header, netlist, common_mode, low=0.0, high=0.0, ramp=SILENT_RAMP))
+    run(path, name, deck)
+    times, dec, _, _, _, _ = read_columns(os.path.join(path, DATA), name)
+    settled = [value for moment, value in zip(times, dec) if moment > SETTLE]
+    if not settled:
+        raise BenchError(f"run {name}: no samples after {SETTLE} s")
+    return max(settled)
+
+
 def main():
     started = time.process_time()
     header, netlist_path, folder = environment()
@@ -140,6 +165,9 @@ def main():
         for seed in seeds:
             jobs[seed] = pool.submit(run_case, folder, f"seed{seed:02d}", header, netlist_text, COMMON_MODE,
                                      vdd, seed)
+        for common_mode in SILENT_COMMON_MODES + (vdd,):
+            jobs[common_mode] = pool.submit(run_silent, folder, f"silent{1000 * common_mode:.0f}", header,
+                                            netlist_text, common_mode)
         results = collect(jobs)
 
     rising, falling, supply = results["nominal"]
@@ -151,6 +179,9 @@ def main():
     spread = [1e3 * (results[seed][0] + results[seed][1]) / 2 for seed in seeds]
     report("threshold_sigma_pct", 100 * statistics.stdev(spread) / TARGET_MV)
     report("threshold_seed_worst_mv", max(spread, key=lambda value: abs(value - TARGET_MV)))
+    silent = [results[common_mode] for common_mode in SILENT_COMMON_MODES + (vdd,)]
+    report("silent_dec_max_v", max(silent))
+    report("silent_high_count", sum(value > vdd / 2 for value in silent))
     children = os.times()
     report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
 

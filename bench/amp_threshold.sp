@@ -8,8 +8,9 @@
 .param bit0={code-2*floor(code/2)}
 
 * supplies and bias
-Vdd vdd 0 {vdd}
-Vbias vbias 0 {vdd}
+* the supplies ramp up from zero, since the operating point failed for some seeds at -40 C
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
+Vbias vbias 0 pwl(0 0 0.5n {vdd})
 Ibn 0 vbn 10u
 Nbn vbn vbn 0 0 nmos_lvt nfin=2 l=40n
 Ibp vbp 0 10u
@@ -43,7 +44,7 @@ Xreference det rep a0 a1 a2 outd outr vbn vdd 0 amp_reference
 Xcomparator outd outr vbn dec vdd 0 current_comparator
 Xpump dec hold vbn vbp vtail vdd 0 amp_pump
 
-.tran 0.5p {settle+2*ramp} 0 2.5p
+.tran 0.2p {settle+2*ramp} 0 2.5p uic
 
 .control
 set wr_singlescale

@@ -57,6 +57,16 @@ def test_threshold_keeps_the_ramp_direction_apart():
     assert (rising + falling) / 2 == pytest.approx(0.190, abs=0.0005)
 
 
+def test_start_up_edges_are_left_out():
+    times, dec, values = ramp_waveforms(0.210, 0.190)
+    for index, moment in enumerate(times):
+        if 0.2 * amp_threshold.SETTLE < moment < 0.4 * amp_threshold.SETTLE:
+            dec[index] = VDD
+    rising, falling = amp_threshold.threshold(times, dec, values, VDD, "start")
+    assert rising == pytest.approx(0.210, abs=0.0005)
+    assert falling == pytest.approx(0.190, abs=0.0005)
+
+
 def test_swapped_decision_fails():
     times, dec, values = ramp_waveforms(0.210, 0.190, high_first=True)
     with pytest.raises(BenchError, match="run swapped"):
@@ -71,7 +81,7 @@ def test_ramp_that_never_crosses_fails():
 
 def test_chattering_decision_fails():
     times, dec, values = ramp_waveforms(0.210, 0.190)
-    index = len(times) // 8
+    index = len(times) // 4
     dec[index] = VDD
     with pytest.raises(BenchError, match="run chatter"):
         amp_threshold.threshold(times, dec, values, VDD, "chatter")
