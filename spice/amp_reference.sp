@@ -4,21 +4,21 @@
 * 80 mV at every corner. The sram device has 3.2 times the fins at the same current, which takes
 * nVT*ln(3.2) off that difference, so the pair balances at the offset that six weak-inversion
 * followers read for 200 mV of differential peak at any temperature.
-Npaird outd det srcd vss nmos_sram nfin=12700 l=20n asej=1.166e-11 adej=1.166e-11 psej=0.000343 pdej=0.000343
-Npairr outr rep srcr vss nmos_rvt nfin=4000 l=20n asej=3.672e-12 adej=3.672e-12 psej=0.0001081 pdej=0.0001081
+Npaird outd det srcd vss nmos_sram nfin=25400 l=20n asej=2.332e-11 adej=2.332e-11 psej=0.0006859 pdej=0.0006859
+Npairr outr rep srcr vss nmos_rvt nfin=8000 l=20n asej=7.344e-12 adej=7.344e-12 psej=0.0002161 pdej=0.0002161
 
 * code steps, 6.6 mV at tt
 * code 4 leaves no resistor in either source, so the pair keeps its full gain
-Rdown srcd downd {660*rscale} ; four steps below code 4
-Nbypass4 srcd a2 downd vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
-Ndummy downd vdd tail vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06 ; matches the two switches on the replica side
-Rup2 srcr up1 {330*rscale}
-Nbypass2 srcr a1b up1 vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
-Rup1 up1 tail {165*rscale}
-Nbypass1 up1 a0b tail vss nmos_lvt nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
+Rdown srcd downd {330*rscale} ; four steps below code 4
+Nbypass4 srcd a2 downd vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05
+Ndummy downd vdd tail vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05 ; matches the two switches on the replica side
+Rup2 srcr up1 {165*rscale}
+Nbypass2 srcr a1b up1 vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05
+Rup1 up1 tail {82.5*rscale}
+Nbypass1 up1 a0b tail vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05
 
-* tail, 80 uA from the 10 uA bias
-Ntail tail vbn vss vss nmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+* tail, 160 uA from the 10 uA bias
+Ntail tail vbn vss vss nmos_lvt nfin=32 l=40n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 
 * code inverses
 Na1n a1b a1 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -1,15 +1,15 @@
 .subckt current_comparator outd outr vbn dec vdd vss
 * target pair loads
 * resistors carry no mismatch, and the later stages' offsets divide by this stage's gain
-Rloadd outd vdd {3k*rscale}
-Rloadr outr vdd {3k*rscale}
+Rloadd outd vdd {1.5k*rscale}
+Rloadr outr vdd {1.5k*rscale}
 
 * second stage
-Nsecondd x2 outd second vss nmos_sram nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05 ; sram keeps the pair saturated below gates near vdd
-Nsecondr y2 outr second vss nmos_sram nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
-Nsecondtail second vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Rsecondd x2 vdd {6k*rscale}
-Rsecondr y2 vdd {6k*rscale}
+Nsecondd x2 outd second vss nmos_sram nfin=4000 l=20n asej=3.672e-12 adej=3.672e-12 psej=0.0001081 pdej=0.0001081 ; sram keeps the pair saturated below gates near vdd
+Nsecondr y2 outr second vss nmos_sram nfin=4000 l=20n asej=3.672e-12 adej=3.672e-12 psej=0.0001081 pdej=0.0001081
+Nsecondtail second vbn vss vss nmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Rsecondd x2 vdd {3k*rscale}
+Rsecondr y2 vdd {3k*rscale}
 
 * third stage to one side
 Nthirdd mirror x2 third vss nmos_sram nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06

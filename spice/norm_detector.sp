@@ -19,15 +19,15 @@ Ndet4 vdd o4 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.
 Ndet5 vdd o5 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.357e-05 pdej=1.357e-05
 Rdet det vss {20k*rscale}
 
-* replica at the common mode, twice the fins at twice the current
+* replica at the common mode, four times the fins at four times the current
 * a silent ring at any common mode reads equal to the replica, so below target
-Nrep0 vdd cm rep vss nmos_lvt nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05
-Nrep1 vdd cm rep vss nmos_lvt nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05
-Nrep2 vdd cm rep vss nmos_lvt nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05
-Nrep3 vdd cm rep vss nmos_lvt nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05
-Nrep4 vdd cm rep vss nmos_lvt nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05
-Nrep5 vdd cm rep vss nmos_lvt nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05
-Rrep rep vss {10k*rscale}
+Nrep0 vdd cm rep vss nmos_lvt nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
+Nrep1 vdd cm rep vss nmos_lvt nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
+Nrep2 vdd cm rep vss nmos_lvt nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
+Nrep3 vdd cm rep vss nmos_lvt nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
+Nrep4 vdd cm rep vss nmos_lvt nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
+Nrep5 vdd cm rep vss nmos_lvt nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
+Rrep rep vss {5k*rscale}
 
 Cw_det det vss {cwire}
 Cw_rep rep vss {cwire}
