@@ -28,7 +28,8 @@ MISMATCHED = ("norm_detector", "amp_reference", "current_comparator")
 SIGMA_ONE_FIN = 0.015
 SEEDS = tuple(range(1, 21))
 SILENT_COMMON_MODES = (0.35, 0.45, 0.55, 0.65)
-SILENT_RAMP = 1e-9
+SILENT_RAMP = 6e-9
+SILENT_TAIL = 4e-9
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
 
@@ -132,7 +133,10 @@ def run_case(folder, name, header, netlist_text, common_mode, vdd, seed=None):
 
 
 def run_silent(folder, name, header, netlist_text, common_mode):
-    """A ring with no swing at one common mode; returns the highest dec after the settling time."""
+    """A ring with no swing at one common mode; returns the highest dec over the run's last 4 ns.
+
+    The detector's node falls only through its resistor after the supplies start, which takes up
+    to 10 ns at -40 C and a 0.35 V common mode, so the first part of the run is left out."""
     if not os.path.isfile(DECK):
         raise BenchError(f"run {name}: the deck {DECK} does not exist")
     with open(DECK) as source:
@@ -146,9 +150,10 @@ def run_silent(folder, name, header, netlist_text, common_mode):
         out.write(parameter_file(header, netlist, common_mode, low=0.0, high=0.0, ramp=SILENT_RAMP))
     run(path, name, deck)
     times, dec, _, _, _, _ = read_columns(os.path.join(path, DATA), name)
-    settled = [value for moment, value in zip(times, dec) if moment > SETTLE]
+    start = SETTLE + 2 * SILENT_RAMP - SILENT_TAIL
+    settled = [value for moment, value in zip(times, dec) if moment > start]
     if not settled:
-        raise BenchError(f"run {name}: no samples after {SETTLE} s")
+        raise BenchError(f"run {name}: no samples after {start} s")
     return max(settled)
 
 
