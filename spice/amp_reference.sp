@@ -1,21 +1,22 @@
 .subckt amp_reference det rep a0 a1 a2 outd outr vbn vdd vss
 * target pair
 * An sram device on the detector and an rvt device on the replica differ in threshold by about
-* 80 mV at every corner. The sram device has 3.2 times the fins at the same current, which takes
-* nVT*ln(3.2) off that difference, so the pair balances at the offset that six weak-inversion
+* 80 mV at every corner. The sram device has 3.1 times the fins at the same current, which takes
+* nVT*ln(3.1) off that difference, so the pair balances at the offset that six weak-inversion
 * followers read for 200 mV of differential peak at any temperature.
-Npaird outd det srcd vss nmos_sram nfin=25400 l=20n asej=2.332e-11 adej=2.332e-11 psej=0.0006859 pdej=0.0006859
+Npaird outd det srcd vss nmos_sram nfin=24900 l=20n asej=2.286e-11 adej=2.286e-11 psej=0.0006724 pdej=0.0006724
 Npairr outr rep srcr vss nmos_rvt nfin=8000 l=20n asej=7.344e-12 adej=7.344e-12 psej=0.0002161 pdej=0.0002161
 
 * code steps, 6.6 mV at tt
+* a resistor in the detector's source raises the target and one in the replica's lowers it
 * code 4 leaves no resistor in either source, so the pair keeps its full gain
-Rdown srcd downd {330*rscale} ; four steps below code 4
-Nbypass4 srcd a2 downd vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05
-Ndummy downd vdd tail vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05 ; matches the two switches on the replica side
-Rup2 srcr up1 {165*rscale}
-Nbypass2 srcr a1b up1 vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05
+Rup2 srcd up1 {165*rscale}
+Nbypass2 srcd a1b up1 vss nmos_lvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
 Rup1 up1 tail {82.5*rscale}
-Nbypass1 up1 a0b tail vss nmos_lvt nfin=400 l=20n asej=3.672e-13 adej=3.672e-13 psej=1.087e-05 pdej=1.087e-05
+Nbypass1 up1 a0b tail vss nmos_lvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
+Rdown srcr downr {330*rscale} ; four steps below code 4
+Nbypass4 srcr a2 downr vss nmos_lvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
+Ndummy downr vdd tail vss nmos_lvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05 ; matches the two switches on the detector side
 
 * tail, 160 uA from the 10 uA bias
 Ntail tail vbn vss vss nmos_lvt nfin=32 l=40n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
@@ -28,7 +29,7 @@ Na0p a0b a0 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 
 Cw_srcd srcd vss {cwire}
 Cw_srcr srcr vss {cwire}
-Cw_downd downd vss {cwire}
+Cw_downr downr vss {cwire}
 Cw_up1 up1 vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_a1b a1b vss {cwire}
