@@ -113,6 +113,18 @@ def threshold(times, dec, envelope, vdd, name, turn=None):
     return envelope_at(rises[0]), envelope_at(falls[0])
 
 
+def settled_mean(times, values, name):
+    """Time-weighted mean after the settling time (the start takes many short steps)."""
+    total = 0.0
+    for index in range(1, len(times)):
+        if times[index - 1] >= SETTLE:
+            total += (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2
+    span = times[-1] - max(SETTLE, times[0])
+    if span <= 0:
+        raise BenchError(f"run {name}: the run ends before the settling time")
+    return total / span
+
+
 def run_case(folder, name, header, netlist_text, common_mode, vdd, seed=None):
     """One deck in its own folder; returns (rising, falling, supply current)."""
     if not os.path.isfile(DECK):
@@ -129,7 +141,7 @@ def run_case(folder, name, header, netlist_text, common_mode, vdd, seed=None):
     run(path, name, deck)
     times, dec, envelope, supply, _, _ = read_columns(os.path.join(path, DATA), name)
     rising, falling = threshold(times, dec, envelope, vdd, name)
-    return rising, falling, -statistics.fmean(supply)
+    return rising, falling, -settled_mean(times, supply, name)
 
 
 def run_silent(folder, name, header, netlist_text, common_mode):

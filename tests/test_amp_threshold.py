@@ -87,6 +87,14 @@ def test_chattering_decision_fails():
         amp_threshold.threshold(times, dec, values, VDD, "chatter")
 
 
+def test_settled_mean_weights_by_time():
+    # dense samples of zero before the settling time, then 1 and 3 over equal spans
+    times = [index * 1e-12 for index in range(1000)]
+    times += [amp_threshold.SETTLE, amp_threshold.SETTLE + 1e-9, amp_threshold.SETTLE + 2e-9]
+    values = [0.0] * 1000 + [1.0, 1.0, 3.0]
+    assert amp_threshold.settled_mean(times, values, "mean") == pytest.approx(1.5)
+
+
 # seeds and mismatch
 
 def test_seed_list_of_the_wrong_length_fails():
