@@ -1,10 +1,10 @@
 .subckt amp_reference det rep a0 a1 a2 outd outr vbn vdd vss
 * target pair
 * An sram device on the detector and an rvt device on the replica differ in threshold by about
-* 80 mV at every corner. The sram device has 3.1 times the fins at the same current, which takes
-* nVT*ln(3.1) off that difference, so the pair balances at the offset that six weak-inversion
+* 80 mV at every corner. The sram device has 2.9 times the fins at the same current, which takes
+* nVT*ln(2.9) off that difference, so the pair balances at the offset that six weak-inversion
 * followers read for 200 mV of differential peak at any temperature.
-Npaird outd det srcd vss nmos_sram nfin=24900 l=20n asej=2.286e-11 adej=2.286e-11 psej=0.0006724 pdej=0.0006724
+Npaird outd det srcd vss nmos_sram nfin=24300 l=20n asej=2.231e-11 adej=2.231e-11 psej=0.0006562 pdej=0.0006562
 Npairr outr rep srcr vss nmos_rvt nfin=8000 l=20n asej=7.344e-12 adej=7.344e-12 psej=0.0002161 pdej=0.0002161
 
 * code steps, 6.6 mV at tt

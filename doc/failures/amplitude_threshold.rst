@@ -10,7 +10,7 @@ fixed target would follow temperature while process hardly enters.
 
 The target is now the threshold difference of an sram device on the detector and an rvt device on
 the replica in one differential pair. At 10 nA a fin and equal density that difference read 79.5 to
-80.0 mV at tt, ss, ff, -40 C and 125 C. The sram device carries 3.1 times the fins, which takes a term
+80.0 mV at tt, ss, ff, -40 C and 125 C. The sram device carries 2.9 times the fins (24300 against 8000), which takes a term
 proportional to absolute temperature off it and matches the detector's law. Doubling the pair's
 current density at fixed fins raised its offset by 1.7 mV at 125 C and 2.3 mV at ss, about 2% of
 threshold, so the pair was later doubled in fins and current together.
