@@ -8,7 +8,7 @@ import time
 import measure
 import oscillator
 from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, need, read_columns, report, run
-from vco import BAND_STOP_NS, BAND_WINDOW_NS, WORKERS, oscillator_run
+from oscillator import BAND_STOP_NS, BAND_WINDOW_NS, WORKERS, oscillator_run
 
 REFERENCE_HZ = 312.5e6
 RATIO = 16

@@ -12,7 +12,7 @@ from ngspice_run import (FAILURES, OSDI, ROOT, RUNNING, VALUE, BenchError, colle
                          kit_cells, need, read_columns, report, run)
 
 # the loop bench takes its oscillator runs from here
-from oscillator import BAND_STOP_NS, BAND_WINDOW_NS, WORKERS, oscillator_run  # noqa: F401
+from oscillator import WORKERS
 
 DECK = os.path.join(ROOT, "bench", "vco.sp")
 PARENT = os.path.join(ROOT, "spice", "vco.sp")
