@@ -1,7 +1,7 @@
 CONFIG := signoff/konringlock.toml
 SIGNOFF := signoff
 PYTHON := python3
-PROJECT_BENCHES := pfd pump divider buffer
+PROJECT_BENCHES := pfd pump divider buffer amp_threshold
 CORNERS := tt ss ff
 
 .PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock step-check clean
@@ -38,8 +38,11 @@ check: all unit pending
 	$(MAKE) --no-print-directory -j2 project signoff
 
 # each figure must move less than its margin when the largest step is halved
+# the band nearest 5 GHz and the loop's first 60 ns, each at the bench's step and at half of it
 step-check: all
-	VCO_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/step-check/vco
+	VCO_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/step-check/vco & vco=$$!; \
+	LOOP_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out build/step-check/loop_phase; \
+	loop=$$?; wait $$vco && exit $$loop
 
 plots: plot-tuning plot-lock
 
