@@ -1,7 +1,7 @@
 CONFIG := signoff/konringlock.toml
 SIGNOFF := signoff
 PYTHON := python3
-PROJECT_BENCHES := pfd pump divider buffer amp_threshold
+PROJECT_BENCHES := pfd pump divider buffer
 CORNERS := tt ss ff
 
 .PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock step-check clean

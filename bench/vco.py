@@ -6,7 +6,6 @@ import subprocess
 import sys
 import time
 
-import amp_threshold
 import measure
 import oscillator
 from ngspice_run import (FAILURES, OSDI, ROOT, RUNNING, VALUE, BenchError, collect, corner_value, environment,
@@ -359,11 +358,6 @@ def main():
         raise BenchError(f"run chatter: {error}")
     droop = hold_droop(context.folder, context.header, context.netlist, vdd, corner_value("cscale"))
 
-    # the detector and comparator's own flip point, from ideal six-phase drive
-    with open(context.netlist) as source:
-        rising, falling, _ = amp_threshold.run_case(context.folder, "threshold", context.header, source.read(),
-                                                    amp_threshold.COMMON_MODE, vdd)
-
     start_errors = [amplitude_error(result["amplitude"]) for result in list(from_zero.values())
                     + list(from_vdd.values())]
     start_times = [result["end"] if result["settled"] is None else result["settled"]
@@ -389,7 +383,6 @@ def main():
     report("chatter_mhz", ripple_frequency / 1e6)
     report("vtail_ripple_mv", 2 * ripple * 1e3)
     report("vtail_droop_mv", droop * 1e3)
-    report("threshold_mv", 1e3 * (rising + falling) / 2)
     report("centre_band", centre)
     report("centre_vctrl_v", POINTS[index])
     report("silent_points", sum(error == 100 for error in amplitude_errors))

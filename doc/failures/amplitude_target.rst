@@ -1,5 +1,5 @@
-Amplitude target off over corners and under mismatch
-====================================================
+Amplitude target off over corners and under mismatch (open)
+===========================================================
 
 A study of the detector and comparator alone, driven by six-phase 5 GHz sinusoids whose amplitude
 ramps slowly through the ring's 3 kohm output resistance, read the comparator's flip point at
@@ -26,6 +26,6 @@ up most of it (nmos fold mirror 41%, pmos mirrors 36%, followers and replicas 11
 reach 0.7%. The comparator needs another form, such as mirror roles swapped every cycle with the
 amplitude pump averaging the decision, or a comparison made before the currents are mirrored.
 
-Neither fix went into the blocks. The detector and comparator now take another form, in which
-large weak-inversion followers feed a voltage comparison and the target is the threshold difference
-of two device flavours (failure note: Amplitude threshold against temperature and mismatch).
+None of this is in the blocks yet. The flat target waits for the oscillator's rework, so that the
+amp_threshold bench and the vco bench take it together, and the mismatch stands in pending under
+amplitude_seeds.
