@@ -4,7 +4,7 @@ PYTHON := python3
 PROJECT_BENCHES := pfd pump divider buffer
 CORNERS := tt ss ff
 
-.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock step-check clean
+.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock plot-phases step-check clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -44,7 +44,7 @@ step-check: all
 	LOOP_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out build/step-check/loop_phase; \
 	loop=$$?; wait $$vco && exit $$loop
 
-plots: plot-tuning plot-lock
+plots: plot-tuning plot-lock plot-phases
 
 RUN := commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
@@ -53,6 +53,11 @@ plot-tuning: all
 		$(SIGNOFF) sim $(CONFIG) vco --corner $$corner --out build/plots/vco-$$corner & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	$(PYTHON) doc/plot.py tuning "$(RUN)" doc $(foreach corner,$(CORNERS),$(corner)=build/plots/vco-$(corner)/spec/vco/$(corner)/tuning.csv)
+
+# the table is written even when a seed's ring stops and the bench fails
+plot-phases: all
+	-$(SIGNOFF) sim $(CONFIG) phases --corner tt --out build/plots/phases
+	$(PYTHON) doc/plot.py phases "$(RUN)" build/plots/phases/spec/phases/tt/phases.csv doc
 
 plot-lock: all
 	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out build/plots/loop_phase

@@ -76,7 +76,7 @@ Findings on the plan
        7% amplitude sigma.
      - Blocks amplitude, hidden
      - Followers and mirrors sized for matching, and the amplitude_seeds row over 20 seeds.
-     - The phases bench, not built yet (pending).
+     - The phases bench over 20 fixed seeds at every corner (amplitude_seeds, pending).
    * - DR9
      - A 65 MHz error at wake and 16 open-loop cycles take relock at ss past 500 ns, and a tri-stated
        pump of tens of fins can leak more than 2 nA.
@@ -147,7 +147,8 @@ Findings on the first landing
 
 The transistor design of the first landing was reviewed in turn, by rerunning its failing cases at
 the stated corners. The oscillator carries most of these findings, and the oscillator's rework
-covers them. Until it lands they stand in signoff/pending under review-DR13 to review-DR21.
+covers them. Each stands in signoff/pending under its own key until its bench shows it met at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -162,29 +163,34 @@ covers them. Until it lands they stand in signoff/pending under review-DR13 to r
      - With a 5 ps largest step a Newton iterate turns NaN at the pfd's reset release and the loop
        run ends in "timestep too small". The ring's frequency also moves 0.7% between 5 ps and 1 ps.
      - Blocks lock_typical and every frequency figure
-     - The loop deck and its preset runs take a 2.5 ps largest step. The vco bench and a kept
-       step-halving check follow with the oscillator's rework.
-     - loop_phase at tt runs through (lock_typical). The step-halving check stands in pending.
+     - Every deck of the vco, phases and loop benches takes a 2.5 ps largest step.
+     - loop_phase at tt runs through (lock_typical). `make step-check` reruns the band nearest 5 GHz
+       and the loop's first 60 ns at half the step and prints the shifts, which the README records.
    * - DR13
      - At ss with vtail held at vdd, band 12 reaches 163 to 171 mV against the 200 mV target, so
        vtail runs to the rail and the loop runs away after the phase step.
      - Blocks amplitude, lock_corners and cold_lock at ss
      - Ring headroom of at least 216 mV at ss with vtail at vdd, settled vtail at least 0.1 V
        below vdd at every corner.
-     - The vco bench's held-vtail run, with the oscillator's rework (pending).
+     - The vco bench's held-vtail run over every band (headroom_mv) and the settled vtail's margin
+       (vtail_margin_v) at every corner.
    * - DR14
      - df/dvtail of 8.97 GHz/V rivals the local Kvco, because the varactors see the output common
        mode, which the tail current sets.
      - Blocks lock_corners, risk to jitter
      - \|df/dvtail\| at most 0.25 times the local Kvco at the lock point at every corner.
-     - The vco bench's kvtail_ratio, with the oscillator's rework (pending).
+     - The vco bench's kvtail_ratio at the point nearest 5 GHz at every corner. The reworked ring
+       misses it (failure note: Ring rework, common mode, tail sensitivity and vtail load).
    * - DR15
      - The comparator's flip point is 192 to 199 mV at tt, 222 to 225 mV at ss and 152 to 159 mV at
        ff, because the target current is proportional to absolute temperature.
      - Blocks amplitude at ss and ff
      - A target current whose product with the detector's resistor is flat over temperature,
        within 2%.
-     - The amp_threshold bench at every corner, with the oscillator's rework (pending).
+     - A threshold-flat detector and comparator were built and measured with ideal six-phase drive,
+       but lagged about 4 ns and set the amplitude loop into a limit cycle, so the first ones are
+       back in the blocks (failure note: Threshold-flat amplitude comparison too slow for the
+       amplitude loop). The amplitude row at ss and ff shows the offset (pending).
    * - DR16
      - The 100 kohm vmid divider leaves vctrl at 0.09 V (tt) after the 48-cycle preset from a
        discharged filter.
@@ -196,7 +202,7 @@ covers them. Until it lands they stand in signoff/pending under review-DR13 to r
        top gives 2.5 MHz of bandwidth and 45 degrees of margin.
      - Blocks bandwidth_low, phase_margin and the band search
      - The varactor's C-V step centred in the window, local Kvco within 1.6:1 over 0.27 to 0.43 V.
-     - The vco bench's five points a band (kvco_ratio), with the oscillator's rework (pending).
+     - The vco bench's five points a band (kvco_ratio) at every corner.
    * - DR18
      - The pump's mirrors run in weak inversion, so the UP/DN sigma is 9 to 13%.
      - Blocks lock qualification on a share of parts
@@ -207,12 +213,15 @@ covers them. Until it lands they stand in signoff/pending under review-DR13 to r
      - Kvco and spur at 5 GHz, divider margin
      - Band 15 top between 6.6 and 8 GHz and band 0 bottom at most 1.8 GHz at tt, with fixed
        capacitance.
-     - The vco and divider benches at every corner, with the oscillator's rework (pending).
+     - The vco bench at every corner (fmin_ghz, fmax_ghz, overlap_min_pct). The divider bench still
+       stops at 10 GHz (pending as divider-fmax).
    * - DR20
      - The ring draws about 0.35 mW of its 2 mW budget, which leaves the jitter row little margin.
      - Jitter margin
      - The ring at its budgeted power.
-     - The model's jitter by source at tt (pending).
+     - The reworked ring draws about 3 mW at tt in a study run (failure note: Ring rework, common
+       mode, tail sensitivity and vtail load). The
+       model's jitter by source at tt is not built (pending).
    * - DR21
      - The vco bench alone takes 251 CPU minutes over three corners, and loop_phase allowed 150
        minutes.

@@ -37,6 +37,29 @@ def tuning(paths, out, run):
     figure.savefig(os.path.join(out, "tuning.png"))
 
 
+def phases(path, out, run):
+    """Each seed's six spacings at the buffer outputs, with the seeds whose ring stopped listed."""
+    rows = read(path)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    failed = []
+    for row in rows:
+        if row["seed"] == "nominal":
+            continue
+        if row["failure"]:
+            failed.append(row["seed"].replace("seed", ""))
+            continue
+        values = [float(row[f"spacing{k}_deg"]) for k in range(6)]
+        axes.plot(range(6), values, marker="o", markersize=2, linewidth=0.6, color="0.3")
+    axes.axhline(60, color="0.6", linewidth=0.8, linestyle="--")
+    axes.set_xticks(range(6), [f"ph{k} to ph{(k + 1) % 6}" for k in range(6)], fontsize=7)
+    axes.set_ylabel("spacing (degrees)")
+    note = f", seeds {' '.join(failed)} stopped" if failed else ""
+    axes.set_title(f"Phase spacings over 20 seeds at 5 GHz, tt (schematic, phases bench, {run}{note})",
+                   fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "phases_tt.png"))
+
+
 def transient(path, out):
     rows = read(path)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
@@ -52,12 +75,15 @@ def transient(path, out):
 
 if __name__ == "__main__":
     usage = ("usage: plot.py tuning RUN OUTPUT_FOLDER CORNER=CSV...\n"
+             "       plot.py phases RUN CSV OUTPUT_FOLDER\n"
              "       plot.py lock CSV OUTPUT_FOLDER")
     if len(sys.argv) >= 5 and sys.argv[1] == "tuning":
         corners = [argument.split("=", 1) for argument in sys.argv[4:]]
         if any(len(pair) != 2 for pair in corners):
             sys.exit(usage)
         tuning(corners, sys.argv[3], sys.argv[2])
+    elif len(sys.argv) == 5 and sys.argv[1] == "phases":
+        phases(sys.argv[3], sys.argv[4], sys.argv[2])
     elif len(sys.argv) == 4 and sys.argv[1] == "lock":
         transient(sys.argv[2], sys.argv[3])
     else:

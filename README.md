@@ -83,9 +83,9 @@ checks every device against the rule.
 
 | block | contents |
 |---|---|
-| ring_stage | slvt pair on 3 kohm loads, 40 nm tail, 100 nm slvt varactors on vctrl, enable foot |
+| ring_stage | 200-fin slvt pair on 590 ohm loads with vtail-gated pmos loads beside them, 80-fin 40 nm tail, pmos common-mode lift mirrored from a tail replica, four 100 nm slvt varactor slices a side coupled by 170 fF and biased from divider taps, enable foot |
 | band_driver | one buffered channel drive a band bit, shared by the three banks |
-| cap_bank | 18, 36, 72 and 144 fins of 100 nm slvt gate capacitance a side, the varactor's own device |
+| cap_bank | 116, 232, 464 and 928 fins of 100 nm slvt gate capacitance a side, the varactor's own device, and 175 fins always inverted |
 | norm_detector | six averaging resistors for the common mode, six rvt followers on three 15 kohm source resistors, three replica followers |
 | current_comparator | detector and replica mirrors, amplitude target of 2.5 uA a code step, second stage matched to the fold diode |
 | amp_pump | 5 uA up and down into 2 pF, rvt switches, hold |
@@ -124,7 +124,8 @@ prints its own CPU seconds as `cpu_s`.
 
 | bench | what it runs |
 |---|---|
-| vco | vco with bias and six loaded buffers: every band at vctrl 0.25 and 0.45 V, bands 0 and 15 started from vtail at 0 and at vdd, df/dvtail with vtail held, the amplitude loop's chatter, and the held vtail's leakage |
+| vco | `bench/vco.sp` with bias and six loaded buffers: every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, bands 0 and 15 started from vtail at 0 and at vdd, every band with vtail held at vdd (headroom), df/dvtail against the local gain at the point nearest 5 GHz, the amplitude loop's chatter, and the held vtail's leakage |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
@@ -132,8 +133,9 @@ prints its own CPU seconds as `cpu_s`.
 | loop_phase | the whole transistor loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step |
 
 loop_phase finds its preset at its own corner. A 60 ns oscillator run settles the amplitude loop's
-vtail. Six oscillator runs at vctrl 0.35 V pick the band nearest 5 GHz, two more at 0.30 and 0.40 V
-give the local gain, and a quadratic through the three points gives vctrl for 5 GHz. The pump code
+vtail. Oscillator runs at vctrl 0.35 V bisect the band code, whose frequency rises with the code,
+and the nearer of the two bands around 5 GHz is taken. Two more runs at 0.30 and 0.40 V give the
+local gain, and a quadratic through the three points gives vctrl for 5 GHz. The pump code
 comes from Icp = N wc^2 (Cz + Cp) / (Kvco sqrt(1 + Cz/Cp)) with a 5.4 MHz crossover. The oscillator
 runs read about 1% fast against the whole deck, so a 45 ns open-loop run of the whole deck measures
 the divider's period and trims vctrl by the local gain. A second open-loop run finds the divider's
@@ -146,9 +148,9 @@ error over the last 16 reference cycles, measured at the pfd's inputs.
 Every deck uses second-order gear integration with a 0.2 ps first step, because trapezoidal
 integration stopped on stiff nodes at ff and at the reference input. The loop bench's decks, its
 preset oscillator runs included, take a 2.5 ps largest step. With 5 ps a Newton iterate turned NaN
-at the pfd's reset release and ended the loop run. The vco bench still takes 4 to 5 ps below
-band 13 and 2.5 ps above, and the step-halving check of both benches comes with the oscillator's
-rework (pending).
+at the pfd's reset release and ended the loop run. The vco and phases benches take the same
+2.5 ps in every run. `make step-check` reruns the vco bench's band nearest 5 GHz at its five points
+and the loop's first 60 ns (through the step) at half the step, and prints the shifts.
 
 Kit cells (the lane's INVx4 load and the pfd's gates) are written at run time by
 `bench/kitcells.py` from the kit's netlists. Their parasitic resistors, all under 60 ohm, are merged
