@@ -25,7 +25,7 @@ def tuning(paths, out, run):
     for axes, (corner, path) in zip(panels, paths):
         rows = read(path)
         for band in sorted({int(row["band"]) for row in rows}):
-            points = sorted((float(row["vctrl"]), float(row["frequency_ghz"])) for row in rows
+            points = sorted((float(row["vctrl_v"]), float(row["frequency_ghz"])) for row in rows
                             if int(row["band"]) == band and row["frequency_ghz"])
             axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=2, linewidth=1)
         axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
@@ -54,7 +54,7 @@ def phases(path, out, run):
     axes.set_xticks(range(6), [f"ph{k} to ph{(k + 1) % 6}" for k in range(6)], fontsize=7)
     axes.set_ylabel("spacing (degrees)")
     note = f", seeds {' '.join(failed)} stopped" if failed else ""
-    axes.set_title(f"Phase spacings over 20 seeds at 5 GHz, tt (schematic, phases bench, {run}{note})",
+    axes.set_title(f"Phase spacings over 20 seeds at 5 GHz, tt\n(schematic, phases bench, {run}{note})",
                    fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "phases_tt.png"))

@@ -10,9 +10,10 @@ small pump on a hold capacitor sets the ring's tail. Every other block is plain:
 cascoded pump, a second-order passive filter, a TSPC-first divider, a bias cell and CML-to-CMOS phase
 buffers.
 
-This first release holds the whole loop as transistor-level schematics, and the whole transistor
-loop locks at tt after a 100 ps reference step (see Results). The oscillator's rework for the slow
-and fast corners, the control logic and the loop model follow in later releases.
+This release holds the whole loop as transistor-level schematics with a reworked ring (wider pair on
+lower loads, a common-mode lift, distributed varactor slices and a larger band bank) and the vco and
+phases benches at every corner. The amplitude target at ss and ff, the control logic and the loop
+model follow in later releases.
 
 ```
 ref ─► pfd ─up/dn─► charge_pump ─vcp─► loop_filter ─vctrl─┬─► vctrl_monitor ─► hi, lo
@@ -35,12 +36,18 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.60, 11.47 | stops | stops | at most 2.5, at least 5.0 | vco bench, `signoff sim` at tt |
-| least overlap of adjacent bands (%) | 40.2 | stops | stops | at least 10 | vco bench, `signoff sim` at tt |
-| amplitude error against 200 mV, every band and both starts (%) | 2.6 | stops | stops | at most 8 | vco bench, `signoff sim` at tt |
-| start from vtail at 0 or vdd to within 8% (ns) | 250 | not within 300 | stops | 400 | vco bench, `signoff sim` at tt; ss from the CI run |
-| df/dvtail (GHz/V), vtail chatter (mV pp), chatter spur (dBc) | 8.97, 0.68, -53.3 | stops | stops | 2 mV pp, -50 dBc | vco bench, `signoff sim` at tt |
-| held vtail droop over 100 us (mV) | 0.32 | stops | stops | | vco bench, `signoff sim` at tt |
+| lowest and highest frequency over all bands (GHz) | 1.68, 7.16 | 1.95, 7.31 | 1.61, 7.73 | at most 2.5, at least 5.0 | vco bench, clean-clone CI run |
+| least overlap of adjacent bands (%) | 41.0 | 42.0 | 40.4 | at least 10 | vco bench, clean-clone CI run |
+| amplitude error against 200 mV, every band point and the starts (%) | 6.6 | 16.9 | 21.6 | at most 8 | vco bench, clean-clone CI run |
+| starts from vtail at 0 and vdd: last within 8% (ns), starts never within 8% | 198, 0 | 400, 2 | 400, 4 | 400 | vco bench, clean-clone CI run |
+| worst local gain ratio in a band over 0.27 to 0.43 V | 1.55 | 1.45 | 2.12 | 1.6 | vco bench, clean-clone CI run |
+| local gain at the point nearest 5 GHz (GHz/V), band | 5.41, 14 | 4.98, 13 | 6.10, 13 | | vco bench, clean-clone CI run |
+| df/dvtail there (GHz/V), its ratio to the local gain | 4.14, 0.76 | 5.91, 1.19 | -4.79, 0.78 | ratio 0.25 | vco bench, clean-clone CI run |
+| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 346, 0.277 | 273, 0.151 | 392, 0.346 | 216, 0.1 | vco bench, clean-clone CI run |
+| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 0.95 at 725, -57.3 | 10.4 at 27.6, -5.1 | 1.46 at 821, -53.5 | 2 mV pp, -50 dBc | vco bench, clean-clone CI run |
+| held vtail droop over 100 us (mV) | 0.33 | 24.3 | 0.20 | | vco bench, clean-clone CI run |
+| phases: seeds that failed, rms spacing error of the rest at the buffers and at the ring (degrees) | 5, 6.10, 0.83 | 4, 5.43, 0.65 | 6, 6.28, 1.12 | 0, 2.5 | phases bench, clean-clone CI run (its phases.csv) |
+| phases: amplitude of the seeds that ran (mV) | 122 to 341 | 88 to 262 | 101 to 386 | 184 to 216 | phases bench, clean-clone CI run (its phases.csv) |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, `make check` |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, `make check` |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, `make check` |
@@ -52,23 +59,23 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | phase buffer duty at 5 GHz (%), delay (ps) | 52.1, 43.7 | 50.8, 57.2 | 52.0, 34.0 | 50 +- 5 | buffer bench, `make check` |
 | phase buffer power with its load (uW), input capacitance (fF) | 42.5, 0.71 | 36.9, 0.66 | 51.2, 0.73 | 500 | buffer bench, `make check` |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.7 | 10 | buffer bench, `make check` |
-| supply power in lock at 5 GHz, buffers included (mW) | 0.755 | | | 16 (power row) | loop_phase, clean-clone CI run |
-| lock_err_ps after a 100 ps reference step, N = 16 | 4.13 | slice only, 502 ps early at 89 ns | slice only, 56 ps early at 90 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run |
-| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 12, 0.344, 7.15, 2 (8.1) | | | | loop_phase, clean-clone CI run |
+| supply power at 5 GHz, buffers included (mW) | 2.78 | | | 16 (power row) | loop_phase, clean-clone CI run of commit 769b4a1 |
+| lock_err_ps after a 100 ps reference step, N = 16 | 131 (not met) | slice only, 476 ps late at 90 ns | slice stopped in ngspice | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of commit 769b4a1 |
+| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 13, 0.414, 5.60, 3 (10.5) | | | | loop_phase, clean-clone CI run of commit 769b4a1 |
 
-The lock figures at tt come from loop_phase in a clean-clone run of `.ci/run` (schematic). After the
-100 ps step the error peaked at -114 ps, overshot to about +18 ps near 130 ns and fell slowly, because
-of the filter's 1.4 MHz zero, so the largest error over the last 16 reference cycles of the 300 ns
-settling run was 4.13 ps with junction areas on every device (6.18 ps without them in the previous
-clean-clone run). Before the step the feedback edges sit 16 ps ahead of the reference, because the reference is placed on
-the divider's edges without its own source delay. At ss the 50 ns slice runs away after the step
-(review findings DR13 and DR14), and at ff the slice runs through but is still settling at 90 ns.
+The lock figures at tt come from loop_phase in the clean-clone CI run of commit 769b4a1 (schematic). With the reworked ring the
+feedback error after the 100 ps step swung to 472 ps late near 100 ns and was still falling at the
+end of the 300 ns run, 62 ps late, so lock_typical is not met. vtail is released 20 ns into the
+deck, and the amplitude loop's swing then moves the ring through df/dvtail, which is 0.76 times the
+local gain at tt (review finding DR14). The first ring, whose loop met the row at 4.13 ps, had no
+amplitude headroom at ss and a band plan crowded below 3.3 GHz. At ss the 50 ns slice runs 476 ps
+late at 90 ns, and at ff the slice's deck stopped in ngspice.
 
-`doc/tuning_tt.png` shows the tuning curves of every band at vctrl 0.25 and 0.45 V, drawn by
-`doc/plot.py` from the tuning table of the vco run at tt (schematic). `doc/lock_transient_tt.png`
-shows the feedback error at each reference edge after the step, drawn by the same script from the
-loop_phase run of the same clean-clone CI run (schematic). `make plot-tuning` and `make plot-lock` remake each
-from a fresh run at tt, and need matplotlib.
+`doc/tuning.png` shows the tuning curves of every band at five vctrl points at tt, ss and ff, and
+`doc/phases_tt.png` each seed's six spacings at the buffer outputs at tt, drawn by `doc/plot.py`
+from the tables of the vco and phases benches in the clean-clone CI run of commit 769b4a1 (schematic). `make plot-tuning`,
+`make plot-phases` and `make plot-lock` remake them from fresh runs and need matplotlib.
+`doc/lock_transient_tt.png` is from the first ring's clean-clone run and is not yet redrawn.
 
 ## Blocks
 
@@ -150,7 +157,13 @@ integration stopped on stiff nodes at ff and at the reference input. The loop be
 preset oscillator runs included, take a 2.5 ps largest step. With 5 ps a Newton iterate turned NaN
 at the pfd's reset release and ended the loop run. The vco and phases benches take the same
 2.5 ps in every run. `make step-check` reruns the vco bench's band nearest 5 GHz at its five points
-and the loop's first 60 ns (through the step) at half the step, and prints the shifts.
+and the loop's first 60 ns (through the step) at half the step, and prints the shifts. Its loop half
+at tt (schematic, run of `make step-check` on this release) moved the feedback edges by up to 75.5
+ps: with a 1.25 ps step the ring ran about 0.2% faster before the pump took over, from the same
+presets trimmed at 2.5 ps, so the divided edges started 60 ps further ahead and the loop had not
+pulled the difference in by 60 ns. That is far beyond a tenth of the lock row's margin, so 2.5 ps is
+not yet shown to be fine enough for the loop's frequency, and review-DR12 stays in pending. The vco
+half of that run did not finish within the bench's time limit of the day (20 minutes).
 
 Kit cells (the lane's INVx4 load and the pfd's gates) are written at run time by
 `bench/kitcells.py` from the kit's netlists. Their parasitic resistors, all under 60 ohm, are merged
@@ -158,11 +171,11 @@ and every parasitic capacitance is kept.
 
 ### Time of the transistor loop
 
-The whole loop holds about 570 BSIM-CMG devices, and every one is evaluated at every time step. With
-the 2.5 ps largest step the whole tt bench (a loop deck of about 342 ns) took 4529 CPU seconds in the
-clean-clone CI run (the table below), so the whole bench passes the 30 minutes that a corner is
-given. It still runs whole at tt, because lock_typical is judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports that
-slice's CPU time (slice_cpu_s), and lock_corners stands in pending.
+Every BSIM-CMG device of the loop is evaluated at every time step. With the 2.5 ps largest step the
+whole tt bench (a loop deck of about 341 ns) took 2660 CPU seconds in the clean-clone CI run of the
+table below, within the 30 minutes that a corner is given (the first ring's bench took 4529 s in an
+earlier clean-clone run). It runs whole at tt, because lock_typical is judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports
+that slice's CPU time (slice_cpu_s), and lock_corners stands in pending.
 
 The two-run form will stand in at ss and ff. The settling run uses the behavioural oscillator and
 divider of `bench/behavioural.sp`, fitted at that corner to the vco and divider benches (frequency
@@ -171,18 +184,18 @@ pfd, pump and filter, and it gives lock_err_ps. A second run of ten reference cy
 alone, started in lock with a small phase error, must show the divider's count of 16 and a pump
 correction of the right sign. Each figure names its run.
 
-CPU times on this machine, 8 cores shared with other runs:
+CPU times from the clean-clone CI run of commit 769b4a1 (8 cores, nothing else running at its start):
 
-| run | corner | CPU time |
-|---|---|---|
-| loop_phase, whole bench with the 300 ns settling run | tt | 4529 s (clean-clone CI run) |
-| loop_phase, whole bench with a 50 ns slice after the step | ss | 2438 s (clean-clone CI run) |
-| vco, whole bench | tt | 3998 s (clean-clone CI run) |
-| pfd, pump, divider, buffer | each corner | 89 to 93, 52 to 54, 138 to 142 and 14 to 16 s (clean-clone CI run) |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop_phase (whole at tt, 50 ns slice elsewhere) | 2660 s | 1343 s | stopped |
+| vco | 2583 s | 3595 s | 4233 s |
+| phases | 1709 s | 2401 s | 1672 s |
+| pump, divider, buffer | 43, 103, 13 s | 45, 103, 15 s | 44, 108, 15 s |
 
-That clean-clone run of `.ci/run` took about 85 minutes on 8 cores, well over the plan's 45
-minutes, and its benches' CPU time passes the 240 minutes allowed. It stands in `signoff/pending` as
-ci-time.
+That run took about 62 minutes and its benches about 26000 CPU seconds, over the plan's 45 minutes
+and 240 CPU minutes. It stands in `signoff/pending` as ci-time, and the vco bench's own share as
+vco-cpu.
 
 ## Setting up and running
 
