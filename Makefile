@@ -37,7 +37,7 @@ project: all
 check: all unit pending
 	$(MAKE) --no-print-directory -j2 project signoff
 
-# each figure must move less than its margin when the largest step is halved
+# each figure must move less than a tenth of its margin when the largest step is halved
 # the band nearest 5 GHz and the loop's first 60 ns, each at the bench's step and at half of it
 step-check: all
 	VCO_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/step-check/vco & vco=$$!; \
