@@ -65,12 +65,19 @@ def kit_cells(folder, cells):
 
 def run(folder, name, deck, timeout=3600):
     """Writes deck as NAME.sp, runs it in batch mode and returns the name = value lines of its log."""
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {OSDI}\n")
     deck_path = os.path.join(folder, name + ".sp")
-    log_path = os.path.join(folder, name + ".log")
     with open(deck_path, "w") as out:
         out.write(deck)
+    return run_deck(folder, name, deck_path, os.path.join(folder, name + ".log"), timeout)
+
+
+def run_deck(folder, name, deck_path, log_path, timeout=3600, allowed=()):
+    """Runs a deck file in folder in batch mode, writes its log and returns its name = value lines.
+
+    A log line holding any of allowed is not read as a failure.
+    """
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {OSDI}\n")
     process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     RUNNING.add(process)
@@ -88,6 +95,8 @@ def run(folder, name, deck, timeout=3600):
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("warning") or "unrecognized parameter" in lowered:
+            continue
+        if any(phrase in lowered for phrase in allowed):
             continue
         if any(word in lowered for word in FAILURES):
             raise BenchError(f"run {name}: '{line.strip()}' in {log_path}")

@@ -6,14 +6,13 @@ import os
 import random
 import re
 import struct
-import subprocess
 import sys
 import time
 
 import measure
 import oscillator
-from ngspice_run import (FAILURES, OSDI, ROOT, RUNNING, VALUE, BenchError, collect, corner_value, environment,
-                         kit_cells, need, read_columns, report)
+from ngspice_run import (ROOT, BenchError, collect, corner_value, environment, kit_cells, need,
+                         read_columns, report, run_deck)
 
 SEEDS = list(range(20))
 SEED_COUNT = 20
@@ -210,34 +209,7 @@ set output = "{output}"
 set state = "{state_path}"
 .endc
 """ + "\n".join(initial) + "\n")
-    with open(os.path.join(workdir, ".spiceinit"), "w") as init:
-        init.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {OSDI}\n")
-    process = subprocess.Popen(["ngspice", "-b", DECK], cwd=workdir, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    RUNNING.add(process)
-    try:
-        log, _ = process.communicate(timeout=1800)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise BenchError(f"run {name}: ngspice passed its 1800 s limit")
-    finally:
-        RUNNING.discard(process)
-    log_path = os.path.join(workdir, "phases.log")
-    with open(log_path, "w") as out:
-        out.write(log)
-    if process.returncode != 0:
-        raise BenchError(f"run {name}: ngspice exited with {process.returncode}, see {log_path}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("warning") or "unrecognized parameter" in lowered:
-            continue
-        if any(word in lowered for word in FAILURES):
-            raise BenchError(f"run {name}: '{line.strip()}' in {log_path}")
-    values = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+    values = run_deck(workdir, name, DECK, os.path.join(workdir, "phases.log"), 1800)
     need(values, "supply", name)
     columns = read_columns(output, name)
     if len(columns) != 2 * len(COLUMNS):

@@ -2,14 +2,13 @@
 the headroom with vtail at vdd, the tail's pull and the loop's chatter, all through bench/vco.sp."""
 import concurrent.futures
 import os
-import subprocess
 import sys
 import time
 
 import measure
 import oscillator
-from ngspice_run import (FAILURES, OSDI, ROOT, RUNNING, VALUE, BenchError, collect, corner_value, environment,
-                         kit_cells, need, read_columns, report, run)
+from ngspice_run import (ROOT, BenchError, collect, corner_value, environment, kit_cells, need,
+                         read_columns, report, run, run_deck)
 
 # the loop bench takes its oscillator runs from here
 from oscillator import WORKERS
@@ -98,42 +97,12 @@ def spice(context, name, band, vtail, stop_ns, **options):
     early = options.get("settle_every_ns", 0.0) > 0
     with open(os.path.join(workdir, "run.sp"), "w") as out:
         out.write(text)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as init:
-        init.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {OSDI}\n")
-
     log_path = os.path.join(workdir, "vco.log")
     wave = os.path.join(workdir, "wave.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    process = subprocess.Popen(["ngspice", "-b", DECK], cwd=workdir, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    RUNNING.add(process)
-    try:
-        log, _ = process.communicate(timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise BenchError(f"run {name}: ngspice passed its {TIMEOUT_S} s limit")
-    finally:
-        RUNNING.discard(process)
-    with open(log_path, "w") as out:
-        out.write(log)
-    if process.returncode != 0:
-        raise BenchError(f"run {name}: ngspice exited with {process.returncode}, see {log_path}")
-
     # a start run's own pauses print "simulation interrupted"
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("warning") or "unrecognized parameter" in lowered:
-            continue
-        if early and "simulation interrupted" in lowered:
-            continue
-        if any(word in lowered for word in FAILURES):
-            raise BenchError(f"run {name}: '{line.strip()}' in {log_path}")
-    values = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+    values = run_deck(workdir, name, DECK, log_path, TIMEOUT_S, allowed=("simulation interrupted",) if early else ())
     need(values, "supply", name)
     columns = read_columns(wave, name)
     if len(columns) != 6:
