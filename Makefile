@@ -4,7 +4,8 @@ PYTHON := python3
 PROJECT_BENCHES := pfd pump divider buffer
 CORNERS := tt ss ff
 
-.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock plot-phases step-check clean
+.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock plot-phases step-check step-check-vco \
+	step-check-loop clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -38,11 +39,33 @@ check: all unit pending
 	$(MAKE) --no-print-directory -j2 project signoff
 
 # each figure must move less than a tenth of its margin when the largest step is halved
-# the band nearest 5 GHz and the loop's first 60 ns, each at the bench's step and at half of it
-step-check: all
-	VCO_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/step-check/vco & vco=$$!; \
-	LOOP_STEP_CHECK=1 $(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out build/step-check/loop_phase; \
-	loop=$$?; wait $$vco && exit $$loop
+# the whole bench runs at its step and at half of it, so presets and trims are found again at each
+STEP_CHECK := build/step-check
+HALF_STEP_PS := 1.25
+# the half-step runs take about twice as long, so their time limits are doubled
+STEP_CONFIG := build/step-check.toml
+
+step-check: step-check-vco step-check-loop
+
+$(STEP_CONFIG): $(CONFIG)
+	@mkdir -p $(dir $@)
+	printf 'include = "$(CONFIG)"\npatience = 2\n' > $@
+
+step-check-vco: all $(STEP_CONFIG)
+	@rm -rf $(STEP_CHECK)/vco-*
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out $(STEP_CHECK)/vco-full & full=$$!; \
+	BENCH_WORKERS=3 VCO_STEP_PS=$(HALF_STEP_PS) $(SIGNOFF) sim $(STEP_CONFIG) vco --corner tt --out $(STEP_CHECK)/vco-half; \
+	half=$$?; wait $$full && [ $$half -eq 0 ]
+	$(PYTHON) bench/step_check.py vco $(STEP_CHECK)/vco-full/spec/vco/tt/command.log \
+		$(STEP_CHECK)/vco-half/spec/vco/tt/command.log
+
+step-check-loop: all $(STEP_CONFIG)
+	@rm -rf $(STEP_CHECK)/loop-*
+	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out $(STEP_CHECK)/loop-full & full=$$!; \
+	LOOP_STEP_PS=$(HALF_STEP_PS) $(SIGNOFF) sim $(STEP_CONFIG) loop_phase --corner tt --out $(STEP_CHECK)/loop-half; \
+	half=$$?; wait $$full && [ $$half -eq 0 ]
+	$(PYTHON) bench/step_check.py loop_phase $(STEP_CHECK)/loop-full/spec/loop_phase/tt/command.log \
+		$(STEP_CHECK)/loop-half/spec/loop_phase/tt/command.log
 
 plots: plot-tuning plot-lock plot-phases
 

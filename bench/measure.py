@@ -397,6 +397,30 @@ def slope(times, values, start, stop):
     return sum((moment - mean_time) * (sample - average) for moment, sample in zip(window, samples)) / spread
 
 
+
+def held_level(times, values, start, stop, limit):
+    """Mean of values between start and stop, refused when they drift by more than limit over that window.
+
+    The drift is the least-squares slope times the window's length, so ripple about a steady level passes.
+    """
+    _finite([limit], "limit")
+    if limit <= 0:
+        raise ValueError(f"drift limit {limit!r} is not positive")
+    drift = slope(times, values, start, stop) * (stop - start)
+    if abs(drift) > limit:
+        raise ValueError(f"the level drifts {drift:.4g} between {start:.4g} and {stop:.4g}, over the {limit:.4g} allowed")
+    return mean_value(times, values, start, stop)
+
+
+def divided_frequency(edges, ratio, periods):
+    """Input frequency of a divider by ratio from its output edges, over at least periods whole periods."""
+    _check_edges(edges, "divider")
+    if ratio < 1 or periods < 1:
+        raise ValueError(f"ratio {ratio!r} and periods {periods!r} must be at least 1")
+    if len(edges) - 1 < periods:
+        raise ValueError(f"{len(edges) - 1} divider periods found, {periods} are needed")
+    return ratio * (len(edges) - 1) / (edges[-1] - edges[0])
+
 def phase_spacings(edges, cycles=None):
     """Mean spacing in degrees from each phase's rising edge to the next phase's, and the mean period.
 

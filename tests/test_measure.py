@@ -665,3 +665,46 @@ def test_overlap_with_silent_rejects_bad_bands():
         measure.overlap_with_silent_pct([(1.0, 2.0)])
     with pytest.raises(ValueError):
         measure.overlap_with_silent_pct([(2.0, 1.0), (1.5, 3.0)])
+
+
+# held level and divided frequency
+
+def test_held_level_reads_a_steady_level_under_ripple():
+    times, values = sampled(sine(1e9, 0.5e-3, offset=0.42), 0.0, 20 * NS, 4001)
+    assert measure.held_level(times, values, 0.0, 20 * NS, 1e-3) == pytest.approx(0.42, abs=2e-5)
+
+
+@pytest.mark.parametrize("rate", [0.5e-3 / NS, -0.5e-3 / NS])
+def test_held_level_refuses_a_drift_of_either_sign(rate):
+    times, values = sampled(lambda moment: 0.42 + rate * moment, 0.0, 10 * NS, 101)
+    with pytest.raises(ValueError, match="drifts"):
+        measure.held_level(times, values, 0.0, 10 * NS, 1e-3)
+    assert measure.held_level(times, values, 0.0, 10 * NS, 6e-3) == pytest.approx(0.42 + rate * 5 * NS)
+
+
+def test_held_level_rejects_bad_input():
+    times, values = sampled(lambda moment: 0.4, 0.0, 10 * NS, 11)
+    with pytest.raises(ValueError):
+        measure.held_level(times, values, 0.0, 10 * NS, 0.0)
+    with pytest.raises(ValueError):
+        measure.held_level(times, values[:-1], 0.0, 10 * NS, 1e-3)
+    with pytest.raises(ValueError):
+        measure.held_level(times, values[:5] + [NAN] + values[6:], 0.0, 10 * NS, 1e-3)
+
+
+def test_divided_frequency_of_known_edges():
+    edges = [30 * NS + k * 3.2 * NS for k in range(21)]
+    assert measure.divided_frequency(edges, 16, 20) == pytest.approx(5e9)
+    assert measure.divided_frequency(edges, 8, 20) == pytest.approx(2.5e9)
+
+
+def test_divided_frequency_needs_its_periods():
+    edges = [k * 3.2 * NS for k in range(20)]
+    with pytest.raises(ValueError, match="19 divider periods"):
+        measure.divided_frequency(edges, 16, 20)
+
+
+@pytest.mark.parametrize("edges", [[], [1 * NS, 1 * NS, 2 * NS], [2 * NS, 1 * NS], [1 * NS, NAN]])
+def test_divided_frequency_rejects_bad_edges(edges):
+    with pytest.raises(ValueError):
+        measure.divided_frequency(edges, 16, 1)
