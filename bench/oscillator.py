@@ -1,5 +1,6 @@
 """Oscillator decks shared by the vco and loop benches: the vco with bias and loaded phase buffers."""
 import os
+import re
 
 from ngspice_run import ROOT, BenchError, need, read_columns, run
 
@@ -17,6 +18,48 @@ def hold_source(vdd, hold=False, hold_ns=3):
     if hold:
         return f"vhold hold 0 {vdd}"
     return f"vhold hold 0 pwl(0 {vdd} {hold_ns}n {vdd} {hold_ns + 0.02}n 0)"
+
+
+def _resistors(block, names):
+    """Nominal values in ohm of the named resistors of a block in spice/."""
+    values = {}
+    with open(os.path.join(ROOT, "spice", block + ".sp")) as source:
+        for line in source:
+            fields = line.split()
+            if fields and fields[0] in names:
+                found = re.fullmatch(r"\{([0-9.]+)(k?)\*rscale\}", fields[3])
+                if not found:
+                    raise BenchError(f"{block}: {fields[0]} is not written as a scaled value")
+                values[fields[0]] = float(found.group(1)) * (1e3 if found.group(2) else 1)
+    missing = set(names) - set(values)
+    if missing:
+        raise BenchError(f"{block}: no resistor {', '.join(sorted(missing))}")
+    return [values[name] for name in names]
+
+
+def ring_initial(vdd, vco, outputs=""):
+    """Initial conditions for the ring's slow nodes at their settled values, as v(node)=value words.
+
+    The varactor taps and gates sit behind tens of kohm and 170 fF couplings. From 0 V they take
+    about 100 ns to charge and pull the frequency by several percent meanwhile, so they start at
+    their divider voltages, the outputs at the common-mode reference and the lift gates near their
+    tt value. vco and outputs are the instance path of the vco and the prefix of its output nets.
+    """
+    chain = _resistors("ring_stage", ["Rtap0", "Rtap1", "Rtap2", "Rtap3", "Rtap4"])
+    top, bottom = _resistors("cm_feedback", ["Rtop", "Rbottom"])
+    common = vdd * bottom / (top + bottom)
+    words = []
+    for stage in range(3):
+        for tap in range(4):
+            level = vdd * sum(chain[:tap + 1]) / sum(chain)
+            for node in (f"tap{tap}", f"gatep{tap}", f"gaten{tap}"):
+                words.append(f"v({vco}.xstage{stage}.{node})={level:.4f}")
+    # one side starts off the ring's metastable point
+    for index in range(6):
+        kick = {0: 0.05, 3: -0.05}.get(index, 0.0)
+        words.append(f"v({outputs}o{index})={common + kick:.4f}")
+    words.append(f"v({vco}.lift)={0.7 * vdd:.4f}")
+    return words
 
 
 def bits(value, width, vdd):
@@ -70,12 +113,12 @@ def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buff
             lines.append(f"Xbuffer{k} o{k} o{(k + 3) % 6} ph{k} en vbn vdd 0 cml2cmos")
             lines.append(f"Xlane{k} 0 vdd ph{k} lane{k} {LANE_LOAD}")
             lines.append(f"Cwire{k} ph{k} 0 5f")
-    initial = "v(o0)=0.65 v(o3)=0.55"
+    initial = ring_initial(vdd, "xvco")
     if bias is not None:
-        initial += f" v(vbn)={bias[0]:.5f} v(vbp)={bias[1]:.5f}"
+        initial += [f"v(vbn)={bias[0]:.5f}", f"v(vbp)={bias[1]:.5f}"]
     if vtail is not None:
-        initial += f" v(vtail)={vtail}"
-    lines.append(f".ic {initial}")
+        initial.append(f"v(vtail)={vtail}")
+    lines += [".ic " + " ".join(initial[k:k + 6]) for k in range(0, len(initial), 6)]
     return "\n".join(lines) + "\n"
 
 

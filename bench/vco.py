@@ -18,7 +18,7 @@ PARENT = os.path.join(ROOT, "spice", "vco.sp")
 POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 VMID = 0.35
 TARGET = oscillator.TARGET_AMPLITUDE
-STEP_PS = 2.5
+STEP_PS = float(os.environ.get("VCO_STEP_PS", 2.5))
 SILENT_V = 0.020
 
 # staircase timing (ns)
@@ -38,7 +38,8 @@ TOLERANCE = 0.08
 
 HEADROOM_NS = 6.0
 PULL_V = 0.010
-PULL_NS = 5.0
+# long enough for cm_feedback to bring the lift gates up from the uic start at 0 V
+PULL_NS = 16.0
 CHATTER_NS = 50.0
 CHATTER_FROM_NS = 30.0
 TIMEOUT_S = 3600
@@ -72,6 +73,8 @@ def settings(context, name, band, vtail, stop_ns, levels=(VMID,), release_ns=HOL
              first_ns=None, level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
+    words = oscillator.ring_initial(context.vdd, "xvco")
+    initial = "\n".join(".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6))
     text = f"""* {name}
 .include {context.header}
 .include {context.netlist}
@@ -82,6 +85,7 @@ def settings(context, name, band, vtail, stop_ns, levels=(VMID,), release_ns=HOL
 .param step={step_ps}p stop={stop_ns}n record={record_ns}n
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
 vcontrol vctrl 0 {source}
+{initial}
 .control
 set wavefile=wave.txt
 .endc
@@ -228,28 +232,6 @@ def cpu_seconds(started):
     return time.process_time() - started + children.children_user + children.children_system
 
 
-def step_check():
-    started, context = setup()
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        starts = collect({band: pool.submit(start_run, context, band, context.vdd, "vdd") for band in (0, 15)})
-        bands = sweep(context, pool, starts)
-    centre, _ = nearest_point(bands, 5e9)
-    normal = bands[centre]
-    preset = starts[0]["vtail"] + (starts[15]["vtail"] - starts[0]["vtail"]) * centre / 15
-    half = band_run(context, centre, preset, step_ps=STEP_PS / 2, tag="_half_step")
-    frequency_shifts = []
-    amplitude_shifts = []
-    for index, (coarse, fine) in enumerate(zip(normal, half)):
-        if coarse[0] is None or fine[0] is None:
-            raise BenchError(f"run band{centre}_half_step: point {POINTS[index]} V is silent at one of the steps")
-        frequency_shifts.append(abs(fine[0] / coarse[0] - 1) * 100)
-        amplitude_shifts.append(abs(fine[1] / coarse[1] - 1) * 100)
-    report("centre_band", centre)
-    report("step_shift_pct", measure.worst(frequency_shifts, "max"))
-    report("step_amp_shift_pct", measure.worst(amplitude_shifts, "max"))
-    report("cpu_s", cpu_seconds(started))
-
-
 def main():
     started, context = setup()
     vdd = context.vdd
@@ -361,9 +343,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        if os.environ.get("VCO_STEP_CHECK") == "1":
-            step_check()
-        else:
-            main()
+        main()
     except BenchError as error:
         sys.exit(f"vco bench: {error}")

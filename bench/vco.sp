@@ -45,8 +45,8 @@ Cwire3 ph3 0 5f
 Cwire4 ph4 0 5f
 Cwire5 ph5 0 5f
 
-* the ring is symmetric, so one side starts off its metastable point
-.ic v(o0)=0.65 v(o3)=0.55 v(vbn)={vbn_start} v(vbp)={vbp_start} v(vtail)={vtail_start}
+* run.sp starts the ring's slow nodes settled and one side off its metastable point
+.ic v(vbn)={vbn_start} v(vbp)={vbp_start} v(vtail)={vtail_start}
 
 * a uic start from preset nodes needs a 0.2 ps first step
 .save v(o0) v(o3) v(vtail) i(vsupply)

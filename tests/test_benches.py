@@ -205,6 +205,7 @@ class FakeContext:
     netlist = "/corner/cells.spice"
     kit = "/corner/kitcells.sp"
     bias = (0.37, 0.29)
+    vdd = 0.7
 
 
 def test_settings_give_every_parameter_the_deck_reads():
@@ -222,6 +223,7 @@ def test_settings_give_every_parameter_the_deck_reads():
     assert windows[-1] == (11.0, 13.0)
     assert "vcontrol vctrl 0 pwl(" in text
     assert "set wavefile=" in text
+    assert ".ic v(xvco.xstage0.tap0)=" in text
 
 
 def test_unsettled_counts_drifting_levels():
@@ -229,3 +231,16 @@ def test_unsettled_counts_drifting_levels():
     drifting = still + [(5.2e9, 0.19, 0.49, -0.004)]
     assert vco.unsettled(still) == 0
     assert vco.unsettled(drifting) == 1
+
+
+def test_ring_initial_conditions_sit_at_the_dividers():
+    words = dict(word[2:].split(")=") for word in oscillator.ring_initial(0.7, "xdut.xvco", "xdut."))
+    assert len(words) == 3 * 12 + 6 + 1
+    for tap, share in enumerate((86.8 / 140.0, 102.2 / 140.0, 117.6 / 140.0, 133.0 / 140.0)):
+        for stage in range(3):
+            for node in ("tap", "gatep", "gaten"):
+                assert float(words[f"xdut.xvco.xstage{stage}.{node}{tap}"]) == pytest.approx(0.7 * share, abs=1e-4)
+    common = 0.7 * 0.72
+    assert float(words["xdut.o0"]) - common == pytest.approx(common - float(words["xdut.o3"]), abs=1e-4)
+    assert float(words["xdut.o0"]) > float(words["xdut.o3"])
+    assert float(words["xdut.o1"]) == pytest.approx(common, abs=1e-4)
