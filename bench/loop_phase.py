@@ -15,12 +15,18 @@ RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 PHASE_STEP_S = 100e-12
 CYCLES_BEFORE_STEP = 3
-SETTLE_NS = 300
+SETTLE_NS = 400
 SLICE_NS = 50
 FULL_RUN_CORNERS = ("tt",)
 START_NS = 30
 HOLD_NS = 20
-TRIM_NS = 45
+# vtail settles from the band runs' value at the lock point before it presets the loop decks
+VTAIL_SETTLE_NS = 60
+VTAIL_WINDOW_NS = 10
+VTAIL_DRIFT_V = 1e-3
+# the trim counts whole feedback periods once the amplitude loop has settled after its release
+TRIM_FROM_NS = 32
+TRIM_PERIODS = 20
 STEP_PS = float(os.environ.get("LOOP_STEP_PS", 2.5))
 LOOP_ZERO_CAP = 14e-12
 LOOP_POLE_CAP = 0.7e-12
@@ -32,7 +38,6 @@ WIRE_FF = 10
 EDGE_PS = 15
 # about 10 CPU seconds a nanosecond on a loaded machine, with room for a slower one
 LOOP_SECONDS_PER_NS = 20
-STEP_CHECK_NS = 60
 
 
 def pump_code(kvco_hz_per_v, cscale):
@@ -85,7 +90,17 @@ def preset(folder, context):
         vctrl -= (frequency - TARGET_HZ) / gain
     if not 0.25 <= vctrl <= 0.45:
         raise BenchError(f"run preset_band{band}: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
-    return band, vctrl, gain, coarse[(band, 0.35)][2]
+
+    # vtail from the amplitude loop settled at the lock band and vctrl
+    name = "preset_vtail"
+    _, _, _, times, trace = oscillator_run(folder, name, VTAIL_SETTLE_NS, window_ns=VTAIL_WINDOW_NS, context=context,
+                                           band=band, vctrl=vctrl, vtail=coarse[(band, 0.35)][2], step_ps=STEP_PS,
+                                           hold_ns=HOLD_NS)
+    try:
+        vtail = measure.held_level(times, trace, times[0], times[-1], VTAIL_DRIFT_V)
+    except ValueError as error:
+        raise BenchError(f"run {name}: vtail has not settled: {error}")
+    return band, vctrl, gain, vtail
 
 
 def digital(name, value, vdd):
@@ -156,7 +171,9 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         lines.append(f"Xlane{k} 0 lane_vdd ph{k} lane{k} {oscillator.LANE_LOAD}")
         lines.append(f"Cwire{k} ph{k} 0 5f")
     lines.append(f".ic v(vctrl)={vctrl:.5f} v(xdut.xfilter.nz)={vctrl:.5f} v(xdut.vtail)={vtail:.5f} "
-                 f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f} v(xdut.o0)=0.6 v(xdut.o3)=0.5")
+                 f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f}")
+    initial = oscillator.ring_initial(vdd, "xdut.xvco", "xdut.")
+    lines += [".ic " + " ".join(initial[k:k + 6]) for k in range(0, len(initial), 6)]
     lines += [
         ".option klu",
         ".save v(ref) v(fb) v(vctrl) i(vsupply)",
@@ -164,7 +181,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
         ".control",
         "run",
-        f"wrdata {waveform} v(ref) v(fb) v(vctrl)",
+        f"wrdata {waveform} v(ref) v(fb) v(vctrl) v(xdut.vtail)",
         f"meas tran supply avg i(vsupply) from={max(0.0, stop_ns - 16 / REFERENCE_HZ * 1e9):.3f}n to={stop_ns}n",
         ".endc",
         ".end",
@@ -180,62 +197,30 @@ def feedback_after(folder, name, deck, after_ns, vdd):
     return [edge for edge in measure.crossings(columns[2], columns[3], vdd / 2, "rise") if edge > after_ns * 1e-9]
 
 
-def step_check(folder, setting, first_edge, started):
-    """The loop's first STEP_CHECK_NS at the bench's step and at half of it, from the same presets."""
-    vdd = setting[3]
-    stop_ns = STEP_CHECK_NS
-    reference, _ = reference_source(first_edge, stop_ns * 1e-9, vdd)
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        for label, step in (("full", STEP_PS), ("half", STEP_PS / 2)):
-            name = f"step_{label}"
-            waveform = os.path.join(folder, name + ".txt")
-            deck = loop_deck(*setting, stop_ns, waveform, pump_on_ns=first_edge * 1e9 - 1.0, reference=reference,
-                             step_ps=step)
-            jobs[label] = pool.submit(step_check_run, folder, name, deck, waveform, stop_ns, vdd)
-        errors = collect(jobs)
-    if len(errors["full"]) != len(errors["half"]) or not errors["full"]:
-        raise BenchError(f"runs step_full and step_half: {len(errors['full'])} and {len(errors['half'])} "
-                         "reference edges with a feedback edge")
-    for (edge, full), (_, half) in zip(errors["full"], errors["half"]):
-        print(f"edge at {edge * 1e9:.2f} ns, feedback minus reference {full * 1e12:.2f} ps at {STEP_PS:g} ps "
-              f"and {half * 1e12:.2f} ps at {STEP_PS / 2:g} ps", file=sys.stderr)
-    report("step_ps", STEP_PS)
-    report("step_check_ns", stop_ns)
-    report("step_edges", len(errors["full"]))
-    report("step_shift_ps", max(abs(full - half) for (_, full), (_, half) in zip(errors["full"], errors["half"])) * 1e12)
-    children = os.times()
-    report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
-
-
-def step_check_run(folder, name, deck, waveform, stop_ns, vdd):
-    run(folder, name, deck, timeout=LOOP_SECONDS_PER_NS * stop_ns * 2)
-    columns = read_columns(waveform, name)
-    try:
-        return measure.edge_errors(measure.crossings(columns[0], columns[1], vdd / 2, "rise"),
-                                   measure.crossings(columns[0], columns[3], vdd / 2, "rise"))
-    except ValueError as error:
-        raise BenchError(f"run {name}: {error}")
-
-
 def main():
     started = time.process_time()
     header, netlist, folder = environment()
     vdd = corner_value("vdd")
     cscale = corner_value("cscale")
     kit = kit_cells(folder, KIT_CELLS)
-    bias = oscillator.bias_point(folder, header, netlist, vdd)
+    bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=STEP_PS)
     context = (header, netlist, kit, vdd, bias)
 
     band, vctrl, kvco, vtail = preset(folder, context)
     code, current = pump_code(kvco, cscale)
 
     # open-loop run of the whole deck trims vctrl, because the oscillator runs read about 1% fast
-    settled = feedback_after(folder, "trim", lambda waveform: loop_deck(
-        header, netlist, kit, vdd, bias, band, code, vctrl, vtail, TRIM_NS, waveform), TRIM_NS - 12, vdd)
-    if len(settled) < 3:
-        raise BenchError(f"run trim: fewer than 3 feedback edges after {TRIM_NS - 12} ns")
-    deck_hz = RATIO * (len(settled) - 1) / (settled[-1] - settled[0])
+    trim_ns = TRIM_FROM_NS + (TRIM_PERIODS + 1.5) * RATIO / TARGET_HZ * 1e9
+    waveform = os.path.join(folder, "trim.txt")
+    run(folder, "trim", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, trim_ns, waveform))
+    columns = read_columns(waveform, "trim")
+    try:
+        measure.held_level(columns[0], columns[7], TRIM_FROM_NS * 1e-9, columns[0][-1], VTAIL_DRIFT_V)
+        settled = [edge for edge in measure.crossings(columns[0], columns[3], vdd / 2, "rise")
+                   if edge > TRIM_FROM_NS * 1e-9]
+        deck_hz = measure.divided_frequency(settled, RATIO, TRIM_PERIODS)
+    except ValueError as error:
+        raise BenchError(f"run trim: {error}")
     vctrl += (TARGET_HZ - deck_hz) / kvco
     if not 0.25 <= vctrl <= 0.45:
         raise BenchError(f"run trim: 5 GHz needs vctrl = {vctrl:.3f} V in the whole deck, outside the window")
@@ -247,10 +232,6 @@ def main():
         raise BenchError(f"run align: the divider gave no feedback edge after {START_NS} ns")
     first_edge = feedback[0]
 
-    if os.environ.get("LOOP_STEP_CHECK"):
-        step_check(folder, (header, netlist, kit, vdd, bias, band, code, vctrl, vtail), first_edge, started)
-        return
-
     # the settling run passes 30 minutes a corner, so outside tt only a slice of it is timed
     settle_ns = SETTLE_NS if os.environ.get("SIGNOFF_CORNER") in FULL_RUN_CORNERS else SLICE_NS
     settle_ns = float(os.environ.get("LOOP_SETTLE_NS", settle_ns))
@@ -260,9 +241,12 @@ def main():
     stop_ns = (first_edge + CYCLES_BEFORE_STEP / REFERENCE_HZ) * 1e9 + settle_ns
     reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
     waveform = os.path.join(folder, "loop.txt")
+    before = os.times()
     values = run(folder, "loop", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform,
                                            pump_on_ns=first_edge * 1e9 - 1.0, reference=reference),
                  timeout=LOOP_SECONDS_PER_NS * stop_ns)
+    after = os.times()
+    loop_cpu = after.children_user + after.children_system - before.children_user - before.children_system
     supply = need(values, "supply", "loop")
     columns = read_columns(waveform, "loop")
     children = os.times()
@@ -271,6 +255,7 @@ def main():
         for edge, error in measure.edge_errors(edges, measure.crossings(columns[0], columns[3], vdd / 2, "rise")):
             print(f"edge at {edge * 1e9:.2f} ns, feedback minus reference {error * 1e12:.1f} ps", file=sys.stderr)
         report("slice_ns", settle_ns)
+        report("loop_cpu_s", loop_cpu)
         report("slice_cpu_s", time.process_time() - started + children.children_user + children.children_system)
         return
     try:
@@ -295,6 +280,8 @@ def main():
     report("pump_ua", current * 1e6)
     report("step_peak_ps", max(abs(error) for edge, error in errors if edge > step_time) * 1e12)
     report("sim_ns", stop_ns)
+    report("settle_ns", settle_ns)
+    report("loop_cpu_s", loop_cpu)
     children = os.times()
     report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
 
