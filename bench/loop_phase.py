@@ -176,7 +176,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
     lines += [".ic " + " ".join(initial[k:k + 6]) for k in range(0, len(initial), 6)]
     lines += [
         ".option klu",
-        ".save v(ref) v(fb) v(vctrl) i(vsupply)",
+        ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)",
         # 0.2 ps first step: a uic start from the preset nodes failed at 5 ps
         f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
         ".control",

@@ -164,8 +164,9 @@ corner.
        run ends in "timestep too small". The ring's frequency also moves 0.7% between 5 ps and 1 ps.
      - Blocks lock_typical and every frequency figure
      - Every deck of the vco, phases and loop benches takes a 2.5 ps largest step.
-     - loop_phase at tt runs through (lock_typical). `make step-check` reruns the band nearest 5 GHz
-       and the loop's first 60 ns at half the step and prints the shifts, which the README records.
+     - loop_phase at tt runs through (lock_typical). `make step-check-vco` and `make step-check-loop`
+       rerun each whole bench at half the step, presets and trims included, and hold each figure's
+       shift to a tenth of its margin (review-DR12 in pending until both are recorded within it).
    * - DR13
      - At ss with vtail held at vdd, band 12 reaches 163 to 171 mV against the 200 mV target, so
        vtail runs to the rail and the loop runs away after the phase step.
@@ -178,9 +179,12 @@ corner.
      - df/dvtail of 8.97 GHz/V rivals the local Kvco, because the varactors see the output common
        mode, which the tail current sets.
      - Blocks lock_corners, risk to jitter
-     - \|df/dvtail\| at most 0.25 times the local Kvco at the lock point at every corner.
-     - The vco bench's kvtail_ratio at the point nearest 5 GHz at every corner. The reworked ring
-       misses it (failure note: Ring rework, common mode, tail sensitivity and vtail load).
+     - \|df/dvtail\| at most 0.25 times the local Kvco at the lock point at every corner. The
+       output common mode is held at 0.72 of vdd by cm_feedback on the lift sources, and the
+       vtail-gated loads are gone.
+     - The vco bench's kvtail_ratio at the point nearest 5 GHz at every corner. With the common mode
+       held the ring still speeds up with its tail current, so the ratio is missed (pending as
+       review-DR14, failure note: Tail current steers the ring with its common mode held).
    * - DR15
      - The comparator's flip point is 192 to 199 mV at tt, 222 to 225 mV at ss and 152 to 159 mV at
        ff, because the target current is proportional to absolute temperature.
@@ -213,8 +217,9 @@ corner.
      - Kvco and spur at 5 GHz, divider margin
      - Band 15 top between 6.6 and 8 GHz and band 0 bottom at most 1.8 GHz at tt, with fixed
        capacitance.
-     - The vco bench at every corner (fmin_ghz, fmax_ghz, overlap_min_pct). The divider bench still
-       stops at 10 GHz (pending as divider-fmax).
+     - The vco bench at every corner (fmin_ghz, fmax_ghz, overlap_min_pct), and the divider bench,
+       whose every ratio divides correctly up to 10 GHz at every corner, above 1.1 times the top band
+       at ff.
    * - DR20
      - The ring draws about 0.35 mW of its 2 mW budget, which leaves the jitter row little margin.
      - Jitter margin
@@ -236,3 +241,72 @@ corner.
      - Areas and perimeters on every device from its fin count by one rule.
      - The netlist test of every block, which checks each device against the rule, and every bench
        rerun with the areas in the clean-clone CI run of this release.
+
+Findings on the oscillator rework
+---------------------------------
+
+The reworked ring, its benches and the loop that lost lock_typical were reviewed again by rerunning
+their failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - The loop at tt ended 131 ps late. Its vtail preset came from a run at vmid in another band,
+       and vctrl was trimmed inside the amplitude loop's swing after vtail's release.
+     - A met row lost
+     - vtail preset from a settled run at the lock band and vctrl, refused when it still drifts
+       more than 1 mV over its last 10 ns. vctrl trimmed over 20 feedback periods once vtail has
+       settled in the whole deck. lock_typical met and out of pending.
+     - loop_phase at tt (lock_typical).
+   * - DR24
+     - The amplitude pump slews 2.4 mV/ns against a 4 ns comparison, its up path starves at ss, and
+       the chatter is read from a 20 ns window that cannot resolve a tone under 50 MHz.
+     - Blocks the flat comparator and amplitude at ss and ff
+     - Two-speed pump with equal up and down slew, chatter read from a settled run of 200 ns.
+     - The amplitude loop's release, not built yet (pending as review-DR24).
+   * - DR25
+     - The detector and comparator carry a threshold sigma near 66%.
+     - Blocks amplitude_seeds and phase_spacing
+     - Every device sized for a threshold sigma of at most 0.7%.
+     - amp_threshold over 20 seeds and amplitude_seeds, not built yet (pending as review-DR25).
+   * - DR26
+     - The phase buffers' input offset adds 5.4 to 6.3 degrees rms to the ring's 0.65 to 1.12.
+     - Blocks phase_spacing
+     - Each buffer's input-referred offset sigma at most 2.5 mV.
+     - The phases bench (pending as buffer-spacing and phase_spacing).
+   * - DR27
+     - The step check reran the loop's first 60 ns at half the step from presets trimmed at the full
+       step, so it measured the presets' shift on unsettled edges.
+     - The step rule is not shown
+     - Each whole bench rerun at half the step, everything that depends on the step found again,
+       each figure held to a tenth of its row's margin.
+     - `make step-check-vco` and `make step-check-loop`, outside CI, recorded in the README.
+   * - DR28
+     - About 26000 CPU seconds in one CI run would take over 3.5 hours on two cores.
+     - CI refused on a smaller machine
+     - Everything CI starts within 200 CPU minutes, cut by stimulus and start.
+     - cpu_s of every bench in the CI log (pending as ci-time).
+   * - DR29
+     - The pump code ignores the filter resistor's spread, which leaves 52 to 53 degrees of margin
+       at ff.
+     - Blocks phase_margin at ff
+     - The pump's reference current a fixed voltage across a resistor of the filter's kind.
+     - The model bench and the pump bench, not built yet (pending as review-DR29).
+   * - DR30
+     - 300 ns of settling leaves 3 ps of margin at tt and none at ff.
+     - Blocks lock_corners, lock_typical marginal
+     - Lock judged after 400 ns of settling, the two-run form where that passes 30 CPU minutes.
+     - loop_phase at tt settles 400 ns. The two-run form at ss and ff is not built (pending as
+       review-DR30).
+   * - DR31
+     - The held vtail droops 24 mV in 100 us at ss through the amplitude pump's hold switches.
+     - Blocks relock at ss
+     - A guarded hold switch or a larger hold capacitor, the held vtail within 2 mV at ss.
+     - The vco bench's vtail_droop_mv (pending as vtail-droop-ss).

@@ -10,17 +10,18 @@ small pump on a hold capacitor sets the ring's tail. Every other block is plain:
 cascoded pump, a second-order passive filter, a TSPC-first divider, a bias cell and CML-to-CMOS phase
 buffers.
 
-This release holds the whole loop as transistor-level schematics with a reworked ring (wider pair on
-lower loads, a common-mode lift, distributed varactor slices and a larger band bank) and the vco and
-phases benches at every corner. The amplitude target at ss and ff, the control logic and the loop
-model follow in later releases.
+This release holds the whole loop as transistor-level schematics. The ring's output common mode is
+held at 0.72 of vdd by a feedback amplifier on its lift sources, so the bank's MOS capacitors see
+the same bias whatever tail current the amplitude loop sets. The loop bench presets vtail from a
+settled run at its lock point and locks at tt again. The amplitude target at ss and ff, the control
+logic and the loop model follow in later releases.
 
 ```
 ref ─► pfd ─up/dn─► charge_pump ─vcp─► loop_filter ─vctrl─┬─► vctrl_monitor ─► hi, lo
         ▲  └─ skew                 ▲ c[4:0]                ▼
         │                          │        vco: 3 ring_stage + band_driver + 3 cap_bank (b[3:0])
         │                          │             norm_detector ─► current_comparator (a[2:0])
-        │                          │             ─► amp_pump ─► vtail
+        │                          │             ─► amp_pump ─► vtail, cm ─► cm_feedback ─► lift
         │                          │                  │ o0..o5
         │                          │        6 cml2cmos ─► ph[5:0] to the lanes
         └─ fb ◄── divider (prescaler + 3 div_cell, r[4:0]) ◄── ph0
@@ -90,7 +91,8 @@ checks every device against the rule.
 
 | block | contents |
 |---|---|
-| ring_stage | 200-fin slvt pair on 590 ohm loads with vtail-gated pmos loads beside them, 80-fin 40 nm tail, pmos common-mode lift mirrored from a tail replica, four 100 nm slvt varactor slices a side coupled by 170 fF and biased from divider taps, enable foot |
+| ring_stage | 200-fin slvt pair on 450 ohm loads, 80-fin 40 nm tail, 132-fin 80 nm pmos lift sources whose gates cm_feedback sets, four 100 nm slvt varactor slices a side coupled by 170 fF and fed through 10 kohm from a 35 kohm divider, enable foot |
+| cm_feedback | five-transistor amplifier on 20 uA that holds the detector's averaged common mode at 0.72 of vdd through the lift sources' gates, 200 fF on its output, lift off while disabled |
 | band_driver | one buffered channel drive a band bit, shared by the three banks |
 | cap_bank | 116, 232, 464 and 928 fins of 100 nm slvt gate capacitance a side, the varactor's own device, and 175 fins always inverted |
 | norm_detector | six averaging resistors for the common mode, six rvt followers on three 15 kohm source resistors, three replica followers |
@@ -139,18 +141,22 @@ prints its own CPU seconds as `cpu_s`.
 | buffer | one phase buffer with the bias cell: duty cycle, delay, power, input capacitance, bias start |
 | loop_phase | the whole transistor loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step |
 
-loop_phase finds its preset at its own corner. A 60 ns oscillator run settles the amplitude loop's
-vtail. Oscillator runs at vctrl 0.35 V bisect the band code, whose frequency rises with the code,
-and the nearer of the two bands around 5 GHz is taken. Two more runs at 0.30 and 0.40 V give the
-local gain, and a quadratic through the three points gives vctrl for 5 GHz. The pump code
-comes from Icp = N wc^2 (Cz + Cp) / (Kvco sqrt(1 + Cz/Cp)) with a 5.4 MHz crossover. The oscillator
-runs read about 1% fast against the whole deck, so a 45 ns open-loop run of the whole deck measures
-the divider's period and trims vctrl by the local gain. A second open-loop run finds the divider's
-first edge after 30 ns, the reference is placed on the divider's edges, and the pump is enabled 1 ns
-before the first reference edge. vtail is held at its preset for the first 20 ns of every deck while
-the rest settles. The reference (15 ps edges through 1 kohm and 10 fF of wire) steps 100 ps late after
-three cycles, and the run goes on for 300 ns. lock_err_ps is the largest reference-to-feedback edge
-error over the last 16 reference cycles, measured at the pfd's inputs.
+loop_phase finds its preset at its own corner. A 60 ns oscillator run gives a first vtail.
+Oscillator runs at vctrl 0.35 V bisect the band code, whose frequency rises with the code, and the
+nearer of the two bands around 5 GHz is taken. Two more runs at 0.30 and 0.40 V give the local gain,
+and a quadratic through the three points gives vctrl for 5 GHz. A 60 ns run at that band and vctrl
+lets the amplitude loop settle, and its vtail, averaged over the last 10 ns, presets every loop deck.
+The run fails when vtail still drifts more than 1 mV over that window. The pump code comes from
+Icp = N wc^2 (Cz + Cp) / (Kvco sqrt(1 + Cz/Cp)) with a 5.4 MHz crossover. The oscillator runs read
+about 1% fast against the whole deck, so an open-loop run of the whole deck trims vctrl by the local
+gain. Its vtail is released at 20 ns, and the divider's period is read over 20 periods from 32 ns on.
+The trim fails when vtail drifts more than 1 mV in that window or fewer than 20 periods are found. A
+second open-loop run finds the divider's first edge after 30 ns, the reference is placed on the
+divider's edges, and the pump is enabled 1 ns before the first reference edge. vtail is held at its
+preset for the first 20 ns of every deck while the rest settles. The reference (15 ps edges through
+1 kohm and 10 fF of wire) steps 100 ps late after three cycles, and the run goes on for 400 ns.
+lock_err_ps is the largest reference-to-feedback edge error over the last 16 reference cycles,
+measured at the pfd's inputs.
 
 Every deck uses second-order gear integration with a 0.2 ps first step, because trapezoidal
 integration stopped on stiff nodes at ff and at the reference input. The loop bench's decks, its
