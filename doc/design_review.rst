@@ -174,7 +174,8 @@ corner.
      - Ring headroom of at least 216 mV at ss with vtail at vdd, settled vtail at least 0.1 V
        below vdd at every corner.
      - The vco bench's held-vtail run over every band (headroom_mv) and the settled vtail's margin
-       (vtail_margin_v) at every corner.
+       (vtail_margin_v) at every corner. The headroom is met; the settled vtail sits 30 mV below vdd
+       at ss with the 10 kohm varactor feeds (pending as vtail-margin-ss).
    * - DR14
      - df/dvtail of 8.97 GHz/V rivals the local Kvco, because the varactors see the output common
        mode, which the tail current sets.
@@ -206,7 +207,8 @@ corner.
        top gives 2.5 MHz of bandwidth and 45 degrees of margin.
      - Blocks bandwidth_low, phase_margin and the band search
      - The varactor's C-V step centred in the window, local Kvco within 1.6:1 over 0.27 to 0.43 V.
-     - The vco bench's five points a band (kvco_ratio) at every corner.
+     - The vco bench's five points a band (kvco_ratio) at every corner, within 1.6 at tt, ss and ff
+       in the clean-clone CI run of commit 97b3a81.
    * - DR18
      - The pump's mirrors run in weak inversion, so the UP/DN sigma is 9 to 13%.
      - Blocks lock qualification on a share of parts
@@ -264,7 +266,7 @@ their failing cases.
      - vtail preset from a settled run at the lock band and vctrl, refused when it still drifts
        more than 1 mV over its last 10 ns. vctrl trimmed over 20 feedback periods once vtail has
        settled in the whole deck. lock_typical met and out of pending.
-     - loop_phase at tt (lock_typical).
+     - loop_phase at tt (lock_typical), 7.46 ps in the clean-clone CI run of commit 97b3a81.
    * - DR24
      - The amplitude pump slews 2.4 mV/ns against a 4 ns comparison, its up path starves at ss, and
        the chatter is read from a 20 ns window that cannot resolve a tone under 50 MHz.
@@ -287,7 +289,9 @@ their failing cases.
      - The step rule is not shown
      - Each whole bench rerun at half the step, everything that depends on the step found again,
        each figure held to a tenth of its row's margin.
-     - `make step-check-vco` and `make step-check-loop`, outside CI, recorded in the README.
+     - `make step-check-vco` and `make step-check-loop`, outside CI, recorded in the README. The vco
+       half is within a tenth of every margin at tt; the loop half is not run yet (pending as
+       review-DR12).
    * - DR28
      - About 26000 CPU seconds in one CI run would take over 3.5 hours on two cores.
      - CI refused on a smaller machine

@@ -37,46 +37,48 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.68, 7.16 | 1.95, 7.31 | 1.61, 7.73 | at most 2.5, at least 5.0 | vco bench, clean-clone CI run |
-| least overlap of adjacent bands (%) | 41.0 | 42.0 | 40.4 | at least 10 | vco bench, clean-clone CI run |
-| amplitude error against 200 mV, every band point and the starts (%) | 6.6 | 16.9 | 21.6 | at most 8 | vco bench, clean-clone CI run |
-| starts from vtail at 0 and vdd: last within 8% (ns), starts never within 8% | 198, 0 | 400, 2 | 400, 4 | 400 | vco bench, clean-clone CI run |
-| worst local gain ratio in a band over 0.27 to 0.43 V | 1.55 | 1.45 | 2.12 | 1.6 | vco bench, clean-clone CI run |
-| local gain at the point nearest 5 GHz (GHz/V), band | 5.41, 14 | 4.98, 13 | 6.10, 13 | | vco bench, clean-clone CI run |
-| df/dvtail there (GHz/V), its ratio to the local gain | 4.14, 0.76 | 5.91, 1.19 | -4.79, 0.78 | ratio 0.25 | vco bench, clean-clone CI run |
-| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 346, 0.277 | 273, 0.151 | 392, 0.346 | 216, 0.1 | vco bench, clean-clone CI run |
-| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 0.95 at 725, -57.3 | 10.4 at 27.6, -5.1 | 1.46 at 821, -53.5 | 2 mV pp, -50 dBc | vco bench, clean-clone CI run |
-| held vtail droop over 100 us (mV) | 0.33 | 24.3 | 0.20 | | vco bench, clean-clone CI run |
-| phases: seeds that failed, rms spacing error of the rest at the buffers and at the ring (degrees) | 5, 6.10, 0.83 | 4, 5.43, 0.65 | 6, 6.28, 1.12 | 0, 2.5 | phases bench, clean-clone CI run (its phases.csv) |
-| phases: amplitude of the seeds that ran (mV) | 122 to 341 | 88 to 262 | 101 to 386 | 184 to 216 | phases bench, clean-clone CI run (its phases.csv) |
-| pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, `make check` |
-| pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, `make check` |
-| pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, `make check` |
-| pump mismatch over 0.25 to 0.45 V, codes 6 and 31 (%) | 0.62 | 1.64 | 0.62 | 3 at ss | pump bench, `make check` |
-| pump static offset at zero phase error (ps) | 0.97 | 0.30 | 5.33 | 4 | pump bench, `make check` |
-| pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, `make check` |
-| divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, `make check` |
-| divider power at 5 GHz, N = 16 (uW) | 6.8 | 6.1 | 8.1 | 400 | divider bench, `make check` |
-| phase buffer duty at 5 GHz (%), delay (ps) | 52.1, 43.7 | 50.8, 57.2 | 52.0, 34.0 | 50 +- 5 | buffer bench, `make check` |
-| phase buffer power with its load (uW), input capacitance (fF) | 42.5, 0.71 | 36.9, 0.66 | 51.2, 0.73 | 500 | buffer bench, `make check` |
-| bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.7 | 10 | buffer bench, `make check` |
-| supply power at 5 GHz, buffers included (mW) | 2.78 | | | 16 (power row) | loop_phase, clean-clone CI run of commit 769b4a1 |
-| lock_err_ps after a 100 ps reference step, N = 16 | 131 (not met) | slice only, 476 ps late at 90 ns | slice stopped in ngspice | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of commit 769b4a1 |
-| loop preset: band, vctrl (V), local gain (GHz/V), pump code (uA) | 13, 0.414, 5.60, 3 (10.5) | | | | loop_phase, clean-clone CI run of commit 769b4a1 |
+| lowest and highest frequency over all bands (GHz) | 1.59, 6.96 | 2.39, 8.76 | 1.34, 6.73 | at most 2.5, at least 5.0 | vco bench, clean-clone CI run of 97b3a81 |
+| least overlap of adjacent bands (%) | 60.9 | 63.5 | 57.1 | at least 10 | vco bench, clean-clone CI run of 97b3a81 |
+| amplitude error against 200 mV, every band point and the starts (%) | 1.1 | 7.3 | 21.4 | at most 8 | vco bench, clean-clone CI run of 97b3a81 |
+| starts from vtail at 0 and vdd: last within 8% (ns), starts never within 8% | 196, 0 | 346, 0 | 400, 4 | 300 | vco bench, clean-clone CI run of 97b3a81 |
+| worst local gain ratio in a band over 0.27 to 0.43 V | 1.42 | 1.27 | 1.58 | 1.6 | vco bench, clean-clone CI run of 97b3a81 |
+| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 8.06, 14, 0.35 | 4.14, 10, 0.45 | 9.08, 15, 0.30 | | vco bench, clean-clone CI run of 97b3a81 |
+| df/dvtail there (GHz/V), its ratio to the local gain | 5.13, 0.64 | 1.72, 0.42 | 8.10, 0.89 | ratio 0.25 | vco bench, clean-clone CI run of 97b3a81 |
+| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 300, 0.277 | 248, 0.030 | 335, 0.365 | 216, 0.1 | vco bench, clean-clone CI run of 97b3a81 |
+| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 1.02 at 677, -54.3 | 3.44 at 27.3, -25.3 | 1.48 at 798, -48.5 | 2 mV pp, -50 dBc | vco bench, clean-clone CI run of 97b3a81 |
+| held vtail droop over 100 us (mV) | 0.33 | 24.3 | 0.20 | 2 at ss | vco bench, clean-clone CI run of 97b3a81 |
+| phases: seeds that failed, rms spacing error of the rest at the buffers and at the ring (degrees) | 5, 5.30, 0.75 | 1, 4.73, 0.82 | 5, 5.99, 0.88 | 0, 2.5 | phases bench, clean-clone CI run of 97b3a81 (its phases.csv) |
+| phases: amplitude of the seeds that ran (mV) | 119 to 295 | 121 to 226 | 71 to 327 | 184 to 216 | phases bench, clean-clone CI run of 97b3a81 (its phases.csv) |
+| pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
+| pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
+| pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
+| pump mismatch over 0.25 to 0.45 V, codes 6 and 31 (%) | 0.62 | 1.64 | 0.62 | 3 at ss | pump bench, clean-clone CI run of 97b3a81 |
+| pump static offset at zero phase error (ps) | 0.97 | 0.30 | 5.33 | 4 | pump bench, clean-clone CI run of 97b3a81 |
+| pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, clean-clone CI run of 97b3a81 |
+| divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, clean-clone CI run of 97b3a81 |
+| divider power at 5 GHz, N = 16 (uW) | 9.1 | 8.2 | 10.6 | 400 | divider bench, clean-clone CI run of 97b3a81 |
+| phase buffer duty at 5 GHz (%), delay (ps) | 52.2, 51.5 | 50.9, 68.4 | 52.4, 39.4 | 50 +- 5 | buffer bench, clean-clone CI run of 97b3a81 |
+| phase buffer power with its load (uW), input capacitance (fF) | 43.6, 0.70 | 38.0, 0.63 | 52.4, 0.73 | 500 | buffer bench, clean-clone CI run of 97b3a81 |
+| bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
+| supply power at 5 GHz, buffers included (mW) | 2.62 | | | 16 (power row) | loop_phase, clean-clone CI run of 97b3a81 |
+| lock_err_ps after a 100 ps reference step, N = 16 | 7.46 (met, 2.54 ps of margin) | preset failed, vtail still drifting | slice only, 30 ps late at 87 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 97b3a81 |
+| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.360, 8.02, 2 (7.4) | | | | loop_phase, clean-clone CI run of 97b3a81 |
 
-The lock figures at tt come from loop_phase in the clean-clone CI run of commit 769b4a1 (schematic). With the reworked ring the
-feedback error after the 100 ps step swung to 472 ps late near 100 ns and was still falling at the
-end of the 300 ns run, 62 ps late, so lock_typical is not met. vtail is released 20 ns into the
-deck, and the amplitude loop's swing then moves the ring through df/dvtail, which is 0.76 times the
-local gain at tt (review finding DR14). The first ring, whose loop met the row at 4.13 ps, had no
-amplitude headroom at ss and a band plan crowded below 3.3 GHz. At ss the 50 ns slice runs 476 ps
-late at 90 ns, and at ff the slice's deck stopped in ngspice.
+The lock figures at tt come from loop_phase in the clean-clone CI run of commit 97b3a81
+(schematic). The preset put the loop in band 14, and the trim moved vctrl from 0.347 to 0.360 V for
+the whole deck's 99 MHz. The feedback edges were within 36 ps of the reference before the step. Just
+after it the feedback ran 51 ps early, and the error then fell along the filter zero's slow tail, to
+6.6 ps at 397 ns and still falling, so the largest error over the last 16 reference cycles is 7.46
+ps against the 10 ps of lock_typical. At ss the bench stopped at its preset, because vtail still
+drifted 8 mV over the last 10 ns of its settling run, and at ff the 50 ns slice ran 30 ps late at
+87 ns.
 
 `doc/tuning.png` shows the tuning curves of every band at five vctrl points at tt, ss and ff, and
 `doc/phases_tt.png` each seed's six spacings at the buffer outputs at tt, drawn by `doc/plot.py`
-from the tables of the vco and phases benches in the clean-clone CI run of commit 769b4a1 (schematic). `make plot-tuning`,
-`make plot-phases` and `make plot-lock` remake them from fresh runs and need matplotlib.
-`doc/lock_transient_tt.png` is from the first ring's clean-clone run and is not yet redrawn.
+from the tables of the vco and phases benches in the clean-clone CI run of commit 97b3a81
+(schematic). `doc/lock_transient_tt.png` shows the feedback error after the step at tt from the
+loop_phase table of the same run. `make plot-tuning`, `make plot-phases` and `make plot-lock` remake
+them from fresh runs and need matplotlib.
 
 ## Blocks
 
@@ -162,14 +164,30 @@ Every deck uses second-order gear integration with a 0.2 ps first step, because 
 integration stopped on stiff nodes at ff and at the reference input. The loop bench's decks, its
 preset oscillator runs included, take a 2.5 ps largest step. With 5 ps a Newton iterate turned NaN
 at the pfd's reset release and ended the loop run. The vco and phases benches take the same
-2.5 ps in every run. `make step-check` reruns the vco bench's band nearest 5 GHz at its five points
-and the loop's first 60 ns (through the step) at half the step, and prints the shifts. Its loop half
-at tt (schematic, run of `make step-check` on this release) moved the feedback edges by up to 75.5
-ps: with a 1.25 ps step the ring ran about 0.2% faster before the pump took over, from the same
-presets trimmed at 2.5 ps, so the divided edges started 60 ps further ahead and the loop had not
-pulled the difference in by 60 ns. That is far beyond a tenth of the lock row's margin, so 2.5 ps is
-not yet shown to be fine enough for the loop's frequency, and review-DR12 stays in pending. The vco
-half of that run did not finish within the bench's time limit of the day (20 minutes).
+2.5 ps in every run. `make step-check-vco` and `make step-check-loop` rerun the whole vco and
+loop_phase benches at tt at 1.25 ps beside a run at 2.5 ps, so that every preset, trim and settling
+run is found again at the smaller step, and `bench/step_check.py` holds each figure's shift to a
+tenth of its margin: fmin, fmax, overlap and amplitude error against their rows, the worst local gain
+ratio against the plan's 1.6, the local gain near 5 GHz to 6% (a tenth of the loop gain's 1.6 spread
+either way) and lock_err_ps against its 10 ps row. Each half takes about twice its bench's CPU time
+and runs outside CI. The vco half was run on this release (schematic): the vco bench at tt at
+1.25 ps through `signoff sim` with doubled time limits (4550 CPU seconds), compared by
+`bench/step_check.py` with the same bench at 2.5 ps in the clean-clone CI run of commit 97b3a81.
+
+| figure | at 2.5 ps | at 1.25 ps | shift | a tenth of the margin |
+|---|---|---|---|---|
+| fmin_ghz | 1.5930 | 1.5933 | 0.0004 | 0.091 |
+| fmax_ghz | 6.963 | 6.988 | 0.025 | 0.196 |
+| overlap_min_pct | 60.86 | 60.92 | 0.06 | 5.09 |
+| amp_err_pct | 1.131 | 0.965 | 0.165 | 0.687 |
+| kvco_ratio | 1.4213 | 1.4280 | 0.0067 | 0.0179 |
+| kvco_centre_ghz_per_v | 8.060 | 8.090 | 0.029 | 0.484 |
+
+Every vco figure moves by less than a tenth of its margin. The loop half was not run to the end on
+this release's ring, because it was stopped each time the ring or the bench changed, so 2.5 ps is
+not yet shown to be fine enough for lock_err_ps and review-DR12 stays in pending. The earlier form of the check reran only the loop's first 60 ns at
+half the step from presets trimmed at the full step, so it measured the presets' shift on
+unsettled edges rather than any figure.
 
 Kit cells (the lane's INVx4 load and the pfd's gates) are written at run time by
 `bench/kitcells.py` from the kit's netlists. Their parasitic resistors, all under 60 ohm, are merged
@@ -178,30 +196,38 @@ and every parasitic capacitance is kept.
 ### Time of the transistor loop
 
 Every BSIM-CMG device of the loop is evaluated at every time step. With the 2.5 ps largest step the
-whole tt bench (a loop deck of about 341 ns) took 2660 CPU seconds in the clean-clone CI run of the
-table below, within the 30 minutes that a corner is given (the first ring's bench took 4529 s in an
-earlier clean-clone run). It runs whole at tt, because lock_typical is judged on it. At ss and ff, loop_phase runs the same deck for 50 ns after the step and reports
-that slice's CPU time (slice_cpu_s), and lock_corners stands in pending.
+loop deck at tt (441 ns, 400 ns of it after the step) took 2273 CPU seconds in the clean-clone CI
+run of the table below, and the whole tt bench, presets and trim included, 3757 s, over the 30 CPU
+minutes that the plan gives the tt loop (pending as loop-cpu-tt). The loop
+deck runs at about 5.2 CPU seconds a simulated nanosecond, so 400 ns of settling at ss or ff
+would take about as long, far over the 10 CPU minutes that the plan gives a corner other than tt.
+The loop therefore takes these forms:
 
-The two-run form will stand in at ss and ff. The settling run uses the behavioural oscillator and
-divider of `bench/behavioural.sp`, fitted at that corner to the vco and divider benches (frequency
-against vctrl around the lock point, the oscillator's gain, the divider's delay), with the transistor
-pfd, pump and filter, and it gives lock_err_ps. A second run of ten reference cycles on transistors
-alone, started in lock with a small phase error, must show the divider's count of 16 and a pump
-correction of the right sign. Each figure names its run.
+| corner | form | lock_err_ps from |
+|---|---|---|
+| tt | whole transistor loop, 400 ns after the step | loop_phase (lock_typical) |
+| ss, ff | two-run form, not built yet; a 50 ns slice of the whole deck is timed meanwhile | pending (lock_corners) |
 
-CPU times from the clean-clone CI run of commit 769b4a1 (8 cores, nothing else running at its start):
+The two-run form's settling run uses the behavioural oscillator and divider of
+`bench/behavioural.sp`, fitted at that corner to the vco and divider benches (frequency against
+vctrl around the lock point, the oscillator's gain, the divider's delay), with the transistor pfd,
+pump and filter, and it gives lock_err_ps. A second run of ten reference cycles on transistors alone,
+started in lock with a small phase error, must show the divider's count of 16 and a pump correction
+of the right sign. Each figure names its run.
+
+CPU seconds from the clean-clone CI run of commit 97b3a81 (8 cores, nothing else running at its start):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop_phase (whole at tt, 50 ns slice elsewhere) | 2660 s | 1343 s | stopped |
-| vco | 2583 s | 3595 s | 4233 s |
-| phases | 1709 s | 2401 s | 1672 s |
-| pump, divider, buffer | 43, 103, 13 s | 45, 103, 15 s | 44, 108, 15 s |
+| loop_phase (whole at tt, 50 ns slice at ff) | 3757 | stopped at its preset | 1967 |
+| vco | 2789 | 2806 | 4382 |
+| phases | 2297 | 1662 | 2190 |
+| pump, divider, buffer | 31, 86, 9 | 32, 82, 9 | 32, 84, 9 |
 
-That run took about 62 minutes and its benches about 26000 CPU seconds, over the plan's 45 minutes
-and 240 CPU minutes. It stands in `signoff/pending` as ci-time, and the vco bench's own share as
-vco-cpu.
+The benches that printed their CPU time add up to about 22200 CPU seconds (370 CPU minutes; the ss
+loop bench stopped before it printed its own), and the whole run took 76 minutes and 383 CPU minutes,
+over the plan's 45 minutes and 200 CPU minutes. It stands in `signoff/pending` as ci-time, and the vco bench's own share
+as vco-cpu.
 
 ## Setting up and running
 
