@@ -38,7 +38,7 @@ TOLERANCE = 0.08
 
 HEADROOM_NS = 6.0
 PULL_V = 0.010
-# long enough for cm_feedback to bring the lift gates up from the uic start at 0 V
+# long enough for cm_feedback to settle the lift gates from their initial value
 PULL_NS = 16.0
 CHATTER_NS = 50.0
 CHATTER_FROM_NS = 30.0
@@ -127,13 +127,13 @@ def point(name, columns, begin_ns, end_ns):
     return frequency, amplitude, level, drift
 
 
-def band_run(context, band, vtail, step_ps=STEP_PS, tag=""):
+def band_run(context, band, vtail):
     """One band at the five points as a staircase, each level measured over its last MEASURE_NS."""
     first = HOLD_NS + FIRST_SETTLE_NS + MEASURE_NS
     level = SETTLE_NS + MEASURE_NS
     stop = first + level * (len(POINTS) - 1)
-    name = f"band{band}{tag}"
-    columns, windows = spice(context, name, band, vtail, stop, levels=POINTS, step_ps=step_ps, first_ns=first,
+    name = f"band{band}"
+    columns, windows = spice(context, name, band, vtail, stop, levels=POINTS, first_ns=first,
                              level_ns=level)
     return [point(name, columns, end - MEASURE_NS, end) for _, end in windows]
 
