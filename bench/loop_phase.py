@@ -172,8 +172,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         lines.append(f"Cwire{k} ph{k} 0 5f")
     lines.append(f".ic v(vctrl)={vctrl:.5f} v(xdut.xfilter.nz)={vctrl:.5f} v(xdut.vtail)={vtail:.5f} "
                  f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f}")
-    initial = oscillator.ring_initial(vdd, "xdut.xvco", "xdut.")
-    lines += [".ic " + " ".join(initial[k:k + 6]) for k in range(0, len(initial), 6)]
+    lines += oscillator.ic_lines(oscillator.ring_initial(vdd, "xdut.xvco", "xdut."))
     lines += [
         ".option klu",
         ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)",

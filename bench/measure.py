@@ -397,7 +397,6 @@ def slope(times, values, start, stop):
     return sum((moment - mean_time) * (sample - average) for moment, sample in zip(window, samples)) / spread
 
 
-
 def held_level(times, values, start, stop, limit):
     """Mean of values between start and stop, refused when they drift by more than limit over that window.
 
@@ -420,6 +419,7 @@ def divided_frequency(edges, ratio, periods):
     if len(edges) - 1 < periods:
         raise ValueError(f"{len(edges) - 1} divider periods found, {periods} are needed")
     return ratio * (len(edges) - 1) / (edges[-1] - edges[0])
+
 
 def phase_spacings(edges, cycles=None):
     """Mean spacing in degrees from each phase's rising edge to the next phase's, and the mean period.

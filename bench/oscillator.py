@@ -62,6 +62,11 @@ def ring_initial(vdd, vco, outputs=""):
     return words
 
 
+def ic_lines(words):
+    """.ic lines of six v(node)=value words each."""
+    return [".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
+
+
 def bits(value, width, vdd):
     return [vdd * ((value >> k) & 1) for k in range(width)]
 
@@ -118,7 +123,7 @@ def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buff
         initial += [f"v(vbn)={bias[0]:.5f}", f"v(vbp)={bias[1]:.5f}"]
     if vtail is not None:
         initial.append(f"v(vtail)={vtail}")
-    lines += [".ic " + " ".join(initial[k:k + 6]) for k in range(0, len(initial), 6)]
+    lines += ic_lines(initial)
     return "\n".join(lines) + "\n"
 
 

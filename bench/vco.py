@@ -73,8 +73,7 @@ def settings(context, name, band, vtail, stop_ns, levels=(VMID,), release_ns=HOL
              first_ns=None, level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
-    words = oscillator.ring_initial(context.vdd, "xvco")
-    initial = "\n".join(".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6))
+    initial = "\n".join(oscillator.ic_lines(oscillator.ring_initial(context.vdd, "xvco")))
     text = f"""* {name}
 .include {context.header}
 .include {context.netlist}
