@@ -1,7 +1,7 @@
 CONFIG := signoff/konringlock.toml
 SIGNOFF := signoff
 PYTHON := python3
-PROJECT_BENCHES := pfd pump divider buffer
+PROJECT_BENCHES := pfd pump divider buffer amp_threshold
 CORNERS := tt ss ff
 
 .PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock plot-phases step-check step-check-vco \

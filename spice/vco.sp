@@ -9,8 +9,9 @@ Xbank1 o2 o5 d0 d1 d2 d3 vdd vss cap_bank
 Xbank2 o3 o0 d0 d1 d2 d3 vdd vss cap_bank
 
 * amplitude control
-Xdetector o0 o1 o2 o3 o4 o5 cm inorm iref vdd vss norm_detector
-Xcomparator inorm iref a0 a1 a2 dec vbn vdd vss current_comparator
+Xdetector o0 o1 o2 o3 o4 o5 cm det rep vdd vss norm_detector
+Xreference det rep a0 a1 a2 outd outr vbn vdd vss amp_reference
+Xcomparator outd outr vbn dec vdd vss current_comparator
 Xpump dec hold vbn vbp vtail vdd vss amp_pump
 
 * output common mode
@@ -21,8 +22,10 @@ Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
 Cw_d3 d3 vss {cwire}
 Cw_cm cm vss {cwire}
-Cw_inorm inorm vss {cwire}
-Cw_iref iref vss {cwire}
+Cw_det det vss {cwire}
+Cw_rep rep vss {cwire}
+Cw_outd outd vss {cwire}
+Cw_outr outr vss {cwire}
 Cw_dec dec vss {cwire}
 Cw_lift lift vss {cwire}
 .ends vco
