@@ -6,7 +6,7 @@
 * followers read for 200 mV of differential peak at any temperature.
 * The fin count is half of what mismatch alone would ask for, because the sram gate loads the
 * detector node and its drain loads the comparator's first stage.
-Npaird outd det srcd vss nmos_sram nfin=12150 l=20n asej=1.115e-11 adej=1.115e-11 psej=0.0003281 pdej=0.0003281
+Npaird outd det srcd vss nmos_sram nfin=11950 l=20n asej=1.097e-11 adej=1.097e-11 psej=0.0003227 pdej=0.0003227
 Npairr outr rep srcr vss nmos_rvt nfin=4000 l=20n asej=3.672e-12 adej=3.672e-12 psej=0.0001081 pdej=0.0001081
 
 * code steps, 6.6 mV at tt

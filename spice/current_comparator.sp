@@ -5,16 +5,16 @@ Rloadd outd vdd {1.5k*rscale}
 Rloadr outr vdd {1.5k*rscale}
 
 * second stage
-Nsecondd x2 outd second vss nmos_sram nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05 ; sram keeps the pair saturated below gates near vdd, 1000 fins keep its gate light on outd
-Nsecondr y2 outr second vss nmos_sram nfin=1000 l=20n asej=9.18e-13 adej=9.18e-13 psej=2.707e-05 pdej=2.707e-05
+Nsecondd x2 outd second vss nmos_sram nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05 ; sram keeps the pair saturated below gates near vdd
+Nsecondr y2 outr second vss nmos_sram nfin=2000 l=20n asej=1.836e-12 adej=1.836e-12 psej=5.407e-05 pdej=5.407e-05
 Nsecondtail second vbn vss vss nmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 Rsecondd x2 vdd {3k*rscale}
 Rsecondr y2 vdd {3k*rscale}
 
 * third stage to one side
 * 40 uA and 20 nm pmos keep the mirror and z3 fast, where 5 uA on 40 nm pmos slewed for about 1 ns
-Nthirdd mirror x2 third vss nmos_sram nfin=100 l=20n asej=9.18e-14 adej=9.18e-14 psej=2.768e-06 pdej=2.768e-06
-Nthirdr z3 y2 third vss nmos_sram nfin=100 l=20n asej=9.18e-14 adej=9.18e-14 psej=2.768e-06 pdej=2.768e-06
+Nthirdd mirror x2 third vss nmos_sram nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
+Nthirdr z3 y2 third vss nmos_sram nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
 Nthirdtail third vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nmirror mirror mirror vdd vdd pmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
 Nmirrorout z3 mirror vdd vdd pmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07

@@ -9,15 +9,15 @@ Ravg5 o5 cm {40k*rscale}
 
 * six followers on one source node
 * They run in weak inversion, so the node settles where the mean of six exponentials equals the
-* load current and carries almost no ripple. 500 fins a phase keep the node's offset near 0.27 mV
-* and load each phase with about 11 fF.
-Ndet0 vdd o0 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.357e-05 pdej=1.357e-05
-Ndet1 vdd o1 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.357e-05 pdej=1.357e-05
-Ndet2 vdd o2 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.357e-05 pdej=1.357e-05
-Ndet3 vdd o3 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.357e-05 pdej=1.357e-05
-Ndet4 vdd o4 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.357e-05 pdej=1.357e-05
-Ndet5 vdd o5 det vss nmos_lvt nfin=500 l=20n asej=4.59e-13 adej=4.59e-13 psej=1.357e-05 pdej=1.357e-05
-Rdet det vss {10k*rscale} ; about 16 nA a fin, still weak inversion, and enough current to drive the target pair's gate within 0.3 ns
+* load current and carries almost no ripple. 290 fins a phase keep the node's offset near 0.36 mV
+* and load each phase with about 6.5 fF, which costs the ring about 5% at the top of band 15.
+Ndet0 vdd o0 det vss nmos_lvt nfin=290 l=20n asej=2.662e-13 adej=2.662e-13 psej=7.898e-06 pdej=7.898e-06
+Ndet1 vdd o1 det vss nmos_lvt nfin=290 l=20n asej=2.662e-13 adej=2.662e-13 psej=7.898e-06 pdej=7.898e-06
+Ndet2 vdd o2 det vss nmos_lvt nfin=290 l=20n asej=2.662e-13 adej=2.662e-13 psej=7.898e-06 pdej=7.898e-06
+Ndet3 vdd o3 det vss nmos_lvt nfin=290 l=20n asej=2.662e-13 adej=2.662e-13 psej=7.898e-06 pdej=7.898e-06
+Ndet4 vdd o4 det vss nmos_lvt nfin=290 l=20n asej=2.662e-13 adej=2.662e-13 psej=7.898e-06 pdej=7.898e-06
+Ndet5 vdd o5 det vss nmos_lvt nfin=290 l=20n asej=2.662e-13 adej=2.662e-13 psej=7.898e-06 pdej=7.898e-06
+Rdet det vss {17.2k*rscale} ; about 16 nA a fin, the replica's density, in weak inversion
 
 * replica at the common mode, twice the fins at twice the current
 * a silent ring at any common mode reads equal to the replica, so below target
