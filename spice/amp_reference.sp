@@ -9,21 +9,21 @@
 Npaird outd det srcd vss nmos_sram nfin=11950 l=20n asej=1.097e-11 adej=1.097e-11 psej=0.0003227 pdej=0.0003227
 Npairr outr rep srcr vss nmos_rvt nfin=4000 l=20n asej=3.672e-12 adej=3.672e-12 psej=0.0001081 pdej=0.0001081
 
-* code steps, 6.6 mV at tt
+* code steps, 3.3 mV at the pair and about 4% of the target
 * a resistor in the detector's source raises the target and one in the replica's lowers it
 * Each side carries all three segments with a switch across each, so at code 4 both sides are
 * alike whatever the switches' resistance, which is large at ss.
-Rup2 srcd up1 {165*rscale}
+Rup2 srcd up1 {82.5*rscale}
 Nbypass2 srcd a1b up1 vss nmos_slvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
-Rup1 up1 up0 {82.5*rscale}
+Rup1 up1 up0 {41.25*rscale}
 Nbypass1 up1 a0b up0 vss nmos_slvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
-Rdownd up0 tail {330*rscale}
+Rdownd up0 tail {165*rscale}
 Ndummyd up0 vdd tail vss nmos_slvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
-Rdown srcr downr {330*rscale} ; four steps below code 4
+Rdown srcr downr {165*rscale} ; four steps below code 4
 Nbypass4 srcr a2 downr vss nmos_slvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
-Rup2r downr down1 {165*rscale}
+Rup2r downr down1 {82.5*rscale}
 Ndummy2 downr vdd down1 vss nmos_slvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
-Rup1r down1 tail {82.5*rscale}
+Rup1r down1 tail {41.25*rscale}
 Ndummy1 down1 vdd tail vss nmos_slvt nfin=1600 l=20n asej=1.469e-12 adej=1.469e-12 psej=4.327e-05 pdej=4.327e-05
 
 * tail, 160 uA from the 10 uA bias
