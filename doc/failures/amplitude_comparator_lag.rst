@@ -17,14 +17,85 @@ settling, against the 2 mV pp chatter budget. With df/dvtail near 1.8 GHz/V that
 modulation of about 16 MHz peak at some tens of MHz, several ps of edge wander that the loop cannot
 follow.
 
-Lowering the detector's two source resistors fourfold and eightfold (so the followers run at four
-and eight times the current) narrowed the split only from 18.4 to 15 and 14.4 mV, so the detector's
-source node is not the main delay. By estimate, most of it sits at the target pair: the junctions of
-its large drains, about 1 pF, on the 1.5 kohm loads. This was not simulated stage by stage.
+Where the delay was
+-------------------
 
-The blocks went back to the first detector and comparator, which settle with about 1 mV pp of
-ripple at tt but flip near 226 mV at ss and 158 mV at ff with the reworked ring (note: Amplitude
-target off over corners and under mismatch). The slow design is kept in the project's history
-(merge commit d56ccbb). Its next form needs the target pair's drains isolated from the loads (a
-cascode) or smaller loads with more gain behind them, and a chatter run of the closed amplitude loop
-before it is merged again.
+A study deck drove the same blocks on the same 2.4 mV/ns ramps through the ring's 450 ohm loads and
+timed each stage's differential signal through one fixed level on the way up and on the way down.
+Half the difference of the two times, less the turn of the ramp, is the delay up to that stage. The
+estimate that put most of the delay at the target pair's drains was only partly right.
+
+.. list-table:: Delay up to each stage at tt, first threshold-flat form
+   :header-rows: 1
+
+   * - stage
+     - delay (ns)
+     - cause
+   * - detector node
+     - 1.01
+     - 0.07 of it with the pair's gates fed from an ideal copy of the node, so the sram gate loads it
+   * - target pair drains
+     - 1.96
+     - drain junctions on 1.5 kohm
+   * - second stage
+     - 2.27
+     -
+   * - third stage (z3)
+     - 3.52
+     - 5 uA slewing the 200-fin 40 nm pmos gate of the fourth stage
+   * - decision
+     - 3.83
+     -
+
+A cascode on the pair's drains was not used, because at ss the pair already has only 0.13 V
+between source and drain.
+
+Changes
+-------
+
+The third and fourth stages run at 40 uA on 20 nm pmos (24-fin mirror, 48-fin fourth stage), which
+took 1.0 ns off. The target pair was halved to 12150 and 4000 fins at the same tail current, which
+halves its load on the detector's node and on its own drains. Its density doubles, which moved the
+threshold by about 1%, and the sram device was later trimmed to 11950 fins to centre it again. The
+followers run at twice their former density, with their replica at the same density (six 1000-fin
+devices on 5 kohm), so the detector's law is kept.
+
+Three forms were recorded with the amp_threshold bench (2.5 mV/ns ramps through 450 ohm, schematic
+with junction areas). Delay is half the split of the rising and falling flips over the slope.
+
+.. list-table:: Recorded forms
+   :header-rows: 1
+
+   * - form
+     - threshold tt, ss, ff (mV)
+     - delay tt, ss, ff (ns)
+     - sigma at tt (%)
+     - load a phase (fF)
+   * - 500-fin followers, 12150-fin pair, fast third stage (commit f13410e)
+     - 200.0, 197.5, 199.1
+     - 1.32, 1.50, 1.10
+     - 0.61
+     - 11.2
+   * - as above with the second and third pairs at 1000 and 100 fins (commit 2d01ffa)
+     - 200.0, 197.5, 199.2
+     - 1.08, 1.24, 0.89
+     - 0.63
+     - 11.2
+   * - 290-fin followers on 17.2 kohm, second and third pairs back at 2000 and 200 fins (commit 31f24b4)
+     - 199.6, 197.3, 198.9
+     - 1.47, 1.68, 1.21
+     - 0.69
+     - 6.5
+
+The second form is the fastest, but its followers load each ring output with 11 fF and pull the top
+of band 15 below 6.6 GHz (note: Detector followers slow the ring). The third form is in the blocks.
+Its delay stays above 1 ns at every corner. The remaining delay is spread over the stages (at ss
+0.38 ns at the detector node, 0.35 ns at the pair drains, 0.33 ns at the second stage and 0.32 ns at
+the third stage for the first form), and each further cut costs threshold sigma, which is now
+0.69% against its 0.7% budget. Lowering the pair's loads to 1 kohm gained 0.14 ns at ss but raised the
+sigma to 0.74%, because the later stages' offsets divide by a smaller gain.
+
+The amplitude pump must therefore be slewed for a delay of 1.7 ns (ss). For the 2 mV pp ripple
+budget, twice the delay times the hold slew, that is at most 0.59 mV/ns. A short closed-loop study
+deck at tt (band 15, vctrl 0.45 V, the second form with the present pump at about 2.5 mV/ns) still
+chattered with 8 mV pp on vtail over its last 10 ns, as that product predicts.
