@@ -100,5 +100,6 @@ sigma to 0.74%, because the later stages' offsets divide by a smaller gain.
 
 The amplitude pump must therefore be slewed for a delay of 1.7 ns (ss). For the 2 mV pp ripple
 budget, twice the delay times the hold slew, that is at most 0.59 mV/ns. A short closed-loop study
-deck at tt (band 15, vctrl 0.45 V, the second form with the present pump at about 2.5 mV/ns) still
-chattered with 8 mV pp on vtail over its last 10 ns, as that product predicts.
+deck at tt (band 15, vctrl 0.45 V, 80 ns, the present pump at about 2.5 mV/ns) still chattered with
+8.1 mV pp on vtail over its last 10 ns with the second form and 9.0 mV pp with the third, as that
+product predicts.
