@@ -92,11 +92,13 @@ The committed bench ramps at 3 mV/ns, and reads the third form at 199.6, 197.3 a
 
 The second form is the fastest, but its followers load each ring output with 11 fF and pull the top
 of band 15 below 6.6 GHz (note: Detector followers slow the ring). The third form is in the blocks.
-Its delay stays above 1 ns at every corner. The remaining delay is spread over the stages (at ss
-0.38 ns at the detector node, 0.35 ns at the pair drains, 0.33 ns at the second stage and 0.32 ns at
-the third stage for the first form), and each further cut costs threshold sigma, which is now
-0.69% against its 0.7% budget. Lowering the pair's loads to 1 kohm gained 0.14 ns at ss but raised the
-sigma to 0.74%, because the later stages' offsets divide by a smaller gain.
+Its delay stays above 1 ns at every corner. At ss it is spread over the stages: 0.57 ns at the
+detector node, 0.51 ns at the pair drains, 0.24 ns at the second stage, 0.29 ns at the third and
+0.05 ns at the fourth stage and inverter. Each further cut costs threshold sigma, which is now 0.69%
+against its 0.7% budget, or supply current. Lowering the pair's loads to 1 kohm gained 0.14 ns at
+ss in the first form but raised the sigma to 0.74%, because the later stages' offsets divide by a
+smaller gain. A faster detector node needs the followers and their replica at a higher density,
+about 110 uA more at twice the density.
 
 The amplitude pump must therefore be slewed for a delay of 1.7 ns (ss). For the 2 mV pp ripple
 budget, twice the delay times the hold slew, that is at most 0.59 mV/ns. A short closed-loop study
