@@ -96,7 +96,7 @@ Its delay stays above 1 ns at every corner. At ss it is spread over the stages: 
 detector node, 0.51 ns at the pair drains, 0.24 ns at the second stage, 0.29 ns at the third and
 0.05 ns at the fourth stage and inverter. Each further cut costs threshold sigma, which is now 0.69%
 against its 0.7% budget, or supply current. Lowering the pair's loads to 1 kohm gained 0.14 ns at
-ss in the first form but raised the sigma to 0.74%, because the later stages' offsets divide by a
+ss in the second form but raised the sigma to 0.74%, because the later stages' offsets divide by a
 smaller gain. A faster detector node needs the followers and their replica at a higher density,
 about 110 uA more at twice the density.
 
