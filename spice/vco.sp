@@ -11,7 +11,7 @@ Xbank2 o3 o0 d0 d1 d2 d3 vdd vss cap_bank
 * amplitude control
 Xdetector o0 o1 o2 o3 o4 o5 cm inorm iref vdd vss norm_detector
 Xcomparator inorm iref a0 a1 a2 dec vbn vdd vss current_comparator
-Xpump dec hold vbn vbp vtail vdd vss amp_pump
+Xpump dec hold en vbn vbp vtail vdd vss amp_pump
 
 * output common mode
 Xcommon cm lift en vbn vdd vss cm_feedback

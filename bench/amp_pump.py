@@ -1,0 +1,206 @@
+"""Figures of the amplitude pump alone at one corner, for the vco bench.
+
+The hold slews come from the pump's output current into Chold with vtail forced (dc sweep), and
+each is the largest over vtail from 0.2 V to vdd - 0.1 V, since the largest sets the ripple 2*Td*S.
+The ratio is the worst of up/down and down/up at one level. The start slew is the smaller of the
+two start directions in a transient from vtail at 0 and at vdd. The droop is the dc leakage onto
+the held vtail, worst of either decision over held levels from 0.3 V to vdd - 0.03 V, over 100 us.
+"""
+import math
+import os
+
+from ngspice_run import BenchError, need, run
+
+# must match Chold in spice/amp_pump.sp
+CHOLD = 40e-12
+HOLD_S = 100e-6
+LEVEL_STEP_V = 0.025
+SWEEP_STEP_V = 0.005
+SLEW_LOW_V = 0.2
+SLEW_HEADROOM_V = 0.1
+HELD_LOW_V = 0.3
+HELD_HEADROOM_V = 0.03
+
+# start transient (ns)
+EN_NS = 1.0
+EDGE_NS = 0.2
+ABOVE_NS = 101.0
+BELOW_NS = 81.0
+AFTER_NS = 10.0
+AFTER_SPAN_NS = 20.0
+END_NS = 131.0
+FAST_UP_V = (0.1, 0.35)
+FAST_DOWN_DROP_V = (0.12, 0.27)
+
+# a start slope above this share of the fast slew after the decision changed means the latch failed
+LATCHED_SHARE = 0.5
+
+TAIL_GATE = "nmos_slvt nfin=80 l=40n asej=7.344e-14 adej=7.344e-14 psej=2.228e-06 pdej=2.228e-06"
+
+
+def grid(low, high):
+    """Levels from low to high in LEVEL_STEP_V steps, high included."""
+    count = int(math.floor((high - low) / LEVEL_STEP_V + 1e-9))
+    points = [round(low + LEVEL_STEP_V * index, 4) for index in range(count + 1)]
+    if high - points[-1] > 1e-6:
+        points.append(round(high, 4))
+    return points
+
+
+def slew_levels(vdd):
+    return grid(SLEW_LOW_V, vdd - SLEW_HEADROOM_V)
+
+
+def held_levels(vdd):
+    return grid(HELD_LOW_V, vdd - HELD_HEADROOM_V)
+
+
+def tail_gates(prefix, node):
+    return "\n".join(f"N{prefix}{index} 0 {node} 0 0 {TAIL_GATE}" for index in range(3))
+
+
+def pwl(rail, start_high, edges):
+    """PWL text of a rail-to-rail signal that toggles at each edge time (ns)."""
+    level = rail if start_high else 0.0
+    points = [f"0 {level:g}"]
+    for edge in edges:
+        points.append(f"{edge:g}n {level:g}")
+        level = 0.0 if level else rail
+        points.append(f"{edge + EDGE_NS:g}n {level:g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(header, netlist, vdd):
+    sweep_high = max(slew_levels(vdd)[-1], held_levels(vdd)[-1])
+    dc_measures = []
+    for index, level in enumerate(slew_levels(vdd)):
+        dc_measures.append(f"meas dc rise_{index} find i(vsenserise) at={level}")
+        dc_measures.append(f"meas dc fall_{index} find i(vsensefall) at={level}")
+    for index, level in enumerate(held_levels(vdd)):
+        dc_measures.append(f"meas dc heldlow_{index} find i(vsenseheldlow) at={level}")
+        dc_measures.append(f"meas dc heldhigh_{index} find i(vsenseheldhigh) at={level}")
+    half = vdd / 2
+    low_trig, low_targ = FAST_UP_V
+    high_trig, high_targ = (vdd - drop for drop in FAST_DOWN_DROP_V)
+    measures = [
+        f"meas tran fast_up trig v(startlow) val={low_trig} rise=1 targ v(startlow) val={low_targ} rise=1",
+        f"meas tran fast_down trig v(starthigh) val={high_trig:.4f} fall=1 "
+        f"targ v(starthigh) val={high_targ:.4f} fall=1",
+        f"meas tran blank trig v(en) val={half:.4f} rise=1 targ v(xlow.ready) val={half:.4f} rise=1",
+        f"meas tran afterlow_begin find v(startlow) at={ABOVE_NS + AFTER_NS}n",
+        f"meas tran afterlow_end find v(startlow) at={ABOVE_NS + AFTER_NS + AFTER_SPAN_NS}n",
+        f"meas tran afterhigh_begin find v(starthigh) at={BELOW_NS + AFTER_NS}n",
+        f"meas tran afterhigh_end find v(starthigh) at={BELOW_NS + AFTER_NS + AFTER_SPAN_NS}n",
+    ]
+    rail = f"{vdd:g}"
+    return f"""* amp_pump slews, start and hold
+.include {header}
+.include {netlist}
+* the operating point at ff needs more iterations than the default
+.option itl1=1000
+vsupply vdd 0 {rail}
+Xbias vdd vbn vbp vdd 0 bias
+vhigh high 0 {rail}
+
+* hold path with vtail forced, the start mode off
+vforce forced 0 {SLEW_LOW_V}
+vsenserise forced rise 0
+vsensefall forced fall 0
+vsenseheldlow forced heldlow 0
+vsenseheldhigh forced heldhigh 0
+Xrise 0 0 0 vbn vbp rise vdd 0 amp_pump
+{tail_gates("rise", "rise")}
+Xfall high 0 0 vbn vbp fall vdd 0 amp_pump
+{tail_gates("fall", "fall")}
+Xheldlow 0 high 0 vbn vbp heldlow vdd 0 amp_pump
+{tail_gates("heldlow", "heldlow")}
+Xheldhigh high high 0 vbn vbp heldhigh vdd 0 amp_pump
+{tail_gates("heldhigh", "heldhigh")}
+
+* starts from vtail at 0 and at vdd
+ven en 0 {pwl(vdd, False, [EN_NS])}
+vdeclow declow 0 {pwl(vdd, False, [ABOVE_NS])}
+vdechigh dechigh 0 {pwl(vdd, True, [BELOW_NS])}
+Xlow declow 0 en vbn vbp startlow vdd 0 amp_pump
+{tail_gates("startlow", "startlow")}
+Xhigh dechigh 0 en vbn vbp starthigh vdd 0 amp_pump
+{tail_gates("starthigh", "starthigh")}
+.ic v(startlow)=0 v(starthigh)={rail}
+
+.control
+dc vforce {SLEW_LOW_V} {sweep_high + SWEEP_STEP_V / 2:.4f} {SWEEP_STEP_V}
+{chr(10).join(dc_measures)}
+tran 0.01n {END_NS}n
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def positive(value, name, run_name):
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"run {run_name}: {name} reads {value}, not a positive number")
+    return value
+
+
+def slews(values, vdd, cscale, run_name):
+    """Up and down hold slews in mV/ns at each slew level, lowest first."""
+    capacitance = CHOLD * cscale
+    up, down = [], []
+    for index in range(len(slew_levels(vdd))):
+        # current leaves the forcing source when the pump sinks, so the up current reads negative
+        rise = -need(values, f"rise_{index}", run_name)
+        fall = need(values, f"fall_{index}", run_name)
+        up.append(positive(rise, f"rise_{index}", run_name) / capacitance * 1e-6)
+        down.append(positive(fall, f"fall_{index}", run_name) / capacitance * 1e-6)
+    return up, down
+
+
+def worst_ratio(up, down):
+    if len(up) != len(down) or not up:
+        raise BenchError("up and down slews must be given at the same levels")
+    return max(max(rise / fall, fall / rise) for rise, fall in zip(up, down))
+
+
+def interval_slew(values, name, span_v, run_name):
+    """mV/ns from a trig-targ interval in seconds over span_v."""
+    return span_v / positive(need(values, name, run_name), name, run_name) * 1e-6
+
+
+def droop_mv(values, vdd, cscale, run_name):
+    leakage = []
+    for index in range(len(held_levels(vdd))):
+        for side in ("heldlow", "heldhigh"):
+            value = need(values, f"{side}_{index}", run_name)
+            if not math.isfinite(value):
+                raise BenchError(f"run {run_name}: {side}_{index} reads {value}")
+            leakage.append(abs(value))
+    return max(leakage) * HOLD_S / (CHOLD * cscale) * 1e3
+
+
+def after_start(values, side, run_name):
+    begin = need(values, f"after{side}_begin", run_name)
+    end = need(values, f"after{side}_end", run_name)
+    return abs(end - begin) / (AFTER_SPAN_NS * 1e-9) * 1e-6
+
+
+def figures(folder, header, netlist, vdd, cscale):
+    name = "amp_pump"
+    workdir = os.path.join(folder, name)
+    os.makedirs(workdir, exist_ok=True)
+    values = run(workdir, name, deck(header, netlist, vdd))
+    up, down = slews(values, vdd, cscale, name)
+    fast_up = interval_slew(values, "fast_up", FAST_UP_V[1] - FAST_UP_V[0], name)
+    fast_down = interval_slew(values, "fast_down", FAST_DOWN_DROP_V[1] - FAST_DOWN_DROP_V[0], name)
+    for side, fast in (("low", fast_up), ("high", fast_down)):
+        if after_start(values, side, name) > LATCHED_SHARE * fast:
+            raise BenchError(f"run {name}: the start from vtail {side} kept its fast current "
+                             "after the decision changed")
+    return {
+        "pump_up_mv_per_ns": max(up),
+        "pump_down_mv_per_ns": max(down),
+        "pump_slew_ratio": worst_ratio(up, down),
+        "pump_start_mv_per_ns": min(fast_up, fast_down),
+        "pump_blank_ns": positive(need(values, "blank", name), "blank", name) * 1e9,
+        "vtail_droop_mv": droop_mv(values, vdd, cscale, name),
+    }
