@@ -22,7 +22,7 @@ Ndownb_p downb down vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 ps
 Ndownb_n downb down vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * blanking after enable
-Rblank en ramp {150k*rscale}
+Rblank en ramp {150k*rscale} ; the inverter trips about 10 ns after en rises at tt, 15 ns at ss
 Cblank ramp vss {100f*cscale}
 Nclear ramp enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; empties the ramp at once when en falls
 Nreadyb_p readyb ramp vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

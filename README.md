@@ -99,7 +99,7 @@ checks every device against the rule.
 | cap_bank | 116, 232, 464 and 928 fins of 100 nm slvt gate capacitance a side, the varactor's own device, and 175 fins always inverted |
 | norm_detector | six averaging resistors for the common mode, six rvt followers on three 15 kohm source resistors, three replica followers |
 | current_comparator | detector and replica mirrors, amplitude target of 2.5 uA a code step, second stage matched to the fold diode |
-| amp_pump | 5 uA up and down into 2 pF, rvt switches, hold |
+| amp_pump | 64-fin 80 nm hold source and sink at 20 uA into 40 pF (0.5 mV/ns at tt) with switched gates, 36-fin start source and sink ten times stronger from enable until the decision has changed once after an RC blanking of about 10 ns, a 24-fin sram hold switch whose inner node a follower holds at vtail |
 | bias | beta-multiplier of 7.4 kohm with start-up, vbn and vbp at 10 uA |
 | cml2cmos | sram input pair on a degenerated slvt mirror, feedback inverter, gated output |
 | phase_load | the divider's clock input, repeated on phases 1 to 5 |
