@@ -12,7 +12,7 @@ Xbank2 o3 o0 d0 d1 d2 d3 vdd vss cap_bank
 Xdetector o0 o1 o2 o3 o4 o5 cm det rep vdd vss norm_detector
 Xreference det rep a0 a1 a2 outd outr vbn vdd vss amp_reference
 Xcomparator outd outr vbn dec vdd vss current_comparator
-Xpump dec hold vbn vbp vtail vdd vss amp_pump
+Xpump dec hold en vbn vbp vtail vdd vss amp_pump
 
 * output common mode
 Xcommon cm lift en vbn vdd vss cm_feedback
