@@ -97,16 +97,10 @@ checks every device against the rule.
 | cm_feedback | five-transistor amplifier on 20 uA that holds the detector's averaged common mode at 0.72 of vdd through the lift sources' gates, 200 fF on its output, lift off while disabled |
 | band_driver | one buffered channel drive a band bit, shared by the three banks |
 | cap_bank | 116, 232, 464 and 928 fins of 100 nm slvt gate capacitance a side, the varactor's own device, and 175 fins always inverted |
-<<<<<<< HEAD
 | norm_detector | six averaging resistors for the common mode, six 290-fin lvt followers in weak inversion on one 17.2 kohm source node, six 1000-fin replica followers at the common mode on 5 kohm |
 | amp_reference | target pair of an 11950-fin sram device on the detector and a 4000-fin rvt device on the replica at 160 uA, code resistors of 41.25 ohm a step in either source with a switch across each |
 | current_comparator | 1.5 kohm loads of the target pair, 2000-fin sram second stage on 3 kohm, 200-fin sram third stage on a 24-fin pmos mirror at 40 uA, fourth stage at the mirror's voltage, rail-to-rail decision |
-| amp_pump | 5 uA up and down into 2 pF, rvt switches, hold |
-=======
-| norm_detector | six averaging resistors for the common mode, six rvt followers on three 15 kohm source resistors, three replica followers |
-| current_comparator | detector and replica mirrors, amplitude target of 2.5 uA a code step, second stage matched to the fold diode |
 | amp_pump | 64-fin 80 nm hold source and sink at 20 uA into 40 pF (0.5 mV/ns at tt) with switched gates, 36-fin start source and sink ten times stronger from enable until the decision has changed once after an RC blanking of about 10 ns, a 24-fin sram hold switch whose inner node a follower holds at vtail |
->>>>>>> pump
 | bias | beta-multiplier of 7.4 kohm with start-up, vbn and vbp at 10 uA |
 | cml2cmos | sram input pair on a degenerated slvt mirror, feedback inverter, gated output |
 | phase_load | the divider's clock input, repeated on phases 1 to 5 |
