@@ -21,8 +21,12 @@ SLEW_HEADROOM_V = 0.1
 HELD_LOW_V = 0.3
 HELD_HEADROOM_V = 0.03
 
+# hold run (ns): supplies ramped from zero, then each forced level held before it is read
+SUPPLY_NS = 2.0
+LEVEL_NS = 4.0
+
 # start transient (ns)
-EN_NS = 1.0
+EN_NS = 3.0
 EDGE_NS = 0.2
 ABOVE_NS = 101.0
 BELOW_NS = 81.0
@@ -70,40 +74,58 @@ def pwl(rail, start_high, edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, vdd):
-    sweep_high = max(slew_levels(vdd)[-1], held_levels(vdd)[-1])
-    dc_measures = []
-    for index, level in enumerate(slew_levels(vdd)):
-        dc_measures.append(f"meas dc rise_{index} find i(vsenserise) at={level}")
-        dc_measures.append(f"meas dc fall_{index} find i(vsensefall) at={level}")
-    for index, level in enumerate(held_levels(vdd)):
-        dc_measures.append(f"meas dc heldlow_{index} find i(vsenseheldlow) at={level}")
-        dc_measures.append(f"meas dc heldhigh_{index} find i(vsenseheldhigh) at={level}")
-    half = vdd / 2
-    low_trig, low_targ = FAST_UP_V
-    high_trig, high_targ = (vdd - drop for drop in FAST_DOWN_DROP_V)
-    measures = [
-        f"meas tran fast_up trig v(startlow) val={low_trig} rise=1 targ v(startlow) val={low_targ} rise=1",
-        f"meas tran fast_down trig v(starthigh) val={high_trig:.4f} fall=1 "
-        f"targ v(starthigh) val={high_targ:.4f} fall=1",
-        f"meas tran blank trig v(en) val={half:.4f} rise=1 targ v(xlow.ready) val={half:.4f} rise=1",
-        f"meas tran afterlow_begin find v(startlow) at={ABOVE_NS + AFTER_NS}n",
-        f"meas tran afterlow_end find v(startlow) at={ABOVE_NS + AFTER_NS + AFTER_SPAN_NS}n",
-        f"meas tran afterhigh_begin find v(starthigh) at={BELOW_NS + AFTER_NS}n",
-        f"meas tran afterhigh_end find v(starthigh) at={BELOW_NS + AFTER_NS + AFTER_SPAN_NS}n",
-    ]
-    rail = f"{vdd:g}"
+def references(header, netlist, vdd):
+    """Deck head shared by both runs: corner, cells, supply and the bias references."""
     return f"""* amp_pump slews, start and hold
 .include {header}
 .include {netlist}
-* the operating point at ff needs more iterations than the default
-.option itl1=1000
-vsupply vdd 0 {rail}
-Xbias vdd vbn vbp vdd 0 bias
-vhigh high 0 {rail}
+vsupply vdd 0 pwl(0 0 {SUPPLY_NS}n {vdd:g})
 
-* hold path with vtail forced, the start mode off
-vforce forced 0 {SLEW_LOW_V}
+* ideal 10 uA references into the bias cell's diodes
+* The bias cell's own operating point fails at ff beside several pump copies, and the pump's figures
+* are taken against its nominal currents.
+Ibn 0 vbn pwl(0 0 {SUPPLY_NS}n 10u)
+Nbn vbn vbn 0 0 nmos_lvt nfin=2 l=40n
+Ibp vbp 0 pwl(0 0 {SUPPLY_NS}n 10u)
+Nbp vbp vbp vdd vdd pmos_lvt nfin=2 l=40n
+vhigh high 0 pwl(0 0 {SUPPLY_NS}n {vdd:g})
+"""
+
+
+def sweep_levels(vdd):
+    """Forced vtail levels of the hold run, every slew and held level once, lowest first."""
+    return sorted(set(slew_levels(vdd)) | set(held_levels(vdd)))
+
+
+def level_time_ns(index):
+    """End of the flat part of the index-th forced level, where the currents are read."""
+    return SUPPLY_NS + (index + 1) * LEVEL_NS
+
+
+def hold_deck(header, netlist, vdd):
+    """Hold path with vtail forced in steps and the start mode off, read at the end of each step.
+
+    A transient from zero takes the place of a dc sweep, whose operating point fails at ff.
+    """
+    levels = sweep_levels(vdd)
+    points = ["0 0", f"{SUPPLY_NS}n {levels[0]}"]
+    for index, level in enumerate(levels):
+        if index:
+            begin = SUPPLY_NS + index * LEVEL_NS
+            points.append(f"{begin + EDGE_NS:g}n {level}")
+        points.append(f"{level_time_ns(index):g}n {level}")
+    measures = []
+    for index, level in enumerate(slew_levels(vdd)):
+        at = level_time_ns(levels.index(level))
+        measures.append(f"meas tran rise_{index} find i(vsenserise) at={at:g}n")
+        measures.append(f"meas tran fall_{index} find i(vsensefall) at={at:g}n")
+    for index, level in enumerate(held_levels(vdd)):
+        at = level_time_ns(levels.index(level))
+        measures.append(f"meas tran heldlow_{index} find i(vsenseheldlow) at={at:g}n")
+        measures.append(f"meas tran heldhigh_{index} find i(vsenseheldhigh) at={at:g}n")
+    stop = level_time_ns(len(levels) - 1)
+    return references(header, netlist, vdd) + f"""
+vforce forced 0 pwl({" ".join(points)})
 vsenserise forced rise 0
 vsensefall forced fall 0
 vsenseheldlow forced heldlow 0
@@ -117,7 +139,30 @@ Xheldlow 0 high 0 vbn vbp heldlow vdd 0 amp_pump
 Xheldhigh high high 0 vbn vbp heldhigh vdd 0 amp_pump
 {tail_gates("heldhigh", "heldhigh")}
 
-* starts from vtail at 0 and at vdd
+.control
+tran 0.01n {stop:g}n uic
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def start_deck(header, netlist, vdd):
+    """Starts from vtail at 0 and at vdd, en rising once the supplies are up."""
+    half = vdd / 2
+    low_trig, low_targ = FAST_UP_V
+    high_trig, high_targ = (vdd - drop for drop in FAST_DOWN_DROP_V)
+    measures = [
+        f"meas tran fast_up trig v(startlow) val={low_trig} rise=1 targ v(startlow) val={low_targ} rise=1",
+        f"meas tran fast_down trig v(starthigh) val={high_trig:.4f} fall=1 "
+        f"targ v(starthigh) val={high_targ:.4f} fall=1",
+        f"meas tran blank trig v(en) val={half:.4f} rise=1 targ v(xlow.ready) val={half:.4f} rise=1",
+        f"meas tran afterlow_begin find v(startlow) at={ABOVE_NS + AFTER_NS}n",
+        f"meas tran afterlow_end find v(startlow) at={ABOVE_NS + AFTER_NS + AFTER_SPAN_NS}n",
+        f"meas tran afterhigh_begin find v(starthigh) at={BELOW_NS + AFTER_NS}n",
+        f"meas tran afterhigh_end find v(starthigh) at={BELOW_NS + AFTER_NS + AFTER_SPAN_NS}n",
+    ]
+    return references(header, netlist, vdd) + f"""
 ven en 0 {pwl(vdd, False, [EN_NS])}
 vdeclow declow 0 {pwl(vdd, False, [ABOVE_NS])}
 vdechigh dechigh 0 {pwl(vdd, True, [BELOW_NS])}
@@ -125,12 +170,10 @@ Xlow declow 0 en vbn vbp startlow vdd 0 amp_pump
 {tail_gates("startlow", "startlow")}
 Xhigh dechigh 0 en vbn vbp starthigh vdd 0 amp_pump
 {tail_gates("starthigh", "starthigh")}
-.ic v(startlow)=0 v(starthigh)={rail}
+.ic v(startlow)=0 v(starthigh)={vdd:g}
 
 .control
-dc vforce {SLEW_LOW_V} {sweep_high + SWEEP_STEP_V / 2:.4f} {SWEEP_STEP_V}
-{chr(10).join(dc_measures)}
-tran 0.01n {END_NS}n
+tran 0.01n {END_NS}n uic
 {chr(10).join(measures)}
 .endc
 .end
@@ -188,7 +231,8 @@ def figures(folder, header, netlist, vdd, cscale):
     name = "amp_pump"
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
-    values = run(workdir, name, deck(header, netlist, vdd))
+    values = run(workdir, "hold", hold_deck(header, netlist, vdd))
+    values.update(run(workdir, "start", start_deck(header, netlist, vdd)))
     up, down = slews(values, vdd, cscale, name)
     fast_up = interval_slew(values, "fast_up", FAST_UP_V[1] - FAST_UP_V[0], name)
     fast_down = interval_slew(values, "fast_down", FAST_DOWN_DROP_V[1] - FAST_DOWN_DROP_V[0], name)
