@@ -1,10 +1,11 @@
 """Figures of the amplitude pump alone at one corner, for the vco bench.
 
-The hold slews come from the pump's output current into Chold with vtail forced (dc sweep), and
+The hold slews come from the pump's output current into Chold with vtail forced in steps, and
 each is the largest over vtail from 0.2 V to vdd - 0.1 V, since the largest sets the ripple 2*Td*S.
 The ratio is the worst of up/down and down/up at one level. The start slew is the smaller of the
 two start directions in a transient from vtail at 0 and at vdd. The droop is the dc leakage onto
-the held vtail, worst of either decision over held levels from 0.3 V to vdd - 0.03 V, over 100 us.
+the held vtail at the end of each step, worst of either decision over held levels from 0.3 V to
+vdd - 0.03 V, over 100 us.
 """
 import math
 import os
