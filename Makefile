@@ -42,6 +42,8 @@ check: all unit pending
 # the whole bench runs at its step and at half of it, so presets and trims are found again at each
 STEP_CHECK := build/step-check
 HALF_STEP_PS := 1.25
+# the vco bench sets each run's step from its expected frequency, so its half run doubles the points a cycle
+HALF_POINTS_PER_CYCLE := 100
 # the half-step runs take about twice as long, so their time limits are doubled
 STEP_CONFIG := build/step-check.toml
 
@@ -54,7 +56,7 @@ $(STEP_CONFIG): $(CONFIG)
 step-check-vco: all $(STEP_CONFIG)
 	@rm -rf $(STEP_CHECK)/vco-*
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out $(STEP_CHECK)/vco-full & full=$$!; \
-	BENCH_WORKERS=3 VCO_STEP_PS=$(HALF_STEP_PS) $(SIGNOFF) sim $(STEP_CONFIG) vco --corner tt --out $(STEP_CHECK)/vco-half; \
+	BENCH_WORKERS=3 VCO_POINTS_PER_CYCLE=$(HALF_POINTS_PER_CYCLE) $(SIGNOFF) sim $(STEP_CONFIG) vco --corner tt --out $(STEP_CHECK)/vco-half; \
 	half=$$?; wait $$full && [ $$half -eq 0 ]
 	$(PYTHON) bench/step_check.py vco $(STEP_CHECK)/vco-full/spec/vco/tt/command.log \
 		$(STEP_CHECK)/vco-half/spec/vco/tt/command.log

@@ -234,14 +234,26 @@ def tone(times, values, start, stop):
     if start < times[0] or stop > times[-1]:
         raise ValueError(f"window {start!r} to {stop!r} lies outside the waveform ({times[0]!r} to {times[-1]!r})")
 
+    samples = _window_samples(times, values, start, stop)
+    mean = sum(samples) / len(samples)
+    position, amplitude = _strongest([sample - mean for sample in samples])
+    return position / (stop - start), amplitude
+
+
+def _window_samples(times, values, start, stop):
+    """values resampled evenly over the window, on a power of 2 at least as dense as the waveform."""
     inside = bisect.bisect_right(times, stop) - bisect.bisect_left(times, start)
     count = MIN_TONE_POINTS
     while count < inside:
         count *= 2
-    samples = _resample(times, values, start, stop, count)
-    mean = sum(samples) / count
+    return _resample(times, values, start, stop, count)
+
+
+def _strongest(samples):
+    """Position in bins and peak amplitude of the strongest tone of a Hann-windowed record."""
+    count = len(samples)
     window = [0.5 - 0.5 * math.cos(2 * math.pi * point / count) for point in range(count)]
-    spectrum = _fft([(sample - mean) * weight for sample, weight in zip(samples, window)])
+    spectrum = _fft([sample * weight for sample, weight in zip(samples, window)])
     magnitudes = [abs(term) for term in spectrum]
 
     # the larger neighbour of the peak bin places the tone between bins (Hann window)
@@ -249,7 +261,7 @@ def tone(times, values, start, stop):
     below = magnitudes[peak - 1]
     above = magnitudes[(peak + 1) % count]
     if magnitudes[peak] == 0:
-        return peak / (stop - start), 0.0
+        return float(peak), 0.0
     if above >= below:
         ratio = above / magnitudes[peak]
         offset = (2 * ratio - 1) / (ratio + 1)
@@ -257,7 +269,65 @@ def tone(times, values, start, stop):
         ratio = below / magnitudes[peak]
         offset = -(2 * ratio - 1) / (ratio + 1)
     amplitude = 2 * magnitudes[peak] / (0.5 * count) / _hann_gain(offset)
-    return (peak + offset) / (stop - start), amplitude
+    return peak + offset, amplitude
+
+
+class Chatter:
+    """Ripple of a settled level over one window.
+
+    ripple_pp and drift (per second) are always set. frequency and amplitude are None when the strongest
+    component lies at or below three bins (3/T for a window T), which is then slow wander and not a tone.
+    """
+
+    def __init__(self, ripple_pp, drift, frequency, amplitude, lowest):
+        self.ripple_pp = ripple_pp
+        self.drift = drift
+        self.frequency = frequency
+        self.amplitude = amplitude
+        self.lowest = lowest
+
+    @property
+    def tone(self):
+        return self.frequency is not None
+
+
+TONE_BINS = 3
+
+
+def chatter(times, values, start, stop, drift_limit):
+    """Peak-to-peak ripple, drift and strongest tone of values between start and stop.
+
+    The least-squares line over the window is removed before the ripple and the tone are read. A window
+    whose slope exceeds drift_limit (per second) is refused, because the level has not settled there.
+    """
+    _check_waveform(times, values)
+    _finite([start, stop, drift_limit], "settings")
+    if not stop > start:
+        raise ValueError(f"stop {stop!r} is not after start {start!r}")
+    if start < times[0] or stop > times[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} lies outside the waveform ({times[0]!r} to {times[-1]!r})")
+    if drift_limit <= 0:
+        raise ValueError(f"drift limit {drift_limit!r} is not positive")
+    drift = slope(times, values, start, stop)
+    if abs(drift) > drift_limit:
+        raise ValueError(f"the level drifts {drift * 1e-6:.4g} mV/ns between {start * 1e9:.4g} and "
+                         f"{stop * 1e9:.4g} ns, over the {drift_limit * 1e-6:.4g} mV/ns allowed, so it has not settled")
+
+    samples = _window_samples(times, values, start, stop)
+    count = len(samples)
+    middle = sum(samples) / count
+    rest = [sample - middle - drift * (stop - start) * (point / count - 0.5) for point, sample in enumerate(samples)]
+    ripple = max(rest) - min(rest)
+    lowest = TONE_BINS / (stop - start)
+
+    # a residue at rounding level holds no tone, wherever its largest bin happens to fall
+    scale = max(abs(sample) for sample in samples)
+    if ripple <= 1e-9 * scale:
+        return Chatter(ripple, drift, None, None, lowest)
+    position, amplitude = _strongest(rest)
+    if position <= TONE_BINS:
+        return Chatter(ripple, drift, None, None, lowest)
+    return Chatter(ripple, drift, position / (stop - start), amplitude, lowest)
 
 
 def fm_spur_dbc(gain_hz_per_v, ripple_peak_v, ripple_freq_hz):

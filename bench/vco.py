@@ -2,6 +2,7 @@
 the headroom with vtail at vdd, the tail's pull and the loop's chatter, all through bench/vco.sp."""
 import concurrent.futures
 import os
+import re
 import sys
 import time
 
@@ -18,30 +19,41 @@ PARENT = os.path.join(ROOT, "spice", "vco.sp")
 POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 VMID = 0.35
 TARGET = oscillator.TARGET_AMPLITUDE
-STEP_PS = float(os.environ.get("VCO_STEP_PS", 2.5))
 SILENT_V = 0.020
+BANDS = 16
+
+# step control
+# Every run's largest step is a share of the period it is expected to run at, so halving the share halves
+# every step. The cap follows the share because at 7 ps and above a Newton iterate turned NaN in band 0.
+POINTS_PER_CYCLE = float(os.environ.get("VCO_POINTS_PER_CYCLE", 50))
+STEP_CAP_PS = 5.0 * 50 / POINTS_PER_CYCLE
+PROBE_GHZ = 10.0
 
 # staircase timing (ns)
-# the loop swings vtail about 12 mV and back within 26 ns of its release, whatever the preset
 HOLD_NS = 2.0
-FIRST_SETTLE_NS = 28.0
-SETTLE_NS = 3.0
+FIRST_SETTLE_NS = 3.0
+SETTLE_NS = 2.0
 MEASURE_NS = 2.0
 DRIFT_V = 0.0025
+DRIFT_V_PER_NS = 0.25e-3
 
-# start from a rail
+# start from a rail, band 0 only
+START_BAND = 0
 START_LIMIT_NS = 400
 START_CHECK_NS = 10
-START_SPAN_NS = 20
+START_SPAN_NS = 10
 START_WINDOW_NS = 2
 TOLERANCE = 0.08
 
-HEADROOM_NS = 6.0
+HEADROOM_NS = 4.0
+PROBE_NS = 4.0
 PULL_V = 0.010
-# long enough for cm_feedback to settle the lift gates from their initial value
-PULL_NS = 16.0
-CHATTER_NS = 50.0
-CHATTER_FROM_NS = 30.0
+PULL_NS = 6.0
+
+# chatter
+CHATTER_SETTLE_NS = 10.0
+CHATTER_WINDOW_NS = 200.0
+DRIFT_V_PER_S = DRIFT_V_PER_NS * 1e9
 TIMEOUT_S = 3600
 
 
@@ -69,11 +81,13 @@ def staircase(levels, first_ns, level_ns):
     return "pwl(" + " ".join(points) + ")", windows
 
 
-def settings(context, name, band, vtail, stop_ns, levels=(VMID,), release_ns=HOLD_NS, step_ps=STEP_PS,
-             first_ns=None, level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0):
+def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
+             level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
-    initial = "\n".join(oscillator.ic_lines(oscillator.ring_initial(context.vdd, "xvco")))
+    # the operating point finds the lift gates, so they are not held
+    words = [word for word in oscillator.ring_initial(context.vdd, "xvco") if not word.startswith("v(xvco.lift)=")]
+    initial = "\n".join(oscillator.ic_lines(words))
     text = f"""* {name}
 .include {context.header}
 .include {context.netlist}
@@ -81,8 +95,9 @@ def settings(context, name, band, vtail, stop_ns, levels=(VMID,), release_ns=HOL
 .include {PARENT}
 .param band={band} vtail_start={vtail:.5f} release={release_ns}n
 .param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
-.param step={step_ps}p stop={stop_ns}n record={record_ns}n
+.param step={step_ps:.4g}p stop={stop_ns}n record={record_ns}n
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
+.param drift_limit={DRIFT_V_PER_S:.6g}
 vcontrol vctrl 0 {source}
 {initial}
 .control
@@ -92,11 +107,27 @@ set wavefile=wave.txt
     return text, windows
 
 
-def spice(context, name, band, vtail, stop_ns, **options):
+def step_for(frequency):
+    """Largest step in ps for POINTS_PER_CYCLE points a cycle at frequency, within the cap."""
+    return min(1e12 / (POINTS_PER_CYCLE * frequency), STEP_CAP_PS)
+
+
+def period_line(first, last):
+    """Frequency of every band from two measured (band, frequency) pairs, the period linear in the band code."""
+    (band_a, frequency_a), (band_b, frequency_b) = first, last
+    slope = (1 / frequency_b - 1 / frequency_a) / (band_b - band_a)
+    return {band: 1 / (1 / frequency_a + slope * (band - band_a)) for band in range(BANDS)}
+
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+COSTS = []
+
+
+def spice(context, name, band, vtail, stop_ns, step_ps, **options):
     """Writes run.sp for one run of bench/vco.sp, runs it and returns (columns, level windows in ns)."""
     workdir = os.path.join(context.folder, name)
     os.makedirs(workdir, exist_ok=True)
-    text, windows = settings(context, name, band, vtail, stop_ns, **options)
+    text, windows = settings(context, name, band, vtail, stop_ns, step_ps, **options)
     early = options.get("settle_every_ns", 0.0) > 0
     with open(os.path.join(workdir, "run.sp"), "w") as out:
         out.write(text)
@@ -110,6 +141,9 @@ def spice(context, name, band, vtail, stop_ns, **options):
     columns = read_columns(wave, name)
     if len(columns) != 6:
         raise BenchError(f"run {name}: {wave} holds {len(columns)} columns, 6 are expected")
+    with open(log_path) as log:
+        found = ANALYSIS.findall(log.read())
+    COSTS.append((name, step_ps, columns[0][-1] * 1e9, len(columns[0]), float(found[-1]) if found else float("nan")))
     return columns, windows
 
 
@@ -126,41 +160,54 @@ def point(name, columns, begin_ns, end_ns):
     return frequency, amplitude, level, drift
 
 
-def band_run(context, band, vtail):
+def band_run(context, band, vtail, frequency):
     """One band at the five points as a staircase, each level measured over its last MEASURE_NS."""
     first = HOLD_NS + FIRST_SETTLE_NS + MEASURE_NS
     level = SETTLE_NS + MEASURE_NS
     stop = first + level * (len(POINTS) - 1)
     name = f"band{band}"
-    columns, windows = spice(context, name, band, vtail, stop, levels=POINTS, first_ns=first,
+    columns, windows = spice(context, name, band, vtail, stop, step_for(frequency), levels=POINTS, first_ns=first,
                              level_ns=level)
     return [point(name, columns, end - MEASURE_NS, end) for _, end in windows]
 
 
-def unsettled(results):
-    """Points whose vtail drifts more than DRIFT_V over the measuring window."""
-    return sum(abs(result[3]) > DRIFT_V for result in results)
+def unsettled(results, limit=DRIFT_V):
+    """Points whose vtail drifts more than limit over the measuring window."""
+    return sum(abs(result[3]) > limit for result in results)
 
 
-def start_run(context, band, vtail, label):
+def start_run(context, band, vtail, label, frequency):
     """Start from a preset vtail with the loop running, ended once the amplitude has settled."""
     name = f"start_band{band}_{label}"
-    columns, _ = spice(context, name, band, vtail, START_LIMIT_NS, settle_every_ns=START_CHECK_NS,
-                       settle_span_ns=START_SPAN_NS)
+    columns, _ = spice(context, name, band, vtail, START_LIMIT_NS, step_for(frequency),
+                       settle_every_ns=START_CHECK_NS, settle_span_ns=START_SPAN_NS)
     times, plus, minus = columns[0], columns[1], columns[3]
     end = times[-1]
     try:
         settled = measure.amplitude_settle_time(times, plus, minus, TARGET, TOLERANCE, START_WINDOW_NS * 1e-9)
     except ValueError:
         settled = None
-    _, amplitude, final, _ = point(name, columns, end * 1e9 - 10, end * 1e9 + 1)
-    return {"settled": settled, "end": end, "amplitude": amplitude, "vtail": final}
+    frequency, amplitude, final, _ = point(name, columns, end * 1e9 - 10, end * 1e9 + 1)
+    return {"settled": settled, "end": end, "amplitude": amplitude, "vtail": final, "frequency": frequency}
 
 
-def held_run(context, name, band, vctrl, vtail, stop_ns):
+def held_run(context, name, band, vctrl, vtail, stop_ns, frequency):
     """vtail held at its preset for the whole run, measured over the last MEASURE_NS."""
-    columns, _ = spice(context, name, band, vtail, stop_ns, levels=(vctrl,), release_ns=stop_ns + 1)
+    columns, _ = spice(context, name, band, vtail, stop_ns, step_for(frequency), levels=(vctrl,),
+                       release_ns=stop_ns + 1)
     return point(name, columns, stop_ns - MEASURE_NS, stop_ns)
+
+
+def chatter_run(context, band, vctrl, vtail):
+    """vtail's ripple over the last CHATTER_WINDOW_NS of a run preset from the settled staircase point."""
+    stop = HOLD_NS + CHATTER_SETTLE_NS + CHATTER_WINDOW_NS
+    # vtail moves far slower than the ring, so the chatter run takes the capped step
+    columns, _ = spice(context, "chatter", band, vtail, stop, STEP_CAP_PS, levels=(vctrl,))
+    times, trace = columns[0], columns[5]
+    try:
+        return measure.chatter(times, trace, times[-1] - CHATTER_WINDOW_NS * 1e-9, times[-1], DRIFT_V_PER_S)
+    except ValueError as error:
+        return str(error)
 
 
 def hold_droop(folder, header, netlist, vdd, cscale):
@@ -198,22 +245,12 @@ def amplitude_error(amplitude):
     return abs(amplitude / TARGET - 1) * 100
 
 
-def sweep(context, pool, starts):
-    """Every band's points with presets between the settled vtail of bands 0 and 15 from the vdd starts."""
-    low, high = starts[0], starts[15]
-    jobs = {}
-    for band in range(16):
-        vtail = low["vtail"] + (high["vtail"] - low["vtail"]) * band / 15
-        jobs[band] = pool.submit(band_run, context, band, vtail)
-    return collect(jobs)
-
-
 def setup():
     started = time.process_time()
     header, netlist, folder = environment()
     vdd = corner_value("vdd")
     kit = kit_cells(folder, oscillator.KIT_CELLS)
-    bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=STEP_PS)
+    bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=step_for(PROBE_GHZ * 1e9))
     return started, Context(folder, header, netlist, kit, vdd, bias)
 
 
@@ -226,93 +263,125 @@ def nearest_point(bands, frequency):
     return min(candidates, key=lambda key: abs(bands[key[0]][key[1]][0] - frequency))
 
 
+def fastest(results):
+    return max(range(len(POINTS)), key=lambda index: results[index][0] or 0)
+
+
 def cpu_seconds(started):
     children = os.times()
     return time.process_time() - started + children.children_user + children.children_system
 
 
+def write_costs(folder):
+    with open(os.path.join(folder, "runs.csv"), "w") as table:
+        table.write("run,step_ps,stop_ns,points,analysis_s\n")
+        for name, step, stop, count, seconds in sorted(COSTS):
+            table.write(f"{name},{step:.4g},{stop:.1f},{count},{seconds:.1f}\n")
+
+
+def silent_probe(name, result):
+    if result[0] is None:
+        raise BenchError(f"run {name}: the ring is silent, so its band's frequency is unknown")
+    return result[0]
+
+
 def main():
     started, context = setup()
     vdd = context.vdd
+    top = POINTS[-1]
+    probe_step = 1e9 * PROBE_GHZ
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        # the vdd starts settle first and preset the band runs
-        from_vdd = {band: pool.submit(start_run, context, band, vdd, "vdd") for band in (0, 15)}
-        from_zero = {band: pool.submit(start_run, context, band, 0.0, "zero") for band in (0, 15)}
-        from_vdd = collect(from_vdd)
-        bands = sweep(context, pool, from_vdd)
-        from_zero = collect(from_zero)
+        # headroom of the end bands first, whose frequencies with vtail at vdd set the other runs' steps
+        headroom_jobs = {band: pool.submit(held_run, context, f"headroom_band{band}", band, top, vdd, HEADROOM_NS,
+                                           probe_step) for band in (0, BANDS - 1)}
+        headroom = collect(headroom_jobs)
+        at_vdd = period_line(*[(band, silent_probe(f"headroom_band{band}", headroom[band])) for band in headroom])
 
-        # tuning table and band figures
-        frequencies = []
-        amplitude_errors = []
-        ranges = []
-        vtails = []
-        ratios = []
-        drifting = 0
-        with open(os.path.join(context.folder, "tuning.csv"), "w") as table:
-            table.write("band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n")
-            for band in range(16):
-                results = bands[band]
-                drifting += unsettled(results)
-                found = []
-                for vctrl, (frequency, amplitude, vtail, _) in zip(POINTS, results):
-                    amplitude_errors.append(amplitude_error(amplitude))
-                    vtails.append(vtail)
-                    shown = "" if frequency is None else f"{frequency / 1e9:.4f}"
-                    table.write(f"{band},{vctrl},{shown},{amplitude * 1e3:.1f},{vtail:.4f}\n")
-                    if frequency is not None:
-                        found.append((vctrl, frequency))
-                frequencies += [frequency for _, frequency in found]
-                ranges.append((min(f for _, f in found), max(f for _, f in found)) if len(found) >= 2 else None)
-                if len(found) == len(POINTS):
-                    gains = measure.local_gains([v for v, _ in found], [f for _, f in found])
-                    try:
-                        ratios.append(measure.gain_ratio(gains))
-                    except ValueError as error:
-                        raise BenchError(f"run band{band}: {error}")
+        # the starts need a figure only once, and the end bands' starts ended together in every corner
+        from_vdd_job = pool.submit(start_run, context, START_BAND, vdd, "vdd", at_vdd[START_BAND])
+        from_zero_job = pool.submit(start_run, context, START_BAND, 0.0, "zero", at_vdd[START_BAND])
+        for band in range(1, BANDS - 1):
+            headroom_jobs[band] = pool.submit(held_run, context, f"headroom_band{band}", band, top, vdd,
+                                              HEADROOM_NS, at_vdd[band])
+        from_vdd = collect({"vdd": from_vdd_job})["vdd"]
 
-        # headroom with vtail held at vdd, each band at its fastest point
-        headroom_jobs = {}
-        for band in range(16):
-            results = bands[band]
-            fastest = max(range(len(POINTS)), key=lambda index: results[index][0] or 0)
-            headroom_jobs[band] = pool.submit(held_run, context, f"headroom_band{band}", band, POINTS[fastest], vdd,
-                                              HEADROOM_NS)
+        # the settled vtail moves by a few mV over the bands, so one preset serves them all
+        preset = from_vdd["vtail"]
+        probes = collect({band: pool.submit(held_run, context, f"probe_band{band}", band, top, preset, PROBE_NS,
+                                            at_vdd[band]) for band in (0, BANDS - 1)})
+        expected = period_line(*[(band, silent_probe(f"probe_band{band}", probes[band])) for band in probes])
+        band_jobs = {band: pool.submit(band_run, context, band, preset, expected[band]) for band in range(BANDS)}
+        bands = collect(band_jobs)
+        from_zero = collect({"zero": from_zero_job})["zero"]
+        headroom = collect(headroom_jobs)
 
-        # tail pull and chatter at the point nearest 5 GHz
+        # tail pull and chatter at the point nearest 5 GHz, preset from its settled staircase level
         centre, index = nearest_point(bands, 5e9)
         results = bands[centre]
-        vtail = results[index][2]
+        frequency, _, vtail, _ = results[index]
         pull_jobs = {offset: pool.submit(held_run, context, f"pull_{'up' if offset > 0 else 'down'}", centre,
-                                         POINTS[index], vtail + offset, PULL_NS) for offset in (-PULL_V, PULL_V)}
-        chatter_job = pool.submit(spice, context, "chatter", centre, vtail, CHATTER_NS, levels=(POINTS[index],))
-        headroom = collect(headroom_jobs)
+                                         POINTS[index], vtail + offset, PULL_NS, frequency)
+                     for offset in (-PULL_V, PULL_V)}
+        chatter_job = pool.submit(chatter_run, context, centre, POINTS[index], vtail)
+
+        # headroom again where a band's fastest point is not the top of the window
+        again = {band: pool.submit(held_run, context, f"headroom_band{band}_point{fastest(bands[band])}", band,
+                                   POINTS[fastest(bands[band])], vdd, HEADROOM_NS, at_vdd[band])
+                 for band in range(BANDS) if fastest(bands[band]) != len(POINTS) - 1}
+        headroom.update(collect(again))
         pulls = collect(pull_jobs)
-        chatter_columns, _ = collect({"chatter": chatter_job})["chatter"]
+        ripple = collect({"chatter": chatter_job})["chatter"]
+    write_costs(context.folder)
+
+    # tuning table and band figures
+    frequencies = []
+    amplitude_errors = []
+    ranges = []
+    vtails = []
+    ratios = []
+    drifting = 0
+    over_limit = 0
+    with open(os.path.join(context.folder, "tuning.csv"), "w") as table:
+        table.write("band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n")
+        for band in range(BANDS):
+            results = bands[band]
+            drifting += unsettled(results)
+            over_limit += unsettled(results, DRIFT_V_PER_NS * MEASURE_NS)
+            found = []
+            for vctrl, (point_frequency, amplitude, level, _) in zip(POINTS, results):
+                amplitude_errors.append(amplitude_error(amplitude))
+                vtails.append(level)
+                shown = "" if point_frequency is None else f"{point_frequency / 1e9:.4f}"
+                table.write(f"{band},{vctrl},{shown},{amplitude * 1e3:.1f},{level:.4f}\n")
+                if point_frequency is not None:
+                    found.append((vctrl, point_frequency))
+            frequencies += [f for _, f in found]
+            ranges.append((min(f for _, f in found), max(f for _, f in found)) if len(found) >= 2 else None)
+            if len(found) == len(POINTS):
+                gains = measure.local_gains([v for v, _ in found], [f for _, f in found])
+                try:
+                    ratios.append(measure.gain_ratio(gains))
+                except ValueError as error:
+                    raise BenchError(f"run band{band}: {error}")
 
     for offset, result in pulls.items():
         if result[0] is None:
             raise BenchError(f"run pull_{'up' if offset > 0 else 'down'}: the ring is silent")
     kvtail = (pulls[PULL_V][0] - pulls[-PULL_V][0]) / (2 * PULL_V)
+    results = bands[centre]
     oscillating = [(v, result[0]) for v, result in zip(POINTS, results) if result[0] is not None]
     position = [v for v, _ in oscillating].index(POINTS[index])
     try:
         kvco = measure.gain_at([v for v, _ in oscillating], [f for _, f in oscillating], position)
     except ValueError as error:
         raise BenchError(f"run band{centre}: {error}")
-    times, trace = chatter_columns[0], chatter_columns[5]
-    try:
-        ripple_frequency, ripple = measure.tone(times, trace, CHATTER_FROM_NS * 1e-9, times[-1])
-        spur = measure.fm_spur_dbc(kvtail, ripple, ripple_frequency)
-    except ValueError as error:
-        raise BenchError(f"run chatter: {error}")
     droop = hold_droop(context.folder, context.header, context.netlist, vdd, corner_value("cscale"))
 
-    start_errors = [amplitude_error(result["amplitude"]) for result in list(from_zero.values())
-                    + list(from_vdd.values())]
-    start_times = [result["end"] if result["settled"] is None else result["settled"]
-                   for result in list(from_zero.values()) + list(from_vdd.values())]
-    start_unsettled = sum(result["settled"] is None for result in list(from_zero.values()) + list(from_vdd.values()))
+    starts = {"zero": from_zero, "vdd": from_vdd}
+    start_errors = [amplitude_error(result["amplitude"]) for result in starts.values()]
+    start_times = {label: result["end"] if result["settled"] is None else result["settled"]
+                   for label, result in starts.items()}
+    start_unsettled = sum(result["settled"] is None for result in starts.values())
 
     if frequencies:
         report("fmin_ghz", measure.worst(frequencies, "min") / 1e9)
@@ -326,17 +395,35 @@ def main():
     report("kvco_centre_ghz_per_v", kvco / 1e9)
     report("headroom_mv", measure.worst([result[1] for result in headroom.values()], "min") * 1e3)
     report("vtail_margin_v", vdd - measure.worst(vtails, "max"))
-    report("start_ns", measure.worst(start_times, "max") * 1e9)
+    report("start_ns", measure.worst(list(start_times.values()), "max") * 1e9)
+    report("start_zero_ns", start_times["zero"] * 1e9)
+    report("start_vdd_ns", start_times["vdd"] * 1e9)
     report("start_amp_err_pct", measure.worst(start_errors, "max"))
     report("start_unsettled", start_unsettled)
-    report("chatter_spur_dbc", spur)
-    report("chatter_mhz", ripple_frequency / 1e6)
-    report("vtail_ripple_mv", 2 * ripple * 1e3)
+
+    # chatter
+    if isinstance(ripple, str):
+        print(f"vco bench: run chatter: {ripple}", file=sys.stderr)
+        report("chatter_settled", 0)
+    else:
+        report("chatter_settled", 1)
+        report("chatter_drift_mv_per_ns", ripple.drift * 1e-6)
+        report("chatter_mv_pp", ripple.ripple_pp * 1e3)
+        report("chatter_tone", int(ripple.tone))
+        if ripple.tone:
+            report("chatter_mhz", ripple.frequency / 1e6)
+            report("vtail_ripple_mv", 2 * ripple.amplitude * 1e3)
+            spur = measure.fm_spur_dbc(kvtail, ripple.amplitude, ripple.frequency)
+        else:
+            # no tone above three bins: the whole ripple placed at the lowest accepted frequency bounds the spur
+            spur = measure.fm_spur_dbc(kvtail, max(ripple.ripple_pp, 1e-9) / 2, ripple.lowest)
+        report("chatter_spur_dbc", spur)
     report("vtail_droop_mv", droop * 1e3)
     report("centre_band", centre)
     report("centre_vctrl_v", POINTS[index])
     report("silent_points", sum(error == 100 for error in amplitude_errors))
     report("unsettled_points", drifting)
+    report("points_over_drift_limit", over_limit)
     report("cpu_s", cpu_seconds(started))
 
 

@@ -46,18 +46,23 @@ Cwire4 ph4 0 5f
 Cwire5 ph5 0 5f
 
 * run.sp starts the ring's slow nodes settled and one side off its metastable point
-.ic v(vbn)={vbn_start} v(vbp)={vbp_start} v(vtail)={vtail_start}
+* The run starts from an operating point with these nodes held, because a uic start leaves the
+* devices' internal nodes at 0 V and their kick disturbs the bias cell, and the comparator with it,
+* for about 17 ns.
+.nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
+.ic v(vtail)={vtail_start}
 
-* a uic start from preset nodes needs a 0.2 ps first step
 .save v(o0) v(o3) v(vtail) i(vsupply)
-.tran 0.2p {stop} {record} {step} uic
+.tran 0.2p {stop} {record} {step}
 
-* a start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
-* settle_span, because the start from a rail is the longest part of the bench
+* A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
+* settle_span with vtail's drift under drift_limit, because the start from a rail is the longest part
+* of the bench and its last vtail presets the other runs.
 .csparam settle_every = {settle_every}
 .csparam settle_span = {settle_span}
 .csparam target = {target}
 .csparam tolerance = {tolerance}
+.csparam drift_limit = {drift_limit}
 .csparam stop_time = {stop}
 
 .control
@@ -70,8 +75,16 @@ if settle_every > 0
     let begin = check - 2n
     let difference = v(o0) - v(o3)
     meas tran swing pp difference from=$&begin to=$&check
+    let first = check - settle_every
+    let half = check - settle_every / 2
+    meas tran early avg v(vtail) from=$&first to=$&half
+    meas tran late avg v(vtail) from=$&half to=$&check
     if abs(swing / 2 / target - 1) <= tolerance
-      let quiet = quiet + settle_every
+      if abs(late - early) <= drift_limit * settle_every / 2
+        let quiet = quiet + settle_every
+      else
+        let quiet = 0
+      end
     else
       let quiet = 0
     end
@@ -88,5 +101,6 @@ else
 end
 wrdata $wavefile v(o0) v(o3) v(vtail)
 meas tran supply avg i(vsupply)
+rusage
 .endc
 .end

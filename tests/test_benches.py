@@ -209,7 +209,7 @@ class FakeContext:
 
 
 def test_settings_give_every_parameter_the_deck_reads():
-    text, windows = vco.settings(FakeContext(), "band3", 3, 0.51, 13.0, levels=vco.POINTS, first_ns=5.0,
+    text, windows = vco.settings(FakeContext(), "band3", 3, 0.51, 13.0, 2.5, levels=vco.POINTS, first_ns=5.0,
                                  level_ns=2.0)
     with open(vco.DECK) as deck:
         body = deck.read()
@@ -224,6 +224,7 @@ def test_settings_give_every_parameter_the_deck_reads():
     assert "vcontrol vctrl 0 pwl(" in text
     assert "set wavefile=" in text
     assert ".ic v(xvco.xstage0.tap0)=" in text
+    assert "v(xvco.lift)=" not in text
 
 
 def test_unsettled_counts_drifting_levels():
@@ -231,6 +232,24 @@ def test_unsettled_counts_drifting_levels():
     drifting = still + [(5.2e9, 0.19, 0.49, -0.004)]
     assert vco.unsettled(still) == 0
     assert vco.unsettled(drifting) == 1
+    # 0.25 mV/ns over the 2 ns window is 0.5 mV
+    assert vco.unsettled(drifting, 0.0005) == 3
+
+
+def test_step_is_a_share_of_the_period_within_the_cap():
+    assert vco.step_for(5e9) == pytest.approx(1e12 / (vco.POINTS_PER_CYCLE * 5e9))
+    assert vco.step_for(1e9) == vco.STEP_CAP_PS
+    assert vco.step_for(8e9) < vco.step_for(5e9) <= vco.STEP_CAP_PS
+
+
+def test_period_line_passes_through_both_bands():
+    expected = vco.period_line((0, 2e9), (15, 6e9))
+    assert len(expected) == 16
+    assert expected[0] == pytest.approx(2e9)
+    assert expected[15] == pytest.approx(6e9)
+    periods = [1 / expected[band] for band in range(16)]
+    steps = [later - earlier for earlier, later in zip(periods, periods[1:])]
+    assert all(step == pytest.approx(steps[0]) for step in steps)
 
 
 def test_ring_initial_conditions_sit_at_the_dividers():

@@ -408,6 +408,81 @@ def test_fm_spur_rejects_bad_inputs(arguments):
         measure.fm_spur_dbc(*arguments)
 
 
+# chatter
+
+DRIFT_LIMIT = 0.25e6
+
+
+def test_chatter_reads_a_settled_sine():
+    # a 200 ns window gives 5 MHz bins, so 612 MHz lies off a bin
+    times, values = sampled(sine(612e6, 0.0005, 0.42, 0.3), 0.0, 220 * NS, 44001)
+    found = measure.chatter(times, values, 20 * NS, 220 * NS, DRIFT_LIMIT)
+    assert found.tone
+    assert abs(found.frequency - 612e6) < 5e6
+    assert found.amplitude == pytest.approx(0.0005, rel=0.05)
+    assert found.ripple_pp == pytest.approx(0.001, rel=0.02)
+    assert found.lowest == pytest.approx(15e6)
+
+
+def test_chatter_removes_the_drift_under_its_limit():
+    ramp = lambda moment: sine(612e6, 0.0005, 0.42)(moment) + 0.05e6 * moment
+    times, values = sampled(ramp, 0.0, 200 * NS, 40001)
+    found = measure.chatter(times, values, 0.0, times[-1], DRIFT_LIMIT)
+    assert found.drift == pytest.approx(0.05e6, rel=0.02)
+    assert found.frequency == pytest.approx(612e6, abs=5e6)
+    assert found.ripple_pp == pytest.approx(0.001, rel=0.02)
+
+
+def test_chatter_refuses_a_10mv_ramp_over_20ns():
+    times, values = sampled(lambda moment: 0.42 + 0.010 * moment / (20 * NS), 0.0, 20 * NS, 4001)
+    with pytest.raises(ValueError, match="drifts"):
+        measure.chatter(times, values, 0.0, 20 * NS, DRIFT_LIMIT)
+
+
+def test_chatter_reads_no_tone_in_a_10mv_ramp_over_200ns():
+    times, values = sampled(lambda moment: 0.42 + 0.010 * moment / (200 * NS), 0.0, 200 * NS, 4001)
+    found = measure.chatter(times, values, 0.0, 200 * NS, DRIFT_LIMIT)
+    assert not found.tone
+    assert found.frequency is None and found.amplitude is None
+    assert found.ripple_pp == pytest.approx(0.0, abs=1e-9)
+
+
+def test_chatter_reads_wander_at_three_bins_as_no_tone():
+    times, values = sampled(sine(3 / (200 * NS), 0.002, 0.42), 0.0, 200 * NS, 4001)
+    found = measure.chatter(times, values, 0.0, 200 * NS, DRIFT_LIMIT)
+    assert not found.tone
+    assert found.ripple_pp > 0.002
+
+
+def test_chatter_reads_a_tone_just_above_three_bins():
+    times, values = sampled(sine(5 / (200 * NS), 0.002, 0.42), 0.0, 200 * NS, 4001)
+    found = measure.chatter(times, values, 0.0, 200 * NS, DRIFT_LIMIT)
+    assert found.frequency == pytest.approx(25e6, abs=2.5e6)
+
+
+@pytest.mark.parametrize("times, values", [
+    ([], []),
+    ([0.0], [0.4]),
+    ([0.0, 100 * NS, 200 * NS], [0.4, 0.4]),
+    ([0.0, 100 * NS], [0.4, 0.4, 0.4]),
+    ([0.0, 100 * NS, 200 * NS], [0.4, NAN, 0.4]),
+    ([0.0, NAN, 200 * NS], [0.4, 0.4, 0.4]),
+    ([0.0, 200 * NS, 100 * NS], [0.4, 0.4, 0.4]),
+])
+def test_chatter_rejects_missing_short_or_garbled_input(times, values):
+    with pytest.raises(ValueError):
+        measure.chatter(times, values, 0.0, 200 * NS, DRIFT_LIMIT)
+
+
+def test_chatter_rejects_a_bad_window_or_limit():
+    times, values = sampled(sine(612e6, 0.0005, 0.42), 0.0, 200 * NS, 4001)
+    for start, stop, limit in ((0.0, 0.0, DRIFT_LIMIT), (100 * NS, 50 * NS, DRIFT_LIMIT),
+                               (-1 * NS, 200 * NS, DRIFT_LIMIT), (0.0, 201 * NS, DRIFT_LIMIT),
+                               (0.0, 200 * NS, 0.0), (0.0, 200 * NS, NAN)):
+        with pytest.raises(ValueError):
+            measure.chatter(times, values, start, stop, limit)
+
+
 # worst
 
 def test_worst_in_either_order():
@@ -417,6 +492,8 @@ def test_worst_in_either_order():
     assert measure.worst([2.0, 3.0, 1.0], "min") == 1.0
     assert measure.worst([-5.0, -2.0], "max") == -2.0
     assert measure.worst([-2.0, -5.0], "min") == -5.0
+    assert measure.worst([196.0, 210.0], "max") == 210.0
+    assert measure.worst([210.0, 196.0], "max") == 210.0
 
 
 @pytest.mark.parametrize("values, sense", [

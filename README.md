@@ -135,13 +135,35 @@ prints its own CPU seconds as `cpu_s`.
 
 | bench | what it runs |
 |---|---|
-| vco | `bench/vco.sp` with bias and six loaded buffers: every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, bands 0 and 15 started from vtail at 0 and at vdd, every band with vtail held at vdd (headroom), df/dvtail against the local gain at the point nearest 5 GHz, the amplitude loop's chatter, and the held vtail's leakage |
+| vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at 0 and at vdd, every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, 200 ns of the amplitude loop's chatter there, and the held vtail's leakage |
 | phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
 | buffer | one phase buffer with the bias cell: duty cycle, delay, power, input capacitance, bias start |
 | loop_phase | the whole transistor loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step |
+
+The vco bench sets every run's largest step to a fiftieth of the period it expects
+(`VCO_POINTS_PER_CYCLE`, 50 by default), within a 5 ps cap that scales with it, because at 7 ps
+and more a Newton iterate turned NaN in band 0. Every run starts from an operating point with vtail
+held at its preset, the ring's outputs one side off their metastable point and the varactor taps at
+their dividers, and vtail is released after 2 ns. The headroom runs of bands 0 and 15 go first with a
+2 ps step, and their periods, taken as linear in the band code, give the other bands' headroom
+steps. Band 0 is then started from vtail at 0 and at vdd. A start ends once the amplitude has stayed
+within 8% of its target, and vtail within 0.25 mV/ns, for 20 ns (checked every 10 ns, at most
+400 ns), and start_ns is the worst of the two. The settled vtail of the vdd start presets every later
+run, because it moves by a few mV over the bands. Two 4 ns runs at that vtail in bands 0 and 15 at
+0.45 V give each staircase's step in the same way. The first level of a staircase is read 3 ns after
+the release and every later level 2 ns after its step, each over 2 ns. unsettled_points counts the
+points whose vtail moves more than 2.5 mV over that window, and points_over_drift_limit those that
+move faster than 0.25 mV/ns. The pulls hold vtail 10 mV either side of the staircase's value at the
+point nearest 5 GHz for 6 ns. The chatter run at that point starts from the same value, and its last
+200 ns are read from 12 ns on. The reader removes the window's least-squares line, gives the
+ripple's peak to peak and its strongest tone, and refuses a window that drifts faster than
+0.25 mV/ns (chatter_settled = 0, without chatter figures). A tone is accepted only above three bins
+(15 MHz). Without one, chatter_tone is 0, chatter_mhz is left out, and the spur is bounded by the
+whole ripple placed at 15 MHz. Each run's step, length, points and analysis time go to `runs.csv` in
+the run folder.
 
 loop_phase finds its preset at its own corner. A 60 ns oscillator run gives a first vtail.
 Oscillator runs at vctrl 0.35 V bisect the band code, whose frequency rises with the code, and the
@@ -163,16 +185,18 @@ measured at the pfd's inputs.
 Every deck uses second-order gear integration with a 0.2 ps first step, because trapezoidal
 integration stopped on stiff nodes at ff and at the reference input. The loop bench's decks, its
 preset oscillator runs included, take a 2.5 ps largest step. With 5 ps a Newton iterate turned NaN
-at the pfd's reset release and ended the loop run. The vco and phases benches take the same
-2.5 ps in every run. `make step-check-vco` and `make step-check-loop` rerun the whole vco and
-loop_phase benches at tt at 1.25 ps beside a run at 2.5 ps, so that every preset, trim and settling
-run is found again at the smaller step, and `bench/step_check.py` holds each figure's shift to a
+at the pfd's reset release and ended the loop run. The phases bench takes the same 2.5 ps in
+every run, and the vco bench 50 points a cycle. `make step-check-vco` reruns the whole vco bench at
+tt at 100 points a cycle beside a run at 50, and `make step-check-loop` the loop_phase bench at
+1.25 ps beside a run at 2.5 ps, so that every preset, trim and settling run is found again at the
+smaller step, and `bench/step_check.py` holds each figure's shift to a
 tenth of its margin: fmin, fmax, overlap and amplitude error against their rows, the worst local gain
 ratio against the plan's 1.6, the local gain near 5 GHz to 6% (a tenth of the loop gain's 1.6 spread
 either way) and lock_err_ps against its 10 ps row. Each half takes about twice its bench's CPU time
-and runs outside CI. The vco half was run on this release (schematic): the vco bench at tt at
-1.25 ps through `signoff sim` with doubled time limits (4550 CPU seconds), compared by
-`bench/step_check.py` with the same bench at 2.5 ps in the clean-clone CI run of commit 97b3a81.
+and runs outside CI. The table below is from the vco bench of commit 97b3a81, which took 2.5 ps in
+every run: the vco bench at tt at 1.25 ps through `signoff sim` with doubled time limits (4550 CPU
+seconds), compared by `bench/step_check.py` with the same bench at 2.5 ps in the clean-clone CI run
+of that commit. The vco half has not been run on the bench's present step control.
 
 | figure | at 2.5 ps | at 1.25 ps | shift | a tenth of the margin |
 |---|---|---|---|---|
