@@ -1,4 +1,4 @@
-"""vco bench: every band at five vctrl points with the amplitude loop running, the start from either rail,
+"""vco bench: every band at five vctrl points with the amplitude loop running, band 0 started from either rail,
 the headroom with vtail at vdd, the tail's pull and the loop's chatter, all through bench/vco.sp."""
 import concurrent.futures
 import os
