@@ -48,10 +48,12 @@ TOLERANCE = 0.08
 HEADROOM_NS = 4.0
 PROBE_NS = 4.0
 PULL_V = 0.010
-PULL_NS = 6.0
+# the operating point is found with the ring still, so cm_feedback takes about 15 ns to settle the
+# lift gates once it oscillates; a 6 ns pull read df/dvtail 8.81 GHz/V against 5.13 after 16 ns at tt
+PULL_NS = 16.0
 
 # chatter
-CHATTER_SETTLE_NS = 10.0
+CHATTER_SETTLE_NS = 20.0
 CHATTER_WINDOW_NS = 200.0
 DRIFT_V_PER_S = DRIFT_V_PER_NS * 1e9
 TIMEOUT_S = 3600

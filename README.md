@@ -157,8 +157,9 @@ run, because it moves by a few mV over the bands. Two 4 ns runs at that vtail in
 the release and every later level 2 ns after its step, each over 2 ns. unsettled_points counts the
 points whose vtail moves more than 2.5 mV over that window, and points_over_drift_limit those that
 move faster than 0.25 mV/ns. The pulls hold vtail 10 mV either side of the staircase's value at the
-point nearest 5 GHz for 6 ns. The chatter run at that point starts from the same value, and its last
-200 ns are read from 12 ns on. The reader removes the window's least-squares line, gives the
+point nearest 5 GHz for 16 ns, because cm_feedback takes about 15 ns to settle the lift gates once
+the ring oscillates. The chatter run at that point starts from the same value, and its last 200 ns
+are read from 22 ns on. The reader removes the window's least-squares line, gives the
 ripple's peak to peak and its strongest tone, and refuses a window that drifts faster than
 0.25 mV/ns (chatter_settled = 0, without chatter figures). A tone is accepted only above three bins
 (15 MHz). Without one, chatter_tone is 0, chatter_mhz is left out, and the spur is bounded by the
