@@ -49,7 +49,7 @@ HEADROOM_NS = 4.0
 PROBE_NS = 4.0
 PULL_V = 0.010
 # the operating point is found with the ring still, so cm_feedback takes about 15 ns to settle the
-# lift gates once it oscillates; a 6 ns pull read df/dvtail 8.81 GHz/V against 5.13 after 16 ns at tt
+# lift gates once it oscillates
 PULL_NS = 16.0
 
 # chatter

@@ -18,5 +18,7 @@ taps held, and vbn and vbp given as node sets. In the same study deck vtail then
 418.3 mV within 0.2 mV from its release at 2 ns, and the frequency no longer crept up with the slow
 varactor bias. The lift gates are found by the operating point with the ring still, so cm_feedback
 still takes about 15 ns to settle them once the ring oscillates. The pulls keep their 16 ns for
-that reason. With 6 ns they read df/dvtail 8.81 GHz/V at band 14 and 0.35 V at tt, against
-5.13 GHz/V after 16 ns in the clean-clone CI run of commit 97b3a81 (signoff sim at tt).
+that reason. From the operating point they read df/dvtail 8.31 GHz/V at band 14 and 0.35 V at tt
+(8.81 GHz/V with 6 ns), against 5.13 GHz/V in the clean-clone CI run of commit 97b3a81, whose uic
+pulls were read at 14 to 16 ns while the bias cell was still recovering (signoff sim at tt). Which
+of the two values holds has not been settled.
