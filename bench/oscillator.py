@@ -37,13 +37,17 @@ def _resistors(block, names):
     return [values[name] for name in names]
 
 
-def ring_initial(vdd, vco, outputs=""):
+def ring_initial(vdd, vco, outputs="", started=True):
     """Initial conditions for the ring's slow nodes at their settled values, as v(node)=value words.
 
     The varactor taps and gates sit behind tens of kohm and 170 fF couplings. From 0 V they take
     about 100 ns to charge and pull the frequency by several percent meanwhile, so they start at
     their divider voltages, the outputs at the common-mode reference and the lift gates near their
     tt value. vco and outputs are the instance path of the vco and the prefix of its output nets.
+
+    The amplitude pump's start latches are bistable, so a deck sets them. A run preset near lock
+    starts with the start mode over (started), and a start from a rail starts as just enabled, with
+    the blanking ramp empty and neither decision seen.
     """
     chain = _resistors("ring_stage", ["Rtap0", "Rtap1", "Rtap2", "Rtap3", "Rtap4"])
     top, bottom = _resistors("cm_feedback", ["Rtop", "Rbottom"])
@@ -59,6 +63,10 @@ def ring_initial(vdd, vco, outputs=""):
         kick = {0: 0.05, 3: -0.05}.get(index, 0.0)
         words.append(f"v({outputs}o{index})={common + kick:.4f}")
     words.append(f"v({vco}.lift)={0.7 * vdd:.4f}")
+    seen, unseen = (vdd, 0.0) if started else (0.0, vdd)
+    for node, level in (("ramp", seen), ("readyb", unseen), ("ready", seen), ("above", seen), ("aboveb", unseen),
+                        ("below", seen), ("belowb", unseen)):
+        words.append(f"v({vco}.xpump.{node})={level:.4f}")
     return words
 
 
