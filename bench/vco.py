@@ -6,10 +6,11 @@ import re
 import sys
 import time
 
+import amp_pump
 import measure
 import oscillator
 from ngspice_run import (ROOT, BenchError, collect, corner_value, environment, kit_cells, need,
-                         read_columns, report, run, run_deck)
+                         read_columns, report, run_deck)
 
 # the loop bench takes its oscillator runs from here
 from oscillator import WORKERS
@@ -213,37 +214,6 @@ def chatter_run(context, band, vctrl, vtail):
         return str(error)
 
 
-def hold_droop(folder, header, netlist, vdd, cscale):
-    """vtail droop over 100 us of standby from the held pump's leakage, worst of either decision."""
-    name = "hold_leakage"
-    workdir = os.path.join(folder, name)
-    os.makedirs(workdir, exist_ok=True)
-    deck = f"""* amp_pump holding
-.include {header}
-.include {netlist}
-vsupply vdd 0 {vdd}
-vbias_en bias_en 0 {vdd}
-Xbias bias_en vbn vbp vdd 0 bias
-vhold hold 0 {vdd}
-vlow low 0 0
-vhigh high 0 {vdd}
-vheldlow heldlow 0 0.5
-vheldhigh heldhigh 0 0.5
-Xlow low hold vbn vbp heldlow vdd 0 amp_pump
-Xhigh high hold vbn vbp heldhigh vdd 0 amp_pump
-.control
-op
-let leak_low = i(vheldlow)
-let leak_high = i(vheldhigh)
-print leak_low leak_high
-.endc
-.end
-"""
-    values = run(workdir, name, deck)
-    leakage = max(abs(need(values, "leak_low", name)), abs(need(values, "leak_high", name)))
-    return leakage * 100e-6 / (2e-12 * cscale)
-
-
 def amplitude_error(amplitude):
     return abs(amplitude / TARGET - 1) * 100
 
@@ -297,6 +267,8 @@ def main():
         # headroom of the end bands first, whose frequencies with vtail at vdd set the other runs' steps
         headroom_jobs = {band: pool.submit(held_run, context, f"headroom_band{band}", band, top, vdd, HEADROOM_NS,
                                            probe_step) for band in (0, BANDS - 1)}
+        pump_job = pool.submit(amp_pump.figures, context.folder, context.header, context.netlist, vdd,
+                               corner_value("cscale"))
         headroom = collect(headroom_jobs)
         at_vdd = period_line(*[(band, silent_probe(f"headroom_band{band}", headroom[band])) for band in headroom])
 
@@ -334,6 +306,7 @@ def main():
         headroom.update(collect(again))
         pulls = collect(pull_jobs)
         ripple = collect({"chatter": chatter_job})["chatter"]
+        pump = collect({"pump": pump_job})["pump"]
     write_costs(context.folder)
 
     # tuning table and band figures
@@ -378,7 +351,6 @@ def main():
         kvco = measure.gain_at([v for v, _ in oscillating], [f for _, f in oscillating], position)
     except ValueError as error:
         raise BenchError(f"run band{centre}: {error}")
-    droop = hold_droop(context.folder, context.header, context.netlist, vdd, corner_value("cscale"))
 
     starts = {"zero": from_zero, "vdd": from_vdd}
     start_errors = [amplitude_error(result["amplitude"]) for result in starts.values()]
@@ -421,7 +393,8 @@ def main():
             # no tone above three bins: the whole ripple placed at the lowest accepted frequency bounds the spur
             spur = measure.fm_spur_dbc(kvtail, max(ripple.ripple_pp, 1e-9) / 2, ripple.lowest)
         report("chatter_spur_dbc", spur)
-    report("vtail_droop_mv", droop * 1e3)
+    for name, value in pump.items():
+        report(name, value)
     report("centre_band", centre)
     report("centre_vctrl_v", POINTS[index])
     report("silent_points", sum(error == 100 for error in amplitude_errors))
