@@ -63,10 +63,9 @@ def ring_initial(vdd, vco, outputs="", started=True):
         kick = {0: 0.05, 3: -0.05}.get(index, 0.0)
         words.append(f"v({outputs}o{index})={common + kick:.4f}")
     words.append(f"v({vco}.lift)={0.7 * vdd:.4f}")
-    seen, unseen = (vdd, 0.0) if started else (0.0, vdd)
-    for node, level in (("ramp", seen), ("readyb", unseen), ("ready", seen), ("above", seen), ("aboveb", unseen),
-                        ("below", seen), ("belowb", unseen)):
-        words.append(f"v({vco}.xpump.{node})={level:.4f}")
+    # the latches' other sides are left free, since an operating point with both sides held failed
+    for node in ("ramp", "above", "below"):
+        words.append(f"v({vco}.xpump.{node})={vdd if started else 0.0:.4f}")
     return words
 
 

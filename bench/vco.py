@@ -1,5 +1,6 @@
-"""vco bench: every band at five vctrl points with the amplitude loop running, band 0 started from either rail,
-the headroom with vtail at vdd, the tail's pull and the loop's chatter, all through bench/vco.sp."""
+"""vco bench: every band at five vctrl points with the amplitude loop running, band 0 started from vtail at vdd
+and the band nearest 5 GHz from vtail at 0, the headroom with vtail at vdd, the tail's pull and the loop's
+chatter, all through bench/vco.sp."""
 import concurrent.futures
 import os
 import re
@@ -54,7 +55,6 @@ PULL_V = 0.010
 PULL_NS = 16.0
 
 # chatter
-CHATTER_SETTLE_NS = 20.0
 CHATTER_WINDOW_NS = 200.0
 DRIFT_V_PER_S = DRIFT_V_PER_NS * 1e9
 TIMEOUT_S = 3600
@@ -85,7 +85,7 @@ def staircase(levels, first_ns, level_ns):
 
 
 def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
-             level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0):
+             level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
     # the operating point finds the lift gates, so they are not held
@@ -101,7 +101,7 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 .param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
 .param step={step_ps:.4g}p stop={stop_ns}n record={record_ns}n
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
-.param drift_limit={DRIFT_V_PER_S:.6g}
+.param drift_limit={DRIFT_V_PER_S:.6g} settle_limit={stop_ns - hold_after_ns}n hold_after={hold_after_ns}n
 vcontrol vctrl 0 {source}
 {initial}
 .control
@@ -180,11 +180,16 @@ def unsettled(results, limit=DRIFT_V):
     return sum(abs(result[3]) > limit for result in results)
 
 
-def start_run(context, band, vtail, label, frequency):
-    """Start from a preset vtail with the loop running, ended once the amplitude has settled."""
+def start_run(context, band, vtail, label, frequency, chatter=False):
+    """Start from a preset vtail with the loop running, ended once the amplitude has settled.
+
+    With chatter the run goes on for CHATTER_WINDOW_NS once settled and its vtail ripple is read there,
+    so the start serves as the chatter run's settling time.
+    """
     name = f"start_band{band}_{label}"
-    columns, _ = spice(context, name, band, vtail, START_LIMIT_NS, step_for(frequency),
-                       settle_every_ns=START_CHECK_NS, settle_span_ns=START_SPAN_NS)
+    after = CHATTER_WINDOW_NS if chatter else 0.0
+    columns, _ = spice(context, name, band, vtail, START_LIMIT_NS + after, step_for(frequency),
+                       settle_every_ns=START_CHECK_NS, settle_span_ns=START_SPAN_NS, hold_after_ns=after)
     times, plus, minus = columns[0], columns[1], columns[3]
     end = times[-1]
     try:
@@ -192,7 +197,18 @@ def start_run(context, band, vtail, label, frequency):
     except ValueError:
         settled = None
     frequency, amplitude, final, _ = point(name, columns, end * 1e9 - 10, end * 1e9 + 1)
-    return {"settled": settled, "end": end, "amplitude": amplitude, "vtail": final, "frequency": frequency}
+    result = {"settled": settled, "end": end, "amplitude": amplitude, "vtail": final, "frequency": frequency}
+    if chatter:
+        begin = end - CHATTER_WINDOW_NS * 1e-9
+        if settled is None or begin < settled:
+            result["chatter"] = (f"run {name}: the start has not settled {CHATTER_WINDOW_NS:g} ns before its end, "
+                                 "so no chatter window is read")
+        else:
+            try:
+                result["chatter"] = measure.chatter(times, columns[5], begin, end, DRIFT_V_PER_S)
+            except ValueError as error:
+                result["chatter"] = f"run {name}: {error}"
+    return result
 
 
 def held_run(context, name, band, vctrl, vtail, stop_ns, frequency):
@@ -200,18 +216,6 @@ def held_run(context, name, band, vctrl, vtail, stop_ns, frequency):
     columns, _ = spice(context, name, band, vtail, stop_ns, step_for(frequency), levels=(vctrl,),
                        release_ns=stop_ns + 1)
     return point(name, columns, stop_ns - MEASURE_NS, stop_ns)
-
-
-def chatter_run(context, band, vctrl, vtail):
-    """vtail's ripple over the last CHATTER_WINDOW_NS of a run preset from the settled staircase point."""
-    stop = HOLD_NS + CHATTER_SETTLE_NS + CHATTER_WINDOW_NS
-    # vtail moves far slower than the ring, so the chatter run takes the capped step
-    columns, _ = spice(context, "chatter", band, vtail, stop, STEP_CAP_PS, levels=(vctrl,))
-    times, trace = columns[0], columns[5]
-    try:
-        return measure.chatter(times, trace, times[-1] - CHATTER_WINDOW_NS * 1e-9, times[-1], DRIFT_V_PER_S)
-    except ValueError as error:
-        return str(error)
 
 
 def amplitude_error(amplitude):
@@ -274,7 +278,6 @@ def main():
 
         # the starts need a figure only once, and the end bands' starts ended together in every corner
         from_vdd_job = pool.submit(start_run, context, START_BAND, vdd, "vdd", at_vdd[START_BAND])
-        from_zero_job = pool.submit(start_run, context, START_BAND, 0.0, "zero", at_vdd[START_BAND])
         for band in range(1, BANDS - 1):
             headroom_jobs[band] = pool.submit(held_run, context, f"headroom_band{band}", band, top, vdd,
                                               HEADROOM_NS, at_vdd[band])
@@ -282,22 +285,27 @@ def main():
 
         # the settled vtail moves by a few mV over the bands, so one preset serves them all
         preset = from_vdd["vtail"]
-        probes = collect({band: pool.submit(held_run, context, f"probe_band{band}", band, top, preset, PROBE_NS,
-                                            at_vdd[band]) for band in (0, BANDS - 1)})
-        expected = period_line(*[(band, silent_probe(f"probe_band{band}", probes[band])) for band in probes])
-        band_jobs = {band: pool.submit(band_run, context, band, preset, expected[band]) for band in range(BANDS)}
+        probe_jobs = {(band, vctrl): pool.submit(held_run, context, f"probe_band{band}_{vctrl:g}", band, vctrl, preset,
+                                                 PROBE_NS, at_vdd[band])
+                      for band in (0, BANDS - 1) for vctrl in (VMID, top)}
+        probes = collect(probe_jobs)
+        expected = {vctrl: period_line(*[(band, silent_probe(f"probe_band{band}_{vctrl:g}", probes[band, vctrl]))
+                                         for band in (0, BANDS - 1)]) for vctrl in (VMID, top)}
+
+        # the start from vtail at 0 runs in the band nearest 5 GHz at vmid and goes on into the chatter read
+        guess = min(range(BANDS), key=lambda band: abs(expected[VMID][band] - 5e9))
+        from_zero_job = pool.submit(start_run, context, guess, 0.0, "zero", expected[VMID][guess], chatter=True)
+        band_jobs = {band: pool.submit(band_run, context, band, preset, expected[top][band]) for band in range(BANDS)}
         bands = collect(band_jobs)
-        from_zero = collect({"zero": from_zero_job})["zero"]
         headroom = collect(headroom_jobs)
 
-        # tail pull and chatter at the point nearest 5 GHz, preset from its settled staircase level
+        # tail pull at the point nearest 5 GHz, preset from its settled staircase level
         centre, index = nearest_point(bands, 5e9)
         results = bands[centre]
         frequency, _, vtail, _ = results[index]
         pull_jobs = {offset: pool.submit(held_run, context, f"pull_{'up' if offset > 0 else 'down'}", centre,
                                          POINTS[index], vtail + offset, PULL_NS, frequency)
                      for offset in (-PULL_V, PULL_V)}
-        chatter_job = pool.submit(chatter_run, context, centre, POINTS[index], vtail)
 
         # headroom again where a band's fastest point is not the top of the window
         again = {band: pool.submit(held_run, context, f"headroom_band{band}_point{fastest(bands[band])}", band,
@@ -305,7 +313,8 @@ def main():
                  for band in range(BANDS) if fastest(bands[band]) != len(POINTS) - 1}
         headroom.update(collect(again))
         pulls = collect(pull_jobs)
-        ripple = collect({"chatter": chatter_job})["chatter"]
+        from_zero = collect({"zero": from_zero_job})["zero"]
+        ripple = from_zero["chatter"]
         pump = collect({"pump": pump_job})["pump"]
     write_costs(context.folder)
 
@@ -378,7 +387,7 @@ def main():
 
     # chatter
     if isinstance(ripple, str):
-        print(f"vco bench: run chatter: {ripple}", file=sys.stderr)
+        print(f"vco bench: {ripple}", file=sys.stderr)
         report("chatter_settled", 0)
     else:
         report("chatter_settled", 1)
@@ -396,6 +405,7 @@ def main():
     for name, value in pump.items():
         report(name, value)
     report("centre_band", centre)
+    report("chatter_band", guess)
     report("centre_vctrl_v", POINTS[index])
     report("silent_points", sum(error == 100 for error in amplitude_errors))
     report("unsettled_points", drifting)

@@ -57,13 +57,15 @@ Cwire5 ph5 0 5f
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
 * settle_span with vtail's drift under drift_limit, because the start from a rail is the longest part
-* of the bench and its last vtail presets the other runs.
+* of the bench and its last vtail presets the other runs. A start that also serves the chatter read runs
+* on for hold_after once settled.
 .csparam settle_every = {settle_every}
 .csparam settle_span = {settle_span}
 .csparam target = {target}
 .csparam tolerance = {tolerance}
 .csparam drift_limit = {drift_limit}
-.csparam stop_time = {stop}
+.csparam settle_limit = {settle_limit}
+.csparam hold_after = {hold_after}
 
 .control
 if settle_every > 0
@@ -71,7 +73,8 @@ if settle_every > 0
   let quiet = 0
   stop when time > $&check
   run
-  while check < stop_time
+  let settled = 0
+  while check < settle_limit
     let begin = check - 2n
     let difference = v(o0) - v(o3)
     meas tran swing pp difference from=$&begin to=$&check
@@ -89,12 +92,21 @@ if settle_every > 0
       let quiet = 0
     end
     if quiet >= settle_span
+      let settled = 1
       break
     end
     let check = check + settle_every
     delete all
     stop when time > $&check
     resume
+  end
+  if settled > 0
+    if hold_after > 0
+      let later = check + hold_after
+      delete all
+      stop when time > $&later
+      resume
+    end
   end
 else
   run
