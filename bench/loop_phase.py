@@ -21,7 +21,10 @@ FULL_RUN_CORNERS = ("tt",)
 START_NS = 30
 HOLD_NS = 20
 # vtail settles from the band runs' value at the lock point before it presets the loop decks
-VTAIL_SETTLE_NS = 60
+# Both settling runs start with the amplitude pump's start mode armed, which takes vtail near its level
+# at the start slew, and they are long enough for the hold slew alone where it is not.
+FIRST_SETTLE_NS = 200
+VTAIL_SETTLE_NS = 80
 VTAIL_WINDOW_NS = 10
 VTAIL_DRIFT_V = 1e-3
 # the trim counts whole feedback periods once the amplitude loop has settled after its release
@@ -50,8 +53,8 @@ def pump_code(kvco_hz_per_v, cscale):
 
 def preset(folder, context):
     """Band, vctrl, vtail and local gain for 5 GHz from short oscillator runs at this corner."""
-    _, _, vtail, _, _ = oscillator_run(folder, "preset_settle", 60, context=context, band=12, vctrl=0.35,
-                                       vtail=0.5, step_ps=STEP_PS)
+    _, _, vtail, _, _ = oscillator_run(folder, "preset_settle", FIRST_SETTLE_NS, context=context, band=12,
+                                       vctrl=0.35, vtail=0.5, step_ps=STEP_PS, hold_ns=HOLD_NS, started=False)
 
     def sweep(runs):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -95,7 +98,7 @@ def preset(folder, context):
     name = "preset_vtail"
     _, _, _, times, trace = oscillator_run(folder, name, VTAIL_SETTLE_NS, window_ns=VTAIL_WINDOW_NS, context=context,
                                            band=band, vctrl=vctrl, vtail=coarse[(band, 0.35)][2], step_ps=STEP_PS,
-                                           hold_ns=HOLD_NS)
+                                           hold_ns=HOLD_NS, started=False)
     try:
         vtail = measure.held_level(times, trace, times[0], times[-1], VTAIL_DRIFT_V)
     except ValueError as error:

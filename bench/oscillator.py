@@ -102,7 +102,8 @@ meas tran vbp_final avg v(vbp) from=50n to=60n
     return need(values, "vbn_final", "bias_point"), need(values, "vbp_final", "bias_point")
 
 
-def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buffers=True, bias=None, hold_ns=3):
+def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buffers=True, bias=None, hold_ns=3,
+            started=True):
     """Deck body: supplies, bias, vco and the six loaded buffers, with vctrl from an ideal source."""
     lines = [
         f".include {header}",
@@ -125,7 +126,7 @@ def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buff
             lines.append(f"Xbuffer{k} o{k} o{(k + 3) % 6} ph{k} en vbn vdd 0 cml2cmos")
             lines.append(f"Xlane{k} 0 vdd ph{k} lane{k} {LANE_LOAD}")
             lines.append(f"Cwire{k} ph{k} 0 5f")
-    initial = ring_initial(vdd, "xvco")
+    initial = ring_initial(vdd, "xvco", started=started)
     if bias is not None:
         initial += [f"v(vbn)={bias[0]:.5f}", f"v(vbp)={bias[1]:.5f}"]
     if vtail is not None:
@@ -135,13 +136,14 @@ def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buff
 
 
 def frequency_run(header, netlist, kit, vdd, band, vctrl, vtail, stop_ns, step_ps, waveform,
-                  hold=False, buffers=True, window_ns=10, bias=None, hold_ns=3):
+                  hold=False, buffers=True, window_ns=10, bias=None, hold_ns=3, started=True):
     """Deck that writes o0, o3 and vtail over the run's last window and measures the supply current.
 
     The transient's first step is 0.2 ps: a uic start from preset nodes failed with a 5 ps first step.
     """
     start = stop_ns - window_ns
-    deck = "* vco run\n" + circuit(header, netlist, kit, vdd, band, vctrl, vtail, hold, buffers, bias, hold_ns)
+    deck = "* vco run\n" + circuit(header, netlist, kit, vdd, band, vctrl, vtail, hold, buffers, bias, hold_ns,
+                                   started)
     deck += f""".save v(o0) v(o3) v(vtail) i(vsupply)
 .tran 0.2p {stop_ns}n {start}n {step_ps}p uic
 .control
