@@ -12,3 +12,10 @@ The decks now hold only the set side of each latch and the blanking ramp (above,
 vdd for a run preset near lock, at 0 for a start from a rail), and leave the other sides to the
 operating point. The same band 10 deck then converged in either state. The loop decks start with
 uic and take the same three nodes.
+
+With the new detector, comparator and pump, the operating point of a few runs still failed at tt
+(the headroom run of band 10, gmin and source stepping and the transient operating point all
+failing at xbias.enb). The same deck converged with ngspice's direct iteration skipped and 50 gmin
+steps (noopiter, gminsteps=50), and with a 10 Gohm shunt on every node; it did not with itl1 and
+itl6 at 1000 or gmin at 1e-10. The vco deck takes the first, which changes only the way the
+operating point is found.
