@@ -59,6 +59,11 @@ CHATTER_WINDOW_NS = 200.0
 DRIFT_V_PER_S = DRIFT_V_PER_NS * 1e9
 TIMEOUT_S = 3600
 
+# operating point methods, tried in turn on the runs whose operating point fails
+# Each of the three converged where another had failed on the same deck, and a run prints which it took.
+OPERATING_POINTS = ("", ".option noopiter gminsteps=50", ".option rshunt=1e10")
+LOST_OPERATING_POINT = "operating point could not be simulated"
+
 
 class Context:
     def __init__(self, folder, header, netlist, kit, vdd, bias):
@@ -85,7 +90,7 @@ def staircase(levels, first_ns, level_ns):
 
 
 def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
-             level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0):
+             level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0, method=0):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
     # the operating point finds the lift gates, so they are not held
@@ -104,6 +109,7 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 .param drift_limit={DRIFT_V_PER_S:.6g} settle_limit={stop_ns - hold_after_ns}n hold_after={hold_after_ns}n
 vcontrol vctrl 0 {source}
 {initial}
+{OPERATING_POINTS[method]}
 .control
 set wavefile=wave.txt
 .endc
@@ -125,22 +131,34 @@ def period_line(first, last):
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 COSTS = []
+METHODS = []
 
 
 def spice(context, name, band, vtail, stop_ns, step_ps, **options):
     """Writes run.sp for one run of bench/vco.sp, runs it and returns (columns, level windows in ns)."""
     workdir = os.path.join(context.folder, name)
     os.makedirs(workdir, exist_ok=True)
-    text, windows = settings(context, name, band, vtail, stop_ns, step_ps, **options)
     early = options.get("settle_every_ns", 0.0) > 0
-    with open(os.path.join(workdir, "run.sp"), "w") as out:
-        out.write(text)
     log_path = os.path.join(workdir, "vco.log")
     wave = os.path.join(workdir, "wave.txt")
-    if os.path.exists(wave):
-        os.remove(wave)
-    # a start run's own pauses print "simulation interrupted"
-    values = run_deck(workdir, name, DECK, log_path, TIMEOUT_S, allowed=("simulation interrupted",) if early else ())
+    for method in range(len(OPERATING_POINTS)):
+        text, windows = settings(context, name, band, vtail, stop_ns, step_ps, method=method, **options)
+        with open(os.path.join(workdir, "run.sp"), "w") as out:
+            out.write(text)
+        if os.path.exists(wave):
+            os.remove(wave)
+        try:
+            # a start run's own pauses print "simulation interrupted"
+            values = run_deck(workdir, name, DECK, log_path, TIMEOUT_S,
+                              allowed=("simulation interrupted",) if early else ())
+            break
+        except BenchError:
+            with open(log_path) as log:
+                lost = LOST_OPERATING_POINT in log.read()
+            if not lost or method == len(OPERATING_POINTS) - 1:
+                raise
+            os.replace(log_path, os.path.join(workdir, f"vco_method{method}.log"))
+    METHODS.append((name, method))
     need(values, "supply", name)
     columns = read_columns(wave, name)
     if len(columns) != 6:
@@ -251,9 +269,10 @@ def cpu_seconds(started):
 
 def write_costs(folder):
     with open(os.path.join(folder, "runs.csv"), "w") as table:
-        table.write("run,step_ps,stop_ns,points,analysis_s\n")
+        table.write("run,step_ps,stop_ns,points,analysis_s,operating_point\n")
+        methods = dict(METHODS)
         for name, step, stop, count, seconds in sorted(COSTS):
-            table.write(f"{name},{step:.4g},{stop:.1f},{count},{seconds:.1f}\n")
+            table.write(f"{name},{step:.4g},{stop:.1f},{count},{seconds:.1f},{methods.get(name, 0)}\n")
 
 
 def silent_probe(name, result):
@@ -410,6 +429,7 @@ def main():
     report("silent_points", sum(error == 100 for error in amplitude_errors))
     report("unsettled_points", drifting)
     report("points_over_drift_limit", over_limit)
+    report("operating_point_retries", sum(method > 0 for _, method in METHODS))
     report("cpu_s", cpu_seconds(started))
 
 

@@ -50,10 +50,6 @@ Cwire5 ph5 0 5f
 * devices' internal nodes at 0 V and their kick disturbs the bias cell, and the comparator with it,
 * for about 17 ns.
 .nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
-
-* the direct operating point iteration failed in some bands and went no further, while gmin
-* stepping from the start converged in each of them
-.option noopiter gminsteps=50
 .ic v(vtail)={vtail_start}
 
 .save v(o0) v(o3) v(vtail) i(vsupply)

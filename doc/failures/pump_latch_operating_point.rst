@@ -17,5 +17,8 @@ With the new detector, comparator and pump, the operating point of a few runs st
 (the headroom run of band 10, gmin and source stepping and the transient operating point all
 failing at xbias.enb). The same deck converged with ngspice's direct iteration skipped and 50 gmin
 steps (noopiter, gminsteps=50), and with a 10 Gohm shunt on every node; it did not with itl1 and
-itl6 at 1000 or gmin at 1e-10. The vco deck takes the first, which changes only the way the
-operating point is found.
+itl6 at 1000 or gmin at 1e-10. With gmin stepping in every run, the headroom run of band 0, whose
+direct iteration had converged, failed in turn (run /work/runs/int/vco_tt3). The vco bench now
+tries the three in turn on a run whose operating point is lost (the direct iteration, gmin stepping
+from the start, then the shunt, whose 70 pA a node is far below every current the bench reads), keeps
+each failed log, and prints how many runs needed a retry (operating_point_retries).
