@@ -27,8 +27,10 @@ Cblank ramp vss {100f*cscale}
 Nclear ramp enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; empties the ramp at once when en falls
 Nreadyb_p readyb ramp vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nreadyb_n readyb ramp vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nready_p ready readyb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nready_p ready readyb readya vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of readyb and hold, so decisions count only once the pump runs
+Nready_ph readya hold vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nready_n ready readyb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nready_nh ready hold vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * set once above and once below
 Nseta_pa setaboveb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -101,10 +103,10 @@ Nfdownoff gatefastdown fastdownb vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 ad
 * sources
 * The hold source and sink fins set S = 20 uA / 40 pF = 0.5 mV/ns at tt. Halve S with 32 fins each
 * and double it with 128 fins each, with the start sources changed to nine times the hold current.
-Nsource pumped gateup vdd vdd pmos_lvt nfin=64 l=80n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 ; hold slew, four times the local reference
-Nsink pumped gatedown vss vss nmos_lvt nfin=64 l=80n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 ; hold slew, four times the local reference
-Nfastsource pumped gatefastup vdd vdd pmos_lvt nfin=36 l=40n asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06 ; 180 uA, with the hold source ten times the hold current
-Nfastsink pumped gatefastdown vss vss nmos_lvt nfin=36 l=40n asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06 ; 180 uA, with the hold sink ten times the hold current
+Nsource pumped gateup vdd vdd pmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, four times the local reference
+Nsink pumped gatedown vss vss nmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, four times the local reference
+Nfastsource pumped gatefastup vdd vdd pmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 180 uA, with the hold source ten times the hold current
+Nfastsink pumped gatefastdown vss vss nmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 180 uA, with the hold sink ten times the hold current
 
 * guarded hold switch
 Nhold_n vtail holdb pumped vss nmos_sram nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07 ; sram threshold, 24 fins pass 200 uA of start current
@@ -134,6 +136,7 @@ Cw_downb downb vss {cwire}
 Cw_ramp ramp vss {cwire}
 Cw_readyb readyb vss {cwire}
 Cw_ready ready vss {cwire}
+Cw_readya readya vss {cwire}
 Cw_setaboveb setaboveb vss {cwire}
 Cw_seta seta vss {cwire}
 Cw_setbelowb setbelowb vss {cwire}
