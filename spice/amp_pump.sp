@@ -101,12 +101,13 @@ Nfdownon gatefastdown fastdown vbn vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej
 Nfdownoff gatefastdown fastdownb vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 
 * sources
-* The hold source and sink fins set S = 20 uA / 40 pF = 0.5 mV/ns at tt. Halve S with 32 fins each
-* and double it with 128 fins each, with the start sources changed to nine times the hold current.
-Nsource pumped gateup vdd vdd pmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, four times the local reference
-Nsink pumped gatedown vss vss nmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, four times the local reference
-Nfastsource pumped gatefastup vdd vdd pmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 180 uA, with the hold source ten times the hold current
-Nfastsink pumped gatefastdown vss vss nmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 180 uA, with the hold sink ten times the hold current
+* The hold source and sink fins set S = 10 uA / 40 pF = 0.25 mV/ns at tt. Halve S with 16 fins each
+* and double it with 64 fins each, with the start sources changed to nine times the hold current.
+* The chatter spur grows with S times the square of the loop's delay, so S is kept this low.
+Nsource pumped gateup vdd vdd pmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, twice the local reference
+Nsink pumped gatedown vss vss nmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, twice the local reference
+Nfastsource pumped gatefastup vdd vdd pmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 90 uA, with the hold source ten times the hold current
+Nfastsink pumped gatefastdown vss vss nmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 90 uA, with the hold sink ten times the hold current
 
 * guarded hold switch
 Nhold_n vtail holdb pumped vss nmos_sram nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07 ; sram threshold, 24 fins pass 200 uA of start current

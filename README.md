@@ -100,7 +100,7 @@ checks every device against the rule.
 | norm_detector | six averaging resistors for the common mode, six 290-fin lvt followers in weak inversion on one 17.2 kohm source node, six 1000-fin replica followers at the common mode on 5 kohm |
 | amp_reference | target pair of an 11950-fin sram device on the detector and a 4000-fin rvt device on the replica at 160 uA, code resistors of 41.25 ohm a step in either source with a switch across each |
 | current_comparator | 1.5 kohm loads of the target pair, 2000-fin sram second stage on 3 kohm, 200-fin sram third stage on a 24-fin pmos mirror at 40 uA, fourth stage at the mirror's voltage, rail-to-rail decision |
-| amp_pump | 64-fin 80 nm hold source and sink at 20 uA into 40 pF (0.5 mV/ns at tt) with switched gates, 36-fin start source and sink ten times stronger from enable until the decision has changed once after an RC blanking of about 10 ns, a 24-fin sram hold switch whose inner node a follower holds at vtail |
+| amp_pump | 32-fin 80 nm hold source and sink at 10 uA into 40 pF (0.25 mV/ns at tt) with switched gates, 18-fin start source and sink ten times stronger from enable until the decision has changed once after an RC blanking of about 10 ns, decisions counted only while not holding, a 24-fin sram hold switch whose inner node a follower holds at vtail |
 | bias | beta-multiplier of 7.4 kohm with start-up, vbn and vbp at 10 uA |
 | cml2cmos | sram input pair on a degenerated slvt mirror, feedback inverter, gated output |
 | phase_load | the divider's clock input, repeated on phases 1 to 5 |
