@@ -29,13 +29,13 @@ LEVEL_NS = 4.0
 # start transient (ns)
 EN_NS = 3.0
 EDGE_NS = 0.2
-ABOVE_NS = 101.0
-BELOW_NS = 81.0
+ABOVE_NS = 151.0
+BELOW_NS = 141.0
 AFTER_NS = 10.0
 AFTER_SPAN_NS = 20.0
-END_NS = 131.0
-FAST_UP_V = (0.1, 0.35)
-FAST_DOWN_DROP_V = (0.12, 0.27)
+END_NS = 181.0
+FAST_UP_V = (0.1, 0.3)
+FAST_DOWN_DROP_V = (0.1, 0.25)
 
 # a start slope above this share of the fast slew after the decision changed means the latch failed
 LATCHED_SHARE = 0.5

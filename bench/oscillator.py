@@ -37,7 +37,7 @@ def _resistors(block, names):
     return [values[name] for name in names]
 
 
-def ring_initial(vdd, vco, outputs="", started=True):
+def ring_initial(vdd, vco, outputs="", started=True, uic=True):
     """Initial conditions for the ring's slow nodes at their settled values, as v(node)=value words.
 
     The varactor taps and gates sit behind tens of kohm and 170 fF couplings. From 0 V they take
@@ -47,7 +47,9 @@ def ring_initial(vdd, vco, outputs="", started=True):
 
     The amplitude pump's start latches are bistable, so a deck sets them. A run preset near lock
     starts with the start mode over (started), and a start from a rail starts as just enabled, with
-    the blanking ramp empty and neither decision seen.
+    the blanking ramp empty and neither decision seen. A uic start needs both sides of each latch,
+    because from both sides low either state can win, while an operating point with both sides held
+    failed, so it takes the set sides alone.
     """
     chain = _resistors("ring_stage", ["Rtap0", "Rtap1", "Rtap2", "Rtap3", "Rtap4"])
     top, bottom = _resistors("cm_feedback", ["Rtop", "Rbottom"])
@@ -63,9 +65,12 @@ def ring_initial(vdd, vco, outputs="", started=True):
         kick = {0: 0.05, 3: -0.05}.get(index, 0.0)
         words.append(f"v({outputs}o{index})={common + kick:.4f}")
     words.append(f"v({vco}.lift)={0.7 * vdd:.4f}")
-    # the latches' other sides are left free, since an operating point with both sides held failed
+    high, low = (vdd, 0.0) if started else (0.0, vdd)
     for node in ("ramp", "above", "below"):
-        words.append(f"v({vco}.xpump.{node})={vdd if started else 0.0:.4f}")
+        words.append(f"v({vco}.xpump.{node})={high:.4f}")
+    if uic:
+        for node in ("readyb", "aboveb", "belowb"):
+            words.append(f"v({vco}.xpump.{node})={low:.4f}")
     return words
 
 

@@ -94,7 +94,7 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
     # the operating point finds the lift gates, so they are not held
-    words = [word for word in oscillator.ring_initial(context.vdd, "xvco", started=settle_every_ns == 0)
+    words = [word for word in oscillator.ring_initial(context.vdd, "xvco", started=settle_every_ns == 0, uic=False)
              if not word.startswith("v(xvco.lift)=")]
     initial = "\n".join(oscillator.ic_lines(words))
     text = f"""* {name}

@@ -254,7 +254,7 @@ def test_period_line_passes_through_both_bands():
 
 def test_ring_initial_conditions_sit_at_the_dividers():
     words = dict(word[2:].split(")=") for word in oscillator.ring_initial(0.7, "xdut.xvco", "xdut."))
-    assert len(words) == 3 * 12 + 6 + 1 + 3
+    assert len(words) == 3 * 12 + 6 + 1 + 6
     for tap, share in enumerate((86.8 / 140.0, 102.2 / 140.0, 117.6 / 140.0, 133.0 / 140.0)):
         for stage in range(3):
             for node in ("tap", "gatep", "gaten"):
@@ -271,3 +271,8 @@ def test_pump_starts_latched_near_lock_and_cleared_from_a_rail():
     for node in ("ramp", "above", "below"):
         assert float(near[f"xvco.xpump.{node}"]) == pytest.approx(0.7)
         assert float(rail[f"xvco.xpump.{node}"]) == 0.0
+    for node in ("readyb", "aboveb", "belowb"):
+        assert float(near[f"xvco.xpump.{node}"]) == 0.0
+        assert float(rail[f"xvco.xpump.{node}"]) == pytest.approx(0.7)
+    held = dict(word[2:].split(")=") for word in oscillator.ring_initial(0.7, "xvco", uic=False))
+    assert "xvco.xpump.aboveb" not in held and float(held["xvco.xpump.above"]) == pytest.approx(0.7)
