@@ -149,7 +149,10 @@ tran 0.01n {stop:g}n uic
 
 
 def start_deck(header, netlist, vdd):
-    """Starts from vtail at 0 and at vdd, en rising once the supplies are up."""
+    """Starts from vtail at 0 and at vdd, en rising once the supplies are up.
+
+    The largest step is 5 ps, because at ff a 10 ps step stopped at the end of the blanking.
+    """
     half = vdd / 2
     low_trig, low_targ = FAST_UP_V
     high_trig, high_targ = (vdd - drop for drop in FAST_DOWN_DROP_V)
@@ -174,7 +177,7 @@ Xhigh dechigh 0 en vbn vbp starthigh vdd 0 amp_pump
 .ic v(startlow)=0 v(starthigh)={vdd:g}
 
 .control
-tran 0.01n {END_NS}n uic
+tran 0.005n {END_NS}n uic
 {chr(10).join(measures)}
 .endc
 .end
