@@ -190,12 +190,13 @@ corner.
      - The comparator's flip point is 192 to 199 mV at tt, 222 to 225 mV at ss and 152 to 159 mV at
        ff, because the target current is proportional to absolute temperature.
      - Blocks amplitude at ss and ff
-     - A target current whose product with the detector's resistor is flat over temperature,
-       within 2%.
-     - A threshold-flat detector and comparator were built and measured with ideal six-phase drive,
-       but lagged about 4 ns and set the amplitude loop into a limit cycle, so the first ones are
-       back in the blocks (failure note: Threshold-flat amplitude comparison too slow for the
-       amplitude loop). The amplitude row at ss and ff shows the offset (pending).
+     - The target is the threshold difference of an sram and an rvt device in one pair on the
+       detector's and the replica's nodes, sized so that it follows the weak-inversion followers'
+       law over temperature, flat within 2%.
+     - amp_threshold at tt, ss and ff (threshold_mv, delay_ns) and the vco bench's amplitude row at
+       every corner. The threshold-flat detector and comparator are back in the blocks with their
+       delay cut from 3.8 to 1.45 ns at tt (failure note: Threshold-flat amplitude comparison too
+       slow for the amplitude loop).
    * - DR16
      - The 100 kohm vmid divider leaves vctrl at 0.09 V (tt) after the 48-cycle preset from a
        discharged filter.
@@ -235,7 +236,8 @@ corner.
      - CI over its limit on fewer cores
      - The vco bench within 15 CPU minutes a corner, the sum of cpu_s of one CI run within 240 CPU
        minutes.
-     - cpu_s of every bench in the CI log (pending as ci-time).
+     - cpu_s of every bench in the CI log, tabled in the README (pending as ci-time and, for the vco
+       bench's 12 minutes a corner, vco-cpu).
    * - DR22
      - No device of the project's blocks carries junction areas, so the schematics have no junction
        capacitance.
@@ -272,12 +274,16 @@ their failing cases.
        the chatter is read from a 20 ns window that cannot resolve a tone under 50 MHz.
      - Blocks the flat comparator and amplitude at ss and ff
      - Two-speed pump with equal up and down slew, chatter read from a settled run of 200 ns.
-     - The amplitude loop's release, not built yet (pending as review-DR24).
+     - The vco bench at every corner: the pump module's slews, ratio, start slew and blanking, the
+       start figures, and the chatter read from the last 200 ns of the start from vtail at 0. The
+       ratio and the chatter spur are missed (pending as review-DR24 and vco-chatter, failure note:
+       Amplitude loop chatter spur with the threshold-flat comparator).
    * - DR25
      - The detector and comparator carry a threshold sigma near 66%.
      - Blocks amplitude_seeds and phase_spacing
      - Every device sized for a threshold sigma of at most 0.7%.
-     - amp_threshold over 20 seeds and amplitude_seeds, not built yet (pending as review-DR25).
+     - amp_threshold over 20 fixed seeds at tt (threshold_sigma_pct) and amplitude_seeds in the
+       phases bench (pending as amplitude_seeds).
    * - DR26
      - The phase buffers' input offset adds 5.4 to 6.3 degrees rms to the ring's 0.65 to 1.12.
      - Blocks phase_spacing
@@ -296,7 +302,8 @@ their failing cases.
      - About 26000 CPU seconds in one CI run would take over 3.5 hours on two cores.
      - CI refused on a smaller machine
      - Everything CI starts within 200 CPU minutes, cut by stimulus and start.
-     - cpu_s of every bench in the CI log (pending as ci-time).
+     - cpu_s of every bench in the CI log, tabled in the README (pending as ci-time and, for the vco
+       bench's 12 minutes a corner, vco-cpu).
    * - DR29
      - The pump code ignores the filter resistor's spread, which leaves 52 to 53 degrees of margin
        at ff.
@@ -313,4 +320,7 @@ their failing cases.
      - The held vtail droops 24 mV in 100 us at ss through the amplitude pump's hold switches.
      - Blocks relock at ss
      - A guarded hold switch or a larger hold capacitor, the held vtail within 2 mV at ss.
-     - The vco bench's vtail_droop_mv (pending as vtail-droop-ss).
+     - The vco bench's vtail_droop_mv from the pump module at every corner. The three ring tail
+       gates alone leak 0.54 nA at ss, so the hold capacitor is 40 pF, and the droop is still over
+       2 mV at ss (pending as vtail-droop-ss, failure note: Amplitude pump slew ratio and held droop
+       near vdd at ss).

@@ -25,7 +25,16 @@ sources (160 nm at the same fins) made the top worse. The droop figure is the wo
 up to vdd - 0.03 V, and it is set near vdd, where the off pmos hold switch has its gate only 35 mV
 above its source and the guard follower falls 10 to 13 mV below vtail for lack of headroom.
 
+The pump module now reads the slews and the leakage from stepped transients with ideal 10 uA
+references, because the operating point of several pump copies fails at ff, and gives figures at
+every corner. With the hold slew halved for the chatter spur (32-fin hold sources, 18-fin start
+sources, failure note: Amplitude loop chatter spur with the threshold-flat comparator) it read a
+ratio of 1.21, 1.27 and 1.19 and a droop of 1.11, 2.92 and 1.21 mV at tt, ss and ff, with hold slews
+of 0.26, 0.22 and 0.33 mV/ns up and start slews of 2.5, 2.0 and 3.2 mV/ns (bench/amp_pump.py run
+outside signoff with the corner headers of signoff sim, folders /work/runs/int/hpump-tt, -ss and
+-ff).
+
 Likely fixes are a replica-biased up source whose reference branch sees the pump's output voltage,
 and a hold that drives vtail from a buffer of a separate, lightly loaded storage node, so that the
-tail gates no longer load the capacitor. At ff the pump deck's operating point does not converge
-(timestep too small at the first dc point, also with itl1 = 5000), so no ff figures exist yet.
+tail gates no longer load the capacitor. The first form of the pump module's deck found no operating point at ff (timestep too small at the
+first dc point, also with itl1 = 5000).

@@ -1,0 +1,25 @@
+Amplitude loop chatter spur with the threshold-flat comparator
+==============================================================
+
+A bang-bang amplitude loop cycles with a period of about four loop delays Td and a vtail ripple of
+about 2·Td·S peak to peak, S being the pump's hold slew. The ring's frequency then carries FM at
+1/(4·Td) with a modulation index of about 4·Kvtail·S·Td², so the spur grows with the square of the
+delay while the ripple grows only with the delay. The plan budgeted the ripple (2 mV pp) from S and
+the comparator's delay but not the spur.
+
+With the threshold-flat detector and comparator (1.45 ns in amp_threshold at tt) and the two-speed
+pump at 0.53 mV/ns, the vco bench at tt read 2.34 mV pp of vtail at 109 MHz and a chatter spur of
+-28.1 dBc (df/dvtail 8.85 GHz/V, band 14, run /work/runs/int/vco_tt4, signoff sim at tt). The
+period gives an effective delay of about 2.3 ns, so the ring's own amplitude response adds about
+0.8 ns to the comparison. The first comparator, with a delay of a few hundred picoseconds at
+2.5 mV/ns, had read 1.02 mV pp at 677 MHz and -54.3 dBc. The same ripple moves the feedback edges
+by about 2.9 ps peak at 5 GHz, and the loop bench's vtail settling check, whose 10 ns window holds
+about one cycle, read the cycle as 1.4 mV of drift and refused the preset (run
+/work/runs/int/loop_tt2).
+
+Halving the hold slew (32-fin hold sources, start current kept ten times larger) halves the ripple
+and the spur's index (6 dB). A spur of -50 dBc at this delay needs S near 0.04 mV/ns, which would
+leave the start and every preset settling for microseconds. The fix is a deadband in the decision:
+two comparisons at the target plus and minus about 2%, the pump holding between them, so that the
+settled loop stops pumping and vtail carries no tone. That needs a second target pair and
+comparator on the same detector.

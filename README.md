@@ -136,7 +136,8 @@ prints its own CPU seconds as `cpu_s`.
 
 | bench | what it runs |
 |---|---|
-| vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at 0 and at vdd, every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, 200 ns of the amplitude loop's chatter there, and the held vtail's leakage |
+| vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0, every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, 200 ns of the amplitude loop's chatter after the start from 0, and the amplitude pump alone (`bench/amp_pump.py`: hold and start slews, blanking, held droop) |
+| amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, the flip points, the delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and the 20-seed threshold sigma at tt |
 | phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
@@ -150,28 +151,33 @@ and more a Newton iterate turned NaN in band 0. Every run starts from an operati
 held at its preset, the ring's outputs one side off their metastable point and the varactor taps at
 their dividers, and vtail is released after 2 ns. The headroom runs of bands 0 and 15 go first with a
 2 ps step, and their periods, taken as linear in the band code, give the other bands' headroom
-steps. Band 0 is then started from vtail at 0 and at vdd. A start ends once the amplitude has stayed
-within 8% of its target, and vtail within 0.25 mV/ns, for 20 ns (checked every 10 ns, at most
-400 ns), and start_ns is the worst of the two. The settled vtail of the vdd start presets every later
-run, because it moves by a few mV over the bands. Two 4 ns runs at that vtail in bands 0 and 15 at
-0.45 V give each staircase's step in the same way. The first level of a staircase is read 3 ns after
+steps. Band 0 is then started from vtail at vdd. A start ends once the amplitude has stayed
+within 8% of its target, and vtail within 0.25 mV/ns, for 10 ns (checked every 10 ns, at most
+400 ns), and start_ns is the worst of the two starts. The settled vtail of the vdd start presets every
+later run, because it moves by a few mV over the bands. Four 4 ns runs at that vtail in bands 0 and
+15 at 0.35 and 0.45 V give each staircase's step in the same way and the band nearest 5 GHz at
+0.35 V, which is started from vtail at 0. A run whose operating point is lost is run again with gmin
+stepping from the start, then with a 10 Gohm shunt on every node, and operating_point_retries counts
+them. The amplitude pump's start latches are set in every deck, with the start mode over in a run
+preset near lock and armed in a start. The first level of a staircase is read 3 ns after
 the release and every later level 2 ns after its step, each over 2 ns. unsettled_points counts the
 points whose vtail moves more than 2.5 mV over that window, and points_over_drift_limit those that
 move faster than 0.25 mV/ns. The pulls hold vtail 10 mV either side of the staircase's value at the
 point nearest 5 GHz for 16 ns, because cm_feedback takes about 15 ns to settle the lift gates once
-the ring oscillates. The chatter run at that point starts from the same value, and its last 200 ns
-are read from 22 ns on. The reader removes the window's least-squares line, gives the
+the ring oscillates. The start from vtail at 0 runs on for 200 ns once it has settled, and those
+200 ns are the chatter window (chatter_band). The reader removes the window's least-squares line, gives the
 ripple's peak to peak and its strongest tone, and refuses a window that drifts faster than
 0.25 mV/ns (chatter_settled = 0, without chatter figures). A tone is accepted only above three bins
 (15 MHz). Without one, chatter_tone is 0, chatter_mhz is left out, and the spur is bounded by the
 whole ripple placed at 15 MHz. Each run's step, length, points and analysis time go to `runs.csv` in
 the run folder.
 
-loop_phase finds its preset at its own corner. A 60 ns oscillator run gives a first vtail.
+loop_phase finds its preset at its own corner. A 200 ns oscillator run, vtail held for its first
+20 ns and the pump's start mode armed, gives a first vtail.
 Oscillator runs at vctrl 0.35 V bisect the band code, whose frequency rises with the code, and the
 nearer of the two bands around 5 GHz is taken. Two more runs at 0.30 and 0.40 V give the local gain,
-and a quadratic through the three points gives vctrl for 5 GHz. A 60 ns run at that band and vctrl
-lets the amplitude loop settle, and its vtail, averaged over the last 10 ns, presets every loop deck.
+and a quadratic through the three points gives vctrl for 5 GHz. An 80 ns run at that band and vctrl,
+again with the start mode armed, lets the amplitude loop settle, and its vtail, averaged over the last 10 ns, presets every loop deck.
 The run fails when vtail still drifts more than 1 mV over that window. The pump code comes from
 Icp = N wc^2 (Cz + Cp) / (Kvco sqrt(1 + Cz/Cp)) with a 5.4 MHz crossover. The oscillator runs read
 about 1% fast against the whole deck, so an open-loop run of the whole deck trims vctrl by the local
