@@ -64,6 +64,11 @@ TIMEOUT_S = 3600
 OPERATING_POINTS = ("", ".option noopiter gminsteps=50", ".option rshunt=1e10")
 LOST_OPERATING_POINT = "operating point could not be simulated"
 
+# a transient that stops at an edge is run once more at a fifth of its step
+# The start from vdd at ff stopped 3 ns in at every method and order tried, and ran through at 1 ps.
+STOPPED = "timestep too small"
+FINE_SHARE = 0.2
+
 
 class Context:
     def __init__(self, folder, header, netlist, kit, vdd, bias):
@@ -132,6 +137,7 @@ def period_line(first, last):
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 COSTS = []
 METHODS = []
+REFINED = []
 
 
 def spice(context, name, band, vtail, stop_ns, step_ps, **options):
@@ -141,7 +147,9 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
     early = options.get("settle_every_ns", 0.0) > 0
     log_path = os.path.join(workdir, "vco.log")
     wave = os.path.join(workdir, "wave.txt")
-    for method in range(len(OPERATING_POINTS)):
+    method = 0
+    refined = False
+    while True:
         text, windows = settings(context, name, band, vtail, stop_ns, step_ps, method=method, **options)
         with open(os.path.join(workdir, "run.sp"), "w") as out:
             out.write(text)
@@ -154,11 +162,20 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
             break
         except BenchError:
             with open(log_path) as log:
-                lost = LOST_OPERATING_POINT in log.read()
-            if not lost or method == len(OPERATING_POINTS) - 1:
+                text = log.read()
+            tag = f"method{method}" + ("_fine" if refined else "")
+            if LOST_OPERATING_POINT in text and method < len(OPERATING_POINTS) - 1:
+                os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
+                method += 1
+            elif LOST_OPERATING_POINT not in text and STOPPED in text.lower() and not refined:
+                os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
+                step_ps *= FINE_SHARE
+                refined = True
+            else:
                 raise
-            os.replace(log_path, os.path.join(workdir, f"vco_method{method}.log"))
     METHODS.append((name, method))
+    if refined:
+        REFINED.append(name)
     need(values, "supply", name)
     columns = read_columns(wave, name)
     if len(columns) != 6:
@@ -430,6 +447,7 @@ def main():
     report("unsettled_points", drifting)
     report("points_over_drift_limit", over_limit)
     report("operating_point_retries", sum(method > 0 for _, method in METHODS))
+    report("fine_step_retries", len(REFINED))
     report("cpu_s", cpu_seconds(started))
 
 
