@@ -4,23 +4,25 @@ konringlock is a 2.5 to 5.0 GHz integer-N clock PLL for the receive side of a mu
 designed on the ASAP7 predictive FinFET kit at 0.7 V. It multiplies a 312.5 MHz reference by 8 to 16
 and drives six CMOS phases, 60 degrees apart, into the lanes' clock trees. The oscillator is a
 three-stage differential source-coupled ring with a 4-bit band-switched capacitor bank and
-sliding-mode amplitude control: a 1-norm detector sums the rectified stage outputs, a current
-comparator weighs that sum against a replica of the common mode raised by the amplitude target, and a
-small pump on a hold capacitor sets the ring's tail. Every other block is plain: a tri-state PFD, a
+sliding-mode amplitude control: six weak-inversion followers on one source node read the stage
+outputs, a target pair of an sram and an rvt device weighs that node against replica followers at the
+common mode, a comparator makes the decision rail to rail, and a small two-speed pump on a hold
+capacitor sets the ring's tail. Every other block is plain: a tri-state PFD, a
 cascoded pump, a second-order passive filter, a TSPC-first divider, a bias cell and CML-to-CMOS phase
 buffers.
 
 This release holds the whole loop as transistor-level schematics. The ring's output common mode is
 held at 0.72 of vdd by a feedback amplifier on its lift sources, so the bank's MOS capacitors see
 the same bias whatever tail current the amplitude loop sets. The loop bench presets vtail from a
-settled run at its lock point and locks at tt again. The amplitude target at ss and ff, the control
+settled run at its lock point. The amplitude target is flat over temperature and matched to a
+threshold sigma of 0.7%, and the amplitude pump starts fast and then holds a slow slew. The control
 logic and the loop model follow in later releases.
 
 ```
 ref ─► pfd ─up/dn─► charge_pump ─vcp─► loop_filter ─vctrl─┬─► vctrl_monitor ─► hi, lo
         ▲  └─ skew                 ▲ c[4:0]                ▼
         │                          │        vco: 3 ring_stage + band_driver + 3 cap_bank (b[3:0])
-        │                          │             norm_detector ─► current_comparator (a[2:0])
+        │                          │             norm_detector ─► amp_reference (a[2:0]) ─► current_comparator
         │                          │             ─► amp_pump ─► vtail, cm ─► cm_feedback ─► lift
         │                          │                  │ o0..o5
         │                          │        6 cml2cmos ─► ph[5:0] to the lanes
