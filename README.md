@@ -32,23 +32,25 @@ bias: vbn, vbp to the detector, comparator, pumps, buffers and monitor
 
 ## Results
 
-All figures are from transistor-level schematics with ideal resistors and capacitors and 0.15 fF of
+The vco rows come from the clean-clone CI run of commit 425aef0, whose ff vco run had not finished when they were written (unfinished); the other rows are from the runs they name. All figures are from transistor-level schematics with ideal resistors and capacitors and 0.15 fF of
 wire on every local net. None is from the model or an extracted layout. The run that made each figure
 is named in the last column. `make check` runs the block benches (pfd, pump, divider, buffer) at every
 corner through `signoff sim` and then `signoff run` on the whole configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.59, 6.96 | 2.39, 8.76 | 1.34, 6.73 | at most 2.5, at least 5.0 | vco bench, clean-clone CI run of 97b3a81 |
-| least overlap of adjacent bands (%) | 60.9 | 63.5 | 57.1 | at least 10 | vco bench, clean-clone CI run of 97b3a81 |
-| amplitude error against 200 mV, every band point and the starts (%) | 1.1 | 7.3 | 21.4 | at most 8 | vco bench, clean-clone CI run of 97b3a81 |
-| starts from vtail at 0 and vdd: last within 8% (ns), starts never within 8% | 196, 0 | 346, 0 | 400, 4 | 300 | vco bench, clean-clone CI run of 97b3a81 |
-| worst local gain ratio in a band over 0.27 to 0.43 V | 1.42 | 1.27 | 1.58 | 1.6 | vco bench, clean-clone CI run of 97b3a81 |
-| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 8.06, 14, 0.35 | 4.14, 10, 0.45 | 9.08, 15, 0.30 | | vco bench, clean-clone CI run of 97b3a81 |
-| df/dvtail there (GHz/V), its ratio to the local gain | 5.13, 0.64 | 1.72, 0.42 | 8.10, 0.89 | ratio 0.25 | vco bench, clean-clone CI run of 97b3a81 |
-| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 300, 0.277 | 248, 0.030 | 335, 0.365 | 216, 0.1 | vco bench, clean-clone CI run of 97b3a81 |
-| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 1.02 at 677, -54.3 | 3.44 at 27.3, -25.3 | 1.48 at 798, -48.5 | 2 mV pp, -50 dBc | vco bench, clean-clone CI run of 97b3a81 |
-| held vtail droop over 100 us (mV) | 0.33 | 24.3 | 0.20 | 2 at ss | vco bench, clean-clone CI run of 97b3a81 |
+| lowest and highest frequency over all bands (GHz) | 1.61, 6.67 | 2.15, 7.71 | unfinished, unfinished | at most 2.5, at least 5.0 | vco bench, clean-clone CI run of 425aef0 |
+| least overlap of adjacent bands (%) | 57.6 | 61.4 | unfinished | at least 10 | vco bench, clean-clone CI run of 425aef0 |
+| amplitude error against 200 mV, every band point and the starts (%) | 4.60 | 6.09 | unfinished | at most 8 | vco bench, clean-clone CI run of 425aef0 |
+| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 162, 104, 0 | 260, 10, 0 | unfinished, unfinished, unfinished | 300 from 0 | vco bench, clean-clone CI run of 425aef0 |
+| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.62 | unfinished | 1.6 | vco bench, clean-clone CI run of 425aef0 |
+| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 5.86, 13, 0.45 | 6.17, 13, 0.30 | unfinished, unfinished, unfinished | | vco bench, clean-clone CI run of 425aef0 |
+| df/dvtail there (GHz/V), its ratio to the local gain | 8.74, 1.49 | 6.41, 1.04 | unfinished, unfinished | ratio 0.25 | vco bench, clean-clone CI run of 425aef0 |
+| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.270 | 242, 0.107 | unfinished, unfinished | 216, 0.1 | vco bench, clean-clone CI run of 425aef0 |
+| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 1.15 at 113, -34.7 | 6.20, no tone, bound -3.6 | unfinished | 2 mV pp, -50 dBc | vco bench, clean-clone CI run of 425aef0 |
+| held vtail droop over 100 us (mV) | 1.11 | 2.92 | unfinished | 2 at ss | vco bench (pump module), clean-clone CI run of 425aef0 |
+| amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | unfinished, unfinished, unfinished | ratio 1.2 | vco bench (pump module), clean-clone CI run of 425aef0 |
+| amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | unfinished, unfinished | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of 425aef0 |
 | phases: seeds that failed, rms spacing error of the rest at the buffers and at the ring (degrees) | 5, 5.30, 0.75 | 1, 4.73, 0.82 | 5, 5.99, 0.88 | 0, 2.5 | phases bench, clean-clone CI run of 97b3a81 (its phases.csv) |
 | phases: amplitude of the seeds that ran (mV) | 119 to 295 | 121 to 226 | 71 to 327 | 184 to 216 | phases bench, clean-clone CI run of 97b3a81 (its phases.csv) |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
