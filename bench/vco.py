@@ -162,12 +162,13 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
             break
         except BenchError:
             with open(log_path) as log:
-                text = log.read()
+                failure = log.read()
+            lost = LOST_OPERATING_POINT in failure
             tag = f"method{method}" + ("_fine" if refined else "")
-            if LOST_OPERATING_POINT in text and method < len(OPERATING_POINTS) - 1:
+            if lost and method < len(OPERATING_POINTS) - 1:
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
                 method += 1
-            elif LOST_OPERATING_POINT not in text and STOPPED in text.lower() and not refined:
+            elif not lost and STOPPED in failure.lower() and not refined:
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
                 step_ps *= FINE_SHARE
                 refined = True
