@@ -8,7 +8,7 @@ import time
 import measure
 import oscillator
 from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, need, read_columns, report, run
-from oscillator import BAND_STOP_NS, BAND_WINDOW_NS, WORKERS, oscillator_run
+from oscillator import WORKERS, oscillator_run
 
 REFERENCE_HZ = 312.5e6
 RATIO = 16
@@ -20,15 +20,19 @@ SLICE_NS = 50
 FULL_RUN_CORNERS = ("tt",)
 START_NS = 30
 HOLD_NS = 20
-# vtail settles from the band runs' value at the lock point before it presets the loop decks
-# Both settling runs start with the amplitude pump's start mode armed, which takes vtail near its level
-# at the start slew, and they are long enough for the hold slew alone where it is not.
-FIRST_SETTLE_NS = 200
-VTAIL_SETTLE_NS = 80
+# The first settling run starts with the amplitude pump's start mode armed, which takes vtail to its
+# level at the start slew within about 30 ns; its vtail holds the band runs, whose frequencies only
+# place the band and a first vctrl, since the trim corrects vctrl in the whole deck.
+FIRST_SETTLE_NS = 80
+# band runs hold vtail for the whole run, and the ring has settled after BAND_START_NS
+BAND_STOP_NS = 14
+BAND_WINDOW_NS = 8
 VTAIL_WINDOW_NS = 10
 VTAIL_DRIFT_V = 1e-3
-# the trim counts whole feedback periods once the amplitude loop has settled after its release
-TRIM_FROM_NS = 32
+# The trim runs the whole deck open loop at the lock band and vctrl with the start mode armed again, so
+# the amplitude loop settles there after vtail's release at HOLD_NS; it counts whole feedback periods from
+# TRIM_FROM_NS, and its settled vtail over the last VTAIL_WINDOW_NS presets the loop decks.
+TRIM_FROM_NS = 40
 TRIM_PERIODS = 20
 STEP_PS = float(os.environ.get("LOOP_STEP_PS", 2.5))
 LOOP_ZERO_CAP = 14e-12
@@ -60,7 +64,7 @@ def preset(folder, context):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             jobs = {key: pool.submit(oscillator_run, folder, f"preset_band{key[0]}_v{int(key[1] * 100)}", BAND_STOP_NS,
                                      window_ns=BAND_WINDOW_NS, context=context, band=key[0], vctrl=key[1],
-                                     vtail=vtail, step_ps=STEP_PS, hold_ns=HOLD_NS)
+                                     vtail=vtail, step_ps=STEP_PS, hold=True)
                     for key in runs}
             return collect(jobs)
 
@@ -93,16 +97,6 @@ def preset(folder, context):
         vctrl -= (frequency - TARGET_HZ) / gain
     if not 0.25 <= vctrl <= 0.45:
         raise BenchError(f"run preset_band{band}: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
-
-    # vtail from the amplitude loop settled at the lock band and vctrl
-    name = "preset_vtail"
-    _, _, _, times, trace = oscillator_run(folder, name, VTAIL_SETTLE_NS, window_ns=VTAIL_WINDOW_NS, context=context,
-                                           band=band, vctrl=vctrl, vtail=coarse[(band, 0.35)][2], step_ps=STEP_PS,
-                                           hold_ns=HOLD_NS, started=False)
-    try:
-        vtail = measure.held_level(times, trace, times[0], times[-1], VTAIL_DRIFT_V)
-    except ValueError as error:
-        raise BenchError(f"run {name}: vtail has not settled: {error}")
     return band, vctrl, gain, vtail
 
 
@@ -132,7 +126,7 @@ def reference_source(first_edge, stop, vdd):
 
 
 def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform, pump_on_ns=None,
-              reference=None, step_ps=STEP_PS):
+              reference=None, step_ps=STEP_PS, started=True):
     lines = [
         "* loop_phase",
         f".include {header}",
@@ -175,7 +169,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         lines.append(f"Cwire{k} ph{k} 0 5f")
     lines.append(f".ic v(vctrl)={vctrl:.5f} v(xdut.xfilter.nz)={vctrl:.5f} v(xdut.vtail)={vtail:.5f} "
                  f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f}")
-    lines += oscillator.ic_lines(oscillator.ring_initial(vdd, "xdut.xvco", "xdut."))
+    lines += oscillator.ic_lines(oscillator.ring_initial(vdd, "xdut.xvco", "xdut.", started=started))
     lines += [
         ".option klu",
         ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)",
@@ -211,13 +205,17 @@ def main():
     band, vctrl, kvco, vtail = preset(folder, context)
     code, current = pump_code(kvco, cscale)
 
-    # open-loop run of the whole deck trims vctrl, because the oscillator runs read about 1% fast
+    # open-loop run of the whole deck trims vctrl, because the oscillator runs read about 1% fast, and its
+    # settled vtail presets the loop decks
     trim_ns = TRIM_FROM_NS + (TRIM_PERIODS + 1.5) * RATIO / TARGET_HZ * 1e9
     waveform = os.path.join(folder, "trim.txt")
-    run(folder, "trim", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, trim_ns, waveform))
+    run(folder, "trim", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, trim_ns, waveform,
+                                  started=False))
     columns = read_columns(waveform, "trim")
     try:
         measure.held_level(columns[0], columns[7], TRIM_FROM_NS * 1e-9, columns[0][-1], VTAIL_DRIFT_V)
+        vtail = measure.held_level(columns[0], columns[7], columns[0][-1] - VTAIL_WINDOW_NS * 1e-9, columns[0][-1],
+                                   VTAIL_DRIFT_V)
         settled = [edge for edge in measure.crossings(columns[0], columns[3], vdd / 2, "rise")
                    if edge > TRIM_FROM_NS * 1e-9]
         deck_hz = measure.divided_frequency(settled, RATIO, TRIM_PERIODS)
