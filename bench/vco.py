@@ -95,12 +95,19 @@ def staircase(levels, first_ns, level_ns):
 
 
 def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
-             level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0, method=0):
-    """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns."""
+             level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0, method=0,
+             uic=False):
+    """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns.
+
+    A uic run starts with every node not given at 0 V, as after power-up, and sets vbn, vbp and both
+    sides of the pump's latches; any other run starts from an operating point, which finds the lift gates.
+    """
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
-    # the operating point finds the lift gates, so they are not held
-    words = [word for word in oscillator.ring_initial(context.vdd, "xvco", started=settle_every_ns == 0, uic=False)
-             if not word.startswith("v(xvco.lift)=")]
+    words = oscillator.ring_initial(context.vdd, "xvco", started=settle_every_ns == 0, uic=uic)
+    if uic:
+        words += [f"v(vbn)={context.bias[0]:.5f}", f"v(vbp)={context.bias[1]:.5f}"]
+    else:
+        words = [word for word in words if not word.startswith("v(xvco.lift)=")]
     initial = "\n".join(oscillator.ic_lines(words))
     text = f"""* {name}
 .include {context.header}
@@ -109,12 +116,12 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 .include {PARENT}
 .param band={band} vtail_start={vtail:.5f} release={release_ns}n
 .param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
-.param step={step_ps:.4g}p stop={stop_ns}n record={record_ns}n
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
 .param drift_limit={DRIFT_V_PER_S:.6g} settle_limit={stop_ns - hold_after_ns}n hold_after={hold_after_ns}n
 vcontrol vctrl 0 {source}
 {initial}
 {OPERATING_POINTS[method]}
+.tran 0.2p {stop_ns}n {record_ns}n {step_ps:.4g}p{" uic" if uic else ""}
 .control
 set wavefile=wave.txt
 .endc
@@ -216,8 +223,10 @@ def unsettled(results, limit=DRIFT_V):
     return sum(abs(result[3]) > limit for result in results)
 
 
-def start_run(context, band, vtail, label, frequency, chatter=False):
+def start_run(context, band, vtail, label, frequency, chatter=False, uic=False):
     """Start from a preset vtail with the loop running, ended once the amplitude has settled.
+
+    With uic the run starts as after power-up rather than from an operating point.
 
     With chatter the run goes on for CHATTER_WINDOW_NS once settled and its vtail ripple is read there,
     so the start serves as the chatter run's settling time.
@@ -225,7 +234,7 @@ def start_run(context, band, vtail, label, frequency, chatter=False):
     name = f"start_band{band}_{label}"
     after = CHATTER_WINDOW_NS if chatter else 0.0
     columns, _ = spice(context, name, band, vtail, START_LIMIT_NS + after, step_for(frequency),
-                       settle_every_ns=START_CHECK_NS, settle_span_ns=START_SPAN_NS, hold_after_ns=after)
+                       settle_every_ns=START_CHECK_NS, settle_span_ns=START_SPAN_NS, hold_after_ns=after, uic=uic)
     times, plus, minus = columns[0], columns[1], columns[3]
     end = times[-1]
     try:
@@ -329,9 +338,11 @@ def main():
         expected = {vctrl: period_line(*[(band, silent_probe(f"probe_band{band}_{vctrl:g}", probes[band, vctrl]))
                                          for band in (0, BANDS - 1)]) for vctrl in (VMID, top)}
 
-        # the start from vtail at 0 runs in the band nearest 5 GHz at vmid and goes on into the chatter read
+        # the start from vtail at 0 runs in the band nearest 5 GHz at vmid and goes on into the chatter read;
+        # it starts by uic, as after power-up, because its operating point failed at ff
         guess = min(range(BANDS), key=lambda band: abs(expected[VMID][band] - 5e9))
-        from_zero_job = pool.submit(start_run, context, guess, 0.0, "zero", expected[VMID][guess], chatter=True)
+        from_zero_job = pool.submit(start_run, context, guess, 0.0, "zero", expected[VMID][guess], chatter=True,
+                                    uic=True)
         band_jobs = {band: pool.submit(band_run, context, band, preset, expected[top][band]) for band in range(BANDS)}
         bands = collect(band_jobs)
         headroom = collect(headroom_jobs)

@@ -48,12 +48,13 @@ Cwire5 ph5 0 5f
 * run.sp starts the ring's slow nodes settled and one side off its metastable point
 * The run starts from an operating point with these nodes held, because a uic start leaves the
 * devices' internal nodes at 0 V and their kick disturbs the bias cell, and the comparator with it,
-* for about 17 ns.
+* for about 17 ns. The start from vtail at 0 alone starts by uic, as after power-up, with that
+* disturbance inside its start time, because its operating point failed at ff.
 .nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
 .ic v(vtail)={vtail_start}
 
 .save v(o0) v(o3) v(vtail) i(vsupply)
-.tran 0.2p {stop} {record} {step}
+* run.sp holds the .tran line, with uic for a start as after power-up
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
 * settle_span with vtail's drift under drift_limit, because the start from a rail is the longest part
@@ -72,9 +73,15 @@ if settle_every > 0
   let check = settle_every
   let quiet = 0
   stop when time > $&check
+  let reached = 0
   run
+  let reached = time[length(time) - 1]
   let settled = 0
   while check < settle_limit
+    * a run that stopped short of its pause is not resumed, so a failed start ends at once
+    if reached < check - 1p
+      break
+    end
     let begin = check - 2n
     let difference = v(o0) - v(o3)
     meas tran swing pp difference from=$&begin to=$&check
@@ -99,6 +106,7 @@ if settle_every > 0
     delete all
     stop when time > $&check
     resume
+    let reached = time[length(time) - 1]
   end
   if settled > 0
     if hold_after > 0

@@ -225,6 +225,14 @@ def test_settings_give_every_parameter_the_deck_reads():
     assert "set wavefile=" in text
     assert ".ic v(xvco.xstage0.tap0)=" in text
     assert "v(xvco.lift)=" not in text
+    assert ".tran 0.2p 13.0n 0.0n 2.5p\n" in text
+
+
+def test_uic_settings_start_as_after_power_up():
+    text, _ = vco.settings(FakeContext(), "start", 3, 0.0, 50.0, 4.0, settle_every_ns=10.0, uic=True)
+    assert ".tran 0.2p 50.0n 0.0n 4p uic\n" in text
+    # both sides of each latch, the lift gates and the bias voltages are given
+    assert "v(xvco.xpump.aboveb)=" in text and "v(xvco.lift)=" in text and "v(vbn)=" in text
 
 
 def test_unsettled_counts_drifting_levels():
