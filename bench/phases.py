@@ -26,21 +26,17 @@ SEARCH_STOP_NS = 8
 SEARCH_WINDOW_NS = 4
 PART_NS = 14
 MEASURE_NS = 5
-MAX_PARTS = 8
+MAX_PARTS = 5
 HOLD_FREE_NS = 0.01
 SETTLED_VTAIL_V = 2e-3
 SETTLED_AMPLITUDE = 0.03
-PROBE_NS = 6
-MAX_PROBES = 10
-FIRST_JUMP_V = 0.02
-BRACKET_V = 0.006
 DECK = os.path.join(ROOT, "bench", "phases.sp")
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
 # the deck's own subcircuits, each a copy with its own offsets
 TOP = [("phases_vco", "vco"), ("phases_bias", "bias")] + [(f"phases_buffer{k}", "cml2cmos") for k in range(6)]
 DRIVEN = {"vdd", "en", "hold", "vctrl", "b0", "b1", "b2", "b3", "a0", "a1", "a2"}
-COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail"]
+COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail", "dec"]
 
 
 def subcircuits(text):
@@ -275,69 +271,68 @@ def vtail_drift(name, times, waves, span):
         raise BenchError(f"run {name}: {error}")
 
 
-def find_vtail(folder, name, context, netlist, band, vctrl, state, direction):
-    """Brackets the vtail at which the amplitude loop stops slewing, by short probe runs.
+# the amplitude pump's start latches, set as just enabled with the blanking over, and as both set
+ARMED = {"ramp": 1, "readyb": 0, "above": 0, "below": 0, "aboveb": 1, "belowb": 1, "running": 1}
 
-    Each probe starts from the last state with vtail moved ahead and reads only which way vtail then
-    moves, so a seed whose loop settles far from the preset needs no run of several hundred ns at the
-    pump's slew rate. The settling parts that follow still decide whether the loop has settled.
-    """
-    vdd = context[2]
-    behind, ahead = state["vtail"], None
-    jump = FIRST_JUMP_V
-    for probe in range(1, MAX_PROBES + 1):
-        if ahead is None:
-            candidate = min(vdd, max(0.0, behind + direction * jump))
-        else:
-            candidate = (behind + ahead) / 2
-        state = dict(state, vtail=candidate)
-        probe_name = f"{name}_probe{probe}"
-        times, waves, state = simulate(folder, probe_name, context, netlist, band, vctrl, PROBE_NS, PROBE_NS / 2,
-                                       HOLD_FREE_NS, state)
-        drift = vtail_drift(probe_name, times, waves, PROBE_NS / 2 * 1e-9)
-        if abs(drift) <= SETTLED_VTAIL_V / 2 or candidate in (0.0, vdd) and drift * direction > 0:
-            break
-        if (drift > 0) == (direction > 0):
-            behind = candidate
-            jump *= 2
-        else:
-            ahead = candidate
-        if ahead is not None and abs(ahead - behind) <= BRACKET_V:
-            break
-    return state, probe
+
+def armed(state, vdd):
+    """A state with the amplitude pump's start mode armed again, so the loop slews to its own level fast."""
+    found = {key for key in state if key.rsplit(".", 1)[-1] in ARMED and ".xpump." in key}
+    if len(found) != len(ARMED):
+        raise BenchError(f"the saved state holds {len(found)} of the pump's {len(ARMED)} start nodes")
+    return dict(state, **{key: vdd * ARMED[key.rsplit(".", 1)[-1]] for key in found})
+
+
+def start_over(state, vdd):
+    """True once the pump has seen both decisions, so it runs at its hold slew."""
+    return all(value > vdd / 2 for key, value in state.items()
+               if ".xpump." in key and key.rsplit(".", 1)[-1] in ("above", "below"))
+
+
+def toggles(name, times, values, vdd, start):
+    """Rising and falling crossings of vdd/2 after start."""
+    try:
+        return [len([edge for edge in measure.crossings(times, values, vdd / 2, direction) if edge > start])
+                for direction in ("rise", "fall")]
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
 
 
 def settled_run(folder, name, context, netlist, band, vctrl, state):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
-    A part has settled when vtail's mean and the o0-o3 amplitude of its last two windows agree within
-    SETTLED_VTAIL_V and SETTLED_AMPLITUDE. A slewing loop moves vtail about 2.5 mV/ns, so a window of
-    MEASURE_NS sees over 10 mV while it slews, and the loop's own chatter moves the mean far less. The
-    amplitude bound is loose because a loop settled far below its target chatters by a few percent. A loop still
-    slewing after the first part is first brought near its end point by find_vtail.
+    The first part starts with the pump's start mode armed, so vtail slews at the start slew (about
+    2.5 mV/ns at tt) until the comparator has decided both ways, which it does only on either side of
+    the loop's own level. The start overshoots that level by a few mV, which the hold slew (0.25 to
+    0.5 mV/ns) takes back in tens of ns, and while it does the comparator's decision stays put. A part has
+    settled once the start mode is over, the decision has gone both ways in the last 2 MEASURE_NS (the
+    sliding loop's chatter, about 110 MHz at tt), vtail's mean over its last two windows agrees within
+    SETTLED_VTAIL_V and the o0-o3 amplitude within SETTLED_AMPLITUDE. The amplitude bound is loose because
+    a loop settled far below its target chatters by a few percent.
     """
+    vdd = context[2]
     simulated = 0.0
-    probes = 0
+    state = armed(state, vdd)
     for part in range(1, MAX_PARTS + 1):
         part_name = name if part == 1 else f"{name}_part{part}"
         times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, PART_NS, 2 * MEASURE_NS,
                                        HOLD_FREE_NS, state)
         simulated += PART_NS
+        end = times[-1]
         drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
-        if abs(drift) <= SETTLED_VTAIL_V:
-            end = times[-1]
-            before = figures(part_name, times, waves, context[2], end - 2 * MEASURE_NS * 1e-9,
-                             end - MEASURE_NS * 1e-9)
-            result = figures(part_name, times, waves, context[2], end - MEASURE_NS * 1e-9, end)
+        rises, falls = toggles(part_name, times, waves["dec"], vdd, end - 2 * MEASURE_NS * 1e-9)
+        if abs(drift) <= SETTLED_VTAIL_V and start_over(state, vdd) and rises and falls:
+            before = figures(part_name, times, waves, vdd, end - 2 * MEASURE_NS * 1e-9, end - MEASURE_NS * 1e-9)
+            result = figures(part_name, times, waves, vdd, end - MEASURE_NS * 1e-9, end)
             change = abs(result["amplitudes"][0] / before["amplitudes"][0] - 1)
             if change <= SETTLED_AMPLITUDE:
-                result.update(state=state, simulated=simulated, drift=abs(drift), change=change, probes=probes)
+                result.update(state=state, simulated=simulated, drift=abs(drift), change=change,
+                              toggles=min(rises, falls))
                 return result
-        elif part == 1:
-            state, probes = find_vtail(folder, name, context, netlist, band, vctrl, state, 1 if drift > 0 else -1)
-            simulated += probes * PROBE_NS
     raise BenchError(f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns "
-                     f"(vtail moved {drift * 1e3:.2f} mV between the last two {MEASURE_NS} ns windows)")
+                     f"(vtail moved {drift * 1e3:.2f} mV between the last two {MEASURE_NS} ns windows, the "
+                     f"comparator rose {rises} and fell {falls} times in them, start mode "
+                     f"{'over' if start_over(state, vdd) else 'still on'})")
 
 
 def parallel(jobs):
@@ -466,7 +461,7 @@ def main():
     report("vctrl_v", vctrl)
     report("vtail_v", nominal["vtail"])
     report("settle_ns_max", max(results[seed]["simulated"] for seed in SEEDS))
-    report("probe_runs", sum(results[seed]["probes"] for seed in SEEDS))
+    report("settle_toggles_min", min(results[seed]["toggles"] for seed in SEEDS))
     report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
     report("settle_amp_change_pct", max(results[seed]["change"] for seed in SEEDS) * 100)
     report("search_cpu_s", clock[1] - clock[0])

@@ -281,3 +281,41 @@ def test_figures_name_the_run_when_a_phase_is_still():
     waves["ph4"] = [0.0] * len(times)
     with pytest.raises(BenchError, match="run seed11"):
         phases.figures("seed11", times, waves, 0.7, 0.0, times[-1])
+
+
+def pump_state(above, below):
+    state = {"vtail": 0.5, "o0": 0.6}
+    for node, value in {"ramp": 0.0, "readyb": 0.7, "above": above, "below": below, "aboveb": 0.7 - above,
+                        "belowb": 0.7 - below, "running": 0.0}.items():
+        state[f"xvco.xpump.{node}"] = value
+    return state
+
+
+def test_armed_state_clears_both_decisions_and_keeps_the_rest():
+    state = phases.armed(pump_state(0.7, 0.7), 0.7)
+    assert state["xvco.xpump.above"] == 0 and state["xvco.xpump.below"] == 0
+    assert state["xvco.xpump.aboveb"] == 0.7 and state["xvco.xpump.ramp"] == 0.7
+    assert state["vtail"] == 0.5 and state["o0"] == 0.6
+    assert not phases.start_over(state, 0.7)
+
+
+def test_armed_state_needs_every_start_node():
+    state = pump_state(0.7, 0.7)
+    del state["xvco.xpump.readyb"]
+    with pytest.raises(phases.BenchError, match="6 of the pump's 7"):
+        phases.armed(state, 0.7)
+
+
+def test_start_is_over_only_with_both_decisions():
+    assert phases.start_over(pump_state(0.7, 0.7), 0.7)
+    assert not phases.start_over(pump_state(0.7, 0.0), 0.7)
+    assert not phases.start_over(pump_state(0.0, 0.7), 0.7)
+
+
+def test_toggles_count_each_direction_after_the_start():
+    times = [k * 1e-9 for k in range(10)]
+    values = [0, 0.7, 0.7, 0, 0, 0.7, 0, 0, 0, 0]
+    assert phases.toggles("run", times, values, 0.7, 0.0) == [2, 2]
+    assert phases.toggles("run", times, values, 0.7, 4e-9) == [1, 1]
+    # a decision that stays put has no crossing
+    assert phases.toggles("run", times, [0.7] * 10, 0.7, 0.0) == [0, 0]
