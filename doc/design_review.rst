@@ -209,7 +209,8 @@ corner.
      - Blocks bandwidth_low, phase_margin and the band search
      - The varactor's C-V step centred in the window, local Kvco within 1.6:1 over 0.27 to 0.43 V.
      - The vco bench's five points a band (kvco_ratio) at every corner, within 1.6 at tt, ss and ff
-       in the clean-clone CI run of commit 97b3a81.
+       in the clean-clone CI run of commit 97b3a81, but 1.62 at ss and 1.69 at ff with the
+       threshold-flat amplitude loop (pending as review-DR17).
    * - DR18
      - The pump's mirrors run in weak inversion, so the UP/DN sigma is 9 to 13%.
      - Blocks lock qualification on a share of parts
@@ -265,10 +266,13 @@ their failing cases.
      - The loop at tt ended 131 ps late. Its vtail preset came from a run at vmid in another band,
        and vctrl was trimmed inside the amplitude loop's swing after vtail's release.
      - A met row lost
-     - vtail preset from a settled run at the lock band and vctrl, refused when it still drifts
-       more than 1 mV over its last 10 ns. vctrl trimmed over 20 feedback periods once vtail has
-       settled in the whole deck. lock_typical met and out of pending.
-     - loop_phase at tt (lock_typical), 7.46 ps in the clean-clone CI run of commit 97b3a81.
+     - vtail preset from a settled run at the lock band and vctrl: the whole deck's open-loop trim
+       run, with the amplitude pump's start mode armed, whose vtail over its last 10 ns presets the
+       loop decks and is refused when it drifts more than 1 mV there or from 40 ns on. vctrl trimmed
+       over 20 feedback periods in the same run once vtail has settled. lock_typical met and out of
+       pending.
+     - loop_phase at tt (lock_typical), 7.46 ps in the clean-clone CI run of commit 97b3a81, and
+       8.10 ps with the trim's preset (signoff sim, run /work/runs/s21/loop_phase-tt).
    * - DR24
      - The amplitude pump slews 2.4 mV/ns against a 4 ns comparison, its up path starves at ss, and
        the chatter is read from a 20 ns window that cannot resolve a tone under 50 MHz.

@@ -142,7 +142,7 @@ prints its own CPU seconds as `cpu_s`.
 |---|---|
 | vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0, every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, 200 ns of the amplitude loop's chatter after the start from 0, and the amplitude pump alone (`bench/amp_pump.py`: hold and start slews, blanking, held droop) |
 | amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, the flip points, the delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and the 20-seed threshold sigma at tt |
-| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude, each read once its settling run (the pump's start mode armed, parts of 14 ns, at most five) shows the start mode over, vtail within 2 mV between its last two 5 ns windows the comparator turning both ways in the last 10 ns, and its amplitude within 3% of the part before; a seed that has not settled is a named failure in `phases.csv` |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
@@ -160,7 +160,9 @@ within 8% of its target, and vtail within 0.25 mV/ns, for 10 ns (checked every 1
 400 ns), and start_ns is the worst of the two starts. The settled vtail of the vdd start presets every
 later run, because it moves by a few mV over the bands. Four 4 ns runs at that vtail in bands 0 and
 15 at 0.35 and 0.45 V give each staircase's step in the same way and the band nearest 5 GHz at
-0.35 V, which is started from vtail at 0. A run whose operating point is lost is run again with gmin
+0.35 V, which is started from vtail at 0. That start alone starts by uic, as after power-up, from
+vbn, vbp, the ring's slow nodes and both sides of each pump latch, every other node at 0 V, because
+its operating point failed at ff. A run whose operating point is lost is run again with gmin
 stepping from the start, then with a 10 Gohm shunt on every node, and operating_point_retries counts
 them. The amplitude pump's start latches are set in every deck, with the start mode over in a run
 preset near lock and armed in a start. The first level of a staircase is read 3 ns after
@@ -176,17 +178,18 @@ ripple's peak to peak and its strongest tone, and refuses a window that drifts f
 whole ripple placed at 15 MHz. Each run's step, length, points and analysis time go to `runs.csv` in
 the run folder.
 
-loop_phase finds its preset at its own corner. A 200 ns oscillator run, vtail held for its first
-20 ns and the pump's start mode armed, gives a first vtail.
+loop_phase finds its preset at its own corner. An 80 ns oscillator run, vtail held for its first
+20 ns and the pump's start mode armed, gives a first vtail, which every band run then holds for its
+14 ns, read over the last 8 ns.
 Oscillator runs at vctrl 0.35 V bisect the band code, whose frequency rises with the code, and the
 nearer of the two bands around 5 GHz is taken. Two more runs at 0.30 and 0.40 V give the local gain,
-and a quadratic through the three points gives vctrl for 5 GHz. An 80 ns run at that band and vctrl,
-again with the start mode armed, lets the amplitude loop settle, and its vtail, averaged over the last 10 ns, presets every loop deck.
-The run fails when vtail still drifts more than 1 mV over that window. The pump code comes from
+and a quadratic through the three points gives vctrl for 5 GHz. The pump code comes from
 Icp = N wc^2 (Cz + Cp) / (Kvco sqrt(1 + Cz/Cp)) with a 5.4 MHz crossover. The oscillator runs read
 about 1% fast against the whole deck, so an open-loop run of the whole deck trims vctrl by the local
-gain. Its vtail is released at 20 ns, and the divider's period is read over 20 periods from 32 ns on.
-The trim fails when vtail drifts more than 1 mV in that window or fewer than 20 periods are found. A
+gain. It runs at the lock band and vctrl with the pump's start mode armed again, its vtail is
+released at 20 ns, and the divider's period is read over 20 periods from 40 ns on. Its vtail,
+averaged over its last 10 ns, presets every later deck. The trim fails when vtail drifts more than
+1 mV from 40 ns on or over those last 10 ns, or when fewer than 20 periods are found. A
 second open-loop run finds the divider's first edge after 30 ns, the reference is placed on the
 divider's edges, and the pump is enabled 1 ns before the first reference edge. vtail is held at its
 preset for the first 20 ns of every deck while the rest settles. The reference (15 ps edges through
