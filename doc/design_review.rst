@@ -272,7 +272,7 @@ their failing cases.
        over 20 feedback periods in the same run once vtail has settled. lock_typical met and out of
        pending.
      - loop_phase at tt (lock_typical), 7.46 ps in the clean-clone CI run of commit 97b3a81, and
-       8.10 ps with the trim's preset (signoff sim, run /work/runs/s21/loop_phase-tt).
+       8.10 ps with the trim's preset in the clean-clone CI run of commit a2e9a8d.
    * - DR24
      - The amplitude pump slews 2.4 mV/ns against a 4 ns comparison, its up path starves at ss, and
        the chatter is read from a 20 ns window that cannot resolve a tone under 50 MHz.

@@ -32,27 +32,27 @@ bias: vbn, vbp to the detector, comparator, pumps, buffers and monitor
 
 ## Results
 
-The vco rows come from the clean-clone CI run of commit 425aef0, whose ff vco run had not finished when they were written (unfinished); the other rows are from the runs they name. All figures are from transistor-level schematics with ideal resistors and capacitors and 0.15 fF of
+The vco, phases and loop_phase rows come from the clean-clone CI run of commit a2e9a8d where they say so; the other rows are from the runs they name. All figures are from transistor-level schematics with ideal resistors and capacitors and 0.15 fF of
 wire on every local net. None is from the model or an extracted layout. The run that made each figure
 is named in the last column. `make check` runs the block benches (pfd, pump, divider, buffer) at every
 corner through `signoff sim` and then `signoff run` on the whole configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.61, 6.67 | 2.15, 7.71 | unfinished, unfinished | at most 2.5, at least 5.0 | vco bench, clean-clone CI run of 425aef0 |
-| least overlap of adjacent bands (%) | 57.6 | 61.4 | unfinished | at least 10 | vco bench, clean-clone CI run of 425aef0 |
-| amplitude error against 200 mV, every band point and the starts (%) | 4.60 | 6.09 | unfinished | at most 8 | vco bench, clean-clone CI run of 425aef0 |
-| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 162, 104, 0 | 260, 10, 0 | unfinished, unfinished, unfinished | 300 from 0 | vco bench, clean-clone CI run of 425aef0 |
-| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.62 | unfinished | 1.6 | vco bench, clean-clone CI run of 425aef0 |
-| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 5.86, 13, 0.45 | 6.17, 13, 0.30 | unfinished, unfinished, unfinished | | vco bench, clean-clone CI run of 425aef0 |
-| df/dvtail there (GHz/V), its ratio to the local gain | 8.74, 1.49 | 6.41, 1.04 | unfinished, unfinished | ratio 0.25 | vco bench, clean-clone CI run of 425aef0 |
-| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.270 | 242, 0.107 | unfinished, unfinished | 216, 0.1 | vco bench, clean-clone CI run of 425aef0 |
-| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 1.15 at 113, -34.7 | 6.20, no tone, bound -3.6 | unfinished | 2 mV pp, -50 dBc | vco bench, clean-clone CI run of 425aef0 |
-| held vtail droop over 100 us (mV) | 1.11 | 2.92 | unfinished | 2 at ss | vco bench (pump module), clean-clone CI run of 425aef0 |
-| amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | unfinished, unfinished, unfinished | ratio 1.2 | vco bench (pump module), clean-clone CI run of 425aef0 |
-| amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | unfinished, unfinished | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of 425aef0 |
-| phases: seeds that failed, rms spacing error of the rest at the buffers and at the ring (degrees) | 5, 5.30, 0.75 | 1, 4.73, 0.82 | 5, 5.99, 0.88 | 0, 2.5 | phases bench, clean-clone CI run of 97b3a81 (its phases.csv) |
-| phases: amplitude of the seeds that ran (mV) | 119 to 295 | 121 to 226 | 71 to 327 | 184 to 216 | phases bench, clean-clone CI run of 97b3a81 (its phases.csv) |
+| lowest and highest frequency over all bands (GHz) | 1.61, 6.67 | 2.15, 7.71 | 1.40, 6.69 | at most 2.5, at least 5.0 | vco bench, clean-clone CI run of a2e9a8d |
+| least overlap of adjacent bands (%) | 57.6 | 61.4 | 55.2 | at least 10 | vco bench, clean-clone CI run of a2e9a8d |
+| amplitude error against 200 mV, every band point and the starts (%) | 4.60 | 6.09 | 3.70 | at most 8 | vco bench, clean-clone CI run of a2e9a8d |
+| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 172, 104, 0 | 274, 10, 0 | 120, 98, 0 | 300 from 0 | vco bench, clean-clone CI run of a2e9a8d |
+| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.62 | 1.69 | 1.6 | vco bench, clean-clone CI run of a2e9a8d |
+| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 5.86, 13, 0.45 | 6.17, 13, 0.30 | 8.23, 15, 0.30 | | vco bench, clean-clone CI run of a2e9a8d |
+| df/dvtail there (GHz/V), its ratio to the local gain | 8.74, 1.49 | 6.41, 1.04 | 7.05, 0.86 | ratio 0.25 | vco bench, clean-clone CI run of a2e9a8d |
+| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.270 | 242, 0.107 | 320, 0.332 | 216, 0.1 | vco bench, clean-clone CI run of a2e9a8d |
+| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 1.15 at 113, -34.7 | 5.65, no tone, bound -4.4 | 1.35 at 126, -36.2 | 2 mV pp, -50 dBc | vco bench, clean-clone CI run of a2e9a8d |
+| held vtail droop over 100 us (mV) | 1.11 | 2.92 | 1.21 | 2 at ss | vco bench (pump module), clean-clone CI run of a2e9a8d |
+| amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | 0.33, 0.35, 1.19 | ratio 1.2 | vco bench (pump module), clean-clone CI run of a2e9a8d |
+| amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | 3.19, 6.3 | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of a2e9a8d |
+| phases: seeds that failed, rms spacing error of the rest at the buffers and at the ring (degrees) | passed its 45-minute limit | passed its 45-minute limit | 2, 6.07, 0.72 | 0, 2.5 | phases bench, clean-clone CI run of a2e9a8d (its phases.csv) |
+| phases: amplitude of the seeds that settled (mV) | | | 200.1 to 214.9 | 184 to 216 | phases bench, clean-clone CI run of a2e9a8d (its phases.csv) |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
@@ -64,18 +64,17 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | phase buffer duty at 5 GHz (%), delay (ps) | 52.2, 51.5 | 50.9, 68.4 | 52.4, 39.4 | 50 +- 5 | buffer bench, clean-clone CI run of 97b3a81 |
 | phase buffer power with its load (uW), input capacitance (fF) | 43.6, 0.70 | 38.0, 0.63 | 52.4, 0.73 | 500 | buffer bench, clean-clone CI run of 97b3a81 |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
-| supply power at 5 GHz, buffers included (mW) | 2.62 | | | 16 (power row) | loop_phase, clean-clone CI run of 97b3a81 |
-| lock_err_ps after a 100 ps reference step, N = 16 | 7.46 (met, 2.54 ps of margin) | preset failed, vtail still drifting | slice only, 30 ps late at 87 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 97b3a81 |
-| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.360, 8.02, 2 (7.4) | | | | loop_phase, clean-clone CI run of 97b3a81 |
+| supply power at 5 GHz, buffers included (mW) | 2.90 | | | 16 (power row) | loop_phase, clean-clone CI run of a2e9a8d |
+| lock_err_ps after a 100 ps reference step, N = 16 | 8.10 (met, 1.90 ps of margin) | trim failed, vtail still drifting | slice only, 5.5 ps early at 89.6 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of a2e9a8d |
+| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.374, 7.52, 2 (7.9) | | | | loop_phase, clean-clone CI run of a2e9a8d |
 
-The lock figures at tt come from loop_phase in the clean-clone CI run of commit 97b3a81
-(schematic). The preset put the loop in band 14, and the trim moved vctrl from 0.347 to 0.360 V for
-the whole deck's 99 MHz. The feedback edges were within 36 ps of the reference before the step. Just
-after it the feedback ran 51 ps early, and the error then fell along the filter zero's slow tail, to
-6.6 ps at 397 ns and still falling, so the largest error over the last 16 reference cycles is 7.46
-ps against the 10 ps of lock_typical. At ss the bench stopped at its preset, because vtail still
-drifted 8 mV over the last 10 ns of its settling run, and at ff the 50 ns slice ran 30 ps late at
-87 ns.
+The lock figures come from loop_phase in the clean-clone CI run of commit a2e9a8d (schematic). The
+preset put the loop in band 14. The whole deck ran 15.1 MHz fast at the preset's vctrl, and the
+trim lowered vctrl by that over the local gain, to 0.374 V. Just after the step the feedback ran 51 ps early, and the error then fell along
+the filter zero's slow tail, to 8.0 ps at 397 ns, so the largest error over the last 16 reference cycles is 8.10 ps
+against the 10 ps of lock_typical. At ss the bench stopped at its trim, because vtail still drifted
+12.0 mV from 40 ns to the end of that 109 ns run, and at ff the 50 ns slice ran 83 ps early just
+after the step and 5.5 ps early at 89.6 ns.
 
 `doc/tuning.png` shows the tuning curves of every band at five vctrl points at tt, ss and ff, and
 `doc/phases_tt.png` each seed's six spacings at the buffer outputs at tt, drawn by `doc/plot.py`
@@ -235,11 +234,11 @@ and every parasitic capacitance is kept.
 ### Time of the transistor loop
 
 Every BSIM-CMG device of the loop is evaluated at every time step. With the 2.5 ps largest step the
-loop deck at tt (441 ns, 400 ns of it after the step) took 2273 CPU seconds in the clean-clone CI
-run of the table below, and the whole tt bench, presets and trim included, 3757 s, over the 30 CPU
-minutes that the plan gives the tt loop (pending as loop-cpu-tt). The loop
-deck runs at about 5.2 CPU seconds a simulated nanosecond, so 400 ns of settling at ss or ff
-would take about as long, far over the 10 CPU minutes that the plan gives a corner other than tt.
+loop deck at tt (441 ns, 400 ns of it after the step) took 2848 CPU seconds in the clean-clone CI
+run of the table below, and the whole tt bench, presets and trim included, 4666 s, over the 30 CPU
+minutes that the plan gives the tt loop (pending as loop-cpu-tt). The loop deck runs at about 6.5
+CPU seconds a simulated nanosecond, so 400 ns of settling at ss or ff would take about as long, far
+over the 10 CPU minutes that the plan gives a corner other than tt.
 The loop therefore takes these forms:
 
 | corner | form | lock_err_ps from |
@@ -254,19 +253,19 @@ pump and filter, and it gives lock_err_ps. A second run of ten reference cycles 
 started in lock with a small phase error, must show the divider's count of 16 and a pump correction
 of the right sign. Each figure names its run.
 
-CPU seconds from the clean-clone CI run of commit 97b3a81 (8 cores, nothing else running at its start):
+CPU seconds from the clean-clone CI run of commit a2e9a8d (8 cores, nothing else running at its start):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop_phase (whole at tt, 50 ns slice at ff) | 3757 | stopped at its preset | 1967 |
-| vco | 2789 | 2806 | 4382 |
-| phases | 2297 | 1662 | 2190 |
-| pump, divider, buffer | 31, 86, 9 | 32, 82, 9 | 32, 84, 9 |
+| loop_phase (whole at tt, 50 ns slice at ff) | 4666 | stopped at its trim | 1903 |
+| vco | 2237 | 2473 | 5519 |
+| phases | passed its 45-minute limit | passed its 45-minute limit | 2667 |
+| amp_threshold, pump, divider, buffer | 149, 38, 111, 10 | 19, 37, 106, 9 | 20, 36, 110, 10 |
 
-The benches that printed their CPU time add up to about 22200 CPU seconds (370 CPU minutes; the ss
-loop bench stopped before it printed its own), and the whole run took 76 minutes and 383 CPU minutes,
-over the plan's 45 minutes and 200 CPU minutes. It stands in `signoff/pending` as ci-time, and the vco bench's own share
-as vco-cpu.
+The benches that printed their CPU time add up to about 20100 CPU seconds (335 CPU minutes; the
+phases benches at tt and ss and the ss loop bench stopped before they printed their own), and the
+whole run took 77 minutes and 456 CPU minutes, over the plan's 45 minutes and 200 CPU minutes. It
+stands in `signoff/pending` as ci-time, and the vco bench's own share as vco-cpu.
 
 ## Setting up and running
 
