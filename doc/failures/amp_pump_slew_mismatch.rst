@@ -25,12 +25,15 @@ the nominal pump only, and the slow direction of a bad seed lets vtail creep for
 settling run the benches give it.
 
 A first attempt in the same study, not in the blocks: copies of four fins at 160 nm (the same
-drawn ratio, a quarter of the sigma), and references of 64 fins and sources of 128. The spread fell
+drawn ratio, half the sigma), and references of 64 fins and sources of 128. The spread fell
 to 12.4% up and 12.6% down at tt and 16.1% and 16.6% at ff, with the worst seed's ratio at 1.73 and
 1.97, but the nominal hold slews rose by about 30% (0.34 and 0.31 mV/ns at tt), which the chatter
-spur does not allow, and the fourfold source gates slow the hold switching. The spread is still
-twice what the sizes alone predict, so the remaining part has not been traced.
+spur does not allow, and the fourfold source gates slow the hold switching. The bench's mismatch
+scales with the fin count alone, so the copies' longer channel gains nothing by itself. A second study form at tt with copies of 16 fins at
+640 nm and the same references and sources read 8.3% up and 10.5% down, the worst seed's ratio at
+1.56, again with the nominal slews about 30% high (0.35 and 0.34 mV/ns); with references of 32
+fins and sources of 64 it read 9.4% and 13.2%.
 
-Fix, not yet made: copies in strong inversion at the nominal current, references and sources of
+Fix, not yet made: copies of 16 or more fins at the nominal current, references and sources of
 four times the fins with the hold slew restored, for about 7% a direction, with the pump's figures
 retaken at every corner (pending as amp-pump-mismatch).
