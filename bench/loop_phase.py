@@ -24,7 +24,7 @@ HOLD_NS = 20
 # level at the start slew within about 30 ns; its vtail holds the band runs, whose frequencies only
 # place the band and a first vctrl, since the trim corrects vctrl in the whole deck.
 FIRST_SETTLE_NS = 80
-# band runs hold vtail for the whole run, and the ring has settled after BAND_START_NS
+# band runs hold vtail for the whole run and are read over their last BAND_WINDOW_NS, once the ring has settled
 BAND_STOP_NS = 14
 BAND_WINDOW_NS = 8
 VTAIL_WINDOW_NS = 10
