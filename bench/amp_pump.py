@@ -5,7 +5,8 @@ each is the largest over vtail from 0.2 V to vdd - 0.1 V, since the largest sets
 The ratio is the worst of up/down and down/up at one level. The start slew is the smaller of the
 two start directions in a transient from vtail at 0 and at vdd. The droop is the dc leakage onto
 the held vtail at the end of each step, worst of either decision over held levels from 0.3 V to
-vdd - 0.03 V, over 100 us.
+vdd - 0.03 V, over 100 us. The in-band droop is the same with the pump running and the amplitude
+inside the band between the two decisions, where it holds.
 """
 import math
 import os
@@ -124,6 +125,7 @@ def hold_deck(header, netlist, vdd):
         at = level_time_ns(levels.index(level))
         measures.append(f"meas tran heldlow_{index} find i(vsenseheldlow) at={at:g}n")
         measures.append(f"meas tran heldhigh_{index} find i(vsenseheldhigh) at={at:g}n")
+        measures.append(f"meas tran inband_{index} find i(vsenseinband) at={at:g}n")
     stop = level_time_ns(len(levels) - 1)
     return references(header, netlist, vdd) + f"""
 vforce forced 0 pwl({" ".join(points)})
@@ -131,14 +133,17 @@ vsenserise forced rise 0
 vsensefall forced fall 0
 vsenseheldlow forced heldlow 0
 vsenseheldhigh forced heldhigh 0
-Xrise 0 0 0 vbn vbp rise vdd 0 amp_pump
+vsenseinband forced inband 0
+Xrise 0 0 0 0 vbn vbp rise vdd 0 amp_pump
 {tail_gates("rise", "rise")}
-Xfall high 0 0 vbn vbp fall vdd 0 amp_pump
+Xfall high high 0 0 vbn vbp fall vdd 0 amp_pump
 {tail_gates("fall", "fall")}
-Xheldlow 0 high 0 vbn vbp heldlow vdd 0 amp_pump
+Xheldlow 0 0 high 0 vbn vbp heldlow vdd 0 amp_pump
 {tail_gates("heldlow", "heldlow")}
-Xheldhigh high high 0 vbn vbp heldhigh vdd 0 amp_pump
+Xheldhigh high high high 0 vbn vbp heldhigh vdd 0 amp_pump
 {tail_gates("heldhigh", "heldhigh")}
+Xinband 0 high 0 0 vbn vbp inband vdd 0 amp_pump
+{tail_gates("inband", "inband")}
 
 .control
 tran 0.01n {stop:g}n uic
@@ -170,9 +175,9 @@ def start_deck(header, netlist, vdd):
 ven en 0 {pwl(vdd, False, [EN_NS])}
 vdeclow declow 0 {pwl(vdd, False, [ABOVE_NS])}
 vdechigh dechigh 0 {pwl(vdd, True, [BELOW_NS])}
-Xlow declow 0 en vbn vbp startlow vdd 0 amp_pump
+Xlow 0 declow 0 en vbn vbp startlow vdd 0 amp_pump
 {tail_gates("startlow", "startlow")}
-Xhigh dechigh 0 en vbn vbp starthigh vdd 0 amp_pump
+Xhigh dechigh high 0 en vbn vbp starthigh vdd 0 amp_pump
 {tail_gates("starthigh", "starthigh")}
 .ic v(startlow)=0 v(starthigh)={vdd:g}
 
@@ -214,10 +219,10 @@ def interval_slew(values, name, span_v, run_name):
     return span_v / positive(need(values, name, run_name), name, run_name) * 1e-6
 
 
-def droop_mv(values, vdd, cscale, run_name):
+def droop_mv(values, vdd, cscale, run_name, sides=("heldlow", "heldhigh")):
     leakage = []
     for index in range(len(held_levels(vdd))):
-        for side in ("heldlow", "heldhigh"):
+        for side in sides:
             value = need(values, f"{side}_{index}", run_name)
             if not math.isfinite(value):
                 raise BenchError(f"run {run_name}: {side}_{index} reads {value}")
@@ -251,4 +256,5 @@ def figures(folder, header, netlist, vdd, cscale):
         "pump_start_mv_per_ns": min(fast_up, fast_down),
         "pump_blank_ns": positive(need(values, "blank", name), "blank", name) * 1e9,
         "vtail_droop_mv": droop_mv(values, vdd, cscale, name),
+        "inband_droop_mv": droop_mv(values, vdd, cscale, name, ("inband",)),
     }

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Amplitude threshold and delay of the detector, target pair and comparator at 5 GHz, nominal and over 20 seeds."""
+"""Amplitude thresholds and delay of the detector, target pair and comparator's two decisions at 5 GHz, nominal
+and over 20 seeds."""
 import bisect
 import concurrent.futures
 import math
@@ -11,7 +12,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import crossings
+from measure import crossings, worst as measure_worst
 from ngspice_run import BenchError, ROOT, collect, corner_value, environment, need, read_columns, report, run
 
 DECK = os.path.join(ROOT, "bench", "amp_threshold.sp")
@@ -145,10 +146,10 @@ def settled_mean(times, values, name):
 
 
 def waveforms(path, name):
-    """time, dec, envelope and supply current from one run's data file."""
+    """time, top and bottom decisions, envelope and supply current from one run's data file."""
     columns = read_columns(path, name)
-    if len(columns) != 4:
-        raise BenchError(f"run {name}: {path} holds {len(columns)} columns, 4 expected")
+    if len(columns) != 5:
+        raise BenchError(f"run {name}: {path} holds {len(columns)} columns, 5 expected")
     if len(columns[0]) < 100:
         raise BenchError(f"run {name}: {path} holds only {len(columns[0])} samples")
     return columns
@@ -170,12 +171,29 @@ def prepare(folder, name, deck_path, header, netlist_text, common_mode, seed=Non
 
 
 def run_case(folder, name, header, netlist_text, common_mode, vdd, seed=None):
-    """One deck in its own folder; returns (rising, falling, supply current)."""
+    """One deck in its own folder; returns the top decision's (rising, falling), the bottom one's, and the
+    supply current."""
     path, deck = prepare(folder, name, DECK, header, netlist_text, common_mode, seed)
     run(path, name, deck)
-    times, dec, envelope, supply = waveforms(os.path.join(path, DATA), name)
-    rising, falling = threshold(times, dec, envelope, vdd, name)
-    return rising, falling, -settled_mean(times, supply, name)
+    times, top, bottom, envelope, supply = waveforms(os.path.join(path, DATA), name)
+    return (threshold(times, top, envelope, vdd, f"{name} top"), threshold(times, bottom, envelope, vdd, f"{name} bottom"),
+            -settled_mean(times, supply, name))
+
+
+def centre(top, bottom):
+    """The middle of the band between the two decisions' thresholds, each the mean of its two flips (volts)."""
+    return (sum(top) + sum(bottom)) / 4
+
+
+def half_width_pct(top, bottom):
+    """Half the band between the bottom and top thresholds, as a share of its centre.
+
+    A top threshold below the bottom one leaves no band in which the pump holds."""
+    upper, lower = sum(top) / 2, sum(bottom) / 2
+    if not upper > lower:
+        raise BenchError(f"run nominal: the top decision's threshold {1e3 * upper:.2f} mV is not above the bottom "
+                         f"one's {1e3 * lower:.2f} mV")
+    return 100 * (upper - lower) / (upper + lower)
 
 
 def run_silent(folder, name, header, netlist_text, common_mode):
@@ -186,9 +204,9 @@ def run_silent(folder, name, header, netlist_text, common_mode):
     path, deck = prepare(folder, name, DECK, header, netlist_text, common_mode, low=0.0, high=0.0,
                          ramp=SILENT_RAMP)
     run(path, name, deck)
-    times, dec, _, _ = waveforms(os.path.join(path, DATA), name)
+    times, top, bottom, _, _ = waveforms(os.path.join(path, DATA), name)
     start = SETTLE + 2 * SILENT_RAMP - SILENT_TAIL
-    settled = [value for moment, value in zip(times, dec) if moment > start]
+    settled = [max(high, low) for moment, high, low in zip(times, top, bottom) if moment > start]
     if not settled:
         raise BenchError(f"run {name}: no samples after {start} s")
     return max(settled)
@@ -223,21 +241,27 @@ def main():
                                             netlist_text, common_mode)
         results = collect(jobs)
 
-    rising, falling, supply = results["nominal"]
+    top, bottom, supply = results["nominal"]
     report("common_mode_v", COMMON_MODE)
-    report("threshold_mv", 1e3 * (rising + falling) / 2)
-    report("threshold_rise_mv", 1e3 * rising)
-    report("threshold_fall_mv", 1e3 * falling)
+    report("threshold_mv", 1e3 * centre(top, bottom))
+    report("threshold_top_mv", 1e3 * sum(top) / 2)
+    report("threshold_bottom_mv", 1e3 * sum(bottom) / 2)
+    report("deadband_pct", half_width_pct(top, bottom))
+    report("threshold_top_rise_mv", 1e3 * top[0])
+    report("threshold_bottom_fall_mv", 1e3 * bottom[1])
     report("ramp_mv_per_ns", 1e-6 * (AMP_HIGH - AMP_LOW) / RAMP)
-    report("delay_ns", 1e9 * delay(rising, falling))
+    report("delay_ns", 1e9 * max(delay(*top), delay(*bottom)))
     report("supply_ua", 1e6 * supply)
     report("power_uw", 1e6 * supply * vdd)
     report("load_ff", 1e15 * results["load"])
     if seeds:
-        spread = [1e3 * (results[seed][0] + results[seed][1]) / 2 for seed in seeds]
+        spread = [1e3 * centre(results[seed][0], results[seed][1]) for seed in seeds]
         report("threshold_sigma_pct", 100 * statistics.stdev(spread) / TARGET_MV)
         report("threshold_seed_worst_mv", farthest(spread, TARGET_MV))
-        report("delay_seed_worst_ns", 1e9 * max(delay(results[seed][0], results[seed][1]) for seed in seeds))
+        widths = [half_width_pct(results[seed][0], results[seed][1]) for seed in seeds]
+        report("deadband_seed_min_pct", measure_worst(widths, "min"))
+        report("deadband_seed_max_pct", measure_worst(widths, "max"))
+        report("delay_seed_worst_ns", 1e9 * max(delay(*results[seed][part]) for seed in seeds for part in (0, 1)))
     silent = [results[common_mode] for common_mode in SILENT_COMMON_MODES + (vdd,)]
     report("silent_dec_max_v", max(silent))
     report("silent_high_count", sum(value > vdd / 2 for value in silent))

@@ -36,7 +36,7 @@ Va0 a0 0 {vdd*bit0}
 
 Xdetector o0 o1 o2 o3 o4 o5 cm det rep vdd 0 norm_detector
 Xreference det rep a0 a1 a2 outd outr vbn vdd 0 amp_reference
-Xcomparator outd outr vbn dec vdd 0 current_comparator
+Xcomparator outd outr vbn dectop decbottom vdd 0 current_comparator
 Cw_det det 0 {cwire}
 Cw_rep rep 0 {cwire}
 Cw_outd outd 0 {cwire}
@@ -47,6 +47,6 @@ Cw_outr outr 0 {cwire}
 .control
 set wr_singlescale
 run
-wrdata amp_threshold.data v(dec) v(env) i(Vdd)
+wrdata amp_threshold.data v(dectop) v(decbottom) v(env) i(Vdd)
 .endc
 .end

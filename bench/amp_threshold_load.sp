@@ -16,7 +16,7 @@ Va0 a0 0 0
 
 Xdetector o0 o1 o2 o3 o4 o5 cm det rep vdd 0 norm_detector
 Xreference det rep a0 a1 a2 outd outr vbn vdd 0 amp_reference
-Xcomparator outd outr vbn dec vdd 0 current_comparator
+Xcomparator outd outr vbn dectop decbottom vdd 0 current_comparator
 
 .ac lin 1 5g 5g
 

@@ -43,9 +43,15 @@ DRIFT_V_PER_NS = 0.25e-3
 START_BAND = 0
 START_LIMIT_NS = 400
 START_CHECK_NS = 10
-START_SPAN_NS = 10
+# Near the band's edge the loop corrects in bursts up to about 10 ns apart at ss, so a start is settled
+# only after 20 ns without one; with 10 ns the ss chatter window opened 5 ns before the last 0.39 mV step.
+START_SPAN_NS = 20
 START_WINDOW_NS = 2
 TOLERANCE = 0.08
+# A start has settled only once vtail drifts less than a tenth of the slowest hold slew (0.22 mV/ns at
+# ss), because the loop holds inside its band and a loop still slewing at the hold slew passed the
+# chatter read's 0.25 mV/ns and gave the band runs at ss a preset taken while vtail still slewed down.
+START_DRIFT_V_PER_NS = 0.02e-3
 
 HEADROOM_NS = 4.0
 PROBE_NS = 4.0
@@ -60,8 +66,9 @@ DRIFT_V_PER_S = DRIFT_V_PER_NS * 1e9
 TIMEOUT_S = 3600
 
 # operating point methods, tried in turn on the runs whose operating point fails
-# Each of the three converged where another had failed on the same deck, and a run prints which it took.
-OPERATING_POINTS = ("", ".option noopiter gminsteps=50", ".option rshunt=1e10")
+# Each converged where another had failed on the same deck, and a run prints which it took.
+# The fourth converged alone on the held band-0 probe at ss with the loop's settled vtail as preset.
+OPERATING_POINTS = ("", ".option noopiter gminsteps=50", ".option rshunt=1e10", ".option gminsteps=100 itl1=300")
 LOST_OPERATING_POINT = "operating point could not be simulated"
 
 # a transient that stops at an edge is run once more at a fifth of its step
@@ -117,7 +124,7 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 .param band={band} vtail_start={vtail:.5f} release={release_ns}n
 .param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
-.param drift_limit={DRIFT_V_PER_S:.6g} settle_limit={stop_ns - hold_after_ns}n hold_after={hold_after_ns}n
+.param drift_limit={START_DRIFT_V_PER_NS * 1e9:.6g} settle_limit={stop_ns - hold_after_ns}n hold_after={hold_after_ns}n
 vcontrol vctrl 0 {source}
 {initial}
 {OPERATING_POINTS[method]}

@@ -196,7 +196,9 @@ corner.
      - amp_threshold at tt, ss and ff (threshold_mv, delay_ns) and the vco bench's amplitude row at
        every corner. The threshold-flat detector and comparator are back in the blocks with their
        delay cut from 3.8 to 1.45 ns at tt (failure note: Threshold-flat amplitude comparison too
-       slow for the amplitude loop).
+       slow for the amplitude loop). With the two decisions the band's centre reads 199.8, 197.6
+       and 199.0 mV at tt, ss and ff, with delays of 1.72, 2.01 and 1.41 ns (signoff sim, runs
+       /work/runs/s22/thr2_tt, thr2_ss and thr2_ff, schematic).
    * - DR16
      - The 100 kohm vmid divider leaves vctrl at 0.09 V (tt) after the 48-cycle preset from a
        discharged filter.
@@ -277,17 +279,21 @@ their failing cases.
      - The amplitude pump slews 2.4 mV/ns against a 4 ns comparison, its up path starves at ss, and
        the chatter is read from a 20 ns window that cannot resolve a tone under 50 MHz.
      - Blocks the flat comparator and amplitude at ss and ff
-     - Two-speed pump with equal up and down slew, chatter read from a settled run of 200 ns.
-     - The vco bench at every corner: the pump module's slews, ratio, start slew and blanking, the
-       start figures, and the chatter read from the last 200 ns of the start from vtail at 0. The
-       ratio and the chatter spur are missed (pending as review-DR24 and vco-chatter, failure note:
-       Amplitude loop chatter spur with the threshold-flat comparator).
+     - Two-speed pump with equal up and down slew, chatter read from a settled run of 200 ns. The
+       bang-bang loop's chatter spur grows with S·Td², so the comparator makes two decisions a band
+       apart and the pump is idle, its hold switch open, while the amplitude is inside the band.
+     - The vco bench at every corner: the pump module's slews, ratio, start slew, blanking and held
+       and in-band droop, the start figures, and the chatter read from the last 200 ns of the start
+       from vtail at 0; amp_threshold at every corner for the band's edges, centre and half-width.
+       The slew ratio is missed (pending as review-DR24; failure notes: Amplitude loop chatter spur
+       with the threshold-flat comparator, Amplitude deadband closed by the decisions' mirror
+       offsets, Amplitude pump leakage inside the band at ss).
    * - DR25
      - The detector and comparator carry a threshold sigma near 66%.
      - Blocks amplitude_seeds and phase_spacing
      - Every device sized for a threshold sigma of at most 0.7%.
-     - amp_threshold over 20 fixed seeds at tt (threshold_sigma_pct) and amplitude_seeds in the
-       phases bench (pending as amplitude_seeds).
+     - amp_threshold over 20 fixed seeds at tt (threshold_sigma_pct, 0.60% for the band's centre
+       in signoff sim run /work/runs/s22/thr2_tt) and amplitude_seeds in the phases bench.
    * - DR26
      - The phase buffers' input offset adds 5.4 to 6.3 degrees rms to the ring's 0.65 to 1.12.
      - Blocks phase_spacing

@@ -11,8 +11,8 @@ Xbank2 o3 o0 d0 d1 d2 d3 vdd vss cap_bank
 * amplitude control
 Xdetector o0 o1 o2 o3 o4 o5 cm det rep vdd vss norm_detector
 Xreference det rep a0 a1 a2 outd outr vbn vdd vss amp_reference
-Xcomparator outd outr vbn dec vdd vss current_comparator
-Xpump dec hold en vbn vbp vtail vdd vss amp_pump
+Xcomparator outd outr vbn dectop decbottom vdd vss current_comparator
+Xpump dectop decbottom hold en vbn vbp vtail vdd vss amp_pump
 
 * output common mode
 Xcommon cm lift en vbn vdd vss cm_feedback
@@ -26,6 +26,7 @@ Cw_det det vss {cwire}
 Cw_rep rep vss {cwire}
 Cw_outd outd vss {cwire}
 Cw_outr outr vss {cwire}
-Cw_dec dec vss {cwire}
+Cw_dectop dectop vss {cwire}
+Cw_decbottom decbottom vss {cwire}
 Cw_lift lift vss {cwire}
 .ends vco

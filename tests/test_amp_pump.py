@@ -78,6 +78,21 @@ def test_droop_takes_the_worse_decision(low, high):
     assert amp_pump.droop_mv(values, VDD, 1.0, "test") == pytest.approx(5.0)
 
 
+def test_in_band_droop_reads_its_own_run_only():
+    values = {}
+    for index in range(len(amp_pump.held_levels(VDD))):
+        values[f"heldlow_{index}"] = 4e-9
+        values[f"inband_{index}"] = -0.5e-9
+    values["inband_2"] = 1e-9
+    # 1 nA for 100 us on 40 pF, the held runs' larger leakage left out
+    assert amp_pump.droop_mv(values, VDD, 1.0, "test", ("inband",)) == pytest.approx(2.5)
+
+
+def test_a_missing_in_band_leakage_fails():
+    with pytest.raises(BenchError):
+        amp_pump.droop_mv({"heldlow_0": 1e-10, "heldhigh_0": 1e-10}, VDD, 1.0, "test", ("inband",))
+
+
 # missing and garbled measures
 
 def test_a_missing_slew_measure_fails():

@@ -182,14 +182,14 @@ def test_garbled_data_file_fails(tmp_path):
 
 def test_data_file_with_missing_columns_fails(tmp_path):
     path = tmp_path / "amp_threshold.data"
-    path.write_text("".join(f"{index}e-12 0 0.185\n" for index in range(200)))
+    path.write_text("".join(f"{index}e-12 0 0 0.185\n" for index in range(200)))
     with pytest.raises(BenchError, match="run short"):
         amp_threshold.waveforms(str(path), "short")
 
 
 def test_truncated_data_file_fails(tmp_path):
     path = tmp_path / "amp_threshold.data"
-    path.write_text("".join(f"{index}e-12 0 0.185 -1e-4\n" for index in range(10)))
+    path.write_text("".join(f"{index}e-12 0 0 0.185 -1e-4\n" for index in range(10)))
     with pytest.raises(BenchError, match="run cut"):
         amp_threshold.waveforms(str(path), "cut")
 
@@ -221,3 +221,22 @@ def test_bench_outside_signoff_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "does not exist" in result.stderr
+
+
+def test_band_centre_and_half_width_of_known_thresholds():
+    top, bottom = (0.205, 0.199), (0.199, 0.193)
+    assert amp_threshold.centre(top, bottom) == pytest.approx(0.199)
+    # the band runs from 196 to 202 mV: 3 mV either side of 199
+    assert amp_threshold.half_width_pct(top, bottom) == pytest.approx(100 * 3 / 199)
+
+
+def test_top_below_bottom_leaves_no_band_and_fails():
+    with pytest.raises(BenchError, match="not above the bottom"):
+        amp_threshold.half_width_pct((0.199, 0.193), (0.205, 0.199))
+
+
+def test_two_decisions_read_from_one_data_file(tmp_path):
+    path = tmp_path / "amp_threshold.data"
+    path.write_text("".join(f"{index}e-12 0.7 0 0.185 -1e-4\n" for index in range(200)))
+    times, top, bottom, envelope, supply = amp_threshold.waveforms(str(path), "two")
+    assert top[0] == 0.7 and bottom[0] == 0.0 and envelope[0] == 0.185

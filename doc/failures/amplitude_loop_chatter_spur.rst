@@ -20,6 +20,20 @@ about one cycle, read the cycle as 1.4 mV of drift and refused the preset (run
 Halving the hold slew (32-fin hold sources, start current kept ten times larger) halves the ripple
 and the spur's index (6 dB). A spur of -50 dBc at this delay needs S near 0.04 mV/ns, which would
 leave the start and every preset settling for microseconds. The fix is a deadband in the decision:
-two comparisons at the target plus and minus about 2%, the pump holding between them, so that the
-settled loop stops pumping and vtail carries no tone. That needs a second target pair and
-comparator on the same detector.
+two comparisons either side of the target, the pump holding between them, so that the settled loop
+stops pumping and vtail carries no tone.
+
+The third form, now in the blocks, takes the deadband from the same detector, target pair and second
+stage: each second-stage load is tapped (2870 + 260 ohm), and two third and fourth stages compare the
+low end of one side with the tap of the other, so the top decision flips above the pair's balance and
+the bottom one below it. Between them the amplitude pump holds, with its hold switch open as in
+standby, and its start mode ends when the amplitude first enters the band from either side.
+amp_threshold (signoff sim, runs /work/runs/s22/thr2_tt, thr2_ss and thr2_ff, schematic) reads a band
+of plus and minus 0.83, 1.43 and 0.62% about 199.8, 197.6 and 199.0 mV at tt, ss and ff, a
+delay of 1.72, 2.01 and 1.41 ns, and a half-width of 0.58 to 1.04% over the 20 seeds at tt. The
+band's width follows nVT over the target pair's gain, so it is widest at ss; it must exceed the
+2·Td·S step of one correction (about 1.2 mV of vtail, 0.6% of amplitude at tt). With the first form
+of the deadband, the vco bench (signoff sim, runs /work/runs/s22/vco_tt and vco_ff, schematic) read
+6.7e-5 mV pp of vtail at tt and 1.5e-4 at ff over the 200 ns window, whose only tone is the ring's own
+ripple near 29 GHz at -167 and -161 dBc. The figures of the final form are in the README, from the
+clean-clone CI run.

@@ -6,8 +6,9 @@ and drives six CMOS phases, 60 degrees apart, into the lanes' clock trees. The o
 three-stage differential source-coupled ring with a 4-bit band-switched capacitor bank and
 sliding-mode amplitude control: six weak-inversion followers on one source node read the stage
 outputs, a target pair of an sram and an rvt device weighs that node against replica followers at the
-common mode, a comparator makes the decision rail to rail, and a small two-speed pump on a hold
-capacitor sets the ring's tail. Every other block is plain: a tri-state PFD, a
+common mode, a comparator makes two decisions rail to rail, one at each edge of a narrow band about
+the target, and a small two-speed pump on a hold capacitor sets the ring's tail, holding while the
+amplitude is inside the band. Every other block is plain: a tri-state PFD, a
 cascoded pump, a second-order passive filter, a TSPC-first divider, a bias cell and CML-to-CMOS phase
 buffers.
 
@@ -102,8 +103,8 @@ checks every device against the rule.
 | cap_bank | 116, 232, 464 and 928 fins of 100 nm slvt gate capacitance a side, the varactor's own device, and 175 fins always inverted |
 | norm_detector | six averaging resistors for the common mode, six 290-fin lvt followers in weak inversion on one 17.2 kohm source node, six 1000-fin replica followers at the common mode on 5 kohm |
 | amp_reference | target pair of an 11950-fin sram device on the detector and a 4000-fin rvt device on the replica at 160 uA, code resistors of 41.25 ohm a step in either source with a switch across each |
-| current_comparator | 1.5 kohm loads of the target pair, 2000-fin sram second stage on 3 kohm, 200-fin sram third stage on a 24-fin pmos mirror at 40 uA, fourth stage at the mirror's voltage, rail-to-rail decision |
-| amp_pump | 32-fin 80 nm hold source and sink at 10 uA into 40 pF (0.25 mV/ns at tt) with switched gates, 18-fin start source and sink ten times stronger from enable until the decision has changed once after an RC blanking of about 10 ns, decisions counted only while not holding, a 24-fin sram hold switch whose inner node a follower holds at vtail |
+| current_comparator | 1.5 kohm loads of the target pair, 2000-fin sram second stage on 3 kohm loads tapped at 2870 ohm, and two decisions, each a 200-fin sram third stage on a 96-fin pmos mirror at 40 uA, a fourth stage at the mirror's voltage and a rail-to-rail output: dectop compares one side's low end with the other's tap and flips above the pair's balance, decbottom the other way round and below it |
+| amp_pump | up below the band (decbottom low), down above it (dectop high), idle inside it; 32-fin 80 nm hold source and sink at 10 uA into 40 pF (0.25 mV/ns at tt) with switched gates, 18-fin start source and sink ten times stronger from enable until the amplitude has first entered the band from either side after an RC blanking of about 10 ns, decisions counted only while not holding, a 24-fin sram hold switch, open whenever the pump is held or idle, whose inner node a follower holds at vtail |
 | bias | beta-multiplier of 7.4 kohm with start-up, vbn and vbp at 10 uA |
 | cml2cmos | sram input pair on a degenerated slvt mirror, feedback inverter, gated output |
 | phase_load | the divider's clock input, repeated on phases 1 to 5 |
@@ -139,9 +140,9 @@ prints its own CPU seconds as `cpu_s`.
 
 | bench | what it runs |
 |---|---|
-| vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0, every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, 200 ns of the amplitude loop's chatter after the start from 0, and the amplitude pump alone (`bench/amp_pump.py`: hold and start slews, blanking, held droop) |
-| amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, the flip points, the delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and the 20-seed threshold sigma at tt |
-| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude, each read once its settling run (the pump's start mode armed, parts of 14 ns, at most five) shows the start mode over, vtail within 2 mV between its last two 5 ns windows the comparator turning both ways in the last 10 ns, and its amplitude within 3% of the part before; a seed that has not settled is a named failure in `phases.csv` |
+| vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0, every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, 200 ns of the amplitude loop's chatter after the start from 0, and the amplitude pump alone (`bench/amp_pump.py`: hold and start slews, blanking, droop held and idle inside the band) |
+| amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, both decisions' flip points, the band's centre (threshold_mv) and half-width (deadband_pct), the worse delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and the 20-seed sigma of the band's centre and the spread of its half-width at tt |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude, each read once its settling run (the pump's start mode armed, parts of 14 ns, at most five) shows the start mode over, vtail within 2 mV between its last two 5 ns windows, the pump idle (the amplitude inside the band) for at least half of the last 10 ns, and its amplitude within 3% of the part before; a seed that has not settled is a named failure in `phases.csv` |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
@@ -155,14 +156,15 @@ held at its preset, the ring's outputs one side off their metastable point and t
 their dividers, and vtail is released after 2 ns. The headroom runs of bands 0 and 15 go first with a
 2 ps step, and their periods, taken as linear in the band code, give the other bands' headroom
 steps. Band 0 is then started from vtail at vdd. A start ends once the amplitude has stayed
-within 8% of its target, and vtail within 0.25 mV/ns, for 10 ns (checked every 10 ns, at most
+within 8% of its target, and vtail within 0.02 mV/ns (a tenth of the slowest hold slew), for 20 ns (checked every 10 ns, at most
 400 ns), and start_ns is the worst of the two starts. The settled vtail of the vdd start presets every
 later run, because it moves by a few mV over the bands. Four 4 ns runs at that vtail in bands 0 and
 15 at 0.35 and 0.45 V give each staircase's step in the same way and the band nearest 5 GHz at
 0.35 V, which is started from vtail at 0. That start alone starts by uic, as after power-up, from
 vbn, vbp, the ring's slow nodes and both sides of each pump latch, every other node at 0 V, because
 its operating point failed at ff. A run whose operating point is lost is run again with gmin
-stepping from the start, then with a 10 Gohm shunt on every node, and operating_point_retries counts
+stepping from the start, then with a 10 Gohm shunt on every node, then with 100 gmin steps and 300
+iterations, and operating_point_retries counts
 them. The amplitude pump's start latches are set in every deck, with the start mode over in a run
 preset near lock and armed in a start. The first level of a staircase is read 3 ns after
 the release and every later level 2 ns after its step, each over 2 ns. unsettled_points counts the
