@@ -30,7 +30,7 @@ MAX_PARTS = 5
 HOLD_FREE_NS = 0.01
 SETTLED_VTAIL_V = 2e-3
 SETTLED_AMPLITUDE = 0.03
-SETTLED_HELD = 0.5
+SETTLED_QUIET = 0.5
 DECK = os.path.join(ROOT, "bench", "phases.sp")
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
@@ -290,21 +290,25 @@ def start_over(state, vdd):
                if ".xpump." in key and key.rsplit(".", 1)[-1] in ("above", "below"))
 
 
-def held_share(name, times, top, bottom, vdd, start):
-    """Share of the time after start for which both decisions put the amplitude inside the band, where the
-    pump holds: the top decision low and the bottom one high."""
-    inside = 0.0
+def quiet_share(name, times, top, bottom, vdd, start):
+    """Share of the time after start for which the amplitude pump did not pump one way alone.
+
+    The top decision high and the bottom one low drive one source alone, and so do both low; the top
+    decision low and the bottom one high put the amplitude inside the band, where the pump is idle,
+    and a seed whose offsets turn the band over (the top decision high and the bottom one low) runs
+    both sources against each other, so vtail moves only by their difference."""
+    quiet = 0.0
     total = 0.0
     for index in range(1, len(times)):
         if times[index - 1] < start:
             continue
         span = times[index] - times[index - 1]
         total += span
-        if top[index - 1] < vdd / 2 < bottom[index - 1]:
-            inside += span
+        if (top[index - 1] > vdd / 2) != (bottom[index - 1] > vdd / 2):
+            quiet += span
     if not total > 0:
         raise BenchError(f"run {name}: no samples after {start * 1e9:.3g} ns")
-    return inside / total
+    return quiet / total
 
 
 def settled_run(folder, name, context, netlist, band, vctrl, state):
@@ -314,8 +318,8 @@ def settled_run(folder, name, context, netlist, band, vctrl, state):
     2.5 mV/ns at tt) until the comparator has decided both ways, which it does only on either side of
     the loop's own level. The start overshoots that level by a few mV, which the hold slew (0.25 to
     0.5 mV/ns) takes back in tens of ns, and while it does one decision stays put. A part has settled
-    once the start mode is over, the pump has held (the amplitude inside the band between the two
-    decisions) for at least SETTLED_HELD of the last 2 MEASURE_NS, vtail's mean over its last two
+    once the start mode is over, the pump has not pumped one way alone (see quiet_share) for at least
+    SETTLED_QUIET of the last 2 MEASURE_NS, vtail's mean over its last two
     windows agrees within SETTLED_VTAIL_V and the o0-o3 amplitude within SETTLED_AMPLITUDE.
     """
     vdd = context[2]
@@ -328,18 +332,18 @@ def settled_run(folder, name, context, netlist, band, vctrl, state):
         simulated += PART_NS
         end = times[-1]
         drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
-        held = held_share(part_name, times, waves["dectop"], waves["decbottom"], vdd, end - 2 * MEASURE_NS * 1e-9)
-        if abs(drift) <= SETTLED_VTAIL_V and start_over(state, vdd) and held >= SETTLED_HELD:
+        quiet = quiet_share(part_name, times, waves["dectop"], waves["decbottom"], vdd, end - 2 * MEASURE_NS * 1e-9)
+        if abs(drift) <= SETTLED_VTAIL_V and start_over(state, vdd) and quiet >= SETTLED_QUIET:
             before = figures(part_name, times, waves, vdd, end - 2 * MEASURE_NS * 1e-9, end - MEASURE_NS * 1e-9)
             result = figures(part_name, times, waves, vdd, end - MEASURE_NS * 1e-9, end)
             change = abs(result["amplitudes"][0] / before["amplitudes"][0] - 1)
             if change <= SETTLED_AMPLITUDE:
                 result.update(state=state, simulated=simulated, drift=abs(drift), change=change,
-                              held=held)
+                              quiet=quiet)
                 return result
     raise BenchError(f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns "
                      f"(vtail moved {drift * 1e3:.2f} mV between the last two {MEASURE_NS} ns windows, the "
-                     f"pump held for {100 * held:.0f}% of them, start mode "
+                     f"pump quiet for {100 * quiet:.0f}% of them, start mode "
                      f"{'over' if start_over(state, vdd) else 'still on'})")
 
 
@@ -469,7 +473,7 @@ def main():
     report("vctrl_v", vctrl)
     report("vtail_v", nominal["vtail"])
     report("settle_ns_max", max(results[seed]["simulated"] for seed in SEEDS))
-    report("settle_held_min_pct", 100 * min(results[seed]["held"] for seed in SEEDS))
+    report("settle_quiet_min_pct", 100 * min(results[seed]["quiet"] for seed in SEEDS))
     report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
     report("settle_amp_change_pct", max(results[seed]["change"] for seed in SEEDS) * 100)
     report("search_cpu_s", clock[1] - clock[0])

@@ -312,19 +312,21 @@ def test_start_is_over_only_with_both_decisions():
     assert not phases.start_over(pump_state(0.0, 0.7), 0.7)
 
 
-def test_held_share_counts_time_inside_the_band_after_the_start():
+def test_quiet_share_counts_time_not_pumping_one_way_after_the_start():
     times = [k * 1e-9 for k in range(11)]
-    # top low and bottom high inside the band; top high above it, bottom low below it
-    top = [0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
-    bottom = [0.7, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.7, 0.7]
-    assert phases.held_share("run", times, top, bottom, 0.7, 0.0) == pytest.approx(0.6)
-    assert phases.held_share("run", times, top, bottom, 0.7, 7e-9) == pytest.approx(1.0)
-    # a pump slewing one way the whole window never holds
-    assert phases.held_share("run", times, [0.7] * 11, [0.7] * 11, 0.7, 0.0) == 0.0
+    # inside the band (top low, bottom high) and turned over (top high, bottom low) are quiet;
+    # above the band (both high) and below it (both low) pump one way
+    top = [0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.0, 0.7, 0.7, 0.0, 0.0]
+    bottom = [0.7, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0, 0.0, 0.0, 0.7, 0.7]
+    assert phases.quiet_share("run", times, top, bottom, 0.7, 0.0) == pytest.approx(0.6)
+    assert phases.quiet_share("run", times, top, bottom, 0.7, 7e-9) == pytest.approx(1.0)
+    # a pump slewing one way the whole window is never quiet, in either direction
+    assert phases.quiet_share("run", times, [0.7] * 11, [0.7] * 11, 0.7, 0.0) == 0.0
+    assert phases.quiet_share("run", times, [0.0] * 11, [0.0] * 11, 0.7, 0.0) == 0.0
 
 
-def test_held_share_without_samples_after_the_start_fails():
+def test_quiet_share_without_samples_after_the_start_fails():
     times = [k * 1e-9 for k in range(5)]
     with pytest.raises(phases.BenchError, match="no samples"):
-        phases.held_share("run", times, [0.0] * 5, [0.7] * 5, 0.7, 9e-9)
+        phases.quiet_share("run", times, [0.0] * 5, [0.7] * 5, 0.7, 9e-9)
 

@@ -142,7 +142,7 @@ prints its own CPU seconds as `cpu_s`.
 |---|---|
 | vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0, every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, 200 ns of the amplitude loop's chatter after the start from 0, and the amplitude pump alone (`bench/amp_pump.py`: hold and start slews, blanking, droop held and idle inside the band) |
 | amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, both decisions' flip points, the band's centre (threshold_mv) and half-width (deadband_pct), the worse delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and the 20-seed sigma of the band's centre and the spread of its half-width at tt |
-| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude, each read once its settling run (the pump's start mode armed, parts of 14 ns, at most five) shows the start mode over, vtail within 2 mV between its last two 5 ns windows, the pump idle (the amplitude inside the band) for at least half of the last 10 ns, and its amplitude within 3% of the part before; a seed that has not settled is a named failure in `phases.csv` |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and the ring's amplitude, each read once its settling run (the pump's start mode armed, parts of 14 ns, at most five) shows the start mode over, vtail within 2 mV between its last two 5 ns windows, the pump not pumping one way alone (idle inside the band, or both sources running where a seed's offsets turn the band over) for at least half of the last 10 ns, and its amplitude within 3% of the part before; a seed that has not settled is a named failure in `phases.csv` |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
