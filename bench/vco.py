@@ -41,7 +41,9 @@ DRIFT_V_PER_NS = 0.25e-3
 
 # start from a rail, band 0 only
 START_BAND = 0
-START_LIMIT_NS = 400
+# From vtail at 0 at ss the start slew needs about 270 ns to reach the loop's level, and the start was
+# quiet for 20 ns only at about 400 ns (clean-clone CI run of commit 500ae35), so it may run to 480 ns.
+START_LIMIT_NS = 480
 START_CHECK_NS = 10
 # Near the band's edge the loop corrects in bursts up to about 10 ns apart at ss, so a start is settled
 # only after 20 ns without one; with 10 ns the ss chatter window opened 5 ns before the last 0.39 mV step.

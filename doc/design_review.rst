@@ -174,8 +174,9 @@ corner.
      - Ring headroom of at least 216 mV at ss with vtail at vdd, settled vtail at least 0.1 V
        below vdd at every corner.
      - The vco bench's held-vtail run over every band (headroom_mv) and the settled vtail's margin
-       (vtail_margin_v) at every corner. The headroom is met; the settled vtail sits 30 mV below vdd
-       at ss with the 10 kohm varactor feeds (pending as vtail-margin-ss).
+       (vtail_margin_v) at every corner. The headroom is met; the settled vtail sits 0.099 V below
+       vdd at ss with the deadband loop, whose start from vdd stops at the top of its band (clean-clone
+       CI run of commit 500ae35; pending as vtail-margin-ss).
    * - DR14
      - df/dvtail of 8.97 GHz/V rivals the local Kvco, because the varactors see the output common
        mode, which the tail current sets.

@@ -35,5 +35,6 @@ band's width follows nVT over the target pair's gain, so it is widest at ss; it 
 2·Td·S step of one correction (about 1.2 mV of vtail, 0.6% of amplitude at tt). With the first form
 of the deadband, the vco bench (signoff sim, runs /work/runs/s22/vco_tt and vco_ff, schematic) read
 6.7e-5 mV pp of vtail at tt and 1.5e-4 at ff over the 200 ns window, whose only tone is the ring's own
-ripple near 29 GHz at -167 and -161 dBc. The figures of the final form are in the README, from the
-clean-clone CI run.
+ripple near 29 GHz at -167 and -161 dBc. The final form read 6.5e-5 mV pp and -166.8 dBc at tt and
+1.5e-4 mV pp and -160.8 dBc at ff in the clean-clone CI run of commit 500ae35, and 2.2e-5 mV pp and
+-180.0 dBc at ss in signoff sim with the start's longer span (run /work/runs/s22/vco4_ss).

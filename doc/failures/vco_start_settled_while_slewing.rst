@@ -23,3 +23,9 @@ and the chatter window then held the loop's last correction, a 0.39 mV step near
 flat from 390 ns to the run's end at 580 ns. The reader found no tone above three bins and bounded the
 spur with the whole step at 15 MHz, -27.8 dBc. Near the band's edge the loop corrects in bursts up
 to about 10 ns apart at ss, so a start now counts as settled only after 20 ns without drift.
+
+In the clean-clone CI run of commit 500ae35 the start from vtail at 0 at ss then first stayed quiet
+for 20 ns at 400 ns, the end of the span a start was given, so that corner read no chatter at all.
+The start slew needs about 270 ns from vtail at 0 to the loop's level at ss, so a start may now run
+to 480 ns; signoff sim at ss with that limit (run /work/runs/s22/vco4_ss, schematic) read 2.2e-5 mV
+pp of vtail and a -180.0 dBc chatter spur.

@@ -33,27 +33,29 @@ bias: vbn, vbp to the detector, comparator, pumps, buffers and monitor
 
 ## Results
 
-The vco, phases and loop_phase rows come from the clean-clone CI run of commit a2e9a8d where they say so; the other rows are from the runs they name. All figures are from transistor-level schematics with ideal resistors and capacitors and 0.15 fF of
+The vco, phases, amp_threshold and loop_phase rows come from the clean-clone CI run of commit 500ae35 where they say so; the other rows are from the runs they name. All figures are from transistor-level schematics with ideal resistors and capacitors and 0.15 fF of
 wire on every local net. None is from the model or an extracted layout. The run that made each figure
 is named in the last column. `make check` runs the block benches (pfd, pump, divider, buffer) at every
 corner through `signoff sim` and then `signoff run` on the whole configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.61, 6.67 | 2.15, 7.71 | 1.40, 6.69 | at most 2.5, at least 5.0 | vco bench, clean-clone CI run of a2e9a8d |
-| least overlap of adjacent bands (%) | 57.6 | 61.4 | 55.2 | at least 10 | vco bench, clean-clone CI run of a2e9a8d |
-| amplitude error against 200 mV, every band point and the starts (%) | 4.60 | 6.09 | 3.70 | at most 8 | vco bench, clean-clone CI run of a2e9a8d |
-| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 172, 104, 0 | 274, 10, 0 | 120, 98, 0 | 300 from 0 | vco bench, clean-clone CI run of a2e9a8d |
-| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.62 | 1.69 | 1.6 | vco bench, clean-clone CI run of a2e9a8d |
-| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 5.86, 13, 0.45 | 6.17, 13, 0.30 | 8.23, 15, 0.30 | | vco bench, clean-clone CI run of a2e9a8d |
-| df/dvtail there (GHz/V), its ratio to the local gain | 8.74, 1.49 | 6.41, 1.04 | 7.05, 0.86 | ratio 0.25 | vco bench, clean-clone CI run of a2e9a8d |
-| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.270 | 242, 0.107 | 320, 0.332 | 216, 0.1 | vco bench, clean-clone CI run of a2e9a8d |
-| vtail chatter (mV pp) at (MHz), chatter spur (dBc) | 1.15 at 113, -34.7 | 5.65, no tone, bound -4.4 | 1.35 at 126, -36.2 | 2 mV pp, -50 dBc | vco bench, clean-clone CI run of a2e9a8d |
-| held vtail droop over 100 us (mV) | 1.11 | 2.92 | 1.21 | 2 at ss | vco bench (pump module), clean-clone CI run of a2e9a8d |
-| amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | 0.33, 0.35, 1.19 | ratio 1.2 | vco bench (pump module), clean-clone CI run of a2e9a8d |
-| amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | 3.19, 6.3 | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of a2e9a8d |
-| phases: seeds that failed, rms spacing error of the rest at the buffers and at the ring (degrees) | passed its 45-minute limit | passed its 45-minute limit | 2, 6.07, 0.72 | 0, 2.5 | phases bench, clean-clone CI run of a2e9a8d (its phases.csv) |
-| phases: amplitude of the seeds that settled (mV) | | | 200.1 to 214.9 | 184 to 216 | phases bench, clean-clone CI run of a2e9a8d (its phases.csv) |
+| lowest and highest frequency over all bands (GHz) | 1.61, 6.66 | 2.18, 7.78 | 1.41, 6.70 | at most 2.5, at least 5.0 | vco bench, clean-clone CI run of 500ae35 |
+| least overlap of adjacent bands (%) | 57.2 | 61.9 | 54.5 | at least 10 | vco bench, clean-clone CI run of 500ae35 |
+| amplitude error against 200 mV, every band point and the starts (%) | 4.35 | 6.92 | 5.14 | at most 8 | vco bench, clean-clone CI run of 500ae35 |
+| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 172, 104, 0 | 274, 10, 0 | 120, 98, 0 | 300 from 0 | vco bench, clean-clone CI run of 500ae35 |
+| worst local gain ratio in a band over 0.27 to 0.43 V | 1.45 | 1.56 | 1.77 | 1.6 | vco bench, clean-clone CI run of 500ae35 |
+| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 5.85, 13, 0.45 | 6.30, 13, 0.30 | 8.07, 15, 0.30 | | vco bench, clean-clone CI run of 500ae35 |
+| df/dvtail there (GHz/V), its ratio to the local gain | 8.64, 1.48 | 6.16, 0.98 | 7.08, 0.88 | ratio 0.25 | vco bench, clean-clone CI run of 500ae35 |
+| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.272 | 242, 0.099 | 320, 0.332 | 216, 0.1 | vco bench, clean-clone CI run of 500ae35 |
+| vtail chatter (mV pp), its strongest tone (GHz), chatter spur (dBc) | 6.5e-5, 29.5 (the ring's own ripple), -166.8 | 2.2e-5, 31.6, -180.0 (signoff sim run /work/runs/s22/vco4_ss with the 480 ns start limit; not read in the clean-clone CI run of 500ae35, whose start was quiet for 20 ns only at 400 ns) | 1.5e-4, 28.5, -160.8 | 2 mV pp, -50 dBc | vco bench, clean-clone CI run of 500ae35 |
+| vtail droop over 100 us, held and idle inside the band (mV) | 1.11, 1.11 | 2.92, 2.92 | 1.21, 1.21 | 2 at ss | vco bench (pump module), clean-clone CI run of 500ae35 |
+| amplitude band: centre (mV), half-width (%), worse delay of the two decisions (ns) | 199.8, 0.83, 1.72 | 197.6, 1.43, 2.01 | 199.0, 0.62, 1.41 | centre within 2% of 200 | amp_threshold, clean-clone CI run of 500ae35 |
+| amplitude band over 20 seeds: sigma of the centre (%), half-width (%) | 0.60, 0.58 to 1.04 | | | 0.7 | amp_threshold, clean-clone CI run of 500ae35 |
+| amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | 0.33, 0.35, 1.19 | ratio 1.2 | vco bench (pump module), clean-clone CI run of 500ae35 |
+| amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | 3.19, 6.3 | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of 500ae35 |
+| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | 0, 4.65, 0.76 | the nominal settling run did not settle in 70 ns | 0, 6.08, 0.74 | 0, 2.5 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) |
+| phases: amplitude of the seeds (mV) | 196.6 to 210.7 | | 198.6 to 212.0 | 184 to 216 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
@@ -65,17 +67,17 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | phase buffer duty at 5 GHz (%), delay (ps) | 52.2, 51.5 | 50.9, 68.4 | 52.4, 39.4 | 50 +- 5 | buffer bench, clean-clone CI run of 97b3a81 |
 | phase buffer power with its load (uW), input capacitance (fF) | 43.6, 0.70 | 38.0, 0.63 | 52.4, 0.73 | 500 | buffer bench, clean-clone CI run of 97b3a81 |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
-| supply power at 5 GHz, buffers included (mW) | 2.90 | | | 16 (power row) | loop_phase, clean-clone CI run of a2e9a8d |
-| lock_err_ps after a 100 ps reference step, N = 16 | 8.10 (met, 1.90 ps of margin) | trim failed, vtail still drifting | slice only, 5.5 ps early at 89.6 ns | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of a2e9a8d |
-| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.374, 7.52, 2 (7.9) | | | | loop_phase, clean-clone CI run of a2e9a8d |
+| supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
+| lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | trim failed, vtail still drifting | slice only | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 500ae35 |
+| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.376, 7.52, 2 (7.9) | | | | loop_phase, clean-clone CI run of 500ae35 |
 
-The lock figures come from loop_phase in the clean-clone CI run of commit a2e9a8d (schematic). The
-preset put the loop in band 14. The whole deck ran 15.1 MHz fast at the preset's vctrl, and the
-trim lowered vctrl by that over the local gain, to 0.374 V. Just after the step the feedback ran 51 ps early, and the error then fell along
-the filter zero's slow tail, to 8.0 ps at 397 ns, so the largest error over the last 16 reference cycles is 8.10 ps
-against the 10 ps of lock_typical. At ss the bench stopped at its trim, because vtail still drifted
-12.0 mV from 40 ns to the end of that 109 ns run, and at ff the 50 ns slice ran 83 ps early just
-after the step and 5.5 ps early at 89.6 ns.
+The lock figures come from loop_phase in the clean-clone CI run of commit 500ae35 (schematic). The
+preset put the loop in band 14. The whole deck ran 3.3 MHz slow at the preset's vctrl, and the trim
+raised vctrl by that over the local gain, to 0.376 V. Just after the step the error was 56 ps, and it
+then fell along the filter zero's slow tail to 6.35 ps from 381 ns to the end, so the largest error
+over the last 16 reference cycles is 6.54 ps against the 10 ps of lock_typical. At ss the bench
+stopped at its trim, because vtail still drifted 12.1 mV from 40 ns to the end of that 109 ns run,
+and at ff the 50 ns slice ran, from which no lock figure is judged.
 
 `doc/tuning.png` shows the tuning curves of every band at five vctrl points at tt, ss and ff, and
 `doc/phases_tt.png` each seed's six spacings at the buffer outputs at tt, drawn by `doc/plot.py`
@@ -157,7 +159,7 @@ their dividers, and vtail is released after 2 ns. The headroom runs of bands 0 a
 2 ps step, and their periods, taken as linear in the band code, give the other bands' headroom
 steps. Band 0 is then started from vtail at vdd. A start ends once the amplitude has stayed
 within 8% of its target, and vtail within 0.02 mV/ns (a tenth of the slowest hold slew), for 20 ns (checked every 10 ns, at most
-400 ns), and start_ns is the worst of the two starts. The settled vtail of the vdd start presets every
+480 ns), and start_ns is the worst of the two starts. The settled vtail of the vdd start presets every
 later run, because it moves by a few mV over the bands. Four 4 ns runs at that vtail in bands 0 and
 15 at 0.35 and 0.45 V give each staircase's step in the same way and the band nearest 5 GHz at
 0.35 V, which is started from vtail at 0. That start alone starts by uic, as after power-up, from
@@ -255,19 +257,20 @@ pump and filter, and it gives lock_err_ps. A second run of ten reference cycles 
 started in lock with a small phase error, must show the divider's count of 16 and a pump correction
 of the right sign. Each figure names its run.
 
-CPU seconds from the clean-clone CI run of commit a2e9a8d (8 cores, nothing else running at its start):
+CPU seconds from the clean-clone CI run of commit 500ae35 (8 cores; a vco run at ss in signoff sim ran beside it
+from its 39th to its 68th minute):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop_phase (whole at tt, 50 ns slice at ff) | 4666 | stopped at its trim | 1903 |
-| vco | 2237 | 2473 | 5519 |
-| phases | passed its 45-minute limit | passed its 45-minute limit | 2667 |
-| amp_threshold, pump, divider, buffer | 149, 38, 111, 10 | 19, 37, 106, 9 | 20, 36, 110, 10 |
+| loop_phase (whole at tt, 50 ns slice at ff) | 4751 | stopped at its trim | 2588 |
+| vco | 2164 | 2180 | 6264 |
+| phases | 1796 | stopped at its nominal settling run | 1740 |
+| amp_threshold, pump, divider, buffer | 140, 31, 84, 8 | 21, 31, 82, 8 | 21, 32, 84, 8 |
 
-The benches that printed their CPU time add up to about 20100 CPU seconds (335 CPU minutes; the
-phases benches at tt and ss and the ss loop bench stopped before they printed their own), and the
-whole run took 77 minutes and 456 CPU minutes, over the plan's 45 minutes and 200 CPU minutes. It
-stands in `signoff/pending` as ci-time, and the vco bench's own share as vco-cpu.
+The benches that printed their CPU time add up to about 22000 CPU seconds (367 CPU minutes; the ss
+phases and loop benches stopped before they printed their own, and the pfd bench prints none), and
+the whole run took 84 minutes, over the plan's 45 minutes and 200 CPU minutes. It stands in
+`signoff/pending` as ci-time, and the vco bench's own share as vco-cpu.
 
 ## Setting up and running
 
