@@ -116,12 +116,12 @@ def threshold(times, dec, envelope, vdd, name, turn=None):
     return envelope_at(rises[0]), envelope_at(falls[0])
 
 
-def delay(rising, falling, slope=(AMP_HIGH - AMP_LOW) / RAMP):
+def delay(rising, falling, slope=(AMP_HIGH - AMP_LOW) / RAMP, name="nominal"):
     """Seconds from the amplitude passing the threshold to dec, half the split of the two flips over the slope.
 
     A falling flip above the rising one means dec leads the ramp, which no causal comparison does."""
     if rising < falling:
-        raise BenchError(f"run nominal: the rising flip at {1e3 * rising:.2f} mV lies below the falling flip "
+        raise BenchError(f"run {name}: the rising flip at {1e3 * rising:.2f} mV lies below the falling flip "
                          f"at {1e3 * falling:.2f} mV")
     return (rising - falling) / 2 / slope
 
@@ -185,13 +185,13 @@ def centre(top, bottom):
     return (sum(top) + sum(bottom)) / 4
 
 
-def half_width_pct(top, bottom):
+def half_width_pct(top, bottom, name="nominal"):
     """Half the band between the bottom and top thresholds, as a share of its centre.
 
     A top threshold below the bottom one leaves no band in which the pump holds."""
     upper, lower = sum(top) / 2, sum(bottom) / 2
     if not upper > lower:
-        raise BenchError(f"run nominal: the top decision's threshold {1e3 * upper:.2f} mV is not above the bottom "
+        raise BenchError(f"run {name}: the top decision's threshold {1e3 * upper:.2f} mV is not above the bottom "
                          f"one's {1e3 * lower:.2f} mV")
     return 100 * (upper - lower) / (upper + lower)
 
@@ -258,10 +258,11 @@ def main():
         spread = [1e3 * centre(results[seed][0], results[seed][1]) for seed in seeds]
         report("threshold_sigma_pct", 100 * statistics.stdev(spread) / TARGET_MV)
         report("threshold_seed_worst_mv", farthest(spread, TARGET_MV))
-        widths = [half_width_pct(results[seed][0], results[seed][1]) for seed in seeds]
+        widths = [half_width_pct(results[seed][0], results[seed][1], f"seed{seed:02d}") for seed in seeds]
         report("deadband_seed_min_pct", measure_worst(widths, "min"))
         report("deadband_seed_max_pct", measure_worst(widths, "max"))
-        report("delay_seed_worst_ns", 1e9 * max(delay(*results[seed][part]) for seed in seeds for part in (0, 1)))
+        report("delay_seed_worst_ns", 1e9 * max(delay(*results[seed][part], name=f"seed{seed:02d}")
+                                                for seed in seeds for part in (0, 1)))
     silent = [results[common_mode] for common_mode in SILENT_COMMON_MODES + (vdd,)]
     report("silent_dec_max_v", max(silent))
     report("silent_high_count", sum(value > vdd / 2 for value in silent))

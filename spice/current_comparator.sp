@@ -10,8 +10,9 @@ Nsecondr y2 outr second vss nmos_sram nfin=2000 l=20n asej=1.836e-12 adej=1.836e
 Nsecondtail second vbn vss vss nmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 * Each load is tapped, so two decisions compare the drain sides at equal and opposite offsets: the top
 * one flips about 1% of the target above the pair's balance and the bottom one about 1% below it, and
-* between them the pump holds. 2 x 130 ohm of 3 kohm shift the second stage's balance by about
-* nVT x 0.087, 3 mV at tt, which the target pair's gain of about 3.5 refers to 0.85 mV, 1% of the target.
+* between them the pump holds. The low ends sit 130 ohm above 3 kohm and the taps 130 ohm below, which
+* shifts each decision's second-stage balance by about nVT x 0.087, 3 mV at tt, and the target pair's
+* gain of about 3.5 refers that to 0.85 mV, 1% of the target.
 Rsecondd x2t vdd {2870*rscale}
 Rsecondd2 x2 x2t {260*rscale}
 Rsecondr y2t vdd {2870*rscale}
@@ -22,7 +23,7 @@ Rsecondr2 y2 y2t {260*rscale}
 Nthirddt mirrort x2 thirdt vss nmos_sram nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
 Nthirdrt z3t y2t thirdt vss nmos_sram nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
 Nthirdtailt thirdt vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nmirrort mirrort mirrort vdd vdd pmos_lvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06 ; 96 fins: at 24 the two decisions\' mirror offsets closed the band for one seed in 20
+Nmirrort mirrort mirrort vdd vdd pmos_lvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06 ; 96 fins: at 24 the two decisions' mirror offsets closed the band for one seed in 20
 Nmirroroutt z3t mirrort vdd vdd pmos_lvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06
 
 * fourth stage, balanced at the mirror's own voltage
@@ -39,7 +40,7 @@ Ndecpt dectop w4t vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 ps
 Nthirddb mirrorb x2t thirdb vss nmos_sram nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
 Nthirdrb z3b y2 thirdb vss nmos_sram nfin=200 l=20n asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
 Nthirdtailb thirdb vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nmirrorb mirrorb mirrorb vdd vdd pmos_lvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06 ; 96 fins: at 24 the two decisions\' mirror offsets closed the band for one seed in 20
+Nmirrorb mirrorb mirrorb vdd vdd pmos_lvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06 ; 96 fins: at 24 the two decisions' mirror offsets closed the band for one seed in 20
 Nmirroroutb z3b mirrorb vdd vdd pmos_lvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06
 
 * fourth stage, balanced at the mirror's own voltage

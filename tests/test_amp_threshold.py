@@ -240,3 +240,8 @@ def test_two_decisions_read_from_one_data_file(tmp_path):
     path.write_text("".join(f"{index}e-12 0.7 0 0.185 -1e-4\n" for index in range(200)))
     times, top, bottom, envelope, supply = amp_threshold.waveforms(str(path), "two")
     assert top[0] == 0.7 and bottom[0] == 0.0 and envelope[0] == 0.185
+
+
+def test_a_seed_with_its_band_turned_over_is_named():
+    with pytest.raises(BenchError, match="run seed07: the top decision"):
+        amp_threshold.half_width_pct((0.199, 0.193), (0.205, 0.199), "seed07")
