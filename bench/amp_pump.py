@@ -134,15 +134,15 @@ vsensefall forced fall 0
 vsenseheldlow forced heldlow 0
 vsenseheldhigh forced heldhigh 0
 vsenseinband forced inband 0
-Xrise 0 0 0 0 vbn vbp rise vdd 0 amp_pump
+Xrise 0 0 0 high 0 vbn vbp rise vdd 0 amp_pump
 {tail_gates("rise", "rise")}
-Xfall high high 0 0 vbn vbp fall vdd 0 amp_pump
+Xfall high high 0 high 0 vbn vbp fall vdd 0 amp_pump
 {tail_gates("fall", "fall")}
-Xheldlow 0 0 high 0 vbn vbp heldlow vdd 0 amp_pump
+Xheldlow 0 0 high high 0 vbn vbp heldlow vdd 0 amp_pump
 {tail_gates("heldlow", "heldlow")}
-Xheldhigh high high high 0 vbn vbp heldhigh vdd 0 amp_pump
+Xheldhigh high high high high 0 vbn vbp heldhigh vdd 0 amp_pump
 {tail_gates("heldhigh", "heldhigh")}
-Xinband 0 high 0 0 vbn vbp inband vdd 0 amp_pump
+Xinband 0 high 0 high 0 vbn vbp inband vdd 0 amp_pump
 {tail_gates("inband", "inband")}
 
 .control
@@ -175,9 +175,9 @@ def start_deck(header, netlist, vdd):
 ven en 0 {pwl(vdd, False, [EN_NS])}
 vdeclow declow 0 {pwl(vdd, False, [ABOVE_NS])}
 vdechigh dechigh 0 {pwl(vdd, True, [BELOW_NS])}
-Xlow 0 declow 0 en vbn vbp startlow vdd 0 amp_pump
+Xlow 0 declow 0 en high vbn vbp startlow vdd 0 amp_pump
 {tail_gates("startlow", "startlow")}
-Xhigh dechigh high 0 en vbn vbp starthigh vdd 0 amp_pump
+Xhigh dechigh high 0 en high vbn vbp starthigh vdd 0 amp_pump
 {tail_gates("starthigh", "starthigh")}
 .ic v(startlow)=0 v(starthigh)={vdd:g}
 

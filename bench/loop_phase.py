@@ -149,6 +149,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
     lines += [
         digital("bias_en", 1, vdd),
         digital("osc_en", 1, vdd),
+        digital("arm", 1, vdd),
         f"vdiv_en div_en 0 pwl(0 0 0.5n 0 0.52n {vdd})",
         digital("preset", 0, vdd),
         oscillator.hold_source(vdd, hold_ns=HOLD_NS),
@@ -162,7 +163,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         f"Rsource source ref {SOURCE_OHMS}",
         f"Cwire_ref ref 0 {WIRE_FF}f",
         "Xdut ref ph0 ph1 ph2 ph3 ph4 ph5 fb skew hi lo vctrl b0 b1 b2 b3 c0 c1 c2 c3 c4 r0 r1 r2 r3 r4 a0 a1 a2",
-        "+ bias_en osc_en div_en pump_en preset hold vdd 0 konringlock",
+        "+ bias_en osc_en arm div_en pump_en preset hold vdd 0 konringlock",
     ]
     for k in range(6):
         lines.append(f"Xlane{k} 0 lane_vdd ph{k} lane{k} {oscillator.LANE_LOAD}")

@@ -43,9 +43,9 @@ def ring_initial(vdd, vco, outputs="", started=True, uic=True):
     their divider voltages, the outputs at the common-mode reference and the lift gates near their
     tt value. vco and outputs are the instance path of the vco and the prefix of its output nets.
 
-    The amplitude pump's start latches are bistable, so a deck sets them. A run preset near lock
-    starts with the start mode over (started), and a start from a rail starts as just enabled, with
-    the blanking ramp empty and neither decision seen. A uic start needs both sides of each latch,
+    The amplitude pump's start latch is bistable, so a deck sets it. A run preset near lock starts
+    with the start mode and its landing over (started), and a start from a rail starts as just armed
+    and enabled, with the blanking ramp and the landing timer empty. A uic start needs both sides of the latch,
     because from both sides low either state can win, while an operating point with both sides held
     failed, so it takes the set sides alone.
     """
@@ -64,10 +64,10 @@ def ring_initial(vdd, vco, outputs="", started=True, uic=True):
         words.append(f"v({outputs}o{index})={common + kick:.4f}")
     words.append(f"v({vco}.lift)={0.7 * vdd:.4f}")
     high, low = (vdd, 0.0) if started else (0.0, vdd)
-    for node in ("ramp", "above", "below"):
+    for node in ("ramp", "entered", "land"):
         words.append(f"v({vco}.xpump.{node})={high:.4f}")
     if uic:
-        for node in ("readyb", "aboveb", "belowb"):
+        for node in ("readyb", "enteredb", "landedb"):
             words.append(f"v({vco}.xpump.{node})={low:.4f}")
     return words
 
@@ -115,6 +115,7 @@ def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buff
         f".include {os.path.join(ROOT, 'spice', 'vco.sp')}",
         f"vsupply vdd 0 {vdd}",
         f"venable en 0 {vdd}",
+        f"varm arm 0 {vdd}",
         hold_source(vdd, hold, hold_ns),
         f"vcontrol vctrl 0 {vctrl}",
         "Xbias en vbn vbp vdd 0 bias",
@@ -123,7 +124,7 @@ def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buff
         lines.append(f"vband{k} b{k} 0 {level}")
     for k, level in enumerate(bits(AMPLITUDE_CODE, 3, vdd)):
         lines.append(f"vamp{k} a{k} 0 {level}")
-    lines.append("Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 vco")
+    lines.append("Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en arm hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 vco")
     if buffers:
         for k in range(6):
             lines.append(f"Xbuffer{k} o{k} o{(k + 3) % 6} ph{k} en vbn vdd 0 cml2cmos")

@@ -8,6 +8,7 @@
 * supplies and controls
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
+varm arm 0 {vdd}
 vhold hold 0 pwl(0 {vdd} {hold} {vdd} {hold + 20e-12} 0)
 vcontrol vctrl 0 {vctrl}
 vband0 b0 0 {vdd * band0}
@@ -20,7 +21,7 @@ vamp2 a2 0 {vdd}
 
 * oscillator
 Xbias en vbn vbp vdd 0 phases_bias
-Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 phases_vco
+Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en arm hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 phases_vco
 
 * phase buffers with the lane inverter, 5 fF of wire and the divider's clock input
 Xbuffer0 o0 o3 ph0 en vbn vdd 0 phases_buffer0

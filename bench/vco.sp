@@ -11,6 +11,7 @@
 * supplies and codes
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
+varm arm 0 {vdd}
 vband0 b0 0 {vdd * bit0}
 vband1 b1 0 {vdd * bit1}
 vband2 b2 0 {vdd * bit2}
@@ -23,7 +24,7 @@ vamp2 a2 0 {vdd}
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
 
 Xbias en vbn vbp vdd 0 bias
-Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 vco
+Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en arm hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 vco
 
 * phase buffers with their lane loads
 Xbuffer0 o0 o3 ph0 en vbn vdd 0 cml2cmos

@@ -1,7 +1,8 @@
-.subckt amp_pump dectop decbottom hold en vbn vbp vtail vdd vss
-* decision and hold inverses
-* The pump pumps up below the band's foot (decbottom low), down above its top (dectop high) and holds
-* between them, so the settled loop stops pumping.
+.subckt amp_pump dectop decbottom hold en arm vbn vbp vtail vdd vss
+* The pump pumps up only while both decisions read below the band and down only while both read
+* above it, so a window that a part's offsets turn over still acts as a window.
+
+* inverses
 Ntopb_p topb dectop vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; logic, gates only
 Ntopb_n topb dectop vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nbottomb_p bottomb decbottom vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -11,96 +12,127 @@ Nholdb_n holdb hold vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 ps
 Nenb_p enb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nenb_n enb en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* idle: held, or the amplitude inside the band, where the hold switch opens as in standby, because at
-* ss and 125 C the off sources leak about 45 nA onto vtail (1 mV/us on the hold capacitor)
-Ninband_pa inband dectop inbanda vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of dectop and bottomb
-Ninband_pb inbanda bottomb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ninband_na inband dectop vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ninband_nb inband bottomb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nidleb_pa idleb hold idleba vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of hold and inband
-Nidleb_pb idleba inband vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nidleb_na idleb hold vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nidleb_nb idleb inband vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nidle_p idle idleb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nidle_n idle idleb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-
-* hold path steering
-Nup_pa up hold upa vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of hold and decbottom: up below the foot
-Nup_pb upa decbottom vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nup_na up hold vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nup_nb up decbottom vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nupb_p upb up vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nupb_n upb up vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndown_pa down hold downa vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of hold and topb: down above the top
-Ndown_pb downa topb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndown_na down hold vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndown_nb down topb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndownb_p downb down vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndownb_n downb down vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* window
+Nlow_p0 lowp0 dectop vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; both below the band
+Nlow_p1 low decbottom lowp0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlow_n0 low dectop vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlow_n1 low decbottom vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlowb_p lowb low vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlowb_n lowb low vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nhigh_p0 highp0 topb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; both above the band
+Nhigh_p1 high bottomb highp0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nhigh_n0 high topb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nhigh_n1 high bottomb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nhighb_p highb high vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nhighb_n highb high vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * blanking after enable
+* Decisions count only once the ramp has tripped, because the ring and comparator take about 10 ns
+* to start after en rises, and after a wake the pump stays idle for that time with vtail held.
 Rblank en ramp {150k*rscale} ; the inverter trips about 10 ns after en rises at tt, 15 ns at ss
 Cblank ramp vss {100f*cscale}
 Nclear ramp enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; empties the ramp at once when en falls
 Nreadyb_p readyb ramp vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nreadyb_n readyb ramp vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nready_p ready readyb readya vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of readyb and hold, so decisions count only once the pump runs
-Nready_ph readya hold vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nready_n ready readyb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nready_nh ready hold vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nready_p0 readyp0 readyb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of readyb and hold
+Nready_p1 ready hold readyp0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nready_n0 ready readyb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nready_n1 ready hold vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* set once above the band's foot and once below its top, so the start mode ends as the amplitude
-* first enters the band from either side
-Nseta_pa setaboveb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nseta_pb setaboveb decbottom vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nseta_na setaboveb ready seta vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nseta_nb seta decbottom vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nsetb_pa setbelowb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nsetb_pb setbelowb topb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nsetb_na setbelowb ready setb vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nsetb_nb setb topb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* start latch, cleared while arm is low and set once the amplitude is neither both below nor both above
+Nsetb_p0 setb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsetb_p1 setb lowb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsetb_p2 setb highb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsetb_p3 setb arm vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsetb_n0 setbn0 ready vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsetb_n1 setbn1 lowb setbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsetb_n2 setbn2 highb setbn1 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsetb_n3 setb arm setbn2 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nentered_p0 entered setb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nentered_p1 entered enteredb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nentered_n0 enteredn0 setb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nentered_n1 entered enteredb enteredn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nenteredb_p0 enteredb arm vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nenteredb_p1 enteredb entered vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nenteredb_n0 enteredbn0 arm vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nenteredb_n1 enteredb entered enteredbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* start latches, cleared while en is low
-Nabove_pa above setaboveb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nabove_pb above aboveb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nabove_na above setaboveb abovem vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nabove_nb abovem aboveb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Naboveb_pa aboveb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Naboveb_pb aboveb above vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Naboveb_na aboveb en abovebm vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Naboveb_nb abovebm above vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelow_pa below setbelowb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelow_pb below belowb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelow_na below setbelowb belowm vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelow_nb belowm belowb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelowb_pa belowb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelowb_pb belowb below vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelowb_na belowb en belowbm vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nbelowb_nb belowbm below vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* landing, the hold source alone for about 40 ns after the start slew ends, so the start's
+* overshoot of one loop delay returns into the band before the trickle takes over
+Rland entered land {600k*rscale}
+Cland land vss {100f*cscale}
+Nlandclear land enteredb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; empties the timer while the latch is clear
+Nlandedb_p landedb land vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlandedb_n landedb land vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nstarted_p started landedb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nstarted_n started landedb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlanding_p0 landingp0 enteredb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; after the start slew, before the timer trips
+Nlanding_p1 landing started landingp0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlanding_n0 landing enteredb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlanding_n1 landing started vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* start mode
-Nrun_pa running above vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; low once both decisions were seen
-Nrun_pb running below vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nrun_na running above runm vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nrun_nb runm below vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfastb_pa fastb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfastb_pb fastb holdb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfastb_pc fastb running vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfastb_na fastb en fastm1 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfastb_nb fastm1 holdb fastm2 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfastb_nc fastm2 running vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfup_pa fastup fastb fastupa vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of fastb and decbottom
-Nfup_pb fastupa decbottom vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfup_na fastup fastb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfup_nb fastup decbottom vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfupb_p fastupb fastup vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfupb_n fastupb fastup vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfdown_pa fastdown fastb fastdowna vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; nor of fastb and topb
-Nfdown_pb fastdowna topb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfdown_na fastdown fastb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfdown_nb fastdown topb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfdownb_p fastdownb fastdown vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nfdownb_n fastdownb fastdown vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* steering
+Nfastb_p0 fastb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; start slew while armed, enabled and not yet in the band
+Nfastb_p1 fastb arm vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastb_p2 fastb holdb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastb_p3 fastb enteredb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastb_n0 fastbn0 en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastb_n1 fastbn1 arm fastbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastb_n2 fastbn2 holdb fastbn1 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastb_n3 fastb enteredb fastbn2 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastup_p0 fastupp0 fastb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastup_p1 fastup lowb fastupp0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastup_n0 fastup fastb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastup_n1 fastup lowb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastupb_p fastupb fastup vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastupb_n fastupb fastup vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastdown_p0 fastdownp0 fastb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastdown_p1 fastdown highb fastdownp0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastdown_n0 fastdown fastb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastdown_n1 fastdown highb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastdownb_p fastdownb fastdown vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfastdownb_n fastdownb fastdown vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nupb_p0 upb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nupb_p1 upb low vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nupb_p2 upb landing vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nupb_n0 upbn0 ready vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nupb_n1 upbn1 low upbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nupb_n2 upb landing upbn1 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nup_p up upb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nup_n up upb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndownb_p0 downb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndownb_p1 downb high vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndownb_p2 downb landing vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndownb_n0 downbn0 ready vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndownb_n1 downbn1 high downbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndownb_n2 downb landing downbn1 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndown_p down downb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndown_n down downb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleupb_p0 trickleupb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleupb_p1 trickleupb low vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleupb_n0 trickleupbn0 ready vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleupb_n1 trickleupb low trickleupbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleup_p trickleup trickleupb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleup_n trickleup trickleupb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledownb_p0 trickledownb ready vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledownb_p1 trickledownb high vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledownb_n0 trickledownbn0 ready vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledownb_n1 trickledownb high trickledownbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledown_p trickledown trickledownb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledown_n trickledown trickledownb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+
+* The hold switch opens whenever no source pumps, because at ss and 125 C the off sources leak
+* about 45 nA onto vtail (1 mV/us on the hold capacitor).
+Nidle_p0 idlep0 trickleup vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidle_p1 idlep1 trickledown idlep0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidle_p2 idlep2 fastup idlep1 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidle_p3 idle fastdown idlep2 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidle_n0 idle trickleup vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidle_n1 idle trickledown vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidle_n2 idle fastup vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidle_n3 idle fastdown vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidleb_p idleb idle vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nidleb_n idleb idle vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * local references
 Ncopyn referencep vbn vss vss nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; 5 uA copy of the vbn diode
@@ -111,21 +143,26 @@ Nreferencen referencen referencen vss vss nmos_lvt nfin=16 l=80n asej=1.469e-14 
 * source gates switched between the bias and the rail
 Nupon gateup upb referencep vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nupoff gateup up vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleupon gatetrickleup trickleupb referencep vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickleupoff gatetrickleup trickleup vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nfupon gatefastup fastupb vbp vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; two fins drive the wide start source's gate
 Nfupoff gatefastup fastup vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Ndownon gatedown down referencen vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ndownoff gatedown downb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledownon gatetrickledown trickledown referencen vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntrickledownoff gatetrickledown trickledownb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nfdownon gatefastdown fastdown vbn vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nfdownoff gatefastdown fastdownb vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 
 * sources
-* The hold source and sink fins set S = 10 uA / 40 pF = 0.25 mV/ns at tt. Halve S with 16 fins each
-* and double it with 64 fins each, with the start sources changed to nine times the hold current.
-* The chatter spur grows with S times the square of the loop's delay, so S is kept this low.
-Nsource pumped gateup vdd vdd pmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, twice the local reference
-Nsink pumped gatedown vss vss nmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; hold slew, twice the local reference
-Nfastsource pumped gatefastup vdd vdd pmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 90 uA, with the hold source ten times the hold current
-Nfastsink pumped gatefastdown vss vss nmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 90 uA, with the hold sink ten times the hold current
+* One correction in lock runs the trickle for about one loop delay (2.5 ns at tt), 0.12 mV of vtail
+* or about 1 MHz of the ring at 8.6 GHz/V, so the trickle is a quarter of the landing current.
+Nsource pumped gateup vdd vdd pmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; landing slew 0.25 mV/ns, twice the local reference
+Nsink pumped gatedown vss vss nmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; landing slew, twice the local reference
+Ntricklesource pumped gatetrickleup vdd vdd pmos_lvt nfin=6 l=80n asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07 ; trickle 1.9 uA, 0.05 mV/ns on 40 pF
+Ntricklesink pumped gatetrickledown vss vss nmos_lvt nfin=6 l=80n asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07 ; trickle, as the source
+Nfastsource pumped gatefastup vdd vdd pmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 90 uA, the start slew about ten times the landing slew
+Nfastsink pumped gatefastdown vss vss nmos_lvt nfin=18 l=40n asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07 ; 90 uA, as the start source
 
 * guarded hold switch
 Nhold_n vtail idleb pumped vss nmos_sram nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07 ; sram threshold, 24 fins pass 200 uA of start current
@@ -144,54 +181,70 @@ Nguard_p guard idleb pumped vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e
 Chold vtail vss {40p*cscale}
 
 Cw_topb topb vss {cwire}
-Cw_inband inband vss {cwire}
-Cw_inbanda inbanda vss {cwire}
-Cw_idleb idleb vss {cwire}
-Cw_idleba idleba vss {cwire}
-Cw_idle idle vss {cwire}
 Cw_bottomb bottomb vss {cwire}
 Cw_holdb holdb vss {cwire}
 Cw_enb enb vss {cwire}
-Cw_up up vss {cwire}
-Cw_upa upa vss {cwire}
-Cw_upb upb vss {cwire}
-Cw_down down vss {cwire}
-Cw_downa downa vss {cwire}
-Cw_downb downb vss {cwire}
+Cw_lowp0 lowp0 vss {cwire}
+Cw_low low vss {cwire}
+Cw_lowb lowb vss {cwire}
+Cw_highp0 highp0 vss {cwire}
+Cw_high high vss {cwire}
+Cw_highb highb vss {cwire}
 Cw_ramp ramp vss {cwire}
 Cw_readyb readyb vss {cwire}
+Cw_readyp0 readyp0 vss {cwire}
 Cw_ready ready vss {cwire}
-Cw_readya readya vss {cwire}
-Cw_setaboveb setaboveb vss {cwire}
-Cw_seta seta vss {cwire}
-Cw_setbelowb setbelowb vss {cwire}
 Cw_setb setb vss {cwire}
-Cw_above above vss {cwire}
-Cw_abovem abovem vss {cwire}
-Cw_aboveb aboveb vss {cwire}
-Cw_abovebm abovebm vss {cwire}
-Cw_below below vss {cwire}
-Cw_belowm belowm vss {cwire}
-Cw_belowb belowb vss {cwire}
-Cw_belowbm belowbm vss {cwire}
-Cw_running running vss {cwire}
-Cw_runm runm vss {cwire}
+Cw_setbn0 setbn0 vss {cwire}
+Cw_setbn1 setbn1 vss {cwire}
+Cw_setbn2 setbn2 vss {cwire}
+Cw_entered entered vss {cwire}
+Cw_enteredb enteredb vss {cwire}
+Cw_enteredn0 enteredn0 vss {cwire}
+Cw_enteredbn0 enteredbn0 vss {cwire}
+Cw_land land vss {cwire}
+Cw_landedb landedb vss {cwire}
+Cw_started started vss {cwire}
+Cw_landingp0 landingp0 vss {cwire}
+Cw_landing landing vss {cwire}
 Cw_fastb fastb vss {cwire}
-Cw_fastm1 fastm1 vss {cwire}
-Cw_fastm2 fastm2 vss {cwire}
+Cw_fastbn0 fastbn0 vss {cwire}
+Cw_fastbn1 fastbn1 vss {cwire}
+Cw_fastbn2 fastbn2 vss {cwire}
+Cw_fastupp0 fastupp0 vss {cwire}
 Cw_fastup fastup vss {cwire}
-Cw_fastupa fastupa vss {cwire}
 Cw_fastupb fastupb vss {cwire}
+Cw_fastdownp0 fastdownp0 vss {cwire}
 Cw_fastdown fastdown vss {cwire}
-Cw_fastdowna fastdowna vss {cwire}
 Cw_fastdownb fastdownb vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_upbn0 upbn0 vss {cwire}
+Cw_upbn1 upbn1 vss {cwire}
+Cw_up up vss {cwire}
+Cw_downb downb vss {cwire}
+Cw_downbn0 downbn0 vss {cwire}
+Cw_downbn1 downbn1 vss {cwire}
+Cw_down down vss {cwire}
+Cw_trickleupb trickleupb vss {cwire}
+Cw_trickleupbn0 trickleupbn0 vss {cwire}
+Cw_trickleup trickleup vss {cwire}
+Cw_trickledownb trickledownb vss {cwire}
+Cw_trickledownbn0 trickledownbn0 vss {cwire}
+Cw_trickledown trickledown vss {cwire}
+Cw_idlep0 idlep0 vss {cwire}
+Cw_idlep1 idlep1 vss {cwire}
+Cw_idlep2 idlep2 vss {cwire}
+Cw_idle idle vss {cwire}
+Cw_idleb idleb vss {cwire}
 Cw_gateup gateup vss {cwire}
+Cw_referencep referencep vss {cwire}
+Cw_gatetrickleup gatetrickleup vss {cwire}
 Cw_gatefastup gatefastup vss {cwire}
 Cw_gatedown gatedown vss {cwire}
+Cw_referencen referencen vss {cwire}
+Cw_gatetrickledown gatetrickledown vss {cwire}
 Cw_gatefastdown gatefastdown vss {cwire}
 Cw_pumped pumped vss {cwire}
-Cw_referencep referencep vss {cwire}
-Cw_referencen referencen vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_mirror mirror vss {cwire}
 Cw_guard guard vss {cwire}

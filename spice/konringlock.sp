@@ -1,11 +1,11 @@
 .subckt konringlock ref ph0 ph1 ph2 ph3 ph4 ph5 fb skew hi lo vctrl
 + b0 b1 b2 b3 c0 c1 c2 c3 c4 r0 r1 r2 r3 r4 a0 a1 a2
-+ bias_en osc_en div_en pump_en preset hold vdd vss
++ bias_en osc_en arm div_en pump_en preset hold vdd vss
 * bias
 Xbias bias_en vbn vbp vdd vss bias
 
 * oscillator and phase buffers
-Xvco vctrl b0 b1 b2 b3 a0 a1 a2 osc_en hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd vss vco
+Xvco vctrl b0 b1 b2 b3 a0 a1 a2 osc_en arm hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd vss vco
 Xbuffer0 o0 o3 ph0 osc_en vbn vdd vss cml2cmos
 Xbuffer1 o1 o4 ph1 osc_en vbn vdd vss cml2cmos
 Xbuffer2 o2 o5 ph2 osc_en vbn vdd vss cml2cmos

@@ -232,7 +232,7 @@ def test_uic_settings_start_as_after_power_up():
     text, _ = vco.settings(FakeContext(), "start", 3, 0.0, 50.0, 4.0, settle_every_ns=10.0, uic=True)
     assert ".tran 0.2p 50.0n 0.0n 4p uic\n" in text
     # both sides of each latch, the lift gates and the bias voltages are given
-    assert "v(xvco.xpump.aboveb)=" in text and "v(xvco.lift)=" in text and "v(vbn)=" in text
+    assert "v(xvco.xpump.enteredb)=" in text and "v(xvco.lift)=" in text and "v(vbn)=" in text
 
 
 def test_unsettled_counts_drifting_levels():
@@ -276,11 +276,11 @@ def test_ring_initial_conditions_sit_at_the_dividers():
 def test_pump_starts_latched_near_lock_and_cleared_from_a_rail():
     near = dict(word[2:].split(")=") for word in oscillator.ring_initial(0.7, "xvco"))
     rail = dict(word[2:].split(")=") for word in oscillator.ring_initial(0.7, "xvco", started=False))
-    for node in ("ramp", "above", "below"):
+    for node in ("ramp", "entered", "land"):
         assert float(near[f"xvco.xpump.{node}"]) == pytest.approx(0.7)
         assert float(rail[f"xvco.xpump.{node}"]) == 0.0
-    for node in ("readyb", "aboveb", "belowb"):
+    for node in ("readyb", "enteredb", "landedb"):
         assert float(near[f"xvco.xpump.{node}"]) == 0.0
         assert float(rail[f"xvco.xpump.{node}"]) == pytest.approx(0.7)
     held = dict(word[2:].split(")=") for word in oscillator.ring_initial(0.7, "xvco", uic=False))
-    assert "xvco.xpump.aboveb" not in held and float(held["xvco.xpump.above"]) == pytest.approx(0.7)
+    assert "xvco.xpump.enteredb" not in held and float(held["xvco.xpump.entered"]) == pytest.approx(0.7)
