@@ -541,3 +541,91 @@ def spacing_error_rms(spacings, ideal):
         raise ValueError("no spacings given")
     _finite(flat + [ideal], "spacings")
     return math.sqrt(sum((value - ideal) ** 2 for value in flat) / len(flat))
+
+
+def bin_means(times, values, start, stop, width):
+    """Centres and trapezoid means of values over consecutive bins of width from start to stop."""
+    _check_waveform(times, values)
+    _finite([start, stop, width], "window")
+    if width <= 0 or not stop > start:
+        raise ValueError(f"bins of {width!r} between {start!r} and {stop!r} are empty")
+    if start < times[0] or stop > times[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} lies outside the waveform ({times[0]!r} to {times[-1]!r})")
+    count = int((stop - start) / width + 1e-9)
+    centres, means = [], []
+    index = bisect.bisect_right(times, start)
+    for number in range(count):
+        begin = start + number * width
+        end = begin + width
+        previous_time, previous_value = begin, _interpolate(times, values, begin)
+        area = 0.0
+        while index < len(times) and times[index] < end:
+            if times[index] > begin:
+                area += (times[index] - previous_time) * (values[index] + previous_value) / 2
+                previous_time, previous_value = times[index], values[index]
+            index += 1
+        last = _interpolate(times, values, end)
+        area += (end - previous_time) * (last + previous_value) / 2
+        centres.append(begin + width / 2)
+        means.append(area / width)
+    return centres, means
+
+
+def correction_step(times, values, start, stop, span, width=0.2e-9):
+    """Signed largest change of values within span between start and stop, their drift taken out.
+
+    The drift is the median slope between adjacent bins, so steps that take up less than half the
+    window leave it alone. Returns (step, drift slope).
+    """
+    centres, means = bin_means(times, values, start, stop, width)
+    if len(centres) < 3:
+        raise ValueError(f"fewer than 3 bins of {width!r} between {start!r} and {stop!r}")
+    slopes = sorted((b - a) / width for a, b in zip(means, means[1:]))
+    middle = len(slopes) // 2
+    drift = slopes[middle] if len(slopes) % 2 else (slopes[middle - 1] + slopes[middle]) / 2
+    level = [mean - drift * (centre - centres[0]) for centre, mean in zip(centres, means)]
+    reach = max(1, int(span / width + 1e-9))
+    step = 0.0
+    for first in range(len(level)):
+        for second in range(first + 1, min(first + reach + 1, len(level))):
+            change = level[second] - level[first]
+            if abs(change) > abs(step):
+                step = change
+    return step, drift
+
+
+def handover(times, values, flag, threshold, final, tolerance, stop):
+    """Remainder of values from final when flag first rises through threshold, and the time from there
+    until values stay within tolerance of final up to stop."""
+    _check_waveform(times, values, flag)
+    _finite([threshold, final, tolerance, stop], "settings")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance {tolerance!r} is not positive")
+    edges = crossings(times, flag, threshold, "rise")
+    if not edges or edges[0] >= stop:
+        raise ValueError("the flag never rises before the end of the window")
+    moment = edges[0]
+    remainder = _interpolate(times, values, moment) - final
+    settled = moment
+    first = bisect.bisect_right(times, moment)
+    last = bisect.bisect_right(times, stop)
+    for index in range(first, last):
+        if abs(values[index] - final) > tolerance:
+            settled = times[min(index + 1, last - 1)]
+    if abs(values[last - 1] - final) > tolerance:
+        raise ValueError(f"values end {values[last - 1] - final:.4g} from the final level, outside {tolerance:.4g}")
+    return moment, remainder, settled - moment
+
+
+def largest_departure(times, values, start, stop):
+    """Signed largest departure of values from their value at start, between start and stop."""
+    _check_waveform(times, values)
+    _finite([start, stop], "window")
+    if not stop > start or start < times[0] or stop > times[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} is empty or outside the waveform")
+    level = _interpolate(times, values, start)
+    departure = 0.0
+    for index in range(bisect.bisect_right(times, start), bisect.bisect_right(times, stop)):
+        if abs(values[index] - level) > abs(departure):
+            departure = values[index] - level
+    return departure

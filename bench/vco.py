@@ -1,6 +1,7 @@
 """vco bench: every band at five vctrl points with the amplitude loop running, band 0 started from vtail at vdd
 and the band nearest 5 GHz from vtail at 0, the headroom with vtail at vdd, the tail's pull and the loop's
 chatter, all through bench/vco.sp."""
+import bisect
 import concurrent.futures
 import os
 import re
@@ -62,6 +63,27 @@ PULL_V = 0.010
 # lift gates once it oscillates
 PULL_NS = 16.0
 
+# start hand-over: vtail counts as settled within this of its level at the end of the start
+HANDOVER_TOLERANCE_V = 0.25e-3
+
+# correction and standby cases after the chatter window (ns)
+# The start's landing leaves vtail just inside the band's top edge, so a rising drift reaches it.
+# The fast drift covers about 1 mV, more than the landing leaves, and the corrections are read
+# under the slow drift alone, a tenth of the trickle, which lengthens a correction by about a tenth.
+FAST_DRIFT_NS = 40.0
+SLOW_DRIFT_NS = 50.0
+FAST_DRIFT_V_PER_NS = 0.025e-3
+SLOW_DRIFT_V_PER_NS = 0.005e-3
+CORRECTION_GUARD_NS = 5.0
+CORRECTION_SPAN_NS = 10.0
+CORRECTION_FLOOR_V = 0.01e-3
+SETTLED_WINDOW_NS = 4.0
+QUIET_NS = SETTLED_WINDOW_NS
+SLEEP_NS = 100.0
+WAKE_READ_NS = 50.0
+WAKE_NS = WAKE_READ_NS + SETTLED_WINDOW_NS / 2 + 1.0
+HELD_S = 100e-6
+
 # chatter
 CHATTER_WINDOW_NS = 200.0
 DRIFT_V_PER_S = DRIFT_V_PER_NS * 1e9
@@ -73,15 +95,19 @@ TIMEOUT_S = 3600
 OPERATING_POINTS = ("", ".option noopiter gminsteps=50", ".option rshunt=1e10", ".option gminsteps=100 itl1=300")
 LOST_OPERATING_POINT = "operating point could not be simulated"
 
-# a transient that stops at an edge is run once more at a fifth of its step
+# a transient that stops at an edge is run again at four fifths of its step, then at a fifth
 # The start from vdd at ff stopped 3 ns in at every method and order tried, and ran through at 1 ps.
+# At ff the 5 ps runs from an operating point found through the shunt stop within 60 ps and run
+# through at 4 ps, which costs a fifth of the 1 ps retry.
 STOPPED = "timestep too small"
-FINE_SHARE = 0.2
+FINE_SHARES = (0.8, 0.2)
 
 
 class Context:
-    def __init__(self, folder, header, netlist, kit, vdd, bias):
+    def __init__(self, folder, header, netlist, kit, vdd, bias, cscale):
         self.folder = folder
+        self.cscale = cscale
+        self.first_method = 0
         self.header = header
         self.netlist = netlist
         self.kit = kit
@@ -105,7 +131,7 @@ def staircase(levels, first_ns, level_ns):
 
 def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
              level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0, method=0,
-             uic=False):
+             uic=False, cases=None):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns.
 
     A uic run starts with every node not given at 0 V, as after power-up, and sets vbn, vbp and both
@@ -118,6 +144,7 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
     else:
         words = [word for word in words if not word.startswith("v(xvco.lift)=")]
     initial = "\n".join(oscillator.ic_lines(words))
+    cases = cases or Cases()
     text = f"""* {name}
 .include {context.header}
 .include {context.netlist}
@@ -126,7 +153,9 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 .param band={band} vtail_start={vtail:.5f} release={release_ns}n
 .param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
-.param drift_limit={START_DRIFT_V_PER_NS * 1e9:.6g} settle_limit={stop_ns - hold_after_ns}n hold_after={hold_after_ns}n
+.param drift_limit={START_DRIFT_V_PER_NS * 1e9:.6g} settle_limit={stop_ns - hold_after_ns - cases.span_ns()}n
+.param hold_after={hold_after_ns}n
+{cases.text()}
 vcontrol vctrl 0 {source}
 {initial}
 {OPERATING_POINTS[method]}
@@ -136,6 +165,29 @@ set wavefile=wave.txt
 .endc
 """
     return text, windows
+
+
+class Cases:
+    """The correction and standby cases that follow a settled start, as the deck's parameters.
+
+    Currents are into vtail in amperes and spans in ns; no cases run when enabled is False.
+    """
+
+    def __init__(self, enabled=False, drift_fast=0.0, drift_slow=0.0, droop=0.0):
+        self.enabled = enabled
+        self.drift_fast = drift_fast
+        self.drift_slow = drift_slow
+        self.droop = droop
+        self.spans = (FAST_DRIFT_NS, SLOW_DRIFT_NS, QUIET_NS, SLEEP_NS, WAKE_NS) if enabled else (0.0,) * 5
+
+    def span_ns(self):
+        return sum(self.spans)
+
+    def text(self):
+        fast, slow, quiet, sleep, wake = self.spans
+        return (f".param cases={int(self.enabled)} drift_fast={self.drift_fast:.6g} drift_slow={self.drift_slow:.6g} "
+                f"droop_current={self.droop:.6g}\n"
+                f".param fast_span={fast}n slow_span={slow}n quiet_span={quiet}n sleep_span={sleep}n wake_span={wake}n")
 
 
 def step_for(frequency):
@@ -163,8 +215,9 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
     early = options.get("settle_every_ns", 0.0) > 0
     log_path = os.path.join(workdir, "vco.log")
     wave = os.path.join(workdir, "wave.txt")
-    method = 0
-    refined = False
+    method = context.first_method
+    refined = 0
+    original = step_ps
     while True:
         text, windows = settings(context, name, band, vtail, stop_ns, step_ps, method=method, **options)
         with open(os.path.join(workdir, "run.sp"), "w") as out:
@@ -180,14 +233,14 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
             with open(log_path) as log:
                 failure = log.read()
             lost = LOST_OPERATING_POINT in failure
-            tag = f"method{method}" + ("_fine" if refined else "")
+            tag = f"method{method}" + (f"_fine{refined}" if refined else "")
             if lost and method < len(OPERATING_POINTS) - 1:
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
                 method += 1
-            elif not lost and STOPPED in failure.lower() and not refined:
+            elif not lost and STOPPED in failure.lower() and refined < len(FINE_SHARES):
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
-                step_ps *= FINE_SHARE
-                refined = True
+                step_ps = original * FINE_SHARES[refined]
+                refined += 1
             else:
                 raise
     METHODS.append((name, method))
@@ -195,12 +248,12 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
         REFINED.append(name)
     need(values, "supply", name)
     columns = read_columns(wave, name)
-    if len(columns) != 6:
-        raise BenchError(f"run {name}: {wave} holds {len(columns)} columns, 6 are expected")
+    if len(columns) != 8:
+        raise BenchError(f"run {name}: {wave} holds {len(columns)} columns, 8 are expected")
     with open(log_path) as log:
         found = ANALYSIS.findall(log.read())
     COSTS.append((name, step_ps, columns[0][-1] * 1e9, len(columns[0]), float(found[-1]) if found else float("nan")))
-    return columns, windows
+    return columns, windows, values
 
 
 def point(name, columns, begin_ns, end_ns):
@@ -222,7 +275,7 @@ def band_run(context, band, vtail, frequency):
     level = SETTLE_NS + MEASURE_NS
     stop = first + level * (len(POINTS) - 1)
     name = f"band{band}"
-    columns, windows = spice(context, name, band, vtail, stop, step_for(frequency), levels=POINTS, first_ns=first,
+    columns, windows, _ = spice(context, name, band, vtail, stop, step_for(frequency), levels=POINTS, first_ns=first,
                              level_ns=level)
     return [point(name, columns, end - MEASURE_NS, end) for _, end in windows]
 
@@ -232,26 +285,35 @@ def unsettled(results, limit=DRIFT_V):
     return sum(abs(result[3]) > limit for result in results)
 
 
-def start_run(context, band, vtail, label, frequency, chatter=False, uic=False):
+def start_run(context, band, vtail, label, frequency, chatter=False, uic=False, cases=None):
     """Start from a preset vtail with the loop running, ended once the amplitude has settled.
 
     With uic the run starts as after power-up rather than from an operating point.
 
     With chatter the run goes on for CHATTER_WINDOW_NS once settled and its vtail ripple is read there,
-    so the start serves as the chatter run's settling time.
+    so the start serves as the chatter run's settling time. With cases the correction and standby cases
+    follow the chatter window in the same run.
     """
     name = f"start_band{band}_{label}"
     after = CHATTER_WINDOW_NS if chatter else 0.0
-    columns, _ = spice(context, name, band, vtail, START_LIMIT_NS + after, step_for(frequency),
-                       settle_every_ns=START_CHECK_NS, settle_span_ns=START_SPAN_NS, hold_after_ns=after, uic=uic)
+    cases = cases or Cases()
+    columns, _, values = spice(context, name, band, vtail, START_LIMIT_NS + after + cases.span_ns(),
+                               step_for(frequency), settle_every_ns=START_CHECK_NS, settle_span_ns=START_SPAN_NS,
+                               hold_after_ns=after, uic=uic, cases=cases)
+    everything = columns
+    end = columns[0][-1]
+    if cases.enabled and "cases_begin" in values:
+        end = values["cases_begin"]
+        count = bisect.bisect_right(columns[0], end)
+        columns = [column[:count] for column in columns]
     times, plus, minus = columns[0], columns[1], columns[3]
-    end = times[-1]
     try:
         settled = measure.amplitude_settle_time(times, plus, minus, TARGET, TOLERANCE, START_WINDOW_NS * 1e-9)
     except ValueError:
         settled = None
     frequency, amplitude, final, _ = point(name, columns, end * 1e9 - 10, end * 1e9 + 1)
     result = {"settled": settled, "end": end, "amplitude": amplitude, "vtail": final, "frequency": frequency}
+    result["handover"] = start_handover(name, columns, final, context.vdd, settled)
     if chatter:
         begin = end - CHATTER_WINDOW_NS * 1e-9
         if settled is None or begin < settled:
@@ -262,12 +324,70 @@ def start_run(context, band, vtail, label, frequency, chatter=False, uic=False):
                 result["chatter"] = measure.chatter(times, columns[5], begin, end, DRIFT_V_PER_S)
             except ValueError as error:
                 result["chatter"] = f"run {name}: {error}"
+    if cases.enabled:
+        if settled is None:
+            result["cases"] = f"run {name}: the start has not settled, so no correction or standby case ran"
+        else:
+            result["cases"] = read_cases(name, everything, values, cases)
     return result
+
+
+def start_handover(name, columns, final, vdd, settled):
+    """(remainder in V, settling in s) of the start mode's hand-over, or a message naming the failure."""
+    if settled is None:
+        return f"run {name}: the start has not settled, so its hand-over has no settled level"
+    times, vtail, started = columns[0], columns[5], columns[7]
+    try:
+        _, remainder, settling = measure.handover(times, vtail, started, vdd / 2, final, HANDOVER_TOLERANCE_V,
+                                                  times[-1])
+    except ValueError as error:
+        return f"run {name}: hand-over: {error}"
+    return remainder, settling
+
+
+def read_cases(name, columns, values, cases):
+    """Correction step, vtail's departure after wake and the frequency error 50 ns after wake."""
+    times, plus, minus, vtail = columns[0], columns[1], columns[3], columns[5]
+    missing = [key for key in ("cases_begin", "sleep_begin", "wake_begin") if key not in values]
+    if missing:
+        return f"run {name}: the deck printed no {', '.join(missing)}, so the cases did not run"
+    wake = values["wake_begin"]
+    if times[-1] < wake + (WAKE_NS - 0.5) * 1e-9:
+        return f"run {name}: the run ends at {times[-1] * 1e9:.1f} ns, before the wake case is over"
+    found = {}
+    fast_end = values["cases_begin"] + FAST_DRIFT_NS * 1e-9
+    slow_end = fast_end + SLOW_DRIFT_NS * 1e-9
+    try:
+        step, drift = measure.correction_step(times, vtail, fast_end + CORRECTION_GUARD_NS * 1e-9, slow_end,
+                                              CORRECTION_SPAN_NS * 1e-9)
+    except ValueError as error:
+        found["correction"] = f"run {name}: correction: {error}"
+    else:
+        # a correction opposes the drift, and one smaller than the floor is taken as none
+        if abs(step) < CORRECTION_FLOOR_V or step * cases.drift_slow > 0:
+            found["correction"] = (f"run {name}: no correction against the drift in the slow window "
+                                   f"(largest step {step * 1e3:+.4f} mV, drift {drift * 1e-6:+.5f} mV/ns)")
+        else:
+            found["correction"] = (step, drift)
+    sleep = values["sleep_begin"]
+    try:
+        before, _ = measure.oscillation(times, plus, minus, sleep - SETTLED_WINDOW_NS * 1e-9, sleep, SILENT_V)
+        after, _ = measure.oscillation(times, plus, minus, wake + (WAKE_READ_NS - SETTLED_WINDOW_NS / 2) * 1e-9,
+                                       wake + (WAKE_READ_NS + SETTLED_WINDOW_NS / 2) * 1e-9, SILENT_V)
+        departure = measure.largest_departure(times, vtail, wake, wake + WAKE_READ_NS * 1e-9)
+    except ValueError as error:
+        found["wake"] = f"run {name}: wake: {error}"
+    else:
+        if before is None or after is None:
+            found["wake"] = f"run {name}: the ring is silent {'before sleep' if before is None else 'after wake'}"
+        else:
+            found["wake"] = (departure, after - before)
+    return found
 
 
 def held_run(context, name, band, vctrl, vtail, stop_ns, frequency):
     """vtail held at its preset for the whole run, measured over the last MEASURE_NS."""
-    columns, _ = spice(context, name, band, vtail, stop_ns, step_for(frequency), levels=(vctrl,),
+    columns, _, _ = spice(context, name, band, vtail, stop_ns, step_for(frequency), levels=(vctrl,),
                        release_ns=stop_ns + 1)
     return point(name, columns, stop_ns - MEASURE_NS, stop_ns)
 
@@ -282,7 +402,7 @@ def setup():
     vdd = corner_value("vdd")
     kit = kit_cells(folder, oscillator.KIT_CELLS)
     bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=step_for(PROBE_GHZ * 1e9))
-    return started, Context(folder, header, netlist, kit, vdd, bias)
+    return started, Context(folder, header, netlist, kit, vdd, bias, corner_value("cscale"))
 
 
 def nearest_point(bands, frequency):
@@ -317,6 +437,50 @@ def silent_probe(name, result):
     return result[0]
 
 
+def report_handover(starts):
+    """Remainder at the start mode's hand-over and the settling after it, each start and the worst."""
+    remainders, settlings = [], []
+    for label, result in starts.items():
+        found = result["handover"]
+        if isinstance(found, str):
+            print(f"vco bench: {found}", file=sys.stderr)
+            report(f"start_{label}_handover", 0)
+            continue
+        report(f"start_{label}_handover", 1)
+        report(f"start_{label}_remainder_mv", found[0] * 1e3)
+        report(f"start_{label}_settle_ns", found[1] * 1e9)
+        remainders.append(abs(found[0]))
+        settlings.append(found[1])
+    if len(remainders) == len(starts):
+        report("start_remainder_mv", measure.worst(remainders, "max") * 1e3)
+        report("start_settle_ns", measure.worst(settlings, "max") * 1e9)
+
+
+def report_cases(found, kvtail):
+    """Correction and wake figures, or their flags with the failure named."""
+    if isinstance(found, str):
+        found = {"correction": found, "wake": found}
+    correction = found["correction"]
+    if isinstance(correction, str):
+        print(f"vco bench: {correction}", file=sys.stderr)
+        report("correction_found", 0)
+    else:
+        step, drift = correction
+        report("correction_found", 1)
+        report("correction_mv", abs(step) * 1e3)
+        report("correction_mhz", abs(step * kvtail) / 1e6)
+        report("correction_drift_mv_per_ns", drift * 1e-6)
+    wake = found["wake"]
+    if isinstance(wake, str):
+        print(f"vco bench: {wake}", file=sys.stderr)
+        report("wake_read", 0)
+    else:
+        departure, error = wake
+        report("wake_read", 1)
+        report("wake_vtail_mv", abs(departure) * 1e3)
+        report("wake_error_mhz", error / 1e6)
+
+
 def main():
     started, context = setup()
     vdd = context.vdd
@@ -329,6 +493,11 @@ def main():
         pump_job = pool.submit(amp_pump.figures, context.folder, context.header, context.netlist, vdd,
                                corner_value("cscale"))
         headroom = collect(headroom_jobs)
+
+        # Every later run starts at the first operating point method that both end bands needed,
+        # because at ff the first two fail on every run and cost about 17 s each time.
+        methods = dict(METHODS)
+        context.first_method = min(methods[f"headroom_band{band}"] for band in (0, BANDS - 1))
         at_vdd = period_line(*[(band, silent_probe(f"headroom_band{band}", headroom[band])) for band in headroom])
 
         # the starts need a figure only once, and the end bands' starts ended together in every corner
@@ -349,9 +518,14 @@ def main():
 
         # the start from vtail at 0 runs in the band nearest 5 GHz at vmid and goes on into the chatter read;
         # it starts by uic, as after power-up, because its operating point failed at ff
+        # the correction and standby cases follow its chatter window, with the held droop from the pump alone
         guess = min(range(BANDS), key=lambda band: abs(expected[VMID][band] - 5e9))
+        pump = collect({"pump": pump_job})["pump"]
+        hold = amp_pump.CHOLD * context.cscale
+        cases = Cases(True, FAST_DRIFT_V_PER_NS * 1e9 * hold, SLOW_DRIFT_V_PER_NS * 1e9 * hold,
+                      -pump["vtail_droop_mv"] * 1e-3 * hold / (SLEEP_NS * 1e-9))
         from_zero_job = pool.submit(start_run, context, guess, 0.0, "zero", expected[VMID][guess], chatter=True,
-                                    uic=True)
+                                    uic=True, cases=cases)
         band_jobs = {band: pool.submit(band_run, context, band, preset, expected[top][band]) for band in range(BANDS)}
         bands = collect(band_jobs)
         headroom = collect(headroom_jobs)
@@ -372,7 +546,6 @@ def main():
         pulls = collect(pull_jobs)
         from_zero = collect({"zero": from_zero_job})["zero"]
         ripple = from_zero["chatter"]
-        pump = collect({"pump": pump_job})["pump"]
     write_costs(context.folder)
 
     # tuning table and band figures
@@ -459,6 +632,8 @@ def main():
             # no tone above three bins: the whole ripple placed at the lowest accepted frequency bounds the spur
             spur = measure.fm_spur_dbc(kvtail, max(ripple.ripple_pp, 1e-9) / 2, ripple.lowest)
         report("chatter_spur_dbc", spur)
+    report_handover(starts)
+    report_cases(from_zero["cases"], kvtail)
     for name, value in pump.items():
         report(name, value)
     report("centre_band", centre)
@@ -468,6 +643,7 @@ def main():
     report("unsettled_points", drifting)
     report("points_over_drift_limit", over_limit)
     report("operating_point_retries", sum(method > 0 for _, method in METHODS))
+    report("first_operating_point_method", context.first_method)
     report("fine_step_retries", len(REFINED))
     report("cpu_s", cpu_seconds(started))
 

@@ -9,7 +9,9 @@
 .param bit3 = {floor(band / 8) - 2 * floor(band / 16)}
 
 * supplies and codes
+* The bias cell has its own enable, so the oscillator's en can fall for a standby while the bias stays up.
 vsupply vdd 0 {vdd}
+vbias bias_en 0 {vdd}
 venable en 0 {vdd}
 varm arm 0 {vdd}
 vband0 b0 0 {vdd * bit0}
@@ -21,9 +23,14 @@ vamp1 a1 0 0
 vamp2 a2 0 {vdd}
 
 * vtail is held at its preset until release, so the bias settles first
-vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
+* vsleep asserts hold again for a standby, set by the control section as en is
+vhold holdrelease 0 pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
+vsleep hold holdrelease 0
 
-Xbias en vbn vbp vdd 0 bias
+* bench current onto vtail for the correction and standby cases, set by the control section
+ibench 0 vtail 0
+
+Xbias bias_en vbn vbp vdd 0 bias
 Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en arm hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 vco
 
 * phase buffers with their lane loads
@@ -54,7 +61,7 @@ Cwire5 ph5 0 5f
 .nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
 .ic v(vtail)={vtail_start}
 
-.save v(o0) v(o3) v(vtail) i(vsupply)
+.save v(o0) v(o3) v(vtail) v(xvco.xpump.started) i(vsupply)
 * run.sp holds the .tran line, with uic for a start as after power-up
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
@@ -68,6 +75,16 @@ Cwire5 ph5 0 5f
 .csparam drift_limit = {drift_limit}
 .csparam settle_limit = {settle_limit}
 .csparam hold_after = {hold_after}
+.csparam cases = {cases}
+.csparam drift_fast = {drift_fast}
+.csparam drift_slow = {drift_slow}
+.csparam fast_span = {fast_span}
+.csparam slow_span = {slow_span}
+.csparam quiet_span = {quiet_span}
+.csparam sleep_span = {sleep_span}
+.csparam wake_span = {wake_span}
+.csparam droop_current = {droop_current}
+.csparam supply = {vdd}
 
 .control
 if settle_every > 0
@@ -110,8 +127,50 @@ if settle_every > 0
     let reached = time[length(time) - 1]
   end
   if settled > 0
+    let later = check
     if hold_after > 0
       let later = check + hold_after
+      delete all
+      stop when time > $&later
+      resume
+    end
+    * The correction and standby cases follow the chatter window of a settled start. A bench current
+    * drifts vtail to the band's edge, first fast to reach it and then slowly, so the corrections read
+    * in the slow part are close to the pump's own, and the ring then sleeps with hold asserted and a
+    * current that moves vtail by the held droop.
+    if cases > 0
+      let cases_begin = later
+      print cases_begin
+      alter ibench dc = $&drift_fast
+      let later = later + fast_span
+      delete all
+      stop when time > $&later
+      resume
+      alter ibench dc = $&drift_slow
+      let later = later + slow_span
+      delete all
+      stop when time > $&later
+      resume
+      alter ibench dc = 0
+      let later = later + quiet_span
+      delete all
+      stop when time > $&later
+      resume
+      let sleep_begin = later
+      print sleep_begin
+      alter ibench dc = $&droop_current
+      alter venable dc = 0
+      alter vsleep dc = $&supply
+      let later = later + sleep_span
+      delete all
+      stop when time > $&later
+      resume
+      let wake_begin = later
+      print wake_begin
+      alter ibench dc = 0
+      alter venable dc = $&supply
+      alter vsleep dc = 0
+      let later = later + wake_span
       delete all
       stop when time > $&later
       resume
@@ -120,7 +179,7 @@ if settle_every > 0
 else
   run
 end
-wrdata $wavefile v(o0) v(o3) v(vtail)
+wrdata $wavefile v(o0) v(o3) v(vtail) v(xvco.xpump.started)
 meas tran supply avg i(vsupply)
 rusage
 .endc

@@ -119,3 +119,77 @@ def test_a_garbled_held_leakage_fails():
     values["heldhigh_2"] = math.nan
     with pytest.raises(BenchError):
         amp_pump.droop_mv(values, VDD, 1.0, "test")
+
+
+# landing and wake
+
+def landing_values(rise_v, fall_v):
+    first, last = amp_pump.LANDING_READ_NS
+    return {"landlow_begin": 0.40, "landlow_end": 0.40 + rise_v,
+            "landhigh_begin": 0.50, "landhigh_end": 0.50 - fall_v}
+
+
+def test_landing_slew_from_a_known_move():
+    # 2.5 mV over the 10 ns read window
+    values = landing_values(2.5e-3, 5e-3)
+    assert amp_pump.landing_slew(values, "low", "test") == pytest.approx(0.25)
+    assert amp_pump.landing_slew(values, "high", "test") == pytest.approx(0.5)
+
+
+def test_a_still_landing_fails():
+    with pytest.raises(BenchError):
+        amp_pump.landing_slew(landing_values(0.0, 1e-3), "low", "test")
+
+
+def test_a_missing_landing_measure_fails():
+    values = landing_values(2.5e-3, 2.5e-3)
+    del values["landhigh_end"]
+    with pytest.raises(BenchError):
+        amp_pump.landing_slew(values, "high", "test")
+
+
+def timer_values(landing_ns, entered_ns=None):
+    entered = (amp_pump.ABOVE_NS if entered_ns is None else entered_ns) * 1e-9
+    return {"landing_low": landing_ns * 1e-9, "entered_low": entered}
+
+
+def test_landing_time_is_read_in_seconds():
+    assert amp_pump.landing_time(timer_values(40.0), "low", "test") == pytest.approx(40e-9)
+
+
+@pytest.mark.parametrize("landing_ns, entered_ns", [(40.0, amp_pump.ABOVE_NS - 20), (12.0, None), (math.nan, None)])
+def test_a_latch_set_elsewhere_or_a_short_landing_fails(landing_ns, entered_ns):
+    with pytest.raises(BenchError):
+        amp_pump.landing_time(timer_values(landing_ns, entered_ns), "low", "test")
+
+
+def wake_values(move_v, set_ns=20.0):
+    return {"wake_blank": 10e-9, "wake_set": set_ns * 1e-9, "wake_sleep": 0.4, "wake_ready": 0.4 + move_v}
+
+
+@pytest.mark.parametrize("move", [0.5e-3, -0.5e-3])
+def test_wake_reads_blanking_and_signed_move(move):
+    blank, found = amp_pump.wake_figures(wake_values(move), "test")
+    assert blank == pytest.approx(10.0)
+    assert found == pytest.approx(move * 1e3)
+
+
+def test_a_wake_whose_latch_never_set_fails():
+    with pytest.raises(BenchError):
+        amp_pump.wake_figures(wake_values(0.0, set_ns=amp_pump.SLEEP_NS + 5), "test")
+
+
+def test_a_missing_wake_measure_fails():
+    values = wake_values(0.0)
+    del values["wake_ready"]
+    with pytest.raises(BenchError):
+        amp_pump.wake_figures(values, "test")
+
+
+def test_start_deck_reads_every_landing_and_wake_measure():
+    deck = amp_pump.start_deck("header.spice", "cells.spice", VDD)
+    for name in ("landlow_begin", "landhigh_end", "landing_low", "landing_high", "entered_low", "wake_blank",
+                 "wake_sleep", "wake_ready", "wake_set"):
+        assert f"meas tran {name} " in deck
+    # the wake pump sleeps and wakes, the start pumps do not
+    assert "Xwake 0 decwake 0 enwake high" in deck and "Xhigh dechigh high 0 en high" in deck

@@ -284,3 +284,59 @@ def test_pump_starts_latched_near_lock_and_cleared_from_a_rail():
         assert float(rail[f"xvco.xpump.{node}"]) == pytest.approx(0.7)
     held = dict(word[2:].split(")=") for word in oscillator.ring_initial(0.7, "xvco", uic=False))
     assert "xvco.xpump.enteredb" not in held and float(held["xvco.xpump.entered"]) == pytest.approx(0.7)
+
+
+def test_cases_follow_the_chatter_window_inside_the_run():
+    cases = vco.Cases(True, 1e-6, 0.2e-6, -0.5e-6)
+    text, _ = vco.settings(FakeContext(), "start", 13, 0.0, 480 + 200 + cases.span_ns(), 4.0, settle_every_ns=10.0,
+                           hold_after_ns=200.0, uic=True, cases=cases)
+    # the start may still settle up to 480 ns, and the deck runs every case after it
+    assert "settle_limit=480.0n" in text
+    assert ".param cases=1 drift_fast=1e-06 drift_slow=2e-07 droop_current=-5e-07" in text
+    assert cases.span_ns() == pytest.approx(vco.FAST_DRIFT_NS + vco.SLOW_DRIFT_NS + vco.QUIET_NS + vco.SLEEP_NS
+                                            + vco.WAKE_NS)
+    quiet, _ = vco.settings(FakeContext(), "start", 0, 0.7, 480.0, 5.0, settle_every_ns=10.0)
+    assert ".param cases=0 " in quiet and "settle_limit=480.0n" in quiet
+
+
+def starts(first, second):
+    return {"zero": {"handover": first}, "vdd": {"handover": second}}
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("first, second", [((1.2e-3, 8e-9), (-2.0e-3, 15e-9)), ((-2.0e-3, 15e-9), (1.2e-3, 8e-9))])
+def test_start_hand_over_reports_the_worse_start_either_way(first, second, capsys):
+    vco.report_handover(starts(first, second))
+    found = figures(capsys.readouterr().out)
+    assert found["start_remainder_mv"] == pytest.approx(2.0)
+    assert found["start_settle_ns"] == pytest.approx(15.0)
+
+
+def test_a_start_without_hand_over_is_flagged_and_gives_no_worst(capsys):
+    vco.report_handover(starts((1.2e-3, 8e-9), "run start_band0_vdd: hand-over: the flag never rises"))
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert found["start_vdd_handover"] == 0 and found["start_zero_handover"] == 1
+    assert "start_remainder_mv" not in found
+    assert "never rises" in captured.err
+
+
+def test_cases_report_the_correction_through_the_tail_gain(capsys):
+    vco.report_cases({"correction": (-0.12e-3, 5e3), "wake": (0.4e-3, -12e6)}, 8.64e9)
+    found = figures(capsys.readouterr().out)
+    assert found["correction_mv"] == pytest.approx(0.12)
+    # 0.12 mV at 8.64 GHz/V
+    assert found["correction_mhz"] == pytest.approx(1.0368)
+    assert found["wake_vtail_mv"] == pytest.approx(0.4)
+    assert found["wake_error_mhz"] == pytest.approx(-12.0)
+
+
+def test_cases_that_did_not_run_are_flagged(capsys):
+    vco.report_cases("run start_band13_zero: the start has not settled", 8.64e9)
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert found == {"correction_found": 0, "wake_read": 0}
+    assert "has not settled" in captured.err

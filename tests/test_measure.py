@@ -785,3 +785,119 @@ def test_divided_frequency_needs_its_periods():
 def test_divided_frequency_rejects_bad_edges(edges):
     with pytest.raises(ValueError):
         measure.divided_frequency(edges, 16, 1)
+
+
+# correction steps
+
+def drift_with_step(step, drift=5e3, at=30 * NS, rise=2.5 * NS, ripple=0.0):
+    """vtail drifting at drift V/s with one step of size step spread over rise, and a 5 GHz ripple."""
+    def level(moment):
+        share = min(max((moment - at) / rise, 0.0), 1.0)
+        return 0.45 + drift * moment + step * share + ripple * math.sin(2 * math.pi * 5e9 * moment)
+    return sampled(level, 0.0, 60 * NS, 12001)
+
+
+def test_correction_step_reads_a_known_step_with_the_drift_taken_out():
+    times, values = drift_with_step(-0.12e-3, ripple=20e-6)
+    step, drift = measure.correction_step(times, values, 5 * NS, 55 * NS, 10 * NS)
+    assert step == pytest.approx(-0.12e-3, rel=0.05)
+    assert drift == pytest.approx(5e3, rel=0.05)
+
+
+def test_correction_step_shows_a_doubled_step_and_a_swapped_sign():
+    times, values = drift_with_step(-0.24e-3)
+    assert measure.correction_step(times, values, 5 * NS, 55 * NS, 10 * NS)[0] == pytest.approx(-0.24e-3, rel=0.05)
+    times, values = drift_with_step(0.12e-3)
+    assert measure.correction_step(times, values, 5 * NS, 55 * NS, 10 * NS)[0] == pytest.approx(0.12e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(-0.1e-3, -0.2e-3), (-0.2e-3, -0.1e-3)])
+def test_correction_step_takes_the_larger_of_two(first, second):
+    def level(moment):
+        return 0.45 + 5e3 * moment + first * min(max((moment - 15 * NS) / (2 * NS), 0), 1) \
+            + second * min(max((moment - 40 * NS) / (2 * NS), 0), 1)
+    times, values = sampled(level, 0.0, 60 * NS, 12001)
+    assert measure.correction_step(times, values, 5 * NS, 55 * NS, 10 * NS)[0] == pytest.approx(-0.2e-3, rel=0.05)
+
+
+def test_correction_step_without_a_step_reads_next_to_nothing():
+    times, values = drift_with_step(0.0)
+    assert abs(measure.correction_step(times, values, 5 * NS, 55 * NS, 10 * NS)[0]) < 1e-7
+
+
+def test_correction_step_refuses_a_window_outside_the_waveform():
+    times, values = drift_with_step(-0.12e-3)
+    with pytest.raises(ValueError):
+        measure.correction_step(times, values, 5 * NS, 70 * NS, 10 * NS)
+
+
+def test_correction_step_refuses_a_garbled_waveform():
+    times, values = drift_with_step(-0.12e-3)
+    values[100] = NAN
+    with pytest.raises(ValueError):
+        measure.correction_step(times, values, 5 * NS, 55 * NS, 10 * NS)
+
+
+# start hand-over
+
+def start_trace(remainder, settle, handover=40 * NS):
+    """vtail reaching final + remainder at the hand-over, then straight to final over settle."""
+    final = 0.45
+
+    def level(moment):
+        if moment < handover:
+            return final + remainder * moment / handover
+        share = min((moment - handover) / settle, 1.0)
+        return final + remainder * (1 - share)
+    times, values = sampled(level, 0.0, 120 * NS, 24001)
+    flag = [0.7 if moment > handover else 0.0 for moment in times]
+    return times, values, flag, final
+
+
+def test_handover_reads_remainder_and_settling():
+    times, values, flag, final = start_trace(2e-3, 20 * NS)
+    moment, remainder, settling = measure.handover(times, values, flag, 0.35, final, 0.25e-3, times[-1])
+    assert moment == pytest.approx(40 * NS, abs=0.01 * NS)
+    assert remainder == pytest.approx(2e-3, rel=0.01)
+    # within 0.25 mV of 2 mV after seven eighths of the 20 ns
+    assert settling == pytest.approx(17.5 * NS, rel=0.01)
+
+
+def test_handover_keeps_the_remainder_sign():
+    times, values, flag, final = start_trace(-4e-3, 20 * NS)
+    _, remainder, settling = measure.handover(times, values, flag, 0.35, final, 0.25e-3, times[-1])
+    assert remainder == pytest.approx(-4e-3, rel=0.01)
+    assert settling == pytest.approx(18.75 * NS, rel=0.01)
+
+
+def test_handover_without_the_flag_fails():
+    times, values, flag, final = start_trace(2e-3, 20 * NS)
+    with pytest.raises(ValueError):
+        measure.handover(times, values, [0.0] * len(times), 0.35, final, 0.25e-3, times[-1])
+
+
+def test_handover_still_outside_at_the_end_fails():
+    times, values, flag, final = start_trace(2e-3, 200 * NS)
+    with pytest.raises(ValueError):
+        measure.handover(times, values, flag, 0.35, final, 0.25e-3, times[-1])
+
+
+# departure after wake
+
+@pytest.mark.parametrize("rise, fall", [(1e-3, -2e-3), (2e-3, -1e-3)])
+def test_largest_departure_is_signed_and_the_larger_either_way(rise, fall):
+    def level(moment):
+        if moment < 10 * NS:
+            return 0.4
+        if moment < 20 * NS:
+            return 0.4 + rise
+        return 0.4 + fall
+    times, values = sampled(level, 0.0, 40 * NS, 4001)
+    found = measure.largest_departure(times, values, 5 * NS, 35 * NS)
+    assert found == pytest.approx(fall if abs(fall) > abs(rise) else rise)
+
+
+def test_largest_departure_refuses_a_window_outside_the_waveform():
+    times, values = sampled(lambda moment: 0.4, 0.0, 40 * NS, 401)
+    with pytest.raises(ValueError):
+        measure.largest_departure(times, values, 30 * NS, 50 * NS)
