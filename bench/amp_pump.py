@@ -138,7 +138,7 @@ def hold_deck(header, netlist, vdd):
         measures.append(f"meas tran heldlow_{index} find i(vsenseheldlow) at={at:g}n")
         measures.append(f"meas tran heldhigh_{index} find i(vsenseheldhigh) at={at:g}n")
         measures.append(f"meas tran inband_{index} find i(vsenseinband) at={at:g}n")
-    stop = level_time_ns(len(levels) - 1)
+    stop = level_time_ns(len(levels) - 1) + LEVEL_NS / 2
     return references(header, netlist, vdd) + f"""
 vforce forced 0 pwl({" ".join(points)})
 vsenserise forced rise 0
