@@ -65,9 +65,9 @@ Cwire5 ph5 0 5f
 * run.sp holds the .tran line, with uic for a start as after power-up
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
-* settle_span with vtail's drift under drift_limit, because the start from a rail is the longest part
-* of the bench and its last vtail presets the other runs. A start that also serves the chatter read runs
-* on for hold_after once settled.
+* settle_span with vtail's drift under drift_limit and the pump's start mode has handed over, because
+* the start from a rail is the longest part of the bench and its last vtail presets the other runs. A
+* start that also serves the chatter read runs on for hold_after once settled.
 .csparam settle_every = {settle_every}
 .csparam settle_span = {settle_span}
 .csparam target = {target}
@@ -84,7 +84,7 @@ Cwire5 ph5 0 5f
 .csparam sleep_span = {sleep_span}
 .csparam wake_span = {wake_span}
 .csparam droop_current = {droop_current}
-.csparam supply = {vdd}
+.csparam rail = {vdd}
 
 .control
 if settle_every > 0
@@ -116,9 +116,13 @@ if settle_every > 0
     else
       let quiet = 0
     end
+    let last = length(time) - 1
+    let handed = v(xvco.xpump.started)[last]
     if quiet >= settle_span
-      let settled = 1
-      break
+      if handed > rail / 2
+        let settled = 1
+        break
+      end
     end
     let check = check + settle_every
     delete all
@@ -160,7 +164,7 @@ if settle_every > 0
       print sleep_begin
       alter ibench dc = $&droop_current
       alter venable dc = 0
-      alter vsleep dc = $&supply
+      alter vsleep dc = $&rail
       let later = later + sleep_span
       delete all
       stop when time > $&later
@@ -168,7 +172,7 @@ if settle_every > 0
       let wake_begin = later
       print wake_begin
       alter ibench dc = 0
-      alter venable dc = $&supply
+      alter venable dc = $&rail
       alter vsleep dc = 0
       let later = later + wake_span
       delete all
