@@ -82,7 +82,8 @@ QUIET_NS = SETTLED_WINDOW_NS
 SLEEP_NS = 100.0
 WAKE_READ_NS = 50.0
 WAKE_NS = WAKE_READ_NS + SETTLED_WINDOW_NS / 2 + 1.0
-HELD_S = 100e-6
+KICK_A = 10e-6
+KICK_NS = 0.05
 
 # chatter
 CHATTER_WINDOW_NS = 200.0
@@ -187,7 +188,8 @@ class Cases:
         fast, slow, quiet, sleep, wake = self.spans
         return (f".param cases={int(self.enabled)} drift_fast={self.drift_fast:.6g} drift_slow={self.drift_slow:.6g} "
                 f"droop_current={self.droop:.6g}\n"
-                f".param fast_span={fast}n slow_span={slow}n quiet_span={quiet}n sleep_span={sleep}n wake_span={wake}n")
+                f".param fast_span={fast}n slow_span={slow}n quiet_span={quiet}n sleep_span={sleep}n wake_span={wake}n\n"
+                f".param kick_current={KICK_A:g} kick_span={KICK_NS}n")
 
 
 def step_for(frequency):

@@ -30,6 +30,10 @@ vsleep hold holdrelease 0
 * bench current onto vtail for the correction and standby cases, set by the control section
 ibench 0 vtail 0
 
+* A short current into o0 at wake stands in for noise, because a ring that has rested at vdd on both
+* sides of every stage can sit at its metastable point in a noiseless transient.
+ikick 0 o0 0
+
 Xbias bias_en vbn vbp vdd 0 bias
 Xvco vctrl b0 b1 b2 b3 a0 a1 a2 en arm hold vbn vbp o0 o1 o2 o3 o4 o5 vtail vdd 0 vco
 
@@ -83,6 +87,8 @@ Cwire5 ph5 0 5f
 .csparam quiet_span = {quiet_span}
 .csparam sleep_span = {sleep_span}
 .csparam wake_span = {wake_span}
+.csparam kick_current = {kick_current}
+.csparam kick_span = {kick_span}
 .csparam droop_current = {droop_current}
 .csparam rail = {vdd}
 
@@ -174,6 +180,12 @@ if settle_every > 0
       alter ibench dc = 0
       alter venable dc = $&rail
       alter vsleep dc = 0
+      alter ikick dc = $&kick_current
+      let kicked = later + kick_span
+      delete all
+      stop when time > $&kicked
+      resume
+      alter ikick dc = 0
       let later = later + wake_span
       delete all
       stop when time > $&later
