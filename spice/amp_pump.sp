@@ -57,8 +57,8 @@ Nenteredb_p1 enteredb entered vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9
 Nenteredb_n0 enteredbn0 arm vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nenteredb_n1 enteredb entered enteredbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* landing, the hold source alone for about 40 ns after the start slew ends, so the start's
-* overshoot of one loop delay returns into the band before the trickle takes over
+* landing, the hold source for about 40 ns after the start slew ends, so the start's overshoot of
+* one loop delay returns into the band before the trickle takes over
 Rland entered land {600k*rscale}
 Cland land vss {100f*cscale}
 Nlandclear land enteredb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; empties the timer while the latch is clear
@@ -66,9 +66,11 @@ Nlandedb_p landedb land vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-1
 Nlandedb_n landedb land vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nstarted_p started landedb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nstarted_n started landedb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nlanding_p0 landingp0 enteredb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; after the start slew, before the timer trips
+Narmb_p armb arm vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Narmb_n armb arm vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlanding_p0 landingp0 armb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; armed and the timer not yet tripped, so the hold source also adds to the start slew
 Nlanding_p1 landing started landingp0 vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nlanding_n0 landing enteredb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nlanding_n0 landing armb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nlanding_n1 landing started vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * steering
@@ -156,7 +158,7 @@ Nfdownoff gatefastdown fastdownb vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 ad
 
 * sources
 * One correction in lock runs the trickle for about one loop delay (2.5 ns at tt), 0.12 mV of vtail
-* or about 1 MHz of the ring at 8.6 GHz/V, so the trickle is a quarter of the landing current.
+* or about 1 MHz of the ring at 8.6 GHz/V, so the trickle is about a fifth of the landing current.
 Nsource pumped gateup vdd vdd pmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; landing slew 0.25 mV/ns, twice the local reference
 Nsink pumped gatedown vss vss nmos_lvt nfin=32 l=80n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 ; landing slew, twice the local reference
 Ntricklesource pumped gatetrickleup vdd vdd pmos_lvt nfin=6 l=80n asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07 ; trickle 1.9 uA, 0.05 mV/ns on 40 pF
@@ -206,6 +208,7 @@ Cw_land land vss {cwire}
 Cw_landedb landedb vss {cwire}
 Cw_started started vss {cwire}
 Cw_landingp0 landingp0 vss {cwire}
+Cw_armb armb vss {cwire}
 Cw_landing landing vss {cwire}
 Cw_fastb fastb vss {cwire}
 Cw_fastbn0 fastbn0 vss {cwire}
