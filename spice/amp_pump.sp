@@ -57,9 +57,9 @@ Nenteredb_p1 enteredb entered vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9
 Nenteredb_n0 enteredbn0 arm vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nenteredb_n1 enteredb entered enteredbn0 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* landing, the hold source for about 40 ns after the start slew ends, so the start's overshoot of
+* landing, the hold source for about 50 ns after the start slew ends, so the start's overshoot of
 * one loop delay returns into the band before the trickle takes over
-Rland entered land {600k*rscale}
+Rland entered land {800k*rscale}
 Cland land vss {100f*cscale}
 Nlandclear land enteredb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; empties the timer while the latch is clear
 Nlandedb_p landedb land vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
