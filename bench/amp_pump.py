@@ -34,14 +34,15 @@ LEVEL_NS = 4.0
 FIRST_LEVEL_NS = 30.0
 
 # start transient (ns)
-# The start from 0 at ss needs about 155 ns to pass 0.3 V, so the decisions enter the band later.
+# The start from 0 at ss needs about 155 ns to pass 0.3 V, so the decisions enter the band later,
+# and the run goes on past the landing timer, about 80 ns at ss.
 EN_NS = 3.0
 EDGE_NS = 0.2
 ABOVE_NS = 181.0
 BELOW_NS = 171.0
 BACK_NS = 5.0
 LANDING_READ_NS = (1.0, 11.0)
-END_NS = 241.0
+END_NS = 300.0
 FAST_UP_V = (0.1, 0.3)
 FAST_DOWN_DROP_V = (0.1, 0.25)
 
