@@ -1,0 +1,20 @@
+Correction case short of the band's edge
+========================================
+
+The vco bench's correction case drifts the settled vtail upward with a bench current, 0.025 mV/ns for
+40 ns and then 0.005 mV/ns for 50 ns, and reads the largest step of vtail in the slow part with the
+drift taken out as one correction. It assumed that the start's landing leaves vtail just inside the
+band's top edge, within about one loop delay of the landing slew (0.75 mV at tt).
+
+At tt (signoff sim, run /work/runs/vcobench/vco3_tt, schematic) the start from vtail at 0 in band 14
+slewed up to 429.5 mV at 179 ns, and the landing took it back to 428.59 mV by 184 ns, where it stayed
+through the hand-over at 232 ns and the 200 ns chatter window. The drift then raised vtail by
+1.25 mV, to 429.84 mV, and the pump did not act once, so the bench printed correction_found = 0 and
+no correction figure. The static top edge therefore lies more than 1.25 mV above the level where the
+landing stopped. The overshoot that the landing took back was the ring's amplitude running ahead of
+its settled value while vtail slewed at 2.4 mV/ns, not a static excess, so the landing can stop
+anywhere inside the band.
+
+The drift must cross the whole band, which is about 3.3 mV of vtail wide at tt and about 5.6 mV at
+ss, below the trickle slew (about 0.05 mV/ns at tt), for example 0.035 mV/ns for 160 ns before the
+slow part. That adds about 120 ns to the start from vtail at 0 and has not been run.
