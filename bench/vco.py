@@ -67,14 +67,15 @@ PULL_NS = 16.0
 HANDOVER_TOLERANCE_V = 0.25e-3
 
 # correction and standby cases after the chatter window (ns)
-# The start's landing leaves vtail just inside the band's top edge, so a rising drift reaches it.
-# The fast drift covers about 1 mV, more than the landing leaves, and the corrections are read
-# under the slow drift alone, a tenth of the trickle, which lengthens a correction by about a tenth.
-FAST_DRIFT_NS = 40.0
-SLOW_DRIFT_NS = 50.0
-FAST_DRIFT_V_PER_NS = 0.025e-3
+# The landing can leave vtail anywhere inside the band, which is about 3.3 mV of vtail wide at tt and
+# 5.6 mV at ss, so the fast drift, twice the trickle, runs until the pump first pumps down, for at
+# most 8 mV. The corrections are read under the slow drift alone, a tenth of the trickle, which
+# lengthens a correction by about a tenth, after the first one has ended.
+FAST_DRIFT_NS = 80.0
+SLOW_DRIFT_NS = 60.0
+FAST_DRIFT_V_PER_NS = 0.1e-3
 SLOW_DRIFT_V_PER_NS = 0.005e-3
-CORRECTION_GUARD_NS = 5.0
+CORRECTION_GUARD_NS = 10.0
 CORRECTION_SPAN_NS = 10.0
 CORRECTION_FLOOR_V = 0.01e-3
 SETTLED_WINDOW_NS = 4.0
@@ -347,30 +348,35 @@ def start_handover(name, columns, final, vdd, settled):
     return remainder, settling
 
 
+def read_correction(name, times, vtail, values, cases):
+    """(step, drift) of the largest correction under the slow drift, or a message naming the failure."""
+    switch = values["drift_switch"]
+    if switch >= values["cases_begin"] + (FAST_DRIFT_NS - 0.01) * 1e-9:
+        return (f"run {name}: the fast drift crossed {FAST_DRIFT_NS * FAST_DRIFT_V_PER_NS * 1e6:g} mV of vtail "
+                "without a correction")
+    try:
+        step, drift = measure.correction_step(times, vtail, switch + CORRECTION_GUARD_NS * 1e-9,
+                                              switch + SLOW_DRIFT_NS * 1e-9, CORRECTION_SPAN_NS * 1e-9)
+    except ValueError as error:
+        return f"run {name}: correction: {error}"
+
+    # a correction opposes the drift, and one smaller than the floor is taken as none
+    if abs(step) < CORRECTION_FLOOR_V or step * cases.drift_slow > 0:
+        return (f"run {name}: no correction against the drift in the slow window "
+                f"(largest step {step * 1e3:+.4f} mV, drift {drift * 1e-6:+.5f} mV/ns)")
+    return step, drift
+
+
 def read_cases(name, columns, values, cases):
     """Correction step, vtail's departure after wake and the frequency error 50 ns after wake."""
     times, plus, minus, vtail = columns[0], columns[1], columns[3], columns[5]
-    missing = [key for key in ("cases_begin", "sleep_begin", "wake_begin") if key not in values]
+    missing = [key for key in ("cases_begin", "drift_switch", "sleep_begin", "wake_begin") if key not in values]
     if missing:
         return f"run {name}: the deck printed no {', '.join(missing)}, so the cases did not run"
     wake = values["wake_begin"]
     if times[-1] < wake + (WAKE_NS - 0.5) * 1e-9:
         return f"run {name}: the run ends at {times[-1] * 1e9:.1f} ns, before the wake case is over"
-    found = {}
-    fast_end = values["cases_begin"] + FAST_DRIFT_NS * 1e-9
-    slow_end = fast_end + SLOW_DRIFT_NS * 1e-9
-    try:
-        step, drift = measure.correction_step(times, vtail, fast_end + CORRECTION_GUARD_NS * 1e-9, slow_end,
-                                              CORRECTION_SPAN_NS * 1e-9)
-    except ValueError as error:
-        found["correction"] = f"run {name}: correction: {error}"
-    else:
-        # a correction opposes the drift, and one smaller than the floor is taken as none
-        if abs(step) < CORRECTION_FLOOR_V or step * cases.drift_slow > 0:
-            found["correction"] = (f"run {name}: no correction against the drift in the slow window "
-                                   f"(largest step {step * 1e3:+.4f} mV, drift {drift * 1e-6:+.5f} mV/ns)")
-        else:
-            found["correction"] = (step, drift)
+    found = {"correction": read_correction(name, times, vtail, values, cases)}
     sleep = values["sleep_begin"]
     try:
         before, _ = measure.oscillation(times, plus, minus, sleep - SETTLED_WINDOW_NS * 1e-9, sleep, SILENT_V)

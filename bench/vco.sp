@@ -65,7 +65,7 @@ Cwire5 ph5 0 5f
 .nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
 .ic v(vtail)={vtail_start}
 
-.save v(o0) v(o3) v(vtail) v(xvco.xpump.started) i(vsupply)
+.save v(o0) v(o3) v(vtail) v(xvco.xpump.started) v(xvco.xpump.trickledown) i(vsupply)
 * run.sp holds the .tran line, with uic for a start as after power-up
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
@@ -145,17 +145,24 @@ if settle_every > 0
       resume
     end
     * The correction and standby cases follow the chatter window of a settled start. A bench current
-    * drifts vtail to the band's edge, first fast to reach it and then slowly, so the corrections read
-    * in the slow part are close to the pump's own, and the ring then sleeps with hold asserted and a
-    * current that moves vtail by the held droop.
+    * drifts vtail up across the band, faster than the trickle, until the pump first pumps down or
+    * fast_span has passed, and then slowly, so the corrections read in the slow part are close to
+    * the pump's own. The ring then sleeps with hold asserted and a current that moves vtail by the
+    * held droop.
     if cases > 0
       let cases_begin = later
       print cases_begin
       alter ibench dc = $&drift_fast
       let later = later + fast_span
+      let half = rail / 2
       delete all
       stop when time > $&later
+      stop when v(xvco.xpump.trickledown) > $&half
       resume
+      let last = length(time) - 1
+      let drift_switch = time[last]
+      print drift_switch
+      let later = drift_switch
       alter ibench dc = $&drift_slow
       let later = later + slow_span
       delete all

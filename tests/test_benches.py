@@ -340,3 +340,47 @@ def test_cases_that_did_not_run_are_flagged(capsys):
     found = figures(captured.out)
     assert found == {"correction_found": 0, "wake_read": 0}
     assert "has not settled" in captured.err
+
+
+def slow_drift_trace(step, switch_ns=300.0, at_ns=330.0):
+    """vtail under the slow drift after the switch, with one step at at_ns spread over 2.5 ns."""
+    drift = vco.SLOW_DRIFT_V_PER_NS * 1e9
+    count = 20001
+    times = [(switch_ns - 20 + 100 * index / (count - 1)) * 1e-9 for index in range(count)]
+    values = [0.43 + drift * moment + step * min(max((moment - at_ns * 1e-9) / 2.5e-9, 0.0), 1.0)
+              for moment in times]
+    return times, values
+
+
+def correction_values(switch_ns=300.0):
+    return {"cases_begin": 260e-9, "drift_switch": switch_ns * 1e-9}
+
+
+def test_correction_is_read_after_the_switch_with_its_sign():
+    cases = vco.Cases(True, 4e-6, 0.2e-6, 0.0)
+    times, values = slow_drift_trace(-0.12e-3)
+    step, drift = vco.read_correction("start", times, values, correction_values(), cases)
+    assert step == pytest.approx(-0.12e-3, rel=0.05)
+    assert drift == pytest.approx(vco.SLOW_DRIFT_V_PER_NS * 1e9, rel=0.05)
+
+
+def test_a_correction_with_the_drift_or_none_at_all_is_named():
+    cases = vco.Cases(True, 4e-6, 0.2e-6, 0.0)
+    times, values = slow_drift_trace(0.12e-3)
+    assert "no correction" in vco.read_correction("start", times, values, correction_values(), cases)
+    times, values = slow_drift_trace(0.0)
+    assert "no correction" in vco.read_correction("start", times, values, correction_values(), cases)
+
+
+def test_a_fast_drift_that_never_met_the_pump_is_named():
+    cases = vco.Cases(True, 4e-6, 0.2e-6, 0.0)
+    times, values = slow_drift_trace(-0.12e-3)
+    switch = 260.0 + vco.FAST_DRIFT_NS
+    found = vco.read_correction("start", times, values, {"cases_begin": 260e-9, "drift_switch": switch * 1e-9}, cases)
+    assert "without a correction" in found
+
+
+def test_cases_without_the_switch_time_did_not_run():
+    found = vco.read_cases("start", [[0.0, 1.0]] * 8, {"cases_begin": 1e-7, "sleep_begin": 2e-7, "wake_begin": 3e-7},
+                           vco.Cases(True))
+    assert "drift_switch" in found

@@ -16,5 +16,7 @@ its settled value while vtail slewed at 2.4 mV/ns, not a static excess, so the l
 anywhere inside the band.
 
 The drift must cross the whole band, which is about 3.3 mV of vtail wide at tt and about 5.6 mV at
-ss, below the trickle slew (about 0.05 mV/ns at tt), for example 0.035 mV/ns for 160 ns before the
-slow part. That adds about 120 ns to the start from vtail at 0 and has not been run.
+ss. The fast drift is now twice the trickle (0.1 mV/ns) and runs until the pump first pumps down, for
+at most 80 ns, and the slow drift follows for 60 ns, with the corrections read from 10 ns after the
+switch. The deck prints the switch time, and a fast drift that met no correction is named. This form
+has not been run yet.
