@@ -211,6 +211,13 @@ METHODS = []
 REFINED = []
 
 
+def method_order(first):
+    """Operating point methods from first on, then the ones before it, since a run at ff lost its
+    operating point with the two that the end bands needed and found it with another."""
+    methods = list(range(len(OPERATING_POINTS)))
+    return methods[first:] + methods[:first]
+
+
 def spice(context, name, band, vtail, stop_ns, step_ps, **options):
     """Writes run.sp for one run of bench/vco.sp, runs it and returns (columns, level windows in ns)."""
     workdir = os.path.join(context.folder, name)
@@ -218,7 +225,9 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
     early = options.get("settle_every_ns", 0.0) > 0
     log_path = os.path.join(workdir, "vco.log")
     wave = os.path.join(workdir, "wave.txt")
-    method = context.first_method
+    # the corner's first method, then the later ones, then the earlier ones
+    order = method_order(context.first_method)
+    method = order.pop(0)
     refined = 0
     original = step_ps
     while True:
@@ -237,9 +246,9 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
                 failure = log.read()
             lost = LOST_OPERATING_POINT in failure
             tag = f"method{method}" + (f"_fine{refined}" if refined else "")
-            if lost and method < len(OPERATING_POINTS) - 1:
+            if lost and order:
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
-                method += 1
+                method = order.pop(0)
             elif not lost and STOPPED in failure.lower() and refined < len(FINE_SHARES):
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
                 step_ps = original * FINE_SHARES[refined]

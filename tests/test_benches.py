@@ -384,3 +384,8 @@ def test_cases_without_the_switch_time_did_not_run():
     found = vco.read_cases("start", [[0.0, 1.0]] * 8, {"cases_begin": 1e-7, "sleep_begin": 2e-7, "wake_begin": 3e-7},
                            vco.Cases(True))
     assert "drift_switch" in found
+
+
+@pytest.mark.parametrize("first, expected", [(0, [0, 1, 2, 3]), (2, [2, 3, 0, 1])])
+def test_operating_point_methods_start_at_the_corners_first_and_try_every_one(first, expected):
+    assert vco.method_order(first) == expected

@@ -19,3 +19,10 @@ run after the two end bands' headroom runs starts at the first operating-point m
 those needed, so the two failing methods are no longer tried on each of about 40 runs. A run that
 stops is run again at four fifths of its step, which is finer than the rule asks, and only if that
 stops too at a fifth.
+
+At ff (signoff sim, run /work/runs/vcobench/vco3_ff, schematic) the start from vdd then ran at 4 ps
+in 356 CPU s against 331 s for the same start at tt at 5 ps, and the sixteen staircases took 57 to
+88 CPU s each against 43 to 69 s at tt. Band 9's staircase lost its operating point with the shunt
+and with the last method, which no run had met before, so the bench stopped there. A run now tries
+every method, starting from the corner's first and going on to the earlier ones, which has not been
+run yet.
