@@ -29,7 +29,6 @@ RAMP = 10e-9
 MISMATCHED = ("norm_detector", "amp_reference", "current_comparator")
 SIGMA_ONE_FIN = 0.015
 SEEDS = tuple(range(1, 21))
-SEED_CORNER = "tt"
 SILENT_COMMON_MODES = (0.35, 0.45, 0.55, 0.65)
 SILENT_RAMP = 6e-9
 SILENT_TAIL = 4e-9
@@ -185,15 +184,30 @@ def centre(top, bottom):
     return (sum(top) + sum(bottom)) / 4
 
 
-def half_width_pct(top, bottom, name="nominal"):
+def signed_half_width_pct(top, bottom):
     """Half the band between the bottom and top thresholds, as a share of its centre.
 
-    A top threshold below the bottom one leaves no band in which the pump holds."""
+    A band that a part's offsets turn over (top threshold below the bottom one) gives a negative half-width."""
+    upper, lower = sum(top) / 2, sum(bottom) / 2
+    return 100 * (upper - lower) / (upper + lower)
+
+
+def half_width_pct(top, bottom, name="nominal"):
+    """The nominal part's half-width, which must leave a band."""
     upper, lower = sum(top) / 2, sum(bottom) / 2
     if not upper > lower:
         raise BenchError(f"run {name}: the top decision's threshold {1e3 * upper:.2f} mV is not above the bottom "
                          f"one's {1e3 * lower:.2f} mV")
-    return 100 * (upper - lower) / (upper + lower)
+    return signed_half_width_pct(top, bottom)
+
+
+def seed_half_widths(results, seeds):
+    """Signed half-width of every seed's band, in the order of the seed list."""
+    check_seeds(seeds)
+    missing = [seed for seed in seeds if seed not in results]
+    if missing:
+        raise BenchError(f"run seeds: no thresholds for seed {', '.join(str(seed) for seed in missing)}")
+    return [signed_half_width_pct(results[seed][0], results[seed][1]) for seed in seeds]
 
 
 def run_silent(folder, name, header, netlist_text, common_mode):
@@ -225,8 +239,7 @@ def main():
     started = time.process_time()
     header, netlist_path, folder = environment()
     vdd = corner_value("vdd")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    seeds = seeds_from_environment() if corner == SEED_CORNER else ()
+    seeds = seeds_from_environment()
     with open(netlist_path) as source:
         netlist_text = source.read()
 
@@ -254,15 +267,15 @@ def main():
     report("supply_ua", 1e6 * supply)
     report("power_uw", 1e6 * supply * vdd)
     report("load_ff", 1e15 * results["load"])
-    if seeds:
-        spread = [1e3 * centre(results[seed][0], results[seed][1]) for seed in seeds]
-        report("threshold_sigma_pct", 100 * statistics.stdev(spread) / TARGET_MV)
-        report("threshold_seed_worst_mv", farthest(spread, TARGET_MV))
-        widths = [half_width_pct(results[seed][0], results[seed][1], f"seed{seed:02d}") for seed in seeds]
-        report("deadband_seed_min_pct", measure_worst(widths, "min"))
-        report("deadband_seed_max_pct", measure_worst(widths, "max"))
-        report("delay_seed_worst_ns", 1e9 * max(delay(*results[seed][part], name=f"seed{seed:02d}")
-                                                for seed in seeds for part in (0, 1)))
+    spread = [1e3 * centre(results[seed][0], results[seed][1]) for seed in seeds]
+    report("threshold_sigma_pct", 100 * statistics.stdev(spread) / TARGET_MV)
+    report("threshold_seed_worst_mv", farthest(spread, TARGET_MV))
+    widths = seed_half_widths(results, seeds)
+    report("deadband_min_pct", measure_worst(widths, "min"))
+    report("deadband_max_pct", measure_worst(widths, "max"))
+    report("deadband_turned_over_count", sum(width < 0 for width in widths))
+    report("delay_seed_worst_ns", 1e9 * max(delay(*results[seed][part], name=f"seed{seed:02d}")
+                                            for seed in seeds for part in (0, 1)))
     silent = [results[common_mode] for common_mode in SILENT_COMMON_MODES + (vdd,)]
     report("silent_dec_max_v", max(silent))
     report("silent_high_count", sum(value > vdd / 2 for value in silent))

@@ -242,6 +242,37 @@ def test_two_decisions_read_from_one_data_file(tmp_path):
     assert top[0] == 0.7 and bottom[0] == 0.0 and envelope[0] == 0.185
 
 
-def test_a_seed_with_its_band_turned_over_is_named():
-    with pytest.raises(BenchError, match="run seed07: the top decision"):
-        amp_threshold.half_width_pct((0.199, 0.193), (0.205, 0.199), "seed07")
+def seed_results(widths):
+    """Thresholds of seeds 1 to 20 whose bands have the given half-widths (mV) about 200 mV."""
+    return {seed: ((0.2 + width / 1e3,) * 2, (0.2 - width / 1e3,) * 2)
+            for seed, width in zip(range(1, 21), widths)}
+
+
+def test_a_turned_over_band_gives_a_negative_half_width():
+    # the top threshold 3 mV below the bottom one about 199 mV
+    assert amp_threshold.signed_half_width_pct((0.199, 0.193), (0.205, 0.199)) == pytest.approx(-100 * 3 / 199)
+
+
+def test_least_half_width_over_the_seeds_in_both_orders():
+    widths = [1.6] * 20
+    widths[3], widths[15] = 0.8, -0.4
+    seeds = amp_threshold.SEEDS
+    least = min(amp_threshold.seed_half_widths(seed_results(widths), seeds))
+    assert least == pytest.approx(-0.2, abs=1e-6)
+    reordered = min(amp_threshold.seed_half_widths(seed_results(widths[::-1]), seeds))
+    assert reordered == pytest.approx(-0.2, abs=1e-6)
+    widths[15] = 0.4
+    assert min(amp_threshold.seed_half_widths(seed_results(widths), seeds)) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_a_missing_seed_fails():
+    results = seed_results([1.6] * 20)
+    del results[7]
+    with pytest.raises(BenchError, match="no thresholds for seed 7"):
+        amp_threshold.seed_half_widths(results, amp_threshold.SEEDS)
+
+
+def test_half_widths_of_a_short_seed_list_fail():
+    with pytest.raises(BenchError, match="19 seeds given, the bench takes exactly 20"):
+        amp_threshold.seed_half_widths(seed_results([1.6] * 20), tuple(range(1, 20)))
+
