@@ -27,10 +27,13 @@ SEARCH_WINDOW_NS = 4
 PART_NS = 14
 MEASURE_NS = 5
 MAX_PARTS = 5
+NOMINAL_PARTS = 8
 HOLD_FREE_NS = 0.01
-SETTLED_VTAIL_V = 2e-3
+SETTLED_VTAIL_V = 0.1e-3
 SETTLED_AMPLITUDE = 0.03
-SETTLED_QUIET = 0.5
+SILENT_V = 0.02
+RUNAWAY_PCT = 10
+RUNAWAY_GROWTH_PCT = 0.5
 DECK = os.path.join(ROOT, "bench", "phases.sp")
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
@@ -272,79 +275,131 @@ def vtail_drift(name, times, waves, span):
         raise BenchError(f"run {name}: {error}")
 
 
-# the amplitude pump's start latches, set as just enabled with the blanking over, and as both set
-ARMED = {"ramp": 1, "readyb": 0, "above": 0, "below": 0, "aboveb": 1, "belowb": 1, "running": 1}
+# the amplitude pump's start latch and landing timer as just armed, with the blanking over
+ARMED = {"ramp": 1, "readyb": 0, "entered": 0, "enteredb": 1, "land": 0, "landedb": 1, "started": 0}
+
+
+class Runaway(BenchError):
+    """The amplitude loop drove the ring away from its target, to a rail or to silence."""
+
+    def __init__(self, message, error_pct):
+        super().__init__(message)
+        self.error_pct = error_pct
+
+
+def pump_nodes(state, names):
+    found = {key.rsplit(".", 1)[-1]: key for key in state
+             if ".xpump." in key and key.rsplit(".", 1)[-1] in names}
+    if len(found) != len(names):
+        raise BenchError(f"the saved state holds {len(found)} of the pump's {len(names)} start nodes")
+    return found
 
 
 def armed(state, vdd):
     """A state with the amplitude pump's start mode armed again, so the loop slews to its own level fast."""
-    found = {key for key in state if key.rsplit(".", 1)[-1] in ARMED and ".xpump." in key}
-    if len(found) != len(ARMED):
-        raise BenchError(f"the saved state holds {len(found)} of the pump's {len(ARMED)} start nodes")
-    return dict(state, **{key: vdd * ARMED[key.rsplit(".", 1)[-1]] for key in found})
+    found = pump_nodes(state, ARMED)
+    return dict(state, **{key: vdd * ARMED[node] for node, key in found.items()})
 
 
 def start_over(state, vdd):
-    """True once the pump has seen both decisions, so it runs at its hold slew."""
-    return all(value > vdd / 2 for key, value in state.items()
-               if ".xpump." in key and key.rsplit(".", 1)[-1] in ("above", "below"))
+    """True once the pump's landing timer has tripped after the start latch set."""
+    return state[pump_nodes(state, ["started"])["started"]] > vdd / 2
 
 
-def quiet_share(name, times, top, bottom, vdd, start):
-    """Share of the time after start for which the amplitude pump did not pump one way alone.
+def ring_amplitudes(name, times, waves, start, stop):
+    """Differential peak of each stage between start and stop, 0 for a stage whose swing is under SILENT_V."""
+    first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise BenchError(f"run {name}: fewer than 2 samples between {start * 1e9:.3g} and {stop * 1e9:.3g} ns")
+    amplitudes = []
+    for k in range(3):
+        difference = [plus - minus for plus, minus in zip(waves[f"o{k}"][first:last], waves[f"o{k + 3}"][first:last])]
+        if (max(difference) - min(difference)) / 2 < SILENT_V:
+            amplitudes.append(0.0)
+            continue
+        try:
+            amplitudes.append(measure.diff_amplitude(times[first:last], waves[f"o{k}"][first:last],
+                                                     waves[f"o{k + 3}"][first:last], start))
+        except ValueError as error:
+            raise BenchError(f"run {name}: {error}")
+    return amplitudes
 
-    The top decision high and the bottom one low drive one source alone, and so do both low; the top
-    decision low and the bottom one high put the amplitude inside the band, where the pump is idle,
-    and a seed whose offsets turn the band over (the top decision high and the bottom one low) runs
-    both sources against each other, so vtail moves only by their difference."""
-    quiet = 0.0
-    total = 0.0
+
+def pumping_shares(times, top, bottom, vdd, start):
+    """Shares of the time after start with both decisions below the band and with both above it."""
+    below = above = total = 0.0
     for index in range(1, len(times)):
         if times[index - 1] < start:
             continue
         span = times[index] - times[index - 1]
         total += span
-        if (top[index - 1] > vdd / 2) != (bottom[index - 1] > vdd / 2):
-            quiet += span
+        high = (top[index - 1] > vdd / 2, bottom[index - 1] > vdd / 2)
+        below += span * (high == (False, False))
+        above += span * (high == (True, True))
     if not total > 0:
-        raise BenchError(f"run {name}: no samples after {start * 1e9:.3g} ns")
-    return quiet / total
+        raise BenchError(f"no samples after {start * 1e9:.3g} ns")
+    return below / total, above / total
 
 
-def settled_run(folder, name, context, netlist, band, vctrl, state):
+def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
-    The first part starts with the pump's start mode armed, so vtail slews at the start slew (about
-    2.5 mV/ns at tt) until the comparator has decided both ways, which it does only on either side of
-    the loop's own level. The start overshoots that level by a few mV, which the hold slew (0.25 to
-    0.5 mV/ns) takes back in tens of ns, and while it does one decision stays put. A part has settled
-    once the start mode is over, the pump has not pumped one way alone (see quiet_share) for at least
-    SETTLED_QUIET of the last 2 MEASURE_NS, vtail's mean over its last two
-    windows agrees within SETTLED_VTAIL_V and the o0-o3 amplitude within SETTLED_AMPLITUDE.
+    An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
+    neither below nor above the band, then the landing slew takes back the start's overshoot of a few
+    mV for about 40 ns, after which the trickle alone corrects. A run that is not armed keeps the
+    state's latch, so a seed started from the nominal part's settled state corrects by the trickle.
+    A part has settled once the landing is over, vtail's mean over its last two MEASURE_NS windows
+    agrees within SETTLED_VTAIL_V (under half of the trickle's slew over one window, so a part still
+    trickling has not settled) and the o0-o3 amplitude within SETTLED_AMPLITUDE.
+
+    A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
+    target whose error is still growing runs on until it stops growing at a rail, and then ends the
+    run with a Runaway that carries its error, as does one still that far off when the parts run out.
     """
     vdd = context[2]
     simulated = 0.0
-    state = armed(state, vdd)
-    for part in range(1, MAX_PARTS + 1):
+    first_vtail = state["vtail"]
+    if arm:
+        state = armed(state, vdd)
+    growing = False
+    for part in range(1, parts + 1):
         part_name = name if part == 1 else f"{name}_part{part}"
         times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, PART_NS, 2 * MEASURE_NS,
                                        HOLD_FREE_NS, state)
         simulated += PART_NS
         end = times[-1]
+        middle, begin = end - MEASURE_NS * 1e-9, end - 2 * MEASURE_NS * 1e-9
         drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
-        quiet = quiet_share(part_name, times, waves["dectop"], waves["decbottom"], vdd, end - 2 * MEASURE_NS * 1e-9)
-        if abs(drift) <= SETTLED_VTAIL_V and start_over(state, vdd) and quiet >= SETTLED_QUIET:
-            before = figures(part_name, times, waves, vdd, end - 2 * MEASURE_NS * 1e-9, end - MEASURE_NS * 1e-9)
-            result = figures(part_name, times, waves, vdd, end - MEASURE_NS * 1e-9, end)
-            change = abs(result["amplitudes"][0] / before["amplitudes"][0] - 1)
+        before = ring_amplitudes(part_name, times, waves, begin, middle)
+        after = ring_amplitudes(part_name, times, waves, middle, end)
+        error_before, error_after = amplitude_error_pct(before), amplitude_error_pct(after)
+        if min(after) == 0.0:
+            raise Runaway(f"run {part_name}: the ring has stopped after {simulated:.0f} ns with vtail at "
+                          f"{state['vtail']:.4f} V", 100.0)
+        if error_after > RUNAWAY_PCT and error_after > error_before + RUNAWAY_GROWTH_PCT:
+            growing = True
+            continue
+        if growing and error_after > RUNAWAY_PCT:
+            raise Runaway(f"run {part_name}: the amplitude loop drove the ring to a rail, {error_after:.1f}% from "
+                          f"its target after {simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
+        growing = False
+        if abs(drift) <= SETTLED_VTAIL_V and start_over(state, vdd):
+            change = abs(after[0] / before[0] - 1)
             if change <= SETTLED_AMPLITUDE:
-                result.update(state=state, simulated=simulated, drift=abs(drift), change=change,
-                              quiet=quiet)
+                result = figures(part_name, times, waves, vdd, middle, end)
+                result.update(state=state, simulated=simulated, drift=abs(drift), change=change)
                 return result
-    raise BenchError(f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns "
-                     f"(vtail moved {drift * 1e3:.2f} mV between the last two {MEASURE_NS} ns windows, the "
-                     f"pump quiet for {100 * quiet:.0f}% of them, start mode "
-                     f"{'over' if start_over(state, vdd) else 'still on'})")
+    if error_after > RUNAWAY_PCT:
+        raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
+                      f"({'moving away from it' if growing else 'not settled'}), with vtail at "
+                      f"{state['vtail']:.4f} V and the start mode {'over' if start_over(state, vdd) else 'still on'}",
+                      error_after)
+    below, above = pumping_shares(times, waves["dectop"], waves["decbottom"], vdd, begin)
+    raise BenchError(f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns (vtail went from "
+                     f"{first_vtail:.4f} to {state['vtail']:.4f} V and moved {drift * 1e3:.3f} mV between the last "
+                     f"two {MEASURE_NS} ns windows, the amplitude {error_after:.2f}% from the target, both "
+                     f"decisions below the band for {100 * below:.0f}% and above it for {100 * above:.0f}% of "
+                     f"that time, start mode {'over' if start_over(state, vdd) else 'still on'})")
 
 
 def parallel(jobs):
@@ -365,7 +420,8 @@ def operating_point(folder, context, netlist):
 
     # the period falls nearly linearly with the band code
     band = min(15, max(0, round((low - 1 / TARGET_HZ) / (low - high) * 15)))
-    settle = settled_run(folder, "search_settle", context, netlist, band, VMID, ends[15]["state"])
+    settle = settled_run(folder, "search_settle", context, netlist, band, VMID, ends[15]["state"], True,
+                         NOMINAL_PARTS)
     vtail = settle["vtail"]
     tried = {band: settle}
     while True:
@@ -420,14 +476,23 @@ def main():
 
     # operating point of the nominal design
     clock = [cpu()]
-    band, vctrl, state = operating_point(folder, context, netlists[None])
-    nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state)
+    try:
+        band, vctrl, state = operating_point(folder, context, netlists[None])
+        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, True, NOMINAL_PARTS)
+    except Runaway as error:
+        # a ring that the amplitude loop drives to a rail or to silence is a figure of the design
+        print(f"phases bench: {error}", file=sys.stderr)
+        report("amp_err_pct", error.error_pct)
+        report("nominal_amp_err_pct", error.error_pct)
+        report("cpu_s", cpu() - started)
+        return
     clock.append(cpu())
 
-    # every seed from the nominal state, all run even when one fails so that the table is whole
+    # every seed from the nominal part's settled state with the start mode over, all run even when
+    # one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                                  nominal["state"]) for seed in SEEDS}
+                                  nominal["state"], False) for seed in SEEDS}
     results, failures = {}, {}
     for seed, job in jobs.items():
         error = job.exception()
@@ -473,7 +538,7 @@ def main():
     report("vctrl_v", vctrl)
     report("vtail_v", nominal["vtail"])
     report("settle_ns_max", max(results[seed]["simulated"] for seed in SEEDS))
-    report("settle_quiet_min_pct", 100 * min(results[seed]["quiet"] for seed in SEEDS))
+    report("seed_vtail_shift_mv_max", 1e3 * max(abs(results[seed]["vtail"] - nominal["vtail"]) for seed in SEEDS))
     report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
     report("settle_amp_change_pct", max(results[seed]["change"] for seed in SEEDS) * 100)
     report("search_cpu_s", clock[1] - clock[0])

@@ -283,50 +283,145 @@ def test_figures_name_the_run_when_a_phase_is_still():
         phases.figures("seed11", times, waves, 0.7, 0.0, times[-1])
 
 
-def pump_state(above, below):
+def pump_state(started):
     state = {"vtail": 0.5, "o0": 0.6}
-    for node, value in {"ramp": 0.0, "readyb": 0.7, "above": above, "below": below, "aboveb": 0.7 - above,
-                        "belowb": 0.7 - below, "running": 0.0}.items():
+    for node, value in {"ramp": 0.7, "readyb": 0.0, "entered": 0.7, "enteredb": 0.0, "land": 0.7,
+                        "landedb": 0.0, "started": started}.items():
         state[f"xvco.xpump.{node}"] = value
     return state
 
 
-def test_armed_state_clears_both_decisions_and_keeps_the_rest():
-    state = phases.armed(pump_state(0.7, 0.7), 0.7)
-    assert state["xvco.xpump.above"] == 0 and state["xvco.xpump.below"] == 0
-    assert state["xvco.xpump.aboveb"] == 0.7 and state["xvco.xpump.ramp"] == 0.7
+def test_armed_state_clears_the_latch_and_timer_and_keeps_the_rest():
+    state = phases.armed(pump_state(0.7), 0.7)
+    assert state["xvco.xpump.entered"] == 0 and state["xvco.xpump.land"] == 0
+    assert state["xvco.xpump.enteredb"] == 0.7 and state["xvco.xpump.landedb"] == 0.7
+    assert state["xvco.xpump.ramp"] == 0.7 and state["xvco.xpump.readyb"] == 0
     assert state["vtail"] == 0.5 and state["o0"] == 0.6
     assert not phases.start_over(state, 0.7)
 
 
 def test_armed_state_needs_every_start_node():
-    state = pump_state(0.7, 0.7)
-    del state["xvco.xpump.readyb"]
+    state = pump_state(0.7)
+    del state["xvco.xpump.landedb"]
     with pytest.raises(phases.BenchError, match="6 of the pump's 7"):
         phases.armed(state, 0.7)
 
 
-def test_start_is_over_only_with_both_decisions():
-    assert phases.start_over(pump_state(0.7, 0.7), 0.7)
-    assert not phases.start_over(pump_state(0.7, 0.0), 0.7)
-    assert not phases.start_over(pump_state(0.0, 0.7), 0.7)
+def test_start_is_over_once_the_landing_timer_has_tripped():
+    assert phases.start_over(pump_state(0.7), 0.7)
+    assert not phases.start_over(pump_state(0.0), 0.7)
+    state = pump_state(0.7)
+    del state["xvco.xpump.started"]
+    with pytest.raises(phases.BenchError, match="0 of the pump's 1"):
+        phases.start_over(state, 0.7)
 
 
-def test_quiet_share_counts_time_not_pumping_one_way_after_the_start():
+def test_pumping_shares_count_both_decisions_agreeing():
     times = [k * 1e-9 for k in range(11)]
-    # inside the band (top low, bottom high) and turned over (top high, bottom low) are quiet;
-    # above the band (both high) and below it (both low) pump one way
+    # inside the band and turned over are idle; both low pump up, both high pump down
     top = [0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.0, 0.7, 0.7, 0.0, 0.0]
     bottom = [0.7, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0, 0.0, 0.0, 0.7, 0.7]
-    assert phases.quiet_share("run", times, top, bottom, 0.7, 0.0) == pytest.approx(0.6)
-    assert phases.quiet_share("run", times, top, bottom, 0.7, 7e-9) == pytest.approx(1.0)
-    # a pump slewing one way the whole window is never quiet, in either direction
-    assert phases.quiet_share("run", times, [0.7] * 11, [0.7] * 11, 0.7, 0.0) == 0.0
-    assert phases.quiet_share("run", times, [0.0] * 11, [0.0] * 11, 0.7, 0.0) == 0.0
-
-
-def test_quiet_share_without_samples_after_the_start_fails():
-    times = [k * 1e-9 for k in range(5)]
+    assert phases.pumping_shares(times, top, bottom, 0.7, 0.0) == pytest.approx((0.2, 0.2))
+    assert phases.pumping_shares(times, top, [0.0] * 11, 0.7, 0.0) == pytest.approx((0.6, 0.0))
+    assert phases.pumping_shares(times, [0.7] * 11, bottom, 0.7, 0.0) == pytest.approx((0.0, 0.6))
     with pytest.raises(phases.BenchError, match="no samples"):
-        phases.quiet_share("run", times, [0.0] * 5, [0.7] * 5, 0.7, 9e-9)
+        phases.pumping_shares(times, top, bottom, 0.7, 11e-9)
 
+
+def test_ring_amplitudes_read_each_stage_and_zero_for_a_still_stage():
+    times, waves = ring_waves([60] * 6)
+    waves["o1"] = [0.5] * len(times)
+    waves["o4"] = [0.5 + 0.01 * math.sin(2 * math.pi * moment / PERIOD) for moment in times]
+    amplitudes = phases.ring_amplitudes("seed3", times, waves, 0.0, times[-1])
+    assert amplitudes[0] == pytest.approx(0.2, rel=0.01) and amplitudes[2] == pytest.approx(0.2, rel=0.01)
+    assert amplitudes[1] == 0.0
+    with pytest.raises(phases.BenchError, match="run seed3"):
+        phases.ring_amplitudes("seed3", times, waves, times[-1] + 1e-9, times[-1] + 2e-9)
+
+
+# settling of the free amplitude loop
+
+def part_waves(amplitudes, vtails, points=40, cycles=50):
+    """One part's saved window: stage amplitudes and vtail stepping from the first to the second half."""
+    times, waves = [], {key: [] for key in phases.COLUMNS}
+    total = points * cycles
+    for index in range(total):
+        moment = index * PERIOD / points
+        half = 0 if index < total // 2 else 1
+        times.append(moment)
+        for k in range(6):
+            angle = 2 * math.pi * (moment / PERIOD - k / 6)
+            waves[f"o{k}"].append(0.5 + amplitudes[half] / 2 * math.sin(angle))
+            waves[f"ph{k}"].append(0.35 + 0.35 * math.sin(angle))
+        waves["vtail"].append(vtails[half])
+        waves["dectop"].append(0.0)
+        waves["decbottom"].append(0.0)
+    return times, waves
+
+
+def run_parts(monkeypatch, parts, started=0.7, arm=False, count=5):
+    """settled_run over scripted parts, each (amplitudes of its two windows, vtails of its two windows)."""
+    script = iter(parts)
+    calls = []
+
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
+        calls.append(dict(state))
+        amplitudes, vtails = next(script)
+        times, waves = part_waves(amplitudes, vtails)
+        return times, waves, dict(pump_state(started), vtail=vtails[1])
+
+    monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
+    monkeypatch.setattr(phases, "simulate", simulate)
+    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(started), arm, count)
+    return result, calls
+
+
+def test_a_quiet_part_settles_at_once(monkeypatch):
+    result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))])
+    assert result["simulated"] == phases.PART_NS and len(calls) == 1
+    assert result["amplitudes"] == pytest.approx([0.2] * 3, rel=0.01)
+    assert calls[0]["xvco.xpump.started"] == 0.7
+
+
+def test_a_part_still_trickling_has_not_settled(monkeypatch):
+    # 0.2 mV between the windows is the trickle's slew, so the second part is read
+    result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.4502)), ((0.2, 0.2), (0.4502, 0.4502))])
+    assert result["simulated"] == 2 * phases.PART_NS
+
+
+def test_a_part_in_its_landing_has_not_settled(monkeypatch):
+    with pytest.raises(phases.BenchError, match="not settled after 28 ns .*start mode still on"):
+        run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))] * 2, started=0.0, count=2)
+
+
+def test_an_armed_run_starts_with_the_latch_clear(monkeypatch):
+    _, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], arm=True)
+    assert calls[0]["xvco.xpump.entered"] == 0 and calls[0]["xvco.xpump.started"] == 0
+
+
+def test_a_ring_driven_to_a_rail_ends_with_its_error(monkeypatch):
+    # the error grows from 20 to 30 and 40%, then stays at 45% at the rail
+    parts = [((0.24, 0.26), (0.5, 0.52)), ((0.27, 0.28), (0.55, 0.58)), ((0.29, 0.29), (0.69, 0.69))]
+    with pytest.raises(phases.Runaway, match="to a rail, 45.0%") as caught:
+        run_parts(monkeypatch, parts)
+    assert caught.value.error_pct == pytest.approx(45, abs=0.5)
+
+
+def test_a_ring_falling_away_is_caught_below_the_target_too(monkeypatch):
+    parts = [((0.17, 0.15), (0.4, 0.38)), ((0.12, 0.12), (0.2, 0.2))]
+    with pytest.raises(phases.Runaway) as caught:
+        run_parts(monkeypatch, parts)
+    assert caught.value.error_pct == pytest.approx(40, abs=0.5)
+
+
+def test_a_stopped_ring_reads_100_percent(monkeypatch):
+    with pytest.raises(phases.Runaway, match="stopped") as caught:
+        run_parts(monkeypatch, [((0.05, 0.0), (0.1, 0.05))])
+    assert caught.value.error_pct == 100
+
+
+def test_a_start_closing_on_its_target_is_no_runaway(monkeypatch):
+    # 30% above the target and falling: not settled, and not a runaway until the parts run out
+    parts = [((0.27, 0.26), (0.5, 0.49)), ((0.21, 0.2), (0.46, 0.45)), ((0.2, 0.2), (0.45, 0.45))]
+    result, _ = run_parts(monkeypatch, parts)
+    assert result["simulated"] == 3 * phases.PART_NS
