@@ -353,8 +353,9 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     trickling has not settled) and the o0-o3 amplitude within SETTLED_AMPLITUDE.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
-    target whose error is still growing runs on until it stops growing at a rail, and then ends the
-    run with a Runaway that carries its error, as does one still that far off when the parts run out.
+    target runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
+    so that its amplitude nears the level at which it saturates, and then ends the run with a Runaway
+    that carries its error, as does one still that far off when the parts run out.
     """
     vdd = context[2]
     simulated = 0.0
@@ -380,8 +381,9 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
             growing = True
             continue
         if growing and error_after > RUNAWAY_PCT:
-            raise Runaway(f"run {part_name}: the amplitude loop drove the ring to a rail, {error_after:.1f}% from "
-                          f"its target after {simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
+            raise Runaway(f"run {part_name}: the amplitude loop drove the ring {error_after:.1f}% from its target, "
+                          f"where its error grew less than {RUNAWAY_GROWTH_PCT} points in {MEASURE_NS} ns, after "
+                          f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
         growing = False
         if abs(drift) <= SETTLED_VTAIL_V and start_over(state, vdd):
             change = abs(after[0] / before[0] - 1)

@@ -402,7 +402,7 @@ def test_an_armed_run_starts_with_the_latch_clear(monkeypatch):
 def test_a_ring_driven_to_a_rail_ends_with_its_error(monkeypatch):
     # the error grows from 20 to 30 and 40%, then stays at 45% at the rail
     parts = [((0.24, 0.26), (0.5, 0.52)), ((0.27, 0.28), (0.55, 0.58)), ((0.29, 0.29), (0.69, 0.69))]
-    with pytest.raises(phases.Runaway, match="to a rail, 45.0%") as caught:
+    with pytest.raises(phases.Runaway, match="ring 45.0% from its target, where its error grew less") as caught:
         run_parts(monkeypatch, parts)
     assert caught.value.error_pct == pytest.approx(45, abs=0.5)
 
@@ -425,3 +425,21 @@ def test_a_start_closing_on_its_target_is_no_runaway(monkeypatch):
     parts = [((0.27, 0.26), (0.5, 0.49)), ((0.21, 0.2), (0.46, 0.45)), ((0.2, 0.2), (0.45, 0.45))]
     result, _ = run_parts(monkeypatch, parts)
     assert result["simulated"] == 3 * phases.PART_NS
+
+
+def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(NETLIST)
+    monkeypatch.setattr(phases, "environment", lambda: ("header.sp", str(netlist), str(tmp_path)))
+    monkeypatch.setattr(phases, "corner_value", lambda name: 0.7)
+    monkeypatch.setattr(phases, "kit_cells", lambda folder, cells: "kit.sp")
+    monkeypatch.setattr(phases.oscillator, "bias_point", lambda *args: (0.3, 0.4))
+
+    def runaway(*args):
+        raise phases.Runaway("run search_settle: the ring has stopped", 100.0)
+    monkeypatch.setattr(phases, "operating_point", runaway)
+    phases.main()
+    printed = capsys.readouterr()
+    assert "amp_err_pct = 100\n" in printed.out
+    assert "spacing_rms_deg" not in printed.out
+    assert "the ring has stopped" in printed.err
