@@ -353,7 +353,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     trickling has not settled) and the o0-o3 amplitude within SETTLED_AMPLITUDE.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
-    target runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
+    target, with vtail moving it farther away, runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
     so that its amplitude nears the level at which it saturates, and then ends the run with a Runaway
     that carries its error, as does one still that far off when the parts run out.
     """
@@ -377,7 +377,9 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
         if min(after) == 0.0:
             raise Runaway(f"run {part_name}: the ring has stopped after {simulated:.0f} ns with vtail at "
                           f"{state['vtail']:.4f} V", 100.0)
-        if error_after > RUNAWAY_PCT and error_after > error_before + RUNAWAY_GROWTH_PCT:
+        # the amplitude rises with vtail, so vtail moving the amplitude's error's way drives it away
+        away = (after[0] / oscillator.TARGET_AMPLITUDE - 1) * drift > 0
+        if error_after > RUNAWAY_PCT and error_after > error_before + RUNAWAY_GROWTH_PCT and away:
             growing = True
             continue
         if growing and error_after > RUNAWAY_PCT:
@@ -391,7 +393,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                 result = figures(part_name, times, waves, vdd, middle, end)
                 result.update(state=state, simulated=simulated, drift=abs(drift), change=change)
                 return result
-    if error_after > RUNAWAY_PCT:
+    if error_after > RUNAWAY_PCT and away:
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "
                       f"{state['vtail']:.4f} V and the start mode {'over' if start_over(state, vdd) else 'still on'}",

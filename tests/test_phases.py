@@ -443,3 +443,11 @@ def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys
     assert "amp_err_pct = 100\n" in printed.out
     assert "spacing_rms_deg" not in printed.out
     assert "the ring has stopped" in printed.err
+
+
+def test_a_seed_far_off_with_its_pump_closing_is_no_runaway(monkeypatch):
+    # 15% low and growing while the ring settles, but vtail rising toward the target
+    parts = [((0.175, 0.17), (0.54, 0.5402))] * 2
+    with pytest.raises(phases.BenchError, match="not settled after 28 ns") as caught:
+        run_parts(monkeypatch, parts, count=2)
+    assert not isinstance(caught.value, phases.Runaway)
