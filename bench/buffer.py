@@ -1,19 +1,34 @@
-"""Phase buffer and bias cell bench: duty cycle, delay, power, input capacitance and bias start-up."""
+"""Phase buffer and bias cell bench: duty cycle, delay, power, input capacitance, input-referred offset over
+20 mismatch seeds and bias start-up."""
+import math
 import os
+import statistics
 import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import ngspice_run as ng
+import mismatch  # noqa: E402
+import ngspice_run as ng  # noqa: E402
 
 INVERTER = "INVx4_ASAP7_75t_R"
-COMMON_MODE = 0.52
+# the ring's outputs: cm_feedback holds their common mode at 0.72 of vdd (0.504, 0.479 and 0.529 V at
+# tt, ss and ff), each side swings 100 mV about it (200 mV differential peak), behind the stage's
+# 450 ohm load resistor, which spreads with rscale
+COMMON_MODE_SHARE = 0.72
+COMMON_MODE_SPREAD = 0.06
 AMPLITUDE = 0.1
-SOURCE_OHMS = 200
+SOURCE_OHMS = "{450*rscale}"
 WIRE_FF = 5
 CYCLES = 24
 MEASURED_CYCLES = 12
 LOAD_FINS = 96
+
+# input-referred offset: a slow ramp of the differential input at the ring's common mode, one
+# buffer copy a seed (every device of the buffer offset, the bias cell nominal) and one without;
+# a dc sweep of all the copies stalled on the bias cell's operating point at some input steps
+OFFSET_SEEDS = list(range(20))
+OFFSET_SPAN = 0.02
+OFFSET_RATE = 2e6
 
 
 def header(kit):
@@ -192,6 +207,103 @@ print off_out off_vbn off_vbp_drop off_current
     return [ng.need(values, name, "off") for name in ("off_out", "off_vbn", "off_vbp_drop", "off_current")]
 
 
+def offset_netlist(netlist_text, seeds):
+    """Copies of cml2cmos: buffer_nominal without offsets and buffer_seedN with seed N's offsets."""
+    mismatch.check_seeds(seeds)
+    definitions = mismatch.subcircuits(netlist_text)
+    if "cml2cmos" not in definitions:
+        raise ng.BenchError("the cell netlist holds no cml2cmos subcircuit")
+    out = []
+    mismatch.unique_copy(definitions, "cml2cmos", "buffer_nominal", None, out)
+    for seed in seeds:
+        mismatch.unique_copy(definitions, "cml2cmos", f"buffer_seed{seed}", mismatch.seeded_offset(seed), out)
+    return "\n\n".join(out) + "\n"
+
+
+def offset_names(seeds):
+    return ["nominal"] + [f"seed{seed}" for seed in seeds]
+
+
+def offset_deck(kit, copies, names, common_mode):
+    """Every copy on the same differential input v(inp) - v(inn) = v(vd), ramped at the common mode.
+
+    At OFFSET_RATE (2 mV/ns) a delay of 50 ps reads as 0.1 mV, the same for every copy."""
+    ramp = 2 * OFFSET_SPAN / OFFSET_RATE
+    lines = []
+    for name in names:
+        lines.append(f"X{name} inp inn out_{name} en vbn vdd 0 buffer_{name}")
+        lines.append(f"Xload_{name} 0 vdd out_{name} lane_{name} {INVERTER}")
+        lines.append(f"Cwire_{name} out_{name} 0 {WIRE_FF}f")
+    outputs = " ".join(f"v(out_{name})" for name in names)
+    return f"""buffer offset
+{header(kit)}.include {copies}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Xbias en vbn vbp vdd 0 bias
+Vcm cm 0 {common_mode}
+Vd vd 0 pwl(0 {-OFFSET_SPAN} 1n {-OFFSET_SPAN} {1e-9 + ramp:.6g} {OFFSET_SPAN})
+Ep inp cm vd 0 0.5
+En inn cm vd 0 -0.5
+{chr(10).join(lines)}
+.control
+set wr_singlescale
+tran 10p {1e-9 + ramp:.6g} 0 10p
+wrdata offset.dat v(vd) {outputs}
+.endc
+.end
+"""
+
+
+def input_offset(differential, out, level, name):
+    """Differential input at which out crosses level; out must cross once, either way."""
+    if len(differential) != len(out) or len(out) < 2:
+        raise ng.BenchError(f"run offset: {name} has {len(differential)} inputs and {len(out)} outputs")
+    for value in list(differential) + list(out):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ng.BenchError(f"run offset: {name} holds a value that is not a finite number: {value!r}")
+    found = []
+    for index in range(1, len(out)):
+        before, after = out[index - 1] - level, out[index] - level
+        if (before < 0) != (after < 0):
+            found.append(differential[index - 1]
+                         + (differential[index] - differential[index - 1]) * before / (before - after))
+    if len(found) != 1:
+        raise ng.BenchError(f"run offset: the output of {name} crosses {level:.3g} V {len(found)} times between "
+                            f"{differential[0] * 1e3:.1f} and {differential[-1] * 1e3:.1f} mV of input, once is needed")
+    return found[0]
+
+
+def offset_spread(offsets):
+    """Sample standard deviation over the seeds and the largest offset either side."""
+    if len(offsets) < 2:
+        raise ng.BenchError(f"{len(offsets)} offsets, at least 2 are needed for a spread")
+    return statistics.stdev(offsets), max(offsets, key=abs)
+
+
+def offset_figures(kit, netlist_path, common_mode):
+    with open(netlist_path) as source:
+        netlist_text = source.read()
+    copies = os.path.join(FOLDER, "offset_copies.sp")
+    with open(copies, "w") as out:
+        out.write(offset_netlist(netlist_text, OFFSET_SEEDS))
+    names = offset_names(OFFSET_SEEDS)
+    ng.run(FOLDER, "offset", offset_deck(kit, copies, names, common_mode))
+    columns = ng.read_columns(os.path.join(FOLDER, "offset.dat"), "offset")
+    if len(columns) != len(names) + 2:
+        raise ng.BenchError(f"run offset: offset.dat has {len(columns)} columns, {len(names) + 2} expected")
+    times, differential = columns[0], columns[1]
+    ramp = [index for index, instant in enumerate(times) if instant > 1e-9]
+    differential = [differential[index] for index in ramp]
+    offsets = {name: input_offset(differential, [columns[index + 2][k] for k in ramp], VDD / 2, name)
+               for index, name in enumerate(names)}
+    sigma, worst = offset_spread([offsets[name] for name in names[1:]])
+    with open(os.path.join(FOLDER, "offset.csv"), "w") as table:
+        table.write("copy,offset_mv\n")
+        for name in names:
+            table.write(f"{name},{offsets[name] * 1e3:.4f}\n")
+    return offsets["nominal"], sigma, worst
+
+
 def main():
     kit = ng.kit_cells(FOLDER, [INVERTER])
     figures = {}
@@ -228,8 +340,9 @@ def main():
     else:
         raise ng.BenchError("run buffer_5g5: the output does not toggle at 5.5 GHz or above")
 
-    # common-mode ends at 5 GHz
-    for common_mode, label in ((0.45, "cm045"), (0.60, "cm060")):
+    # common mode 60 mV either side of the ring's at 5 GHz
+    figures["common_mode_v"] = COMMON_MODE
+    for common_mode, label in ((COMMON_MODE - COMMON_MODE_SPREAD, "cmlow"), (COMMON_MODE + COMMON_MODE_SPREAD, "cmhigh")):
         result = buffer_figures("buffer_" + label, 5e9, common_mode, kit)
         if result is None:
             raise ng.BenchError(f"run buffer_{label}: the output does not toggle")
@@ -237,14 +350,19 @@ def main():
 
     figures["cin_ff"] = input_capacitance(kit)
 
+    # input-referred offset over the seeds at the ring's common mode
+    nominal, sigma, worst = offset_figures(kit, NETLIST, COMMON_MODE)
+    figures["offset_sigma_mv"], figures["offset_nominal_mv"], figures["offset_worst_mv"] = (
+        sigma * 1e3, nominal * 1e3, worst * 1e3)
+
     # disabled state with the input held high
     out, vbn, vbp_drop, current = disabled_state(kit)
     figures["off_out_mv"], figures["off_vbn_mv"], figures["off_vbp_drop_mv"] = out * 1e3, vbn * 1e3, vbp_drop * 1e3
     figures["off_current_na"] = current * 1e9
 
     for name in ("duty_pct", "delay_ps", "duty_low_pct", "duty_high_pct", "duty_high_ghz",
-                 "duty_cm045_pct", "delay_cm045_ps", "duty_cm060_pct", "delay_cm060_ps",
-                 "power_uw", "cin_ff", "ibias_ua", "vbn_v", "bias_power_uw", "bias_start_ns",
+                 "common_mode_v", "duty_cmlow_pct", "delay_cmlow_ps", "duty_cmhigh_pct", "delay_cmhigh_ps",
+                 "power_uw", "cin_ff", "offset_sigma_mv", "offset_nominal_mv", "offset_worst_mv", "ibias_ua", "vbn_v", "bias_power_uw", "bias_start_ns",
                  "bias_powerup_ns", "off_out_mv", "off_vbn_mv", "off_vbp_drop_mv", "off_current_na"):
         key = {"bias_start_ns": "bias_enable_ns"}.get(name, name)
         ng.report(name, figures[key])
@@ -256,6 +374,7 @@ if __name__ == "__main__":
     try:
         HEADER, NETLIST, FOLDER = ng.environment()
         VDD = ng.corner_value("vdd")
+        COMMON_MODE = COMMON_MODE_SHARE * VDD
         main()
     except ng.BenchError as error:
         sys.exit(f"buffer: {error}")

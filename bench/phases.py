@@ -3,20 +3,19 @@ import bisect
 import concurrent.futures
 import math
 import os
-import random
-import re
 import struct
 import sys
 import time
 
 import measure
 import oscillator
+# the mismatch helpers are shared with the buffer bench; the names stay importable from here
+from mismatch import (SEED_COUNT, SIGMA_ONE_FIN, check_seeds, seeded_offset, subcircuits,  # noqa: F401
+                      unique_copy, with_offset)
 from ngspice_run import (ROOT, BenchError, collect, corner_value, environment, kit_cells, need,
                          read_columns, report, run_deck)
 
 SEEDS = list(range(20))
-SEED_COUNT = 20
-SIGMA_ONE_FIN = 0.015
 TARGET_HZ = 5e9
 WINDOW = (0.25, 0.45)
 STEP_PS = 2.5
@@ -40,93 +39,17 @@ DRIVEN = {"vdd", "en", "hold", "vctrl", "b0", "b1", "b2", "b3", "a0", "a1", "a2"
 COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail", "dectop", "decbottom"]
 
 
-def subcircuits(text):
-    """Subcircuit definitions of a netlist: name to (port list, body lines), continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    found = {}
-    name = None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if name is not None:
-                raise BenchError(f"subcircuit {name} has no .ends")
-            name, ports, body = words[1], words[2:], []
-        elif keyword == ".ends":
-            if name is None:
-                raise BenchError(".ends without .subckt")
-            found[name] = (ports, body)
-            name = None
-        elif name is not None:
-            body.append(line)
-    if name is not None:
-        raise BenchError(f"subcircuit {name} has no .ends")
-    return found
-
-
-def with_offset(line, offset):
-    """A device line with delvtrand set, its comment dropped."""
-    code = line.split(";")[0].split()
-    fins = re.search(r"\bnfin=(\d+)\b", " ".join(code))
-    if not fins:
-        raise BenchError(f"device without a literal fin count: {line.strip()}")
-    code = [word for word in code if word.split("=")[0].lower() != "delvtrand"]
-    return " ".join(code + [f"delvtrand={offset(int(fins.group(1))):.6g}"])
-
-
-def unique_copy(definitions, name, copy_name, offset, out):
-    """Writes name as copy_name with a copy of every child of its own, devices given offsets when set."""
-    ports, body = definitions[name]
-    lines = [f".subckt {copy_name} {' '.join(ports)}"]
-    for line in body:
-        words = line.split(";")[0].split()
-        if not words:
-            continue
-        kind = words[0][0].lower()
-        if kind == "n" and offset is not None:
-            lines.append(with_offset(line, offset))
-        elif kind == "x":
-            child = [word for word in words[1:] if "=" not in word][-1]
-            if child in definitions:
-                child_copy = f"{copy_name}_{words[0][1:]}"
-                unique_copy(definitions, child, child_copy, offset, out)
-                words = [child_copy if word == child else word for word in words]
-            lines.append(" ".join(words))
-        else:
-            lines.append(line)
-    lines.append(f".ends {copy_name}")
-    out.append("\n".join(lines))
-
-
 def seed_netlist(netlist_text, vco_text, seed):
     """The cell netlist plus the deck's own copies, with offsets drawn from a seeded normal (none for None)."""
     definitions = subcircuits(netlist_text)
     definitions.update(subcircuits(vco_text))
-    offset = None
-    if seed is not None:
-        generator = random.Random(seed)
-
-        def offset(fins):
-            return generator.gauss(0.0, SIGMA_ONE_FIN / math.sqrt(fins))
+    offset = seeded_offset(seed)
     out = []
     for copy_name, name in TOP:
         if name not in definitions:
             raise BenchError(f"subcircuit {name} is in neither the cell netlist nor vco.sp")
         unique_copy(definitions, name, copy_name, offset, out)
     return netlist_text + "\n" + vco_text + "\n" + "\n\n".join(out) + "\n"
-
-
-def check_seeds(seeds):
-    if len(seeds) != SEED_COUNT or len(set(seeds)) != SEED_COUNT:
-        raise BenchError(f"the seed list holds {len(set(seeds))} distinct seeds of {len(seeds)}, "
-                         f"{SEED_COUNT} are needed")
 
 
 def spacing_worst_deg(spacings):
