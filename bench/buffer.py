@@ -280,6 +280,19 @@ def offset_spread(offsets):
     return statistics.stdev(offsets), max(offsets, key=abs)
 
 
+def read_offsets(path, names, level):
+    """Each copy's offset from the ramp's wrdata file: time, v(vd), then one output a copy."""
+    columns = ng.read_columns(path, "offset")
+    if len(columns) != len(names) + 2:
+        raise ng.BenchError(f"run offset: {os.path.basename(path)} has {len(columns)} columns, "
+                            f"{len(names) + 2} expected")
+    times, differential = columns[0], columns[1]
+    ramp = [index for index, instant in enumerate(times) if instant > 1e-9]
+    differential = [differential[index] for index in ramp]
+    return {name: input_offset(differential, [columns[index + 2][k] for k in ramp], level, name)
+            for index, name in enumerate(names)}
+
+
 def offset_figures(kit, netlist_path, common_mode):
     with open(netlist_path) as source:
         netlist_text = source.read()
@@ -288,14 +301,7 @@ def offset_figures(kit, netlist_path, common_mode):
         out.write(offset_netlist(netlist_text, OFFSET_SEEDS))
     names = offset_names(OFFSET_SEEDS)
     ng.run(FOLDER, "offset", offset_deck(kit, copies, names, common_mode))
-    columns = ng.read_columns(os.path.join(FOLDER, "offset.dat"), "offset")
-    if len(columns) != len(names) + 2:
-        raise ng.BenchError(f"run offset: offset.dat has {len(columns)} columns, {len(names) + 2} expected")
-    times, differential = columns[0], columns[1]
-    ramp = [index for index, instant in enumerate(times) if instant > 1e-9]
-    differential = [differential[index] for index in ramp]
-    offsets = {name: input_offset(differential, [columns[index + 2][k] for k in ramp], VDD / 2, name)
-               for index, name in enumerate(names)}
+    offsets = read_offsets(os.path.join(FOLDER, "offset.dat"), names, VDD / 2)
     sigma, worst = offset_spread([offsets[name] for name in names[1:]])
     with open(os.path.join(FOLDER, "offset.csv"), "w") as table:
         table.write("copy,offset_mv\n")
