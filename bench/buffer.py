@@ -29,6 +29,7 @@ LOAD_FINS = 96
 OFFSET_SEEDS = list(range(20))
 OFFSET_SPAN = 0.02
 OFFSET_RATE = 2e6
+OFFSET_START = 2e-9
 
 
 def header(kit):
@@ -224,11 +225,15 @@ def offset_names(seeds):
     return ["nominal"] + [f"seed{seed}" for seed in seeds]
 
 
-def offset_deck(kit, copies, names, common_mode):
+def offset_deck(kit, copies, names, common_mode, vbn):
     """Every copy on the same differential input v(inp) - v(inn) = v(vd), ramped at the common mode.
 
-    At OFFSET_RATE (2 mV/ns) a delay of 50 ps reads as 0.1 mV, the same for every copy."""
+    The supply, the enable and vbn (the bias cell's own level, from its run) rise from zero in the
+    first OFFSET_START, so the deck starts from all nodes at zero rather than from an operating point,
+    which ngspice did not find at ff with the bias cell and 21 copies. At OFFSET_RATE (2 mV/ns) a
+    delay of 50 ps reads as 0.1 mV, the same for every copy."""
     ramp = 2 * OFFSET_SPAN / OFFSET_RATE
+    start = OFFSET_START
     lines = []
     for name in names:
         lines.append(f"X{name} inp inn out_{name} en vbn vdd 0 buffer_{name}")
@@ -237,17 +242,17 @@ def offset_deck(kit, copies, names, common_mode):
     outputs = " ".join(f"v(out_{name})" for name in names)
     return f"""buffer offset
 {header(kit)}.include {copies}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Xbias en vbn vbp vdd 0 bias
-Vcm cm 0 {common_mode}
-Vd vd 0 pwl(0 {-OFFSET_SPAN} 1n {-OFFSET_SPAN} {1e-9 + ramp:.6g} {OFFSET_SPAN})
+Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+Ven en 0 pwl(0 0 0.5n {{vdd}})
+Vbn vbn 0 pwl(0 0 0.5n {vbn:.6g})
+Vcm cm 0 pwl(0 0 0.5n {common_mode})
+Vd vd 0 pwl(0 0 0.5n {-OFFSET_SPAN} {start:.6g} {-OFFSET_SPAN} {start + ramp:.6g} {OFFSET_SPAN})
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 {chr(10).join(lines)}
 .control
 set wr_singlescale
-tran 10p {1e-9 + ramp:.6g} 0 10p
+tran 10p {start + ramp:.6g} 0 10p
 wrdata offset.dat v(vd) {outputs}
 .endc
 .end
@@ -287,20 +292,20 @@ def read_offsets(path, names, level):
         raise ng.BenchError(f"run offset: {os.path.basename(path)} has {len(columns)} columns, "
                             f"{len(names) + 2} expected")
     times, differential = columns[0], columns[1]
-    ramp = [index for index, instant in enumerate(times) if instant > 1e-9]
+    ramp = [index for index, instant in enumerate(times) if instant > OFFSET_START]
     differential = [differential[index] for index in ramp]
     return {name: input_offset(differential, [columns[index + 2][k] for k in ramp], level, name)
             for index, name in enumerate(names)}
 
 
-def offset_figures(kit, netlist_path, common_mode):
+def offset_figures(kit, netlist_path, common_mode, vbn):
     with open(netlist_path) as source:
         netlist_text = source.read()
     copies = os.path.join(FOLDER, "offset_copies.sp")
     with open(copies, "w") as out:
         out.write(offset_netlist(netlist_text, OFFSET_SEEDS))
     names = offset_names(OFFSET_SEEDS)
-    ng.run(FOLDER, "offset", offset_deck(kit, copies, names, common_mode))
+    ng.run(FOLDER, "offset", offset_deck(kit, copies, names, common_mode, vbn))
     offsets = read_offsets(os.path.join(FOLDER, "offset.dat"), names, VDD / 2)
     sigma, worst = offset_spread([offsets[name] for name in names[1:]])
     with open(os.path.join(FOLDER, "offset.csv"), "w") as table:
@@ -357,7 +362,7 @@ def main():
     figures["cin_ff"] = input_capacitance(kit)
 
     # input-referred offset over the seeds at the ring's common mode
-    nominal, sigma, worst = offset_figures(kit, NETLIST, COMMON_MODE)
+    nominal, sigma, worst = offset_figures(kit, NETLIST, COMMON_MODE, figures["vbn_v"])
     figures["offset_sigma_mv"], figures["offset_nominal_mv"], figures["offset_worst_mv"] = (
         sigma * 1e3, nominal * 1e3, worst * 1e3)
 

@@ -55,7 +55,7 @@ def test_the_deck_drives_the_difference_not_one_side(monkeypatch):
     # v(inp) - v(inn) must be v(vd): the two controlled sources split it half and half
     monkeypatch.setattr(buffer, "HEADER", "header.spice", raising=False)
     monkeypatch.setattr(buffer, "NETLIST", "cells.spice", raising=False)
-    deck = buffer.offset_deck("kit.sp", "copies.sp", ["nominal", "seed0"], 0.5)
+    deck = buffer.offset_deck("kit.sp", "copies.sp", ["nominal", "seed0"], 0.5, 0.37)
     gains = {}
     for line in deck.splitlines():
         words = line.split()
@@ -64,7 +64,7 @@ def test_the_deck_drives_the_difference_not_one_side(monkeypatch):
             gains[words[1]] = float(words[5])
     assert gains["inp"] - gains["inn"] == pytest.approx(1.0)
     assert gains["inp"] + gains["inn"] == pytest.approx(0.0)
-    assert "Vcm cm 0 0.5" in deck
+    assert "Vcm cm 0 pwl(0 0 0.5n 0.5)" in deck
 
 
 def test_no_crossing_fails_with_the_copy_named():
@@ -97,7 +97,7 @@ def write_ramp(path, offsets, rows=201, garble=False):
     with open(path, "w") as out:
         for k in range(rows):
             time = k * 0.1e-9
-            vd = -0.02 + 0.04 * max(0, k - 10) / (rows - 11)
+            vd = -0.02 + 0.04 * max(0, k - 20) / (rows - 21)
             values = [min(VDD, max(0.0, VDD / 2 + 200 * (vd - offset))) for offset in offsets]
             out.write(" ".join(f"{value:.9g}" for value in [time, vd] + values) + "\n")
         if garble:
