@@ -7,6 +7,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 import mismatch  # noqa: E402
 import ngspice_run as ng  # noqa: E402
 
@@ -30,6 +31,12 @@ OFFSET_SEEDS = list(range(20))
 OFFSET_SPAN = 0.02
 OFFSET_RATE = 2e6
 OFFSET_START = 2e-9
+
+# edge timing of the same copies at 5 GHz: a mismatch moves an edge through the offset and through
+# the delay, which at 5 GHz spreads more than the offset alone says (0.29 degrees a mV)
+EDGE_HZ = 5e9
+EDGE_STOP = 2.4e-9
+EDGE_WINDOW = 1.0e-9
 
 
 def header(kit):
@@ -315,6 +322,70 @@ def offset_figures(kit, netlist_path, common_mode, vbn):
     return offsets["nominal"], sigma, worst
 
 
+def edge_deck(kit, copies, names, common_mode):
+    """Every copy behind its own source resistors on the same 5 GHz ring-like sinusoids."""
+    lines = []
+    for name in names:
+        lines.append(f"Rp_{name} sp inp_{name} {SOURCE_OHMS}")
+        lines.append(f"Rn_{name} sn inn_{name} {SOURCE_OHMS}")
+        lines.append(f"X{name} inp_{name} inn_{name} out_{name} en vbn vdd 0 buffer_{name}")
+        lines.append(f"Xload_{name} 0 vdd out_{name} lane_{name} {INVERTER}")
+        lines.append(f"Cwire_{name} out_{name} 0 {WIRE_FF}f")
+    outputs = " ".join(f"v(out_{name})" for name in names)
+    return f"""buffer edges
+{header(kit)}.include {copies}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Xbias en vbn vbp vdd 0 bias
+Vsp sp 0 sin({common_mode} {AMPLITUDE} {EDGE_HZ} 0 0 0)
+Vsn sn 0 sin({common_mode} {AMPLITUDE} {EDGE_HZ} 0 0 180)
+{chr(10).join(lines)}
+.control
+set wr_singlescale
+tran 0.5p {EDGE_STOP:.6g} 0 1p
+wrdata edges.dat {outputs}
+.endc
+.end
+"""
+
+
+def edge_shifts(times, outputs, level, start):
+    """Each copy's mean rising-edge time after start less the nominal's (the first output), in seconds."""
+    means = {}
+    count = None
+    for name, values in outputs.items():
+        try:
+            edges = [edge for edge in measure.crossings(times, values, level, "rise") if edge > start]
+        except ValueError as error:
+            raise ng.BenchError(f"run edges: {name}: {error}")
+        if count is None:
+            count = len(edges)
+            if count < 2:
+                raise ng.BenchError(f"run edges: {name} has {count} rising edges after {start * 1e9:.2f} ns")
+        if len(edges) != count:
+            raise ng.BenchError(f"run edges: {name} has {len(edges)} rising edges after {start * 1e9:.2f} ns, "
+                                f"the first copy {count}")
+        means[name] = sum(edges) / count
+    first = next(iter(means.values()))
+    return {name: mean - first for name, mean in means.items()}
+
+
+def edge_figures(kit, common_mode):
+    copies = os.path.join(FOLDER, "offset_copies.sp")
+    names = offset_names(OFFSET_SEEDS)
+    ng.run(FOLDER, "edges", edge_deck(kit, copies, names, common_mode))
+    columns = ng.read_columns(os.path.join(FOLDER, "edges.dat"), "edges")
+    if len(columns) != len(names) + 1:
+        raise ng.BenchError(f"run edges: edges.dat has {len(columns)} columns, {len(names) + 1} expected")
+    shifts = edge_shifts(columns[0], dict(zip(names, columns[1:])), VDD / 2, EDGE_STOP - EDGE_WINDOW)
+    sigma, worst = offset_spread([shifts[name] for name in names[1:]])
+    with open(os.path.join(FOLDER, "edges.csv"), "w") as table:
+        table.write("copy,rise_shift_ps\n")
+        for name in names[1:]:
+            table.write(f"{name},{shifts[name] * 1e12:.4f}\n")
+    return sigma, worst
+
+
 def main():
     kit = ng.kit_cells(FOLDER, [INVERTER])
     figures = {}
@@ -365,6 +436,9 @@ def main():
     nominal, sigma, worst = offset_figures(kit, NETLIST, COMMON_MODE, figures["vbn_v"])
     figures["offset_sigma_mv"], figures["offset_nominal_mv"], figures["offset_worst_mv"] = (
         sigma * 1e3, nominal * 1e3, worst * 1e3)
+    sigma, worst = edge_figures(kit, COMMON_MODE)
+    figures["edge_sigma_ps"], figures["edge_worst_ps"] = sigma * 1e12, worst * 1e12
+    figures["edge_sigma_deg"] = sigma * EDGE_HZ * 360
 
     # disabled state with the input held high
     out, vbn, vbp_drop, current = disabled_state(kit)
@@ -373,7 +447,8 @@ def main():
 
     for name in ("duty_pct", "delay_ps", "duty_low_pct", "duty_high_pct", "duty_high_ghz",
                  "common_mode_v", "duty_cmlow_pct", "delay_cmlow_ps", "duty_cmhigh_pct", "delay_cmhigh_ps",
-                 "power_uw", "cin_ff", "offset_sigma_mv", "offset_nominal_mv", "offset_worst_mv", "ibias_ua", "vbn_v", "bias_power_uw", "bias_start_ns",
+                 "power_uw", "cin_ff", "offset_sigma_mv", "offset_nominal_mv", "offset_worst_mv",
+                 "edge_sigma_ps", "edge_sigma_deg", "edge_worst_ps", "ibias_ua", "vbn_v", "bias_power_uw", "bias_start_ns",
                  "bias_powerup_ns", "off_out_mv", "off_vbn_mv", "off_vbp_drop_mv", "off_current_na"):
         key = {"bias_start_ns": "bias_enable_ns"}.get(name, name)
         ng.report(name, figures[key])

@@ -181,3 +181,29 @@ def test_every_seed_copy_has_its_own_offsets_and_the_nominal_none():
 def test_missing_buffer_fails():
     with pytest.raises(BenchError, match="cml2cmos"):
         buffer.offset_netlist(NETLIST.replace("cml2cmos", "other"), list(range(20)))
+
+
+# edge timing at 5 GHz
+
+def square(times, delay, period=200e-12):
+    """A clipped sine rising through vdd/2 at delay and every period after it."""
+    return [min(VDD, max(0.0, VDD / 2 + VDD * math.sin(2 * math.pi * (moment - delay) / period)))
+            for moment in times]
+
+
+def test_edge_shifts_are_read_against_the_nominal_copy():
+    times = [k * 1e-12 for k in range(2000)]
+    outputs = {"nominal": square(times, 40e-12), "seed0": square(times, 41.5e-12), "seed1": square(times, 38e-12)}
+    shifts = buffer.edge_shifts(times, outputs, VDD / 2, 0.5e-9)
+    assert shifts["nominal"] == 0
+    assert shifts["seed0"] == pytest.approx(1.5e-12, abs=0.2e-12)
+    assert shifts["seed1"] == pytest.approx(-2e-12, abs=0.2e-12)
+
+
+def test_an_edge_count_that_differs_or_a_silent_copy_fails():
+    times = [k * 1e-12 for k in range(2000)]
+    outputs = {"nominal": square(times, 40e-12), "seed0": [0.0] * len(times)}
+    with pytest.raises(BenchError, match="seed0 has 0 rising edges"):
+        buffer.edge_shifts(times, outputs, VDD / 2, 0.5e-9)
+    with pytest.raises(BenchError, match="nominal has 0 rising edges"):
+        buffer.edge_shifts(times, {"nominal": [0.0] * len(times)}, VDD / 2, 0.5e-9)
