@@ -13,8 +13,10 @@ Ideal bypass capacitors across the mirror's source resistors (40 fF) took the 5 
 the swing, so the offset came to depend on frequency and common mode: at ss the duty read 44.9% at
 1.8 GHz and 42.2% at 0.60 V of common mode. They were not kept.
 
-The output inverter is 6:6 fins instead, which speeds the output's fall against its rise, and the
-mirror's source resistors are 10 kohm, which also brought the nominal offset at ss from 2.8 to
-1.0-1.5 mV. The duty at 5 GHz reads 52.8, 53.3 and 51.7% at tt, ss and ff, and stays within 49.9
-to 53.3% at 1.8 and 6.6 GHz and 60 mV either side of the ring's common mode. A 4:4 output
-overshoots the other way (49.0% at ss, 46.3% at 6.6 GHz).
+The output inverter became 6:6 fins, which speeds the output's fall against its rise, and the
+mirror's source resistors 10 kohm, which also brought the nominal offset at ss from 2.8 to 1.0-1.5
+mV: the duty at 5 GHz read 52.8, 53.3 and 51.7% at tt, ss and ff. A 4:4 output overshot the other
+way (49.0% at ss, 46.3% at 6.6 GHz). The buffer that was kept (buffer_edge_delay.rst) runs at 80 uA
+with a 6 kohm feedback resistor and a 12:12 output, and its duty at 5 GHz is 51.5, 51.4 and 52.1%
+at tt, ss and ff, within 50.7 to 52.8% at 1.8 and 6.6 GHz and 60 mV either side of the ring's
+common mode.
