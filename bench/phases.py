@@ -35,6 +35,8 @@ WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 
 # the deck's own subcircuits, each a copy with its own offsets
 TOP = [("phases_vco", "vco"), ("phases_bias", "bias")] + [(f"phases_buffer{k}", "cml2cmos") for k in range(6)]
+# each buffer's amplifier nodes near their balanced levels, as shares of vdd
+BUFFER_NODESET = {"amp": 0.53, "diode": 0.53, "mid": 0.53, "tail": 0.24}
 DRIVEN = {"vdd", "en", "hold", "vctrl", "b0", "b1", "b2", "b3", "a0", "a1", "a2"}
 COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail", "dectop", "decbottom"]
 
@@ -115,6 +117,12 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
                 initial.append(f".ic v({node})={value:.7g}")
     if vtail is not None:
         start["vtail"] = vtail
+    if state is None:
+        # a first guess for each buffer's amplifier nodes: from the deck's zero guess ngspice found no
+        # operating point at ff with the 160-fin buffers (trouble at xbias.enb); a nodeset only seeds
+        # the iteration, so the operating point it finds is the same
+        initial.append(".nodeset " + " ".join(f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6)
+                                               for node, share in BUFFER_NODESET.items()))
     bits = " ".join(f"band{k}={(band >> k) & 1}" for k in range(4))
     with open(os.path.join(workdir, "phases_run.sp"), "w") as out:
         out.write(f""".include {header}
