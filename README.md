@@ -54,8 +54,8 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | amplitude band over 20 seeds: sigma of the centre (%), half-width (%) | 0.60, 0.58 to 1.04 | | | 0.7 | amp_threshold, clean-clone CI run of 500ae35 |
 | amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | 0.33, 0.35, 1.19 | ratio 1.2 | vco bench (pump module), clean-clone CI run of 500ae35 |
 | amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | 3.19, 6.3 | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of 500ae35 |
-| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | 0, 4.65, 0.76 | the nominal settling run did not settle in 70 ns | 0, 6.08, 0.74 | 0, 2.5 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) |
-| phases: amplitude of the seeds (mV) | 196.6 to 210.7 | | 198.6 to 212.0 | 184 to 216 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) |
+| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | 0, 2.17, 0.77 (reworked buffers: signoff sim run /work/runs/buffer/phases_tt2 of commit 8745694) | the nominal settling run did not settle in 70 ns | 0, 6.08, 0.74 (old buffers, clean-clone CI run of 500ae35) | 0, 2.5 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) unless named |
+| phases: amplitude of the seeds (mV) | 199.6 to 210.4 (run /work/runs/buffer/phases_tt2) | | 198.6 to 212.0 | 184 to 216 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
@@ -64,8 +64,10 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, clean-clone CI run of 97b3a81 |
 | divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, clean-clone CI run of 97b3a81 |
 | divider power at 5 GHz, N = 16 (uW) | 9.1 | 8.2 | 10.6 | 400 | divider bench, clean-clone CI run of 97b3a81 |
-| phase buffer duty at 5 GHz (%), delay (ps) | 52.2, 51.5 | 50.9, 68.4 | 52.4, 39.4 | 50 +- 5 | buffer bench, clean-clone CI run of 97b3a81 |
-| phase buffer power with its load (uW), input capacitance (fF) | 43.6, 0.70 | 38.0, 0.63 | 52.4, 0.73 | 500 | buffer bench, clean-clone CI run of 97b3a81 |
+| phase buffer duty at 5 GHz (%), delay (ps) | 51.5, 39.2 | 51.4, 50.5 | 52.1, 31.0 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer power with its load (uW), input capacitance (fF) | 130.7, 4.20 | 112.2, 3.80 | 166.7, 4.60 | 500 | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 1.91, 0.46, 4.74 | 2.02, 1.21, 5.57 | 1.86, 0.56, 4.80 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 0.55, 0.99, 1.12 | 0.63, 1.14, 1.24 | 0.49, 0.89, 1.02 | | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
 | supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
 | lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | trim failed, vtail still drifting | slice only | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 500ae35 |
@@ -108,7 +110,7 @@ checks every device against the rule.
 | current_comparator | 1.5 kohm loads of the target pair, 2000-fin sram second stage on 3 kohm loads tapped at 2870 ohm, and two decisions, each a 200-fin sram third stage on a 96-fin pmos mirror at 40 uA, a fourth stage at the mirror's voltage and a rail-to-rail output: dectop compares one side's low end with the other's tap and flips above the pair's balance, decbottom the other way round and below it |
 | amp_pump | up below the band (decbottom low), down above it (dectop high), idle inside it; 32-fin 80 nm hold source and sink at 10 uA into 40 pF (0.25 mV/ns at tt) with switched gates, 18-fin start source and sink ten times stronger from enable until the amplitude has first entered the band from either side after an RC blanking of about 10 ns, decisions counted only while not holding, a 24-fin sram hold switch, open whenever the pump is held or idle, whose inner node a follower holds at vtail |
 | bias | beta-multiplier of 7.4 kohm with start-up, vbn and vbp at 10 uA |
-| cml2cmos | sram input pair on a degenerated slvt mirror, feedback inverter, gated output |
+| cml2cmos | 160-fin sram input pair at 80 uA on a 128-fin slvt mirror degenerated by 5 kohm, 24:12-fin feedback inverter on 6 kohm, gated 12:12 output |
 | phase_load | the divider's clock input, repeated on phases 1 to 5 |
 | pfd | matched receivers, two kit DFFASRHQNx1 ended through SETN by a NAND-NAND of upb and dnb, skew sampler of two master-slave flip-flops whose window is kit INVx1 and NAND2 |
 | charge_pump | code set once in a reference DAC, self-cascoded UP source and DN sink, current steering to a dump that a follower holds at vcp, 4 + 2 uA a code step |
@@ -148,7 +150,7 @@ prints its own CPU seconds as `cpu_s`.
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
-| buffer | one phase buffer with the bias cell: duty cycle, delay, power, input capacitance, bias start |
+| buffer | one phase buffer with the bias cell, driven at the ring's common mode (0.72 of vdd) through 450 ohm: duty cycle, delay, power, input capacitance, bias start, the input-referred offset of 20 seeded copies (delvtrand on every device of the buffer, vbn at the bias cell's level) from a 2 mV/ns ramp of the differential input, and the spread of the same copies' rising edges at 5 GHz |
 | loop_phase | the whole transistor loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step |
 
 The vco bench sets every run's largest step to a fiftieth of the period it expects
