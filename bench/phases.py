@@ -208,6 +208,8 @@ def vtail_drift(name, times, waves, span):
 
 # the amplitude pump's start latch and landing timer as just armed, with the blanking over
 ARMED = {"ramp": 1, "readyb": 0, "entered": 0, "enteredb": 1, "land": 0, "landedb": 1, "started": 0}
+# the landing timer alone emptied, so a seed's few mV from the nominal vtail return at the landing slew
+LANDING = {"land": 0, "landedb": 1, "started": 0}
 
 
 class Runaway(BenchError):
@@ -230,6 +232,12 @@ def armed(state, vdd):
     """A state with the amplitude pump's start mode armed again, so the loop slews to its own level fast."""
     found = pump_nodes(state, ARMED)
     return dict(state, **{key: vdd * ARMED[node] for node, key in found.items()})
+
+
+def landing(state, vdd):
+    """A state with the landing timer emptied and the start latch kept, so the hold source corrects."""
+    found = pump_nodes(state, LANDING)
+    return dict(state, **{key: vdd * LANDING[node] for node, key in found.items()})
 
 
 def start_over(state, vdd):
@@ -277,9 +285,11 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
 
     An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
     neither below nor above the band, then the landing slew takes back the start's overshoot of a few
-    mV for about 40 ns, after which the trickle alone corrects. A run that is not armed keeps the
-    state's latch, so a seed started from the nominal part's settled state corrects by the trickle.
-    A part has settled once the landing is over, vtail's mean over its last two MEASURE_NS windows
+    mV for about 50 ns, after which the trickle alone corrects. A run with arm "landing" keeps the
+    state's latch and empties the landing timer, so a seed started from the nominal part's settled
+    state corrects at the landing slew, and it may settle before the timer trips, since inside the
+    band the pump is idle at either slew. A run that is not armed keeps the state as it is. An armed
+    run has settled once the landing is over, and every run once vtail's mean over its last two MEASURE_NS windows
     agrees within SETTLED_VTAIL_V (under half of the trickle's slew over one window, so a part still
     trickling has not settled) and the o0-o3 amplitude within SETTLED_AMPLITUDE.
 
@@ -291,7 +301,9 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     vdd = context[2]
     simulated = 0.0
     first_vtail = state["vtail"]
-    if arm:
+    if arm == "landing":
+        state = landing(state, vdd)
+    elif arm:
         state = armed(state, vdd)
     growing = False
     for part in range(1, parts + 1):
@@ -318,7 +330,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                           f"where its error grew less than {RUNAWAY_GROWTH_PCT} points in {MEASURE_NS} ns, after "
                           f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
         growing = False
-        if abs(drift) <= SETTLED_VTAIL_V and start_over(state, vdd):
+        if abs(drift) <= SETTLED_VTAIL_V and (arm == "landing" or start_over(state, vdd)):
             change = abs(after[0] / before[0] - 1)
             if change <= SETTLED_AMPLITUDE:
                 result = figures(part_name, times, waves, vdd, middle, end)
@@ -423,11 +435,11 @@ def main():
         return
     clock.append(cpu())
 
-    # every seed from the nominal part's settled state with the start mode over, all run even when
-    # one fails so that the table is whole
+    # every seed from the nominal part's settled state with the landing timer emptied, all run even
+    # when one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                                  nominal["state"], False) for seed in SEEDS}
+                                  nominal["state"], "landing") for seed in SEEDS}
     results, failures = {}, {}
     for seed, job in jobs.items():
         error = job.exception()

@@ -394,6 +394,12 @@ def test_a_part_in_its_landing_has_not_settled(monkeypatch):
         run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))] * 2, started=0.0, count=2)
 
 
+def test_a_landing_run_empties_the_timer_keeps_the_latch_and_settles_before_it_trips(monkeypatch):
+    result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], started=0.0, arm="landing")
+    assert calls[0]["xvco.xpump.entered"] == 0.7 and calls[0]["xvco.xpump.started"] == 0
+    assert result["simulated"] == phases.PART_NS
+
+
 def test_an_armed_run_starts_with_the_latch_clear(monkeypatch):
     _, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], arm=True)
     assert calls[0]["xvco.xpump.entered"] == 0 and calls[0]["xvco.xpump.started"] == 0
