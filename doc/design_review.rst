@@ -335,3 +335,71 @@ their failing cases.
        gates alone leak 0.54 nA at ss, so the hold capacitor is 40 pF, and the droop is still over
        2 mV at ss (pending as vtail-droop-ss, failure note: Amplitude pump slew ratio and held droop
        near vdd at ss).
+
+Findings on the amplitude window
+--------------------------------
+
+The amplitude loop with two decisions a band apart and an idle pump inside the band was reviewed by
+working its in-lock correction, a turned-over window, a wake and a start by hand and in an averaged
+linear model of the loop, with one wake from a held vtail run in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR32
+     - Every correction in lock ran the hold slew (0.26 mV/ns) for one loop delay, about 0.65 mV of
+       vtail, a 5.6 MHz step of the ring at 8.64 GHz/V and about 30 ps of feedback error.
+     - Breaks the jitter and chatter budgets, false loss of lock
+     - Corrections in lock run a trickle of 1.9 uA (0.05 mV/ns), a fifth of the hold current, so one
+       loop delay of it moves vtail about 0.12 mV.
+     - The vco bench's correction case at every corner (correction_mv, correction_mhz) and the pump
+       module's trickle slews. The case's first form stopped short of the band's edge and read no
+       correction (failure note: Correction case short of the band's edge), so the figure is pending
+       as review-DR32.
+   * - DR33
+     - A part whose offsets turn the window over ran both hold sources against each other.
+     - Breaks the chatter budget on some parts
+     - The pump pumps up only while both decisions read below and down only while both read above,
+       and is idle otherwise, with its hold switch open whenever no source pumps.
+     - amp_threshold's 20 seeds at tt, ss and ff (deadband_min_pct, 0.58, 1.08 and 0.40% in signoff
+       sim runs /work/runs/phases/amp_threshold_tt, _ss and _ff, no band turned over), and the phases
+       bench, which judges a part settled by vtail and amplitude alone.
+   * - DR34
+     - A wake re-armed the start mode and moved vtail 11 mV from its held level.
+     - Breaks the relock budget
+     - The start latch is cleared only while the new input arm is low, which the cold sequence
+       drives, and after a wake the pump idles for its blanking.
+     - The vco bench's standby case at every corner (wake_vtail_mv, wake_error_mhz; 0.32 mV and
+       -11.1 MHz at tt in signoff sim run /work/runs/vcobench/vco3_tt) and the pump module's wake
+       figures.
+   * - DR35
+     - The start slew times the loop delay (about 6 mV) is wider than the band, so the start always
+       overshot and the hold slew took 40 to 70 ns to return at ss.
+     - Blocks amplitude_seeds and the loop's trim at ss
+     - A landing timer keeps the hold source on for about 50 ns at tt after the start slew ends, so
+       the overshoot returns into the band before the trickle takes over, and the start mode hands
+       over inside the band.
+     - The vco bench's start figures at every corner (start_remainder_mv and start_settle_ns, 0.0001
+       mV and 0 ns at tt in run vco3_tt) and the phases bench's nominal part, which settled at ss in
+       84 ns (signoff sim run /work/runs/phases/phases2_ss).
+   * - DR36
+     - One CI run would reach about 580 CPU minutes with the benches still to be added.
+     - CI refused on a smaller or busier machine
+     - The benches cut by stimulus and start: the phases seeds start from the nominal part's settled
+       state, and the vco bench's new cases continue its start run.
+     - cpu_s of every bench in one clean-clone CI log, tabled in the README (pending as ci-time and
+       vco-cpu).
+   * - DR37
+     - The loop deck started by uic with nodes at 0 V that shared charge with the filter, so vctrl
+       fell 178 mV in 0.55 ns and the phase step landed in a re-acquisition.
+     - The phase step response and the trim are not shown
+     - vctrl held at its preset by a bench switch through the start and the trim, the trim read at
+       two held levels, and the reference input's own delay taken off the reference. Studied on
+       loop_phase at tt but not yet in the bench.
+     - loop_phase at tt (pending as review-DR37).
