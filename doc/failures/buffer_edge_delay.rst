@@ -33,3 +33,10 @@ and 8:8 output 0.69; 4 kohm with 24:12 inverters 0.61 (dc offset 2.26 mV); the 1
 
 Cost: 131 uW a buffer with its load at tt (112 at ss, 167 at ff) against 43.6 before, about 0.52
 mW more for the six at tt, within the plan's 3.0 mW for them; input capacitance 4.2 fF at tt.
+
+Result in the phases bench: 2.17 degrees rms at tt (0.77 at the ring; run
+/work/runs/buffer/phases_tt2, commit 8745694), met, but 2.68 degrees at ff (0.76 at the ring, 9.0
+at worst; run /work/runs/buffer/phases_ff2, commit a27b090), still missed by 0.18 degrees. The
+buffer bench's edge sigma understates the phases bench's spread by about a third (at tt 0.99
+degrees an edge predicts 1.6 degrees a spacing with the ring, against 2.17 read), so the next step
+is to bring edge_sigma_deg to about 0.7 at every corner (more pair fins, or a lower swing still).

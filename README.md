@@ -54,7 +54,7 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | amplitude band over 20 seeds: sigma of the centre (%), half-width (%) | 0.60, 0.58 to 1.04 | | | 0.7 | amp_threshold, clean-clone CI run of 500ae35 |
 | amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | 0.33, 0.35, 1.19 | ratio 1.2 | vco bench (pump module), clean-clone CI run of 500ae35 |
 | amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | 3.19, 6.3 | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of 500ae35 |
-| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | 0, 2.17, 0.77 (reworked buffers: signoff sim run /work/runs/buffer/phases_tt2 of commit 8745694) | the nominal settling run did not settle in 70 ns | 0, 6.08, 0.74 (old buffers, clean-clone CI run of 500ae35) | 0, 2.5 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) unless named |
+| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | 0, 2.17, 0.77 (reworked buffers: signoff sim run /work/runs/buffer/phases_tt2 of commit 8745694) | the nominal settling run did not settle in 70 ns | 0, 2.68, 0.76 (reworked buffers: signoff sim run /work/runs/buffer/phases_ff2; 6.08, 0.74 with the old ones) | 0, 2.5 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) unless named |
 | phases: amplitude of the seeds (mV) | 199.6 to 210.4 (run /work/runs/buffer/phases_tt2) | | 198.6 to 212.0 | 184 to 216 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
