@@ -94,7 +94,12 @@ TIMEOUT_S = 3600
 # operating point methods, tried in turn on the runs whose operating point fails
 # Each converged where another had failed on the same deck, and a run prints which it took.
 # The fourth converged alone on the held band-0 probe at ss with the loop's settled vtail as preset.
-OPERATING_POINTS = ("", ".option noopiter gminsteps=50", ".option rshunt=1e10", ".option gminsteps=100 itl1=300")
+# The fifth adds a first guess for each phase buffer's amplifier nodes to the shunt, because with the
+# 160-fin buffers the held pull at tt lost its operating point at the other four and converged with it.
+OPERATING_POINTS = ("", ".option noopiter gminsteps=50", ".option rshunt=1e10", ".option gminsteps=100 itl1=300",
+                    ".option rshunt=1e10")
+BUFFER_GUESS_METHOD = 4
+BUFFER_GUESS = {"amp": 0.53, "diode": 0.53, "mid": 0.53, "tail": 0.24}
 LOST_OPERATING_POINT = "operating point could not be simulated"
 
 # a transient that stops at an edge is run again at four fifths of its step, then at a fifth
@@ -160,7 +165,7 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 {cases.text()}
 vcontrol vctrl 0 {source}
 {initial}
-{OPERATING_POINTS[method]}
+{operating_point(method, context.vdd)}
 .tran 0.2p {stop_ns}n {record_ns}n {step_ps:.4g}p{" uic" if uic else ""}
 .control
 set wavefile=wave.txt
@@ -209,6 +214,15 @@ ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MU
 COSTS = []
 METHODS = []
 REFINED = []
+
+
+def operating_point(method, vdd):
+    """Option lines of one operating point method, with the buffer guess where the method takes it."""
+    lines = [OPERATING_POINTS[method]]
+    if method == BUFFER_GUESS_METHOD:
+        lines.append(".nodeset " + " ".join(f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6)
+                                            for node, share in BUFFER_GUESS.items()))
+    return "\n".join(lines)
 
 
 def method_order(first):

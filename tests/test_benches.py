@@ -386,6 +386,13 @@ def test_cases_without_the_switch_time_did_not_run():
     assert "drift_switch" in found
 
 
-@pytest.mark.parametrize("first, expected", [(0, [0, 1, 2, 3]), (2, [2, 3, 0, 1])])
+@pytest.mark.parametrize("first, expected", [(0, [0, 1, 2, 3, 4]), (2, [2, 3, 4, 0, 1])])
 def test_operating_point_methods_start_at_the_corners_first_and_try_every_one(first, expected):
     assert vco.method_order(first) == expected
+
+
+def test_only_the_last_method_guesses_the_buffer_nodes():
+    guessed = vco.operating_point(vco.BUFFER_GUESS_METHOD, 0.7)
+    assert guessed.startswith(".option rshunt=1e10\n.nodeset ")
+    assert "v(xbuffer5.tail)=0.168" in guessed and "v(xbuffer0.amp)=0.371" in guessed
+    assert all(".nodeset" not in vco.operating_point(method, 0.7) for method in range(vco.BUFFER_GUESS_METHOD))
