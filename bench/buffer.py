@@ -26,9 +26,10 @@ LOAD_FINS = 96
 
 # input-referred offset: a slow ramp of the differential input at the ring's common mode, one
 # buffer copy a seed (every device of the buffer offset, the bias cell nominal) and one without;
-# a dc sweep of all the copies stalled on the bias cell's operating point at some input steps
+# a dc sweep of all the copies stalled on the bias cell's operating point at some input steps; the
+# ramp spans 50 mV either side, because a seed of the 24-fin buffer reached 20 mV at ss
 OFFSET_SEEDS = list(range(20))
-OFFSET_SPAN = 0.02
+OFFSET_SPAN = 0.05
 OFFSET_RATE = 2e6
 OFFSET_START = 2e-9
 
