@@ -16,8 +16,9 @@ is sized for one correction in lock, takes about 100 ns to cover that. The landi
 would cover it in about 15 ns, but it runs only until the landing timer trips, about 50 ns after the
 start latch sets at tt.
 
-Fix, not yet made: each seed starts from the nominal settled state with the start latch kept set and
-the landing timer emptied, so the landing slew takes out the seed's offset and the timer's trip
-marks the end of the start as it does for the nominal part. That costs the timer's time on every
-seed, about 55 ns at tt and 80 ns at ss. Until then a seed keeps its five parts of 14 ns, and one
-that has not settled is named in phases.csv with its figures.
+Fix: each seed starts from the nominal settled state with the start latch kept set and the landing
+timer emptied, so the landing slew takes out the seed's offset. Inside the band the pump is idle at
+either slew, so a seed counts as settled by its vtail and amplitude alone and need not wait for the
+timer's trip, which would cost about 55 ns a seed at tt and 80 ns at ss. This form has not yet been
+run to the end; a seed keeps its five parts of 14 ns, and one that has not settled is named in
+phases.csv with its figures.

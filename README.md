@@ -54,10 +54,10 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | vtail droop over 100 us, held and idle inside the band (mV) | 1.11, 1.11 | 2.92, 2.92 | 1.21, 1.21 | 2 at ss | vco bench (pump module), clean-clone CI run of 500ae35 |
 | amplitude band: centre (mV), half-width (%), worse delay of the two decisions (ns) | 199.8, 0.83, 1.72 | 197.6, 1.43, 2.01 | 199.0, 0.62, 1.41 | centre within 2% of 200 | amp_threshold, clean-clone CI run of 500ae35 |
 | amplitude band over 20 seeds: sigma of the centre (%), half-width (%) | 0.60, 0.58 to 1.04 | | | 0.7 | amp_threshold, clean-clone CI run of 500ae35 |
-| amplitude pump hold slew up, down (mV/ns), worst up/down ratio | 0.26, 0.27, 1.21 | 0.22, 0.22, 1.27 | 0.33, 0.35, 1.19 | ratio 1.2 | vco bench (pump module), clean-clone CI run of 500ae35 |
-| amplitude pump start slew (mV/ns), blanking (ns) | 2.49, 10.1 | 1.97, 14.8 | 3.19, 6.3 | about 10 times the hold slew | vco bench (pump module), clean-clone CI run of 500ae35 |
-| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | 0, 2.17, 0.77 (reworked buffers: signoff sim run /work/runs/buffer/phases_tt2 of commit 8745694) | the nominal settling run did not settle in 70 ns | 0, 2.68, 0.76 (reworked buffers: signoff sim run /work/runs/buffer/phases_ff2; 6.08, 0.74 with the old ones) | 0, 2.5 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) unless named |
-| phases: amplitude of the seeds (mV) | 199.6 to 210.4 (run /work/runs/buffer/phases_tt2) | | 198.6 to 212.0 | 184 to 216 | phases bench, clean-clone CI run of 500ae35 (its phases.csv) |
+| amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | | ratio 1.2 | vco bench (pump module): tt from signoff sim run /work/runs/vcobench/vco3_tt, ss from the clean-clone CI run of c1c33ee, ff not read |
+| amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module): tt from signoff sim run /work/runs/vcobench/vco3_tt, ss from the clean-clone CI run of c1c33ee, ff from signoff sim run /work/runs/vcobench/vco3_ff, which stopped later in its bands |
+| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | not read on this release's blocks | not read | not read | 0, 2.5 | see amplitude_seeds and phase_spacing in signoff/pending |
+| phases: amplitude of the seeds (mV) | not read on this release's blocks | not read | not read | 184 to 216 | see amplitude_seeds in signoff/pending |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
@@ -66,10 +66,10 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, clean-clone CI run of 97b3a81 |
 | divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, clean-clone CI run of 97b3a81 |
 | divider power at 5 GHz, N = 16 (uW) | 9.1 | 8.2 | 10.6 | 400 | divider bench, clean-clone CI run of 97b3a81 |
-| phase buffer duty at 5 GHz (%), delay (ps) | 51.5, 39.2 | 51.4, 50.5 | 52.1, 31.0 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer power with its load (uW), input capacitance (fF) | 130.7, 4.20 | 112.2, 3.80 | 166.7, 4.60 | 500 | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 1.91, 0.46, 4.74 | 2.02, 1.21, 5.57 | 1.86, 0.56, 4.80 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 0.55, 0.99, 1.12 | 0.63, 1.14, 1.24 | 0.49, 0.89, 1.02 | | buffer bench, signoff sim runs /work/runs/buffer/final_tt, _ss, _ff of commit 0b7b3a1 (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer duty at 5 GHz (%), delay (ps) | 52.3, 51.7 | 51.3, 68.8 | 52.4, 39.3 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer power with its load (uW), input capacitance (fF) | 43.4, 0.69 | 37.5, 0.62 | 52.4, 0.73 | 500 | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
 | supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
 | lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | trim failed, vtail still drifting | slice only | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 500ae35 |
@@ -112,7 +112,7 @@ checks every device against the rule.
 | current_comparator | 1.5 kohm loads of the target pair, 2000-fin sram second stage on 3 kohm loads tapped at 2870 ohm, and two decisions, each a 200-fin sram third stage on a 96-fin pmos mirror at 40 uA, a fourth stage at the mirror's voltage and a rail-to-rail output: dectop compares one side's low end with the other's tap and flips above the pair's balance, decbottom the other way round and below it |
 | amp_pump | up only while both decisions read below the band, down only while both read above it, idle otherwise with its 24-fin sram hold switch open and its inner node held at vtail by a follower; a start latch cleared while arm is low, set the first time after an RC blanking of about 10 ns that the decisions are neither both below nor both above; 18-fin start source and sink (about 2.5 mV/ns on 40 pF at tt) while armed, enabled and the latch clear; 32-fin 80 nm hold source and sink at 10 uA (0.25 mV/ns) from arm until an RC landing timer of about 50 ns at tt after the latch sets; 6-fin trickle at 1.9 uA (0.05 mV/ns) for corrections in lock; after a wake the pump idles for its blanking and no start runs |
 | bias | beta-multiplier of 7.4 kohm with start-up, vbn and vbp at 10 uA |
-| cml2cmos | 160-fin sram input pair at 80 uA on a 128-fin slvt mirror degenerated by 5 kohm, 24:12-fin feedback inverter on 6 kohm, gated 12:12 output |
+| cml2cmos | 24-fin sram input pair on a 32-fin slvt mirror degenerated by 5 kohm, 4:2-fin feedback inverter on 20 kohm, gated output |
 | phase_load | the divider's clock input, repeated on phases 1 to 5 |
 | pfd | matched receivers, two kit DFFASRHQNx1 ended through SETN by a NAND-NAND of upb and dnb, skew sampler of two master-slave flip-flops whose window is kit INVx1 and NAND2 |
 | charge_pump | code set once in a reference DAC, self-cascoded UP source and DN sink, current steering to a dump that a follower holds at vcp, 4 + 2 uA a code step |
@@ -171,8 +171,9 @@ later run, because it moves by a few mV over the bands. Four 4 ns runs at that v
 vbn, vbp, the ring's slow nodes and both sides of each pump latch, every other node at 0 V, because
 its operating point failed at ff. A run whose operating point is lost is run again with gmin
 stepping from the start, then with a 10 Gohm shunt on every node, then with 100 gmin steps and 300
-iterations, and operating_point_retries counts
-them. The amplitude pump's start latches are set in every deck, with the start mode over in a run
+iterations, then with the shunt and a first guess for each phase buffer's amplifier nodes, each
+corner's later runs starting at the first method that its end bands needed, and
+operating_point_retries counts them. The amplitude pump's start latch and landing timer are set in every deck, with the start mode over in a run
 preset near lock and armed in a start. The first level of a staircase is read 3 ns after
 the release and every later level 2 ns after its step, each over 2 ns. unsettled_points counts the
 points whose vtail moves more than 2.5 mV over that window, and points_over_drift_limit those that
