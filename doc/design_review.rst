@@ -358,10 +358,10 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - Breaks the jitter and chatter budgets, false loss of lock
      - Corrections in lock run a trickle of 1.9 uA (0.05 mV/ns), a fifth of the hold current, so one
        loop delay of it moves vtail about 0.12 mV.
-     - The vco bench's correction case at every corner (correction_mv, correction_mhz) and the pump
-       module's trickle slews. The case's first form stopped short of the band's edge and read no
-       correction (failure note: Correction case short of the band's edge), so the figure is pending
-       as review-DR32.
+     - The vco bench's correction case at every corner (correction_mv, correction_mhz): 0.137 mV and
+       1.16 MHz at tt in signoff sim run /work/runs/lead/vco4_tt; at ss the drift found no
+       correction and ff is not read (pending as review-DR32; failure note: Correction case short of
+       the band's edge).
    * - DR33
      - A part whose offsets turn the window over ran both hold sources against each other.
      - Breaks the chatter budget on some parts
@@ -375,9 +375,9 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - Breaks the relock budget
      - The start latch is cleared only while the new input arm is low, which the cold sequence
        drives, and after a wake the pump idles for its blanking.
-     - The vco bench's standby case at every corner (wake_vtail_mv, wake_error_mhz; 0.32 mV and
-       -11.1 MHz at tt in signoff sim run /work/runs/vcobench/vco3_tt) and the pump module's wake
-       figures.
+     - The vco bench's standby case at every corner (wake_vtail_mv, wake_error_mhz; 0.38 mV and
+       -12.5 MHz at tt, 0.26 mV and -18.0 MHz at ss in signoff sim runs /work/runs/lead/vco4_tt and
+       vco4_ss) and the pump module's wake figures (pending as review-DR34 for ff).
    * - DR35
      - The start slew times the loop delay (about 6 mV) is wider than the band, so the start always
        overshot and the hold slew took 40 to 70 ns to return at ss.
@@ -385,9 +385,10 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - A landing timer keeps the hold source on for about 50 ns at tt after the start slew ends, so
        the overshoot returns into the band before the trickle takes over, and the start mode hands
        over inside the band.
-     - The vco bench's start figures at every corner (start_remainder_mv and start_settle_ns, 0.0001
-       mV and 0 ns at tt in run vco3_tt) and the phases bench's nominal part, which settled at ss in
-       84 ns (signoff sim run /work/runs/phases/phases2_ss).
+     - The vco bench's start figures at every corner (start_remainder_mv and start_settle_ns, under
+       0.001 mV and 0 ns at tt and ss in runs vco4_tt and vco4_ss) and the phases bench's nominal
+       part, which settled at ss in 84 ns (signoff sim run /work/runs/phases/phases2_ss); the loop's
+       trim at ss is still refused (pending as review-DR35 and lock_corners).
    * - DR36
      - One CI run would reach about 580 CPU minutes with the benches still to be added.
      - CI refused on a smaller or busier machine
