@@ -359,9 +359,9 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - Corrections in lock run a trickle of 1.9 uA (0.05 mV/ns), a fifth of the hold current, so one
        loop delay of it moves vtail about 0.12 mV.
      - The vco bench's correction case at every corner (correction_mv, correction_mhz): 0.137 mV and
-       1.16 MHz at tt in signoff sim run /work/runs/lead/vco4_tt; at ss the drift found no
-       correction and ff is not read (pending as review-DR32; failure note: Correction case short of
-       the band's edge).
+       1.16 MHz at tt and 0.142 mV and 1.00 MHz at ff in signoff sim runs /work/runs/lead/vco4_tt and
+       vco4_ff; at ss the drift found no correction (pending as review-DR32; failure note: Correction
+       case short of the band's edge).
    * - DR33
      - A part whose offsets turn the window over ran both hold sources against each other.
      - Breaks the chatter budget on some parts
@@ -376,8 +376,8 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - The start latch is cleared only while the new input arm is low, which the cold sequence
        drives, and after a wake the pump idles for its blanking.
      - The vco bench's standby case at every corner (wake_vtail_mv, wake_error_mhz; 0.38 mV and
-       -12.5 MHz at tt, 0.26 mV and -18.0 MHz at ss in signoff sim runs /work/runs/lead/vco4_tt and
-       vco4_ss) and the pump module's wake figures (pending as review-DR34 for ff).
+       -12.5 MHz at tt, 0.26 mV and -18.0 MHz at ss, 0.14 mV and -7.1 MHz at ff in signoff sim runs
+       /work/runs/lead/vco4_tt, vco4_ss and vco4_ff) and the pump module's wake figures.
    * - DR35
      - The start slew times the loop delay (about 6 mV) is wider than the band, so the start always
        overshot and the hold slew took 40 to 70 ns to return at ss.
@@ -386,7 +386,7 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        the overshoot returns into the band before the trickle takes over, and the start mode hands
        over inside the band.
      - The vco bench's start figures at every corner (start_remainder_mv and start_settle_ns, under
-       0.001 mV and 0 ns at tt and ss in runs vco4_tt and vco4_ss) and the phases bench's nominal
+       0.002 mV and 0 ns at tt, ss and ff in runs vco4_tt, vco4_ss and vco4_ff) and the phases bench's nominal
        part, which settled at ss in 84 ns (signoff sim run /work/runs/phases/phases2_ss); the loop's
        trim at ss is still refused (pending as review-DR35 and lock_corners).
    * - DR36

@@ -42,23 +42,23 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.61, 6.63 | 2.18, 7.79 | | at most 2.5, at least 5.0 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| least overlap of adjacent bands (%) | 57.1 | 62.3 | | at least 10 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01 | | at most 8 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 168, 104, 0 | 270, 10, 0 | | 300 from 0 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.56 | | 1.6 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 7.05, 14, 0.35 | 6.38, 13, 0.30 | | | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| df/dvtail there (GHz/V), its ratio to the local gain | 8.50, 1.21 | 6.12, 0.96 | | ratio 0.25 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.275 | 242, 0.098 | | 216, 0.1 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| vtail chatter (mV pp), its strongest tone (GHz), chatter spur (dBc) | 6.6e-5, 29.4 (the ring's own ripple), -167.0 | 2.2e-5, 31.6, -180.0 | | 2 mV pp, -50 dBc | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| vtail droop over 100 us, held and idle inside the band (mV) | 1.11, 1.11 | 2.93, 2.93 | | 2 at ss | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release (pump module) |
-| start hand-over: vtail's distance from its settled level (mV), settling after it (ns) | 0.0001, 0 | 0.0006, 0 | | half the band, 20 | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| one correction in lock: vtail's move (mV), the ring's step (MHz) | 0.137, 1.16 | no correction read | | 1.5 MHz | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
-| wake after 100 ns of standby with the held droop: vtail's largest move in 50 ns (mV), frequency error 50 ns after wake (MHz) | 0.38, -12.5 | 0.26, -18.0 | | 1 mV | vco bench, signoff sim runs /work/runs/lead/vco4_tt and vco4_ss of the tree at commit c433e8f (schematic); ff not read on this release |
+| lowest and highest frequency over all bands (GHz) | 1.61, 6.63 | 2.18, 7.79 | 1.41, 6.67 | at most 2.5, at least 5.0 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| least overlap of adjacent bands (%) | 57.1 | 62.3 | 53.8 | at least 10 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01 | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 168, 104, 0 | 270, 10, 0 | 118, 96, 0 | 300 from 0 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.56 | 1.71 | 1.6 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 7.05, 14, 0.35 | 6.38, 13, 0.30 | 8.05, 14, 0.40 |  | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| df/dvtail there (GHz/V), its ratio to the local gain | 8.50, 1.21 | 6.12, 0.96 | 7.02, 0.87 | ratio 0.25 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.275 | 242, 0.098 | 320, 0.335 | 216, 0.1 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| vtail chatter (mV pp), its strongest tone (GHz), chatter spur (dBc) | 6.6e-5, 29.4 (the ring's own ripple), -167.0 | 2.2e-5, 31.6, -180.0 | 1.4e-4, 28.4, -161.4 | 2 mV pp, -50 dBc | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| vtail droop over 100 us, held and idle inside the band (mV) | 1.11, 1.11 | 2.93, 2.93 | 1.21, 1.21 | 2 at ss | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
+| start hand-over: vtail's distance from its settled level (mV), settling after it (ns) | 0.0001, 0 | 0.0006, 0 | 0.001, 0 | half the band, 20 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| one correction in lock: vtail's move (mV), the ring's step (MHz) | 0.137, 1.16 | no correction read | 0.142, 1.00 | 1.5 MHz | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| wake after 100 ns of standby with the held droop: vtail's largest move in 50 ns (mV), frequency error 50 ns after wake (MHz) | 0.38, -12.5 | 0.26, -18.0 | 0.14, -7.1 | 1 mV | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | amplitude band: centre (mV), half-width (%), worse delay of the two decisions (ns) | 199.8, 0.83, 1.72 | 197.6, 1.43, 2.01 | 199.0, 0.62, 1.41 | centre within 2% of 200 | amp_threshold, clean-clone CI run of 500ae35 |
 | amplitude band over 20 seeds: sigma of the centre (%), least and greatest half-width (%) | 0.60, 0.58 to 1.04 | 0.66, 1.08 to 1.71 | 0.57, 0.40 to 0.81 | 0.7 | amp_threshold, clean-clone CI run of c1c33ee (no seed's band turned over) |
-| amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | | ratio 1.2 | vco bench (pump module): tt and ss from signoff sim runs /work/runs/lead/vco4_tt and vco4_ss, ff not read |
-| amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module): tt and ss from signoff sim runs /work/runs/lead/vco4_tt and vco4_ss, ff from signoff sim run /work/runs/vcobench/vco3_ff, which stopped later in its bands |
+| amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | 0.062, 0.065, 1.184 | ratio 1.2 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
+| amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module), signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff |
 | phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | not read on this release's blocks | not read | not read | 0, 2.5 | see amplitude_seeds and phase_spacing in signoff/pending |
 | phases: amplitude of the seeds (mV) | not read on this release's blocks | not read | not read | 184 to 216 | see amplitude_seeds in signoff/pending |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
