@@ -359,7 +359,7 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - Corrections in lock run a trickle of 1.9 uA (0.05 mV/ns), a fifth of the hold current, so one
        loop delay of it moves vtail about 0.12 mV.
      - The vco bench's correction case at every corner (correction_mv, correction_mhz): 0.137 mV and
-       1.16 MHz at tt and 0.142 mV and 1.00 MHz at ff in signoff sim runs /work/runs/lead/vco4_tt and
+       1.16 MHz at tt and 0.142 mV and 1.00 MHz at ff in signoff sim runs /work/runs/s23/vco4_tt and
        vco4_ff; at ss the drift found no correction (pending as review-DR32; failure note: Correction
        case short of the band's edge).
    * - DR33
@@ -377,7 +377,7 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        drives, and after a wake the pump idles for its blanking.
      - The vco bench's standby case at every corner (wake_vtail_mv, wake_error_mhz; 0.38 mV and
        -12.5 MHz at tt, 0.26 mV and -18.0 MHz at ss, 0.14 mV and -7.1 MHz at ff in signoff sim runs
-       /work/runs/lead/vco4_tt, vco4_ss and vco4_ff) and the pump module's wake figures.
+       /work/runs/s23/vco4_tt, vco4_ss and vco4_ff) and the pump module's wake figures.
    * - DR35
      - The start slew times the loop delay (about 6 mV) is wider than the band, so the start always
        overshot and the hold slew took 40 to 70 ns to return at ss.

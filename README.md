@@ -42,23 +42,23 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.61, 6.63 | 2.18, 7.79 | 1.41, 6.67 | at most 2.5, at least 5.0 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| least overlap of adjacent bands (%) | 57.1 | 62.3 | 53.8 | at least 10 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01 | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 168, 104, 0 | 270, 10, 0 | 118, 96, 0 | 300 from 0 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.56 | 1.71 | 1.6 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 7.05, 14, 0.35 | 6.38, 13, 0.30 | 8.05, 14, 0.40 |  | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| df/dvtail there (GHz/V), its ratio to the local gain | 8.50, 1.21 | 6.12, 0.96 | 7.02, 0.87 | ratio 0.25 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.275 | 242, 0.098 | 320, 0.335 | 216, 0.1 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| vtail chatter (mV pp), its strongest tone (GHz), chatter spur (dBc) | 6.6e-5, 29.4 (the ring's own ripple), -167.0 | 2.2e-5, 31.6, -180.0 | 1.4e-4, 28.4, -161.4 | 2 mV pp, -50 dBc | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| vtail droop over 100 us, held and idle inside the band (mV) | 1.11, 1.11 | 2.93, 2.93 | 1.21, 1.21 | 2 at ss | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
-| start hand-over: vtail's distance from its settled level (mV), settling after it (ns) | 0.0001, 0 | 0.0006, 0 | 0.001, 0 | half the band, 20 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| one correction in lock: vtail's move (mV), the ring's step (MHz) | 0.137, 1.16 | no correction read | 0.142, 1.00 | 1.5 MHz | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| wake after 100 ns of standby with the held droop: vtail's largest move in 50 ns (mV), frequency error 50 ns after wake (MHz) | 0.38, -12.5 | 0.26, -18.0 | 0.14, -7.1 | 1 mV | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| lowest and highest frequency over all bands (GHz) | 1.61, 6.63 | 2.18, 7.79 | 1.41, 6.67 | at most 2.5, at least 5.0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| least overlap of adjacent bands (%) | 57.1 | 62.3 | 53.8 | at least 10 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01 | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 168, 104, 0 | 270, 10, 0 | 118, 96, 0 | 300 from 0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.56 | 1.71 | 1.6 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 7.05, 14, 0.35 | 6.38, 13, 0.30 | 8.05, 14, 0.40 |  | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| df/dvtail there (GHz/V), its ratio to the local gain | 8.50, 1.21 | 6.12, 0.96 | 7.02, 0.87 | ratio 0.25 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.275 | 242, 0.098 | 320, 0.335 | 216, 0.1 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| vtail chatter (mV pp), its strongest tone (GHz), chatter spur (dBc) | 6.6e-5, 29.4 (the ring's own ripple), -167.0 | 2.2e-5, 31.6, -180.0 | 1.4e-4, 28.4, -161.4 | 2 mV pp, -50 dBc | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| vtail droop over 100 us, held and idle inside the band (mV) | 1.11, 1.11 | 2.93, 2.93 | 1.21, 1.21 | 2 at ss | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
+| start hand-over: vtail's distance from its settled level (mV), settling after it (ns) | 0.0001, 0 | 0.0006, 0 | 0.001, 0 | half the band, 20 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| one correction in lock: vtail's move (mV), the ring's step (MHz) | 0.137, 1.16 | no correction read | 0.142, 1.00 | 1.5 MHz | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| wake after 100 ns of standby with the held droop: vtail's largest move in 50 ns (mV), frequency error 50 ns after wake (MHz) | 0.38, -12.5 | 0.26, -18.0 | 0.14, -7.1 | 1 mV | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | amplitude band: centre (mV), half-width (%), worse delay of the two decisions (ns) | 199.8, 0.83, 1.72 | 197.6, 1.43, 2.01 | 199.0, 0.62, 1.41 | centre within 2% of 200 | amp_threshold, clean-clone CI run of 500ae35 |
 | amplitude band over 20 seeds: sigma of the centre (%), least and greatest half-width (%) | 0.60, 0.58 to 1.04 | 0.66, 1.08 to 1.71 | 0.57, 0.40 to 0.81 | 0.7 | amp_threshold, clean-clone CI run of c1c33ee (no seed's band turned over) |
-| amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | 0.062, 0.065, 1.184 | ratio 1.2 | vco bench, signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
-| amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module), signoff sim runs /work/runs/lead/vco4_tt, vco4_ss and vco4_ff |
+| amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | 0.062, 0.065, 1.184 | ratio 1.2 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
+| amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module), signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff |
 | phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | not read on this release's blocks | not read | not read | 0, 2.5 | see amplitude_seeds and phase_spacing in signoff/pending |
 | phases: amplitude of the seeds (mV) | not read on this release's blocks | not read | not read | 184 to 216 | see amplitude_seeds in signoff/pending |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
@@ -69,10 +69,10 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, clean-clone CI run of 97b3a81 |
 | divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, clean-clone CI run of 97b3a81 |
 | divider power at 5 GHz, N = 16 (uW) | 9.1 | 8.2 | 10.6 | 400 | divider bench, clean-clone CI run of 97b3a81 |
-| phase buffer duty at 5 GHz (%), delay (ps) | 52.3, 51.7 | 51.3, 68.8 | 52.4, 39.3 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer power with its load (uW), input capacitance (fF) | 43.4, 0.69 | 37.5, 0.62 | 52.4, 0.73 | 500 | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/lead/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer duty at 5 GHz (%), delay (ps) | 52.3, 51.7 | 51.3, 68.8 | 52.4, 39.3 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer power with its load (uW), input capacitance (fF) | 43.4, 0.69 | 37.5, 0.62 | 52.4, 0.73 | 500 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
 | supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
 | lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | trim failed, vtail still drifting | slice only | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 500ae35 |
