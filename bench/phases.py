@@ -228,16 +228,20 @@ def pump_nodes(state, names):
     return found
 
 
+def with_pump(state, vdd, levels):
+    """The state with the pump's named nodes set to their levels (shares of vdd)."""
+    found = pump_nodes(state, levels)
+    return dict(state, **{key: vdd * levels[node] for node, key in found.items()})
+
+
 def armed(state, vdd):
     """A state with the amplitude pump's start mode armed again, so the loop slews to its own level fast."""
-    found = pump_nodes(state, ARMED)
-    return dict(state, **{key: vdd * ARMED[node] for node, key in found.items()})
+    return with_pump(state, vdd, ARMED)
 
 
 def landing(state, vdd):
     """A state with the landing timer emptied and the start latch kept, so the hold source corrects."""
-    found = pump_nodes(state, LANDING)
-    return dict(state, **{key: vdd * LANDING[node] for node, key in found.items()})
+    return with_pump(state, vdd, LANDING)
 
 
 def start_over(state, vdd):
