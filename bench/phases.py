@@ -103,8 +103,13 @@ def read_state(path, name):
     return state
 
 
-def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
-    """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state."""
+def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None,
+             uic=False):
+    """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state.
+
+    With uic the run starts as after power-up, with the ring's slow nodes and each buffer's amplifier
+    nodes preset, instead of from an operating point.
+    """
     header, kit, vdd, bias = context
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
@@ -120,7 +125,12 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
                 initial.append(f".ic v({node})={value:.7g}")
     if vtail is not None:
         start["vtail"] = vtail
-    if state is None:
+    if uic:
+        words = [word for word in oscillator.ring_initial(vdd, "xvco", started=False)
+                 if not word.startswith(("v(o0)", "v(o3)"))]
+        words += [f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6) for node, share in BUFFER_NODESET.items()]
+        initial += oscillator.ic_lines(words)
+    elif state is None:
         # a first guess for each buffer's amplifier nodes: from the deck's zero guess ngspice found no
         # operating point at ff with the 160-fin buffers (trouble at xbias.enb); a nodeset only seeds
         # the iteration, so the operating point it finds is the same
@@ -134,7 +144,8 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
 .param {bits} vctrl={vctrl:.6g}
 .param vtail={start['vtail']:.7g} vbn={start['vbn']:.7g} vbp={start['vbp']:.7g}
 .param start0={start['o0']:.7g} start3={start['o3']:.7g}
-.param hold={hold_ns}n step={STEP_PS}p start={stop_ns - window_ns}n stop={stop_ns}n
+.param hold={hold_ns}n
+.tran 0.2p {stop_ns}n {stop_ns - window_ns}n {STEP_PS}p{" uic" if uic else ""}
 .control
 set output = "{output}"
 set state = "{state_path}"
@@ -177,10 +188,10 @@ def figures(name, times, waves, vdd, start, stop):
             "vtail": vtail}
 
 
-def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None):
+def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False):
     """Ring frequency at a held vtail from a short run (the buffers need not follow the top bands)."""
     times, waves, final = simulate(folder, name, context, netlist, band, vctrl, SEARCH_STOP_NS, SEARCH_WINDOW_NS,
-                                   SEARCH_STOP_NS + 1, state, vtail)
+                                   SEARCH_STOP_NS + 1, state, vtail, uic)
     difference = [plus - minus for plus, minus in zip(waves["o0"], waves["o3"])]
     try:
         period = measure.mean_period(times, difference, 0.0)
@@ -288,14 +299,14 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
     An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
-    neither below nor above the band, then the landing slew takes back the start's overshoot of a few
-    mV for about 50 ns, after which the trickle alone corrects. A run with arm "landing" keeps the
-    state's latch and empties the landing timer, so a seed started from the nominal part's settled
-    state corrects at the landing slew, and it may settle before the timer trips, since inside the
-    band the pump is idle at either slew. A run that is not armed keeps the state as it is. An armed
-    run has settled once the landing is over, and every run once vtail's mean over its last two MEASURE_NS windows
-    agrees within SETTLED_VTAIL_V (under half of the trickle's slew over one window, so a part still
-    trickling has not settled) and the o0-o3 amplitude within SETTLED_AMPLITUDE.
+    neither below nor above the band, then the landing slew (about 0.25 mV/ns) takes back the start's
+    overshoot of a few mV until the landing timer trips, after which the trickle alone corrects. A run
+    with arm "landing" keeps the state's latch and empties the landing timer, so a seed started from
+    the nominal part's settled state corrects at the landing slew. A run that is not armed keeps the
+    state as it is. Inside the band the pump is idle at every slew, so a part has settled once vtail's
+    mean over its last two MEASURE_NS windows agrees within SETTLED_VTAIL_V (under half of the
+    trickle's slew over one window, so a part still pumping at any slew has not settled) and the
+    o0-o3 amplitude within SETTLED_AMPLITUDE, whether or not the landing timer has tripped.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
     target, with vtail moving it farther away, runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
@@ -334,7 +345,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                           f"where its error grew less than {RUNAWAY_GROWTH_PCT} points in {MEASURE_NS} ns, after "
                           f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
         growing = False
-        if abs(drift) <= SETTLED_VTAIL_V and (arm == "landing" or start_over(state, vdd)):
+        if abs(drift) <= SETTLED_VTAIL_V:
             change = abs(after[0] / before[0] - 1)
             if change <= SETTLED_AMPLITUDE:
                 result = figures(part_name, times, waves, vdd, middle, end)
@@ -360,9 +371,14 @@ def parallel(jobs):
 
 def operating_point(folder, context, netlist):
     """Band nearest 5 GHz at vmid, vctrl for 5 GHz in it, and the nominal design's settled state there."""
-    # one start from an operating point, every other run from a saved state, because the operating
-    # point alone converges only now and then at ff
-    ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
+    # One start from an operating point, every other run from a saved state, because the operating
+    # point alone converges only now and then at ff. Where it fails the start is made again as after
+    # power-up, which ran through at ff where gmin stepping, source stepping and a lower shunt failed.
+    try:
+        ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
+    except BenchError as error:
+        print(f"phases bench: {error}; search_band0 starts again as after power-up", file=sys.stderr)
+        ends = {0: held_run(folder, "search_band0_uic", context, netlist, 0, VMID, uic=True)}
     ends[15] = held_run(folder, "search_band15", context, netlist, 15, VMID, ends[0]["state"])
     low, high = (1 / ends[band]["frequency"] for band in (0, 15))
     if not high < 1 / TARGET_HZ < low:
@@ -429,7 +445,8 @@ def main():
     clock = [cpu()]
     try:
         band, vctrl, state = operating_point(folder, context, netlists[None])
-        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, True, NOMINAL_PARTS)
+        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, "landing",
+                              NOMINAL_PARTS)
     except Runaway as error:
         # a ring that the amplitude loop drives to a rail or to silence is a figure of the design
         print(f"phases bench: {error}", file=sys.stderr)

@@ -389,9 +389,16 @@ def test_a_part_still_trickling_has_not_settled(monkeypatch):
     assert result["simulated"] == 2 * phases.PART_NS
 
 
-def test_a_part_in_its_landing_has_not_settled(monkeypatch):
+def test_a_part_slewing_in_its_landing_has_not_settled(monkeypatch):
+    # 1.25 mV between the windows is the landing slew
     with pytest.raises(phases.BenchError, match="not settled after 28 ns .*start mode still on"):
-        run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))] * 2, started=0.0, count=2)
+        run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45125))] * 2, started=0.0, arm=True, count=2)
+
+
+def test_an_armed_part_idle_in_the_band_settles_before_the_timer_trips(monkeypatch):
+    result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], started=0.0, arm=True)
+    assert calls[0]["xvco.xpump.entered"] == 0
+    assert result["simulated"] == phases.PART_NS
 
 
 def test_a_landing_run_empties_the_timer_keeps_the_latch_and_settles_before_it_trips(monkeypatch):
@@ -457,3 +464,34 @@ def test_a_seed_far_off_with_its_pump_closing_is_no_runaway(monkeypatch):
     with pytest.raises(phases.BenchError, match="not settled after 28 ns") as caught:
         run_parts(monkeypatch, parts, count=2)
     assert not isinstance(caught.value, phases.Runaway)
+
+
+# deck of one run
+
+def run_text(monkeypatch, tmp_path, **options):
+    def run_deck(workdir, name, deck, log, timeout):
+        raise BenchError(f"run {name} stopped after its deck was written")
+
+    monkeypatch.setattr(phases, "run_deck", run_deck)
+    context = ("/corner/header.spice", "/corner/kitcells.sp", 0.7, (0.37, 0.29))
+    with pytest.raises(BenchError, match="stopped after its deck"):
+        phases.simulate(str(tmp_path), "search_band0", context, "/corner/netlist.sp", 0, 0.35, 8, 4, 9, **options)
+    return (tmp_path / "search_band0" / "phases_run.sp").read_text()
+
+
+def test_first_run_starts_from_an_operating_point_with_the_buffer_guess(monkeypatch, tmp_path):
+    text = run_text(monkeypatch, tmp_path)
+    assert ".tran 0.2p 8n 4n 2.5p\n" in text
+    assert ".nodeset v(xbuffer0.amp)=0.371" in text
+    assert "v(xvco.xpump.enteredb)" not in text
+
+
+def test_power_up_start_presets_the_slow_nodes_and_both_latch_sides(monkeypatch, tmp_path):
+    text = run_text(monkeypatch, tmp_path, uic=True)
+    assert ".tran 0.2p 8n 4n 2.5p uic\n" in text
+    assert ".nodeset" not in text
+    assert "v(xvco.xstage0.tap0)=" in text and "v(xvco.lift)=" in text
+    assert "v(xvco.xpump.entered)=0.0000" in text and "v(xvco.xpump.enteredb)=0.7000" in text
+    assert "v(xbuffer5.tail)=0.168" in text
+    # o0 and o3 keep the deck's own start, set apart
+    assert "v(o0)=" not in text and "v(o1)=" in text
