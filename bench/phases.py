@@ -23,12 +23,15 @@ VMID = 0.35
 VTAIL_START = 0.5
 SEARCH_STOP_NS = 8
 SEARCH_WINDOW_NS = 4
-PART_NS = 14
-MEASURE_NS = 5
+PART_NS = 12
+NEXT_PART_NS = 10
+MEASURE_NS = 4
 MAX_PARTS = 5
 NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
-SETTLED_VTAIL_V = 0.1e-3
+SETTLED_VTAIL_V = 0.08e-3
+SLOPE_STEP_V = 0.008
+JUMP_MAX_V = 0.05
 SETTLED_AMPLITUDE = 0.03
 SILENT_V = 0.02
 RUNAWAY_PCT = 10
@@ -197,7 +200,8 @@ def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None
         period = measure.mean_period(times, difference, 0.0)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
-    return {"frequency": 1 / period, "state": final}
+    amplitude = ring_amplitudes(name, times, waves, times[0], times[-1])[0]
+    return {"frequency": 1 / period, "amplitude": amplitude, "vtail": final["vtail"], "state": final}
 
 
 def mean_between(times, values, start, stop):
@@ -295,7 +299,30 @@ def pumping_shares(times, top, bottom, vdd, start):
     return below / total, above / total
 
 
-def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS):
+def amplitude_slope(points):
+    """Rise of the o0-o3 amplitude with vtail, in V/V, from (vtail, amplitude) points either side."""
+    (low_vtail, low), (high_vtail, high) = sorted(points)
+    if not high_vtail - low_vtail > 0:
+        raise BenchError("the slope runs hold vtail at one level")
+    slope = (high - low) / (high_vtail - low_vtail)
+    if not (math.isfinite(slope) and slope > 0):
+        raise BenchError(f"the amplitude does not rise with vtail ({low * 1e3:.2f} mV at {low_vtail:.4f} V, "
+                         f"{high * 1e3:.2f} mV at {high_vtail:.4f} V)")
+    return slope
+
+
+def next_vtail(points, slope, vdd):
+    """vtail for the target amplitude from a seed's (vtail, amplitude) part ends, by secant or the nominal slope."""
+    vtail, amplitude = points[-1]
+    if len(points) > 1:
+        previous_vtail, previous = points[-2]
+        if abs(vtail - previous_vtail) >= 1e-3 and (amplitude - previous) / (vtail - previous_vtail) > 0:
+            slope = (amplitude - previous) / (vtail - previous_vtail)
+    step = (oscillator.TARGET_AMPLITUDE - amplitude) / slope
+    return min(vdd, max(0.0, vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))))
+
+
+def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, slope=None):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
     An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
@@ -307,6 +334,11 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     mean over its last two MEASURE_NS windows agrees within SETTLED_VTAIL_V (under half of the
     trickle's slew over one window, so a part still pumping at any slew has not settled) and the
     o0-o3 amplitude within SETTLED_AMPLITUDE, whether or not the landing timer has tripped.
+
+    With slope (the nominal amplitude's rise with vtail) a part that ends still pumping hands the
+    next part a vtail aimed at the target amplitude, by secant through the run's part ends, and the
+    landing timer emptied again, since at ss the landing slew takes a seed's level tens of ns to reach.
+    The first part is PART_NS long, the later ones NEXT_PART_NS, since they go on from a saved state.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
     target, with vtail moving it farther away, runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
@@ -321,11 +353,13 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     elif arm:
         state = armed(state, vdd)
     growing = False
+    ends = []
     for part in range(1, parts + 1):
         part_name = name if part == 1 else f"{name}_part{part}"
-        times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, PART_NS, 2 * MEASURE_NS,
+        length = PART_NS if part == 1 else NEXT_PART_NS
+        times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, length, 2 * MEASURE_NS,
                                        HOLD_FREE_NS, state)
-        simulated += PART_NS
+        simulated += length
         end = times[-1]
         middle, begin = end - MEASURE_NS * 1e-9, end - 2 * MEASURE_NS * 1e-9
         drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
@@ -351,6 +385,9 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                 result = figures(part_name, times, waves, vdd, middle, end)
                 result.update(state=state, simulated=simulated, drift=abs(drift), change=change)
                 return result
+        elif slope is not None:
+            ends.append((state["vtail"], after[0]))
+            state = landing(dict(state, vtail=next_vtail(ends, slope, vdd)), vdd)
     if error_after > RUNAWAY_PCT and away:
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "
@@ -454,13 +491,19 @@ def main():
         report("nominal_amp_err_pct", error.error_pct)
         report("cpu_s", cpu() - started)
         return
+    # the nominal amplitude's rise with vtail, held either side of its settled level
+    sides = parallel({level: (held_run, folder, f"slope_v{sign}", context, netlists[None], band, vctrl,
+                              nominal["state"], level)
+                      for sign, level in (("low", nominal["state"]["vtail"] - SLOPE_STEP_V),
+                                          ("high", nominal["state"]["vtail"] + SLOPE_STEP_V))})
+    slope = amplitude_slope([(side["vtail"], side["amplitude"]) for side in sides.values()])
     clock.append(cpu())
 
     # every seed from the nominal part's settled state with the landing timer emptied, all run even
     # when one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                                  nominal["state"], "landing") for seed in SEEDS}
+                                  nominal["state"], "landing", MAX_PARTS, slope) for seed in SEEDS}
     results, failures = {}, {}
     for seed, job in jobs.items():
         error = job.exception()
@@ -509,6 +552,7 @@ def main():
     report("seed_vtail_shift_mv_max", 1e3 * max(abs(results[seed]["vtail"] - nominal["vtail"]) for seed in SEEDS))
     report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
     report("settle_amp_change_pct", max(results[seed]["change"] for seed in SEEDS) * 100)
+    report("amp_slope_pct_per_mv", slope / oscillator.TARGET_AMPLITUDE * 0.1)
     report("search_cpu_s", clock[1] - clock[0])
     report("seeds_cpu_s", clock[2] - clock[1])
     report("cpu_s", cpu() - started)

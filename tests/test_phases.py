@@ -386,13 +386,13 @@ def test_a_quiet_part_settles_at_once(monkeypatch):
 def test_a_part_still_trickling_has_not_settled(monkeypatch):
     # 0.2 mV between the windows is the trickle's slew, so the second part is read
     result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.4502)), ((0.2, 0.2), (0.4502, 0.4502))])
-    assert result["simulated"] == 2 * phases.PART_NS
+    assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
 
 
 def test_a_part_slewing_in_its_landing_has_not_settled(monkeypatch):
-    # 1.25 mV between the windows is the landing slew
-    with pytest.raises(phases.BenchError, match="not settled after 28 ns .*start mode still on"):
-        run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45125))] * 2, started=0.0, arm=True, count=2)
+    # 1 mV between the windows is the landing slew
+    with pytest.raises(phases.BenchError, match="not settled after 22 ns .*start mode still on"):
+        run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.451))] * 2, started=0.0, arm=True, count=2)
 
 
 def test_an_armed_part_idle_in_the_band_settles_before_the_timer_trips(monkeypatch):
@@ -437,7 +437,7 @@ def test_a_start_closing_on_its_target_is_no_runaway(monkeypatch):
     # 30% above the target and falling: not settled, and not a runaway until the parts run out
     parts = [((0.27, 0.26), (0.5, 0.49)), ((0.21, 0.2), (0.46, 0.45)), ((0.2, 0.2), (0.45, 0.45))]
     result, _ = run_parts(monkeypatch, parts)
-    assert result["simulated"] == 3 * phases.PART_NS
+    assert result["simulated"] == phases.PART_NS + 2 * phases.NEXT_PART_NS
 
 
 def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys):
@@ -461,7 +461,7 @@ def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys
 def test_a_seed_far_off_with_its_pump_closing_is_no_runaway(monkeypatch):
     # 15% low and growing while the ring settles, but vtail rising toward the target
     parts = [((0.175, 0.17), (0.54, 0.5402))] * 2
-    with pytest.raises(phases.BenchError, match="not settled after 28 ns") as caught:
+    with pytest.raises(phases.BenchError, match="not settled after 22 ns") as caught:
         run_parts(monkeypatch, parts, count=2)
     assert not isinstance(caught.value, phases.Runaway)
 
@@ -495,3 +495,52 @@ def test_power_up_start_presets_the_slow_nodes_and_both_latch_sides(monkeypatch,
     assert "v(xbuffer5.tail)=0.168" in text
     # o0 and o3 keep the deck's own start, set apart
     assert "v(o0)=" not in text and "v(o1)=" in text
+
+
+# vtail aimed at a seed's level
+
+def test_slope_from_runs_either_side():
+    assert phases.amplitude_slope([(0.438, 0.2024), (0.422, 0.1976)]) == pytest.approx(0.3)
+
+
+def test_slope_that_does_not_rise_fails():
+    with pytest.raises(BenchError, match="does not rise"):
+        phases.amplitude_slope([(0.438, 0.1976), (0.422, 0.2024)])
+    with pytest.raises(BenchError, match="does not rise"):
+        phases.amplitude_slope([(0.438, float("nan")), (0.422, 0.2024)])
+    with pytest.raises(BenchError, match="one level"):
+        phases.amplitude_slope([(0.43, 0.19), (0.43, 0.21)])
+
+
+def test_next_vtail_by_the_nominal_slope_then_by_secant():
+    # 6 mV of amplitude short at 0.3 V/V is 20 mV of vtail
+    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.7) == pytest.approx(0.45)
+    # the secant through the two ends reads 0.1 V/V
+    assert phases.next_vtail([(0.43, 0.194), (0.45, 0.196)], 0.3, 0.7) == pytest.approx(0.49)
+    # a secant that falls is not used
+    assert phases.next_vtail([(0.43, 0.197), (0.45, 0.196)], 0.3, 0.7) == pytest.approx(0.45 + 0.004 / 0.3)
+
+
+def test_next_vtail_stays_within_its_step_and_the_supply():
+    assert phases.next_vtail([(0.43, 0.15)], 0.3, 0.7) == pytest.approx(0.43 + phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.43, 0.25)], 0.3, 0.7) == pytest.approx(0.43 - phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.68, 0.19)], 0.3, 0.7) == pytest.approx(0.7)
+
+
+def test_a_seed_still_pumping_starts_its_next_part_at_the_aimed_vtail(monkeypatch):
+    parts = [((0.196, 0.196), (0.45, 0.4502)), ((0.2, 0.2), (0.46, 0.46))]
+    script = iter(parts)
+    calls = []
+
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
+        calls.append((stop_ns, dict(state)))
+        amplitudes, vtails = next(script)
+        return (*part_waves(amplitudes, vtails), dict(pump_state(0.7), vtail=vtails[1]))
+
+    monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
+    monkeypatch.setattr(phases, "simulate", simulate)
+    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), "landing", 5, 0.3)
+    assert [length for length, _ in calls] == [phases.PART_NS, phases.NEXT_PART_NS]
+    assert calls[1][1]["vtail"] == pytest.approx(0.4502 + 0.004 / 0.3, rel=1e-3)
+    assert calls[1][1]["xvco.xpump.land"] == 0 and calls[1][1]["xvco.xpump.entered"] == 0.7
+    assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
