@@ -31,6 +31,7 @@ NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
 SETTLED_VTAIL_V = 0.08e-3
 SLOPE_STEP_V = 0.008
+JUMP_MIN_V = 0.002
 JUMP_MAX_V = 0.05
 SETTLED_AMPLITUDE = 0.03
 SILENT_V = 0.02
@@ -311,18 +312,25 @@ def amplitude_slope(points):
     return slope
 
 
-def next_vtail(points, slope, vdd):
-    """vtail for the target amplitude from a seed's (vtail, amplitude) part ends, by secant or the nominal slope."""
+def next_vtail(points, slope, aim, drift, vdd):
+    """vtail aimed at the amplitude aim from a seed's (vtail, amplitude) part ends, or None to leave it to the pump.
+
+    The step comes by secant through the last two ends, or by the nominal slope, and is taken only
+    when it goes the way the pump is moving vtail and is more than JUMP_MIN_V, which the landing slew
+    covers within a part.
+    """
     vtail, amplitude = points[-1]
     if len(points) > 1:
         previous_vtail, previous = points[-2]
         if abs(vtail - previous_vtail) >= 1e-3 and (amplitude - previous) / (vtail - previous_vtail) > 0:
             slope = (amplitude - previous) / (vtail - previous_vtail)
-    step = (oscillator.TARGET_AMPLITUDE - amplitude) / slope
+    step = (aim - amplitude) / slope
+    if abs(step) < JUMP_MIN_V or step * drift <= 0:
+        return None
     return min(vdd, max(0.0, vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))))
 
 
-def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, slope=None):
+def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, aim=None):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
     An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
@@ -335,9 +343,9 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     trickle's slew over one window, so a part still pumping at any slew has not settled) and the
     o0-o3 amplitude within SETTLED_AMPLITUDE, whether or not the landing timer has tripped.
 
-    With slope (the nominal amplitude's rise with vtail) a part that ends still pumping hands the
-    next part a vtail aimed at the target amplitude, by secant through the run's part ends, and the
-    landing timer emptied again, since at ss the landing slew takes a seed's level tens of ns to reach.
+    With aim (the nominal amplitude's rise with vtail and its settled amplitude) a part that ends
+    still pumping hands the next part a vtail aimed at that amplitude (next_vtail) and the landing
+    timer emptied again, since at ss the landing slew takes a seed's level tens of ns to reach.
     The first part is PART_NS long, the later ones NEXT_PART_NS, since they go on from a saved state.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
@@ -385,9 +393,11 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                 result = figures(part_name, times, waves, vdd, middle, end)
                 result.update(state=state, simulated=simulated, drift=abs(drift), change=change)
                 return result
-        elif slope is not None:
+        elif aim is not None:
             ends.append((state["vtail"], after[0]))
-            state = landing(dict(state, vtail=next_vtail(ends, slope, vdd)), vdd)
+            vtail = next_vtail(ends, *aim, drift, vdd)
+            if vtail is not None:
+                state = landing(dict(state, vtail=vtail), vdd)
     if error_after > RUNAWAY_PCT and away:
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "
@@ -503,7 +513,8 @@ def main():
     # when one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                                  nominal["state"], "landing", MAX_PARTS, slope) for seed in SEEDS}
+                                  nominal["state"], "landing", MAX_PARTS, (slope, nominal["amplitudes"][0]))
+                for seed in SEEDS}
     results, failures = {}, {}
     for seed, job in jobs.items():
         error = job.exception()

@@ -514,17 +514,22 @@ def test_slope_that_does_not_rise_fails():
 
 def test_next_vtail_by_the_nominal_slope_then_by_secant():
     # 6 mV of amplitude short at 0.3 V/V is 20 mV of vtail
-    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.7) == pytest.approx(0.45)
+    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45)
     # the secant through the two ends reads 0.1 V/V
-    assert phases.next_vtail([(0.43, 0.194), (0.45, 0.196)], 0.3, 0.7) == pytest.approx(0.49)
+    assert phases.next_vtail([(0.43, 0.194), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.49)
     # a secant that falls is not used
-    assert phases.next_vtail([(0.43, 0.197), (0.45, 0.196)], 0.3, 0.7) == pytest.approx(0.45 + 0.004 / 0.3)
+    assert phases.next_vtail([(0.43, 0.197), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45 + 0.004 / 0.3)
+
+
+def test_next_vtail_leaves_small_steps_and_steps_against_the_pump_alone():
+    assert phases.next_vtail([(0.43, 0.1995)], 0.3, 0.2, 1e-4, 0.7) is None
+    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, -1e-4, 0.7) is None
 
 
 def test_next_vtail_stays_within_its_step_and_the_supply():
-    assert phases.next_vtail([(0.43, 0.15)], 0.3, 0.7) == pytest.approx(0.43 + phases.JUMP_MAX_V)
-    assert phases.next_vtail([(0.43, 0.25)], 0.3, 0.7) == pytest.approx(0.43 - phases.JUMP_MAX_V)
-    assert phases.next_vtail([(0.68, 0.19)], 0.3, 0.7) == pytest.approx(0.7)
+    assert phases.next_vtail([(0.43, 0.15)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.43 + phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.43, 0.25)], 0.3, 0.2, -1e-4, 0.7) == pytest.approx(0.43 - phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.68, 0.19)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.7)
 
 
 def test_a_seed_still_pumping_starts_its_next_part_at_the_aimed_vtail(monkeypatch):
@@ -539,7 +544,8 @@ def test_a_seed_still_pumping_starts_its_next_part_at_the_aimed_vtail(monkeypatc
 
     monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
     monkeypatch.setattr(phases, "simulate", simulate)
-    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), "landing", 5, 0.3)
+    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), "landing", 5,
+                                (0.3, 0.2))
     assert [length for length, _ in calls] == [phases.PART_NS, phases.NEXT_PART_NS]
     assert calls[1][1]["vtail"] == pytest.approx(0.4502 + 0.004 / 0.3, rel=1e-3)
     assert calls[1][1]["xvco.xpump.land"] == 0 and calls[1][1]["xvco.xpump.entered"] == 0.7
