@@ -152,7 +152,7 @@ prints its own CPU seconds as `cpu_s`.
 |---|---|
 | vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0 (each settled only once the pump's start mode has handed over to the trickle, with the remainder at hand-over and the settling after it), every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, and 200 ns of the amplitude loop's chatter after the start from 0. The same run goes on with a correction case (a bench current drifts vtail across the band at twice the trickle until the pump first pumps down, then at a tenth of it, and the largest step in that slow part, drift taken out, is one correction) and a standby case (hold asserted and en low for 100 ns with the bias enabled, vtail moved by the held droop, then a wake). The amplitude pump alone (`bench/amp_pump.py`): trickle slews, landing slew and time, start slew, blanking, the latch stopping the start current, idle blanking after a wake, droop held and idle inside the band |
 | amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, both decisions' flip points, the band's centre (threshold_mv) and half-width (deadband_pct), the worse delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and at every corner over 20 seeds the sigma of the band's centre (threshold_sigma_pct) and the least and greatest half-width of the band (deadband_min_pct, negative for a band that a seed's offsets turn over) |
-| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The nominal part settles with the pump's start mode armed (parts of 14 ns, at most ten) and counts as settled only once its landing timer has tripped. Each seed starts from the nominal part's settled state with the landing timer emptied (at most five parts). A part has settled once vtail's means over its last two 5 ns windows agree within 0.1 mV and its amplitude within 3%. A seed that has not settled is a named failure in `phases.csv`. A ring that the amplitude loop drives more than 10% from its target, or to silence, ends the bench with that error as amp_err_pct (100% for a silent ring) |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The band search's settling part starts with the pump's start mode armed, and the nominal part starts from its state with the landing timer emptied (parts of 12 ns, then 10 ns, at most ten). Each seed starts from the nominal part's settled state with the landing timer emptied (at most five parts). A part has settled once vtail's means over its last two 4 ns windows agree within 0.08 mV and its amplitude within 3%, whether or not the landing timer has tripped, since inside the band the pump is idle. A seed whose part ends with vtail still moving starts its next part at a new vtail with the landing timer emptied again. Once an end that pumped up lies below one that pumped down, the new vtail is their midpoint. Until then it steps the pump's way toward the nominal amplitude, by secant or by the nominal amplitude's slope with vtail (held runs 8 mV either side), at least 1 mV doubled for each earlier end that went the same way, and at most 50 mV. The first run starts from an operating point and, where that fails (at ff), as after power-up. A seed that has not settled is a named failure in `phases.csv`. A ring that the amplitude loop drives more than 10% from its target, or to silence, ends the bench with that error as amp_err_pct (100% for a silent ring) |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
