@@ -31,7 +31,7 @@ NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
 SETTLED_VTAIL_V = 0.08e-3
 SLOPE_STEP_V = 0.008
-JUMP_MIN_V = 0.001
+JUMP_MIN_V = 0.002
 JUMP_MAX_V = 0.05
 SETTLED_AMPLITUDE = 0.03
 SILENT_V = 0.02
@@ -312,31 +312,22 @@ def amplitude_slope(points):
     return slope
 
 
-def next_vtail(ends, slope, aim, vdd):
-    """Next part's vtail from a seed's part ends (vtail, amplitude, +1 or -1 for the way the pump moved vtail).
+def next_vtail(points, slope, aim, drift, vdd):
+    """vtail aimed at the amplitude aim from a seed's (vtail, amplitude) part ends, or None to leave it to the pump.
 
-    Between an end that pumped up and one above it that pumped down the seed's band is bracketed and
-    the next vtail is their midpoint. Otherwise it steps the pump's way, by the secant through the
-    last two ends (or the nominal slope) toward the amplitude aim, at least JUMP_MIN_V doubled for
-    each earlier end that went the same way, and at most JUMP_MAX_V, because a seed's band need not
-    lie at the nominal amplitude.
+    The step comes by secant through the last two ends, or by the nominal slope, and is taken only
+    when it goes the way the pump is moving vtail and is more than JUMP_MIN_V, which the landing slew
+    covers within a part.
     """
-    vtail, amplitude, way = ends[-1]
-    ups = [end[0] for end in ends if end[2] > 0]
-    downs = [end[0] for end in ends if end[2] < 0]
-    if ups and downs and max(ups) < min(downs):
-        return (max(ups) + min(downs)) / 2
-    if len(ends) > 1:
-        previous_vtail, previous, _ = ends[-2]
+    vtail, amplitude = points[-1]
+    if len(points) > 1:
+        previous_vtail, previous = points[-2]
         if abs(vtail - previous_vtail) >= 1e-3 and (amplitude - previous) / (vtail - previous_vtail) > 0:
             slope = (amplitude - previous) / (vtail - previous_vtail)
-    same = 0
-    for end in reversed(ends):
-        if end[2] != way:
-            break
-        same += 1
-    step = max(JUMP_MIN_V * 2 ** (same - 1), way * (aim - amplitude) / slope)
-    return min(vdd, max(0.0, vtail + way * min(JUMP_MAX_V, step)))
+    step = (aim - amplitude) / slope
+    if abs(step) < JUMP_MIN_V or step * drift <= 0:
+        return None
+    return min(vdd, max(0.0, vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))))
 
 
 def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, aim=None):
@@ -353,9 +344,8 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     o0-o3 amplitude within SETTLED_AMPLITUDE, whether or not the landing timer has tripped.
 
     With aim (the nominal amplitude's rise with vtail and its settled amplitude) a part that ends
-    still pumping hands the next part a vtail stepped the pump's way or into the bracket of its
-    earlier ends (next_vtail) and the landing timer emptied again, since at ss the landing slew
-    takes a seed's level tens of ns to reach.
+    still pumping hands the next part a vtail aimed at that amplitude (next_vtail) and the landing
+    timer emptied again, since at ss the landing slew takes a seed's level tens of ns to reach.
     The first part is PART_NS long, the later ones NEXT_PART_NS, since they go on from a saved state.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
@@ -404,8 +394,10 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                 result.update(state=state, simulated=simulated, drift=abs(drift), change=change)
                 return result
         elif aim is not None:
-            ends.append((state["vtail"], after[0], 1 if drift > 0 else -1))
-            state = landing(dict(state, vtail=next_vtail(ends, *aim, vdd)), vdd)
+            ends.append((state["vtail"], after[0]))
+            vtail = next_vtail(ends, *aim, drift, vdd)
+            if vtail is not None:
+                state = landing(dict(state, vtail=vtail), vdd)
     if error_after > RUNAWAY_PCT and away:
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "

@@ -514,30 +514,22 @@ def test_slope_that_does_not_rise_fails():
 
 def test_next_vtail_by_the_nominal_slope_then_by_secant():
     # 6 mV of amplitude short at 0.3 V/V is 20 mV of vtail
-    assert phases.next_vtail([(0.43, 0.194, 1)], 0.3, 0.2, 0.7) == pytest.approx(0.45)
+    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45)
     # the secant through the two ends reads 0.1 V/V
-    assert phases.next_vtail([(0.43, 0.194, 1), (0.45, 0.196, 1)], 0.3, 0.2, 0.7) == pytest.approx(0.49)
+    assert phases.next_vtail([(0.43, 0.194), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.49)
+    # a secant that falls is not used
+    assert phases.next_vtail([(0.43, 0.197), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45 + 0.004 / 0.3)
 
 
-def test_next_vtail_steps_the_pumps_way_when_the_aim_lies_the_other_way():
-    # above the aim but pumped up: the least step, doubled for each end that went up
-    assert phases.next_vtail([(0.43, 0.201, 1)], 0.3, 0.2, 0.7) == pytest.approx(0.431)
-    assert phases.next_vtail([(0.43, 0.201, 1), (0.431, 0.2012, 1)], 0.3, 0.2, 0.7) == pytest.approx(0.433)
-    assert phases.next_vtail([(0.43, 0.1995, -1)], 0.3, 0.2, 0.7) == pytest.approx(0.429)
-
-
-def test_next_vtail_bisects_once_bracketed():
-    ends = [(0.54, 0.19, 1), (0.59, 0.202, -1)]
-    assert phases.next_vtail(ends, 0.14, 0.198, 0.665) == pytest.approx(0.565)
-    assert phases.next_vtail(ends + [(0.565, 0.199, 1)], 0.14, 0.198, 0.665) == pytest.approx(0.5775)
-    # ends that cross over give no bracket, so the step goes on
-    assert phases.next_vtail([(0.55, 0.19, 1), (0.54, 0.2, -1)], 0.3, 0.2, 0.7) == pytest.approx(0.539)
+def test_next_vtail_leaves_small_steps_and_steps_against_the_pump_alone():
+    assert phases.next_vtail([(0.43, 0.1995)], 0.3, 0.2, 1e-4, 0.7) is None
+    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, -1e-4, 0.7) is None
 
 
 def test_next_vtail_stays_within_its_step_and_the_supply():
-    assert phases.next_vtail([(0.43, 0.15, 1)], 0.3, 0.2, 0.7) == pytest.approx(0.43 + phases.JUMP_MAX_V)
-    assert phases.next_vtail([(0.43, 0.25, -1)], 0.3, 0.2, 0.7) == pytest.approx(0.43 - phases.JUMP_MAX_V)
-    assert phases.next_vtail([(0.68, 0.19, 1)], 0.3, 0.2, 0.7) == pytest.approx(0.7)
+    assert phases.next_vtail([(0.43, 0.15)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.43 + phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.43, 0.25)], 0.3, 0.2, -1e-4, 0.7) == pytest.approx(0.43 - phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.68, 0.19)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.7)
 
 
 def test_a_seed_still_pumping_starts_its_next_part_at_the_aimed_vtail(monkeypatch):
