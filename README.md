@@ -44,7 +44,7 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 |---|---|---|---|---|---|
 | lowest and highest frequency over all bands (GHz) | 1.61, 6.63 | 2.18, 7.79 | 1.41, 6.67 | at most 2.5, at least 5.0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | least overlap of adjacent bands (%) | 57.1 | 62.3 | 53.8 | at least 10 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01 | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
+| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01; 7.62 with the 96-fin phase buffers | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f with the 24-fin phase buffers, and /work/runs/s24/buffer/vco_ss with the present ones (schematic); tt and ff not run with the present buffers |
 | starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 168, 104, 0 | 270, 10, 0 | 118, 96, 0 | 300 from 0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.56 | 1.71 | 1.6 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 7.05, 14, 0.35 | 6.38, 13, 0.30 | 8.05, 14, 0.40 |  | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
@@ -69,10 +69,10 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, clean-clone CI run of 97b3a81 |
 | divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, clean-clone CI run of 97b3a81 |
 | divider power at 5 GHz, N = 16 (uW) | 9.1 | 8.2 | 10.6 | 400 | divider bench, clean-clone CI run of 97b3a81 |
-| phase buffer duty at 5 GHz (%), delay (ps) | 52.3, 51.7 | 51.3, 68.8 | 52.4, 39.3 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer power with its load (uW), input capacitance (fF) | 43.4, 0.69 | 37.5, 0.62 | 52.4, 0.73 | 500 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer duty at 5 GHz (%), delay (ps) | 51.2, 37.7 | 50.9, 48.2 | 51.5, 29.7 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer power with its load (uW), input capacitance (fF) | 182, 2.64 | 155, 2.34 | 243, 2.81 | 500 | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 2.30, 0.56, 6.01 | 2.36, 1.56, 7.08 | 2.27, 0.59, 6.00 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 0.63, 1.13, 1.23 | 0.68, 1.22, 1.25 | 0.55, 1.00, 1.04 | | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
 | supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
 | lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | trim failed, vtail still drifting | slice only | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 500ae35 |
