@@ -88,7 +88,10 @@ The vco bench at ss with these buffers (signoff sim, run /work/runs/s24/buffer/v
 with the settled vtail 0.084 V below vdd (0.098 V with the former buffer, 0.070 V with the
 reworked one). Both fall on the line through the former and the reworked buffer's figures against
 the summed input capacitance, about 0.21% of amplitude error a fF at ss. The worst local gain ratio
-at ss rose to 1.64 (1.56 before). The vco bench was not run at tt or ff with these buffers.
+at ss rose to 1.64 (1.56 before). The vco bench was not run at tt with these buffers. At ff it was stopped
+after its first two band runs (run /work/runs/s24/buffer/vco_ff, no figures printed), whose worst
+point read 4.76% at vctrl 0.25 V by the bench's own window, against 4.69% over every point with the
+former buffer.
 
 Phase spacing
 -------------
