@@ -23,16 +23,12 @@ VMID = 0.35
 VTAIL_START = 0.5
 SEARCH_STOP_NS = 8
 SEARCH_WINDOW_NS = 4
-PART_NS = 12
-NEXT_PART_NS = 10
-MEASURE_NS = 4
+PART_NS = 14
+MEASURE_NS = 5
 MAX_PARTS = 5
 NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
-SETTLED_VTAIL_V = 0.08e-3
-SLOPE_STEP_V = 0.008
-JUMP_MIN_V = 0.002
-JUMP_MAX_V = 0.05
+SETTLED_VTAIL_V = 0.1e-3
 SETTLED_AMPLITUDE = 0.03
 SILENT_V = 0.02
 RUNAWAY_PCT = 10
@@ -107,13 +103,8 @@ def read_state(path, name):
     return state
 
 
-def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None,
-             uic=False):
-    """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state.
-
-    With uic the run starts as after power-up, with the ring's slow nodes and each buffer's amplifier
-    nodes preset, instead of from an operating point.
-    """
+def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
+    """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state."""
     header, kit, vdd, bias = context
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
@@ -129,12 +120,7 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
                 initial.append(f".ic v({node})={value:.7g}")
     if vtail is not None:
         start["vtail"] = vtail
-    if uic:
-        words = [word for word in oscillator.ring_initial(vdd, "xvco", started=False)
-                 if not word.startswith(("v(o0)", "v(o3)"))]
-        words += [f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6) for node, share in BUFFER_NODESET.items()]
-        initial += oscillator.ic_lines(words)
-    elif state is None:
+    if state is None:
         # a first guess for each buffer's amplifier nodes: from the deck's zero guess ngspice found no
         # operating point at ff with the 160-fin buffers (trouble at xbias.enb); a nodeset only seeds
         # the iteration, so the operating point it finds is the same
@@ -148,8 +134,7 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
 .param {bits} vctrl={vctrl:.6g}
 .param vtail={start['vtail']:.7g} vbn={start['vbn']:.7g} vbp={start['vbp']:.7g}
 .param start0={start['o0']:.7g} start3={start['o3']:.7g}
-.param hold={hold_ns}n
-.tran 0.2p {stop_ns}n {stop_ns - window_ns}n {STEP_PS}p{" uic" if uic else ""}
+.param hold={hold_ns}n step={STEP_PS}p start={stop_ns - window_ns}n stop={stop_ns}n
 .control
 set output = "{output}"
 set state = "{state_path}"
@@ -192,17 +177,16 @@ def figures(name, times, waves, vdd, start, stop):
             "vtail": vtail}
 
 
-def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False):
+def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None):
     """Ring frequency at a held vtail from a short run (the buffers need not follow the top bands)."""
     times, waves, final = simulate(folder, name, context, netlist, band, vctrl, SEARCH_STOP_NS, SEARCH_WINDOW_NS,
-                                   SEARCH_STOP_NS + 1, state, vtail, uic)
+                                   SEARCH_STOP_NS + 1, state, vtail)
     difference = [plus - minus for plus, minus in zip(waves["o0"], waves["o3"])]
     try:
         period = measure.mean_period(times, difference, 0.0)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
-    amplitude = ring_amplitudes(name, times, waves, times[0], times[-1])[0]
-    return {"frequency": 1 / period, "amplitude": amplitude, "vtail": final["vtail"], "state": final}
+    return {"frequency": 1 / period, "state": final}
 
 
 def mean_between(times, values, start, stop):
@@ -300,53 +284,18 @@ def pumping_shares(times, top, bottom, vdd, start):
     return below / total, above / total
 
 
-def amplitude_slope(points):
-    """Rise of the o0-o3 amplitude with vtail, in V/V, from (vtail, amplitude) points either side."""
-    (low_vtail, low), (high_vtail, high) = sorted(points)
-    if not high_vtail - low_vtail > 0:
-        raise BenchError("the slope runs hold vtail at one level")
-    slope = (high - low) / (high_vtail - low_vtail)
-    if not (math.isfinite(slope) and slope > 0):
-        raise BenchError(f"the amplitude does not rise with vtail ({low * 1e3:.2f} mV at {low_vtail:.4f} V, "
-                         f"{high * 1e3:.2f} mV at {high_vtail:.4f} V)")
-    return slope
-
-
-def next_vtail(points, slope, aim, drift, vdd):
-    """vtail aimed at the amplitude aim from a seed's (vtail, amplitude) part ends, or None to leave it to the pump.
-
-    The step comes by secant through the last two ends, or by the nominal slope, and is taken only
-    when it goes the way the pump is moving vtail and is more than JUMP_MIN_V, which the landing slew
-    covers within a part.
-    """
-    vtail, amplitude = points[-1]
-    if len(points) > 1:
-        previous_vtail, previous = points[-2]
-        if abs(vtail - previous_vtail) >= 1e-3 and (amplitude - previous) / (vtail - previous_vtail) > 0:
-            slope = (amplitude - previous) / (vtail - previous_vtail)
-    step = (aim - amplitude) / slope
-    if abs(step) < JUMP_MIN_V or step * drift <= 0:
-        return None
-    return min(vdd, max(0.0, vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))))
-
-
-def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, aim=None):
+def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
     An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
-    neither below nor above the band, then the landing slew (about 0.25 mV/ns) takes back the start's
-    overshoot of a few mV until the landing timer trips, after which the trickle alone corrects. A run
-    with arm "landing" keeps the state's latch and empties the landing timer, so a seed started from
-    the nominal part's settled state corrects at the landing slew. A run that is not armed keeps the
-    state as it is. Inside the band the pump is idle at every slew, so a part has settled once vtail's
-    mean over its last two MEASURE_NS windows agrees within SETTLED_VTAIL_V (under half of the
-    trickle's slew over one window, so a part still pumping at any slew has not settled) and the
-    o0-o3 amplitude within SETTLED_AMPLITUDE, whether or not the landing timer has tripped.
-
-    With aim (the nominal amplitude's rise with vtail and its settled amplitude) a part that ends
-    still pumping hands the next part a vtail aimed at that amplitude (next_vtail) and the landing
-    timer emptied again, since at ss the landing slew takes a seed's level tens of ns to reach.
-    The first part is PART_NS long, the later ones NEXT_PART_NS, since they go on from a saved state.
+    neither below nor above the band, then the landing slew takes back the start's overshoot of a few
+    mV for about 50 ns, after which the trickle alone corrects. A run with arm "landing" keeps the
+    state's latch and empties the landing timer, so a seed started from the nominal part's settled
+    state corrects at the landing slew, and it may settle before the timer trips, since inside the
+    band the pump is idle at either slew. A run that is not armed keeps the state as it is. An armed
+    run has settled once the landing is over, and every run once vtail's mean over its last two MEASURE_NS windows
+    agrees within SETTLED_VTAIL_V (under half of the trickle's slew over one window, so a part still
+    trickling has not settled) and the o0-o3 amplitude within SETTLED_AMPLITUDE.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
     target, with vtail moving it farther away, runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
@@ -361,13 +310,11 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     elif arm:
         state = armed(state, vdd)
     growing = False
-    ends = []
     for part in range(1, parts + 1):
         part_name = name if part == 1 else f"{name}_part{part}"
-        length = PART_NS if part == 1 else NEXT_PART_NS
-        times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, length, 2 * MEASURE_NS,
+        times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, PART_NS, 2 * MEASURE_NS,
                                        HOLD_FREE_NS, state)
-        simulated += length
+        simulated += PART_NS
         end = times[-1]
         middle, begin = end - MEASURE_NS * 1e-9, end - 2 * MEASURE_NS * 1e-9
         drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
@@ -387,17 +334,12 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                           f"where its error grew less than {RUNAWAY_GROWTH_PCT} points in {MEASURE_NS} ns, after "
                           f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
         growing = False
-        if abs(drift) <= SETTLED_VTAIL_V:
+        if abs(drift) <= SETTLED_VTAIL_V and (arm == "landing" or start_over(state, vdd)):
             change = abs(after[0] / before[0] - 1)
             if change <= SETTLED_AMPLITUDE:
                 result = figures(part_name, times, waves, vdd, middle, end)
                 result.update(state=state, simulated=simulated, drift=abs(drift), change=change)
                 return result
-        elif aim is not None:
-            ends.append((state["vtail"], after[0]))
-            vtail = next_vtail(ends, *aim, drift, vdd)
-            if vtail is not None:
-                state = landing(dict(state, vtail=vtail), vdd)
     if error_after > RUNAWAY_PCT and away:
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "
@@ -418,14 +360,9 @@ def parallel(jobs):
 
 def operating_point(folder, context, netlist):
     """Band nearest 5 GHz at vmid, vctrl for 5 GHz in it, and the nominal design's settled state there."""
-    # One start from an operating point, every other run from a saved state, because the operating
-    # point alone converges only now and then at ff. Where it fails the start is made again as after
-    # power-up, which ran through at ff where gmin stepping, source stepping and a lower shunt failed.
-    try:
-        ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
-    except BenchError as error:
-        print(f"phases bench: {error}; search_band0 starts again as after power-up", file=sys.stderr)
-        ends = {0: held_run(folder, "search_band0_uic", context, netlist, 0, VMID, uic=True)}
+    # one start from an operating point, every other run from a saved state, because the operating
+    # point alone converges only now and then at ff
+    ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
     ends[15] = held_run(folder, "search_band15", context, netlist, 15, VMID, ends[0]["state"])
     low, high = (1 / ends[band]["frequency"] for band in (0, 15))
     if not high < 1 / TARGET_HZ < low:
@@ -492,8 +429,7 @@ def main():
     clock = [cpu()]
     try:
         band, vctrl, state = operating_point(folder, context, netlists[None])
-        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, "landing",
-                              NOMINAL_PARTS)
+        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, True, NOMINAL_PARTS)
     except Runaway as error:
         # a ring that the amplitude loop drives to a rail or to silence is a figure of the design
         print(f"phases bench: {error}", file=sys.stderr)
@@ -501,20 +437,13 @@ def main():
         report("nominal_amp_err_pct", error.error_pct)
         report("cpu_s", cpu() - started)
         return
-    # the nominal amplitude's rise with vtail, held either side of its settled level
-    sides = parallel({level: (held_run, folder, f"slope_v{sign}", context, netlists[None], band, vctrl,
-                              nominal["state"], level)
-                      for sign, level in (("low", nominal["state"]["vtail"] - SLOPE_STEP_V),
-                                          ("high", nominal["state"]["vtail"] + SLOPE_STEP_V))})
-    slope = amplitude_slope([(side["vtail"], side["amplitude"]) for side in sides.values()])
     clock.append(cpu())
 
     # every seed from the nominal part's settled state with the landing timer emptied, all run even
     # when one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                                  nominal["state"], "landing", MAX_PARTS, (slope, nominal["amplitudes"][0]))
-                for seed in SEEDS}
+                                  nominal["state"], "landing") for seed in SEEDS}
     results, failures = {}, {}
     for seed, job in jobs.items():
         error = job.exception()
@@ -563,7 +492,6 @@ def main():
     report("seed_vtail_shift_mv_max", 1e3 * max(abs(results[seed]["vtail"] - nominal["vtail"]) for seed in SEEDS))
     report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
     report("settle_amp_change_pct", max(results[seed]["change"] for seed in SEEDS) * 100)
-    report("amp_slope_pct_per_mv", slope / oscillator.TARGET_AMPLITUDE * 0.1)
     report("search_cpu_s", clock[1] - clock[0])
     report("seeds_cpu_s", clock[2] - clock[1])
     report("cpu_s", cpu() - started)

@@ -298,11 +298,8 @@ their failing cases.
    * - DR26
      - The phase buffers' input offset adds 5.4 to 6.3 degrees rms to the ring's 0.65 to 1.12.
      - Blocks phase_spacing
-     - Each buffer's input-referred offset sigma at most 2.5 mV, from a 96-fin input pair and
-       transimpedance inverters of 48:24 fins.
-     - The buffer bench's offset over 20 seeds at every corner (offset_sigma_mv 2.30, 2.36 and
-       2.27 mV in signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff) and the phases
-       bench (pending as buffer-spacing and phase_spacing).
+     - Each buffer's input-referred offset sigma at most 2.5 mV.
+     - The phases bench (pending as buffer-spacing and phase_spacing).
    * - DR27
      - The step check reran the loop's first 60 ns at half the step from presets trimmed at the full
        step, so it measured the presets' shift on unsettled edges.
@@ -404,9 +401,6 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        fell 178 mV in 0.55 ns and the phase step landed in a re-acquisition.
      - The phase step response and the trim are not shown
      - vctrl held at its preset by a bench switch through the start and the trim, the trim read at
-       two held levels, the reference input's own delay taken off the reference, and the bias
-       lines and the ring's lift gate held for the first 8 ns. Studied on loop_phase at tt, where a
-       50 ns slice after the step read the three edges before the step within 0.5 ps and vctrl
-       within 0.36 mV of its preset, but not yet in the bench (failure note: Loop deck started out
-       of lock).
+       two held levels, and the reference input's own delay taken off the reference. Studied on
+       loop_phase at tt but not yet in the bench.
      - loop_phase at tt (pending as review-DR37).

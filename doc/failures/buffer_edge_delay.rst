@@ -2,8 +2,7 @@ Phase buffer delay spread set the spacing once the offset was small
 ===================================================================
 
 The reworked buffer described here is not in the blocks, because its input capacitance took the
-amplitude row at ss past its limit. The blocks hold its 96-fin descendant with 48:24 inverters
-(phase_buffer_ring_load.rst).
+amplitude row at ss past its limit (phase_buffer_ring_load.rst).
 
 The first offset fix (128-fin sram pair at a 40 uA tail, 96-fin slvt mirror on 10 kohm, 12:6-fin
 transimpedance inverters on 30 kohm, 6:6 output; commit 8244c02) read 2.00, 2.08 and 1.97 mV of

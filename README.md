@@ -44,7 +44,7 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 |---|---|---|---|---|---|
 | lowest and highest frequency over all bands (GHz) | 1.61, 6.63 | 2.18, 7.79 | 1.41, 6.67 | at most 2.5, at least 5.0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | least overlap of adjacent bands (%) | 57.1 | 62.3 | 53.8 | at least 10 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01; 7.62 with the 96-fin phase buffers | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f with the 24-fin phase buffers, and /work/runs/s24/buffer/vco_ss with the present ones (schematic); tt and ff not run with the present buffers |
+| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01 | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 168, 104, 0 | 270, 10, 0 | 118, 96, 0 | 300 from 0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.56 | 1.71 | 1.6 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
 | local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 7.05, 14, 0.35 | 6.38, 13, 0.30 | 8.05, 14, 0.40 |  | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
@@ -59,8 +59,8 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | amplitude band over 20 seeds: sigma of the centre (%), least and greatest half-width (%) | 0.60, 0.58 to 1.04 | 0.66, 1.08 to 1.71 | 0.57, 0.40 to 0.81 | 0.7 | amp_threshold, clean-clone CI run of c1c33ee (no seed's band turned over) |
 | amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | 0.062, 0.065, 1.184 | ratio 1.2 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
 | amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module), signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff |
-| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | 0, 4.79, 0.75 (signoff sim run /work/runs/s24/phases/r4_tt, with the 24-fin phase buffers) | not read to the end | not read to the end | 0, 2.5 | see amplitude_seeds and phase_spacing in signoff/pending |
-| phases: amplitude of the seeds (mV) | 198.5 to 211.0 (run r4_tt, 24-fin phase buffers) | not read to the end | not read to the end | 184 to 216 | see amplitude_seeds in signoff/pending |
+| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | not read on this release's blocks | not read | not read | 0, 2.5 | see amplitude_seeds and phase_spacing in signoff/pending |
+| phases: amplitude of the seeds (mV) | not read on this release's blocks | not read | not read | 184 to 216 | see amplitude_seeds in signoff/pending |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
@@ -69,10 +69,10 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, clean-clone CI run of 97b3a81 |
 | divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, clean-clone CI run of 97b3a81 |
 | divider power at 5 GHz, N = 16 (uW) | 9.1 | 8.2 | 10.6 | 400 | divider bench, clean-clone CI run of 97b3a81 |
-| phase buffer duty at 5 GHz (%), delay (ps) | 51.2, 37.7 | 50.9, 48.2 | 51.5, 29.7 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer power with its load (uW), input capacitance (fF) | 182, 2.64 | 155, 2.34 | 243, 2.81 | 500 | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 2.30, 0.56, 6.01 | 2.36, 1.56, 7.08 | 2.27, 0.59, 6.00 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 0.63, 1.13, 1.23 | 0.68, 1.22, 1.25 | 0.55, 1.00, 1.04 | | buffer bench, signoff sim runs /work/runs/s24/buffer/buf_tt, buf_ss and buf_ff (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer duty at 5 GHz (%), delay (ps) | 52.3, 51.7 | 51.3, 68.8 | 52.4, 39.3 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer power with its load (uW), input capacitance (fF) | 43.4, 0.69 | 37.5, 0.62 | 52.4, 0.73 | 500 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
+| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
 | supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
 | lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | trim failed, vtail still drifting | slice only | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 500ae35 |
@@ -152,7 +152,7 @@ prints its own CPU seconds as `cpu_s`.
 |---|---|
 | vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0 (each settled only once the pump's start mode has handed over to the trickle, with the remainder at hand-over and the settling after it), every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, and 200 ns of the amplitude loop's chatter after the start from 0. The same run goes on with a correction case (a bench current drifts vtail across the band at twice the trickle until the pump first pumps down, then at a tenth of it, and the largest step in that slow part, drift taken out, is one correction) and a standby case (hold asserted and en low for 100 ns with the bias enabled, vtail moved by the held droop, then a wake). The amplitude pump alone (`bench/amp_pump.py`): trickle slews, landing slew and time, start slew, blanking, the latch stopping the start current, idle blanking after a wake, droop held and idle inside the band |
 | amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, both decisions' flip points, the band's centre (threshold_mv) and half-width (deadband_pct), the worse delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and at every corner over 20 seeds the sigma of the band's centre (threshold_sigma_pct) and the least and greatest half-width of the band (deadband_min_pct, negative for a band that a seed's offsets turn over) |
-| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The band search's settling part starts with the pump's start mode armed, and the nominal part starts from its state with the landing timer emptied (parts of 12 ns, then 10 ns, at most ten). Each seed starts from the nominal part's settled state with the landing timer emptied (at most five parts). A part has settled once vtail's means over its last two 4 ns windows agree within 0.08 mV and its amplitude within 3%, whether or not the landing timer has tripped, since inside the band the pump is idle. A seed whose part ends with vtail still moving starts its next part with the landing timer emptied again and, where a step toward the nominal amplitude goes the pump's way and exceeds 2 mV, at a vtail aimed there by secant or by the nominal amplitude's slope with vtail (held runs 8 mV either side), at most 50 mV away. The first run starts from an operating point and, where that fails (at ff), as after power-up. A seed that has not settled is a named failure in `phases.csv`. A ring that the amplitude loop drives more than 10% from its target, or to silence, ends the bench with that error as amp_err_pct (100% for a silent ring) |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The nominal part settles with the pump's start mode armed (parts of 14 ns, at most ten) and counts as settled only once its landing timer has tripped. Each seed starts from the nominal part's settled state with the landing timer emptied (at most five parts). A part has settled once vtail's means over its last two 5 ns windows agree within 0.1 mV and its amplitude within 3%. A seed that has not settled is a named failure in `phases.csv`. A ring that the amplitude loop drives more than 10% from its target, or to silence, ends the bench with that error as amp_err_pct (100% for a silent ring) |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
