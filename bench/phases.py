@@ -23,18 +23,25 @@ VMID = 0.35
 VTAIL_START = 0.5
 SEARCH_STOP_NS = 8
 SEARCH_WINDOW_NS = 4
-PART_NS = 14
-MEASURE_NS = 5
-MAX_PARTS = 5
+PART_NS = 10
+NEXT_PART_NS = 8
+MEASURE_NS = 4
+MAX_PARTS = 3
 NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
-SETTLED_VTAIL_V = 0.1e-3
+SETTLED_VTAIL_V = 0.08e-3
+SLOPE_STEP_V = 0.008
+SEARCH_STEP_V = 0.05
+JUMP_MIN_V = 0.002
+JUMP_MAX_V = 0.05
 SETTLED_AMPLITUDE = 0.03
 SILENT_V = 0.02
 RUNAWAY_PCT = 10
 RUNAWAY_GROWTH_PCT = 0.5
 DECK = os.path.join(ROOT, "bench", "phases.sp")
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
+# simulated length of every run, for the count of parts the bench prints
+RUNS = []
 
 # the deck's own subcircuits, each a copy with its own offsets
 TOP = [("phases_vco", "vco"), ("phases_bias", "bias")] + [(f"phases_buffer{k}", "cml2cmos") for k in range(6)]
@@ -103,8 +110,13 @@ def read_state(path, name):
     return state
 
 
-def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
-    """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state."""
+def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None,
+             uic=False):
+    """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state.
+
+    With uic the run starts as after power-up, with the ring's slow nodes and each buffer's amplifier
+    nodes preset, instead of from an operating point.
+    """
     header, kit, vdd, bias = context
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
@@ -120,7 +132,12 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
                 initial.append(f".ic v({node})={value:.7g}")
     if vtail is not None:
         start["vtail"] = vtail
-    if state is None:
+    if uic:
+        words = [word for word in oscillator.ring_initial(vdd, "xvco", started=False)
+                 if not word.startswith(("v(o0)", "v(o3)"))]
+        words += [f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6) for node, share in BUFFER_NODESET.items()]
+        initial += oscillator.ic_lines(words)
+    elif state is None:
         # a first guess for each buffer's amplifier nodes: from the deck's zero guess ngspice found no
         # operating point at ff with the 160-fin buffers (trouble at xbias.enb); a nodeset only seeds
         # the iteration, so the operating point it finds is the same
@@ -134,12 +151,14 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
 .param {bits} vctrl={vctrl:.6g}
 .param vtail={start['vtail']:.7g} vbn={start['vbn']:.7g} vbp={start['vbp']:.7g}
 .param start0={start['o0']:.7g} start3={start['o3']:.7g}
-.param hold={hold_ns}n step={STEP_PS}p start={stop_ns - window_ns}n stop={stop_ns}n
+.param hold={hold_ns}n
+.tran 0.2p {stop_ns}n {stop_ns - window_ns}n {STEP_PS}p{" uic" if uic else ""}
 .control
 set output = "{output}"
 set state = "{state_path}"
 .endc
 """ + "\n".join(initial) + "\n")
+    RUNS.append(stop_ns)
     values = run_deck(workdir, name, DECK, os.path.join(workdir, "phases.log"), 1800)
     need(values, "supply", name)
     columns = read_columns(output, name)
@@ -177,16 +196,17 @@ def figures(name, times, waves, vdd, start, stop):
             "vtail": vtail}
 
 
-def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None):
+def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False):
     """Ring frequency at a held vtail from a short run (the buffers need not follow the top bands)."""
     times, waves, final = simulate(folder, name, context, netlist, band, vctrl, SEARCH_STOP_NS, SEARCH_WINDOW_NS,
-                                   SEARCH_STOP_NS + 1, state, vtail)
+                                   SEARCH_STOP_NS + 1, state, vtail, uic)
     difference = [plus - minus for plus, minus in zip(waves["o0"], waves["o3"])]
     try:
         period = measure.mean_period(times, difference, 0.0)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
-    return {"frequency": 1 / period, "state": final}
+    amplitude = ring_amplitudes(name, times, waves, times[0], times[-1])[0]
+    return {"frequency": 1 / period, "amplitude": amplitude, "vtail": final["vtail"], "state": final}
 
 
 def mean_between(times, values, start, stop):
@@ -284,18 +304,71 @@ def pumping_shares(times, top, bottom, vdd, start):
     return below / total, above / total
 
 
-def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS):
+def amplitude_slope(points):
+    """Rise of the o0-o3 amplitude with vtail, in V/V, from (vtail, amplitude) points either side."""
+    (low_vtail, low), (high_vtail, high) = sorted(points)
+    if not high_vtail - low_vtail > 0:
+        raise BenchError("the slope runs hold vtail at one level")
+    slope = (high - low) / (high_vtail - low_vtail)
+    if not (math.isfinite(slope) and slope > 0):
+        raise BenchError(f"the amplitude does not rise with vtail ({low * 1e3:.2f} mV at {low_vtail:.4f} V, "
+                         f"{high * 1e3:.2f} mV at {high_vtail:.4f} V)")
+    return slope
+
+
+def next_vtail(points, slope, aim, drift, vdd):
+    """vtail aimed at the amplitude aim from a seed's (vtail, amplitude) part ends, or None to leave it to the pump.
+
+    The step comes by secant through the last two ends, or by the nominal slope, and is taken only
+    when it goes the way the pump is moving vtail and is more than JUMP_MIN_V, which the landing slew
+    covers within a part.
+    """
+    vtail, amplitude = points[-1]
+    if len(points) > 1:
+        previous_vtail, previous = points[-2]
+        if abs(vtail - previous_vtail) >= 1e-3 and (amplitude - previous) / (vtail - previous_vtail) > 0:
+            slope = (amplitude - previous) / (vtail - previous_vtail)
+    step = (aim - amplitude) / slope
+    if abs(step) < JUMP_MIN_V or step * drift <= 0:
+        return None
+    return min(vdd, max(0.0, vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))))
+
+
+def search_vtail(held, vdd):
+    """vtail at which the top band's amplitude meets the target, from runs held at two levels.
+
+    The band search's settling run starts there, since from VTAIL_START the start slew takes 30 to
+    40 ns to reach the ring's level. Where the two runs give no rising slope it starts at VTAIL_START.
+    """
+    try:
+        slope = amplitude_slope([(level, run["amplitude"]) for level, run in held.items()])
+    except BenchError as error:
+        print(f"phases bench: {error}; search_settle starts at vtail {VTAIL_START} V", file=sys.stderr)
+        return VTAIL_START
+    amplitude = held[VTAIL_START]["amplitude"]
+    return min(vdd, max(0.0, VTAIL_START + (oscillator.TARGET_AMPLITUDE - amplitude) / slope))
+
+
+def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, aim=None, flag=False):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
     An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
-    neither below nor above the band, then the landing slew takes back the start's overshoot of a few
-    mV for about 50 ns, after which the trickle alone corrects. A run with arm "landing" keeps the
-    state's latch and empties the landing timer, so a seed started from the nominal part's settled
-    state corrects at the landing slew, and it may settle before the timer trips, since inside the
-    band the pump is idle at either slew. A run that is not armed keeps the state as it is. An armed
-    run has settled once the landing is over, and every run once vtail's mean over its last two MEASURE_NS windows
-    agrees within SETTLED_VTAIL_V (under half of the trickle's slew over one window, so a part still
-    trickling has not settled) and the o0-o3 amplitude within SETTLED_AMPLITUDE.
+    neither below nor above the band, then the landing slew (about 0.25 mV/ns) takes back the start's
+    overshoot of a few mV until the landing timer trips, after which the trickle alone corrects. A run
+    with arm "landing" keeps the state's latch and empties the landing timer, so a seed started from
+    the nominal part's settled state corrects at the landing slew. A run that is not armed keeps the
+    state as it is. Inside the band the pump is idle at every slew, so a part has settled once vtail's
+    mean over its last two MEASURE_NS windows agrees within SETTLED_VTAIL_V (under half of the
+    trickle's slew over one window, so a part still pumping at any slew has not settled) and the
+    o0-o3 amplitude within SETTLED_AMPLITUDE, whether or not the landing timer has tripped.
+
+    With aim (the nominal amplitude's rise with vtail and its settled amplitude) a part that ends
+    still pumping hands the next part a vtail aimed at that amplitude (next_vtail) and the landing
+    timer emptied again, since at ss the landing slew takes a seed's level tens of ns to reach.
+    The first part is PART_NS long, the later ones NEXT_PART_NS, since they go on from a saved state.
+
+    A run that has not settled when its parts run out fails, or with flag returns the figures of its
+    last window marked unsettled, with the reason.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
     target, with vtail moving it farther away, runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
@@ -310,11 +383,13 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     elif arm:
         state = armed(state, vdd)
     growing = False
+    ends = []
     for part in range(1, parts + 1):
         part_name = name if part == 1 else f"{name}_part{part}"
-        times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, PART_NS, 2 * MEASURE_NS,
+        length = PART_NS if part == 1 else NEXT_PART_NS
+        times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, length, 2 * MEASURE_NS,
                                        HOLD_FREE_NS, state)
-        simulated += PART_NS
+        simulated += length
         end = times[-1]
         middle, begin = end - MEASURE_NS * 1e-9, end - 2 * MEASURE_NS * 1e-9
         drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
@@ -334,23 +409,34 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                           f"where its error grew less than {RUNAWAY_GROWTH_PCT} points in {MEASURE_NS} ns, after "
                           f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
         growing = False
-        if abs(drift) <= SETTLED_VTAIL_V and (arm == "landing" or start_over(state, vdd)):
-            change = abs(after[0] / before[0] - 1)
-            if change <= SETTLED_AMPLITUDE:
-                result = figures(part_name, times, waves, vdd, middle, end)
-                result.update(state=state, simulated=simulated, drift=abs(drift), change=change)
-                return result
+        change = abs(after[0] / before[0] - 1)
+        if abs(drift) <= SETTLED_VTAIL_V and change <= SETTLED_AMPLITUDE:
+            result = figures(part_name, times, waves, vdd, middle, end)
+            result.update(state=state, simulated=simulated, parts=part, drift=abs(drift), change=change,
+                          settled=True, reason="")
+            return result
+        if aim is not None and part < parts and abs(drift) > SETTLED_VTAIL_V:
+            ends.append((state["vtail"], after[0]))
+            vtail = next_vtail(ends, *aim, drift, vdd)
+            if vtail is not None:
+                state = landing(dict(state, vtail=vtail), vdd)
     if error_after > RUNAWAY_PCT and away:
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "
                       f"{state['vtail']:.4f} V and the start mode {'over' if start_over(state, vdd) else 'still on'}",
                       error_after)
     below, above = pumping_shares(times, waves["dectop"], waves["decbottom"], vdd, begin)
-    raise BenchError(f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns (vtail went from "
-                     f"{first_vtail:.4f} to {state['vtail']:.4f} V and moved {drift * 1e3:.3f} mV between the last "
-                     f"two {MEASURE_NS} ns windows, the amplitude {error_after:.2f}% from the target, both "
-                     f"decisions below the band for {100 * below:.0f}% and above it for {100 * above:.0f}% of "
-                     f"that time, start mode {'over' if start_over(state, vdd) else 'still on'})")
+    reason = (f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns (vtail went from "
+              f"{first_vtail:.4f} to {state['vtail']:.4f} V and moved {drift * 1e3:.3f} mV between the last "
+              f"two {MEASURE_NS} ns windows, the amplitude {error_after:.2f}% from the target, both "
+              f"decisions below the band for {100 * below:.0f}% and above it for {100 * above:.0f}% of "
+              f"that time, start mode {'over' if start_over(state, vdd) else 'still on'})")
+    if not flag:
+        raise BenchError(reason)
+    result = figures(part_name, times, waves, vdd, middle, end)
+    result.update(state=state, simulated=simulated, parts=parts, drift=abs(drift), change=change, settled=False,
+                  reason=reason)
+    return result
 
 
 def parallel(jobs):
@@ -360,10 +446,17 @@ def parallel(jobs):
 
 def operating_point(folder, context, netlist):
     """Band nearest 5 GHz at vmid, vctrl for 5 GHz in it, and the nominal design's settled state there."""
-    # one start from an operating point, every other run from a saved state, because the operating
-    # point alone converges only now and then at ff
-    ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
-    ends[15] = held_run(folder, "search_band15", context, netlist, 15, VMID, ends[0]["state"])
+    # One start from an operating point, every other run from a saved state, because the operating
+    # point alone converges only now and then at ff. Where it fails the start is made again as after
+    # power-up, which ran through at ff where gmin stepping, source stepping and a lower shunt failed.
+    try:
+        ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
+    except BenchError as error:
+        print(f"phases bench: {error}; search_band0 starts again as after power-up", file=sys.stderr)
+        ends = {0: held_run(folder, "search_band0_uic", context, netlist, 0, VMID, uic=True)}
+    top = parallel({level: (held_run, folder, f"search_band15_v{round(level * 100)}", context, netlist, 15, VMID,
+                            ends[0]["state"], level) for level in (VTAIL_START, VTAIL_START - SEARCH_STEP_V)})
+    ends[15] = top[VTAIL_START]
     low, high = (1 / ends[band]["frequency"] for band in (0, 15))
     if not high < 1 / TARGET_HZ < low:
         raise BenchError(f"runs search_band0 and search_band15: 5 GHz lies outside "
@@ -371,8 +464,8 @@ def operating_point(folder, context, netlist):
 
     # the period falls nearly linearly with the band code
     band = min(15, max(0, round((low - 1 / TARGET_HZ) / (low - high) * 15)))
-    settle = settled_run(folder, "search_settle", context, netlist, band, VMID, ends[15]["state"], True,
-                         NOMINAL_PARTS)
+    settle = settled_run(folder, "search_settle", context, netlist, band, VMID,
+                         dict(ends[15]["state"], vtail=search_vtail(top, context[2])), True, NOMINAL_PARTS)
     vtail = settle["vtail"]
     tried = {band: settle}
     while True:
@@ -429,7 +522,8 @@ def main():
     clock = [cpu()]
     try:
         band, vctrl, state = operating_point(folder, context, netlists[None])
-        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, True, NOMINAL_PARTS)
+        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, "landing",
+                              NOMINAL_PARTS)
     except Runaway as error:
         # a ring that the amplitude loop drives to a rail or to silence is a figure of the design
         print(f"phases bench: {error}", file=sys.stderr)
@@ -437,38 +531,36 @@ def main():
         report("nominal_amp_err_pct", error.error_pct)
         report("cpu_s", cpu() - started)
         return
+    # the nominal amplitude's rise with vtail, held either side of its settled level
+    sides = parallel({level: (held_run, folder, f"slope_v{sign}", context, netlists[None], band, vctrl,
+                              nominal["state"], level)
+                      for sign, level in (("low", nominal["state"]["vtail"] - SLOPE_STEP_V),
+                                          ("high", nominal["state"]["vtail"] + SLOPE_STEP_V))})
+    slope = amplitude_slope([(side["vtail"], side["amplitude"]) for side in sides.values()])
     clock.append(cpu())
 
     # every seed from the nominal part's settled state with the landing timer emptied, all run even
     # when one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                                  nominal["state"], "landing") for seed in SEEDS}
-    results, failures = {}, {}
+                                  nominal["state"], "landing", MAX_PARTS, (slope, nominal["amplitudes"][0]), True)
+                for seed in SEEDS}
+    results, runaways, failures = {}, {}, {}
     for seed, job in jobs.items():
         error = job.exception()
         if error is None:
             results[seed] = job.result()
+        elif isinstance(error, Runaway):
+            runaways[seed] = error
         elif isinstance(error, BenchError):
             failures[seed] = str(error)
         else:
             raise error
     clock.append(cpu())
 
-    with open(os.path.join(folder, "phases.csv"), "w") as table:
-        table.write("seed," + ",".join(f"spacing{k}_deg" for k in range(6))
-                    + "," + ",".join(f"ring_spacing{k}_deg" for k in range(6))
-                    + ",amplitude_o0_mv,amplitude_o1_mv,amplitude_o2_mv,vtail_v,frequency_ghz,settle_ns,failure\n")
-        for seed in [None] + SEEDS:
-            if seed in failures:
-                table.write(f"{run_name(seed)}" + "," * 19 + f"\"{failures[seed]}\"\n")
-                continue
-            result = nominal if seed is None else results[seed]
-            table.write(",".join([run_name(seed)] + [f"{value:.4f}" for value in result["spacings"]]
-                                 + [f"{value:.4f}" for value in result["ring_spacings"]]
-                                 + [f"{value * 1e3:.2f}" for value in result["amplitudes"]]
-                                 + [f"{result['vtail']:.4f}", f"{result['frequency'] / 1e9:.4f}",
-                                    f"{result['simulated']:.0f}", ""]) + "\n")
+    write_table(os.path.join(folder, "phases.csv"), nominal, results, runaways, failures)
+    report("parts", len(RUNS))
+    report("simulated_ns", sum(RUNS))
     if failures:
         report("search_cpu_s", clock[1] - clock[0])
         report("seeds_cpu_s", clock[2] - clock[1])
@@ -476,25 +568,78 @@ def main():
         raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed (table in phases.csv): "
                          + "; ".join(failures.values()))
 
-    spacings = [results[seed]["spacings"] for seed in SEEDS]
-    report("spacing_rms_deg", measure.spacing_error_rms(spacings, 60.0))
-    report("spacing_worst_deg", spacing_worst_deg(spacings))
-    report("ring_spacing_rms_deg", measure.spacing_error_rms([results[seed]["ring_spacings"] for seed in SEEDS], 60.0))
-    report("amp_err_pct", amplitude_error_pct([value for seed in SEEDS for value in results[seed]["amplitudes"]]))
-    report("amp_err_o0_pct", amplitude_error_pct([results[seed]["amplitudes"][0] for seed in SEEDS]))
+    # a seed that has not settled counts with its last window, one whose ring stopped or railed with its error
+    for seed in SEEDS:
+        if seed in runaways:
+            print(f"phases bench: seed {seed} counts {runaways[seed].error_pct:.1f}%: {runaways[seed]}",
+                  file=sys.stderr)
+        elif not results[seed]["settled"]:
+            print(f"phases bench: seed {seed} unsettled after {results[seed]['parts']} parts, read at "
+                  f"{results[seed]['amplitudes'][0] * 1e3:.2f} mV with vtail at {results[seed]['vtail']:.4f} V: "
+                  f"{results[seed]['reason']}", file=sys.stderr)
+    errors = [error.error_pct for error in runaways.values()]
+    errors_o0 = list(errors)
+    if results:
+        errors.append(amplitude_error_pct([value for result in results.values() for value in result["amplitudes"]]))
+        errors_o0.append(amplitude_error_pct([result["amplitudes"][0] for result in results.values()]))
+    if runaways:
+        print(f"phases bench: no spacing figure, since seeds {', '.join(map(str, runaways))} stopped or railed",
+              file=sys.stderr)
+    else:
+        spacings = [results[seed]["spacings"] for seed in SEEDS]
+        report("spacing_rms_deg", measure.spacing_error_rms(spacings, 60.0))
+        report("spacing_worst_deg", spacing_worst_deg(spacings))
+        report("ring_spacing_rms_deg",
+               measure.spacing_error_rms([results[seed]["ring_spacings"] for seed in SEEDS], 60.0))
+    report("amp_err_pct", max(errors))
+    report("amp_err_o0_pct", max(errors_o0))
+    unsettled = [seed for seed in results if not results[seed]["settled"]]
+    report("unsettled_seeds", len(unsettled))
+    report("runaway_seeds", len(runaways))
+    if unsettled:
+        report("unsettled_amp_err_pct",
+               amplitude_error_pct([value for seed in unsettled for value in results[seed]["amplitudes"]]))
     report("nominal_spacing_worst_deg", spacing_worst_deg([nominal["spacings"]]))
     report("nominal_amp_err_pct", amplitude_error_pct(nominal["amplitudes"]))
     report("frequency_ghz", nominal["frequency"] / 1e9)
     report("band", band)
     report("vctrl_v", vctrl)
     report("vtail_v", nominal["vtail"])
-    report("settle_ns_max", max(results[seed]["simulated"] for seed in SEEDS))
-    report("seed_vtail_shift_mv_max", 1e3 * max(abs(results[seed]["vtail"] - nominal["vtail"]) for seed in SEEDS))
-    report("settle_vtail_drift_mv", max(results[seed]["drift"] for seed in SEEDS) * 1e3)
-    report("settle_amp_change_pct", max(results[seed]["change"] for seed in SEEDS) * 100)
+    if results:
+        report("settle_ns_max", max(result["simulated"] for result in results.values()))
+        report("seed_vtail_shift_mv_max", 1e3 * max(abs(result["vtail"] - nominal["vtail"])
+                                                    for result in results.values()))
+        report("seed_vtail_headroom_mv_min", 1e3 * min(vdd - result["vtail"] for result in results.values()))
+    settled = [result for result in results.values() if result["settled"]]
+    if settled:
+        report("settle_vtail_drift_mv", max(result["drift"] for result in settled) * 1e3)
+        report("settle_amp_change_pct", max(result["change"] for result in settled) * 100)
+    report("amp_slope_pct_per_mv", slope / oscillator.TARGET_AMPLITUDE * 0.1)
     report("search_cpu_s", clock[1] - clock[0])
     report("seeds_cpu_s", clock[2] - clock[1])
     report("cpu_s", cpu() - started)
+
+
+def write_table(path, nominal, results, runaways, failures):
+    """phases.csv: one row a run, with each seed's state (settled, unsettled, runaway or failed) and reason."""
+    with open(path, "w") as table:
+        table.write("seed," + ",".join(f"spacing{k}_deg" for k in range(6))
+                    + "," + ",".join(f"ring_spacing{k}_deg" for k in range(6))
+                    + ",amplitude_o0_mv,amplitude_o1_mv,amplitude_o2_mv,vtail_v,frequency_ghz,settle_ns,parts,"
+                    "state,reason\n")
+        for seed in [None] + SEEDS:
+            if seed in failures or seed in runaways:
+                state, reason = ("failed", failures[seed]) if seed in failures else ("runaway", str(runaways[seed]))
+                table.write(f"{run_name(seed)}" + "," * 20 + f"{state},\"{reason}\"\n")
+                continue
+            result = nominal if seed is None else results[seed]
+            table.write(",".join([run_name(seed)] + [f"{value:.4f}" for value in result["spacings"]]
+                                 + [f"{value:.4f}" for value in result["ring_spacings"]]
+                                 + [f"{value * 1e3:.2f}" for value in result["amplitudes"]]
+                                 + [f"{result['vtail']:.4f}", f"{result['frequency'] / 1e9:.4f}",
+                                    f"{result['simulated']:.0f}", f"{result['parts']}",
+                                    "settled" if result["settled"] else "unsettled",
+                                    f"\"{result['reason']}\""]) + "\n")
 
 
 def cpu():

@@ -1,7 +1,7 @@
 * ring and phase buffers at 5 GHz
 * phases_run.sp is read from the folder ngspice runs in. It includes the corner header, the kit's lane
 * inverter and one seed's netlist (with phases_vco, phases_bias and phases_buffer0 to phases_buffer5),
-* and sets band0 to band3, vctrl, vtail, vbn, vbp, start0, start3, hold, step, start, stop, the output
+* and sets band0 to band3, vctrl, vtail, vbn, vbp, start0, start3, hold, the transient, the output
 * file and, when wanted, a state file and the initial conditions read from another run's state.
 .include phases_run.sp
 
@@ -55,7 +55,6 @@ Xload5 ph5 vdd 0 phase_load
 * The operating point at ff stopped at the bias cell's enable node without a shunt. A 1 Tohm shunt
 * on every node lets it converge and passes under 1 pA.
 .options rshunt=1e12
-.tran 0.2p {stop} {start} {step}
 .control
 run
 wrdata $output v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(vtail) v(xvco.dectop) v(xvco.decbottom)

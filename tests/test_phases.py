@@ -386,12 +386,19 @@ def test_a_quiet_part_settles_at_once(monkeypatch):
 def test_a_part_still_trickling_has_not_settled(monkeypatch):
     # 0.2 mV between the windows is the trickle's slew, so the second part is read
     result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.4502)), ((0.2, 0.2), (0.4502, 0.4502))])
-    assert result["simulated"] == 2 * phases.PART_NS
+    assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
 
 
-def test_a_part_in_its_landing_has_not_settled(monkeypatch):
-    with pytest.raises(phases.BenchError, match="not settled after 28 ns .*start mode still on"):
-        run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))] * 2, started=0.0, count=2)
+def test_a_part_slewing_in_its_landing_has_not_settled(monkeypatch):
+    # 1 mV between the windows is the landing slew
+    with pytest.raises(phases.BenchError, match="not settled after 18 ns .*start mode still on"):
+        run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.451))] * 2, started=0.0, arm=True, count=2)
+
+
+def test_an_armed_part_idle_in_the_band_settles_before_the_timer_trips(monkeypatch):
+    result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], started=0.0, arm=True)
+    assert calls[0]["xvco.xpump.entered"] == 0
+    assert result["simulated"] == phases.PART_NS
 
 
 def test_a_landing_run_empties_the_timer_keeps_the_latch_and_settles_before_it_trips(monkeypatch):
@@ -430,7 +437,7 @@ def test_a_start_closing_on_its_target_is_no_runaway(monkeypatch):
     # 30% above the target and falling: not settled, and not a runaway until the parts run out
     parts = [((0.27, 0.26), (0.5, 0.49)), ((0.21, 0.2), (0.46, 0.45)), ((0.2, 0.2), (0.45, 0.45))]
     result, _ = run_parts(monkeypatch, parts)
-    assert result["simulated"] == 3 * phases.PART_NS
+    assert result["simulated"] == phases.PART_NS + 2 * phases.NEXT_PART_NS
 
 
 def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys):
@@ -454,6 +461,92 @@ def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys
 def test_a_seed_far_off_with_its_pump_closing_is_no_runaway(monkeypatch):
     # 15% low and growing while the ring settles, but vtail rising toward the target
     parts = [((0.175, 0.17), (0.54, 0.5402))] * 2
-    with pytest.raises(phases.BenchError, match="not settled after 28 ns") as caught:
+    with pytest.raises(phases.BenchError, match="not settled after 18 ns") as caught:
         run_parts(monkeypatch, parts, count=2)
     assert not isinstance(caught.value, phases.Runaway)
+
+
+# deck of one run
+
+def run_text(monkeypatch, tmp_path, **options):
+    def run_deck(workdir, name, deck, log, timeout):
+        raise BenchError(f"run {name} stopped after its deck was written")
+
+    monkeypatch.setattr(phases, "run_deck", run_deck)
+    context = ("/corner/header.spice", "/corner/kitcells.sp", 0.7, (0.37, 0.29))
+    with pytest.raises(BenchError, match="stopped after its deck"):
+        phases.simulate(str(tmp_path), "search_band0", context, "/corner/netlist.sp", 0, 0.35, 8, 4, 9, **options)
+    return (tmp_path / "search_band0" / "phases_run.sp").read_text()
+
+
+def test_first_run_starts_from_an_operating_point_with_the_buffer_guess(monkeypatch, tmp_path):
+    text = run_text(monkeypatch, tmp_path)
+    assert ".tran 0.2p 8n 4n 2.5p\n" in text
+    assert ".nodeset v(xbuffer0.amp)=0.371" in text
+    assert "v(xvco.xpump.enteredb)" not in text
+
+
+def test_power_up_start_presets_the_slow_nodes_and_both_latch_sides(monkeypatch, tmp_path):
+    text = run_text(monkeypatch, tmp_path, uic=True)
+    assert ".tran 0.2p 8n 4n 2.5p uic\n" in text
+    assert ".nodeset" not in text
+    assert "v(xvco.xstage0.tap0)=" in text and "v(xvco.lift)=" in text
+    assert "v(xvco.xpump.entered)=0.0000" in text and "v(xvco.xpump.enteredb)=0.7000" in text
+    assert "v(xbuffer5.tail)=0.168" in text
+    # o0 and o3 keep the deck's own start, set apart
+    assert "v(o0)=" not in text and "v(o1)=" in text
+
+
+# vtail aimed at a seed's level
+
+def test_slope_from_runs_either_side():
+    assert phases.amplitude_slope([(0.438, 0.2024), (0.422, 0.1976)]) == pytest.approx(0.3)
+
+
+def test_slope_that_does_not_rise_fails():
+    with pytest.raises(BenchError, match="does not rise"):
+        phases.amplitude_slope([(0.438, 0.1976), (0.422, 0.2024)])
+    with pytest.raises(BenchError, match="does not rise"):
+        phases.amplitude_slope([(0.438, float("nan")), (0.422, 0.2024)])
+    with pytest.raises(BenchError, match="one level"):
+        phases.amplitude_slope([(0.43, 0.19), (0.43, 0.21)])
+
+
+def test_next_vtail_by_the_nominal_slope_then_by_secant():
+    # 6 mV of amplitude short at 0.3 V/V is 20 mV of vtail
+    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45)
+    # the secant through the two ends reads 0.1 V/V
+    assert phases.next_vtail([(0.43, 0.194), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.49)
+    # a secant that falls is not used
+    assert phases.next_vtail([(0.43, 0.197), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45 + 0.004 / 0.3)
+
+
+def test_next_vtail_leaves_small_steps_and_steps_against_the_pump_alone():
+    assert phases.next_vtail([(0.43, 0.1995)], 0.3, 0.2, 1e-4, 0.7) is None
+    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, -1e-4, 0.7) is None
+
+
+def test_next_vtail_stays_within_its_step_and_the_supply():
+    assert phases.next_vtail([(0.43, 0.15)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.43 + phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.43, 0.25)], 0.3, 0.2, -1e-4, 0.7) == pytest.approx(0.43 - phases.JUMP_MAX_V)
+    assert phases.next_vtail([(0.68, 0.19)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.7)
+
+
+def test_a_seed_still_pumping_starts_its_next_part_at_the_aimed_vtail(monkeypatch):
+    parts = [((0.196, 0.196), (0.45, 0.4502)), ((0.2, 0.2), (0.46, 0.46))]
+    script = iter(parts)
+    calls = []
+
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
+        calls.append((stop_ns, dict(state)))
+        amplitudes, vtails = next(script)
+        return (*part_waves(amplitudes, vtails), dict(pump_state(0.7), vtail=vtails[1]))
+
+    monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
+    monkeypatch.setattr(phases, "simulate", simulate)
+    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), "landing", 5,
+                                (0.3, 0.2))
+    assert [length for length, _ in calls] == [phases.PART_NS, phases.NEXT_PART_NS]
+    assert calls[1][1]["vtail"] == pytest.approx(0.4502 + 0.004 / 0.3, rel=1e-3)
+    assert calls[1][1]["xvco.xpump.land"] == 0 and calls[1][1]["xvco.xpump.entered"] == 0.7
+    assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
