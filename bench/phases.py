@@ -114,9 +114,26 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
              uic=False):
     """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state.
 
-    With uic the run starts as after power-up, with the ring's slow nodes and each buffer's amplifier
-    nodes preset, instead of from an operating point.
+    With uic the run starts without an operating point: from the state's node voltages where there
+    is one, else as after power-up, with the ring's slow nodes and each buffer's amplifier nodes
+    preset. A run from a state whose operating point fails starts again from it with uic.
     """
+    try:
+        return simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail,
+                             uic)
+    except BenchError as error:
+        if uic or state is None:
+            raise
+        # seed 18 at ff found no operating point from the nominal part's state, and ran from it with uic
+        print(f"phases bench: {error}; run {name} starts again from its state with uic", file=sys.stderr)
+        log = os.path.join(folder, name, "phases.log")
+        if os.path.isfile(log):
+            os.replace(log, os.path.join(folder, name, "phases_operating_point.log"))
+        return simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail,
+                             True)
+
+
+def simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, uic):
     header, kit, vdd, bias = context
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
@@ -132,7 +149,7 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
                 initial.append(f".ic v({node})={value:.7g}")
     if vtail is not None:
         start["vtail"] = vtail
-    if uic:
+    if uic and state is None:
         words = [word for word in oscillator.ring_initial(vdd, "xvco", started=False)
                  if not word.startswith(("v(o0)", "v(o3)"))]
         words += [f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6) for node, share in BUFFER_NODESET.items()]
@@ -358,9 +375,10 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     with arm "landing" keeps the state's latch and empties the landing timer, so a seed started from
     the nominal part's settled state corrects at the landing slew. A run that is not armed keeps the
     state as it is. Inside the band the pump is idle at every slew, so a part has settled once vtail's
-    mean over its last two MEASURE_NS windows agrees within SETTLED_VTAIL_V (under half of the
-    trickle's slew over one window, so a part still pumping at any slew has not settled) and the
-    o0-o3 amplitude within SETTLED_AMPLITUDE, whether or not the landing timer has tripped.
+    means over the two halves of its last MEASURE_NS window agree within SETTLED_VTAIL_V / 2 (under
+    half of the trickle's slew over a half window, so a part still pumping at any slew has not
+    settled) and the o0-o3 amplitude over its last two windows within SETTLED_AMPLITUDE, whether or
+    not the landing timer has tripped. A seed that lands early in its first part is then read there.
 
     With aim (the nominal amplitude's rise with vtail and its settled amplitude) a part that ends
     still pumping hands the next part a vtail aimed at that amplitude (next_vtail) and the landing
@@ -393,6 +411,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
         end = times[-1]
         middle, begin = end - MEASURE_NS * 1e-9, end - 2 * MEASURE_NS * 1e-9
         drift = vtail_drift(part_name, times, waves, 2 * MEASURE_NS * 1e-9)
+        still = vtail_drift(part_name, times, waves, MEASURE_NS * 1e-9)
         before = ring_amplitudes(part_name, times, waves, begin, middle)
         after = ring_amplitudes(part_name, times, waves, middle, end)
         error_before, error_after = amplitude_error_pct(before), amplitude_error_pct(after)
@@ -410,12 +429,12 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
                           f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
         growing = False
         change = abs(after[0] / before[0] - 1)
-        if abs(drift) <= SETTLED_VTAIL_V and change <= SETTLED_AMPLITUDE:
+        if abs(still) <= SETTLED_VTAIL_V / 2 and change <= SETTLED_AMPLITUDE:
             result = figures(part_name, times, waves, vdd, middle, end)
-            result.update(state=state, simulated=simulated, parts=part, drift=abs(drift), change=change,
+            result.update(state=state, simulated=simulated, parts=part, drift=abs(still), change=change,
                           settled=True, reason="")
             return result
-        if aim is not None and part < parts and abs(drift) > SETTLED_VTAIL_V:
+        if aim is not None and part < parts:
             ends.append((state["vtail"], after[0]))
             vtail = next_vtail(ends, *aim, drift, vdd)
             if vtail is not None:
@@ -428,7 +447,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     below, above = pumping_shares(times, waves["dectop"], waves["decbottom"], vdd, begin)
     reason = (f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns (vtail went from "
               f"{first_vtail:.4f} to {state['vtail']:.4f} V and moved {drift * 1e3:.3f} mV between the last "
-              f"two {MEASURE_NS} ns windows, the amplitude {error_after:.2f}% from the target, both "
+              f"two {MEASURE_NS} ns windows and {still * 1e3:.3f} mV between the halves of the last, the amplitude {error_after:.2f}% from the target, both "
               f"decisions below the band for {100 * below:.0f}% and above it for {100 * above:.0f}% of "
               f"that time, start mode {'over' if start_over(state, vdd) else 'still on'})")
     if not flag:

@@ -38,14 +38,14 @@ def tuning(paths, out, run):
 
 
 def phases(path, out, run):
-    """Each seed's six spacings at the buffer outputs, with the seeds whose ring stopped listed."""
+    """Each seed's six spacings at the buffer outputs, with the seeds that gave none listed."""
     rows = read(path)
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
     failed = []
     for row in rows:
         if row["seed"] == "nominal":
             continue
-        if row["failure"]:
+        if not row["spacing0_deg"]:
             failed.append(row["seed"].replace("seed", ""))
             continue
         values = [float(row[f"spacing{k}_deg"]) for k in range(6)]
@@ -53,7 +53,7 @@ def phases(path, out, run):
     axes.axhline(60, color="0.6", linewidth=0.8, linestyle="--")
     axes.set_xticks(range(6), [f"ph{k} to ph{(k + 1) % 6}" for k in range(6)], fontsize=7)
     axes.set_ylabel("spacing (degrees)")
-    note = f", seeds {' '.join(failed)} stopped" if failed else ""
+    note = f", seeds {' '.join(failed)} gave no spacing" if failed else ""
     axes.set_title(f"Phase spacings over 20 seeds at 5 GHz, tt\n(schematic, phases bench, {run}{note})",
                    fontsize=7)
     figure.tight_layout()

@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import statistics
@@ -341,25 +342,28 @@ def test_ring_amplitudes_read_each_stage_and_zero_for_a_still_stage():
 
 # settling of the free amplitude loop
 
-def part_waves(amplitudes, vtails, points=40, cycles=50):
-    """One part's saved window: stage amplitudes and vtail stepping from the first to the second half."""
+def part_waves(amplitudes, vtails, points=40, cycles=50, vtail_at=None):
+    """One part's saved window: stage amplitudes stepping from the first to the second half, and vtail
+    ramping over the last 40 cycles so that its means over the two 20-cycle windows are the two vtails."""
     times, waves = [], {key: [] for key in phases.COLUMNS}
     total = points * cycles
+    slope = (vtails[1] - vtails[0]) / 20
     for index in range(total):
         moment = index * PERIOD / points
         half = 0 if index < total // 2 else 1
+        cycle = max(10.0, moment / PERIOD)
         times.append(moment)
         for k in range(6):
             angle = 2 * math.pi * (moment / PERIOD - k / 6)
             waves[f"o{k}"].append(0.5 + amplitudes[half] / 2 * math.sin(angle))
             waves[f"ph{k}"].append(0.35 + 0.35 * math.sin(angle))
-        waves["vtail"].append(vtails[half])
+        waves["vtail"].append(vtails[0] + slope * (cycle - 20) if vtail_at is None else vtail_at(moment / PERIOD))
         waves["dectop"].append(0.0)
         waves["decbottom"].append(0.0)
     return times, waves
 
 
-def run_parts(monkeypatch, parts, started=0.7, arm=False, count=5):
+def run_parts(monkeypatch, parts, started=0.7, arm=False, count=5, flag=False):
     """settled_run over scripted parts, each (amplitudes of its two windows, vtails of its two windows)."""
     script = iter(parts)
     calls = []
@@ -372,7 +376,8 @@ def run_parts(monkeypatch, parts, started=0.7, arm=False, count=5):
 
     monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
     monkeypatch.setattr(phases, "simulate", simulate)
-    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(started), arm, count)
+    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(started), arm, count,
+                                flag=flag)
     return result, calls
 
 
@@ -387,6 +392,30 @@ def test_a_part_still_trickling_has_not_settled(monkeypatch):
     # 0.2 mV between the windows is the trickle's slew, so the second part is read
     result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.4502)), ((0.2, 0.2), (0.4502, 0.4502))])
     assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
+
+
+def run_shaped_part(monkeypatch, vtail_at):
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
+        times, waves = part_waves((0.2, 0.2), (0.0, 0.0), vtail_at=vtail_at)
+        return times, waves, dict(pump_state(0.7), vtail=waves["vtail"][-1])
+
+    monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
+    monkeypatch.setattr(phases, "simulate", simulate)
+    return phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), "landing", 1,
+                              flag=True)
+
+
+def test_a_part_that_lands_in_its_second_last_window_settles(monkeypatch):
+    # vtail lands at cycle 28, so the windows' means differ by about 0.2 mV while the last window is still
+    result = run_shaped_part(monkeypatch, lambda cycle: 0.45 + 25e-6 * min(cycle, 28))
+    assert result["settled"] and result["drift"] < 1e-9
+
+
+def test_a_part_trickling_through_its_last_window_has_not_settled(monkeypatch):
+    # the slowest trickle (0.041 mV/ns at ss) moves the halves' means 0.08 mV apart in 4 ns windows
+    result = run_shaped_part(monkeypatch, lambda cycle: 0.45 + 0.041e-3 * cycle * PERIOD / 1e-9)
+    assert not result["settled"]
+    assert "0.082 mV between the halves of the last" in result["reason"]
 
 
 def test_a_part_slewing_in_its_landing_has_not_settled(monkeypatch):
@@ -440,13 +469,17 @@ def test_a_start_closing_on_its_target_is_no_runaway(monkeypatch):
     assert result["simulated"] == phases.PART_NS + 2 * phases.NEXT_PART_NS
 
 
-def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys):
+def bench_folder(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(NETLIST)
     monkeypatch.setattr(phases, "environment", lambda: ("header.sp", str(netlist), str(tmp_path)))
     monkeypatch.setattr(phases, "corner_value", lambda name: 0.7)
     monkeypatch.setattr(phases, "kit_cells", lambda folder, cells: "kit.sp")
     monkeypatch.setattr(phases.oscillator, "bias_point", lambda *args: (0.3, 0.4))
+
+
+def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys):
+    bench_folder(monkeypatch, tmp_path)
 
     def runaway(*args):
         raise phases.Runaway("run search_settle: the ring has stopped", 100.0)
@@ -550,3 +583,159 @@ def test_a_seed_still_pumping_starts_its_next_part_at_the_aimed_vtail(monkeypatc
     assert calls[1][1]["vtail"] == pytest.approx(0.4502 + 0.004 / 0.3, rel=1e-3)
     assert calls[1][1]["xvco.xpump.land"] == 0 and calls[1][1]["xvco.xpump.entered"] == 0.7
     assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
+
+
+# seeds that end unsettled or run away
+
+def test_a_flagged_seed_still_pumping_returns_its_last_window(monkeypatch):
+    parts = [((0.19, 0.191), (0.54, 0.5408))] * 3
+    result, calls = run_parts(monkeypatch, parts, count=3, flag=True)
+    assert len(calls) == 3 and not result["settled"] and result["parts"] == 3
+    assert result["simulated"] == phases.PART_NS + 2 * phases.NEXT_PART_NS
+    assert result["amplitudes"] == pytest.approx([0.191] * 3, rel=0.01)
+    assert result["vtail"] == pytest.approx(0.5408)
+    assert "not settled after 26 ns" in result["reason"]
+
+
+def test_a_flagged_seed_that_settles_is_marked_settled(monkeypatch):
+    result, _ = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], flag=True)
+    assert result["settled"] and result["parts"] == 1 and result["reason"] == ""
+
+
+def test_a_flagged_seed_that_stops_is_still_a_runaway(monkeypatch):
+    with pytest.raises(phases.Runaway, match="stopped"):
+        run_parts(monkeypatch, [((0.05, 0.0), (0.1, 0.05))], flag=True)
+
+
+def seed_result(amplitude, vtail, settled=True):
+    times, waves = ring_waves([60] * 6)
+    return {"spacings": [60.0] * 6, "ring_spacings": [60.0] * 6, "amplitudes": [amplitude] * 3, "vtail": vtail,
+            "frequency": 5e9, "simulated": 10 if settled else 26, "parts": 1 if settled else 3, "drift": 1e-5,
+            "change": 0.001, "settled": settled, "reason": "" if settled else "run seed: not settled",
+            "state": pump_state(0.7)}
+
+
+def run_bench(monkeypatch, tmp_path, seeds):
+    """main() with the nominal part and each seed's run replaced by the given results or errors."""
+    bench_folder(monkeypatch, tmp_path)
+    monkeypatch.setattr(phases, "operating_point", lambda *args: (12, 0.36, pump_state(0.7)))
+    monkeypatch.setattr(phases, "held_run", lambda folder, name, *args: {
+        "amplitude": 0.199 if name.endswith("low") else 0.201, "vtail": 0.42 if name.endswith("low") else 0.44})
+
+    def settled_run(folder, name, *args, **options):
+        if name == "nominal":
+            return seed_result(0.2, 0.43)
+        outcome = seeds.get(int(name[4:]), seed_result(0.2, 0.43))
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(phases, "settled_run", settled_run)
+    phases.main()
+
+
+def figures_printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_an_unsettled_seed_counts_in_the_amplitude_error_and_is_named(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, {4: seed_result(0.184, 0.65, settled=False), 7: seed_result(0.21, 0.44)})
+    printed = capsys.readouterr()
+    values = figures_printed(printed.out)
+    assert values["amp_err_pct"] == pytest.approx(8.0)
+    assert values["unsettled_seeds"] == 1 and values["runaway_seeds"] == 0
+    assert values["unsettled_amp_err_pct"] == pytest.approx(8.0)
+    assert values["seed_vtail_headroom_mv_min"] == pytest.approx(50)
+    assert "spacing_rms_deg" in values
+    assert "seed 4 unsettled after 3 parts, read at 184.00 mV with vtail at 0.6500 V" in printed.err
+    with open(tmp_path / "phases.csv", newline="") as source:
+        table = list(csv.reader(source))
+    assert table[0][-4:] == ["settle_ns", "parts", "state", "reason"]
+    assert table[6][0] == "seed4" and table[6][-4:] == ["26", "3", "unsettled", "run seed: not settled"]
+    assert all(len(row) == len(table[0]) for row in table)
+
+
+def test_a_seed_that_stops_counts_100_percent_and_leaves_no_spacing(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, {2: phases.Runaway("run seed2: the ring has stopped", 100.0)})
+    printed = capsys.readouterr()
+    values = figures_printed(printed.out)
+    assert values["amp_err_pct"] == 100 and values["amp_err_o0_pct"] == 100 and values["runaway_seeds"] == 1
+    assert "spacing_rms_deg" not in values
+    assert "seed 2 counts 100.0%" in printed.err
+    with open(tmp_path / "phases.csv", newline="") as source:
+        table = list(csv.reader(source))
+    assert table[4][0] == "seed2" and table[4][-2:] == ["runaway", "run seed2: the ring has stopped"]
+    assert all(len(row) == len(table[0]) for row in table)
+
+
+def test_a_seed_whose_run_fails_fails_the_bench_after_the_table(monkeypatch, tmp_path, capsys):
+    with pytest.raises(BenchError, match="1 of 20 seeds failed"):
+        run_bench(monkeypatch, tmp_path, {5: BenchError("run seed5: ngspice passed its 1800 s limit")})
+    assert "cpu_s" in figures_printed(capsys.readouterr().out)
+    assert "failed" in (tmp_path / "phases.csv").read_text()
+
+
+def test_a_seed_list_of_the_wrong_length_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(phases, "SEEDS", list(range(19)))
+    with pytest.raises(BenchError, match="20 are needed"):
+        run_bench(monkeypatch, tmp_path, {})
+
+
+# start of the band search's settling run
+
+def test_search_vtail_meets_the_target_on_the_held_slope():
+    held = {0.5: {"amplitude": 0.26}, 0.45: {"amplitude": 0.23}}
+    assert phases.search_vtail(held, 0.7) == pytest.approx(0.4)
+
+
+def test_search_vtail_without_a_rising_slope_starts_at_the_usual_level(capsys):
+    held = {0.5: {"amplitude": 0.23}, 0.45: {"amplitude": 0.26}}
+    assert phases.search_vtail(held, 0.7) == phases.VTAIL_START
+    assert "does not rise" in capsys.readouterr().err
+
+
+def test_search_vtail_stays_within_the_supply():
+    held = {0.5: {"amplitude": 0.15}, 0.45: {"amplitude": 0.149}}
+    assert phases.search_vtail(held, 0.7) == 0.7
+
+
+# a run whose operating point fails
+
+def test_a_run_from_a_state_whose_operating_point_fails_starts_again_with_uic(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def simulate_once(folder, name, *args):
+        calls.append(args[-1])
+        if len(calls) == 1:
+            (tmp_path / name).mkdir()
+            (tmp_path / name / "phases.log").write_text("Transient op failed")
+            raise BenchError(f"run {name}: ngspice exited with 1")
+        return "waves"
+
+    monkeypatch.setattr(phases, "simulate_once", simulate_once)
+    assert phases.simulate(str(tmp_path), "seed18", None, "", 0, 0.35, 10, 8, 0.01, pump_state(0.7)) == "waves"
+    assert calls == [False, True]
+    assert "seed18 starts again from its state with uic" in capsys.readouterr().err
+    assert (tmp_path / "seed18" / "phases_operating_point.log").read_text() == "Transient op failed"
+
+
+def test_a_first_run_or_a_uic_run_that_fails_is_not_run_again(monkeypatch):
+    calls = []
+
+    def simulate_once(folder, name, *args):
+        calls.append(args[-1])
+        raise BenchError(f"run {name}: ngspice exited with 1")
+
+    monkeypatch.setattr(phases, "simulate_once", simulate_once)
+    with pytest.raises(BenchError, match="exited"):
+        phases.simulate("", "search_band0", None, "", 0, 0.35, 8, 4, 9)
+    with pytest.raises(BenchError, match="exited"):
+        phases.simulate("", "seed18", None, "", 0, 0.35, 10, 8, 0.01, pump_state(0.7), uic=True)
+    assert calls == [False, True]
+
+
+def test_a_uic_run_from_a_state_keeps_the_state_and_adds_no_power_up_presets(monkeypatch, tmp_path):
+    text = run_text(monkeypatch, tmp_path, state=dict(pump_state(0.7), **{"xbuffer0.amp": 0.37}), uic=True)
+    assert ".tran 0.2p 8n 4n 2.5p uic\n" in text
+    assert ".ic v(xbuffer0.amp)=0.37" in text
+    assert "v(xvco.xstage0.tap0)=" not in text and ".nodeset" not in text

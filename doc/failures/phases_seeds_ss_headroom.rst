@@ -15,6 +15,12 @@ the ring's own spread of about 10% in amplitude at one vtail needs on the order 
 That is more than the trickle covers in any bench run and more than the 0.1 V of vtail margin left
 below the supply.
 
+On this release's blocks (signoff sim run /work/runs/s24/phases/r4_ss, schematic, stopped during
+seed 11) the nominal part settled at 198.0 mV with vtail at 0.5428 V. Seeds 4, 5 and 11 read 182.6,
+180.1 and 183.9 mV there, 8 to 10% low, and with vtail stepped up they read 196.2 and 196.5 mV at
+0.632 and 0.643 V (seeds 4 and 5, parts still pumping) and 195.8 mV at 0.593 V (seed 11). Their
+levels therefore lie within about 30 mV of the supply, past the 0.1 V of vtail margin.
+
 Fix, not yet made: the ring's amplitude at ss must depend on vtail more steeply near its settled
 level (more tail headroom, or a lower settled vtail), so that a seed's level stays inside the vtail
 window. The phases bench names these seeds as failures. Seeds 5, 14 and 15 were first named as
