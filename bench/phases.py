@@ -31,7 +31,6 @@ NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
 SETTLED_VTAIL_V = 0.08e-3
 SLOPE_STEP_V = 0.008
-SEARCH_STEP_V = 0.05
 JUMP_MIN_V = 0.002
 JUMP_MAX_V = 0.05
 SETTLED_AMPLITUDE = 0.03
@@ -351,21 +350,6 @@ def next_vtail(points, slope, aim, drift, vdd):
     return min(vdd, max(0.0, vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))))
 
 
-def search_vtail(held, vdd):
-    """vtail at which the top band's amplitude meets the target, from runs held at two levels.
-
-    The band search's settling run starts there, since from VTAIL_START the start slew takes 30 to
-    40 ns to reach the ring's level. Where the two runs give no rising slope it starts at VTAIL_START.
-    """
-    try:
-        slope = amplitude_slope([(level, run["amplitude"]) for level, run in held.items()])
-    except BenchError as error:
-        print(f"phases bench: {error}; search_settle starts at vtail {VTAIL_START} V", file=sys.stderr)
-        return VTAIL_START
-    amplitude = held[VTAIL_START]["amplitude"]
-    return min(vdd, max(0.0, VTAIL_START + (oscillator.TARGET_AMPLITUDE - amplitude) / slope))
-
-
 def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, aim=None, flag=False):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
@@ -473,9 +457,7 @@ def operating_point(folder, context, netlist):
     except BenchError as error:
         print(f"phases bench: {error}; search_band0 starts again as after power-up", file=sys.stderr)
         ends = {0: held_run(folder, "search_band0_uic", context, netlist, 0, VMID, uic=True)}
-    top = parallel({level: (held_run, folder, f"search_band15_v{round(level * 100)}", context, netlist, 15, VMID,
-                            ends[0]["state"], level) for level in (VTAIL_START, VTAIL_START - SEARCH_STEP_V)})
-    ends[15] = top[VTAIL_START]
+    ends[15] = held_run(folder, "search_band15", context, netlist, 15, VMID, ends[0]["state"])
     low, high = (1 / ends[band]["frequency"] for band in (0, 15))
     if not high < 1 / TARGET_HZ < low:
         raise BenchError(f"runs search_band0 and search_band15: 5 GHz lies outside "
@@ -483,8 +465,8 @@ def operating_point(folder, context, netlist):
 
     # the period falls nearly linearly with the band code
     band = min(15, max(0, round((low - 1 / TARGET_HZ) / (low - high) * 15)))
-    settle = settled_run(folder, "search_settle", context, netlist, band, VMID,
-                         dict(ends[15]["state"], vtail=search_vtail(top, context[2])), True, NOMINAL_PARTS)
+    settle = settled_run(folder, "search_settle", context, netlist, band, VMID, ends[15]["state"], True,
+                         NOMINAL_PARTS)
     vtail = settle["vtail"]
     tried = {band: settle}
     while True:

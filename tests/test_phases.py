@@ -681,24 +681,6 @@ def test_a_seed_list_of_the_wrong_length_fails(monkeypatch, tmp_path):
         run_bench(monkeypatch, tmp_path, {})
 
 
-# start of the band search's settling run
-
-def test_search_vtail_meets_the_target_on_the_held_slope():
-    held = {0.5: {"amplitude": 0.26}, 0.45: {"amplitude": 0.23}}
-    assert phases.search_vtail(held, 0.7) == pytest.approx(0.4)
-
-
-def test_search_vtail_without_a_rising_slope_starts_at_the_usual_level(capsys):
-    held = {0.5: {"amplitude": 0.23}, 0.45: {"amplitude": 0.26}}
-    assert phases.search_vtail(held, 0.7) == phases.VTAIL_START
-    assert "does not rise" in capsys.readouterr().err
-
-
-def test_search_vtail_stays_within_the_supply():
-    held = {0.5: {"amplitude": 0.15}, 0.45: {"amplitude": 0.149}}
-    assert phases.search_vtail(held, 0.7) == 0.7
-
-
 # a run whose operating point fails
 
 def test_a_run_from_a_state_whose_operating_point_fails_starts_again_with_uic(monkeypatch, tmp_path, capsys):
