@@ -431,9 +431,10 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     below, above = pumping_shares(times, waves["dectop"], waves["decbottom"], vdd, begin)
     reason = (f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns (vtail went from "
               f"{first_vtail:.4f} to {state['vtail']:.4f} V and moved {drift * 1e3:.3f} mV between the last "
-              f"two {MEASURE_NS} ns windows and {still * 1e3:.3f} mV between the halves of the last, the amplitude {error_after:.2f}% from the target, both "
-              f"decisions below the band for {100 * below:.0f}% and above it for {100 * above:.0f}% of "
-              f"that time, start mode {'over' if start_over(state, vdd) else 'still on'})")
+              f"two {MEASURE_NS} ns windows and {still * 1e3:.3f} mV between the halves of the last, the "
+              f"amplitude {error_after:.2f}% from the target, both decisions below the band for "
+              f"{100 * below:.0f}% and above it for {100 * above:.0f}% of that time, start mode "
+              f"{'over' if start_over(state, vdd) else 'still on'})")
     if not flag:
         raise BenchError(reason)
     result = figures(part_name, times, waves, vdd, middle, end)

@@ -393,7 +393,8 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - One CI run would reach about 580 CPU minutes with the benches still to be added.
      - CI refused on a smaller or busier machine
      - The benches cut by stimulus and start: the phases seeds start from the nominal part's settled
-       state, and the vco bench's new cases continue its start run.
+       state and end by count (at most three parts a seed, a seed still pumping then counted as
+       unsettled), and the vco bench's new cases continue its start run.
      - cpu_s of every bench in one clean-clone CI log, tabled in the README (pending as ci-time and
        vco-cpu).
    * - DR37

@@ -24,3 +24,13 @@ Both changes were taken out, and the blocks and benches are again those of commi
 buffer returns once the phases bench ends inside its time at every corner with it; the seeds at ss
 that need vtail within 30 mV of the supply point at the ring's tail headroom, which has to grow
 first.
+
+The phases bench now ends by count. Each seed runs at most three parts (10, 8 and 8 ns) from the
+nominal part's settled state, a part settles once vtail is still over the halves of its last 4 ns
+window, and a seed still pumping when its parts run out is read over its last window, named
+unsettled and counted in amp_err_pct. At tt, ss and ff it took 1605, 1950 and 1614 CPU s in 49, 62
+and 51 runs, with 2, 7 and 3 seeds unsettled, and ended after 16, 20 and 17 minutes on two workers
+beside other benches (signoff sim runs /work/runs/s25/phases/tt3, ss3 and ff3, schematic, commit
+16ff8fb). That is under the 45 minutes but over the 25 CPU minutes aimed at, and well over the
+plan's 8. At ss the band search and the nominal part take 520 CPU s, most of it at the landing slew
+(0.21 mV/ns) over the last 8 mV of vtail, and 11 of the 20 seeds run all three parts.

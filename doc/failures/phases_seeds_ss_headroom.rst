@@ -21,8 +21,13 @@ seed 11) the nominal part settled at 198.0 mV with vtail at 0.5428 V. Seeds 4, 5
 0.632 and 0.643 V (seeds 4 and 5, parts still pumping) and 195.8 mV at 0.593 V (seed 11). Their
 levels therefore lie within about 30 mV of the supply, past the 0.1 V of vtail margin.
 
+In signoff sim run /work/runs/s25/phases/ss3 (schematic, nominal vtail 0.5422 V) seeds 4, 5, 12, 14
+and 15 stepped vtail up to 0.616 to 0.640 V and read 194.1 to 194.8 mV, and seed 14 left 24.8 mV
+below the 0.665 V supply (seed_vtail_headroom_mv_min).
+
 Fix, not yet made: the ring's amplitude at ss must depend on vtail more steeply near its settled
 level (more tail headroom, or a lower settled vtail), so that a seed's level stays inside the vtail
-window. The phases bench names these seeds as failures. Seeds 5, 14 and 15 were first named as
+window. The phases bench counts these seeds with their amplitude and vtail, and names those still
+pumping as unsettled. Seeds 5, 14 and 15 were first named as
 runaways, because their amplitude fell while the ring settled from the nominal part's state; a
 runaway now also needs vtail to move the amplitude farther from its target.

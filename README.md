@@ -59,8 +59,8 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | amplitude band over 20 seeds: sigma of the centre (%), least and greatest half-width (%) | 0.60, 0.58 to 1.04 | 0.66, 1.08 to 1.71 | 0.57, 0.40 to 0.81 | 0.7 | amp_threshold, clean-clone CI run of c1c33ee (no seed's band turned over) |
 | amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | 0.062, 0.065, 1.184 | ratio 1.2 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
 | amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module), signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff |
-| phases: seeds that failed, rms spacing error at the buffers and at the ring (degrees) | not read on this release's blocks | not read | not read | 0, 2.5 | see amplitude_seeds and phase_spacing in signoff/pending |
-| phases: amplitude of the seeds (mV) | not read on this release's blocks | not read | not read | 184 to 216 | see amplitude_seeds in signoff/pending |
+| phases: seeds unsettled after three parts (of 20), rms spacing error at the buffers and at the ring (degrees) | 2, 4.65, 0.75 | 7, 4.98, 0.73 | 3, 6.88, 0.72 | 2.5 (spacing) | signoff sim runs /work/runs/s25/phases/tt3, ss3 and ff3 of commit 16ff8fb (schematic); see amplitude_seeds and phase_spacing in signoff/pending |
+| phases: amplitude of the seeds (mV), amp_err_pct, CPU s | 198.6 to 210.4, 5.22, 1605 | 192.4 to 204.1, 3.78, 1950 | 199.8 to 210.7, 5.37, 1614 | 184 to 216 | runs tt3, ss3 and ff3, every seed counted |
 | pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
 | pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
@@ -152,7 +152,7 @@ prints its own CPU seconds as `cpu_s`.
 |---|---|
 | vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0 (each settled only once the pump's start mode has handed over to the trickle, with the remainder at hand-over and the settling after it), every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, and 200 ns of the amplitude loop's chatter after the start from 0. The same run goes on with a correction case (a bench current drifts vtail across the band at twice the trickle until the pump first pumps down, then at a tenth of it, and the largest step in that slow part, drift taken out, is one correction) and a standby case (hold asserted and en low for 100 ns with the bias enabled, vtail moved by the held droop, then a wake). The amplitude pump alone (`bench/amp_pump.py`): trickle slews, landing slew and time, start slew, blanking, the latch stopping the start current, idle blanking after a wake, droop held and idle inside the band |
 | amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, both decisions' flip points, the band's centre (threshold_mv) and half-width (deadband_pct), the worse delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and at every corner over 20 seeds the sigma of the band's centre (threshold_sigma_pct) and the least and greatest half-width of the band (deadband_min_pct, negative for a band that a seed's offsets turn over) |
-| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The nominal part settles with the pump's start mode armed (parts of 14 ns, at most ten) and counts as settled only once its landing timer has tripped. Each seed starts from the nominal part's settled state with the landing timer emptied (at most five parts). A part has settled once vtail's means over its last two 5 ns windows agree within 0.1 mV and its amplitude within 3%. A seed that has not settled is a named failure in `phases.csv`. A ring that the amplitude loop drives more than 10% from its target, or to silence, ends the bench with that error as amp_err_pct (100% for a silent ring) |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The band search's settling part starts with the pump's start mode armed, and the nominal part starts from its state with the landing timer emptied (parts of 10 ns, then 8 ns, at most ten). Each seed starts from the nominal part's settled state with the landing timer emptied and runs at most three parts. A part has settled once vtail's means over the two halves of its last 4 ns window agree within 0.04 mV and its amplitude over its last two windows within 3%, whether or not the landing timer has tripped, since inside the band the pump is idle. A seed whose part ends still pumping starts its next part with the landing timer emptied again and, where a step toward the nominal amplitude goes the pump's way and exceeds 2 mV, at a vtail aimed there by secant or by the nominal amplitude's slope with vtail (held runs 8 mV either side), at most 50 mV away. A seed that has not settled after its three parts is read over its last window, named on stderr and in `phases.csv` as unsettled and counted in amp_err_pct and in unsettled_seeds. A ring that the amplitude loop drives more than 10% from its target, or to silence, counts with that error (100% for a silent ring), and the spacing figures are then not printed. The first run starts from an operating point and, where that fails (at ff), as after power-up; a run from a saved state whose operating point fails starts again from that state with uic. The bench prints the count of runs (parts) and cpu_s |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
