@@ -8,6 +8,15 @@ Cphase phase vss 1
 Bout ph0 vss v = v(vdd, vss)*(0.5 + 0.5*tanh(20*sin(2*3.14159265358979*v(phase))))
 .ends oscillator_behavioural
 
+* The settling run reads the divided output from the oscillator's own phase, because a divider behind an
+* adc_bridge places its edges on time points only, which moves each by up to a time step.
+.subckt oscillator_divided_behavioural vctrl fb vdd vss f0=5e9 kv=5e9 v0=0.35 kq=0 ratio=16
+Bfrequency vss phase i = f0 + kv*(v(vctrl, vss) - v0) + kq*(v(vctrl, vss) - v0)*(v(vctrl, vss) - v0)
+Cphase phase vss 1
+* about 15 ps edges, as the divider's
+Bout fb vss v = v(vdd, vss)*(0.5 + 0.5*tanh(75*sin(2*3.14159265358979*v(phase)/ratio)))
+.ends oscillator_divided_behavioural
+
 .subckt divider_behavioural clk r0 r1 r2 r3 r4 en fb vdd vss ratio=16
 Aclock [clk] [clkd] divider_adc
 Adivide clkd fbd divider_ratio

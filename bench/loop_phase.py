@@ -1,4 +1,4 @@
-"""loop_phase bench: the whole transistor loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step."""
+"""loop_phase bench: the loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step."""
 import concurrent.futures
 import math
 import os
@@ -16,7 +16,6 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 PHASE_STEP_S = 100e-12
 CYCLES_BEFORE_STEP = 3
 SETTLE_NS = 400
-SLICE_NS = 50
 FULL_RUN_CORNERS = ("tt",)
 START_NS = 30
 HOLD_NS = 20
@@ -45,6 +44,12 @@ WIRE_FF = 10
 EDGE_PS = 15
 # about 10 CPU seconds a nanosecond on a loaded machine, with room for a slower one
 LOOP_SECONDS_PER_NS = 20
+# two-run form
+TEN_CYCLES = 10
+TEN_TRIM_PERIODS = 4
+DIVIDER_ENABLE_NS = 0.5
+# a correction smaller than this share of the step's charge over the cycles after it is no correction
+LEAST_CORRECTION_SHARE = 0.25
 
 
 def pump_code(kvco_hz_per_v, cscale):
@@ -97,7 +102,7 @@ def preset(folder, context):
         vctrl -= (frequency - TARGET_HZ) / gain
     if not 0.25 <= vctrl <= 0.45:
         raise BenchError(f"run preset_band{band}: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
-    return band, vctrl, gain, vtail
+    return band, vctrl, gain, vtail, (y1, x1, (slope_low + slope_high) / 2, curvature)
 
 
 def digital(name, value, vdd):
@@ -126,7 +131,7 @@ def reference_source(first_edge, stop, vdd):
 
 
 def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform, pump_on_ns=None,
-              reference=None, step_ps=STEP_PS, started=True):
+              reference=None, step_ps=STEP_PS, started=True, extra=()):
     lines = [
         "* loop_phase",
         f".include {header}",
@@ -173,12 +178,12 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
     lines += oscillator.ic_lines(oscillator.ring_initial(vdd, "xdut.xvco", "xdut.", started=started))
     lines += [
         ".option klu",
-        ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)",
+        " ".join([".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)", *extra]),
         # 0.2 ps first step: a uic start from the preset nodes failed at 5 ps
         f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
         ".control",
         "run",
-        f"wrdata {waveform} v(ref) v(fb) v(vctrl) v(xdut.vtail)",
+        " ".join([f"wrdata {waveform} v(ref) v(fb) v(vctrl) v(xdut.vtail)", *extra]),
         f"meas tran supply avg i(vsupply) from={max(0.0, stop_ns - 16 / REFERENCE_HZ * 1e9):.3f}n to={stop_ns}n",
         ".endc",
         ".end",
@@ -194,6 +199,218 @@ def feedback_after(folder, name, deck, after_ns, vdd):
     return [edge for edge in measure.crossings(columns[2], columns[3], vdd / 2, "rise") if edge > after_ns * 1e-9]
 
 
+def settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, waveform, pump_on_ns=None,
+                reference=None, step_ps=STEP_PS):
+    """Settling run of the two-run form: oscillator and divider stood in, transistor pfd, pump and filter."""
+    frequency, control, gain, curvature = curve
+    lines = [
+        "* loop_phase settling run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {kit}",
+        f".include {os.path.join(ROOT, 'bench', 'behavioural.sp')}",
+        f"vsupply vdd 0 {vdd}",
+    ]
+    for k, level in enumerate(oscillator.bits(code, 5, vdd)):
+        lines.append(f"vc{k} c{k} 0 {level}")
+    lines += [
+        digital("bias_en", 1, vdd),
+        digital("osc_en", 1, vdd),
+        digital("preset", 0, vdd),
+        oscillator.hold_source(vdd, hold_ns=HOLD_NS),
+    ]
+    if pump_on_ns is None:
+        lines.append(digital("pump_en", 0, vdd))
+    else:
+        lines.append(f"vpump_en pump_en 0 pwl(0 0 {pump_on_ns:.4f}n 0 {pump_on_ns + 0.02:.4f}n {vdd})")
+    lines.append(reference if reference else "vreference source 0 0")
+
+    # The stand-in follows the preset's quadratic through the band runs at this corner. It adds no divider
+    # delay, because a fixed delay in the feedback path moves no settled edge error and a few hundred ps
+    # would add under a degree of phase at the crossover.
+    lines += [
+        f"Rsource source ref {SOURCE_OHMS}",
+        f"Cwire_ref ref 0 {WIRE_FF}f",
+        "Xbias bias_en vbn vbp vdd 0 bias",
+        f"Xoscillator vctrl fb vdd 0 oscillator_divided_behavioural f0={frequency:.7g} kv={gain:.7g} "
+        f"v0={control:.5f} kq={curvature:.7g} ratio={RATIO}",
+        "Xpfd ref fb pump_en up dn upb dnb skew vdd 0 pfd",
+        "Xpump up upb dn dnb c0 c1 c2 c3 c4 pump_en vbn vbp vcp vdd 0 charge_pump",
+        "Xfilter vcp vctrl preset hold vdd 0 loop_filter",
+        "Xmonitor vctrl osc_en vbn hi lo vdd 0 vctrl_monitor",
+    ]
+    for node in ("vbn", "vbp", "up", "dn", "upb", "dnb", "vcp"):
+        lines.append(f"Cw_{node} {node} 0 {{cwire}}")
+    lines += [
+        f".ic v(vctrl)={vctrl:.5f} v(xfilter.nz)={vctrl:.5f} v(vbn)={bias[0]:.5f} v(vbp)={bias[1]:.5f}",
+        ".option klu",
+        ".save v(ref) v(fb) v(vctrl)",
+        f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
+        ".control",
+        "run",
+        f"wrdata {waveform} v(ref) v(fb) v(vctrl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def settling_run(folder, context, code, vctrl, curve):
+    """lock_err_ps and the step's peak error from the settling run of the two-run form."""
+    header, netlist, kit, vdd, bias = context
+    feedback = feedback_after(folder, "settle_align", lambda waveform: settle_deck(
+        header, netlist, kit, vdd, bias, code, vctrl, curve, START_NS + 5, waveform), START_NS, vdd)
+    if not feedback:
+        raise BenchError(f"run settle_align: the behavioural divider gave no feedback edge after {START_NS} ns")
+    first_edge = feedback[0]
+
+    stop_ns = (first_edge + CYCLES_BEFORE_STEP / REFERENCE_HZ) * 1e9 + SETTLE_NS
+    reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
+    waveform = os.path.join(folder, "settle.txt")
+    run(folder, "settle", settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, waveform,
+                                      pump_on_ns=first_edge * 1e9 - 1.0, reference=reference),
+        timeout=LOOP_SECONDS_PER_NS * stop_ns)
+    columns = read_columns(waveform, "settle")
+    try:
+        reference_edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
+        feedback_edges = measure.crossings(columns[0], columns[3], vdd / 2, "rise")
+        errors = measure.edge_errors(reference_edges, feedback_edges)
+        lock_error = measure.lock_error(reference_edges, feedback_edges, 16)
+    except ValueError as error:
+        raise BenchError(f"run settle: {error}")
+    with open(os.path.join(folder, "settle_transient.csv"), "w") as table:
+        table.write("time_ns,error_ps\n")
+        for edge, error in errors:
+            table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
+    peak = max(abs(error) for edge, error in errors if edge > step_time)
+    return lock_error, peak, stop_ns
+
+
+def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
+    """Count and correction from ten reference cycles of the whole transistor deck."""
+    header, netlist, kit, vdd, bias = context
+    period = 1 / REFERENCE_HZ
+
+    # Open-loop run of the whole deck at the preset trims vctrl. The reference is then placed on the
+    # divider's edges at the trimmed frequency, scaled from this run's edges since the divider's enable,
+    # which saves the whole deck's align run.
+    trim_ns = START_NS + (TEN_TRIM_PERIODS + 1.5) * RATIO / TARGET_HZ * 1e9
+    waveform = os.path.join(folder, "ten_trim.txt")
+    run(folder, "ten_trim", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, trim_ns, waveform),
+        timeout=LOOP_SECONDS_PER_NS * trim_ns)
+    columns = read_columns(waveform, "ten_trim")
+    try:
+        settled = [edge for edge in measure.crossings(columns[0], columns[3], vdd / 2, "rise")
+                   if edge > START_NS * 1e-9]
+        deck_hz = measure.divided_frequency(settled, RATIO, TEN_TRIM_PERIODS)
+        drift = measure.slope(columns[0], columns[7], START_NS * 1e-9, columns[0][-1]) * (
+            columns[0][-1] - START_NS * 1e-9)
+    except ValueError as error:
+        raise BenchError(f"run ten_trim: {error}")
+    trimmed = vctrl + (TARGET_HZ - deck_hz) / kvco
+    if not 0.25 <= trimmed <= 0.45:
+        raise BenchError(f"run ten_trim: 5 GHz needs vctrl = {trimmed:.3f} V in the whole deck, outside the window")
+    enable = DIVIDER_ENABLE_NS * 1e-9
+    first_edge = enable + (settled[0] - enable) * deck_hz / TARGET_HZ
+
+    # the step comes after CYCLES_BEFORE_STEP cycles, so seven of the ten follow it
+    stop_ns = (first_edge + (TEN_CYCLES + 0.25) * period) * 1e9
+    reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
+    waveform = os.path.join(folder, "ten_cycle.txt")
+    run(folder, "ten_cycle", loop_deck(header, netlist, kit, vdd, bias, band, code, trimmed, vtail, stop_ns, waveform,
+                                       pump_on_ns=first_edge * 1e9 - 1.0, reference=reference, extra=("v(ph0)",)),
+        timeout=LOOP_SECONDS_PER_NS * stop_ns)
+    columns = read_columns(waveform, "ten_cycle")
+    if len(columns) < 10:
+        raise BenchError(f"run ten_cycle: {len(columns)} columns in {waveform}, 10 expected")
+
+    # a later reference leaves the feedback early, so the pump must slow the ring
+    demanded = -1 if PHASE_STEP_S * kvco > 0 else 1
+    try:
+        reference_edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
+        feedback_edges = measure.crossings(columns[0], columns[3], vdd / 2, "rise")
+        ring_edges = measure.crossings(columns[0], columns[9], vdd / 2, "rise")
+        counted = [edge for edge in feedback_edges if edge > reference_edges[0] - period / 2]
+        counts = measure.cycle_counts(ring_edges, counted)
+        errors = measure.edge_errors(reference_edges, feedback_edges)
+        after = len(reference_edges) - 1 - CYCLES_BEFORE_STEP
+        current = 4e-6 + 2e-6 * code
+        least = (LEAST_CORRECTION_SHARE * current * PHASE_STEP_S * after
+                 / ((LOOP_ZERO_CAP + LOOP_POLE_CAP) * cscale))
+        move, sign = measure.step_correction(columns[0], columns[5], reference_edges, CYCLES_BEFORE_STEP, demanded,
+                                             least)
+        start_error = max(abs(error) for edge, error in errors if edge < step_time)
+        step_error = next(error for edge, error in errors if edge > step_time)
+    except (ValueError, IndexError, StopIteration) as error:
+        raise BenchError(f"run ten_cycle: {error or 'no reference edge after the step'}")
+    return {
+        "trim_mhz": (TARGET_HZ - deck_hz) / 1e6,
+        "vtail_drift_mv": drift * 1e3,
+        "counts": counts,
+        "start_err_ps": start_error * 1e12,
+        "step_err_ps": step_error * 1e12,
+        "errors": errors,
+        "step_time": step_time,
+        "move": move,
+        "least": least,
+        "sign": sign,
+        "stop_ns": stop_ns,
+    }
+
+
+def two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, cscale, started):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    print(f"loop_phase: two-run form at {corner}: lock_err_ps from run settle (behavioural oscillator and divider "
+          "fitted here, transistor bias, pfd, pump and filter); count and correction from run ten_cycle (whole "
+          "transistor deck)", file=sys.stderr)
+    report("two_run", 1)
+    report("preset_band", band)
+    report("preset_vctrl_v", vctrl)
+    report("preset_kvco_ghz_per_v", kvco / 1e9)
+    report("pump_code", code)
+    report("pump_ua", current * 1e6)
+
+    before = children_cpu()
+    lock_error, peak, settle_stop = settling_run(folder, context, code, vctrl, curve)
+    report("lock_err_ps", lock_error * 1e12)
+    report("settle_step_peak_ps", peak * 1e12)
+    report("settle_sim_ns", settle_stop)
+    report("settle_cpu_s", children_cpu() - before)
+
+    before = children_cpu()
+    ten = ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale)
+    for edge, error in ten["errors"]:
+        print(f"run ten_cycle: edge at {(edge - ten['step_time']) * 1e9:.2f} ns from the step, feedback minus "
+              f"reference {error * 1e12:.1f} ps", file=sys.stderr)
+    print(f"run ten_cycle: ring cycles per feedback cycle {ten['counts']}", file=sys.stderr)
+    counts = ten["counts"]
+    report("ten_trim_mhz", ten["trim_mhz"])
+    report("ten_vtail_drift_mv", ten["vtail_drift_mv"])
+    report("ten_ratio", sum(counts) / len(counts))
+    report("ten_count_min", min(counts))
+    report("ten_count_max", max(counts))
+    report("ten_start_err_ps", ten["start_err_ps"])
+    report("ten_step_err_ps", ten["step_err_ps"])
+    report("correction_mv", ten["move"] * 1e3)
+    report("correction_sign", ten["sign"])
+    report("ten_sim_ns", ten["stop_ns"])
+    report("ten_cpu_s", children_cpu() - before)
+    report("cpu_s", time.process_time() - started + children_cpu())
+
+    if min(counts) != RATIO or max(counts) != RATIO:
+        raise BenchError(f"run ten_cycle: the ring ran {counts} cycles per feedback cycle, not {RATIO}")
+    if ten["sign"] == 0:
+        raise BenchError(f"run ten_cycle: vctrl moved {ten['move'] * 1e3:.3f} mV after the step, under the "
+                         f"{ten['least'] * 1e3:.3f} mV that a correction gives")
+    if ten["sign"] < 0:
+        raise BenchError(f"run ten_cycle: vctrl moved {ten['move'] * 1e3:+.3f} mV after the step, against the "
+                         "correction it needs")
+
 def main():
     started = time.process_time()
     header, netlist, folder = environment()
@@ -203,8 +420,11 @@ def main():
     bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=STEP_PS)
     context = (header, netlist, kit, vdd, bias)
 
-    band, vctrl, kvco, vtail = preset(folder, context)
+    band, vctrl, kvco, vtail, curve = preset(folder, context)
     code, current = pump_code(kvco, cscale)
+    if os.environ.get("SIGNOFF_CORNER") not in FULL_RUN_CORNERS:
+        two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, cscale, started)
+        return
 
     # open-loop run of the whole deck trims vctrl, because the oscillator runs read about 1% fast, and its
     # settled vtail presets the loop decks
@@ -233,9 +453,7 @@ def main():
         raise BenchError(f"run align: the divider gave no feedback edge after {START_NS} ns")
     first_edge = feedback[0]
 
-    # the settling run passes 30 minutes a corner, so outside tt only a slice of it is timed
-    settle_ns = SETTLE_NS if os.environ.get("SIGNOFF_CORNER") in FULL_RUN_CORNERS else SLICE_NS
-    settle_ns = float(os.environ.get("LOOP_SETTLE_NS", settle_ns))
+    settle_ns = float(os.environ.get("LOOP_SETTLE_NS", SETTLE_NS))
     if settle_ns != SETTLE_NS:
         print(f"loop_phase: {settle_ns:g} ns slice after the step for its CPU time; no lock figure is judged "
               "from it", file=sys.stderr)

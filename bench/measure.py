@@ -629,3 +629,56 @@ def largest_departure(times, values, start, stop):
         if abs(values[index] - level) > abs(departure):
             departure = values[index] - level
     return departure
+
+
+def cycle_counts(ring_edges, feedback_edges):
+    """Ring edges in each feedback period, from one feedback edge up to the next."""
+    _check_edges(ring_edges, "ring")
+    _check_edges(feedback_edges, "feedback")
+    if len(feedback_edges) < 2:
+        raise ValueError(f"{len(feedback_edges)} feedback edges found, at least 2 are needed for a count")
+
+    # a ring that stops early would otherwise read as a short count
+    if not ring_edges[0] < feedback_edges[0] or not ring_edges[-1] > feedback_edges[-1]:
+        raise ValueError(f"the ring's edges ({ring_edges[0]:.4g} to {ring_edges[-1]:.4g}) do not span the "
+                         f"feedback edges ({feedback_edges[0]:.4g} to {feedback_edges[-1]:.4g})")
+    return [bisect.bisect_left(ring_edges, end) - bisect.bisect_left(ring_edges, begin)
+            for begin, end in zip(feedback_edges, feedback_edges[1:])]
+
+
+def step_correction(times, values, reference_edges, step_index, demanded, least):
+    """A control level's move after a reference step, against the line through its readings before it.
+
+    The level is read halfway between reference edges, where the pump is idle. The line through the
+    readings before the step edge is extended to the last reading, and the move is the last reading's
+    departure from it. The sign is +1 when the move goes the demanded way (+1 up, -1 down), -1 when it
+    goes the other way, and 0 when it is smaller than least.
+    """
+    _check_waveform(times, values)
+    _check_edges(reference_edges, "reference")
+    _finite([least], "least move")
+    if demanded not in (1, -1):
+        raise ValueError(f"demanded must be +1 or -1, not {demanded!r}")
+    if least <= 0:
+        raise ValueError(f"least move {least!r} is not positive")
+    if step_index < 2:
+        raise ValueError(f"the step at edge {step_index} leaves fewer than 2 readings before it")
+    if step_index >= len(reference_edges) - 1:
+        raise ValueError(f"no whole reference cycle after the step at edge {step_index} "
+                         f"of {len(reference_edges)} edges")
+    middles = [(begin + end) / 2 for begin, end in zip(reference_edges, reference_edges[1:])]
+    if middles[0] < times[0] or middles[-1] > times[-1]:
+        raise ValueError(f"the readings ({middles[0]:.4g} to {middles[-1]:.4g}) lie outside the waveform "
+                         f"({times[0]:.4g} to {times[-1]:.4g})")
+    readings = [_interpolate(times, values, moment) for moment in middles]
+
+    # least-squares line through the readings before the step
+    before_times, before = middles[:step_index], readings[:step_index]
+    mean_time = sum(before_times) / step_index
+    mean_level = sum(before) / step_index
+    spread = sum((moment - mean_time) ** 2 for moment in before_times)
+    trend = sum((moment - mean_time) * (level - mean_level) for moment, level in zip(before_times, before)) / spread
+    move = readings[-1] - (mean_level + trend * (middles[-1] - mean_time))
+    if abs(move) < least:
+        return move, 0
+    return move, 1 if move * demanded > 0 else -1

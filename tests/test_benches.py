@@ -65,6 +65,43 @@ def test_reference_steps_late_by_100_ps_after_three_cycles():
     assert edges[0] == pytest.approx(10e-9 + 7.5e-12, abs=1e-13)
 
 
+def test_ten_cycle_reference_puts_seven_cycles_after_the_step():
+    period = 1 / loop_phase.REFERENCE_HZ
+    stop = 31e-9 + (loop_phase.TEN_CYCLES + 0.25) * period
+    source, step_time = loop_phase.reference_source(31e-9, stop, 0.7)
+    edges = rising_edges(source, 0.7)
+    assert len(edges) == loop_phase.TEN_CYCLES + 1
+    assert len([edge for edge in edges if edge > step_time]) == 8
+
+
+# loop decks
+
+def whole_deck(**settings):
+    return loop_phase.loop_deck("header.sp", "cells.sp", "kit.sp", 0.7, (0.37, 0.29), 14, 2, 0.376, 0.45, 100,
+                                "loop.txt", **settings)
+
+
+def test_loop_deck_saves_the_same_vectors_without_extras():
+    lines = whole_deck().splitlines()
+    assert ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)" in lines
+    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xdut.vtail)" in lines
+
+
+def test_ten_cycle_deck_saves_a_ring_phase_last():
+    lines = whole_deck(extra=("v(ph0)",)).splitlines()
+    assert ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply) v(ph0)" in lines
+    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xdut.vtail) v(ph0)" in lines
+
+
+def test_settling_deck_holds_stand_ins_for_the_oscillator_and_divider_only():
+    deck = loop_phase.settle_deck("header.sp", "cells.sp", "kit.sp", 0.63, (0.37, 0.29), 3, 0.38,
+                                  (4.9e9, 0.35, 7e9, 2e9), 100, "settle.txt", pump_on_ns=30)
+    blocks = sorted([word for word in line.split() if "=" not in word][-1]
+                    for line in deck.splitlines() if line.startswith("X"))
+    assert blocks == ["bias", "charge_pump", "loop_filter", "oscillator_divided_behavioural", "pfd", "vctrl_monitor"]
+    assert "f0=4.9e+09 kv=7e+09 v0=0.35000 kq=2e+09 ratio=16" in deck
+
+
 # oscillator run reading
 
 def test_read_run_gives_frequency_and_amplitude():

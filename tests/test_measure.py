@@ -901,3 +901,111 @@ def test_largest_departure_refuses_a_window_outside_the_waveform():
     times, values = sampled(lambda moment: 0.4, 0.0, 40 * NS, 401)
     with pytest.raises(ValueError):
         measure.largest_departure(times, values, 30 * NS, 50 * NS)
+
+
+# cycle_counts
+
+def ring_and_feedback(ratio, cycles, period=0.2 * NS):
+    ring = [index * period for index in range(ratio * cycles + 2)]
+    feedback = [(index * ratio + 0.5) * period for index in range(cycles + 1)]
+    return ring, feedback
+
+
+def test_cycle_counts_read_the_ratio():
+    ring, feedback = ring_and_feedback(16, 10)
+    assert measure.cycle_counts(ring, feedback) == [16] * 10
+
+
+def test_cycle_counts_show_a_wrong_ratio():
+    ring, feedback = ring_and_feedback(15, 4)
+    assert measure.cycle_counts(ring, feedback) == [15] * 4
+
+
+def test_cycle_counts_show_a_skipped_feedback_edge():
+    ring, feedback = ring_and_feedback(16, 4)
+    assert measure.cycle_counts(ring, feedback[:2] + feedback[3:]) == [16, 32, 16]
+
+
+def test_cycle_counts_refuse_a_ring_that_stops():
+    ring, feedback = ring_and_feedback(16, 4)
+    with pytest.raises(ValueError, match="span"):
+        measure.cycle_counts(ring[:40], feedback)
+
+
+@pytest.mark.parametrize("ring, feedback", [
+    ([], [1.0, 2.0]),
+    ([0.0, 1.0, 2.0, 3.0], []),
+    ([0.0, 1.0, 2.0, 3.0], [1.5]),
+    ([0.0, NAN, 2.0, 3.0], [0.5, 2.5]),
+    ([0.0, 2.0, 1.0, 3.0], [0.5, 2.5]),
+])
+def test_cycle_counts_refuse_missing_or_garbled_edges(ring, feedback):
+    with pytest.raises(ValueError):
+        measure.cycle_counts(ring, feedback)
+
+
+# step_correction
+
+STEP_REFERENCE = [(1 + 3.2 * index) * NS for index in range(11)]
+
+
+def control_after_step(drop, trend=0.0, step_index=3):
+    """vctrl on a steady trend that falls by drop per cycle from the step edge on."""
+    step = STEP_REFERENCE[step_index]
+
+    def level(moment):
+        cycles = max(0.0, (moment - step) / (3.2 * NS))
+        return 0.4 + trend * moment / NS - drop * cycles
+
+    return sampled(level, 0.0, 40 * NS, 4001)
+
+
+def test_step_correction_reads_a_fall_as_demanded():
+    times, values = control_after_step(0.1e-3, trend=0.02e-3)
+    move, sign = measure.step_correction(times, values, STEP_REFERENCE, 3, -1, 0.1e-3)
+    assert move == pytest.approx(-0.65e-3, rel=1e-3)
+    assert sign == 1
+
+
+def test_step_correction_shows_a_swapped_sign():
+    times, values = control_after_step(-0.1e-3, trend=-0.02e-3)
+    move, sign = measure.step_correction(times, values, STEP_REFERENCE, 3, -1, 0.1e-3)
+    assert move == pytest.approx(0.65e-3, rel=1e-3)
+    assert sign == -1
+
+
+def test_step_correction_removes_the_trend_before_the_step():
+    times, values = control_after_step(0.0, trend=0.5e-3)
+    move, sign = measure.step_correction(times, values, STEP_REFERENCE, 3, -1, 0.1e-3)
+    assert move == pytest.approx(0.0, abs=1e-9)
+    assert sign == 0
+
+
+@pytest.mark.parametrize("reference, step_index", [
+    (STEP_REFERENCE, 1),
+    (STEP_REFERENCE, 10),
+    (STEP_REFERENCE[:3], 3),
+    ([], 3),
+    (STEP_REFERENCE[:5] + [NAN] + STEP_REFERENCE[6:], 3),
+    ([edge + 30 * NS for edge in STEP_REFERENCE], 3),
+])
+def test_step_correction_refuses_missing_or_garbled_input(reference, step_index):
+    times, values = control_after_step(0.1e-3)
+    with pytest.raises(ValueError):
+        measure.step_correction(times, values, reference, step_index, -1, 0.1e-3)
+
+
+def test_step_correction_refuses_a_garbled_waveform():
+    times, values = control_after_step(0.1e-3)
+    values[100] = NAN
+    with pytest.raises(ValueError):
+        measure.step_correction(times, values, STEP_REFERENCE, 3, -1, 0.1e-3)
+    with pytest.raises(ValueError):
+        measure.step_correction(times, values[:-1], STEP_REFERENCE, 3, -1, 0.1e-3)
+
+
+@pytest.mark.parametrize("demanded, least", [(0, 0.1e-3), (-1, 0.0), (1, NAN)])
+def test_step_correction_refuses_bad_settings(demanded, least):
+    times, values = control_after_step(0.1e-3)
+    with pytest.raises(ValueError):
+        measure.step_correction(times, values, STEP_REFERENCE, 3, demanded, least)
