@@ -271,24 +271,40 @@ def settling_run(folder, context, code, vctrl, curve):
 
     stop_ns = (first_edge + CYCLES_BEFORE_STEP / REFERENCE_HZ) * 1e9 + SETTLE_NS
     reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
-    waveform = os.path.join(folder, "settle.txt")
-    run(folder, "settle", settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, waveform,
-                                      pump_on_ns=first_edge * 1e9 - 1.0, reference=reference),
-        timeout=LOOP_SECONDS_PER_NS * stop_ns)
-    columns = read_columns(waveform, "settle")
+
+    # A Newton iterate can turn NaN at a pfd reset release and end the run at any largest step. The run
+    # is then retaken once at half the step, which moves the time points past the event.
+    name, step_ps = "settle", STEP_PS
+    while True:
+        waveform = os.path.join(folder, name + ".txt")
+        try:
+            run(folder, name, settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, waveform,
+                                          pump_on_ns=first_edge * 1e9 - 1.0, reference=reference, step_ps=step_ps),
+                timeout=LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps)
+            break
+        except BenchError as error:
+            with open(os.path.join(folder, name + ".log")) as log:
+                stopped = "timestep too small" in log.read().lower()
+            if name != "settle" or not stopped:
+                raise
+            print(f"loop_phase: {error}; the settling run is retaken at {STEP_PS / 2:g} ps as settle_fine",
+                  file=sys.stderr)
+            name, step_ps = "settle_fine", STEP_PS / 2
+    print(f"loop_phase: lock_err_ps from run {name} at a {step_ps:g} ps largest step", file=sys.stderr)
+    columns = read_columns(waveform, name)
     try:
         reference_edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
         feedback_edges = measure.crossings(columns[0], columns[3], vdd / 2, "rise")
         errors = measure.edge_errors(reference_edges, feedback_edges)
         lock_error = measure.lock_error(reference_edges, feedback_edges, 16)
     except ValueError as error:
-        raise BenchError(f"run settle: {error}")
+        raise BenchError(f"run {name}: {error}")
     with open(os.path.join(folder, "settle_transient.csv"), "w") as table:
         table.write("time_ns,error_ps\n")
         for edge, error in errors:
             table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
     peak = max(abs(error) for edge, error in errors if edge > step_time)
-    return lock_error, peak, stop_ns
+    return lock_error, peak, stop_ns, step_ps
 
 
 def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
@@ -365,7 +381,7 @@ def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
 
 def two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, cscale, started):
     corner = os.environ.get("SIGNOFF_CORNER")
-    print(f"loop_phase: two-run form at {corner}: lock_err_ps from run settle (behavioural oscillator and divider "
+    print(f"loop_phase: two-run form at {corner}: lock_err_ps from the settling run (behavioural oscillator and divider "
           "fitted here, transistor bias, pfd, pump and filter); count and correction from run ten_cycle (whole "
           "transistor deck)", file=sys.stderr)
     report("two_run", 1)
@@ -376,8 +392,9 @@ def two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, csc
     report("pump_ua", current * 1e6)
 
     before = children_cpu()
-    lock_error, peak, settle_stop = settling_run(folder, context, code, vctrl, curve)
+    lock_error, peak, settle_stop, settle_step = settling_run(folder, context, code, vctrl, curve)
     report("lock_err_ps", lock_error * 1e12)
+    report("settle_step_ps", settle_step)
     report("settle_step_peak_ps", peak * 1e12)
     report("settle_sim_ns", settle_stop)
     report("settle_cpu_s", children_cpu() - before)

@@ -157,7 +157,7 @@ prints its own CPU seconds as `cpu_s`.
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
 | buffer | one phase buffer with the bias cell, driven at the ring's common mode (0.72 of vdd) through 450 ohm: duty cycle, delay, power, input capacitance, bias start, the input-referred offset of 20 seeded copies (delvtrand on every device of the buffer, vbn at the bias cell's level) from a 2 mV/ns ramp of the differential input, and the spread of the same copies' rising edges at 5 GHz |
-| loop_phase | the whole transistor loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step |
+| loop_phase | at tt the whole transistor loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step; at ss and ff the two-run form (a settling run with the oscillator and divider stood in, and ten reference cycles of the whole transistor deck) |
 
 The vco bench sets every run's largest step to a fiftieth of the period it expects
 (`VCO_POINTS_PER_CYCLE`, 50 by default), within a 5 ps cap that scales with it, because at 7 ps
@@ -208,6 +208,29 @@ preset for the first 20 ns of every deck while the rest settles. The reference (
 1 kohm and 10 fF of wire) steps 100 ps late after three cycles, and the run goes on for 400 ns.
 lock_err_ps is the largest reference-to-feedback edge error over the last 16 reference cycles,
 measured at the pfd's inputs.
+
+At ss and ff the bench finds the same bias point, band, vctrl, local gain and pump code, and then
+runs the two-run form in place of the whole deck. The settling run (`settle`) holds the transistor
+bias, pfd, pump at the bench's code, loop filter and vctrl monitor. The oscillator and divider are
+stood in by `oscillator_divided_behavioural` of `bench/behavioural.sp`, which integrates the
+frequency of the preset's quadratic through the band runs at this corner and reads the divided
+output from that phase with 15 ps edges. It adds no divider delay, because a fixed delay in the
+feedback path moves no settled edge error. A short open-loop run (`settle_align`) places the
+reference on its edges after 30 ns, and the settling run then takes the same reference source,
+three cycles before the 100 ps step and 400 ns after it, from the preset vctrl. lock_err_ps comes
+from its last 16 reference cycles by the same measure as at tt, and two_run = 1 marks the form.
+The transistor half opens with an open-loop run of the whole deck at the preset (`ten_trim`),
+started with the pump's start mode over. Its divider period over four periods from 30 ns trims
+vctrl by the local gain, and the reference is placed on its first edge after 30 ns, scaled to the
+trimmed frequency from the divider's enable. The whole deck (`ten_cycle`) then runs ten reference
+cycles from the trimmed vctrl, with the step after the third. The ring cycles in each feedback
+period are counted on ph0 (ten_ratio, ten_count_min and ten_count_max must all read 16). vctrl is
+read halfway between reference edges, where the pump is idle, and its last reading's departure
+from the line through the three readings before the step is correction_mv. A later reference
+leaves the feedback early, so vctrl must fall, and correction_sign is +1 when it does, -1 when it
+rises and 0 when it moves less than a quarter of the step's charge over the seven cycles after it
+would move the filter. A wrong count, a sign other than +1, a silent ring or a divider without
+edges ends the bench with a named failure after its figures are printed.
 
 Every deck uses second-order gear integration with a 0.2 ps first step, because trapezoidal
 integration stopped on stiff nodes at ff and at the reference input. The loop bench's decks, its
