@@ -47,7 +47,8 @@ LOOP_SECONDS_PER_NS = 20
 # two-run form
 TEN_CYCLES = 10
 TEN_TRIM_PERIODS = 4
-DIVIDER_ENABLE_NS = 0.5
+# the edges before the step must lie within this of the reference for the run to count as started in lock
+TEN_START_PS = 25
 # a correction smaller than this share of the step's charge over the cycles after it is no correction
 LEAST_CORRECTION_SHARE = 0.25
 
@@ -312,9 +313,7 @@ def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
     header, netlist, kit, vdd, bias = context
     period = 1 / REFERENCE_HZ
 
-    # Open-loop run of the whole deck at the preset trims vctrl. The reference is then placed on the
-    # divider's edges at the trimmed frequency, scaled from this run's edges since the divider's enable,
-    # which saves the whole deck's align run.
+    # open-loop run of the whole deck at the preset trims vctrl
     trim_ns = START_NS + (TEN_TRIM_PERIODS + 1.5) * RATIO / TARGET_HZ * 1e9
     waveform = os.path.join(folder, "ten_trim.txt")
     run(folder, "ten_trim", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, trim_ns, waveform),
@@ -331,8 +330,13 @@ def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
     trimmed = vctrl + (TARGET_HZ - deck_hz) / kvco
     if not 0.25 <= trimmed <= 0.45:
         raise BenchError(f"run ten_trim: 5 GHz needs vctrl = {trimmed:.3f} V in the whole deck, outside the window")
-    enable = DIVIDER_ENABLE_NS * 1e-9
-    first_edge = enable + (settled[0] - enable) * deck_hz / TARGET_HZ
+
+    # open-loop run at the trimmed vctrl places the reference on the divider's own edges
+    feedback = feedback_after(folder, "ten_align", lambda waveform: loop_deck(
+        header, netlist, kit, vdd, bias, band, code, trimmed, vtail, START_NS + 5, waveform), START_NS, vdd)
+    if not feedback:
+        raise BenchError(f"run ten_align: the divider gave no feedback edge after {START_NS} ns")
+    first_edge = feedback[0]
 
     # the step comes after CYCLES_BEFORE_STEP cycles, so seven of the ten follow it
     stop_ns = (first_edge + (TEN_CYCLES + 0.25) * period) * 1e9
@@ -381,9 +385,9 @@ def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
 
 def two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, cscale, started):
     corner = os.environ.get("SIGNOFF_CORNER")
-    print(f"loop_phase: two-run form at {corner}: lock_err_ps from the settling run (behavioural oscillator and divider "
-          "fitted here, transistor bias, pfd, pump and filter); count and correction from run ten_cycle (whole "
-          "transistor deck)", file=sys.stderr)
+    print(f"loop_phase: two-run form at {corner}: lock_err_ps from the settling run (behavioural oscillator and "
+          "divider fitted here, transistor bias, pfd, pump and filter); count and correction from run ten_cycle "
+          "(whole transistor deck)", file=sys.stderr)
     report("two_run", 1)
     report("preset_band", band)
     report("preset_vctrl_v", vctrl)
@@ -421,6 +425,9 @@ def two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, csc
 
     if min(counts) != RATIO or max(counts) != RATIO:
         raise BenchError(f"run ten_cycle: the ring ran {counts} cycles per feedback cycle, not {RATIO}")
+    if ten["start_err_ps"] > TEN_START_PS:
+        raise BenchError(f"run ten_cycle: an edge before the step lay {ten['start_err_ps']:.1f} ps from the "
+                         f"reference, over the {TEN_START_PS} ps of a start in lock, so no correction is judged")
     if ten["sign"] == 0:
         raise BenchError(f"run ten_cycle: vctrl moved {ten['move'] * 1e3:.3f} mV after the step, under the "
                          f"{ten['least'] * 1e3:.3f} mV that a correction gives")
