@@ -87,8 +87,8 @@ Findings on the plan
    * - DR10
      - The plan's runs add to about 333 CPU minutes, over the CI budget.
      - CI time
-     - Loop benches start in lock, the transistor loop is timed at tt and as a 50 ns slice at ss, and
-       a corner over 30 minutes uses the two-run form.
+     - Loop benches start in lock, the transistor loop runs whole at tt, and ss and ff, where it
+       would pass 30 minutes, use the two-run form.
      - cpu_s of every bench in the CI log and the README's table of CPU times. The whole loop at tt
        takes about 4900 CPU seconds with the 2.5 ps step, so CI is over its budget (pending).
    * - DR11

@@ -75,16 +75,35 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
 | supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
-| lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | trim failed, vtail still drifting | slice only | 10 (lock_typical at tt) | loop_phase, clean-clone CI run of 500ae35 |
+| lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | 14.7 (two-run form, not met) | 21.9 (two-run form at 1.25 ps, not met) | 10 (lock_typical at tt, lock_corners) | loop_phase, clean-clone CI run of 500ae35 at tt; signoff sim runs /work/runs/s25/tworun/ss2 (commit 6c8b4ba) and /work/runs/s25/tworun/ff (commit 9b60db3), run settle and settle_fine |
 | loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.376, 7.52, 2 (7.9) | | | | loop_phase, clean-clone CI run of 500ae35 |
 
 The lock figures come from loop_phase in the clean-clone CI run of commit 500ae35 (schematic). The
 preset put the loop in band 14. The whole deck ran 3.3 MHz slow at the preset's vctrl, and the trim
 raised vctrl by that over the local gain, to 0.376 V. Just after the step the error was 56 ps, and it
 then fell along the filter zero's slow tail to 6.35 ps from 381 ns to the end, so the largest error
-over the last 16 reference cycles is 6.54 ps against the 10 ps of lock_typical. At ss the bench
-stopped at its trim, because vtail still drifted 12.1 mV from 40 ns to the end of that 109 ns run,
-and at ff the 50 ns slice ran, from which no lock figure is judged.
+over the last 16 reference cycles is 6.54 ps against the 10 ps of lock_typical.
+
+At ss and ff the figures come from the two-run form (schematic, transistor bias, pfd, pump and
+filter around the oscillator and divider stood in at that corner). At ss the settling run's error
+crossed zero after the step, peaked at +30.1 ps about 140 ns after it and was still falling at the
+end, so lock_err_ps reads 14.7 ps. At ff the first settling run stopped at a pfd reset at 2.5 ps,
+and the run retaken at 1.25 ps swung from +13.8 ps to -21.9 ps, still falling at the end (failure
+note: Loop at ss and ff not settled 400 ns after the step).
+
+The ten-cycle transistor run counted 16 ring cycles in each of its ten feedback periods at ss and
+ff. At ss (signoff sim run /work/runs/s25/tworun/ss2) its edges before the step drifted from -15.7 to
++93.0 ps, because the one trim over 394 MHz left the deck about 2% slow, so the bench refused it
+as started out of lock and judged no correction (failure note: Ten-cycle run at ss started out of
+lock). At ff the same form, run as a study from the presets of run ff (run
+/work/runs/s25/tworun/ten_ff, commit 6c8b4ba), started within 15.8 ps, and after the step vctrl
+fell 4.86 mV against its trend (correction_sign +1) while the feedback error went from -99.2 to
+-79.6 ps in seven cycles. The signoff sim run at ff itself still placed the reference by the
+earlier scaled edge (commit 9b60db3) and started 178 ps out of lock. The bench took 2247 CPU s at
+ss (705 in the settling run, 1019 in the ten-cycle half) and 3071 CPU s at ff (1543 in the settling
+runs, both steps), over the 2588 s that the 50 ns slice took at ff in the clean-clone CI run of
+commit 500ae35 and over the plan's 10 CPU minutes a corner at both corners. Neither settling figure
+has been checked at half the step.
 
 `doc/tuning.png` shows the tuning curves of every band at five vctrl points at tt, ss and ff, and
 `doc/phases_tt.png` each seed's six spacings at the buffer outputs at tt, drawn by `doc/plot.py`
@@ -219,18 +238,22 @@ feedback path moves no settled edge error. A short open-loop run (`settle_align`
 reference on its edges after 30 ns, and the settling run then takes the same reference source,
 three cycles before the 100 ps step and 400 ns after it, from the preset vctrl. lock_err_ps comes
 from its last 16 reference cycles by the same measure as at tt, and two_run = 1 marks the form.
+A settling run that stops with "timestep too small" (a NaN iterate at a pfd reset) is retaken once
+at 1.25 ps as `settle_fine`, and settle_step_ps names the step that lock_err_ps comes from.
 The transistor half opens with an open-loop run of the whole deck at the preset (`ten_trim`),
 started with the pump's start mode over. Its divider period over four periods from 30 ns trims
-vctrl by the local gain, and the reference is placed on its first edge after 30 ns, scaled to the
-trimmed frequency from the divider's enable. The whole deck (`ten_cycle`) then runs ten reference
-cycles from the trimmed vctrl, with the step after the third. The ring cycles in each feedback
-period are counted on ph0 (ten_ratio, ten_count_min and ten_count_max must all read 16). vctrl is
-read halfway between reference edges, where the pump is idle, and its last reading's departure
-from the line through the three readings before the step is correction_mv. A later reference
-leaves the feedback early, so vctrl must fall, and correction_sign is +1 when it does, -1 when it
-rises and 0 when it moves less than a quarter of the step's charge over the seven cycles after it
-would move the filter. A wrong count, a sign other than +1, a silent ring or a divider without
-edges ends the bench with a named failure after its figures are printed.
+vctrl by the local gain, and a second open-loop run at the trimmed vctrl (`ten_align`) places the
+reference on its first divider edge after 30 ns. The whole deck (`ten_cycle`) then runs ten
+reference cycles from the trimmed vctrl, with the step after the third. The ring cycles in each
+feedback period are counted on ph0 (ten_ratio, ten_count_min and ten_count_max must all read 16).
+The run counts as started in lock only when every edge before the step lies within 25 ps of the
+reference (ten_start_err_ps). vctrl is read halfway between reference edges, where the pump is
+idle, and its last reading's departure from the line through the three readings before the step is
+correction_mv. A later reference leaves the feedback early, so vctrl must fall, and correction_sign
+is +1 when it does, -1 when it rises and 0 when it moves less than a quarter of the step's charge
+over the seven cycles after it would move the filter. A wrong count, a start out of lock, a sign
+other than +1, a silent ring or a divider without edges ends the bench with a named failure after
+its figures are printed.
 
 Every deck uses second-order gear integration with a 0.2 ps first step, because trapezoidal
 integration stopped on stiff nodes at ff and at the reference input. The loop bench's decks, its
@@ -280,14 +303,10 @@ The loop therefore takes these forms:
 | corner | form | lock_err_ps from |
 |---|---|---|
 | tt | whole transistor loop, 400 ns after the step | loop_phase (lock_typical) |
-| ss, ff | two-run form, not built yet; a 50 ns slice of the whole deck is timed meanwhile | pending (lock_corners) |
+| ss, ff | two-run form: settling run with the oscillator and divider stood in, ten transistor cycles | loop_phase run settle (lock_corners) |
 
-The two-run form's settling run uses the behavioural oscillator and divider of
-`bench/behavioural.sp`, fitted at that corner to the vco and divider benches (frequency against
-vctrl around the lock point, the oscillator's gain, the divider's delay), with the transistor pfd,
-pump and filter, and it gives lock_err_ps. A second run of ten reference cycles on transistors alone,
-started in lock with a small phase error, must show the divider's count of 16 and a pump correction
-of the right sign. Each figure names its run.
+The two-run form replaces the 50 ns slice of the whole deck that was timed at ss and ff before. Its
+runs, their figures and CPU seconds are given under Results.
 
 CPU seconds from the clean-clone CI run of commit 500ae35 (8 cores; a vco run at ss in signoff sim ran beside it
 from its 39th to its 68th minute):
