@@ -264,6 +264,10 @@ def main():
         feedback_edges = measure.crossings(columns[0], columns[3], vdd / 2, "rise")
         errors = measure.edge_errors(reference_edges, feedback_edges)
         lock_error = measure.lock_error(reference_edges, feedback_edges, 16)
+        # the start in lock: vctrl against its preset and the edges against the settled error before the step
+        settled_error = measure.settled_error(reference_edges, feedback_edges, 16)
+        pre_step_error = measure.pre_step_error(errors, step_time, settled_error)
+        preset_departure = measure.departure_from(columns[0], columns[5], vctrl, columns[0][0], step_time)
     except ValueError as error:
         raise BenchError(f"run loop: {error}")
     with open(os.path.join(folder, "lock_transient.csv"), "w") as table:
@@ -280,6 +284,9 @@ def main():
     report("pump_code", code)
     report("pump_ua", current * 1e6)
     report("step_peak_ps", max(abs(error) for edge, error in errors if edge > step_time) * 1e12)
+    report("settled_err_ps", settled_error * 1e12)
+    report("pre_step_err_ps", pre_step_error * 1e12)
+    report("preset_dev_mv", preset_departure * 1e3)
     report("sim_ns", stop_ns)
     report("settle_ns", settle_ns)
     report("loop_cpu_s", loop_cpu)

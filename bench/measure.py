@@ -158,6 +158,43 @@ def lock_error(reference_edges, feedback_edges, last=16):
     return max(matched[-last:])
 
 
+def settled_error(reference_edges, feedback_edges, last=16):
+    """Signed mean edge error over the last reference edges that have a feedback edge within half a period."""
+    if last < 1:
+        raise ValueError(f"last must be at least 1 ({last})")
+    if len(reference_edges) < 2:
+        raise ValueError("at least 2 reference edges are needed to find the reference period")
+    errors = edge_errors(reference_edges, feedback_edges)
+    period = (reference_edges[-1] - reference_edges[0]) / (len(reference_edges) - 1)
+    matched = [error for _, error in errors if abs(error) <= period / 2]
+    if len(matched) < last:
+        raise ValueError(f"{len(matched)} reference edges have a feedback edge within half a period, "
+                         f"{last} are needed")
+    return sum(matched[-last:]) / last
+
+
+def pre_step_error(errors, step_time, settled):
+    """Signed largest difference between an edge error before step_time and the settled error."""
+    _finite([step_time, settled], "step time and settled error")
+    before = [error for edge, error in errors if edge < step_time]
+    _finite(before, "edge errors")
+    if not before:
+        raise ValueError(f"no reference edge before the step at {step_time!r}")
+    return max((error - settled for error in before), key=abs)
+
+
+def departure_from(times, values, level, start, stop):
+    """Signed largest departure of values from level between start and stop."""
+    _check_waveform(times, values)
+    _finite([level, start, stop], "level and window")
+    if not stop > start or start < times[0] or stop > times[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} is empty or outside the waveform")
+    inside = [value - level for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise ValueError(f"no sample between {start!r} and {stop!r}")
+    return max(inside, key=abs)
+
+
 def band_overlap_pct(bands):
     if len(bands) < 2:
         raise ValueError(f"{len(bands)} bands given, at least 2 are needed")

@@ -270,6 +270,61 @@ def test_lock_error_skips_edges_without_a_near_feedback_edge():
         measure.lock_error(REFERENCE, feedback, last=18)
 
 
+def test_settled_error_is_the_signed_mean_of_the_last_edges():
+    errors = [2 * PS] * 20
+    errors[3] = 400 * PS
+    errors[18], errors[19] = -4 * PS, -6 * PS
+    expected = (14 * 2 - 4 - 6) * PS / 16
+    assert measure.settled_error(REFERENCE, lock_feedback(errors)) == pytest.approx(expected)
+    # swapped signs show as a swapped sign
+    assert measure.settled_error(REFERENCE, lock_feedback([-error for error in errors])) == pytest.approx(-expected)
+    with pytest.raises(ValueError):
+        measure.settled_error(REFERENCE, lock_feedback(errors), last=21)
+    with pytest.raises(ValueError):
+        measure.settled_error(REFERENCE[:1], lock_feedback(errors)[:1])
+
+
+def test_pre_step_error_picks_the_largest_difference_in_either_order():
+    step = 10 * NS
+    errors = [(2 * NS, -1 * PS), (5 * NS, 7 * PS), (8 * NS, 2 * PS), (11 * NS, 90 * PS)]
+    assert measure.pre_step_error(errors, step, 2 * PS) == pytest.approx(5 * PS)
+    errors = [(2 * NS, 7 * PS), (5 * NS, -1 * PS), (8 * NS, -9 * PS), (11 * NS, 90 * PS)]
+    assert measure.pre_step_error(errors, step, 2 * PS) == pytest.approx(-11 * PS)
+    # a settled error twice as large moves the figure by the difference
+    assert measure.pre_step_error(errors, step, 4 * PS) == pytest.approx(-13 * PS)
+
+
+@pytest.mark.parametrize("errors, step, settled", [
+    ([(11 * NS, 1 * PS)], 10 * NS, 0.0),
+    ([], 10 * NS, 0.0),
+    ([(2 * NS, NAN)], 10 * NS, 0.0),
+    ([(2 * NS, 1 * PS)], NAN, 0.0),
+])
+def test_pre_step_error_fails_without_edges_before_the_step(errors, step, settled):
+    with pytest.raises(ValueError):
+        measure.pre_step_error(errors, step, settled)
+
+
+def test_departure_from_a_level_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.departure_from(times, [0.37, 0.36, 0.38, 0.30, 0.375], 0.375, 0.0, 2.5) == pytest.approx(-0.015)
+    assert measure.departure_from(times, [0.37, 0.385, 0.36, 0.30, 0.375], 0.375, 0.0, 2.5) == pytest.approx(-0.015)
+    assert measure.departure_from(times, [0.37, 0.39, 0.37, 0.30, 0.375], 0.375, 0.0, 2.5) == pytest.approx(0.015)
+    assert measure.departure_from(times, [0.37, 0.39, 0.37, 0.30, 0.375], 0.375, 0.0, 4.0) == pytest.approx(-0.075)
+
+
+@pytest.mark.parametrize("times, values, level, start, stop", [
+    ([0.0, 1.0], [0.3, NAN], 0.3, 0.0, 1.0),
+    ([0.0, 1.0], [0.3, 0.3], NAN, 0.0, 1.0),
+    ([0.0, 1.0], [0.3, 0.3], 0.3, 0.5, 2.0),
+    ([0.0, 1.0], [0.3, 0.3], 0.3, 1.0, 0.5),
+    ([0.0, 1.0], [0.3], 0.3, 0.0, 1.0),
+])
+def test_departure_from_rejects_garbled_input(times, values, level, start, stop):
+    with pytest.raises(ValueError):
+        measure.departure_from(times, values, level, start, stop)
+
+
 def test_lock_error_needs_enough_edges():
     feedback = [edge + 4 * PS for edge in REFERENCE]
     with pytest.raises(ValueError):
