@@ -26,6 +26,15 @@ FIRST_SETTLE_NS = 80
 # band runs hold vtail for the whole run and are read over their last BAND_WINDOW_NS, once the ring has settled
 BAND_STOP_NS = 14
 BAND_WINDOW_NS = 8
+# Outside tt the uic start disturbs the ring for longer: at ss a held band 13 run at vctrl 0.35 V and vtail
+# 0.5424 V read 4.75 GHz and 224 mV until 16 ns and came to 5.21 GHz and 198.6 mV only after 34 ns, and at ff
+# its 14 ns reading was 1.7% below the settled one (scratch runs, schematic); so the band runs there stop at 40 ns.
+SETTLED_BAND_STOP_NS = 40
+
+
+def band_stop_ns(corner):
+    """Stop of a band run at this corner, past the start's disturbance of the ring."""
+    return BAND_STOP_NS if corner in FULL_RUN_CORNERS else SETTLED_BAND_STOP_NS
 VTAIL_WINDOW_NS = 10
 VTAIL_DRIFT_V = 1e-3
 # The trim runs the whole deck open loop at the lock band and vctrl with the start mode armed again, so
@@ -66,9 +75,11 @@ def preset(folder, context):
     _, _, vtail, _, _ = oscillator_run(folder, "preset_settle", FIRST_SETTLE_NS, context=context, band=12,
                                        vctrl=0.35, vtail=0.5, step_ps=STEP_PS, hold_ns=HOLD_NS, started=False)
 
+    stop_ns = band_stop_ns(os.environ.get("SIGNOFF_CORNER"))
+
     def sweep(runs):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {key: pool.submit(oscillator_run, folder, f"preset_band{key[0]}_v{int(key[1] * 100)}", BAND_STOP_NS,
+            jobs = {key: pool.submit(oscillator_run, folder, f"preset_band{key[0]}_v{int(key[1] * 100)}", stop_ns,
                                      window_ns=BAND_WINDOW_NS, context=context, band=key[0], vctrl=key[1],
                                      vtail=vtail, step_ps=STEP_PS, hold=True)
                     for key in runs}

@@ -433,3 +433,9 @@ def test_only_the_last_method_guesses_the_buffer_nodes():
     assert guessed.startswith(".option rshunt=1e10\n.nodeset ")
     assert "v(xbuffer5.tail)=0.168" in guessed and "v(xbuffer0.amp)=0.371" in guessed
     assert all(".nodeset" not in vco.operating_point(method, 0.7) for method in range(vco.BUFFER_GUESS_METHOD))
+
+
+def test_band_runs_outside_tt_stop_past_the_start_disturbance():
+    assert loop_phase.band_stop_ns("tt") == loop_phase.BAND_STOP_NS == 14
+    assert loop_phase.band_stop_ns("ss") == loop_phase.band_stop_ns("ff") == 40
+    assert loop_phase.band_stop_ns("ss") - loop_phase.BAND_WINDOW_NS >= 32
