@@ -38,7 +38,9 @@ SILENT_V = 0.02
 RUNAWAY_PCT = 10
 RUNAWAY_GROWTH_PCT = 0.5
 DECK = os.path.join(ROOT, "bench", "phases.sp")
-WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
+# Three seeds at a time by default: in CI the bench shares the cores with every other bench, and its 45 minutes
+# are the tightest limit for its CPU time (about 1600 to 1950 s a corner).
+WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 3)))
 # simulated length of every run, for the count of parts the bench prints
 RUNS = []
 

@@ -76,7 +76,9 @@ Findings on the plan
        7% amplitude sigma.
      - Blocks amplitude, hidden
      - Followers and mirrors sized for matching, and the amplitude_seeds row over 20 seeds.
-     - The phases bench over 20 fixed seeds at every corner (amplitude_seeds, pending).
+     - The phases bench over 20 fixed seeds at every corner: amplitude_seeds met at tt, ss and ff
+       (signoff sim runs /work/runs/s25/phases/tt3, ss3 and ff3, schematic); seeds still pumping
+       after their parts stand as phases-seeds-unsettled.
    * - DR9
      - A 65 MHz error at wake and 16 open-loop cycles take relock at ss past 500 ns, and a tri-stated
        pump of tens of fins can leak more than 2 nA.

@@ -27,7 +27,19 @@ below the 0.665 V supply (seed_vtail_headroom_mv_min).
 
 Fix, not yet made: the ring's amplitude at ss must depend on vtail more steeply near its settled
 level (more tail headroom, or a lower settled vtail), so that a seed's level stays inside the vtail
-window. The phases bench counts these seeds with their amplitude and vtail, and names those still
+window.
+
+Tail width study (scratch runs /work/runs/s25/tail/long_ss_b14_35, schematic): the ring with its six
+loaded buffers at ss, band 14, vctrl 0.35 V, vtail held, read over 32 to 40 ns. Runs of 14 ns read
+inside the uic start's disturbance of the ring at ss (4.75 against 5.21 GHz and 224 against 199 mV in
+band 13) and are not used. With today's 80-fin tail the amplitude reads 173.1, 193.8, 204.2 and
+211.4 mV at vtail 0.46, 0.52, 0.58 and 0.64 V, so the target lies near 0.53 V, where the amplitude
+rises about 0.17 mV a millivolt of vtail, and the largest amplitude below the supply is only about 6%
+over the target. With a 120-fin tail at the same length it reads 203.2, 218.1, 231.0 and 240.8 mV:
+the target moves to about 0.45 V, the slope there is about 0.25 mV a millivolt and the largest
+amplitude about 20% over the target. df/dvtail near the target rises with it, from about 7.6 to
+about 9.9 GHz/V, so a wider tail needs a smaller correction charge (a larger hold capacitor or a
+smaller trickle) to keep one correction within 1.5 MHz. The rework has not been made. The phases bench counts these seeds with their amplitude and vtail, and names those still
 pumping as unsettled. Seeds 5, 14 and 15 were first named as
 runaways, because their amplitude fell while the ring settled from the nominal part's state; a
 runaway now also needs vtail to move the amplitude farther from its target.
