@@ -67,13 +67,16 @@ PULL_NS = 16.0
 HANDOVER_TOLERANCE_V = 0.25e-3
 
 # correction and standby cases after the chatter window (ns)
-# The landing can leave vtail anywhere inside the band, which is about 3.3 mV of vtail wide at tt and
-# 5.6 mV at ss, so the fast drift, twice the trickle, runs until the pump first pumps down, for at
-# most 8 mV. The corrections are read under the slow drift alone, a tenth of the trickle, which
-# lengthens a correction by about a tenth, after the first one has ended.
-FAST_DRIFT_NS = 80.0
+# The landing can leave vtail anywhere inside the band. The band is about 3.3 mV of vtail wide at tt,
+# but at ss the ring's amplitude rises only about 0.28 mV a mV of vtail near its settled level, so the
+# band's 5.7 mV of amplitude is about 20 mV of vtail there, and a drift of 8 mV met no correction. The
+# fast drift, about six times the trickle, runs until the pump first pumps down, for at most 30 mV, and
+# overshoots the edge by about 1 mV in a loop delay. The corrections are read under the slow drift
+# alone, a tenth of the trickle, which lengthens a correction by about a tenth, after the first one has
+# ended.
+FAST_DRIFT_NS = 100.0
 SLOW_DRIFT_NS = 60.0
-FAST_DRIFT_V_PER_NS = 0.1e-3
+FAST_DRIFT_V_PER_NS = 0.3e-3
 SLOW_DRIFT_V_PER_NS = 0.005e-3
 CORRECTION_GUARD_NS = 10.0
 CORRECTION_SPAN_NS = 10.0
@@ -375,7 +378,7 @@ def read_correction(name, times, vtail, values, cases):
     """(step, drift) of the largest correction under the slow drift, or a message naming the failure."""
     switch = values["drift_switch"]
     if switch >= values["cases_begin"] + (FAST_DRIFT_NS - 0.01) * 1e-9:
-        return (f"run {name}: the fast drift crossed {FAST_DRIFT_NS * FAST_DRIFT_V_PER_NS * 1e6:g} mV of vtail "
+        return (f"run {name}: the fast drift crossed {FAST_DRIFT_NS * FAST_DRIFT_V_PER_NS * 1e3:g} mV of vtail "
                 "without a correction")
     try:
         step, drift = measure.correction_step(times, vtail, switch + CORRECTION_GUARD_NS * 1e-9,
