@@ -20,3 +20,17 @@ ss. The fast drift is now twice the trickle (0.1 mV/ns) and runs until the pump 
 at most 80 ns, and the slow drift follows for 60 ns, with the corrections read from 10 ns after the
 switch. The deck prints the switch time, and a fast drift that met no correction is named. This form
 has not been run yet.
+
+That form did not reach the edge at ss either. With the 24-fin phase buffers at ss (signoff sim, run
+/work/runs/s25/vco/ss_up, schematic, stopped after the start run) the start in band 13 settled at
+vtail 0.5424 V and 198.3 mV; the drift, now 0.3 mV/ns for up to 100 ns, raised vtail by 30 mV to
+0.5724 V while the amplitude rose only to 203.4 mV, and the pump never pumped down. At ss the ring
+nears its largest amplitude there (about 0.17 mV of amplitude a millivolt of vtail), so the band's
+top edge lies more than 30 mV of vtail above the start's landing, and on some parts it may not be
+reachable below the supply at all. The message also printed the crossed span a thousand times too
+large (8000 mV for 8 mV); it now names it in mV.
+
+Fix: the drift runs down, towards the band's bottom edge, which every corner reaches, and the deck
+ends the fast drift when the pump first trickles against it either way. At ss (signoff sim, run
+/work/runs/s25/vco/ss, schematic) the fast drift met the pump 3 ns after the cases began, and the
+slow drift read correction_mv 0.227 and correction_mhz 1.39, within the 1.5 MHz budget.
