@@ -362,7 +362,9 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        loop delay of it moves vtail about 0.12 mV.
      - The vco bench's correction case at every corner (correction_mv, correction_mhz): 0.137 mV and
        1.16 MHz at tt and 0.142 mV and 1.00 MHz at ff in signoff sim runs /work/runs/s23/vco4_tt and
-       vco4_ff; at ss the drift found no correction (pending as review-DR32; failure note: Correction
+       vco4_ff, with the drift up; at ss the drift up found no correction, and with the drift down,
+       now the bench's form, 0.227 mV and 1.39 MHz (signoff sim run /work/runs/s25/vco/ss); the
+       downward form at tt and ff is read in CI (pending as review-DR32; failure note: Correction
        case short of the band's edge).
    * - DR33
      - A part whose offsets turn the window over ran both hold sources against each other.
