@@ -142,6 +142,17 @@ def reference_source(first_edge, stop, vdd):
     return f"vreference source 0 pwl({body})", step_time
 
 
+def pump_and_reference(pump_on_ns, reference, vdd):
+    """pump_en, low throughout or rising at pump_on_ns, and the reference source (still when none is given) with its
+    source resistance and wire."""
+    if pump_on_ns is None:
+        pump = digital("pump_en", 0, vdd)
+    else:
+        pump = f"vpump_en pump_en 0 pwl(0 0 {pump_on_ns:.4f}n 0 {pump_on_ns + 0.02:.4f}n {vdd})"
+    return [pump, reference if reference else "vreference source 0 0", f"Rsource source ref {SOURCE_OHMS}",
+            f"Cwire_ref ref 0 {WIRE_FF}f"]
+
+
 def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform, pump_on_ns=None,
               reference=None, step_ps=STEP_PS, started=True, extra=()):
     lines = [
@@ -171,14 +182,8 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         digital("preset", 0, vdd),
         oscillator.hold_source(vdd, hold_ns=HOLD_NS),
     ]
-    if pump_on_ns is None:
-        lines.append(digital("pump_en", 0, vdd))
-    else:
-        lines.append(f"vpump_en pump_en 0 pwl(0 0 {pump_on_ns:.4f}n 0 {pump_on_ns + 0.02:.4f}n {vdd})")
-    lines.append(reference if reference else "vreference source 0 0")
+    lines += pump_and_reference(pump_on_ns, reference, vdd)
     lines += [
-        f"Rsource source ref {SOURCE_OHMS}",
-        f"Cwire_ref ref 0 {WIRE_FF}f",
         "Xdut ref ph0 ph1 ph2 ph3 ph4 ph5 fb skew hi lo vctrl b0 b1 b2 b3 c0 c1 c2 c3 c4 r0 r1 r2 r3 r4 a0 a1 a2",
         "+ bias_en osc_en arm div_en pump_en preset hold vdd 0 konringlock",
     ]
@@ -211,6 +216,32 @@ def feedback_after(folder, name, deck, after_ns, vdd):
     return [edge for edge in measure.crossings(columns[2], columns[3], vdd / 2, "rise") if edge > after_ns * 1e-9]
 
 
+def trimmed_vctrl(name, vctrl, deck_hz, kvco):
+    """vctrl moved by the whole deck's frequency error at the local gain, within the control window."""
+    trimmed = vctrl + (TARGET_HZ - deck_hz) / kvco
+    if not 0.25 <= trimmed <= 0.45:
+        raise BenchError(f"run {name}: 5 GHz needs vctrl = {trimmed:.3f} V in the whole deck, outside the window")
+    return trimmed
+
+
+def aligned_edge(folder, name, context, band, code, vctrl, vtail):
+    """The divider's first rising edge after START_NS in an open-loop run of the whole deck."""
+    header, netlist, kit, vdd, bias = context
+    feedback = feedback_after(folder, name, lambda waveform: loop_deck(
+        header, netlist, kit, vdd, bias, band, code, vctrl, vtail, START_NS + 5, waveform), START_NS, vdd)
+    if not feedback:
+        raise BenchError(f"run {name}: the divider gave no feedback edge after {START_NS} ns")
+    return feedback[0]
+
+
+def write_transient(path, errors, step_time):
+    """Edge errors against the time from the step, as a table for the lock transient plot."""
+    with open(path, "w") as table:
+        table.write("time_ns,error_ps\n")
+        for edge, error in errors:
+            table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
+
+
 def settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, waveform, pump_on_ns=None,
                 reference=None, step_ps=STEP_PS):
     """Settling run of the two-run form: oscillator and divider stood in, transistor pfd, pump and filter."""
@@ -231,18 +262,12 @@ def settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, wa
         digital("preset", 0, vdd),
         oscillator.hold_source(vdd, hold_ns=HOLD_NS),
     ]
-    if pump_on_ns is None:
-        lines.append(digital("pump_en", 0, vdd))
-    else:
-        lines.append(f"vpump_en pump_en 0 pwl(0 0 {pump_on_ns:.4f}n 0 {pump_on_ns + 0.02:.4f}n {vdd})")
-    lines.append(reference if reference else "vreference source 0 0")
+    lines += pump_and_reference(pump_on_ns, reference, vdd)
 
     # The stand-in follows the preset's quadratic through the band runs at this corner. It adds no divider
     # delay, because a fixed delay in the feedback path moves no settled edge error and a few hundred ps
     # would add under a degree of phase at the crossover.
     lines += [
-        f"Rsource source ref {SOURCE_OHMS}",
-        f"Cwire_ref ref 0 {WIRE_FF}f",
         "Xbias bias_en vbn vbp vdd 0 bias",
         f"Xoscillator vctrl fb vdd 0 oscillator_divided_behavioural f0={frequency:.7g} kv={gain:.7g} "
         f"v0={control:.5f} kq={curvature:.7g} ratio={RATIO}",
@@ -311,10 +336,7 @@ def settling_run(folder, context, code, vctrl, curve):
         lock_error = measure.lock_error(reference_edges, feedback_edges, 16)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
-    with open(os.path.join(folder, "settle_transient.csv"), "w") as table:
-        table.write("time_ns,error_ps\n")
-        for edge, error in errors:
-            table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
+    write_transient(os.path.join(folder, "settle_transient.csv"), errors, step_time)
     peak = max(abs(error) for edge, error in errors if edge > step_time)
     return lock_error, peak, stop_ns, step_ps
 
@@ -338,16 +360,10 @@ def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
             columns[0][-1] - START_NS * 1e-9)
     except ValueError as error:
         raise BenchError(f"run ten_trim: {error}")
-    trimmed = vctrl + (TARGET_HZ - deck_hz) / kvco
-    if not 0.25 <= trimmed <= 0.45:
-        raise BenchError(f"run ten_trim: 5 GHz needs vctrl = {trimmed:.3f} V in the whole deck, outside the window")
+    trimmed = trimmed_vctrl("ten_trim", vctrl, deck_hz, kvco)
 
     # open-loop run at the trimmed vctrl places the reference on the divider's own edges
-    feedback = feedback_after(folder, "ten_align", lambda waveform: loop_deck(
-        header, netlist, kit, vdd, bias, band, code, trimmed, vtail, START_NS + 5, waveform), START_NS, vdd)
-    if not feedback:
-        raise BenchError(f"run ten_align: the divider gave no feedback edge after {START_NS} ns")
-    first_edge = feedback[0]
+    first_edge = aligned_edge(folder, "ten_align", (header, netlist, kit, vdd, bias), band, code, trimmed, vtail)
 
     # the step comes after CYCLES_BEFORE_STEP cycles, so seven of the ten follow it
     stop_ns = (first_edge + (TEN_CYCLES + 0.25) * period) * 1e9
@@ -477,16 +493,10 @@ def main():
         deck_hz = measure.divided_frequency(settled, RATIO, TRIM_PERIODS)
     except ValueError as error:
         raise BenchError(f"run trim: {error}")
-    vctrl += (TARGET_HZ - deck_hz) / kvco
-    if not 0.25 <= vctrl <= 0.45:
-        raise BenchError(f"run trim: 5 GHz needs vctrl = {vctrl:.3f} V in the whole deck, outside the window")
+    vctrl = trimmed_vctrl("trim", vctrl, deck_hz, kvco)
 
     # open-loop run places the reference on the divider's own edges
-    feedback = feedback_after(folder, "align", lambda waveform: loop_deck(
-        header, netlist, kit, vdd, bias, band, code, vctrl, vtail, START_NS + 5, waveform), START_NS, vdd)
-    if not feedback:
-        raise BenchError(f"run align: the divider gave no feedback edge after {START_NS} ns")
-    first_edge = feedback[0]
+    first_edge = aligned_edge(folder, "align", (header, netlist, kit, vdd, bias), band, code, vctrl, vtail)
 
     settle_ns = float(os.environ.get("LOOP_SETTLE_NS", SETTLE_NS))
     if settle_ns != SETTLE_NS:
@@ -523,10 +533,7 @@ def main():
         preset_departure = measure.departure_from(columns[0], columns[5], vctrl, columns[0][0], step_time)
     except ValueError as error:
         raise BenchError(f"run loop: {error}")
-    with open(os.path.join(folder, "lock_transient.csv"), "w") as table:
-        table.write("time_ns,error_ps\n")
-        for edge, error in errors:
-            table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
+    write_transient(os.path.join(folder, "lock_transient.csv"), errors, step_time)
 
     report("lock_err_ps", lock_error * 1e12)
     report("power_mw", -supply * vdd * 1e3)

@@ -144,22 +144,8 @@ def edge_errors(reference_edges, feedback_edges):
     return errors
 
 
-def lock_error(reference_edges, feedback_edges, last=16):
-    if last < 1:
-        raise ValueError(f"last must be at least 1 ({last})")
-    if len(reference_edges) < 2:
-        raise ValueError("at least 2 reference edges are needed to find the reference period")
-    errors = edge_errors(reference_edges, feedback_edges)
-    period = (reference_edges[-1] - reference_edges[0]) / (len(reference_edges) - 1)
-    matched = [abs(error) for _, error in errors if abs(error) <= period / 2]
-    if len(matched) < last:
-        raise ValueError(f"{len(matched)} reference edges have a feedback edge within half a period, "
-                         f"{last} are needed")
-    return max(matched[-last:])
-
-
-def settled_error(reference_edges, feedback_edges, last=16):
-    """Signed mean edge error over the last reference edges that have a feedback edge within half a period."""
+def _last_matched_errors(reference_edges, feedback_edges, last):
+    """Signed errors of the last reference edges that have a feedback edge within half a period."""
     if last < 1:
         raise ValueError(f"last must be at least 1 ({last})")
     if len(reference_edges) < 2:
@@ -170,7 +156,16 @@ def settled_error(reference_edges, feedback_edges, last=16):
     if len(matched) < last:
         raise ValueError(f"{len(matched)} reference edges have a feedback edge within half a period, "
                          f"{last} are needed")
-    return sum(matched[-last:]) / last
+    return matched[-last:]
+
+
+def lock_error(reference_edges, feedback_edges, last=16):
+    return max(abs(error) for error in _last_matched_errors(reference_edges, feedback_edges, last))
+
+
+def settled_error(reference_edges, feedback_edges, last=16):
+    """Signed mean edge error over the last reference edges that have a feedback edge within half a period."""
+    return sum(_last_matched_errors(reference_edges, feedback_edges, last)) / last
 
 
 def pre_step_error(errors, step_time, settled):

@@ -441,3 +441,24 @@ def test_band_runs_outside_tt_stop_past_the_start_disturbance():
     assert loop_phase.band_stop_ns("tt") == loop_phase.BAND_STOP_NS == 14
     assert loop_phase.band_stop_ns("ss") == loop_phase.band_stop_ns("ff") == 40
     assert loop_phase.band_stop_ns("ss") - loop_phase.BAND_WINDOW_NS >= 32
+
+
+def test_trim_moves_vctrl_by_the_frequency_error_at_the_local_gain():
+    assert loop_phase.trimmed_vctrl("trim", 0.35, loop_phase.TARGET_HZ - 50e6, 5e9) == pytest.approx(0.36)
+    assert loop_phase.trimmed_vctrl("trim", 0.35, loop_phase.TARGET_HZ + 50e6, 5e9) == pytest.approx(0.34)
+    with pytest.raises(loop_phase.BenchError, match="run ten_trim"):
+        loop_phase.trimmed_vctrl("ten_trim", 0.44, loop_phase.TARGET_HZ - 100e6, 5e9)
+
+
+def test_pump_and_reference_lines():
+    still = loop_phase.pump_and_reference(None, None, 0.7)
+    assert still[:2] == ["vpump_en pump_en 0 0", "vreference source 0 0"]
+    assert still[2:] == [f"Rsource source ref {loop_phase.SOURCE_OHMS}", f"Cwire_ref ref 0 {loop_phase.WIRE_FF}f"]
+    rising = loop_phase.pump_and_reference(30.0, "vreference source 0 pwl(0 0)", 0.7)
+    assert rising[:2] == ["vpump_en pump_en 0 pwl(0 0 30.0000n 0 30.0200n 0.7)", "vreference source 0 pwl(0 0)"]
+
+
+def test_transient_table_counts_time_from_the_step(tmp_path):
+    path = tmp_path / "transient.csv"
+    loop_phase.write_transient(str(path), [(10e-9, 5e-12), (13.2e-9, -100e-12)], 13e-9)
+    assert path.read_text() == "time_ns,error_ps\n-3.000,5.00\n0.200,-100.00\n"
