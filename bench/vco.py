@@ -67,16 +67,20 @@ PULL_NS = 16.0
 HANDOVER_TOLERANCE_V = 0.25e-3
 
 # correction and standby cases after the chatter window (ns)
-# The landing can leave vtail anywhere inside the band. The band is about 3.3 mV of vtail wide at tt,
-# but at ss the ring's amplitude rises only about 0.28 mV a mV of vtail near its settled level, so the
-# band's 5.7 mV of amplitude is about 20 mV of vtail there, and a drift of 8 mV met no correction. The
-# fast drift, about six times the trickle, runs until the pump first pumps down, for at most 30 mV, and
-# overshoots the edge by about 1 mV in a loop delay. The corrections are read under the slow drift
-# alone, a tenth of the trickle, which lengthens a correction by about a tenth, after the first one has
-# ended.
-FAST_DRIFT_NS = 100.0
+# The landing can leave vtail anywhere inside the band, which is about 3.3 mV of vtail wide at tt. At ss
+# the ring nears its largest amplitude near its settled level (about 0.17 mV of amplitude a mV of vtail),
+# so the band's top edge lay more than 30 mV above the landing and a drift up met no correction (signoff
+# sim, run /work/runs/s25/vco/ss_up, schematic). The drift therefore runs down, towards the edge that
+# every corner reaches, at twice the trickle, until the pump first trickles up, for at most 8 mV, and
+# overshoots the edge by about 0.25 mV in a loop delay, which the trickle returns within the guard. A
+# fast drift at six times the trickle overshot by about 1 mV at tt and its return, still running after
+# the guard, read as a 0.31 mV correction (clean-clone CI run of commit 1fd075b). The corrections are read
+# under the slow drift alone, a tenth of the trickle, which lengthens a correction by about a tenth, after
+# the first one has ended.
+DRIFT_SIGN = -1
+FAST_DRIFT_NS = 80.0
 SLOW_DRIFT_NS = 60.0
-FAST_DRIFT_V_PER_NS = 0.3e-3
+FAST_DRIFT_V_PER_NS = 0.1e-3
 SLOW_DRIFT_V_PER_NS = 0.005e-3
 CORRECTION_GUARD_NS = 10.0
 CORRECTION_SPAN_NS = 10.0
@@ -556,7 +560,8 @@ def main():
         guess = min(range(BANDS), key=lambda band: abs(expected[VMID][band] - 5e9))
         pump = collect({"pump": pump_job})["pump"]
         hold = amp_pump.CHOLD * context.cscale
-        cases = Cases(True, FAST_DRIFT_V_PER_NS * 1e9 * hold, SLOW_DRIFT_V_PER_NS * 1e9 * hold,
+        cases = Cases(True, DRIFT_SIGN * FAST_DRIFT_V_PER_NS * 1e9 * hold,
+                      DRIFT_SIGN * SLOW_DRIFT_V_PER_NS * 1e9 * hold,
                       -pump["vtail_droop_mv"] * 1e-3 * hold / (SLEEP_NS * 1e-9))
         from_zero_job = pool.submit(start_run, context, guess, 0.0, "zero", expected[VMID][guess], chatter=True,
                                     uic=True, cases=cases)

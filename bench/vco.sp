@@ -65,7 +65,7 @@ Cwire5 ph5 0 5f
 .nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
 .ic v(vtail)={vtail_start}
 
-.save v(o0) v(o3) v(vtail) v(xvco.xpump.started) v(xvco.xpump.trickledown) i(vsupply)
+.save v(o0) v(o3) v(vtail) v(xvco.xpump.started) v(xvco.xpump.trickledown) v(xvco.xpump.trickleup) i(vsupply)
 * run.sp holds the .tran line, with uic for a start as after power-up
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
@@ -145,7 +145,7 @@ if settle_every > 0
       resume
     end
     * The correction and standby cases follow the chatter window of a settled start. A bench current
-    * drifts vtail up across the band, faster than the trickle, until the pump first pumps down or
+    * drifts vtail across the band, faster than the trickle, until the pump first trickles against it or
     * fast_span has passed, and then slowly, so the corrections read in the slow part are close to
     * the pump's own. The ring then sleeps with hold asserted and a current that moves vtail by the
     * held droop.
@@ -158,6 +158,7 @@ if settle_every > 0
       delete all
       stop when time > $&later
       stop when v(xvco.xpump.trickledown) > $&half
+      stop when v(xvco.xpump.trickleup) > $&half
       resume
       let last = length(time) - 1
       let drift_switch = time[last]

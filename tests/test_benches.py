@@ -415,8 +415,8 @@ def test_a_fast_drift_that_never_met_the_pump_is_named():
     switch = 260.0 + vco.FAST_DRIFT_NS
     found = vco.read_correction("start", times, values, {"cases_begin": 260e-9, "drift_switch": switch * 1e-9}, cases)
     assert "without a correction" in found
-    # the span is named in mV of vtail: 100 ns at 0.3 mV/ns
-    assert "crossed 30 mV" in found
+    # the span is named in mV of vtail: 80 ns at 0.1 mV/ns
+    assert "crossed 8 mV" in found
 
 
 def test_cases_without_the_switch_time_did_not_run():
