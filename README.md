@@ -74,36 +74,27 @@ corner through `signoff sim` and then `signoff run` on the whole configuration.
 | phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
 | phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
-| supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 500ae35 |
-| lock_err_ps after a 100 ps reference step, N = 16 | 6.54 (met, 3.46 ps of margin) | 14.7 (two-run form, not met) | 21.9 (two-run form at 1.25 ps, not met) | 10 (lock_typical at tt, lock_corners) | loop_phase, clean-clone CI run of 500ae35 at tt; signoff sim runs /work/runs/s25/tworun/ss2 (commit 6c8b4ba) and /work/runs/s25/tworun/ff (commit 9b60db3), run settle and settle_fine |
-| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.376, 7.52, 2 (7.9) | | | | loop_phase, clean-clone CI run of 500ae35 |
+| supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 1fd075b |
+| lock_err_ps after a 100 ps reference step, N = 16 | 6.40 (met, 3.60 ps of margin) | 1.45 (two-run form, met) | 21.7 (two-run form, not met) | 10 (lock_typical at tt, lock_corners) | loop_phase, clean-clone CI run of 1fd075b; at ss and ff run settle |
+| start in lock at tt: vctrl's largest departure from its preset (mV), largest edge error before the step less the settled error (ps), settled error (ps) | -177.8, 37.4, -6.20 | | | 2 mV, 5 ps (the plan's DR37 budget) | loop_phase, clean-clone CI run of 1fd075b |
+| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.376, 7.52, 2 (7.9) | | | | loop_phase, clean-clone CI run of 1fd075b |
 
-The lock figures come from loop_phase in the clean-clone CI run of commit 500ae35 (schematic). The
-preset put the loop in band 14. The whole deck ran 3.3 MHz slow at the preset's vctrl, and the trim
-raised vctrl by that over the local gain, to 0.376 V. Just after the step the error was 56 ps, and it
-then fell along the filter zero's slow tail to 6.35 ps from 381 ns to the end, so the largest error
-over the last 16 reference cycles is 6.54 ps against the 10 ps of lock_typical.
+The lock figures come from loop_phase in the clean-clone CI run of commit 1fd075b (schematic). At tt
+the preset put the loop in band 14, the whole deck ran 1.46 MHz fast at the preset's vctrl, and the
+trim moved vctrl to 0.376 V. The largest error over the last 16 reference cycles after the step is
+6.40 ps against the 10 ps of lock_typical. The deck still starts out of lock: vctrl falls 178 mV from
+its preset in the first nanosecond, and the edges before the step differ from the settled error by
+up to 37.4 ps (failure note: Loop deck started out of lock).
 
 At ss and ff the figures come from the two-run form (schematic, transistor bias, pfd, pump and
-filter around the oscillator and divider stood in at that corner). At ss the settling run's error
-crossed zero after the step, peaked at +30.1 ps about 140 ns after it and was still falling at the
-end, so lock_err_ps reads 14.7 ps. At ff the first settling run stopped at a pfd reset at 2.5 ps,
-and the run retaken at 1.25 ps swung from +13.8 ps to -21.9 ps, still falling at the end (failure
-note: Loop at ss and ff not settled 400 ns after the step).
-
-The ten-cycle transistor run counted 16 ring cycles in each of its ten feedback periods at ss and
-ff. At ss (signoff sim run /work/runs/s25/tworun/ss2) its edges before the step drifted from -15.7 to
-+93.0 ps, because the one trim over 394 MHz left the deck about 2% slow, so the bench refused it
-as started out of lock and judged no correction (failure note: Ten-cycle run at ss started out of
-lock). At ff the same form, run as a study from the presets of run ff (run
-/work/runs/s25/tworun/ten_ff, commit 6c8b4ba), started within 15.8 ps, and after the step vctrl
-fell 4.86 mV against its trend (correction_sign +1) while the feedback error went from -99.2 to
--79.6 ps in seven cycles. The signoff sim run at ff itself still placed the reference by the
-earlier scaled edge (commit 9b60db3) and started 178 ps out of lock. The bench took 2247 CPU s at
-ss (705 in the settling run, 1019 in the ten-cycle half) and 3071 CPU s at ff (1543 in the settling
-runs, both steps), over the 2588 s that the 50 ns slice took at ff in the clean-clone CI run of
-commit 500ae35 and over the plan's 10 CPU minutes a corner at both corners. Neither settling figure
-has been checked at half the step.
+filter around the oscillator and divider stood in at that corner). Its band runs stop at 40 ns
+there, because a shorter held run reads inside the uic start's disturbance of the ring (at ss, 4.75
+against 5.21 GHz settled). The settling run reads 1.45 ps at ss, and at ff its error swings negative
+after its peak and reads 21.7 ps, still falling at the end (failure note: Loop at ss and ff not
+settled 400 ns after the step). The ten-cycle transistor run started within 18.2 and 15.9 ps of its
+settled error at ss and ff, counted 16 ring cycles in each of its ten feedback periods and corrected
+with the right sign (correction_sign +1). The bench took 2741 CPU s at ss and 3088 at ff, over the
+plan's 10 CPU minutes a corner. Neither settling figure has been checked at half the step.
 
 `doc/tuning.png` shows the tuning curves of every band at five vctrl points at tt, ss and ff, and
 `doc/phases_tt.png` each seed's six spacings at the buffer outputs at tt, drawn by `doc/plot.py`
@@ -308,20 +299,20 @@ The loop therefore takes these forms:
 The two-run form replaces the 50 ns slice of the whole deck that was timed at ss and ff before. Its
 runs, their figures and CPU seconds are given under Results.
 
-CPU seconds from the clean-clone CI run of commit 500ae35 (8 cores; a vco run at ss in signoff sim ran beside it
-from its 39th to its 68th minute):
+CPU seconds from the clean-clone CI run of commit 1fd075b (8 cores, empty HOME; exit 0, SIGNOFF OPEN, 87
+minutes; two vco runs in signoff sim with two workers each ran beside it from its 50th minute):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop_phase (whole at tt, 50 ns slice at ff) | 4751 | stopped at its trim | 2588 |
-| vco | 2164 | 2180 | 6264 |
-| phases | 1796 | stopped at its nominal settling run | 1740 |
-| amp_threshold, pump, divider, buffer | 140, 31, 84, 8 | 21, 31, 82, 8 | 21, 32, 84, 8 |
+| loop_phase (whole loop at tt, two-run form at ss and ff) | 4905 | 2741 | 3088 |
+| vco | 2982 | 3537 | 3671 |
+| phases | 1467 | 1780 | 1601 |
+| amp_threshold, pump, divider, buffer | 178, 36, 97, 65 | 179, 37, 95, 64 | 180, 36, 95, 74 |
 
-The benches that printed their CPU time add up to about 22000 CPU seconds (367 CPU minutes; the ss
-phases and loop benches stopped before they printed their own, and the pfd bench prints none), and
-the whole run took 84 minutes, over the plan's 45 minutes and 200 CPU minutes. It stands in
-`signoff/pending` as ci-time, and the vco bench's own share as vco-cpu.
+The benches that printed their CPU time add up to about 26900 CPU seconds (448 CPU minutes; the pfd
+bench prints none, and the comparator polarity fault's phases reruns, 322 s of wall time, are not
+counted), and the whole run took 87 minutes, over the plan's 45 minutes and 200 CPU minutes and over
+75 minutes. It stands in `signoff/pending` as ci-time, and the vco bench's own share as vco-cpu.
 
 ## Setting up and running
 
