@@ -362,10 +362,10 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        loop delay of it moves vtail about 0.12 mV.
      - The vco bench's correction case at every corner (correction_mv, correction_mhz): 0.137 mV and
        1.16 MHz at tt and 0.142 mV and 1.00 MHz at ff in signoff sim runs /work/runs/s23/vco4_tt and
-       vco4_ff, with the drift up; at ss the drift up found no correction, and with the drift down,
-       now the bench's form, 0.227 mV and 1.39 MHz (signoff sim run /work/runs/s25/vco/ss); the
-       downward form at tt and ff is read in CI (pending as review-DR32; failure note: Correction
-       case short of the band's edge).
+       vco4_ff, with the drift up; at ss the drift up found no correction. With the drift down at
+       twice the trickle, now the bench's form, 0.138 mV and 1.17 MHz at tt and 0.095 mV and 0.58 MHz
+       at ss (signoff sim runs /work/runs/s25/vcodown/tt and ss); ff is not yet read in that form
+       (pending as review-DR32; failure note: Correction case short of the band's edge).
    * - DR33
      - A part whose offsets turn the window over ran both hold sources against each other.
      - Breaks the chatter budget on some parts
@@ -381,7 +381,11 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        drives, and after a wake the pump idles for its blanking.
      - The vco bench's standby case at every corner (wake_vtail_mv, wake_error_mhz; 0.38 mV and
        -12.5 MHz at tt, 0.26 mV and -18.0 MHz at ss, 0.14 mV and -7.1 MHz at ff in signoff sim runs
-       /work/runs/s23/vco4_tt, vco4_ss and vco4_ff) and the pump module's wake figures.
+       /work/runs/s23/vco4_tt, vco4_ss and vco4_ff, with the ring asleep near its band's top edge)
+       and the pump module's wake figures. Asleep at the bottom edge, as the bench now leaves it,
+       the droop takes the ring below its band and wake_vtail_mv reads 1.13 mV at tt, over the 1 mV
+       budget (signoff sim run /work/runs/s25/vcodown/tt; pending as review-DR34; failure note: Wake
+       from the band's bottom edge).
    * - DR35
      - The start slew times the loop delay (about 6 mV) is wider than the band, so the start always
        overshot and the hold slew took 40 to 70 ns to return at ss.

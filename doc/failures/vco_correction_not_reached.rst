@@ -31,6 +31,13 @@ reachable below the supply at all. The message also printed the crossed span a t
 large (8000 mV for 8 mV); it now names it in mV.
 
 Fix: the drift runs down, towards the band's bottom edge, which every corner reaches, and the deck
-ends the fast drift when the pump first trickles against it either way. At ss (signoff sim, run
-/work/runs/s25/vco/ss, schematic) the fast drift met the pump 3 ns after the cases began, and the
-slow drift read correction_mv 0.227 and correction_mhz 1.39, within the 1.5 MHz budget.
+ends the fast drift when the pump first trickles against it either way. At ss with a fast drift of
+0.3 mV/ns (signoff sim, run /work/runs/s25/vco/ss, schematic) the fast drift met the pump 3 ns after
+the cases began, and the slow drift read correction_mv 0.227 and correction_mhz 1.39. That fast
+drift overshot the edge by about 1 mV in a loop delay, and at tt, where the up-drift form of 0.3
+mV/ns ran in the clean-clone CI run of commit 1fd075b, the return of the overshoot ran past the
+10 ns guard and read as a 0.31 mV, 2.60 MHz correction. The fast drift is therefore back at twice
+the trickle for at most 8 mV, and downwards it read 0.138 mV and 1.17 MHz at tt and 0.095 mV and
+0.58 MHz at ss (signoff sim runs /work/runs/s25/vcodown/tt and ss of commit d048476, schematic).
+Asleep at the bottom edge after this case, the ring's wake figure at tt passes its budget (failure
+note: Wake from the band's bottom edge).
