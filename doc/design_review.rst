@@ -364,8 +364,9 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        1.16 MHz at tt and 0.142 mV and 1.00 MHz at ff in signoff sim runs /work/runs/s23/vco4_tt and
        vco4_ff, with the drift up; at ss the drift up found no correction. With the drift down at
        twice the trickle, now the bench's form, 0.138 mV and 1.17 MHz at tt and 0.095 mV and 0.58 MHz
-       at ss (signoff sim runs /work/runs/s25/vcodown/tt and ss); ff is not yet read in that form
-       (pending as review-DR32; failure note: Correction case short of the band's edge).
+       at ss and 0.142 mV and 1.00 MHz at ff (signoff sim runs /work/runs/s25/vcodown/tt, ss and
+       ff), not yet read in CI (pending as review-DR32; failure note: Correction case short of the
+       band's edge).
    * - DR33
      - A part whose offsets turn the window over ran both hold sources against each other.
      - Breaks the chatter budget on some parts
@@ -383,8 +384,8 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        -12.5 MHz at tt, 0.26 mV and -18.0 MHz at ss, 0.14 mV and -7.1 MHz at ff in signoff sim runs
        /work/runs/s23/vco4_tt, vco4_ss and vco4_ff, with the ring asleep near its band's top edge)
        and the pump module's wake figures. Asleep at the bottom edge, as the bench now leaves it,
-       the droop takes the ring below its band and wake_vtail_mv reads 1.13 mV at tt, over the 1 mV
-       budget (signoff sim run /work/runs/s25/vcodown/tt; pending as review-DR34; failure note: Wake
+       the droop takes the ring below its band and wake_vtail_mv reads 1.13 and 1.21 mV at tt and ff,
+       over the 1 mV budget (signoff sim runs /work/runs/s25/vcodown/tt and ff; pending as review-DR34; failure note: Wake
        from the band's bottom edge).
    * - DR35
      - The start slew times the loop delay (about 6 mV) is wider than the band, so the start always
