@@ -708,8 +708,7 @@ def step_correction(times, values, reference_edges, step_index, demanded, least)
     before_times, before = middles[:step_index], readings[:step_index]
     mean_time = sum(before_times) / step_index
     mean_level = sum(before) / step_index
-    spread = sum((moment - mean_time) ** 2 for moment in before_times)
-    trend = sum((moment - mean_time) * (level - mean_level) for moment, level in zip(before_times, before)) / spread
+    trend = slope(before_times, before, before_times[0], before_times[-1])
     move = readings[-1] - (mean_level + trend * (middles[-1] - mean_time))
     if abs(move) < least:
         return move, 0
