@@ -1,49 +1,89 @@
 #!/usr/bin/env python3
-"""Divider bench: every ratio at 5 GHz, the highest input frequency for N = 8 and 16, power and clk input capacitance."""
+"""Divider bench: every ratio at its own frequency and at both ends of the corner's input range, the highest
+input frequency for N = 8 and 16, power and clk input capacitance."""
+import math
 import os
 import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import ngspice_run as ng
+import measure  # noqa: E402
+import ngspice_run as ng  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATIO_ORDER = [16] + list(range(8, 16))
+RANGE_ORDER = list(range(8, 17))
+REFERENCE_GHZ = 0.3125
 FREQUENCIES_GHZ = [5.0, 6.0, 6.6, 7.3, 8.0, 9.0, 10.0]
+EDGE = 20e-12
+POINTS_PER_CYCLE = 50
+# longer steps ended in a NaN Newton iterate in the div_cells at 1.2 GHz, with trap and gear alike
+LARGEST_STEP = 5e-12
 EN_RISE_PERIODS = 5.25
+START_PERIODS = 8
 WINDOW_OUTPUTS = 4
-FIRST_WINDOW_OUTPUTS = 3
+CHECKED_PERIODS = 2
+TOLERANCE_PERIODS = 0.25
+
+# input range of the band search, below band 0 at every corner and up to 1.1 times band 15 at that corner
+LOW_GHZ = 1.2
+TOP_GHZ = {"tt": 7.29, "ss": 8.57, "ff": 7.34}
 
 
-def schedule(ratios):
-    """Each ratio holds for a window of whole output periods, so at least two full periods follow its transient."""
+class Window:
+    def __init__(self, ratio, period, start, cycles):
+        self.ratio = ratio
+        self.period = period
+        self.start = start
+        self.cycles = cycles
+        self.stop = start + cycles * period
+
+    @property
+    def frequency_ghz(self):
+        return 1e-9 / self.period
+
+
+def schedule(ratios, periods):
+    """Each ratio holds its own input period for whole input cycles, so that at least two full output
+    periods follow its transient; the first window also holds the enable's rise."""
     windows = []
     start = 0.0
-    for index, ratio in enumerate(ratios):
-        length = ratio * (FIRST_WINDOW_OUTPUTS if index == 0 else WINDOW_OUTPUTS)
-        if index == 0:
-            length += EN_RISE_PERIODS + 2
-        windows.append((ratio, start, start + length))
-        start += length
+    for index, (ratio, period) in enumerate(zip(ratios, periods)):
+        cycles = ratio * WINDOW_OUTPUTS + (START_PERIODS if index == 0 else 0)
+        windows.append(Window(ratio, period, start, cycles))
+        start = windows[-1].stop
     return windows
 
 
-def bit_source(bit, windows, period, vdd):
+def clock_points(windows, vdd):
+    """Each input cycle is low for its first half and high for its second, as the windows' periods say."""
+    points = [(0.0, 0.0)]
+    for window in windows:
+        for cycle in range(window.cycles):
+            rise = window.start + (cycle + 0.5) * window.period
+            fall = window.start + (cycle + 1) * window.period
+            points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return points
+
+
+def bit_points(bit, windows, vdd):
     points = []
-    for ratio, start, _ in windows:
-        level = vdd if (ratio >> bit) & 1 else 0.0
+    for window in windows:
+        level = vdd if (window.ratio >> bit) & 1 else 0.0
         if points:
-            points.append(f"{start * period:.4e} {points[-1].split()[1]}")
-            points.append(f"{start * period + 20e-12:.4e} {level}")
+            points += [(window.start, points[-1][1]), (window.start + EDGE, level)]
         else:
-            points.append(f"0 {level}")
-    return f"vr{bit} r{bit} 0 pwl({' '.join(points)})"
+            points.append((0.0, level))
+    return points
 
 
-def deck(name, frequency_ghz, windows, header, netlist, cells, vdd):
-    period = 1e-9 / frequency_ghz
-    en_time = EN_RISE_PERIODS * period
-    stop = windows[-1][2] * period
+def pwl(name, node, points):
+    return f"{name} {node} 0 pwl({' '.join(f'{moment:.6e} {level:g}' for moment, level in points)})"
+
+
+def deck(name, windows, header, netlist, cells, vdd):
+    en_time = EN_RISE_PERIODS * windows[0].period
+    step = min(min(window.period for window in windows) / POINTS_PER_CYCLE, LARGEST_STEP)
     lines = [
         f"* {name}",
         f".include {header}",
@@ -53,55 +93,65 @@ def deck(name, frequency_ghz, windows, header, netlist, cells, vdd):
         ".option method=trap",
         f"vsupply vdd 0 {vdd}",
         f"vdivider vdd_divider 0 {vdd}",
-        f"vsource source 0 pulse(0 {vdd} {period / 2:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
+        pwl("vsource", "source", clock_points(windows, vdd)),
         "rsource source drive 100",
         "vclk drive clk 0",
-        f"ven en 0 pwl(0 0 {en_time:.4e} 0 {en_time + 20e-12:.4e} {vdd})",
+        f"ven en 0 pwl(0 0 {en_time:.4e} 0 {en_time + EDGE:.4e} {vdd})",
     ]
-    lines += [bit_source(bit, windows, period, vdd) for bit in range(5)]
+    lines += [pwl(f"vr{bit}", f"r{bit}", bit_points(bit, windows, vdd)) for bit in range(5)]
     lines += [
         "xdivider clk r0 r1 r2 r3 r4 en fb vdd_divider 0 divider",
         "xload 0 vdd fb fbload INVx1_ASAP7_75t_R",
         # every node starts at zero and the supplies step on at once, because the operating point of the
         # dynamic nodes does not converge
-        f".tran 1p {stop:.4e} 0 {period / 50:.4e} uic",
+        f".tran 1p {windows[-1].stop:.6e} 0 {step:.4e} uic",
         ".control",
         "run",
         f"wrdata {name}.txt v(fb) i(vdivider) i(vclk) v(clk)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", period
+    return "\n".join(lines) + "\n"
 
 
-def rising_edges(time_points, values, level):
-    edges = []
-    for index in range(1, len(values)):
-        low, high = values[index - 1], values[index]
-        if low < level <= high:
-            fraction = (level - low) / (high - low)
-            edges.append(time_points[index - 1] + fraction * (time_points[index] - time_points[index - 1]))
-    return edges
+def wrong_periods(fb_edges, windows):
+    """(ratio, frequency in GHz, period index, input periods read) for every output period that is not the
+    ratio's, after each window's first, which holds the change of ratio; a period that is missing from
+    the least checked is read as None."""
+    if any(not math.isfinite(edge) for edge in fb_edges):
+        raise ValueError("fb edges hold a value that is not a finite number")
+    if any(later <= earlier for earlier, later in zip(fb_edges, fb_edges[1:])):
+        raise ValueError("fb edges do not strictly increase")
+    wrong = []
+    for window in windows:
+        inside = [edge for edge in fb_edges if window.start < edge < window.stop]
+        readings = [(later - earlier) / window.period for earlier, later in zip(inside, inside[1:])][1:]
+        for index, reading in enumerate(readings, 1):
+            if abs(reading - window.ratio) > TOLERANCE_PERIODS:
+                wrong.append((window.ratio, window.frequency_ghz, index, reading))
+        for index in range(len(readings) + 1, CHECKED_PERIODS + 1):
+            wrong.append((window.ratio, window.frequency_ghz, index, None))
+    return wrong
 
 
-def window_errors(edges, windows, period):
-    """Ratios whose full output periods inside their window are not all N input periods, or are fewer than two."""
-    failed = []
-    for ratio, start, stop in windows:
-        inside = [edge for edge in edges if start * period < edge < stop * period]
-        intervals = [later - earlier for earlier, later in zip(inside, inside[1:])]
-        if len(intervals) < 2 or any(abs(interval - ratio * period) > 0.25 * period for interval in intervals[1:]):
-            failed.append(ratio)
-    return failed
+def describe(name, wrong):
+    ratio, frequency_ghz, index, reading = wrong
+    read = "no edge" if reading is None else f"{reading:.2f} input periods"
+    return f"run {name}: ratio {ratio} at {frequency_ghz:.4g} GHz, output period {index} read {read}"
 
 
-def simulate(folder, name, frequency_ghz, ratios, header, netlist, cells, vdd):
-    windows = schedule(ratios)
-    text, period = deck(name, frequency_ghz, windows, header, netlist, cells, vdd)
-    ng.run(folder, name, text)
+def simulate(folder, name, windows, header, netlist, cells, vdd, named=True):
+    ng.run(folder, name, deck(name, windows, header, netlist, cells, vdd))
     columns = ng.read_columns(os.path.join(folder, name + ".txt"), name)
-    edges = rising_edges(columns[0], columns[1], vdd / 2)
-    return window_errors(edges, windows, period), edges, columns, period, windows
+    try:
+        edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
+        wrong = wrong_periods(edges, windows)
+    except ValueError as error:
+        raise ng.BenchError(f"run {name}: {error}")
+    if named:
+        for item in wrong:
+            print(describe(name, item), file=sys.stderr)
+    return wrong, edges, columns
 
 
 def integrate(time_points, values, start, stop):
@@ -114,26 +164,42 @@ def integrate(time_points, values, start, stop):
     return total
 
 
+def top_ghz(corner):
+    if corner not in TOP_GHZ:
+        raise ng.BenchError(f"no input range for corner {corner!r}")
+    return TOP_GHZ[corner]
+
+
 def main():
     header, netlist, folder = ng.environment()
     vdd = ng.corner_value("vdd")
+    top = top_ghz(os.environ.get("SIGNOFF_CORNER", ""))
     cells = ng.kit_cells(folder, ["INVx1_ASAP7_75t_R"])
 
-    failed, edges, columns, period, windows = simulate(folder, "ratios", 5.0, RATIO_ORDER, header, netlist,
-                                                       cells, vdd)
-    ratio_errors = len(failed)
+    own = schedule(RATIO_ORDER, [1e-9 / (ratio * REFERENCE_GHZ) for ratio in RATIO_ORDER])
+    wrong, edges, columns = simulate(folder, "own", own, header, netlist, cells, vdd)
+    ratio_errors = len(wrong)
+    for name, frequency in (("low", LOW_GHZ), ("top", top)):
+        windows = schedule(RANGE_ORDER, [1e-9 / frequency] * len(RANGE_ORDER))
+        ratio_errors += len(simulate(folder, name, windows, header, netlist, cells, vdd)[0])
 
-    first_stop = windows[0][2] * period
-    power_edges = [edge for edge in edges if edge < first_stop]
+    # power and input capacitance at N = 16 and 5 GHz, the own run's first window
+    first = own[0]
+    power_edges = [edge for edge in edges if edge < first.stop]
     if len(power_edges) < 3:
-        raise ng.BenchError(f"run ratios: fb gave {len(power_edges)} rising edges at N = 16, too few for power")
+        raise ng.BenchError(f"run own: fb gave {len(power_edges)} rising edges at N = 16, too few for power")
     time_points = columns[0]
     start, stop = power_edges[1], power_edges[-1]
     power_uw = -vdd * integrate(time_points, columns[3], start, stop) / (stop - start) * 1e6
-    clk_edges = [edge for edge in rising_edges(time_points, columns[7], vdd / 2) if start <= edge <= stop]
-    charges = [integrate(time_points, columns[5], edge - period / 4, edge + period / 4) for edge in clk_edges]
+    try:
+        clk_edges = [edge for edge in measure.crossings(time_points, columns[7], vdd / 2, "rise")
+                     if start <= edge <= stop]
+    except ValueError as error:
+        raise ng.BenchError(f"run own: clk {error}")
+    charges = [integrate(time_points, columns[5], edge - first.period / 4, edge + first.period / 4)
+               for edge in clk_edges]
     if not charges:
-        raise ng.BenchError("run ratios: no clk edges for the input capacitance")
+        raise ng.BenchError("run own: no clk edges for the input capacitance")
     cin_ff = sum(charges) / len(charges) / vdd * 1e15
 
     # binary search of the list, assuming a divider that fails at one frequency fails at every higher one
@@ -144,8 +210,8 @@ def main():
         middle = (low + high) // 2
         frequency = FREQUENCIES_GHZ[middle]
         name = f"fmax_{frequency:g}".replace(".", "p")
-        failed, _, _, _, _ = simulate(folder, name, frequency, [16, 8], header, netlist, cells, vdd)
-        if failed:
+        windows = schedule([16, 8], [1e-9 / frequency] * 2)
+        if simulate(folder, name, windows, header, netlist, cells, vdd, named=False)[0]:
             high = middle
         else:
             low = middle
