@@ -13,12 +13,16 @@ import ngspice_run as ng  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RATIO_ORDER = [16] + list(range(8, 16))
 RANGE_ORDER = list(range(8, 17))
+RATIOS_PER_RUN = 3
 REFERENCE_GHZ = 0.3125
 FREQUENCIES_GHZ = [5.0, 6.0, 6.6, 7.3, 8.0, 9.0, 10.0]
 EDGE = 20e-12
 POINTS_PER_CYCLE = 50
-# longer steps ended in a NaN Newton iterate in the div_cells at 1.2 GHz, with trap and gear alike
-LARGEST_STEP = 5e-12
+# The default charge tolerance of 1e-14 C is a hundred times the charge on a divider node, so the
+# truncation error check let steps of 10 ps and more cross switching edges at 1.2 GHz, where the Newton
+# iterate turned NaN with trap and gear alike (and at 5 ps once at ff). A run that still stops so is
+# retaken once at half its step, and each run holds three ratios to keep a retake short.
+CHARGE_TOLERANCE = 1e-17
 EN_RISE_PERIODS = 5.25
 START_PERIODS = 8
 WINDOW_OUTPUTS = 4
@@ -81,16 +85,19 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl({' '.join(f'{moment:.6e} {level:g}' for moment, level in points)})"
 
 
-def deck(name, windows, header, netlist, cells, vdd):
+def largest_step(windows):
+    return min(window.period for window in windows) / POINTS_PER_CYCLE
+
+
+def deck(name, windows, header, netlist, cells, vdd, step):
     en_time = EN_RISE_PERIODS * windows[0].period
-    step = min(min(window.period for window in windows) / POINTS_PER_CYCLE, LARGEST_STEP)
     lines = [
         f"* {name}",
         f".include {header}",
         f".include {netlist}",
         f".include {cells}",
         f".include {os.path.join(ROOT, 'spice', 'divider.sp')}",
-        ".option method=trap",
+        f".option method=trap chgtol={CHARGE_TOLERANCE:g}",
         f"vsupply vdd 0 {vdd}",
         f"vdivider vdd_divider 0 {vdd}",
         pwl("vsource", "source", clock_points(windows, vdd)),
@@ -140,8 +147,29 @@ def describe(name, wrong):
     return f"run {name}: ratio {ratio} at {frequency_ghz:.4g} GHz, output period {index} read {read}"
 
 
+def run_with_retake(folder, name, windows, header, netlist, cells, vdd):
+    """Runs the deck at its largest step and, if it stops with timestep too small, once more at half that
+    step as NAME_fine; returns the name of the run that finished."""
+    step = largest_step(windows)
+    try:
+        ng.run(folder, name, deck(name, windows, header, netlist, cells, vdd, step))
+        return name
+    except ng.BenchError:
+        log = os.path.join(folder, name + ".log")
+        if not os.path.isfile(log):
+            raise
+        with open(log) as source:
+            if "timestep too small" not in source.read().lower():
+                raise
+    fine = name + "_fine"
+    print(f"run {name}: timestep too small at a {step * 1e12:.3g} ps largest step, retaken as {fine}",
+          file=sys.stderr)
+    ng.run(folder, fine, deck(fine, windows, header, netlist, cells, vdd, step / 2))
+    return fine
+
+
 def simulate(folder, name, windows, header, netlist, cells, vdd, named=True):
-    ng.run(folder, name, deck(name, windows, header, netlist, cells, vdd))
+    name = run_with_retake(folder, name, windows, header, netlist, cells, vdd)
     columns = ng.read_columns(os.path.join(folder, name + ".txt"), name)
     try:
         edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
@@ -164,6 +192,31 @@ def integrate(time_points, values, start, stop):
     return total
 
 
+def power_and_capacitance(name, window, edges, columns, vdd):
+    """Supply power in uW over the window's whole output periods after its first, and the charge drawn
+    at each clk rising edge over vdd in fF."""
+    inside = [edge for edge in edges if window.start < edge < window.stop]
+    if len(inside) < 3:
+        raise ng.BenchError(f"run {name}: fb gave {len(inside)} rising edges at N = {window.ratio}, too few for power")
+    time_points = columns[0]
+    start, stop = inside[1], inside[-1]
+    power_uw = -vdd * integrate(time_points, columns[3], start, stop) / (stop - start) * 1e6
+    try:
+        clk_edges = [edge for edge in measure.crossings(time_points, columns[7], vdd / 2, "rise")
+                     if start <= edge <= stop]
+    except ValueError as error:
+        raise ng.BenchError(f"run {name}: clk {error}")
+    if not clk_edges:
+        raise ng.BenchError(f"run {name}: no clk edges for the input capacitance")
+    charges = [integrate(time_points, columns[5], edge - window.period / 4, edge + window.period / 4)
+               for edge in clk_edges]
+    return power_uw, sum(charges) / len(charges) / vdd * 1e15
+
+
+def groups(ratios):
+    return [ratios[start:start + RATIOS_PER_RUN] for start in range(0, len(ratios), RATIOS_PER_RUN)]
+
+
 def top_ghz(corner):
     if corner not in TOP_GHZ:
         raise ng.BenchError(f"no input range for corner {corner!r}")
@@ -176,31 +229,21 @@ def main():
     top = top_ghz(os.environ.get("SIGNOFF_CORNER", ""))
     cells = ng.kit_cells(folder, ["INVx1_ASAP7_75t_R"])
 
-    own = schedule(RATIO_ORDER, [1e-9 / (ratio * REFERENCE_GHZ) for ratio in RATIO_ORDER])
-    wrong, edges, columns = simulate(folder, "own", own, header, netlist, cells, vdd)
-    ratio_errors = len(wrong)
-    for name, frequency in (("low", LOW_GHZ), ("top", top)):
-        windows = schedule(RANGE_ORDER, [1e-9 / frequency] * len(RANGE_ORDER))
-        ratio_errors += len(simulate(folder, name, windows, header, netlist, cells, vdd)[0])
+    # the own frequencies' first run starts at N = 16 and 5 GHz for power and input capacitance
+    ratio_errors = 0
+    for index, ratios in enumerate(groups(RATIO_ORDER), 1):
+        windows = schedule(ratios, [1e-9 / (ratio * REFERENCE_GHZ) for ratio in ratios])
+        wrong, edges, columns = simulate(folder, f"own_{index}", windows, header, netlist, cells, vdd)
+        ratio_errors += len(wrong)
+        if index == 1:
+            first, power_edges, power_columns = windows[0], edges, columns
 
-    # power and input capacitance at N = 16 and 5 GHz, the own run's first window
-    first = own[0]
-    power_edges = [edge for edge in edges if edge < first.stop]
-    if len(power_edges) < 3:
-        raise ng.BenchError(f"run own: fb gave {len(power_edges)} rising edges at N = 16, too few for power")
-    time_points = columns[0]
-    start, stop = power_edges[1], power_edges[-1]
-    power_uw = -vdd * integrate(time_points, columns[3], start, stop) / (stop - start) * 1e6
-    try:
-        clk_edges = [edge for edge in measure.crossings(time_points, columns[7], vdd / 2, "rise")
-                     if start <= edge <= stop]
-    except ValueError as error:
-        raise ng.BenchError(f"run own: clk {error}")
-    charges = [integrate(time_points, columns[5], edge - first.period / 4, edge + first.period / 4)
-               for edge in clk_edges]
-    if not charges:
-        raise ng.BenchError("run own: no clk edges for the input capacitance")
-    cin_ff = sum(charges) / len(charges) / vdd * 1e15
+    for name, frequency in (("low", LOW_GHZ), ("top", top)):
+        for index, ratios in enumerate(groups(RANGE_ORDER), 1):
+            windows = schedule(ratios, [1e-9 / frequency] * len(ratios))
+            ratio_errors += len(simulate(folder, f"{name}_{index}", windows, header, netlist, cells, vdd)[0])
+
+    power_uw, cin_ff = power_and_capacitance("own_1", first, power_edges, power_columns, vdd)
 
     # binary search of the list, assuming a divider that fails at one frequency fails at every higher one
     low, high = -1, len(FREQUENCIES_GHZ)

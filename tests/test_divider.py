@@ -135,15 +135,94 @@ def test_unknown_corner_fails():
         divider.top_ghz("")
 
 
-# deck
+# deck and runs
 
-def largest_step(windows):
-    text = divider.deck("run", windows, "header.sp", "cells.sp", "kit.sp", VDD)
+def test_step_is_a_fiftieth_of_the_shortest_period():
+    assert divider.largest_step(divider.schedule([16, 8], [1 / 1.2e9] * 2)) == pytest.approx(1 / 1.2e9 / 50)
+    assert divider.largest_step(own_windows()) == pytest.approx(4e-12)
+
+
+def test_deck_tightens_the_charge_tolerance():
+    text = divider.deck("run", own_windows(), "header.sp", "cells.sp", "kit.sp", VDD, 4e-12)
+    assert ".option method=trap chgtol=1e-17" in text.splitlines()
+
+
+def test_deck_runs_at_the_step_it_is_given():
+    text = divider.deck("run", own_windows(), "header.sp", "cells.sp", "kit.sp", VDD, 2e-12)
     line = next(line for line in text.splitlines() if line.startswith(".tran"))
-    return float(line.split()[4])
+    assert float(line.split()[4]) == pytest.approx(2e-12)
 
 
-def test_step_is_a_fiftieth_of_the_shortest_period_within_the_cap():
-    assert largest_step(divider.schedule([16, 8], [1 / 7.29e9] * 2)) == pytest.approx(1 / 7.29e9 / 50, rel=1e-3)
-    assert largest_step(divider.schedule([16, 8], [1 / 1.2e9] * 2)) == pytest.approx(5e-12)
-    assert largest_step(own_windows()) == pytest.approx(4e-12)
+def test_runs_hold_three_ratios_and_every_ratio_once():
+    runs = divider.groups(divider.RATIO_ORDER)
+    assert runs[0] == [16, 8, 9]
+    assert sorted(sum(runs, [])) == list(range(8, 17))
+    assert [len(run) for run in divider.groups(divider.RANGE_ORDER)] == [3, 3, 3]
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """ng.run stand-in that writes each log in turn and fails unless the log is empty."""
+    steps = []
+
+    def run(folder, name, text):
+        steps.append((name, float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[4])))
+        log = logs[len(steps) - 1]
+        (tmp_path / f"{name}.log").write_text(log)
+        if log:
+            raise divider.ng.BenchError(f"run {name}: ngspice exited with 1")
+        return {}
+
+    monkeypatch.setattr(divider.ng, "run", run)
+    return steps
+
+
+def test_a_run_stopped_by_the_step_is_retaken_once_at_half_the_step(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 6.7e-08", ""])
+    windows = divider.schedule([8, 9], [1 / 1.2e9] * 2)
+    name = divider.run_with_retake(str(tmp_path), "low_1", windows, "h", "n", "k", VDD)
+    assert name == "low_1_fine"
+    assert steps == [("low_1", pytest.approx(1 / 1.2e9 / 50)), ("low_1_fine", pytest.approx(1 / 1.2e9 / 100))]
+
+
+def test_a_second_stop_and_other_failures_are_not_retaken(monkeypatch, tmp_path):
+    windows = divider.schedule([8, 9], [1 / 1.2e9] * 2)
+    fake_runs(monkeypatch, tmp_path, ["Timestep too small", "Timestep too small", ""])
+    with pytest.raises(BenchError, match="low_1_fine"):
+        divider.run_with_retake(str(tmp_path), "low_1", windows, "h", "n", "k", VDD)
+    steps = fake_runs(monkeypatch, tmp_path, ["Error: singular matrix", ""])
+    with pytest.raises(BenchError, match="low_1"):
+        divider.run_with_retake(str(tmp_path), "low_1", windows, "h", "n", "k", VDD)
+    assert len(steps) == 1
+
+
+# power and input capacitance
+
+def supply_and_clock(window, supply_amps, clock_coulombs):
+    """Columns as wrdata writes them: a steady supply current and a clk that draws its charge in the
+    20 ps of each rising edge."""
+    times, clock, current = [], [], []
+    for cycle in range(window.cycles):
+        rise = window.start + (cycle + 0.5) * window.period
+        for moment, level, amps in ((rise - 1e-15, 0.0, 0.0), (rise, 0.0, clock_coulombs / 20e-12),
+                                    (rise + 20e-12, VDD, clock_coulombs / 20e-12), (rise + 20.001e-12, VDD, 0.0)):
+            times.append(moment)
+            clock.append(level)
+            current.append(amps)
+    supply = [-supply_amps] * len(times)
+    return [times, [0.0] * len(times), times, supply, times, current, times, clock]
+
+
+def test_power_and_capacitance_read_known_values():
+    window = divider.schedule([16], [0.2e-9])[0]
+    columns = supply_and_clock(window, 10e-6, 0.35e-15)
+    edges = output_edges([window], {})
+    power_uw, cin_ff = divider.power_and_capacitance("own_1", window, edges, columns, VDD)
+    assert power_uw == pytest.approx(7.0)
+    assert cin_ff == pytest.approx(0.5, rel=1e-3)
+
+
+def test_power_needs_three_output_edges():
+    window = divider.schedule([16], [0.2e-9])[0]
+    columns = supply_and_clock(window, 10e-6, 0.35e-15)
+    with pytest.raises(BenchError, match="own_1"):
+        divider.power_and_capacitance("own_1", window, output_edges([window], {})[:2], columns, VDD)
