@@ -7,8 +7,8 @@ Npq_mod xq2 mod xq1 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej
 Npq_p xq2 p xq1 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; same as the stack it sits in
 Npq_clk1 n1q clk xq2 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; same as the stack it sits in
 Nnq_q n1q out vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; single pull-down is fast enough
-Nnq_mod n1q mod xq3 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; swallow path has a whole period
-Nnq_p xq3 p vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; swallow path has a whole period
+Nnq_p n1q p xq3 vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; static input next to n1q, so xq3's charge cannot reach it while p is low
+Nnq_mod xq3 mod vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; swallow path has a whole period
 Npq_clk2 n2q clk vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; precharge has half a period
 Nnq_n1 n2q n1q xq4 vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; three-high evaluate stack sets the toggle rate
 Nnq_clk2 xq4 clk xq5 vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; three-high evaluate stack sets the toggle rate
