@@ -11,8 +11,7 @@ import measure  # noqa: E402
 import ngspice_run as ng  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RATIO_ORDER = [16] + list(range(8, 16))
-RANGE_ORDER = list(range(8, 17))
+RATIOS = list(range(8, 17))
 RATIOS_PER_RUN = 3
 REFERENCE_GHZ = 0.3125
 FREQUENCIES_GHZ = [5.0, 6.0, 6.6, 7.3, 8.0, 9.0, 10.0]
@@ -229,21 +228,19 @@ def main():
     top = top_ghz(os.environ.get("SIGNOFF_CORNER", ""))
     cells = ng.kit_cells(folder, ["INVx1_ASAP7_75t_R"])
 
-    # the own frequencies' first run starts at N = 16 and 5 GHz for power and input capacitance
+    # each run starts at its lowest ratio, so that a fault which depends on the ratios run before shows
+    # right after release, as the loop starts the divider at its programmed ratio
     ratio_errors = 0
-    for index, ratios in enumerate(groups(RATIO_ORDER), 1):
+    for index, ratios in enumerate(groups(RATIOS), 1):
         windows = schedule(ratios, [1e-9 / (ratio * REFERENCE_GHZ) for ratio in ratios])
         wrong, edges, columns = simulate(folder, f"own_{index}", windows, header, netlist, cells, vdd)
         ratio_errors += len(wrong)
-        if index == 1:
-            first, power_edges, power_columns = windows[0], edges, columns
+    power_uw, cin_ff = power_and_capacitance(f"own_{index}", windows[-1], edges, columns, vdd)
 
     for name, frequency in (("low", LOW_GHZ), ("top", top)):
-        for index, ratios in enumerate(groups(RANGE_ORDER), 1):
+        for index, ratios in enumerate(groups(RATIOS), 1):
             windows = schedule(ratios, [1e-9 / frequency] * len(ratios))
             ratio_errors += len(simulate(folder, f"{name}_{index}", windows, header, netlist, cells, vdd)[0])
-
-    power_uw, cin_ff = power_and_capacitance("own_1", first, power_edges, power_columns, vdd)
 
     # binary search of the list, assuming a divider that fails at one frequency fails at every higher one
     low, high = -1, len(FREQUENCIES_GHZ)

@@ -154,10 +154,8 @@ def test_deck_runs_at_the_step_it_is_given():
 
 
 def test_runs_hold_three_ratios_and_every_ratio_once():
-    runs = divider.groups(divider.RATIO_ORDER)
-    assert runs[0] == [16, 8, 9]
-    assert sorted(sum(runs, [])) == list(range(8, 17))
-    assert [len(run) for run in divider.groups(divider.RANGE_ORDER)] == [3, 3, 3]
+    runs = divider.groups(divider.RATIOS)
+    assert runs == [[8, 9, 10], [11, 12, 13], [14, 15, 16]]
 
 
 def fake_runs(monkeypatch, tmp_path, logs):
