@@ -17,10 +17,10 @@ REFERENCE_GHZ = 0.3125
 FREQUENCIES_GHZ = [5.0, 6.0, 6.6, 7.3, 8.0, 9.0, 10.0]
 EDGE = 20e-12
 POINTS_PER_CYCLE = 50
-# The default charge tolerance of 1e-14 C is a hundred times the charge on a divider node, so the
-# truncation error check let steps of 10 ps and more cross switching edges at 1.2 GHz, where the Newton
-# iterate turned NaN with trap and gear alike (and at 5 ps once at ff). A run that still stops so is
-# retaken once at half its step, and each run holds three ratios to keep a retake short.
+# The charge tolerance is set near a divider node's own charge, because at the default 1e-14 C the
+# 1.2 GHz runs took steps of 10 ps and more across switching edges and the Newton iterate turned NaN.
+# A run that still stops so is retaken once at half its step, and each run holds three ratios to keep
+# a retake short.
 CHARGE_TOLERANCE = 1e-17
 EN_RISE_PERIODS = 5.25
 START_PERIODS = 8
