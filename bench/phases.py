@@ -23,20 +23,28 @@ VMID = 0.35
 VTAIL_START = 0.5
 SEARCH_STOP_NS = 8
 SEARCH_WINDOW_NS = 4
-PART_NS = 10
-NEXT_PART_NS = 8
-MEASURE_NS = 4
+HELD_NS = 5
+HELD_WINDOW_NS = 3
+AIM_RUNS = 4
+AIM_STEP_V = 0.05
+AIM_CLOSE_V = 0.002
+START_BELOW = 0.03
+CEILING_NS = 14
+CEILING_WINDOW_NS = 4
+PART_NS = 6
+NEXT_PART_NS = 6
+MEASURE_NS = 2
 MAX_PARTS = 3
 NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
-SETTLED_VTAIL_V = 0.08e-3
+SETTLED_SLEW = 0.02e-3
 SLOPE_STEP_V = 0.008
 JUMP_MIN_V = 0.002
 JUMP_MAX_V = 0.05
 SETTLED_AMPLITUDE = 0.03
 SILENT_V = 0.02
 RUNAWAY_PCT = 10
-RUNAWAY_GROWTH_PCT = 0.5
+RUNAWAY_GROWTH_PCT = 0.25
 DECK = os.path.join(ROOT, "bench", "phases.sp")
 # Three seeds at a time by default: in CI the bench shares the cores with every other bench, and its 45 minutes
 # are the tightest limit for its CPU time (about 1600 to 1950 s a corner).
@@ -49,6 +57,8 @@ TOP = [("phases_vco", "vco"), ("phases_bias", "bias")] + [(f"phases_buffer{k}", 
 # each buffer's amplifier nodes near their balanced levels, as shares of vdd
 BUFFER_NODESET = {"amp": 0.53, "diode": 0.53, "mid": 0.53, "tail": 0.24}
 DRIVEN = {"vdd", "en", "hold", "vctrl", "b0", "b1", "b2", "b3", "a0", "a1", "a2"}
+# nodes of the amplitude pump and comparator, which a held netlist leaves out
+LEFT_OUT = ("xvco.xpump.", "xvco.xcomparator.")
 COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail", "dectop", "decbottom"]
 
 
@@ -63,6 +73,58 @@ def seed_netlist(netlist_text, vco_text, seed):
             raise BenchError(f"subcircuit {name} is in neither the cell netlist nor vco.sp")
         unique_copy(definitions, name, copy_name, offset, out)
     return netlist_text + "\n" + vco_text + "\n" + "\n\n".join(out) + "\n"
+
+
+def instance_nodes(words, definitions):
+    """The child subcircuit of an instance line's words and its port-to-node map."""
+    child = [word for word in words[1:] if "=" not in word][-1]
+    ports = definitions[child][0] if child in definitions else []
+    return child, dict(zip(ports, words[1:1 + len(ports)]))
+
+
+def held_netlist(text):
+    """A seed's netlist with vtail from a source, its amplitude pump left out and its comparator cut to its loads.
+
+    The text is the seed's whole netlist, so the devices that stay keep their offsets. Only the
+    comparator's resistors between its own ports stay, since they set the target pair's drains, which
+    load the detector.
+    """
+    definitions = subcircuits(text)
+    vco = "phases_vco"
+    if vco not in definitions:
+        raise BenchError(f"the netlist has no subcircuit {vco}")
+    found = {}
+    for line in definitions[vco][1]:
+        words = line.split(";")[0].split()
+        if words and words[0][0].lower() == "x":
+            child, nodes = instance_nodes(words, definitions)
+            for part in ("pump", "comparator"):
+                if child == f"{vco}_{part}":
+                    found[part] = (words[0], nodes)
+    if set(found) != {"pump", "comparator"}:
+        raise BenchError(f"{vco} holds {', '.join(sorted(found)) or 'neither'} of its amplitude pump and comparator")
+    loads_name = f"{vco}_comparator_loads"
+    ports = definitions[f"{vco}_comparator"][0]
+    loads = [line for line in definitions[f"{vco}_comparator"][1]
+             if line.split()[0][0].lower() == "r" and set(line.split()[1:3]) <= set(ports)]
+    if not loads:
+        raise BenchError(f"{vco}_comparator has no load resistor between its ports")
+
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", vco]:
+            inside = True
+        elif words[:2] == [".ends", vco]:
+            inside = False
+        elif inside and words and words[0] == found["pump"][0]:
+            nodes = found["pump"][1]
+            line = f"Vheld {nodes['vtail']} {nodes['vss']} {{vtail}}"
+        elif inside and words and words[0] == found["comparator"][0]:
+            line = " ".join(words[:-1] + [loads_name])
+        lines.append(line)
+    lines += [f".subckt {loads_name} {' '.join(ports)}"] + loads + [f".ends {loads_name}", ""]
+    return "\n".join(lines)
 
 
 def spacing_worst_deg(spacings):
@@ -112,16 +174,17 @@ def read_state(path, name):
 
 
 def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None,
-             uic=False):
+             uic=False, held=False):
     """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state.
 
     With uic the run starts without an operating point: from the state's node voltages where there
     is one, else as after power-up, with the ring's slow nodes and each buffer's amplifier nodes
-    preset. A run from a state whose operating point fails starts again from it with uic.
+    preset. A run from a state whose operating point fails starts again from it with uic. A held
+    netlist (held_netlist) takes no initial condition on the nodes it leaves out.
     """
     try:
         return simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail,
-                             uic)
+                             held, uic)
     except BenchError as error:
         if uic or state is None:
             raise
@@ -131,10 +194,10 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
         if os.path.isfile(log):
             os.replace(log, os.path.join(folder, name, "phases_operating_point.log"))
         return simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail,
-                             True)
+                             held, True)
 
 
-def simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, uic):
+def simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, held, uic):
     header, kit, vdd, bias = context
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
@@ -146,13 +209,13 @@ def simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_n
         for node, value in state.items():
             if node in start:
                 start[node] = value
-            elif node not in DRIVEN:
+            elif node not in DRIVEN and not (held and node.startswith(LEFT_OUT)):
                 initial.append(f".ic v({node})={value:.7g}")
     if vtail is not None:
         start["vtail"] = vtail
     if uic and state is None:
         words = [word for word in oscillator.ring_initial(vdd, "xvco", started=False)
-                 if not word.startswith(("v(o0)", "v(o3)"))]
+                 if not word.startswith(("v(o0)", "v(o3)")) and not (held and word[2:].startswith(LEFT_OUT))]
         words += [f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6) for node, share in BUFFER_NODESET.items()]
         initial += oscillator.ic_lines(words)
     elif state is None:
@@ -214,17 +277,31 @@ def figures(name, times, waves, vdd, start, stop):
             "vtail": vtail}
 
 
-def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False):
-    """Ring frequency at a held vtail from a short run (the buffers need not follow the top bands)."""
-    times, waves, final = simulate(folder, name, context, netlist, band, vctrl, SEARCH_STOP_NS, SEARCH_WINDOW_NS,
-                                   SEARCH_STOP_NS + 1, state, vtail, uic)
+def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False, length=None):
+    """Ring frequency and amplitudes at a held vtail, from a short run of a held netlist.
+
+    The first run starts from an operating point and takes SEARCH_STOP_NS, while a run from a saved
+    state, whose ring is already running, takes HELD_NS, unless length gives the run's length and
+    window in ns. The buffers need not follow the top bands.
+    """
+    if length is not None:
+        stop, window = length
+    else:
+        stop, window = (SEARCH_STOP_NS, SEARCH_WINDOW_NS) if state is None else (HELD_NS, HELD_WINDOW_NS)
+    times, waves, final = simulate(folder, name, context, netlist, band, vctrl, stop, window, stop + 1, state, vtail,
+                                   uic, held=True)
     difference = [plus - minus for plus, minus in zip(waves["o0"], waves["o3"])]
     try:
         period = measure.mean_period(times, difference, 0.0)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
-    amplitude = ring_amplitudes(name, times, waves, times[0], times[-1])[0]
-    return {"frequency": 1 / period, "amplitude": amplitude, "vtail": final["vtail"], "state": final}
+    amplitudes = ring_amplitudes(name, times, waves, times[0], times[-1])
+    middle = (times[0] + times[-1]) / 2
+    halves = [ring_amplitudes(name, times, waves, start, stop)[0]
+              for start, stop in ((times[0], middle), (middle, times[-1]))]
+    change = halves[1] / halves[0] - 1 if halves[0] > 0 else math.inf
+    return {"frequency": 1 / period, "amplitude": amplitudes[0], "amplitudes": amplitudes, "vtail": final["vtail"],
+            "change": change, "state": final}
 
 
 def mean_between(times, values, start, stop):
@@ -253,9 +330,10 @@ LANDING = {"land": 0, "landedb": 1, "started": 0}
 class Runaway(BenchError):
     """The amplitude loop drove the ring away from its target, to a rail or to silence."""
 
-    def __init__(self, message, error_pct):
+    def __init__(self, message, error_pct, vtail=None):
         super().__init__(message)
         self.error_pct = error_pct
+        self.vtail = vtail
 
 
 def pump_nodes(state, names):
@@ -361,10 +439,11 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     with arm "landing" keeps the state's latch and empties the landing timer, so a seed started from
     the nominal part's settled state corrects at the landing slew. A run that is not armed keeps the
     state as it is. Inside the band the pump is idle at every slew, so a part has settled once vtail's
-    means over the two halves of its last MEASURE_NS window agree within SETTLED_VTAIL_V / 2 (under
-    half of the trickle's slew over a half window, so a part still pumping at any slew has not
-    settled) and the o0-o3 amplitude over its last two windows within SETTLED_AMPLITUDE, whether or
-    not the landing timer has tripped. A seed that lands early in its first part is then read there.
+    means over the two halves of its last MEASURE_NS window agree within SETTLED_SLEW (mV/ns, under
+    half of the trickle's slew at every corner) times the halves' distance, so a part still pumping
+    at any slew has not settled, and the o0-o3 amplitude over its last two windows within
+    SETTLED_AMPLITUDE, whether or not the landing timer has tripped. A seed that lands early in its
+    first part is then read there.
 
     With aim (the nominal amplitude's rise with vtail and its settled amplitude) a part that ends
     still pumping hands the next part a vtail aimed at that amplitude (next_vtail) and the landing
@@ -403,7 +482,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
         error_before, error_after = amplitude_error_pct(before), amplitude_error_pct(after)
         if min(after) == 0.0:
             raise Runaway(f"run {part_name}: the ring has stopped after {simulated:.0f} ns with vtail at "
-                          f"{state['vtail']:.4f} V", 100.0)
+                          f"{state['vtail']:.4f} V", 100.0, state["vtail"])
         # the amplitude rises with vtail, so vtail moving the amplitude's error's way drives it away
         away = (after[0] / oscillator.TARGET_AMPLITUDE - 1) * drift > 0
         if error_after > RUNAWAY_PCT and error_after > error_before + RUNAWAY_GROWTH_PCT and away:
@@ -412,10 +491,10 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
         if growing and error_after > RUNAWAY_PCT:
             raise Runaway(f"run {part_name}: the amplitude loop drove the ring {error_after:.1f}% from its target, "
                           f"where its error grew less than {RUNAWAY_GROWTH_PCT} points in {MEASURE_NS} ns, after "
-                          f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after)
+                          f"{simulated:.0f} ns with vtail at {state['vtail']:.4f} V", error_after, state["vtail"])
         growing = False
         change = abs(after[0] / before[0] - 1)
-        if abs(still) <= SETTLED_VTAIL_V / 2 and change <= SETTLED_AMPLITUDE:
+        if abs(still) <= SETTLED_SLEW * MEASURE_NS / 2 and change <= SETTLED_AMPLITUDE:
             result = figures(part_name, times, waves, vdd, middle, end)
             result.update(state=state, simulated=simulated, parts=part, drift=abs(still), change=change,
                           settled=True, reason="")
@@ -429,7 +508,7 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "
                       f"{state['vtail']:.4f} V and the start mode {'over' if start_over(state, vdd) else 'still on'}",
-                      error_after)
+                      error_after, state["vtail"])
     below, above = pumping_shares(times, waves["dectop"], waves["decbottom"], vdd, begin)
     reason = (f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns (vtail went from "
               f"{first_vtail:.4f} to {state['vtail']:.4f} V and moved {drift * 1e3:.3f} mV between the last "
@@ -445,22 +524,61 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     return result
 
 
+def seed_run(folder, seed, context, netlist, held, band, vctrl, nominal, slope):
+    """A seed's free amplitude loop from the nominal part's settled state, with its vtail aimed first.
+
+    A held run of the seed at the nominal vtail reads its amplitude, and the free run goes on from
+    that run's state, with the nominal part's pump and comparator and the landing timer emptied, at
+    the vtail where the nominal slope puts the nominal part's amplitude (at most JUMP_MAX_V away).
+    """
+    vdd = context[2]
+    name = run_name(seed)
+    level, aim = nominal["state"]["vtail"], nominal["amplitudes"][0]
+    probe = held_run(folder, f"{name}_held", context, held, band, vctrl, nominal["state"], level)
+    step = max(-JUMP_MAX_V, min(JUMP_MAX_V, (aim - probe["amplitude"]) / slope))
+    state = dict(nominal["state"], **probe["state"])
+    state["vtail"] = min(vdd, max(0.0, level + step))
+    return settled_run(folder, name, context, netlist, band, vctrl, state, "landing", MAX_PARTS, (slope, aim), True)
+
+
 def parallel(jobs):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         return collect({key: pool.submit(*job) for key, job in jobs.items()})
 
 
+def aim_step(points, target):
+    """Next vtail toward the target amplitude from (vtail, amplitude) points, at most AIM_STEP_V away.
+
+    The first step goes AIM_STEP_V the way the amplitude must move, and later ones by secant through
+    the last two points.
+    """
+    vtail, amplitude = points[-1]
+    if len(points) == 1:
+        return vtail + (AIM_STEP_V if amplitude < target else -AIM_STEP_V)
+    previous_vtail, previous = points[-2]
+    slope = (amplitude - previous) / (vtail - previous_vtail) if vtail != previous_vtail else math.nan
+    if not slope > 0:
+        raise BenchError(f"the amplitude does not rise with vtail ({previous * 1e3:.2f} mV at {previous_vtail:.4f} V, "
+                         f"{amplitude * 1e3:.2f} mV at {vtail:.4f} V)")
+    return vtail + max(-AIM_STEP_V, min(AIM_STEP_V, (target - amplitude) / slope))
+
+
 def operating_point(folder, context, netlist):
-    """Band nearest 5 GHz at vmid, vctrl for 5 GHz in it, and the nominal design's settled state there."""
+    """Band nearest 5 GHz, vctrl for 5 GHz in it and the vtail that gives the target amplitude there.
+
+    Every run holds vtail in a held netlist. Returns the band, vctrl, vtail and the state of the
+    band's run at that vtail.
+    """
+    vdd = context[2]
     # One start from an operating point, every other run from a saved state, because the operating
     # point alone converges only now and then at ff. Where it fails the start is made again as after
     # power-up, which ran through at ff where gmin stepping, source stepping and a lower shunt failed.
     try:
-        ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID)}
+        ends = {0: held_run(folder, "search_band0", context, netlist, 0, VMID, vtail=VTAIL_START)}
     except BenchError as error:
         print(f"phases bench: {error}; search_band0 starts again as after power-up", file=sys.stderr)
-        ends = {0: held_run(folder, "search_band0_uic", context, netlist, 0, VMID, uic=True)}
-    ends[15] = held_run(folder, "search_band15", context, netlist, 15, VMID, ends[0]["state"])
+        ends = {0: held_run(folder, "search_band0_uic", context, netlist, 0, VMID, vtail=VTAIL_START, uic=True)}
+    ends[15] = held_run(folder, "search_band15", context, netlist, 15, VMID, ends[0]["state"], VTAIL_START)
     low, high = (1 / ends[band]["frequency"] for band in (0, 15))
     if not high < 1 / TARGET_HZ < low:
         raise BenchError(f"runs search_band0 and search_band15: 5 GHz lies outside "
@@ -468,18 +586,28 @@ def operating_point(folder, context, netlist):
 
     # the period falls nearly linearly with the band code
     band = min(15, max(0, round((low - 1 / TARGET_HZ) / (low - high) * 15)))
-    settle = settled_run(folder, "search_settle", context, netlist, band, VMID, ends[15]["state"], True,
-                         NOMINAL_PARTS)
-    vtail = settle["vtail"]
-    tried = {band: settle}
+    run = ends.get(band) or held_run(folder, f"search_band{band}", context, netlist, band, VMID, ends[15]["state"],
+                                     VTAIL_START)
+
+    # vtail for the target amplitude, since the frequency moves with vtail
+    points = [(VTAIL_START, run["amplitude"])]
+    for index in range(1, AIM_RUNS):
+        vtail = min(vdd, max(0.0, aim_step(points, oscillator.TARGET_AMPLITUDE)))
+        if abs(vtail - points[-1][0]) < AIM_CLOSE_V:
+            break
+        run = held_run(folder, f"search_aim{index}", context, netlist, band, VMID, run["state"], vtail)
+        points.append((vtail, run["amplitude"]))
+    vtail = points[-1][0]
+
+    tried = {band: run}
     while True:
         toward = 1 if tried[band]["frequency"] < TARGET_HZ else -1
         neighbour = band + toward
         if not 0 <= neighbour <= 15:
             break
         if neighbour not in tried:
-            tried[neighbour] = held_run(folder, f"search_band{neighbour}", context, netlist, neighbour, VMID,
-                                        settle["state"], vtail)
+            tried[neighbour] = held_run(folder, f"search_near{neighbour}", context, netlist, neighbour, VMID,
+                                        run["state"], vtail)
         if (tried[neighbour]["frequency"] < TARGET_HZ) != (toward > 0):
             break
         band = neighbour
@@ -487,7 +615,7 @@ def operating_point(folder, context, netlist):
 
     # quadratic through vmid and two points either side, solved for 5 GHz
     sides = parallel({level: (held_run, folder, f"search_band{band}_v{round(level * 100)}", context, netlist, band,
-                              level, settle["state"], vtail) for level in (VMID - 0.05, VMID + 0.05)})
+                              level, tried[band]["state"], vtail) for level in (VMID - 0.05, VMID + 0.05)})
     centre = tried[band]["frequency"]
     x0, x1, x2 = VMID - 0.05, VMID, VMID + 0.05
     y0, y1, y2 = sides[x0]["frequency"], centre, sides[x2]["frequency"]
@@ -502,7 +630,14 @@ def operating_point(folder, context, netlist):
                   - TARGET_HZ) / gain
     if not WINDOW[0] <= vctrl <= WINDOW[1]:
         raise BenchError(f"run search_band{band}: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
-    return band, vctrl, settle["state"]
+    return band, vctrl, vtail, tried[band]["state"]
+
+
+def pump_start(state, vdd):
+    """A held run's state with the amplitude pump's start latch and timers given, armed, for a free run."""
+    if any(".xpump." in key for key in state):
+        raise BenchError("the state already holds the amplitude pump's nodes")
+    return dict(state, **{f"{LEFT_OUT[0]}{node}": vdd * level for node, level in ARMED.items()})
 
 
 def main():
@@ -519,36 +654,53 @@ def main():
         netlists[seed] = os.path.join(folder, f"netlist_{run_name(seed)}.sp")
         with open(netlists[seed], "w") as out:
             out.write(seed_netlist(netlist_text, vco_text, seed))
+    helds = {}
+    for seed in [None] + SEEDS:
+        helds[seed] = os.path.join(folder, f"netlist_{run_name(seed)}_held.sp")
+        with open(netlists[seed]) as source, open(helds[seed], "w") as out:
+            out.write(held_netlist(source.read()))
+    held = helds[None]
     kit = kit_cells(folder, oscillator.KIT_CELLS)
     context = (header, kit, vdd, oscillator.bias_point(folder, header, netlist_path, vdd))
 
     # operating point of the nominal design
     clock = [cpu()]
+    band, vctrl, aim, state = operating_point(folder, context, held)
+
+    # The amplitude's rise with vtail either side of the aim, and the ring's ceiling with vtail at vdd.
+    # The ceiling run is longer because the output common mode takes about 8 ns at tt to settle
+    # after vtail's step to vdd, and the amplitude falls by about 12% meanwhile.
+    held_runs = parallel({
+        "low": (held_run, folder, "slope_vlow", context, held, band, vctrl, state, aim - SLOPE_STEP_V),
+        "high": (held_run, folder, "slope_vhigh", context, held, band, vctrl, state, min(vdd, aim + SLOPE_STEP_V)),
+        "ceiling": (held_run, folder, "ceiling", context, held, band, vctrl, state, vdd, False,
+                    (CEILING_NS, CEILING_WINDOW_NS))})
+    slope = amplitude_slope([(held_runs[key]["vtail"], held_runs[key]["amplitude"]) for key in ("low", "high")])
+    ceiling = min(held_runs["ceiling"]["amplitudes"])
+
+    # The nominal part starts armed with its amplitude START_BELOW under the target, so that its loop
+    # must bring the ring up into the band. A loop started inside its band is idle there whatever its
+    # sense, and would pass a comparator of the wrong polarity.
+    below = held_runs["low"]
+    start = below["vtail"] + (oscillator.TARGET_AMPLITUDE * (1 - START_BELOW) - below["amplitude"]) / slope
+    state = dict(pump_start(below["state"], vdd), vtail=min(vdd, max(0.0, start)))
     try:
-        band, vctrl, state = operating_point(folder, context, netlists[None])
-        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, "landing",
-                              NOMINAL_PARTS)
+        nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, True, NOMINAL_PARTS)
     except Runaway as error:
         # a ring that the amplitude loop drives to a rail or to silence is a figure of the design
         print(f"phases bench: {error}", file=sys.stderr)
         report("amp_err_pct", error.error_pct)
         report("nominal_amp_err_pct", error.error_pct)
+        report("ceiling_pct", 100 * ceiling / oscillator.TARGET_AMPLITUDE)
+        report("ceiling_change_pct", 100 * held_runs["ceiling"]["change"])
         report("cpu_s", cpu() - started)
         return
-    # the nominal amplitude's rise with vtail, held either side of its settled level
-    sides = parallel({level: (held_run, folder, f"slope_v{sign}", context, netlists[None], band, vctrl,
-                              nominal["state"], level)
-                      for sign, level in (("low", nominal["state"]["vtail"] - SLOPE_STEP_V),
-                                          ("high", nominal["state"]["vtail"] + SLOPE_STEP_V))})
-    slope = amplitude_slope([(side["vtail"], side["amplitude"]) for side in sides.values()])
     clock.append(cpu())
 
-    # every seed from the nominal part's settled state with the landing timer emptied, all run even
-    # when one fails so that the table is whole
+    # every seed from the nominal part's settled state, all run even when one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {seed: pool.submit(settled_run, folder, run_name(seed), context, netlists[seed], band, vctrl,
-                                  nominal["state"], "landing", MAX_PARTS, (slope, nominal["amplitudes"][0]), True)
-                for seed in SEEDS}
+        jobs = {seed: pool.submit(seed_run, folder, seed, context, netlists[seed], helds[seed], band, vctrl, nominal,
+                                  slope) for seed in SEEDS}
     results, runaways, failures = {}, {}, {}
     for seed, job in jobs.items():
         error = job.exception()
@@ -614,6 +766,11 @@ def main():
         report("seed_vtail_shift_mv_max", 1e3 * max(abs(result["vtail"] - nominal["vtail"])
                                                     for result in results.values()))
         report("seed_vtail_headroom_mv_min", 1e3 * min(vdd - result["vtail"] for result in results.values()))
+    levels = [nominal["vtail"]] + [result["vtail"] for result in results.values()]
+    levels += [error.vtail for error in runaways.values() if error.vtail is not None]
+    report("vtail_margin_min_v", vdd - max(levels))
+    report("ceiling_pct", 100 * ceiling / oscillator.TARGET_AMPLITUDE)
+    report("ceiling_change_pct", 100 * held_runs["ceiling"]["change"])
     settled = [result for result in results.values() if result["settled"]]
     if settled:
         report("settle_vtail_drift_mv", max(result["drift"] for result in settled) * 1e3)

@@ -137,11 +137,25 @@ Nref vbn vbn vss vss nmos_lvt nfin=1 l=40n
 .subckt cml2cmos inp inn out en vbn vdd vss
 Nin out inp vss vss nmos_lvt nfin=9 l=20n
 .ends cml2cmos
+
+.subckt current_comparator outd outr dectop decbottom vdd vss
+Rloadd outd vdd {1.5k*rscale}
+Rloadr outr vdd {1.5k*rscale}
+Rsecond x2 vdd {2.87k*rscale}
+Nsecond x2 outd dectop vss nmos_sram nfin=8 l=20n
+.ends current_comparator
+
+.subckt amp_pump dectop decbottom vtail vdd vss
+Nhold vtail dectop vss vss nmos_lvt nfin=2 l=20n
+.ends amp_pump
 """
 
 VCO = """.subckt vco a b vdd vss
 Xstage0 a b vdd vss stage
 Xstage1 b a vdd vss stage
+Xcomparator a b top bottom vdd vss current_comparator
+Xpump top bottom tail vdd vss amp_pump
+Xstage2 a b vdd vss stage
 .ends vco
 """
 
@@ -163,7 +177,7 @@ def test_every_stage_and_buffer_gets_its_own_offsets():
     text = phases.seed_netlist(NETLIST, VCO, 3)
     pairs = offsets(text, "Npair")
     copies = {name: value for name, value in pairs.items() if name.startswith("phases_vco")}
-    assert len(copies) == 2 and len(set(copies.values())) == 2
+    assert len(copies) == 3 and len(set(copies.values())) == 3
     buffers = offsets(text, "Nin")
     copies = [value for name, value in buffers.items() if name.startswith("phases_buffer")]
     assert len(copies) == 6 and len(set(copies)) == 6
@@ -420,7 +434,7 @@ def test_a_part_trickling_through_its_last_window_has_not_settled(monkeypatch):
 
 def test_a_part_slewing_in_its_landing_has_not_settled(monkeypatch):
     # 1 mV between the windows is the landing slew
-    with pytest.raises(phases.BenchError, match="not settled after 18 ns .*start mode still on"):
+    with pytest.raises(phases.BenchError, match=f"not settled after {phases.PART_NS + phases.NEXT_PART_NS} ns .*start mode still on"):
         run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.451))] * 2, started=0.0, arm=True, count=2)
 
 
@@ -478,15 +492,28 @@ def bench_folder(monkeypatch, tmp_path):
     monkeypatch.setattr(phases.oscillator, "bias_point", lambda *args: (0.3, 0.4))
 
 
+def held_search(monkeypatch, ceiling=(0.25, 0.24, 0.245)):
+    """operating_point and held_run replaced: the slope runs read 199 and 201 mV at 0.42 and 0.44 V."""
+    monkeypatch.setattr(phases, "operating_point", lambda *args: (12, 0.36, 0.43, {"vtail": 0.43, "o0": 0.6}))
+
+    def held_run(folder, name, context, netlist, band, vctrl, state, vtail, *options):
+        amplitudes = list(ceiling) if name == "ceiling" else [0.199 if name.endswith("low") else 0.201] * 3
+        return {"amplitude": amplitudes[0], "amplitudes": amplitudes, "vtail": 0.42 if name.endswith("low") else 0.44,
+                "frequency": 5e9, "change": 0.001, "state": {"vtail": vtail, "o0": 0.6}}
+    monkeypatch.setattr(phases, "held_run", held_run)
+
+
 def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys):
     bench_folder(monkeypatch, tmp_path)
+    held_search(monkeypatch)
 
     def runaway(*args):
-        raise phases.Runaway("run search_settle: the ring has stopped", 100.0)
-    monkeypatch.setattr(phases, "operating_point", runaway)
+        raise phases.Runaway("run nominal: the ring has stopped", 100.0, 0.0)
+    monkeypatch.setattr(phases, "settled_run", runaway)
     phases.main()
     printed = capsys.readouterr()
     assert "amp_err_pct = 100\n" in printed.out
+    assert "ceiling_pct = 120\n" in printed.out
     assert "spacing_rms_deg" not in printed.out
     assert "the ring has stopped" in printed.err
 
@@ -494,7 +521,7 @@ def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys
 def test_a_seed_far_off_with_its_pump_closing_is_no_runaway(monkeypatch):
     # 15% low and growing while the ring settles, but vtail rising toward the target
     parts = [((0.175, 0.17), (0.54, 0.5402))] * 2
-    with pytest.raises(phases.BenchError, match="not settled after 18 ns") as caught:
+    with pytest.raises(phases.BenchError, match=f"not settled after {phases.PART_NS + phases.NEXT_PART_NS} ns") as caught:
         run_parts(monkeypatch, parts, count=2)
     assert not isinstance(caught.value, phases.Runaway)
 
@@ -594,7 +621,7 @@ def test_a_flagged_seed_still_pumping_returns_its_last_window(monkeypatch):
     assert result["simulated"] == phases.PART_NS + 2 * phases.NEXT_PART_NS
     assert result["amplitudes"] == pytest.approx([0.191] * 3, rel=0.01)
     assert result["vtail"] == pytest.approx(0.5408)
-    assert "not settled after 26 ns" in result["reason"]
+    assert f"not settled after {phases.PART_NS + 2 * phases.NEXT_PART_NS} ns" in result["reason"]
 
 
 def test_a_flagged_seed_that_settles_is_marked_settled(monkeypatch):
@@ -615,15 +642,15 @@ def seed_result(amplitude, vtail, settled=True):
             "state": pump_state(0.7)}
 
 
-def run_bench(monkeypatch, tmp_path, seeds):
-    """main() with the nominal part and each seed's run replaced by the given results or errors."""
+def run_bench(monkeypatch, tmp_path, seeds, ceiling=(0.25, 0.24, 0.245)):
+    """main() with the held runs, the nominal part and each seed's run replaced; returns the nominal's start."""
     bench_folder(monkeypatch, tmp_path)
-    monkeypatch.setattr(phases, "operating_point", lambda *args: (12, 0.36, pump_state(0.7)))
-    monkeypatch.setattr(phases, "held_run", lambda folder, name, *args: {
-        "amplitude": 0.199 if name.endswith("low") else 0.201, "vtail": 0.42 if name.endswith("low") else 0.44})
+    held_search(monkeypatch, ceiling)
+    starts = {}
 
-    def settled_run(folder, name, *args, **options):
+    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, *args, **options):
         if name == "nominal":
+            starts.update(state=state, arm=arm)
             return seed_result(0.2, 0.43)
         outcome = seeds.get(int(name[4:]), seed_result(0.2, 0.43))
         if isinstance(outcome, Exception):
@@ -632,6 +659,7 @@ def run_bench(monkeypatch, tmp_path, seeds):
 
     monkeypatch.setattr(phases, "settled_run", settled_run)
     phases.main()
+    return starts
 
 
 def figures_printed(text):
@@ -721,3 +749,156 @@ def test_a_uic_run_from_a_state_keeps_the_state_and_adds_no_power_up_presets(mon
     assert ".tran 0.2p 8n 4n 2.5p uic\n" in text
     assert ".ic v(xbuffer0.amp)=0.37" in text
     assert "v(xvco.xstage0.tap0)=" not in text and ".nodeset" not in text
+
+
+# held runs
+
+def test_held_netlist_holds_vtail_and_keeps_only_the_comparator_loads():
+    text = phases.seed_netlist(NETLIST, VCO, 3)
+    held = phases.held_netlist(text)
+    assert "Vheld tail vss {vtail}" in held
+    assert "Xpump" not in held.split(".subckt phases_vco ")[1].split(".ends phases_vco\n")[0]
+    assert "Xcomparator a b top bottom vdd vss phases_vco_comparator_loads" in held
+    loads = held.split(".subckt phases_vco_comparator_loads outd outr dectop decbottom vdd vss\n")[1]
+    assert loads.split(".ends")[0].splitlines() == ["Rloadd outd vdd {1.5k*rscale}", "Rloadr outr vdd {1.5k*rscale}"]
+    # the devices that stay keep the seed's offsets, the third stage after the pump included
+    assert offsets(held, "Npair") == offsets(text, "Npair") and offsets(held, "Nin") == offsets(text, "Nin")
+
+
+def test_held_netlist_of_a_swapped_comparator_keeps_its_loads():
+    text = phases.seed_netlist(NETLIST, VCO.replace("Xcomparator a b", "Xcomparator b a"), None)
+    assert "Xcomparator b a top bottom vdd vss phases_vco_comparator_loads" in phases.held_netlist(text)
+
+
+def test_held_netlist_without_a_pump_or_comparator_fails():
+    with pytest.raises(BenchError, match="holds comparator of its amplitude pump"):
+        phases.held_netlist(phases.seed_netlist(NETLIST, VCO.replace("Xpump top bottom tail vdd vss amp_pump\n", ""),
+                                                None))
+    with pytest.raises(BenchError, match="no subcircuit phases_vco"):
+        phases.held_netlist(NETLIST)
+
+
+def test_held_run_leaves_the_pump_and_comparator_nodes_out(monkeypatch, tmp_path):
+    state = dict(pump_state(0.7), **{"xvco.xcomparator.x2": 0.6, "xvco.xdetector.det": 0.2})
+    text = run_text(monkeypatch, tmp_path, state=state, held=True)
+    assert "xpump" not in text and "xcomparator" not in text
+    assert ".ic v(xvco.xdetector.det)=0.2" in text
+    text = run_text(monkeypatch, tmp_path, uic=True, held=True)
+    assert "xpump" not in text and "v(xvco.xstage0.tap0)=" in text
+
+
+def test_first_aim_step_goes_the_way_the_amplitude_must_move():
+    assert phases.aim_step([(0.5, 0.25)], 0.2) == pytest.approx(0.5 - phases.AIM_STEP_V)
+    assert phases.aim_step([(0.5, 0.15)], 0.2) == pytest.approx(0.5 + phases.AIM_STEP_V)
+
+
+def test_aim_step_by_secant_in_either_order_and_within_its_step():
+    # 0.5 V/V through both points: 10 mV more amplitude is 20 mV of vtail
+    assert phases.aim_step([(0.45, 0.185), (0.43, 0.175)], 0.2) == pytest.approx(0.48)
+    assert phases.aim_step([(0.43, 0.175), (0.45, 0.185)], 0.2) == pytest.approx(0.48)
+    assert phases.aim_step([(0.43, 0.175), (0.45, 0.176)], 0.2) == pytest.approx(0.45 + phases.AIM_STEP_V)
+
+
+def test_aim_step_that_does_not_rise_fails():
+    with pytest.raises(BenchError, match="does not rise"):
+        phases.aim_step([(0.43, 0.185), (0.45, 0.175)], 0.2)
+    with pytest.raises(BenchError, match="does not rise"):
+        phases.aim_step([(0.43, 0.185), (0.43, 0.175)], 0.2)
+
+
+def test_operating_point_finds_the_band_vctrl_and_vtail(monkeypatch):
+    # 5 GHz in band 10 at vmid and 0.43 V, where the amplitude is the target
+    def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False):
+        frequency = 4e9 + 0.1e9 * band + 2e9 * (vctrl - 0.35) + 5e9 * (vtail - 0.43)
+        amplitude = 0.2 + 0.9 * (vtail - 0.43) - 2 * (vtail - 0.43) ** 2
+        return {"frequency": frequency, "amplitude": amplitude, "vtail": vtail, "state": {"vtail": vtail}}
+
+    monkeypatch.setattr(phases, "held_run", held_run)
+    band, vctrl, vtail, state = phases.operating_point("", (None, None, 0.7, None), "")
+    assert band == 10
+    assert vtail == pytest.approx(0.43, abs=0.001) and state["vtail"] == vtail
+    assert vctrl == pytest.approx(0.35 - 5e9 * (vtail - 0.43) / 2e9, abs=1e-4)
+
+
+def test_pump_start_arms_the_latch_of_a_held_state():
+    state = phases.pump_start({"vtail": 0.43, "o0": 0.6}, 0.7)
+    assert state["xvco.xpump.ramp"] == pytest.approx(0.7) and state["xvco.xpump.entered"] == 0
+    assert state["xvco.xpump.enteredb"] == pytest.approx(0.7) and state["xvco.xpump.started"] == 0
+    assert not phases.start_over(state, 0.7)
+    with pytest.raises(BenchError, match="already holds"):
+        phases.pump_start(pump_state(0.7), 0.7)
+
+
+def test_nominal_starts_armed_below_the_band(monkeypatch, tmp_path, capsys):
+    starts = run_bench(monkeypatch, tmp_path, {})
+    # 199 mV at 0.42 V and 0.1 V/V: 3% under 200 mV is 194 mV at 0.37 V
+    assert starts["arm"] is True
+    assert starts["state"]["vtail"] == pytest.approx(0.42 + (0.2 * (1 - phases.START_BELOW) - 0.199) / 0.1)
+    assert starts["state"]["xvco.xpump.entered"] == 0
+
+
+def test_vtail_margin_and_ceiling_take_the_worst_in_either_order(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, {4: seed_result(0.2, 0.62), 7: seed_result(0.2, 0.58)}, (0.25, 0.24, 0.245))
+    values = figures_printed(capsys.readouterr().out)
+    assert values["vtail_margin_min_v"] == pytest.approx(0.08)
+    assert values["ceiling_pct"] == pytest.approx(120)
+    run_bench(monkeypatch, tmp_path, {4: seed_result(0.2, 0.58), 7: seed_result(0.2, 0.62)}, (0.24, 0.25, 0.245))
+    values = figures_printed(capsys.readouterr().out)
+    assert values["vtail_margin_min_v"] == pytest.approx(0.08)
+    assert values["ceiling_pct"] == pytest.approx(120)
+
+
+def test_vtail_margin_counts_a_runaway_at_the_rail(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, {2: phases.Runaway("run seed2: railed", 12.0, 0.7)})
+    assert figures_printed(capsys.readouterr().out)["vtail_margin_min_v"] == pytest.approx(0.0)
+
+
+def run_seed(monkeypatch, amplitude):
+    calls = {}
+
+    def held_run(folder, name, context, netlist, band, vctrl, state, vtail):
+        calls.update(held=(name, netlist, state, vtail))
+        return {"amplitude": amplitude, "state": {"vtail": vtail, "o0": 0.61, "xvco.lift": 0.5}}
+
+    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts, aim, flag):
+        calls.update(free=(name, netlist, state, arm, aim, flag))
+        return "result"
+
+    monkeypatch.setattr(phases, "held_run", held_run)
+    monkeypatch.setattr(phases, "settled_run", settled_run)
+    nominal = {"state": dict(pump_state(0.7), vtail=0.43, **{"xvco.lift": 0.49}), "amplitudes": [0.2, 0.21, 0.19]}
+    assert phases.seed_run("", 4, (None, None, 0.7, None), "seed.sp", "held.sp", 12, 0.36, nominal, 0.5) == "result"
+    return calls
+
+
+def test_a_seed_starts_at_the_vtail_its_held_run_aims_at(monkeypatch):
+    # 4 mV short at 0.5 V/V is 8 mV of vtail, either way
+    calls = run_seed(monkeypatch, 0.196)
+    assert calls["held"][1:] == ("held.sp", calls["held"][2], 0.43) and calls["held"][0] == "seed4_held"
+    name, netlist, state, arm, aim, flag = calls["free"]
+    assert (name, netlist, arm, aim, flag) == ("seed4", "seed.sp", "landing", (0.5, 0.2), True)
+    assert state["vtail"] == pytest.approx(0.438)
+    assert state["o0"] == 0.61 and state["xvco.lift"] == 0.5 and state["xvco.xpump.entered"] == 0.7
+    assert run_seed(monkeypatch, 0.204)["free"][2]["vtail"] == pytest.approx(0.422)
+
+
+def test_a_seed_aim_stays_within_its_step(monkeypatch):
+    assert run_seed(monkeypatch, 0.1)["free"][2]["vtail"] == pytest.approx(0.43 + phases.JUMP_MAX_V)
+    assert run_seed(monkeypatch, 0.0)["free"][2]["vtail"] == pytest.approx(0.43 + phases.JUMP_MAX_V)
+
+
+def test_held_run_reads_the_change_between_its_window_halves_and_takes_its_length(monkeypatch):
+    calls = []
+
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, uic,
+                 held=False):
+        calls.append((stop_ns, window_ns, held))
+        times, waves = part_waves((0.2, 0.21), (vtail, vtail))
+        return times, waves, {"vtail": vtail}
+
+    monkeypatch.setattr(phases, "simulate", simulate)
+    result = phases.held_run("", "ceiling", None, "", 12, 0.36, {"vtail": 0.43}, 0.7, False, (14, 4))
+    assert calls == [(14, 4, True)]
+    assert result["change"] == pytest.approx(0.05, rel=0.02) and result["vtail"] == 0.7
+    phases.held_run("", "slope_vlow", None, "", 12, 0.36, {"vtail": 0.43}, 0.42)
+    assert calls[-1] == (phases.HELD_NS, phases.HELD_WINDOW_NS, True)
