@@ -30,6 +30,7 @@ AIM_STEP_V = 0.05
 AIM_CLOSE_V = 0.002
 START_BELOW = 0.03
 CEILING_NS = 14
+FREQUENCY_TOLERANCE = 0.002
 CEILING_WINDOW_NS = 4
 PART_NS = 6
 NEXT_PART_NS = 6
@@ -566,8 +567,8 @@ def aim_step(points, target):
 def operating_point(folder, context, netlist):
     """Band nearest 5 GHz, vctrl for 5 GHz in it and the vtail that gives the target amplitude there.
 
-    Every run holds vtail in a held netlist. Returns the band, vctrl, vtail and the state of the
-    band's run at that vtail.
+    Every run holds vtail in a held netlist. Returns the band, vctrl, vtail, the state of the band's
+    run at that vtail and the frequency's rise with vctrl there.
     """
     vdd = context[2]
     # One start from an operating point, every other run from a saved state, because the operating
@@ -630,7 +631,7 @@ def operating_point(folder, context, netlist):
                   - TARGET_HZ) / gain
     if not WINDOW[0] <= vctrl <= WINDOW[1]:
         raise BenchError(f"run search_band{band}: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
-    return band, vctrl, vtail, tried[band]["state"]
+    return band, vctrl, vtail, tried[band]["state"], gain
 
 
 def pump_start(state, vdd):
@@ -665,7 +666,7 @@ def main():
 
     # operating point of the nominal design
     clock = [cpu()]
-    band, vctrl, aim, state = operating_point(folder, context, held)
+    band, vctrl, aim, state, gain = operating_point(folder, context, held)
 
     # The amplitude's rise with vtail either side of the aim, and the ring's ceiling with vtail at vdd.
     # The ceiling run is longer because the output common mode takes about 8 ns at tt to settle
@@ -686,6 +687,15 @@ def main():
     state = dict(pump_start(below["state"], vdd), vtail=min(vdd, max(0.0, start)))
     try:
         nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, True, NOMINAL_PARTS)
+
+        # The loop settles at its own band, off the aim, and df/dvtail moves the frequency with it, so
+        # vctrl is trimmed by the held runs' gain and the part goes on from its state.
+        if abs(nominal["frequency"] / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
+            vctrl -= (nominal["frequency"] - TARGET_HZ) / gain
+            if not WINDOW[0] <= vctrl <= WINDOW[1]:
+                raise BenchError(f"run nominal: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
+            nominal = settled_run(folder, "nominal_trim", context, netlists[None], band, vctrl, nominal["state"],
+                                  False, NOMINAL_PARTS)
     except Runaway as error:
         # a ring that the amplitude loop drives to a rail or to silence is a figure of the design
         print(f"phases bench: {error}", file=sys.stderr)

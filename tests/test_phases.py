@@ -494,7 +494,7 @@ def bench_folder(monkeypatch, tmp_path):
 
 def held_search(monkeypatch, ceiling=(0.25, 0.24, 0.245)):
     """operating_point and held_run replaced: the slope runs read 199 and 201 mV at 0.42 and 0.44 V."""
-    monkeypatch.setattr(phases, "operating_point", lambda *args: (12, 0.36, 0.43, {"vtail": 0.43, "o0": 0.6}))
+    monkeypatch.setattr(phases, "operating_point", lambda *args: (12, 0.36, 0.43, {"vtail": 0.43, "o0": 0.6}, 5e9))
 
     def held_run(folder, name, context, netlist, band, vctrl, state, vtail, *options):
         amplitudes = list(ceiling) if name == "ceiling" else [0.199 if name.endswith("low") else 0.201] * 3
@@ -814,7 +814,8 @@ def test_operating_point_finds_the_band_vctrl_and_vtail(monkeypatch):
         return {"frequency": frequency, "amplitude": amplitude, "vtail": vtail, "state": {"vtail": vtail}}
 
     monkeypatch.setattr(phases, "held_run", held_run)
-    band, vctrl, vtail, state = phases.operating_point("", (None, None, 0.7, None), "")
+    band, vctrl, vtail, state, gain = phases.operating_point("", (None, None, 0.7, None), "")
+    assert gain == pytest.approx(2e9, rel=1e-3)
     assert band == 10
     assert vtail == pytest.approx(0.43, abs=0.001) and state["vtail"] == vtail
     assert vctrl == pytest.approx(0.35 - 5e9 * (vtail - 0.43) / 2e9, abs=1e-4)
@@ -902,3 +903,23 @@ def test_held_run_reads_the_change_between_its_window_halves_and_takes_its_lengt
     assert result["change"] == pytest.approx(0.05, rel=0.02) and result["vtail"] == 0.7
     phases.held_run("", "slope_vlow", None, "", 12, 0.36, {"vtail": 0.43}, 0.42)
     assert calls[-1] == (phases.HELD_NS, phases.HELD_WINDOW_NS, True)
+
+
+def test_nominal_off_5_ghz_goes_on_at_a_trimmed_vctrl(monkeypatch, tmp_path, capsys):
+    bench_folder(monkeypatch, tmp_path)
+    held_search(monkeypatch)
+    calls = []
+
+    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, *args, **options):
+        calls.append((name, vctrl, arm))
+        result = seed_result(0.2, 0.43)
+        if name == "nominal":
+            result["frequency"] = 5.05e9
+        return result
+
+    monkeypatch.setattr(phases, "settled_run", settled_run)
+    phases.main()
+    # 50 MHz high at 5 GHz/V is 10 mV of vctrl down
+    assert calls[:2] == [("nominal", 0.36, True), ("nominal_trim", pytest.approx(0.35), False)]
+    assert figures_printed(capsys.readouterr().out)["vctrl_v"] == pytest.approx(0.35)
+    assert all(vctrl == pytest.approx(0.35) for name, vctrl, arm in calls[2:])
