@@ -30,8 +30,8 @@ AIM_STEP_V = 0.05
 AIM_CLOSE_V = 0.002
 START_BELOW = 0.03
 CEILING_NS = 14
-FREQUENCY_TOLERANCE = 0.002
 CEILING_WINDOW_NS = 4
+FREQUENCY_TOLERANCE = 0.002
 PART_NS = 6
 NEXT_PART_NS = 6
 MEASURE_NS = 2
@@ -47,8 +47,8 @@ SILENT_V = 0.02
 RUNAWAY_PCT = 10
 RUNAWAY_GROWTH_PCT = 0.25
 DECK = os.path.join(ROOT, "bench", "phases.sp")
-# Three seeds at a time by default: in CI the bench shares the cores with every other bench, and its 45 minutes
-# are the tightest limit for its CPU time (about 1600 to 1950 s a corner).
+# Three seeds at a time by default: in CI the bench shares the cores with every other bench, and its time limit
+# is the tightest limit for its CPU time (about 830 to 1030 s a corner in signoff sim with two workers).
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 3)))
 # simulated length of every run, for the count of parts the bench prints
 RUNS = []
