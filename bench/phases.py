@@ -31,7 +31,7 @@ AIM_CLOSE_V = 0.002
 START_BELOW = 0.03
 CEILING_NS = 14
 CEILING_WINDOW_NS = 4
-FREQUENCY_TOLERANCE = 0.002
+FREQUENCY_TOLERANCE = 0.005
 PART_NS = 6
 NEXT_PART_NS = 6
 MEASURE_NS = 2
@@ -689,7 +689,9 @@ def main():
         nominal = settled_run(folder, "nominal", context, netlists[None], band, vctrl, state, True, NOMINAL_PARTS)
 
         # The loop settles at its own band, off the aim, and df/dvtail moves the frequency with it, so
-        # vctrl is trimmed by the held runs' gain and the part goes on from its state.
+        # vctrl is trimmed by the held runs' gain and the part goes on from its state. No trim under
+        # FREQUENCY_TOLERANCE is made, because at ss a 2.4 mV trim set vtail creeping from the band's
+        # edge and left the part further off 5 GHz.
         if abs(nominal["frequency"] / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
             vctrl -= (nominal["frequency"] - TARGET_HZ) / gain
             if not WINDOW[0] <= vctrl <= WINDOW[1]:

@@ -162,7 +162,7 @@ prints its own CPU seconds as `cpu_s`.
 |---|---|
 | vco | `bench/vco.sp` with bias and six loaded buffers: every band with vtail held at vdd (headroom), band 0 started from vtail at vdd and the band nearest 5 GHz from vtail at 0 (each settled only once the pump's start mode has handed over to the trickle, with the remainder at hand-over and the settling after it), every band as a staircase over vctrl 0.25 to 0.45 V in 0.05 V steps with the amplitude loop running, df/dvtail against the local gain at the point nearest 5 GHz, and 200 ns of the amplitude loop's chatter after the start from 0. The same run goes on with a correction case (a bench current drifts vtail across the band at twice the trickle until the pump first pumps down, then at a tenth of it, and the largest step in that slow part, drift taken out, is one correction) and a standby case (hold asserted and en low for 100 ns with the bias enabled, vtail moved by the held droop, then a wake). The amplitude pump alone (`bench/amp_pump.py`): trickle slews, landing slew and time, start slew, blanking, the latch stopping the start current, idle blanking after a wake, droop held and idle inside the band |
 | amp_threshold | `bench/amp_threshold.sp`: the detector, target pair and comparator driven through 450 ohm by six-phase 5 GHz sinusoids whose amplitude ramps up and down, both decisions' flip points, the band's centre (threshold_mv) and half-width (deadband_pct), the worse delay, the silent ring at five common modes, the load on each output (`bench/amp_threshold_load.sp`), and at every corner over 20 seeds the sigma of the band's centre (threshold_sigma_pct) and the least and greatest half-width of the band (deadband_min_pct, negative for a band that a seed's offsets turn over) |
-| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The band search, the aim of vtail, the amplitude's slope with vtail and the ceiling run in a held copy of each netlist, in which a source holds vtail and the amplitude pump and comparator are left out but for the comparator's two load resistors (the first run 8 ns, the others 5 ns from a saved state, the ceiling 14 ns). The band comes from bands 0 and 15 at vmid and vtail 0.5 V and from its neighbours, vtail for the target amplitude by secant (at most three steps), and vctrl for 5 GHz from a quadratic through vmid and 50 mV either side. The nominal part starts with the pump's start mode armed at a vtail that puts its amplitude 3% under the target (by the slope of held runs 8 mV either side of the aim), so that its own loop must bring the ring up into the band, and when it settles more than 0.2% off 5 GHz it goes on from its state at a vctrl trimmed by the held runs' gain. Each seed first runs held for 5 ns at the nominal vtail from the nominal part's settled state, then runs free from that run's state, with the nominal part's pump and comparator and the landing timer emptied, at the vtail where the nominal slope puts the nominal amplitude (at most 50 mV away), for at most three parts of 6 ns. A part has settled once vtail's means over the two halves of its last 2 ns window agree within 0.02 mV and its amplitude over its last two windows within 3%, whether or not the landing timer has tripped, since inside the band the pump is idle. A seed whose part ends still pumping starts its next part with the landing timer emptied again and, where a step toward the nominal amplitude goes the pump's way and exceeds 2 mV, at a vtail aimed there by secant or by the nominal slope, at most 50 mV away. A seed that has not settled after its three parts is read over its last window, named on stderr and in `phases.csv` as unsettled and counted in amp_err_pct and in unsettled_seeds. A ring that the amplitude loop drives more than 10% from its target, or to silence, counts with that error (100% for a silent ring), and the spacing figures are then not printed. vtail_margin_min_v is vdd less the highest settled vtail of the nominal part and every seed, and ceiling_pct the least stage amplitude with vtail held at vdd in band and vctrl of the 5 GHz point, in per cent of the target. The first run starts from an operating point and, where that fails (at ff), as after power-up; a run from a saved state whose operating point fails starts again from that state with uic. The bench prints the count of runs (parts), simulated_ns, search_cpu_s, seeds_cpu_s and cpu_s |
+| phases | `bench/phases.sp`: the same oscillator and loads at the point nearest 5 GHz, nominal and over 20 fixed mismatch seeds (delvtrand of 15 mV over the root of the fin count on every device), six phase spacings at the buffer outputs and at the ring, and the ring's amplitude. The band search, the aim of vtail, the amplitude's slope with vtail and the ceiling run in a held copy of each netlist, in which a source holds vtail and the amplitude pump and comparator are left out but for the comparator's two load resistors (the first run 8 ns, the others 5 ns from a saved state, the ceiling 14 ns). The band comes from bands 0 and 15 at vmid and vtail 0.5 V and from its neighbours, vtail for the target amplitude by secant (at most three steps), and vctrl for 5 GHz from a quadratic through vmid and 50 mV either side. The nominal part starts with the pump's start mode armed at a vtail that puts its amplitude 3% under the target (by the slope of held runs 8 mV either side of the aim), so that its own loop must bring the ring up into the band, and when it settles more than 0.5% off 5 GHz it goes on from its state at a vctrl trimmed by the held runs' gain. Each seed first runs held for 5 ns at the nominal vtail from the nominal part's settled state, then runs free from that run's state, with the nominal part's pump and comparator and the landing timer emptied, at the vtail where the nominal slope puts the nominal amplitude (at most 50 mV away), for at most three parts of 6 ns. A part has settled once vtail's means over the two halves of its last 2 ns window agree within 0.02 mV and its amplitude over its last two windows within 3%, whether or not the landing timer has tripped, since inside the band the pump is idle. A seed whose part ends still pumping starts its next part with the landing timer emptied again and, where a step toward the nominal amplitude goes the pump's way and exceeds 2 mV, at a vtail aimed there by secant or by the nominal slope, at most 50 mV away. A seed that has not settled after its three parts is read over its last window, named on stderr and in `phases.csv` as unsettled and counted in amp_err_pct and in unsettled_seeds. A ring that the amplitude loop drives more than 10% from its target, or to silence, counts with that error (100% for a silent ring), and the spacing figures are then not printed. vtail_margin_min_v is vdd less the highest settled vtail of the nominal part and every seed, and ceiling_pct the least stage amplitude with vtail held at vdd in band and vctrl of the 5 GHz point, in per cent of the target. The first run starts from an operating point and, where that fails (at ff), as after power-up; a run from a saved state whose operating point fails starts again from that state with uic. The bench prints the count of runs (parts), simulated_ns, search_cpu_s, seeds_cpu_s and cpu_s |
 | pfd | pfd with feedback offsets of 0, +-30 and +-80 ps: UP and DN widths and the skew bit |
 | pump | pump output swept across the vctrl window at codes 6 and 31, tri-state and standby leakage, filter step |
 | divider | every ratio from 8 to 16 at 5 GHz, highest input frequency, power, input capacitance |
