@@ -905,7 +905,7 @@ def test_held_run_reads_the_change_between_its_window_halves_and_takes_its_lengt
     assert calls[-1] == (phases.HELD_NS, phases.HELD_WINDOW_NS, True)
 
 
-def test_nominal_off_5_ghz_goes_on_at_a_trimmed_vctrl(monkeypatch, tmp_path, capsys):
+def run_nominal_at(monkeypatch, tmp_path, frequency):
     bench_folder(monkeypatch, tmp_path)
     held_search(monkeypatch)
     calls = []
@@ -914,12 +914,28 @@ def test_nominal_off_5_ghz_goes_on_at_a_trimmed_vctrl(monkeypatch, tmp_path, cap
         calls.append((name, vctrl, arm))
         result = seed_result(0.2, 0.43)
         if name == "nominal":
-            result["frequency"] = 5.05e9
+            result["frequency"] = frequency
         return result
 
     monkeypatch.setattr(phases, "settled_run", settled_run)
     phases.main()
+    return calls
+
+
+def test_nominal_off_5_ghz_goes_on_at_a_trimmed_vctrl(monkeypatch, tmp_path, capsys):
+    calls = run_nominal_at(monkeypatch, tmp_path, 5.05e9)
     # 50 MHz high at 5 GHz/V is 10 mV of vctrl down
     assert calls[:2] == [("nominal", 0.36, True), ("nominal_trim", pytest.approx(0.35), False)]
     assert figures_printed(capsys.readouterr().out)["vctrl_v"] == pytest.approx(0.35)
     assert all(vctrl == pytest.approx(0.35) for name, vctrl, arm in calls[2:])
+
+
+def test_nominal_within_the_tolerance_is_not_trimmed(monkeypatch, tmp_path, capsys):
+    calls = run_nominal_at(monkeypatch, tmp_path, 4.985e9)
+    assert calls[0] == ("nominal", 0.36, True) and all(name.startswith("seed") for name, _, _ in calls[1:])
+    assert len(calls) == 21
+
+
+def test_nominal_below_5_ghz_is_trimmed_up(monkeypatch, tmp_path, capsys):
+    calls = run_nominal_at(monkeypatch, tmp_path, 4.95e9)
+    assert calls[1] == ("nominal_trim", pytest.approx(0.37), False)
