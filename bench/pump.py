@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Charge pump DC match, leakage and offset with the pfd, loop filter step response."""
+import concurrent.futures
 import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ngspice_run import BenchError, ROOT, corner_value, environment, kit_cells, need, read_columns, report, run
+import charge
+import oscillator
+from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, need, read_columns, report, run
 
 CODES = (6, 31)
 WINDOW = (0.25, 0.45)
@@ -13,6 +16,9 @@ STEP_UA = 10.0
 PFD_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
              "DFFASRHQNx1_ASAP7_75t_R")
 OFFSET_CODE = 6
+TABLE = os.path.join(ROOT, "model", "pump_table.txt")
+CHARGE_VCTRL = (0.25, 0.35, 0.45)
+WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 PERIOD = 3.2e-9
 DELAY = 0.4e-9
 EDGE = 15e-12
@@ -138,6 +144,25 @@ def interpolate(xs, ys, x):
     raise BenchError(f"{x} is outside the sweep")
 
 
+def net_charge(folder, header, netlist, vdd):
+    """The worst net charge per reference cycle at zero phase error over the table's smallest code and the
+    ratio-16 code of every band, at each of CHARGE_VCTRL: its code, vctrl, charge in C and the largest
+    change from the cycle before."""
+    codes = charge.read_table(TABLE)
+    used = sorted({min(codes.values())} | {code for (ratio, _), code in codes.items() if ratio == 16})
+    bias = oscillator.bias_point(folder, header, netlist, vdd)
+    _, idle, _ = charge.pump_levels(folder, header, netlist, vdd, bias, used)
+    cells = kit_cells(folder, charge.PFD_CELLS)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {vctrl: pool.submit(charge.charges, folder, f"charge_{round(vctrl * 1000)}", header, netlist, cells,
+                                   vdd, bias, [(f"c{code}", code, vctrl, 0.0) for code in used], idle)
+                for vctrl in CHARGE_VCTRL}
+        found = collect(jobs)
+    charges = {(int(label[1:]), vctrl): value for vctrl, (values, _) in found.items() for label, value in values.items()}
+    (code, vctrl), worst = charge.worst_charge(charges)
+    return code, vctrl, worst, max(change for _, change in found.values())
+
+
 def main():
     header, netlist, folder = environment()
     vdd = corner_value("vdd")
@@ -198,6 +223,8 @@ def main():
     guard_mv = (need(values, "vcp_op", name) - 0.40) * 1e3
     standby_leak = abs(need(values, "ictrl_op", name)) * 1e9
 
+    code, vctrl, worst, change = net_charge(folder, header, netlist, vdd)
+
     report("iup_ua", currents[6][0])
     report("idn_ua", currents[6][1])
     report("iup31_ua", currents[31][0])
@@ -213,6 +240,10 @@ def main():
     report("preset_ua", preset_ua)
     report("guard_offset_mv", guard_mv)
     report("vctrl_standby_leak_na", standby_leak)
+    report("charge_fc", worst * 1e15)
+    report("charge_code", code)
+    report("charge_vctrl_v", vctrl)
+    report("charge_cycle_change_fc", change * 1e15)
     children = os.times()
     report("cpu_s", time_used(children))
 
