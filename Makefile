@@ -3,18 +3,39 @@ SIGNOFF := signoff
 PYTHON := python3
 PROJECT_BENCHES := pfd pump divider buffer amp_threshold
 CORNERS := tt ss ff
+CXX := g++
+CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
+MODEL := build/model/konringlock-model
+MODEL_TEST := build/model/konringlock-model-test
+MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_TEST_SOURCES := $(wildcard model/test/*.cpp)
 
-.PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock plot-phases step-check step-check-vco \
+.PHONY: all model pump-table lock check unit signoff pending project plots plot-tuning plot-lock plot-phases step-check step-check-vco \
 	step-check-loop clean
 
-all:
+all: model
 	$(SIGNOFF) validate $(CONFIG)
 	$(PYTHON) -m py_compile bench/*.py doc/plot.py
 
 lock: all
 	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt
 
-unit:
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) $(MODEL_HEADERS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(MODEL_SOURCES)
+
+$(MODEL_TEST): $(MODEL_TEST_SOURCES) $(MODEL_SOURCES) $(MODEL_HEADERS) $(wildcard model/test/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ $(filter-out model/main.cpp,$(MODEL_SOURCES)) $(MODEL_TEST_SOURCES)
+
+pump-table:
+	$(PYTHON) tools/pump_table.py
+
+unit: $(MODEL) $(MODEL_TEST)
+	$(MODEL_TEST)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

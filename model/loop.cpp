@@ -1,0 +1,248 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "tuning.hpp"
+
+constexpr double monitor_high_v = 0.43;
+constexpr double monitor_low_v = 0.27;
+
+Loop::Loop(const Parameters& p, Control& control, const Reference& reference, double edge_tolerance_s)
+    : p_(p),
+      control_(control),
+      reference_(reference),
+      tolerance_(edge_tolerance_s),
+      filter_(p.filter_r_ohm, p.filter_cz_f, p.filter_cp_f),
+      pfd_(p.pfd_reset_s, p.pfd_skew_window_s, p.pfd_dead_zone_s),
+      pump_(p),
+      oscillator_(Quadratic{vmid_v, 1, 0, 0}, p.kvtail_hz_per_v, p.vtail_v),
+      divider_(p.divider_delay_s),
+      amplitude_(p)
+{
+}
+
+void Loop::schedule(double time, EventKind kind, long value)
+{
+    events_.push({time, order_++, kind, value});
+}
+
+void Loop::start_in_lock(double vctrl, const ControlOutputs& outputs)
+{
+    outputs_ = outputs;
+    outputs_.band = -1;
+    apply(outputs);
+
+    filter_.set(vctrl, vctrl);
+    amplitude_.settle(p_.vtail_v);
+    ring_running_ = true;
+
+    // the ring edge that ends the first count came one divider delay before the first feedback edge
+    const double frequency = oscillator_.tuning().frequency(vctrl);
+    divider_.release(frequency * divider_.delay());
+
+    schedule(reference_.edge(0), EventKind::reference_edge, 0);
+    schedule(reference_.edge(0), EventKind::feedback_edge);
+}
+
+ControlInputs Loop::inputs() const
+{
+    return {now_, pfd_.skew(), filter_.vctrl() > monitor_high_v, filter_.vctrl() < monitor_low_v,
+            static_cast<long>(feedback_edges_.size())};
+}
+
+void Loop::apply(const ControlOutputs& outputs)
+{
+    divider_.set_ratio(outputs.ratio);
+    if (outputs.band != outputs_.band || outputs.ratio != outputs_.ratio)
+        oscillator_.set_tuning(band_tuning(p_, outputs.band, outputs.ratio * p_.reference_hz));
+    pump_.set_code(outputs.pump_code);
+
+    // standby stops the ring, holds the divider and vtail, and tri-states the pump
+    if (outputs.standby && !outputs_.standby) {
+        ring_running_ = false;
+        divider_.hold();
+        amplitude_.hold();
+    }
+    if (!outputs.standby && outputs_.standby) {
+        ring_running_ = true;
+        divider_.release();
+        amplitude_.wake();
+        schedule(now_ + p_.amp_blanking_s, EventKind::blanking_end);
+    }
+    if (outputs.amplitude_arm && !outputs_.amplitude_arm)
+        amplitude_.arm();
+
+    pump_.set_enabled(outputs.pump_enable && !outputs.standby);
+    if (!pump_.enabled())
+        pfd_.clear();
+    if (outputs.vctrl_preset)
+        filter_.set(vmid_v, vmid_v);
+    outputs_ = outputs;
+}
+
+void Loop::pfd_edge(bool completes)
+{
+    if (completes)
+        schedule(now_ + pfd_.reset_delay(), EventKind::pfd_reset, pfd_.generation());
+    else if (pfd_.dead_zone() > 0 && (pfd_.up() != pfd_.down()))
+        schedule(now_ + pfd_.dead_zone(), EventKind::dead_zone_end, pfd_.generation());
+}
+
+void Loop::handle(const Event& event)
+{
+    switch (event.kind) {
+    case EventKind::reference_edge:
+        reference_edges_.push_back(now_);
+        if (pump_.enabled())
+            pfd_edge(pfd_.reference_edge(now_));
+        schedule(reference_.edge(event.value + 1), EventKind::reference_edge, event.value + 1);
+        apply(control_.reference_edge(inputs()));
+        break;
+
+    case EventKind::feedback_edge:
+        feedback_edges_.push_back(now_);
+        if (pump_.enabled())
+            pfd_edge(pfd_.feedback_edge(now_));
+        apply(control_.feedback_edge(inputs()));
+        break;
+
+    case EventKind::pfd_reset:
+        if (pfd_.pending_reset() && pfd_.generation() == event.value) {
+            filter_.inject(pump_.reset_charge());
+            pfd_.reset();
+        }
+        break;
+
+    // the lead's charge up to now reaches the filter at once
+    case EventKind::dead_zone_end:
+        if (pump_.enabled() && pfd_.dead_zone_ends(static_cast<int>(event.value)))
+            filter_.inject((pfd_.leading() == Side::up ? pump_.up_a() : -pump_.down_a()) * pfd_.dead_zone());
+        break;
+
+    case EventKind::decision:
+        amplitude_.decide(static_cast<Zone>(event.value));
+        break;
+
+    case EventKind::blanking_end:
+        amplitude_.end_blanking();
+        break;
+    }
+}
+
+void Loop::run_until(double stop)
+{
+    enum class Next { event, ring_edge, band_edge };
+
+    while (true) {
+        const double horizon = std::min(stop, events_.empty() ? stop : events_.top().time);
+        const double span = std::max(0.0, horizon - now_);
+        const double current = pump_.current(pfd_);
+        const ControlPath control = filter_.path(current);
+        const TailPath tail = amplitude_.path();
+
+        // earliest of the next event, the ring edge that ends a count and vtail crossing a band edge
+        double step = span;
+        Next next = Next::event;
+        if (ring_running_ && divider_.running()) {
+            const double ring = oscillator_.time_to(divider_.cycles_left(), control, tail, span, tolerance_);
+            if (ring >= 0 && ring <= step) {
+                step = ring;
+                next = Next::ring_edge;
+            }
+        }
+        const double crossing = amplitude_.time_to_crossing(span);
+        if (crossing >= 0 && crossing < step) {
+            step = crossing;
+            next = Next::band_edge;
+        }
+
+        // closed-form advance
+        if (ring_running_)
+            divider_.count(oscillator_.cycles(control, tail, step));
+        filter_.advance(current, step);
+        amplitude_.advance(step);
+        now_ += step;
+
+        if (next == Next::ring_edge) {
+            divider_.restart();
+            schedule(now_ + divider_.delay(), EventKind::feedback_edge);
+            continue;
+        }
+        if (next == Next::band_edge) {
+            schedule(now_ + p_.amp_loop_delay_s, EventKind::decision, static_cast<long>(amplitude_.cross()));
+            continue;
+        }
+        if (events_.empty() || events_.top().time > stop)
+            break;
+
+        const Event event = events_.top();
+        events_.pop();
+        now_ = event.time;
+        handle(event);
+    }
+    now_ = stop;
+}
+
+StepResult run_step(const Parameters& p, const StepSettings& settings)
+{
+    if (settings.ratio < ratio_min || settings.ratio > ratio_max)
+        throw InputError("--ratio " + std::to_string(settings.ratio) + " lies outside 8 to 16");
+    if (settings.band < 0 || settings.band >= band_count)
+        throw InputError("--band " + std::to_string(settings.band) + " lies outside 0 to 15");
+    if (settings.code < 0 || settings.code >= code_count)
+        throw InputError("--code " + std::to_string(settings.code) + " lies outside 0 to 31");
+    if (settings.cycles_before < 1)
+        throw InputError("--before must be at least 1 reference cycle");
+    if (!(settings.settle_s > 0))
+        throw InputError("--settle must be positive");
+
+    // lock point
+    const double target = settings.ratio * p.reference_hz;
+    const Quadratic tuning = band_tuning(p, settings.band, target);
+    const std::string name = "ratio" + std::to_string(settings.ratio) + "_vctrl_v";
+    double vctrl;
+    try {
+        vctrl = tuning.solve(target, settings.vctrl_guess);
+    } catch (const InputError& error) {
+        throw InputError(name + ": band " + std::to_string(settings.band) + ": " + error.what());
+    }
+    if (vctrl < vctrl_low_v || vctrl > vctrl_high_v)
+        throw InputError(name + ": band " + std::to_string(settings.band) + " locks at " + std::to_string(vctrl) +
+                         " V, outside 0.25 to 0.45 V");
+
+    const ControlOutputs outputs{settings.ratio, settings.band, settings.code, true, false, false, false};
+    FixedControl control(outputs);
+    const Reference reference(1 / p.reference_hz, settings.cycles_before, settings.phase_step_s);
+    Loop loop(p, control, reference, settings.edge_tolerance_s);
+    loop.start_in_lock(vctrl, outputs);
+
+    const double step_time = reference.step_time();
+    const double stop = step_time + settings.settle_s;
+    loop.run_until(stop + reference.period() / 2);
+
+    std::vector<double> edges;
+    for (double edge : loop.reference_edges())
+        if (edge <= stop)
+            edges.push_back(edge);
+    std::vector<EdgeError> errors = edge_errors(edges, loop.feedback_edges());
+
+    StepResult result{};
+    result.vctrl = vctrl;
+    const double period = reference.period();
+    result.lock_error = lock_error(errors, period, 16);
+    result.settled_error = settled_error(errors, period, 16);
+    result.step_peak = peak_error_after(errors, step_time + std::min(0.0, settings.phase_step_s));
+
+    std::vector<EdgeError> before;
+    for (const auto& error : errors)
+        if (error.edge < step_time + std::min(0.0, settings.phase_step_s))
+            before.push_back(error);
+    result.before_step_error = settled_error(before, period, static_cast<int>(std::min<std::size_t>(16, before.size())));
+
+    for (auto& error : errors)
+        error.edge -= step_time;
+    result.errors = std::move(errors);
+    return result;
+}

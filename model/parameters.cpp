@@ -1,0 +1,220 @@
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+
+namespace {
+
+std::string trim(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+class Entries {
+public:
+    Entries(std::map<std::string, std::string> entries, std::string path)
+        : entries_(std::move(entries)), path_(std::move(path)) {}
+
+    double number(const std::string& name)
+    {
+        const auto found = entries_.find(name);
+        if (found == entries_.end())
+            throw InputError(path_ + ": " + name + " is missing");
+        used_.push_back(name);
+        return parse_number(name, found->second);
+    }
+
+    void mark_used(const std::string& name) { used_.push_back(name); }
+
+    void refuse_unused() const
+    {
+        for (const auto& [name, text] : entries_)
+            if (std::find(used_.begin(), used_.end(), name) == used_.end())
+                throw InputError(path_ + ": " + name + " is not a known entry");
+    }
+
+    const std::map<std::string, std::string>& all() const { return entries_; }
+    const std::string& path() const { return path_; }
+
+private:
+    std::map<std::string, std::string> entries_;
+    std::string path_;
+    std::vector<std::string> used_;
+};
+
+void require(bool condition, const std::string& path, const std::string& name, const std::string& reason)
+{
+    if (!condition)
+        throw InputError(path + ": " + name + " " + reason);
+}
+
+}
+
+double parse_number(const std::string& name, const std::string& text)
+{
+    const char* start = text.c_str();
+    char* end = nullptr;
+    errno = 0;
+    const double value = std::strtod(start, &end);
+    if (end == start || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw InputError(name + " is not a number ('" + text + "')");
+    return value;
+}
+
+std::map<std::string, std::string> read_entries(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw InputError(path + ": cannot be read");
+
+    std::map<std::string, std::string> entries;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        const auto comment = line.find('#');
+        if (comment != std::string::npos)
+            line.erase(comment);
+        line = trim(line);
+        if (line.empty())
+            continue;
+
+        const auto equals = line.find('=');
+        if (equals == std::string::npos)
+            throw InputError(path + ":" + std::to_string(number) + ": '" + line + "' is not a name = value line");
+        const std::string name = trim(line.substr(0, equals));
+        const std::string value = trim(line.substr(equals + 1));
+        if (name.empty())
+            throw InputError(path + ":" + std::to_string(number) + ": the line has no name");
+        if (!entries.emplace(name, value).second)
+            throw InputError(path + ": " + name + " is given twice");
+    }
+    return entries;
+}
+
+double Parameters::pump_up(int code) const
+{
+    return pump_up_a.at(static_cast<std::size_t>(code));
+}
+
+double Parameters::pump_dn(int code) const
+{
+    return pump_dn_a.at(static_cast<std::size_t>(code));
+}
+
+Parameters read_parameters(const std::string& path)
+{
+    Entries entries(read_entries(path), path);
+    Parameters p{};
+
+    p.reference_hz = entries.number("reference_hz");
+    p.filter_r_ohm = entries.number("filter_r_ohm");
+    p.filter_cz_f = entries.number("filter_cz_f");
+    p.filter_cp_f = entries.number("filter_cp_f");
+
+    for (int code = 0; code < code_count; ++code) {
+        p.pump_up_a[code] = entries.number("pump_up_a_c" + std::to_string(code));
+        p.pump_dn_a[code] = entries.number("pump_dn_a_c" + std::to_string(code));
+    }
+    p.pump_charge_c = entries.number("pump_charge_c");
+    p.pump_leak_a = entries.number("pump_leak_a");
+
+    p.pfd_reset_s = entries.number("pfd_reset_s");
+    p.pfd_skew_window_s = entries.number("pfd_skew_window_s");
+    p.pfd_dead_zone_s = entries.number("pfd_dead_zone_s");
+    p.divider_delay_s = entries.number("divider_delay_s");
+
+    p.vtail_v = entries.number("vtail_v");
+    p.kvtail_hz_per_v = entries.number("kvtail_hz_per_v");
+    p.amp_band_low_v = entries.number("amp_band_low_v");
+    p.amp_band_high_v = entries.number("amp_band_high_v");
+    p.amp_trickle_up_v_per_s = entries.number("amp_trickle_up_v_per_s");
+    p.amp_trickle_down_v_per_s = entries.number("amp_trickle_down_v_per_s");
+    p.amp_hold_slew_v_per_s = entries.number("amp_hold_slew_v_per_s");
+    p.amp_start_slew_v_per_s = entries.number("amp_start_slew_v_per_s");
+    p.amp_loop_delay_s = entries.number("amp_loop_delay_s");
+    p.amp_blanking_s = entries.number("amp_blanking_s");
+    p.vtail_droop_v_per_s = entries.number("vtail_droop_v_per_s");
+
+    // tuning points
+    const std::regex tuning_name(R"(tuning_b(\d+)_v(\d+)_hz)");
+    for (const auto& [name, text] : entries.all()) {
+        std::smatch match;
+        if (!std::regex_match(name, match, tuning_name))
+            continue;
+        const int band = std::stoi(match[1]);
+        require(band < band_count && match[1].str() == std::to_string(band), path, name,
+                "names no band from 0 to 15");
+        const double vctrl = std::stoi(match[2]) * 1e-3;
+        const double frequency = entries.number(name);
+        require(frequency > 0, path, name, "must be positive");
+        p.tuning[band].push_back({vctrl, frequency});
+    }
+    entries.refuse_unused();
+
+    for (int band = 0; band < band_count; ++band) {
+        auto& points = p.tuning[band];
+        const std::string prefix = "tuning_b" + std::to_string(band);
+        std::sort(points.begin(), points.end(),
+                  [](const TuningPoint& a, const TuningPoint& b) { return a.vctrl < b.vctrl; });
+        const bool has_vmid = std::any_of(points.begin(), points.end(),
+                                          [](const TuningPoint& point) { return std::abs(point.vctrl - vmid_v) < 1e-9; });
+        if (!has_vmid)
+            throw InputError(path + ": " + prefix + "_v350_hz is missing");
+        for (std::size_t k = 1; k < points.size(); ++k)
+            if (!(points[k].frequency > points[k - 1].frequency))
+                throw InputError(path + ": " + prefix + ": band " + std::to_string(band) +
+                                 "'s tuning does not rise with vctrl at " +
+                                 std::to_string(static_cast<int>(std::lround(points[k].vctrl * 1e3))) + " mV");
+    }
+
+    // ranges
+    require(p.reference_hz > 0, path, "reference_hz", "must be positive");
+    require(p.filter_r_ohm > 0, path, "filter_r_ohm", "must be positive");
+    require(p.filter_cz_f > 0, path, "filter_cz_f", "must be positive");
+    require(p.filter_cp_f > 0, path, "filter_cp_f", "must be positive");
+    require(p.pfd_reset_s >= 0, path, "pfd_reset_s", "must not be negative");
+    require(p.pfd_skew_window_s >= 0, path, "pfd_skew_window_s", "must not be negative");
+    require(p.pfd_dead_zone_s >= 0, path, "pfd_dead_zone_s", "must not be negative");
+    require(p.divider_delay_s >= 0, path, "divider_delay_s", "must not be negative");
+    require(p.divider_delay_s < p.reference_period(), path, "divider_delay_s", "must be shorter than a reference period");
+    require(p.vtail_v > 0, path, "vtail_v", "must be positive");
+    require(p.amp_band_low_v < 0, path, "amp_band_low_v", "must be negative");
+    require(p.amp_band_high_v > 0, path, "amp_band_high_v", "must be positive");
+    require(p.amp_trickle_up_v_per_s > 0, path, "amp_trickle_up_v_per_s", "must be positive");
+    require(p.amp_trickle_down_v_per_s > 0, path, "amp_trickle_down_v_per_s", "must be positive");
+    require(p.amp_hold_slew_v_per_s > 0, path, "amp_hold_slew_v_per_s", "must be positive");
+    require(p.amp_start_slew_v_per_s > 0, path, "amp_start_slew_v_per_s", "must be positive");
+    require(p.amp_loop_delay_s >= 0, path, "amp_loop_delay_s", "must not be negative");
+    require(p.amp_blanking_s >= 0, path, "amp_blanking_s", "must not be negative");
+    return p;
+}
+
+int PumpTable::at(int ratio, int band) const
+{
+    return code.at(static_cast<std::size_t>(ratio - ratio_min)).at(static_cast<std::size_t>(band));
+}
+
+PumpTable read_pump_table(const std::string& path)
+{
+    Entries entries(read_entries(path), path);
+    PumpTable table{};
+    for (int ratio = ratio_min; ratio <= ratio_max; ++ratio)
+        for (int band = 0; band < band_count; ++band) {
+            const std::string name = "code_n" + std::to_string(ratio) + "_b" + std::to_string(band);
+            const double value = entries.number(name);
+            require(value == std::floor(value), path, name, "is not a whole number");
+            require(value >= 0 && value < code_count, path, name, "lies outside 0 to 31");
+            table.code[ratio - ratio_min][band] = static_cast<int>(value);
+        }
+    entries.refuse_unused();
+    return table;
+}

@@ -1,0 +1,73 @@
+#pragma once
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+constexpr int band_count = 16;
+constexpr int code_count = 32;
+constexpr int ratio_min = 8;
+constexpr int ratio_max = 16;
+constexpr double vctrl_low_v = 0.25;
+constexpr double vctrl_high_v = 0.45;
+constexpr double vmid_v = 0.35;
+
+class InputError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct TuningPoint {
+    double vctrl;
+    double frequency;
+};
+
+struct Parameters {
+    double reference_hz;
+    double filter_r_ohm;
+    double filter_cz_f;
+    double filter_cp_f;
+
+    std::array<double, code_count> pump_up_a;
+    std::array<double, code_count> pump_dn_a;
+    double pump_charge_c;
+    double pump_leak_a;
+
+    double pfd_reset_s;
+    double pfd_skew_window_s;
+    double pfd_dead_zone_s;
+    double divider_delay_s;
+
+    // points sorted by vctrl
+    std::array<std::vector<TuningPoint>, band_count> tuning;
+    double vtail_v;
+    double kvtail_hz_per_v;
+
+    double amp_band_low_v;
+    double amp_band_high_v;
+    double amp_trickle_up_v_per_s;
+    double amp_trickle_down_v_per_s;
+    double amp_hold_slew_v_per_s;
+    double amp_start_slew_v_per_s;
+    double amp_loop_delay_s;
+    double amp_blanking_s;
+    double vtail_droop_v_per_s;
+
+    double reference_period() const { return 1.0 / reference_hz; }
+    double pump_up(int code) const;
+    double pump_dn(int code) const;
+};
+
+struct PumpTable {
+    // code[ratio - ratio_min][band]
+    std::array<std::array<int, band_count>, ratio_max - ratio_min + 1> code;
+
+    int at(int ratio, int band) const;
+};
+
+std::map<std::string, std::string> read_entries(const std::string& path);
+Parameters read_parameters(const std::string& path);
+PumpTable read_pump_table(const std::string& path);
+double parse_number(const std::string& name, const std::string& text);

@@ -1,0 +1,28 @@
+#pragma once
+
+#include "parameters.hpp"
+#include "pfd.hpp"
+
+// Current per code from the table. The fixed charge at each reset is the measured charge per cycle less the
+// overlap's own mismatch charge, so a cycle at zero phase error delivers exactly pump_charge_c.
+class Pump {
+public:
+    explicit Pump(const Parameters& p);
+
+    void set_code(int code);
+    void set_enabled(bool enabled) { enabled_ = enabled; }
+
+    double current(const Pfd& pfd) const;
+    double reset_charge() const;
+    double up_a() const { return up_a_; }
+    double down_a() const { return down_a_; }
+    bool enabled() const { return enabled_; }
+    int code() const { return code_; }
+
+private:
+    const Parameters& p_;
+    int code_ = 0;
+    double up_a_ = 0;
+    double down_a_ = 0;
+    bool enabled_ = false;
+};
