@@ -1,0 +1,157 @@
+import importlib.util
+import math
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("pump_table", os.path.join(ROOT, "tools", "pump_table.py"))
+pump_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pump_table)
+
+HEADER = "band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n"
+OMEGA = 2 * math.pi * 5.4e6
+LOOP_CAP = 14.7e-12
+SPREAD = math.sqrt(1 + 14 / 0.7)
+VCTRL = (0.25, 0.30, 0.35, 0.40, 0.45)
+
+
+def write_tuning(folder, rows, comment="# made-up table\n", header=HEADER):
+    path = os.path.join(folder, "tuning.csv")
+    with open(path, "w") as table:
+        table.write(comment + header + "".join(rows))
+    return path
+
+
+def linear_bands(gain_hz_per_v, centre_hz=5e9, silent=()):
+    """Every band with f = centre + (band - 12) 0.2 GHz + gain (v - 0.35) at 0.25 to 0.45 V in 50 mV steps."""
+    rows = []
+    for band in range(16):
+        for vctrl in VCTRL:
+            frequency = centre_hz + (band - 12) * 0.2e9 + gain_hz_per_v * (vctrl - 0.35)
+            shown = "" if (band, vctrl) in silent else f"{frequency / 1e9:.9f}"
+            rows.append(f"{band},{vctrl:.2f},{shown},200.0,0.45\n")
+    return rows
+
+
+def gain_for(current_a, ratio=16):
+    """The Kvco at which the formula asks for the given pump current."""
+    return ratio * OMEGA ** 2 * LOOP_CAP / (current_a * SPREAD)
+
+
+# codes
+
+def test_code_of_a_known_current():
+    assert pump_table.pump_code(16, gain_for(20e-6)) == 8
+    assert pump_table.pump_code(16, gain_for(20e-6) * 2) == 3
+    assert pump_table.pump_code(8, gain_for(20e-6)) == 3
+
+
+def test_code_rounds_to_the_nearer_step_and_clamps():
+    assert pump_table.pump_code(16, gain_for(20.9e-6)) == 8
+    assert pump_table.pump_code(16, gain_for(21.1e-6)) == 9
+    assert pump_table.pump_code(16, gain_for(1e-6)) == 0
+    assert pump_table.pump_code(16, gain_for(100e-6)) == 31
+
+
+# gains
+
+def test_gain_at_the_lock_point_of_a_quadratic_band():
+    # f = 5 GHz + 7 GHz/V x + 4 GHz/V^2 x^2 with x = vctrl - 0.35: 5.07 GHz at x = 0.00995, where f' = 7.0796 GHz/V
+    points = [(v, 5e9 + 7e9 * (v - 0.35) + 4e9 * (v - 0.35) ** 2) for v in (0.25, 0.30, 0.35, 0.40, 0.45)]
+    x = (-7 + math.sqrt(49 + 16 * 0.07)) / 8
+    assert pump_table.local_gain(points, 5.07e9) == pytest.approx(7e9 + 8e9 * x, rel=1e-9)
+
+
+def test_band_out_of_reach_takes_the_gain_at_the_nearer_end():
+    points = [(v, 5e9 + 7e9 * (v - 0.35) + 4e9 * (v - 0.35) ** 2) for v in (0.25, 0.30, 0.35, 0.40, 0.45)]
+    assert pump_table.local_gain(points, 3e9) == pytest.approx(7e9 - 0.8e9, rel=1e-9)
+    assert pump_table.local_gain(points, 7e9) == pytest.approx(7e9 + 0.8e9, rel=1e-9)
+
+
+# tables
+
+def test_table_from_a_linear_table(tmp_path):
+    comments, bands = pump_table.read_tuning(write_tuning(tmp_path, linear_bands(gain_for(20e-6))))
+    codes = pump_table.table(bands)
+    assert comments == ["made-up table"]
+    assert len(codes) == 9 * 16
+    assert codes[16, 12] == 8
+    assert codes[8, 3] == 3
+
+
+def test_silent_point_is_skipped(tmp_path):
+    rows = linear_bands(7e9, silent={(5, 0.45)})
+    comments, bands = pump_table.read_tuning(write_tuning(tmp_path, rows))
+    assert [vctrl for vctrl, _ in bands[5]] == [0.25, 0.30, 0.35, 0.40]
+    assert len(bands[6]) == 5
+
+
+def test_band_with_too_few_running_points_fails(tmp_path):
+    path = write_tuning(tmp_path, linear_bands(7e9, silent={(9, 0.25), (9, 0.30), (9, 0.45)}))
+    with pytest.raises(pump_table.TableError, match="band 9"):
+        pump_table.read_tuning(path)
+
+
+def test_garbled_row_fails_with_its_line(tmp_path):
+    rows = linear_bands(7e9)
+    rows[17] = "3,0.35,fast,200.0,0.45\n"
+    with pytest.raises(pump_table.TableError, match=":20:"):
+        pump_table.read_tuning(write_tuning(tmp_path, rows))
+
+
+def test_short_row_fails(tmp_path):
+    rows = linear_bands(7e9)
+    rows[4] = "1,0.35\n"
+    with pytest.raises(pump_table.TableError, match="fields"):
+        pump_table.read_tuning(write_tuning(tmp_path, rows))
+
+
+def test_wrong_header_fails(tmp_path):
+    with pytest.raises(pump_table.TableError, match="header"):
+        pump_table.read_tuning(write_tuning(tmp_path, linear_bands(7e9), header="band,vctrl,f\n"))
+
+
+def test_band_that_falls_fails(tmp_path):
+    rows = linear_bands(7e9)
+    comments, bands = pump_table.read_tuning(write_tuning(tmp_path, rows))
+    bands[4] = [(vctrl, 3e9 - 1e9 * vctrl) for vctrl in (0.25, 0.35, 0.45)]
+    with pytest.raises(pump_table.TableError, match="band 4"):
+        pump_table.table(bands)
+
+
+def test_outputs_say_they_are_generated(tmp_path):
+    tuning = write_tuning(tmp_path, linear_bands(gain_for(20e-6)), comment="# vco bench at tt, run x\n")
+    text, svh = os.path.join(tmp_path, "table.txt"), os.path.join(tmp_path, "table.svh")
+    assert pump_table.main(["--tuning", tuning, "--table", text, "--svh", svh]) == 0
+    with open(text) as table:
+        lines = table.read().splitlines()
+    assert lines[0].startswith("# generated by `python3 tools/pump_table.py` from ")
+    assert lines[0].endswith("; do not edit")
+    assert lines[1].endswith("vco bench at tt, run x")
+    assert "code_n16_b12 = 8" in lines
+    with open(svh) as table:
+        verilog = table.read()
+    assert verilog.startswith("// generated by `python3 tools/pump_table.py` from ")
+    assert "{5'd16, 4'd12}: pump_code = 5'd8;" in verilog
+    assert verilog.count("pump_code = 5'd") == 9 * 16 + 1
+
+
+def test_missing_tuning_table_fails(tmp_path):
+    assert pump_table.main(["--tuning", os.path.join(tmp_path, "none.csv"), "--table",
+                            os.path.join(tmp_path, "t.txt"), "--svh", os.path.join(tmp_path, "t.svh")]) == 1
+    assert not os.path.exists(os.path.join(tmp_path, "t.txt"))
+
+
+# committed tables
+
+def fresh(tuning, outputs, tmp_path):
+    written = [os.path.join(tmp_path, os.path.basename(output)) for output in outputs]
+    assert pump_table.main(["--tuning", tuning, "--table", written[0], "--svh", written[1]]) == 0
+    for committed, made in zip(outputs, written):
+        with open(os.path.join(ROOT, committed)) as old, open(made) as new:
+            assert old.read() == new.read(), f"{committed} is stale: run make pump-table"
+
+
+def test_test_case_table_is_fresh(tmp_path):
+    fresh("tests/cases/model_tuning.csv", ["tests/cases/model_table.txt", "tests/cases/model_table.svh"], tmp_path)
