@@ -155,3 +155,12 @@ def fresh(tuning, outputs, tmp_path):
 
 def test_test_case_table_is_fresh(tmp_path):
     fresh("tests/cases/model_tuning.csv", ["tests/cases/model_table.txt", "tests/cases/model_table.svh"], tmp_path)
+
+
+def test_committed_table_is_fresh(tmp_path):
+    outputs = ["model/pump_table.txt", "rtl/pump_table.svh"]
+    if not os.path.exists(os.path.join(ROOT, "model", "tuning_tt.csv")):
+        present = [output for output in outputs if os.path.exists(os.path.join(ROOT, output))]
+        assert not present, f"{', '.join(present)} committed without model/tuning_tt.csv"
+        return
+    fresh("model/tuning_tt.csv", outputs, tmp_path)

@@ -1,0 +1,239 @@
+Loop model
+==========
+
+The loop model is an event-driven C++17 simulator of konringlock's phase-locked loop. It runs on the
+blocks' measured figures at one corner, which the model bench writes as a parameter file, and on the
+register block's pump table. `make model` builds ``build/model/konringlock-model`` from ``model/`` with
+the standard library alone. Each source file holds one part of the loop.
+
+Between two events every quantity of the loop has a closed form, so the model takes no time step.
+Events are the reference and feedback edges, the PFD's reset, the end of its dead zone, the amplitude
+comparator's decisions and the end of the amplitude pump's blanking. The ring edge that completes a
+divider count, and vtail crossing an edge of the amplitude band, are found inside the interval to the
+next event.
+
+Sign convention
+---------------
+
+The phase error is the feedback edge's time less the reference edge's time, so a late feedback edge
+gives a positive error and UP pulses. A positive charge or current raises vctrl and the ring's
+frequency.
+
+Blocks
+------
+
+Reference
+   Rising edges at k T with T = 1 / reference_hz. Every edge from the step's index on is moved later
+   by the phase step S. The step's time is the unmoved time of the first moved edge.
+
+PFD
+   Tri-state. The first edge raises its output, the second raises the other, and both fall
+   ``pfd_reset_s`` after the second. The skew bit is set for the cycle when the two edges are more
+   than ``pfd_skew_window_s`` apart. A lead shorter than ``pfd_dead_zone_s`` gives no charge. A longer
+   one gives its whole charge, which reaches the filter at once when the dead zone ends.
+
+Pump
+   I_UP and I_DN are the measured currents at the code in use. While the pump is enabled each output
+   passes its current, and at every reset a fixed charge
+
+   .. math:: q_{fixed} = q_{cycle} - (I_{UP} - I_{DN})\, t_{reset}
+
+   is placed on Cp, so that a cycle at zero phase error delivers exactly ``pump_charge_c``
+   (q_cycle). That measured charge already holds whatever the enabled pump leaks, so
+   ``pump_leak_a`` acts only while the pump is tri-stated. A type-II loop then settles where the
+   lead's charge cancels q_cycle, at an error of -q_cycle / I_DN for a positive q_cycle and
+   -q_cycle / I_UP for a negative one.
+
+Filter
+   R in series with Cz, and Cp across, from vctrl to ground. Under a constant current I the stored
+   charge Q = Cp v_ctrl + Cz v_z grows as I t, and the difference u = v_ctrl - v_z relaxes towards
+   I R Cz / (Cz + Cp) with τ = R Cz Cp / (Cz + Cp):
+
+   .. math:: v_{ctrl}(t) = \frac{Q_0 + I t + C_z u(t)}{C_z + C_p}, \qquad
+             u(t) = u_\infty + (u_0 - u_\infty)\, e^{-t/\tau}
+
+   A charge q placed on vctrl raises it by q / Cp.
+
+Oscillator
+   The frequency is the band's tuning at vctrl plus vtail's pull:
+
+   .. math:: f = f_B(v_{ctrl}) + k_{vtail} (v_{tail} - v_{tail,settled})
+
+   f_B is the quadratic through the band's three measured points nearest N times reference_hz. Since
+   vctrl is a constant plus a ramp plus one exponential between events, and vtail a ramp, the ring's
+   phase, the integral of f, is written in closed form with terms in t, t², t³, e^(-t/τ),
+   t e^(-t/τ) and e^(-2t/τ).
+
+Divider
+   The divider counts N ring cycles, and the feedback edge follows the ring edge that completes the
+   count by ``divider_delay_s``.
+
+Amplitude pump
+   The amplitude is read from vtail's offset from its settled level. It is below the band under
+   ``amp_band_low_v`` and above it over ``amp_band_high_v``, and the comparator's decision follows a
+   crossing by ``amp_loop_delay_s``. vtail then moves at one of these slews.
+
+   ================  =====================================  ==================================
+   mode              below / inside / above                 left
+   ================  =====================================  ==================================
+   start (armed)     start slew up in all three             at the first decision above
+   landing           hold slew up / droop / hold slew down  at the first decision inside
+   trickle           trickle up / droop / trickle down      (normal operation)
+   blanked           droop                                  after ``amp_blanking_s``
+   held (standby)    droop                                  at wake, into blanked
+   ================  =====================================  ==================================
+
+Control
+   The control logic's side is the abstract class ``Control`` in ``model/control.hpp``, called on
+   every reference and feedback edge with the skew bit, the vctrl monitor's flags (0.43 V and 0.27 V)
+   and the feedback edge count. It returns the ratio, band, pump code, pump enable, vctrl preset,
+   standby and amplitude arm. ``FixedControl`` returns fixed codes and drives the ``step`` call. A
+   preset holds vctrl and Cz's node at 0.35 V. Standby stops the ring, holds the divider and vtail and
+   tri-states the pump. The wake restarts the ring and the divider's count on that reference edge
+   and blanks the amplitude pump.
+
+Accuracy
+--------
+
+The one numerical step is the search for the ring edge that completes a divider count, by Newton's
+method inside a bracket, which stops when the edge moves by less than the edge tolerance
+(1e-16 s, option ``--edge-tolerance``). A unit test runs the same step with the tolerance halved and
+with 1e-19 s, and no reference edge's error moves by 0.01 ps. The filter's integration is checked
+against its step response to 1e-9 relative, and the ring's phase against Simpson's rule to 1e-11.
+
+Loop analysis
+-------------
+
+The ``sweep`` call analyses the linear loop
+
+.. math:: L(s) = \frac{I_{cp} K_{vco} Z(s)}{N s}\, e^{-sT/2}, \qquad
+          Z(s) = \frac{1 + s R C_z}{s (C_z + C_p)(1 + s R C_z C_p / (C_z + C_p))}
+
+with Kvco in Hz/V and Icp the mean of I_UP and I_DN. The crossover is where \|L\| = 1, found by
+bisection. The phase margin is 180 degrees plus the unwrapped phase of L there. The bandwidth is the
+highest frequency at which \|L / (1 + L)\| is still at least 1/√2, peaking included, read from a grid
+of 400 points a decade from 1 kHz to 100 GHz and refined by bisection. With the planned filter and
+the half-period delay, a 5.4 MHz crossover gives 8.4 MHz and a 6.5 MHz crossover 10.4 MHz.
+
+The step response of the event-driven loop differs from this linear loop over the first 20 ns after a
+phase step. Each pulse's charge lands on Cp at once, where the linear loop spreads it over the period,
+so on a 100 ps step the model's error is up to 8 ps smaller early on. Its overshoot is within 10% of
+the linear loop's, and from 50 ns on the two agree within 1 ps.
+
+Calls
+-----
+
+::
+
+   konringlock-model sweep PARAMS TABLE
+   konringlock-model step PARAMS TABLE --ratio N --band B --code C --vctrl V \
+       --phase-step S --before K --settle T --out FILE.csv [--edge-tolerance E]
+
+For every ratio from 8 to 16, ``sweep`` picks the band that the band search picks (of the two bands
+whose frequencies at 350 mV bracket N times reference_hz, the nearer), solves that band's quadratic
+for the lock vctrl, and takes the local gain there, the table's code and the pump's mean current at
+it. Its figures are printed only when every ratio has been analysed.
+
+=========================  ===================================================
+figure                     meaning
+=========================  ===================================================
+ratioN_band                band picked
+ratioN_vctrl_v             lock vctrl (V)
+ratioN_kvco_ghz_per_v      local gain at the lock vctrl
+ratioN_code                table code for ratio and band
+ratioN_icp_ua              mean of I_UP and I_DN at that code (µA)
+ratioN_crossover_mhz       \|L\| = 1
+ratioN_bw_mhz              closed-loop -3 dB bandwidth
+ratioN_pm_deg              phase margin with the half-period delay
+bw_min_mhz, bw_max_mhz     least and greatest bandwidth over the ratios
+pm_min_deg                 least phase margin over the ratios
+=========================  ===================================================
+
+``step`` starts in lock at ratio N, band B and code C, with vctrl and Cz's node at the vctrl that gives
+N times reference_hz (V is the guess), vtail at its settled level and the first feedback edge on the
+first reference edge. After K reference cycles the reference moves by S seconds (positive is later),
+and the run goes on for T seconds. FILE.csv has the header ``edge_s,error_s`` and one row for each
+reference edge: its time from the step and the nearest feedback edge's time less its own.
+
+=====================  ==============================================================
+figure                 meaning
+=====================  ==============================================================
+vctrl_v                lock vctrl found
+lock_err_ps            largest \|error\| over the last 16 reference edges
+settled_err_ps         mean error over the last 16 reference edges
+before_step_err_ps     mean error over the last 16 reference edges before the step
+step_peak_ps           largest \|error\| from the first moved edge on
+=====================  ==============================================================
+
+The fixed charge and leakage are present from the start, so K must be long enough for the error to
+settle from zero to its static value before the step (about 2 µs with the typical filter).
+
+Parameter file
+--------------
+
+``name = value`` lines in SI units. A ``#`` starts a comment and blank lines are allowed. Every entry
+is required.
+
+================================================  ==========================================================
+name                                              meaning
+================================================  ==========================================================
+reference_hz                                      reference frequency (312.5e6)
+filter_r_ohm, filter_cz_f, filter_cp_f            loop filter at the corner
+pump_up_a_cK, pump_dn_a_cK                        UP and DN current at code K (0 to 31) at vmid
+pump_charge_c                                     net charge a reference cycle at zero phase error, at the
+                                                  lock code and vctrl
+pump_leak_a                                       net current into vctrl with the pump tri-stated
+pfd_reset_s                                       reset delay, the least UP and DN pulse
+pfd_skew_window_s                                 phase error above which the skew bit is set
+pfd_dead_zone_s                                   least phase error whose charge reaches the filter
+divider_delay_s                                   ring edge to feedback edge
+tuning_bB_vMMM_hz                                 ring frequency in band B at vctrl = MMM mV, vtail held at
+                                                  its settled level; every band at 350 mV and at least
+                                                  three points where a ratio locks
+vtail_v                                           settled vtail
+kvtail_hz_per_v                                   df/dvtail at the lock point
+amp_band_low_v, amp_band_high_v                   vtail offsets at which the amplitude leaves the band
+                                                  (negative, positive)
+amp_trickle_up_v_per_s, amp_trickle_down_v_per_s  trickle slews
+amp_hold_slew_v_per_s, amp_start_slew_v_per_s     hold and start slews
+amp_loop_delay_s                                  detector and comparator delay
+amp_blanking_s                                    pump idle time after a wake
+vtail_droop_v_per_s                               held vtail droop (signed)
+================================================  ==========================================================
+
+The pump table (TABLE) holds ``code_nN_bB = C`` for every ratio from 8 to 16 and band from 0 to 15.
+
+Pump table
+----------
+
+``python3 tools/pump_table.py`` (``make pump-table``) writes ``model/pump_table.txt`` and
+``rtl/pump_table.svh``, a SystemVerilog function ``pump_code(ratio, band)``, from the vco bench's
+tuning table at tt, ``model/tuning_tt.csv``. Its first comment line names the run that made it. Each
+entry is
+
+.. math:: I_{cp} = \frac{N \omega_c^2 (C_z + C_p)}{K_{vco} \sqrt{1 + C_z / C_p}}, \qquad
+          \mathrm{code} = \mathrm{round}\!\left(\frac{I_{cp} - 4\ \mu A}{2\ \mu A}\right)
+
+with ωc = 2π 5.4 MHz, Cz = 14 pF and Cp = 0.7 pF, the code clamped to 0 to 31 and halves rounded up.
+Kvco is the local gain of band B at N times 312.5 MHz, from the quadratic through the band's three
+running points nearest that frequency. A band that cannot reach the frequency within 0.25 to 0.45 V
+takes the gain at the nearer end of the window. A silent point (empty frequency) is skipped, and a
+band with fewer than three running points stops the generator. A unit test fails when the
+committed outputs differ from a fresh generation.
+
+Exit conditions
+---------------
+
+The model prints its figures and exits with 0 only when the run is complete. It exits with 1 and a
+message that names the entry or option when
+
+* a parameter or table entry is missing, is not a number, is unknown or is given twice,
+* a band's tuning does not rise with vctrl, or lacks its 350 mV point or three points where it locks,
+* a table code is not a whole number from 0 to 31,
+* a ratio lies outside 8 to 16 (``--ratio``), or a step's band or code outside its range,
+* a lock vctrl lies outside 0.25 to 0.45 V (``ratioN_vctrl_v``),
+* a pump current at a code in use is not positive (``pump_up_a_cK``, ``pump_dn_a_cK``),
+* the loop gain does not cross 1, the ring's frequency turns negative, or fewer than 16 reference
+  edges have a feedback edge within half a period.
+
+It exits with 2 and its usage when the call itself is malformed.
