@@ -127,7 +127,7 @@ Calls
 
    konringlock-model sweep PARAMS TABLE
    konringlock-model step PARAMS TABLE --ratio N --band B --code C --vctrl V \
-       --phase-step S --before K --settle T --out FILE.csv [--edge-tolerance E]
+       --phase-step S --before K --settle T --out FILE.csv [--warmup W] [--edge-tolerance E]
 
 For every ratio from 8 to 16, ``sweep`` picks the band that the band search picks (of the two bands
 whose frequencies at 350 mV bracket N times reference_hz, the nearer), solves that band's quadratic
@@ -151,8 +151,10 @@ pm_min_deg                 least phase margin over the ratios
 
 ``step`` starts in lock at ratio N, band B and code C, with vctrl and Cz's node at the vctrl that gives
 N times reference_hz (V is the guess), vtail at its settled level and the first feedback edge on the
-first reference edge. After K reference cycles the reference moves by S seconds (positive is later),
-and the run goes on for T seconds. FILE.csv has the header ``edge_s,error_s`` and one row for each
+first reference edge. It then runs W warm-up cycles (2048 unless ``--warmup`` is given), over which
+the fixed charge, the leakage and the droop settle, so that the recorded cycles start from the
+settled error. After K more reference cycles the reference moves by S seconds (positive is later),
+and the run goes on for T seconds. The warm-up cycles are left out of the table and the figures. FILE.csv has the header ``edge_s,error_s`` and one row for each
 reference edge: its time from the step and the nearest feedback edge's time less its own.
 
 =====================  ==============================================================
@@ -164,9 +166,6 @@ settled_err_ps         mean error over the last 16 reference edges
 before_step_err_ps     mean error over the last 16 reference edges before the step
 step_peak_ps           largest \|error\| from the first moved edge on
 =====================  ==============================================================
-
-The fixed charge and leakage are present from the start, so K must be long enough for the error to
-settle from zero to its static value before the step (about 2 µs with the typical filter).
 
 Parameter file
 --------------

@@ -195,6 +195,8 @@ StepResult run_step(const Parameters& p, const StepSettings& settings)
         throw InputError("--code " + std::to_string(settings.code) + " lies outside 0 to 31");
     if (settings.cycles_before < 1)
         throw InputError("--before must be at least 1 reference cycle");
+    if (settings.warmup_cycles < 0)
+        throw InputError("--warmup must not be negative");
     if (!(settings.settle_s > 0))
         throw InputError("--settle must be positive");
 
@@ -214,23 +216,26 @@ StepResult run_step(const Parameters& p, const StepSettings& settings)
 
     const ControlOutputs outputs{settings.ratio, settings.band, settings.code, true, false, false, false};
     FixedControl control(outputs);
-    const Reference reference(1 / p.reference_hz, settings.cycles_before, settings.phase_step_s);
+    const double period = 1 / p.reference_hz;
+    const Reference reference(period, settings.warmup_cycles + settings.cycles_before, settings.phase_step_s);
     Loop loop(p, control, reference, settings.edge_tolerance_s);
     loop.start_in_lock(vctrl, outputs);
 
+    // The warm-up cycles let the fixed charge, leakage and droop settle before the recorded cycles, and
+    // are left out of the table and the figures.
+    const double first = settings.warmup_cycles * period - period / 4;
     const double step_time = reference.step_time();
     const double stop = step_time + settings.settle_s;
-    loop.run_until(stop + reference.period() / 2);
+    loop.run_until(stop + period / 2);
 
     std::vector<double> edges;
     for (double edge : loop.reference_edges())
-        if (edge <= stop)
+        if (edge >= first && edge <= stop)
             edges.push_back(edge);
     std::vector<EdgeError> errors = edge_errors(edges, loop.feedback_edges());
 
     StepResult result{};
     result.vctrl = vctrl;
-    const double period = reference.period();
     result.lock_error = lock_error(errors, period, 16);
     result.settled_error = settled_error(errors, period, 16);
     result.step_peak = peak_error_after(errors, step_time + std::min(0.0, settings.phase_step_s));

@@ -78,6 +78,7 @@ struct StepSettings {
     double vctrl_guess;
     double phase_step_s;
     long cycles_before;
+    long warmup_cycles;
     double settle_s;
     double edge_tolerance_s;
 };

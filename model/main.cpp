@@ -14,6 +14,7 @@
 namespace {
 
 constexpr double default_edge_tolerance_s = 1e-16;
+constexpr long default_warmup_cycles = 2048;
 
 // figures are printed only once every one of them is known
 std::vector<std::string> figures_out;
@@ -111,6 +112,7 @@ int step(const Parameters& p, const std::map<std::string, std::string>& options)
     settings.vctrl_guess = parse_number("--vctrl", option("--vctrl"));
     settings.phase_step_s = parse_number("--phase-step", option("--phase-step"));
     settings.cycles_before = whole("--before");
+    settings.warmup_cycles = options.count("--warmup") ? whole("--warmup") : default_warmup_cycles;
     settings.settle_s = parse_number("--settle", option("--settle"));
     settings.edge_tolerance_s = options.count("--edge-tolerance")
                                     ? parse_number("--edge-tolerance", option("--edge-tolerance"))
@@ -143,7 +145,7 @@ int usage()
 {
     std::cerr << "usage: konringlock-model sweep PARAMS TABLE\n"
                  "       konringlock-model step PARAMS TABLE --ratio N --band B --code C --vctrl V\n"
-                 "           --phase-step S --before K --settle T --out FILE.csv [--edge-tolerance S]\n";
+                 "           --phase-step S --before K --settle T --out FILE.csv [--warmup W] [--edge-tolerance E]\n";
     return 2;
 }
 
@@ -171,7 +173,7 @@ int main(int argc, char** argv)
                     throw InputError("option " + name + " is given twice");
             }
             static const char* known[] = {"--ratio", "--band", "--code", "--vctrl", "--phase-step", "--before",
-                                          "--settle", "--out", "--edge-tolerance"};
+                                          "--settle", "--out", "--warmup", "--edge-tolerance"};
             for (const auto& [name, value] : options) {
                 bool found = false;
                 for (const char* candidate : known)

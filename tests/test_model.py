@@ -63,7 +63,7 @@ def edited(folder, path, replace=None, drop=(), add=()):
     return copy
 
 
-def step(folder, params=PARAMS, table=TABLE, ratio=16, band=12, code=3, phase_step=100e-12, before=2000,
+def step(folder, params=PARAMS, table=TABLE, ratio=16, band=12, code=3, phase_step=100e-12, before=20,
          settle=400e-9, extra=()):
     out = os.path.join(folder, "step.csv")
     result = run("step", params, table, "--ratio", str(ratio), "--band", str(band), "--code", str(code),
@@ -173,6 +173,14 @@ def test_step_settles_to_a_negative_charge_over_the_up_current(tmp_path):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout, STEP_FIGURES + ["before_step_err_ps"])
     assert found["before_step_err_ps"] == pytest.approx(0.05e-15 / 10e-6 / PS, abs=0.002)
+
+
+def test_step_without_warm_up_starts_on_the_reference_edge(tmp_path):
+    result, out = step(tmp_path, params=quiet(tmp_path, pump_charge_c=0.02e-15), extra=("--warmup", "0"))
+    assert result.returncode == 0, result.stderr
+    rows = read_errors(out)
+    assert rows[0] == (pytest.approx(-20 * PERIOD, abs=1e-15), pytest.approx(0, abs=1e-18))
+    assert rows[19][1] < -0.5 * PS
 
 
 def test_step_ignores_the_leak_of_a_pump_in_use(tmp_path):
