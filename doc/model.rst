@@ -90,7 +90,8 @@ Control
    standby and amplitude arm. ``FixedControl`` returns fixed codes and drives the ``step`` call. A
    preset holds vctrl and Cz's node at 0.35 V. Standby stops the ring, holds the divider and vtail and
    tri-states the pump. The wake restarts the ring and the divider's count on that reference edge
-   and blanks the amplitude pump.
+   and blanks the amplitude pump. The ring restarts at once, so its start-up time is not modelled,
+   and the first feedback edge after a wake is late by the divider's delay.
 
 Accuracy
 --------
