@@ -57,10 +57,10 @@ def levels_deck(header, netlist, vdd, bias, codes, vcp=VMID, leak_vctrl=VMID):
     return "\n".join(lines)
 
 
-def pump_levels(folder, header, netlist, vdd, bias, codes=range(CODES), vcp=VMID, leak_vctrl=VMID):
+def pump_levels(folder, header, netlist, vdd, bias, codes=range(CODES), vcp=VMID, leak_vctrl=VMID,
+                name="pump_levels"):
     """UP and DN currents in A (both positive) and the idle node levels at each code, and the net current into
     vctrl with the pump tri-stated (positive raises vctrl)."""
-    name = "pump_levels"
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
     path = os.path.join(workdir, LEVELS_FILE)

@@ -151,13 +151,16 @@ def net_charge(folder, header, netlist, vdd):
     codes = charge.read_table(TABLE)
     used = sorted({min(codes.values())} | {code for (ratio, _), code in codes.items() if ratio == 16})
     bias = oscillator.bias_point(folder, header, netlist, vdd)
-    _, idle, _ = charge.pump_levels(folder, header, netlist, vdd, bias, used)
     cells = kit_cells(folder, charge.PFD_CELLS)
+
+    def at(vctrl):
+        label = round(vctrl * 1000)
+        _, idle, _ = charge.pump_levels(folder, header, netlist, vdd, bias, used, vcp=vctrl, name=f"levels_{label}")
+        return charge.charges(folder, f"charge_{label}", header, netlist, cells, vdd, bias,
+                              [(f"c{code}", code, vctrl, 0.0) for code in used], idle)
+
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {vctrl: pool.submit(charge.charges, folder, f"charge_{round(vctrl * 1000)}", header, netlist, cells,
-                                   vdd, bias, [(f"c{code}", code, vctrl, 0.0) for code in used], idle)
-                for vctrl in CHARGE_VCTRL}
-        found = collect(jobs)
+        found = collect({vctrl: pool.submit(at, vctrl) for vctrl in CHARGE_VCTRL})
     charges = {(int(label[1:]), vctrl): value for vctrl, (values, _) in found.items() for label, value in values.items()}
     (code, vctrl), worst = charge.worst_charge(charges)
     return code, vctrl, worst, max(change for _, change in found.values())
