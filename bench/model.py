@@ -255,11 +255,15 @@ def secant_level(levels, aim, limit):
 
 
 def ring_run(folder, name, context, levels, first_ns=FIRST_NS, level_ns=LEVEL_NS, seeds=None, fastest_hz=None):
-    """Frequency and amplitude of every level of one held-vtail staircase."""
+    """Frequency and amplitude of every level of one held-vtail staircase.
+
+    The run holds its first level for first_ns before the staircase, unread, because at ss the ring
+    still drifted by 0.2% between 3.5 and 5 ns after the start even with its slow nodes seeded."""
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
     step_ps = step_for(fastest_hz) if fastest_hz else STEP_CAP_PS
-    text, windows = ring_text(context, name, levels, first_ns, level_ns, step_ps, seeds)
+    text, windows = ring_text(context, name, levels[:1] + list(levels), first_ns, level_ns, step_ps, seeds)
+    windows = windows[1:]
     with open(os.path.join(workdir, "ring_run.sp"), "w") as out:
         out.write(text)
     wave = os.path.join(workdir, "ring.txt")
