@@ -72,6 +72,12 @@ DIVIDER_GHZ = (5.0, 4.0)
 DIVIDER_RATIO = 16
 DIVIDER_EDGE = 3
 
+# A run that stops on a time step too small is retaken at these shares of its step. At ff a staircase
+# stopped at 1.05 ns at the bias cell's enable node.
+STOPPED_TEXT = "timestep too small"
+FINE_SHARES = (0.8, 0.5)
+RETAKEN = {}
+
 SLOTS = threading.Semaphore(WORKERS)
 # failure text of make -s model, or None once it has built
 BUILD = []
@@ -167,7 +173,7 @@ def steps_line(aim=0.0, vtail=0.0, vdd=0.0):
             f"tail_low={TAIL_FLOOR_V} tail_high={max(vdd - TAIL_HEADROOM_V, 0.0):.4f} vtail_start={vtail:.5f}")
 
 
-def calibration_text(context, aim, vtail):
+def calibration_text(context, aim, vtail, share=1.0):
     header, netlist, kit, vdd, bias = context
     stop = CALIBRATION_FIRST_NS + CALIBRATION_LEVEL_NS * (CALIBRATION_STEPS + 1)
     lines = ["* calibration", f".include {header}", f".include {netlist}", f".include {kit}",
@@ -176,8 +182,26 @@ def calibration_text(context, aim, vtail):
     lines += [f"vband{bit} b{bit} 0 {vdd * (CALIBRATION_BAND >> bit & 1)}" for bit in range(4)]
     lines += oscillator.ic_lines(initial_words(vdd, None))
     lines += [".save v(o0) v(o3) " + " ".join(f"v({node})" for node in seed_nodes()),
-              f".tran 0.2p {stop}n 0 {step_for(6e9):.4g}p", ""]
+              f".tran 0.2p {stop}n 0 {step_for(6e9) * share:.4g}p", ""]
     return "\n".join(lines)
+
+
+def retaken(workdir, name, allowed):
+    """Runs the deck in workdir; False when it stopped on a time step too small, so that it is retaken at a
+    finer step, as the vco bench does."""
+    log = os.path.join(workdir, "ring.log")
+    try:
+        run_deck(workdir, name, DECK, log, allowed=allowed)
+        return True
+    except BenchError:
+        with open(log) as source:
+            stopped = STOPPED_TEXT in source.read().lower()
+        if not stopped or name in RETAKEN and RETAKEN[name] >= len(FINE_SHARES):
+            raise
+        RETAKEN[name] = RETAKEN.get(name, 0) + 1
+        os.replace(log, os.path.join(workdir, f"ring_stopped{RETAKEN[name]}.log"))
+        print(f"model: run {name} stopped on a time step too small and is retaken at a finer step", file=sys.stderr)
+        return False
 
 
 def calibration(folder, context, aim):
@@ -186,13 +210,15 @@ def calibration(folder, context, aim):
     name = "calibration"
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
-    with open(os.path.join(workdir, "ring_run.sp"), "w") as out:
-        out.write(calibration_text(context, aim, CALIBRATION_VTAIL))
-    for stale in ("ring.txt", "calibration.txt"):
-        if os.path.exists(os.path.join(workdir, stale)):
-            os.remove(os.path.join(workdir, stale))
-    # the run's own pauses print "simulation interrupted"
-    run_deck(workdir, name, DECK, os.path.join(workdir, "ring.log"), allowed=("simulation interrupted",))
+    for share in (1.0,) + FINE_SHARES:
+        with open(os.path.join(workdir, "ring_run.sp"), "w") as out:
+            out.write(calibration_text(context, aim, CALIBRATION_VTAIL, share))
+        for stale in ("ring.txt", "calibration.txt"):
+            if os.path.exists(os.path.join(workdir, stale)):
+                os.remove(os.path.join(workdir, stale))
+        # the run's own pauses print "simulation interrupted"
+        if retaken(workdir, name, ("simulation interrupted",)):
+            break
     path = os.path.join(workdir, "calibration.txt")
     if not os.path.isfile(path):
         raise BenchError(f"run {name}: {path} was not written")
@@ -262,14 +288,18 @@ def ring_run(folder, name, context, levels, first_ns=FIRST_NS, level_ns=LEVEL_NS
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
     step_ps = step_for(fastest_hz) if fastest_hz else STEP_CAP_PS
-    text, windows = ring_text(context, name, levels[:1] + list(levels), first_ns, level_ns, step_ps, seeds)
-    windows = windows[1:]
-    with open(os.path.join(workdir, "ring_run.sp"), "w") as out:
-        out.write(text)
     wave = os.path.join(workdir, "ring.txt")
-    if os.path.exists(wave):
-        os.remove(wave)
-    run_deck(workdir, name, DECK, os.path.join(workdir, "ring.log"))
+    for share in (1.0,) + FINE_SHARES:
+        text, windows = ring_text(context, name, levels[:1] + list(levels), first_ns, level_ns, step_ps * share,
+                                  seeds)
+        with open(os.path.join(workdir, "ring_run.sp"), "w") as out:
+            out.write(text)
+        if os.path.exists(wave):
+            os.remove(wave)
+        if retaken(workdir, name, ()):
+            break
+    step_ps *= share
+    windows = windows[1:]
     columns = read_columns(wave, name)
     if len(columns) != 4:
         raise BenchError(f"run {name}: {wave} holds {len(columns)} columns, 4 are expected")
@@ -812,6 +842,7 @@ def main():
     worst = max(repeats.values(), key=abs)
     report("repeat_pct", worst * 100)
     children = os.times()
+    report("retaken_runs", len(RETAKEN))
     report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
     if abs(worst) > REPEAT_LIMIT:
         name = max(repeats, key=lambda key: abs(repeats[key]))
