@@ -4,7 +4,7 @@ import math
 import os
 import re
 
-from ngspice_run import VALUE, BenchError, ROOT, need, run
+from ngspice_run import VALUE, BenchError, ROOT, need, read_columns, run
 
 REFERENCE_PERIOD = 3.2e-9
 FIRST_EDGE = 0.4e-9
@@ -101,9 +101,10 @@ def read_levels(values, codes, name):
     return currents, nodes, leak
 
 
-def charge_deck(header, netlist, cells, vdd, bias, cases, nodes):
+def charge_deck(header, netlist, cells, vdd, bias, cases, nodes, record=None):
     """pfd and pump pairs, one a case of (label, code, vcp, feedback offset in s), each pump's output held by a
-    source and its current integrated over the last of CYCLES reference cycles."""
+    source and its current integrated over the last of CYCLES reference cycles. record names a file for the
+    first pair's pfd outputs."""
     high = REFERENCE_PERIOD / 2 - EDGE
     start = FIRST_EDGE + (CYCLES - 1) * REFERENCE_PERIOD - REFERENCE_PERIOD / 4
     lines = ["* pfd and pump net charge", f".include {header}", f".include {cells}", f".include {netlist}",
@@ -137,10 +138,39 @@ def charge_deck(header, netlist, cells, vdd, bias, cases, nodes):
         ".control",
         "* the kit flip-flops defeat the operating point, so the run starts by uic with en low",
         f"tran {STEP * 1e12:g}p {start + REFERENCE_PERIOD:.6g} uic",
-        ".endc",
-        ".end",
-        "",
     ]
+    if record:
+        label = cases[0][0]
+        lines.append(f"wrdata {record} " + " ".join(f"v({net}_{label})" for net in ("up", "upb", "dn", "dnb")))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def replay_deck(header, netlist, vdd, bias, cases, nodes, waves):
+    """Pumps, one a case of (label, code, vcp), all driven by the recorded outputs of one pfd that drove one
+    pump, each pump's output held by a source and its current integrated as in charge_deck."""
+    start = FIRST_EDGE + (CYCLES - 1) * REFERENCE_PERIOD - REFERENCE_PERIOD / 4
+    lines = ["* pumps driven by a recorded pfd", f".include {header}", f".include {netlist}", ".option method=trap",
+             f"Vdd vdd 0 {vdd}", f"Vbn vbn 0 {bias[0]:.5f}", f"Vbp vbp 0 {bias[1]:.5f}",
+             f"Ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})"]
+    times = waves[0]
+    for index, net in enumerate(("up", "upb", "dn", "dnb")):
+        pairs = [f"{moment:.6e} {level:.5f}" for moment, level in zip(times, waves[1 + 2 * index])]
+        body = "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+        lines.append(f"V{net} {net} 0 pwl({body})")
+    initial = []
+    for label, code, vcp in cases:
+        lines += [f"Vc{bit}_{label} c{bit}_{label} 0 {level}" for bit, level in enumerate(code_bits(code, vdd))]
+        lines += [
+            f"Vout_{label} vcp_{label} 0 {vcp}",
+            "Xcp_{0} up upb dn dnb {1} en vbn vbp vcp_{0} vdd 0 charge_pump".format(
+                label, " ".join(f"c{bit}_{label}" for bit in range(5))),
+            f".meas tran q_{label} integ i(Vout_{label}) from={start:.6g} to={start + REFERENCE_PERIOD:.6g}",
+            f".meas tran p_{label} integ i(Vout_{label}) from={start - REFERENCE_PERIOD:.6g} to={start:.6g}",
+        ]
+        initial += [f"v(xcp_{label}.{node})={level:.5f}" for node, level in nodes[(code, vcp)].items()]
+    lines += [".ic " + " ".join(initial[k:k + 6]) for k in range(0, len(initial), 6)]
+    lines += [".control", f"tran {STEP * 1e12:g}p {start + REFERENCE_PERIOD:.6g} uic", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -162,6 +192,35 @@ def charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):
         found[label] = value
         change = max(change, abs(value - previous))
     return found, change
+
+
+def replayed_charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):
+    """Net charge in C of each case of (label, code, vcp) at zero phase error, the largest change from the
+    cycle before, and the first case's charge replayed less its charge behind the pfd itself. A pfd drives
+    one pump at the first case, and its recorded outputs drive every case's pump, because every code loads
+    the pfd alike and a pfd a case cost three times the pumps alone."""
+    label, code, vcp = cases[0]
+    workdir = os.path.join(folder, name)
+    os.makedirs(workdir, exist_ok=True)
+    record = os.path.join(workdir, "pfd.txt")
+    if os.path.exists(record):
+        os.remove(record)
+    reference = run(workdir, name + "_pfd", charge_deck(header, netlist, cells, vdd, bias, [(label, code, vcp, 0.0)],
+                                                        {code: nodes[(code, vcp)]}, record))
+    driven = need(reference, f"q_{label}", name + "_pfd")
+    waves = read_columns(record, name + "_pfd")
+    if len(waves) != 8:
+        raise BenchError(f"run {name}_pfd: {record} holds {len(waves)} columns, 8 are expected")
+    values = run(workdir, name, replay_deck(header, netlist, vdd, bias, cases, nodes, waves))
+    found, change = {}, 0.0
+    for label, _, _ in cases:
+        value = need(values, f"q_{label}", name)
+        previous = need(values, f"p_{label}", name)
+        if not (math.isfinite(value) and math.isfinite(previous)):
+            raise BenchError(f"run {name}: the charge of case {label} reads {value}")
+        found[label] = value
+        change = max(change, abs(value - previous))
+    return found, change, found[cases[0][0]] - driven
 
 
 def worst_charge(found):

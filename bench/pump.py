@@ -147,23 +147,25 @@ def interpolate(xs, ys, x):
 def net_charge(folder, header, netlist, vdd):
     """The worst net charge per reference cycle at zero phase error over the table's smallest code and the
     ratio-16 code of every band, at each of CHARGE_VCTRL: its code, vctrl, charge in C and the largest
-    change from the cycle before."""
+    change from the cycle before, and the replayed pfd's error on its own case."""
     codes = charge.read_table(TABLE)
     used = sorted({min(codes.values())} | {code for (ratio, _), code in codes.items() if ratio == 16})
     bias = oscillator.bias_point(folder, header, netlist, vdd)
     cells = kit_cells(folder, charge.PFD_CELLS)
 
-    def at(vctrl):
+    def levels(vctrl):
         label = round(vctrl * 1000)
-        _, idle, _ = charge.pump_levels(folder, header, netlist, vdd, bias, used, vcp=vctrl, name=f"levels_{label}")
-        return charge.charges(folder, f"charge_{label}", header, netlist, cells, vdd, bias,
-                              [(f"c{code}", code, vctrl, 0.0) for code in used], idle)
+        return charge.pump_levels(folder, header, netlist, vdd, bias, used, vcp=vctrl, name=f"levels_{label}")[1]
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        found = collect({vctrl: pool.submit(at, vctrl) for vctrl in CHARGE_VCTRL})
-    charges = {(int(label[1:]), vctrl): value for vctrl, (values, _) in found.items() for label, value in values.items()}
-    (code, vctrl), worst = charge.worst_charge(charges)
-    return code, vctrl, worst, max(change for _, change in found.values())
+        found = collect({vctrl: pool.submit(levels, vctrl) for vctrl in CHARGE_VCTRL})
+    nodes = {(code, vctrl): found[vctrl][code] for vctrl in CHARGE_VCTRL for code in used}
+    cases = [(f"c{code}_v{round(vctrl * 1000)}", code, vctrl) for vctrl in CHARGE_VCTRL for code in used]
+    values, change, replay = charge.replayed_charges(folder, "charge", header, netlist, cells, vdd, bias, cases,
+                                                     nodes)
+    label, worst = charge.worst_charge(values)
+    code, vctrl = next((code, vctrl) for name, code, vctrl in cases if name == label)
+    return code, vctrl, worst, change, replay
 
 
 def main():
@@ -226,7 +228,7 @@ def main():
     guard_mv = (need(values, "vcp_op", name) - 0.40) * 1e3
     standby_leak = abs(need(values, "ictrl_op", name)) * 1e9
 
-    code, vctrl, worst, change = net_charge(folder, header, netlist, vdd)
+    code, vctrl, worst, change, replay = net_charge(folder, header, netlist, vdd)
 
     report("iup_ua", currents[6][0])
     report("idn_ua", currents[6][1])
@@ -247,6 +249,7 @@ def main():
     report("charge_code", code)
     report("charge_vctrl_v", vctrl)
     report("charge_cycle_change_fc", change * 1e15)
+    report("charge_replay_fc", replay * 1e15)
     children = os.times()
     report("cpu_s", time_used(children))
 

@@ -352,3 +352,18 @@ def test_pump_slews_refuses_a_pump_that_turns_over():
                 "startup": -100e-6, "startdown": 90e-6}
     with pytest.raises(ValueError, match="trickle up"):
         model.pump_slews(currents, 40e-12)
+
+
+def test_replay_deck_drives_every_pump_from_the_recorded_pfd():
+    waves = [[0.0, 1e-9, 2e-9], [0.0, 0.0, 0.7], [0.0, 1e-9, 2e-9], [0.7, 0.7, 0.0],
+             [0.0, 1e-9, 2e-9], [0.0, 0.7, 0.0], [0.0, 1e-9, 2e-9], [0.7, 0.0, 0.7]]
+    nodes = {(code, vcp): {node: 0.3 for node in charge.SLOW_NODES} for code in (0, 9) for vcp in (0.25, 0.45)}
+    text = charge.replay_deck("h.sp", "n.sp", 0.7, (0.37, 0.84), [("c0_v250", 0, 0.25), ("c9_v450", 9, 0.45)],
+                              nodes, waves)
+    assert "Vup up 0 pwl(0.000000e+00 0.00000 1.000000e-09 0.00000 2.000000e-09 0.70000)" in text
+    assert "Vdnb dnb 0 pwl(0.000000e+00 0.70000 1.000000e-09 0.00000 2.000000e-09 0.70000)" in text
+    assert "Xcp_c9_v450 up upb dn dnb c0_c9_v450 c1_c9_v450 c2_c9_v450 c3_c9_v450 c4_c9_v450 en vbn vbp " \
+           "vcp_c9_v450 vdd 0 charge_pump" in text
+    assert "Vc3_c9_v450 c3_c9_v450 0 0.7" in text
+    assert "Vout_c0_v250 vcp_c0_v250 0 0.25" in text
+    assert "Xpfd" not in text
