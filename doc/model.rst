@@ -3,7 +3,7 @@ Loop model
 
 The loop model is an event-driven C++17 simulator of konringlock's phase-locked loop. It runs on the
 blocks' measured figures at one corner, which the model bench writes as a parameter file, and on the
-register block's pump table. `make model` builds ``build/model/konringlock-model`` from ``model/`` with
+register block's pump table. ``make model`` builds ``build/model/konringlock-model`` from ``model/`` with
 the standard library alone. Each source file holds one part of the loop.
 
 Between two events every quantity of the loop has a closed form, so the model takes no time step.
@@ -78,7 +78,7 @@ Amplitude pump
    ================  =====================================  ==================================
    start (armed)     start slew up in all three             at the first decision above
    landing           hold slew up / droop / hold slew down  at the first decision inside
-   trickle           trickle up / droop / trickle down      (normal operation)
+   trickle           trickle up / droop / trickle down      at standby or arm
    blanked           droop                                  after ``amp_blanking_s``
    held (standby)    droop                                  at wake, into blanked
    ================  =====================================  ==================================
