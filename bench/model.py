@@ -25,7 +25,7 @@ RATIOS = range(8, 17)
 BANDS = 16
 VMID = 0.35
 WINDOW = (0.25, 0.45)
-TUNING_POINTS = (0.30, 0.40)
+TUNING_POINTS = (0.30, 0.35, 0.40)
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 DECK = os.path.join(ROOT, "bench", "model_ring.sp")
 TABLE = os.path.join(ROOT, "model", "pump_table.txt")
@@ -58,10 +58,13 @@ FIRST_NS = 5.0
 LEVEL_NS = 2.5
 MEASURE_NS = 1.5
 TAIL_STEP_V = 0.005
-# A staircase ends on its first level again. The repeat must read within this of the first reading,
-# which bounds what the slow nodes moved the frequency while the run went on. At tt the first level
-# held within 0.01% from 1 to 5 ns, and the repeat after all eight upper bands read 0.24% low.
-REPEAT_LIMIT = 0.005
+# A staircase ends on its first level again. The repeat must read within a limit of the first reading,
+# which bounds what the slow nodes moved the frequency while the run went on. At ss the vmid scan's
+# repeats read up to 0.57% (the lift gate and the varactor taps still drift there after 25 ns), which
+# the band pick tolerates, since the search itself decides to 1%; a tuning run's three points of a band
+# share their drift, and its repeat must stay within half of that.
+SCAN_REPEAT_LIMIT = 0.01
+TUNING_REPEAT_LIMIT = 0.005
 
 # fb later than ref by this is the error that must still give charge for no dead zone
 DEAD_ZONE_PROBE_S = 1e-12
@@ -694,46 +697,58 @@ def main():
     top_band = picked[max(RATIOS)]
     others = sorted(set(picked.values()) - {top_band})
 
-    # tuning of the picked bands either side of vmid; the ratio-16 band also at vtail +- TAIL_STEP_V
+    # Tuning of the picked bands at three points, each point a run of its own with the same history, so the
+    # three points of a band share the drift that the vmid scan's repeats show. The runs either side of
+    # vmid also hold the ratio-16 band at vtail +- TAIL_STEP_V.
     tuning_levels = {}
     for vctrl in TUNING_POINTS:
-        levels = [(top_band, vctrl, vtail), (top_band, vctrl, vtail + TAIL_STEP_V), (top_band, vctrl, vtail - TAIL_STEP_V)]
+        levels = [(top_band, vctrl, vtail)]
+        if vctrl != VMID:
+            levels += [(top_band, vctrl, vtail + TAIL_STEP_V), (top_band, vctrl, vtail - TAIL_STEP_V)]
         levels += [(band, vctrl, vtail) for band in others] + [(top_band, vctrl, vtail)]
         tuning_levels[vctrl] = levels
     fastest = max(vmid[band] for band in picked.values()) * 1.2
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {vctrl: pool.submit(ring_run, folder, f"tune{int(vctrl * 1000)}", context, levels, FIRST_NS,
-                                   LEVEL_NS, seeds, fastest)
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        jobs = {vctrl: pool.submit(limited, ring_run, folder, f"tune{round(vctrl * 1000)}", context, levels,
+                                   FIRST_NS, LEVEL_NS, seeds, fastest)
                 for vctrl, levels in tuning_levels.items()}
         found = gather(jobs)
     tuning = {(band, VMID): vmid[band] for band in range(BANDS)}
     tail = {}
     for vctrl, readings_at in found.items():
-        repeats[f"tune{int(vctrl * 1000)}"] = repeat_error(readings_at)
+        repeats[f"tune{round(vctrl * 1000)}"] = repeat_error(readings_at)
+        first = {}
         for (band, _, level), reading in zip(tuning_levels[vctrl], readings_at):
             if level == vtail:
-                tuning.setdefault((band, vctrl), reading[0])
-        (f_mid, a_mid), (f_up, a_up), (f_down, a_down) = readings_at[:3]
-        tail[vctrl] = ((f_up - f_down) / (2 * TAIL_STEP_V), (a_up - a_down) / (2 * TAIL_STEP_V), a_mid)
+                first.setdefault(band, reading[0])
+        tuning.update({(band, vctrl): frequency for band, frequency in first.items()})
+        if vctrl != VMID:
+            (f_mid, a_mid), (f_up, a_up), (f_down, a_down) = readings_at[:3]
+            tail[vctrl] = ((f_up - f_down) / (2 * TAIL_STEP_V), (a_up - a_down) / (2 * TAIL_STEP_V), a_mid)
     for band in sorted(set(picked.values())):
-        points = [tuning[(band, vctrl)] for vctrl in (TUNING_POINTS[0], VMID, TUNING_POINTS[1])]
+        points = [tuning[(band, vctrl)] for vctrl in TUNING_POINTS]
         if not rising(points):
             raise BenchError(f"band {band}: the tuning does not rise with vctrl ("
-                             + ", ".join(f"{frequency / 1e9:.4f}" for frequency in points) + " GHz at 0.30, 0.35 "
-                             "and 0.40 V)")
+                             + ", ".join(f"{frequency / 1e9:.4f}" for frequency in points) + " GHz at "
+                             + ", ".join(f"{vctrl:.2f}" for vctrl in TUNING_POINTS) + " V)")
+    settled_vmid = [tuning[(band, VMID)] for band in range(BANDS)]
+    for ratio in RATIOS:
+        moved = pick_band(settled_vmid, ratio * REFERENCE_HZ)
+        if moved != picked[ratio]:
+            raise BenchError(f"run tune350: ratio {ratio} picks band {moved} with the tuning run's vmid readings "
+                             f"and band {picked[ratio]} with the vmid scan's, and band {moved} was not tuned")
 
     # the ratio-16 lock point
     target = max(RATIOS) * REFERENCE_HZ
     try:
-        lock_vctrl, kvco = lock_point([(vctrl, tuning[(top_band, vctrl)]) for vctrl in (TUNING_POINTS[0], VMID,
-                                                                                       TUNING_POINTS[1])], target)
+        lock_vctrl, kvco = lock_point([(vctrl, tuning[(top_band, vctrl)]) for vctrl in TUNING_POINTS], target)
     except ValueError as error:
         raise BenchError(f"band {top_band}: {error}")
     if not WINDOW[0] <= lock_vctrl <= WINDOW[1]:
         raise BenchError(f"band {top_band}: {target / 1e9:g} GHz needs vctrl = {lock_vctrl:.3f} V, outside the window")
-    kvtail = between(lock_vctrl, [(vctrl, tail[vctrl][0]) for vctrl in TUNING_POINTS])
-    amp_slope = between(lock_vctrl, [(vctrl, tail[vctrl][1]) for vctrl in TUNING_POINTS])
-    amp_lock = between(lock_vctrl, [(vctrl, tail[vctrl][2]) for vctrl in TUNING_POINTS])
+    kvtail = between(lock_vctrl, [(vctrl, values[0]) for vctrl, values in sorted(tail.items())])
+    amp_slope = between(lock_vctrl, [(vctrl, values[1]) for vctrl, values in sorted(tail.items())])
+    amp_lock = between(lock_vctrl, [(vctrl, values[2]) for vctrl, values in sorted(tail.items())])
     if not amp_slope > 0:
         raise BenchError(f"runs tune300 and tune400: the amplitude does not rise with vtail ({amp_slope:.3g} V/V)")
     settled_vtail = vtail + (band_centre - amp_lock) / amp_slope
@@ -839,15 +854,15 @@ def main():
     report("vtail_droop_mv_per_us", pumps["droop"] * 1e-3)
     for name, error in repeats.items():
         report(f"repeat_{name}_pct", error * 100)
-    worst = max(repeats.values(), key=abs)
-    report("repeat_pct", worst * 100)
+    report("repeat_pct", max(repeats.values(), key=abs) * 100)
     children = os.times()
     report("retaken_runs", len(RETAKEN))
     report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
-    if abs(worst) > REPEAT_LIMIT:
-        name = max(repeats, key=lambda key: abs(repeats[key]))
-        raise BenchError(f"run {name}: its repeated first level read {worst * 100:+.3f}% from the first reading, "
-                         f"over the {REPEAT_LIMIT * 100:g}% that shows the run settled")
+    for name, error in repeats.items():
+        limit = SCAN_REPEAT_LIMIT if name.startswith("vmid") else TUNING_REPEAT_LIMIT
+        if abs(error) > limit:
+            raise BenchError(f"run {name}: its repeated first level read {error * 100:+.3f}% from the first reading, "
+                             f"over the {limit * 100:g}% allowed")
 
 
 
