@@ -515,7 +515,7 @@ AMP_MODES = {
 }
 
 
-def amp_pump_deck(header, netlist, vdd, bias, vtail):
+def amp_pump_deck(header, netlist, vdd, bias, vtail, largest_ps=50):
     """Copies of the amplitude pump with vtail forced at its settled level through sense sources, each copy
     started in one mode with its timers' nodes set, and one woken from a long sleep."""
     lines = ["* amplitude pump slews at the settled vtail", f".include {header}", f".include {netlist}",
@@ -539,7 +539,7 @@ def amp_pump_deck(header, netlist, vdd, bias, vtail):
               f".meas tran wake_landing find v(xwake.started) at={AMP_READ_NS[1]}n",
               f".meas tran landing_started find v(xlandingup.started) at={AMP_READ_NS[1]}n",
               f".meas tran start_entered find v(xstartup.entered) at={AMP_READ_NS[1]}n",
-              ".control", f"tran 1p {AMP_STOP_NS}n 0 50p uic", ".endc", ".end", ""]
+              ".control", f"tran 0.2p {AMP_STOP_NS}n 0 {largest_ps}p uic", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -548,7 +548,18 @@ def amplitude_pump(folder, header, netlist, vdd, bias, vtail, cscale):
     name = "amp_pump"
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
-    values = run(workdir, name, amp_pump_deck(header, netlist, vdd, bias, vtail))
+    # At ff the landing copies stopped at 30 ps and the woken copy at the end of its blanking with a 50 ps
+    # largest step, as the pump bench's start deck did at 10 ps, so a stopped deck is retaken at 5 ps.
+    try:
+        values = run(workdir, name, amp_pump_deck(header, netlist, vdd, bias, vtail))
+    except BenchError:
+        with open(os.path.join(workdir, name + ".log")) as source:
+            if STOPPED_TEXT not in source.read().lower():
+                raise
+        os.replace(os.path.join(workdir, name + ".log"), os.path.join(workdir, name + "_stopped.log"))
+        print(f"model: run {name} stopped on a time step too small and is retaken at a 5 ps largest step",
+              file=sys.stderr)
+        values = run(workdir, name, amp_pump_deck(header, netlist, vdd, bias, vtail, largest_ps=5))
     if need(values, "landing_started", name) > vdd / 2:
         raise BenchError(f"run {name}: the landing copy's timer tripped before the read")
     if need(values, "start_entered", name) > vdd / 2:
