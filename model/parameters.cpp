@@ -5,7 +5,6 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
-#include <regex>
 
 namespace {
 
@@ -49,6 +48,29 @@ private:
     std::string path_;
     std::vector<std::string> used_;
 };
+
+bool all_digits(const std::string& text)
+{
+    return !text.empty() && text.size() <= 4 &&
+           std::all_of(text.begin(), text.end(), [](char c) { return c >= '0' && c <= '9'; });
+}
+
+// tuning_bB_vMMM_hz gives band B and vctrl MMM mV
+bool tuning_entry(const std::string& name, std::string& band, std::string& millivolts)
+{
+    const std::string head = "tuning_b";
+    const std::string tail = "_hz";
+    if (name.size() <= head.size() + tail.size() || name.compare(0, head.size(), head) != 0 ||
+        name.compare(name.size() - tail.size(), tail.size(), tail) != 0)
+        return false;
+    const std::string middle = name.substr(head.size(), name.size() - head.size() - tail.size());
+    const auto split = middle.find("_v");
+    if (split == std::string::npos)
+        return false;
+    band = middle.substr(0, split);
+    millivolts = middle.substr(split + 2);
+    return all_digits(band) && all_digits(millivolts);
+}
 
 void require(bool condition, const std::string& path, const std::string& name, const std::string& reason)
 {
@@ -145,15 +167,14 @@ Parameters read_parameters(const std::string& path)
     p.vtail_droop_v_per_s = entries.number("vtail_droop_v_per_s");
 
     // tuning points
-    const std::regex tuning_name(R"(tuning_b(\d+)_v(\d+)_hz)");
     for (const auto& [name, text] : entries.all()) {
-        std::smatch match;
-        if (!std::regex_match(name, match, tuning_name))
+        std::string band_text;
+        std::string millivolts;
+        if (!tuning_entry(name, band_text, millivolts))
             continue;
-        const int band = std::stoi(match[1]);
-        require(band < band_count && match[1].str() == std::to_string(band), path, name,
-                "names no band from 0 to 15");
-        const double vctrl = std::stoi(match[2]) * 1e-3;
+        const int band = std::stoi(band_text);
+        require(band < band_count && band_text == std::to_string(band), path, name, "names no band from 0 to 15");
+        const double vctrl = std::stoi(millivolts) * 1e-3;
         const double frequency = entries.number(name);
         require(frequency > 0, path, name, "must be positive");
         p.tuning[band].push_back({vctrl, frequency});

@@ -317,3 +317,8 @@ def test_step_option_missing_is_named(tmp_path):
     result = run("step", PARAMS, TABLE, "--ratio", "16", "--band", "12", "--code", "3", "--vctrl", "0.35",
                  "--phase-step", "1e-10", "--before", "20", "--out", os.path.join(tmp_path, "step.csv"))
     refused(result, "--settle")
+
+
+def test_tuning_entry_of_no_band_is_named(tmp_path):
+    refused(run("sweep", edited(tmp_path, PARAMS, add=["tuning_b16_v350_hz = 7e9"]), TABLE), "tuning_b16_v350_hz")
+    refused(run("sweep", edited(tmp_path, PARAMS, add=["tuning_b3_v35x_hz = 2e9"]), TABLE), "tuning_b3_v35x_hz")
