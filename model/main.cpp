@@ -3,6 +3,7 @@
 #include <cstring>
 #include <iostream>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -69,7 +70,12 @@ int sweep(const Parameters& p, const PumpTable& table)
         const double icp = (p.pump_up(code) + p.pump_dn(code)) / 2;
 
         const LinearLoop loop{icp, kvco, ratio, p.filter_r_ohm, p.filter_cz_f, p.filter_cp_f, 1 / (2 * p.reference_hz)};
-        const LoopFigures figure = analyse(loop);
+        LoopFigures figure;
+        try {
+            figure = analyse(loop);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(prefix + "bw_mhz: " + error.what());
+        }
         figures.push_back(figure);
 
         print(prefix + "band", band);
