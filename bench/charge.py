@@ -13,6 +13,8 @@ CYCLES = 4
 CODES = 32
 VMID = 0.35
 STEP = 2e-12
+# a replayed input keeps every sample that moves by more than this from a neighbour
+REPLAY_TOLERANCE = 1e-3
 LEVELS_FILE = "levels.txt"
 # a pump that gives less than this at a code gives no current
 LEAST_CURRENT = 0.5e-6
@@ -153,9 +155,9 @@ def replay_deck(header, netlist, vdd, bias, cases, nodes, waves):
     lines = ["* pumps driven by a recorded pfd", f".include {header}", f".include {netlist}", ".option method=trap",
              f"Vdd vdd 0 {vdd}", f"Vbn vbn 0 {bias[0]:.5f}", f"Vbp vbp 0 {bias[1]:.5f}",
              f"Ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})"]
-    times = waves[0]
     for index, net in enumerate(("up", "upb", "dn", "dnb")):
-        pairs = [f"{moment:.6e} {level:.5f}" for moment, level in zip(times, waves[1 + 2 * index])]
+        times, levels = flat_runs_merged(waves[2 * index], waves[1 + 2 * index], REPLAY_TOLERANCE)
+        pairs = [f"{moment:.6e} {level:.5f}" for moment, level in zip(times, levels)]
         body = "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
         lines.append(f"V{net} {net} 0 pwl({body})")
     initial = []
@@ -172,6 +174,19 @@ def replay_deck(header, netlist, vdd, bias, cases, nodes, waves):
     lines += [".ic " + " ".join(initial[k:k + 6]) for k in range(0, len(initial), 6)]
     lines += [".control", f"tran {STEP * 1e12:g}p {start + REFERENCE_PERIOD:.6g} uic", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def flat_runs_merged(times, values, tolerance):
+    """The samples of a waveform less those inside a flat run, every kept neighbour within tolerance, so a
+    PWL source of it breaks only at its edges."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a waveform needs at least two samples of time and value")
+    kept = [0]
+    for index in range(1, len(times) - 1):
+        if abs(values[index] - values[index - 1]) > tolerance or abs(values[index + 1] - values[index]) > tolerance:
+            kept.append(index)
+    kept.append(len(times) - 1)
+    return [times[index] for index in kept], [values[index] for index in kept]
 
 
 def charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):

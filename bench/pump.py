@@ -153,16 +153,19 @@ def net_charge(folder, header, netlist, vdd):
     bias = oscillator.bias_point(folder, header, netlist, vdd)
     cells = kit_cells(folder, charge.PFD_CELLS)
 
-    def levels(vctrl):
+    def at(vctrl):
         label = round(vctrl * 1000)
-        return charge.pump_levels(folder, header, netlist, vdd, bias, used, vcp=vctrl, name=f"levels_{label}")[1]
+        _, idle, _ = charge.pump_levels(folder, header, netlist, vdd, bias, used, vcp=vctrl, name=f"levels_{label}")
+        return charge.replayed_charges(folder, f"charge_{label}", header, netlist, cells, vdd, bias,
+                                       [(f"c{code}_v{label}", code, vctrl) for code in used],
+                                       {(code, vctrl): idle[code] for code in used})
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        found = collect({vctrl: pool.submit(levels, vctrl) for vctrl in CHARGE_VCTRL})
-    nodes = {(code, vctrl): found[vctrl][code] for vctrl in CHARGE_VCTRL for code in used}
+        found = collect({vctrl: pool.submit(at, vctrl) for vctrl in CHARGE_VCTRL})
+    values = {label: value for charges, _, _ in found.values() for label, value in charges.items()}
+    change = max(result[1] for result in found.values())
+    replay = max((result[2] for result in found.values()), key=abs)
     cases = [(f"c{code}_v{round(vctrl * 1000)}", code, vctrl) for vctrl in CHARGE_VCTRL for code in used]
-    values, change, replay = charge.replayed_charges(folder, "charge", header, netlist, cells, vdd, bias, cases,
-                                                     nodes)
     label, worst = charge.worst_charge(values)
     code, vctrl = next((code, vctrl) for name, code, vctrl in cases if name == label)
     return code, vctrl, worst, change, replay

@@ -367,3 +367,11 @@ def test_replay_deck_drives_every_pump_from_the_recorded_pfd():
     assert "Vc3_c9_v450 c3_c9_v450 0 0.7" in text
     assert "Vout_c0_v250 vcp_c0_v250 0 0.25" in text
     assert "Xpfd" not in text
+
+
+def test_flat_runs_merged_keeps_the_edges():
+    times = [0, 1, 2, 3, 4, 5, 6]
+    values = [0.0, 0.0, 0.0, 0.35, 0.7, 0.7, 0.7]
+    assert charge.flat_runs_merged(times, values, 1e-3) == ([0, 2, 3, 4, 6], [0.0, 0.0, 0.35, 0.7, 0.7])
+    with pytest.raises(ValueError):
+        charge.flat_runs_merged([0], [0.0], 1e-3)
