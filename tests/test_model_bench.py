@@ -375,3 +375,21 @@ def test_flat_runs_merged_keeps_the_edges():
     assert charge.flat_runs_merged(times, values, 1e-3) == ([0, 2, 3, 4, 6], [0.0, 0.0, 0.35, 0.7, 0.7])
     with pytest.raises(ValueError):
         charge.flat_runs_merged([0], [0.0], 1e-3)
+
+
+def fake_model(tmp_path, monkeypatch, body):
+    script = tmp_path / "model"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setattr(model, "BINARY", str(script))
+
+
+def test_sweep_reads_the_model_lines(tmp_path, monkeypatch):
+    fake_model(tmp_path, monkeypatch, "echo 'ratio16_bw_mhz = 7.2'\necho 'bw_min_mhz = 7.2'\n")
+    assert model.sweep("params.txt") == {"ratio16_bw_mhz": 7.2, "bw_min_mhz": 7.2}
+
+
+def test_sweep_failure_ends_with_the_model_message(tmp_path, monkeypatch):
+    fake_model(tmp_path, monkeypatch, "echo 'konringlock-model: tuning_b3_v300_hz: band 3 does not rise' >&2\nexit 1\n")
+    with pytest.raises(BenchError, match="exited with 1: konringlock-model: tuning_b3_v300_hz: band 3 does not rise"):
+        model.sweep("params.txt")
