@@ -18,6 +18,8 @@ PFD_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "
 OFFSET_CODE = 6
 TABLE = os.path.join(ROOT, "model", "pump_table.txt")
 CHARGE_VCTRL = (0.25, 0.35, 0.45)
+# the bands in which the loop locks at 5 GHz at tt, ss and ff
+LOCK_BANDS = (13, 14, 15)
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 PERIOD = 3.2e-9
 DELAY = 0.4e-9
@@ -146,10 +148,10 @@ def interpolate(xs, ys, x):
 
 def net_charge(folder, header, netlist, vdd):
     """The worst net charge per reference cycle at zero phase error over the table's smallest code and the
-    ratio-16 code of every band, at each of CHARGE_VCTRL: its code, vctrl, charge in C and the largest
+    ratio-16 codes of LOCK_BANDS, at each of CHARGE_VCTRL: its code, vctrl, charge in C and the largest
     change from the cycle before, and the replayed pfd's error on its own case."""
     codes = charge.read_table(TABLE)
-    used = sorted({min(codes.values())} | {code for (ratio, _), code in codes.items() if ratio == 16})
+    used = sorted({min(codes.values())} | {codes[(16, band)] for band in LOCK_BANDS})
     bias = oscillator.bias_point(folder, header, netlist, vdd)
     cells = kit_cells(folder, charge.PFD_CELLS)
 
