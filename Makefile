@@ -5,7 +5,7 @@ PROJECT_BENCHES := pfd pump divider buffer amp_threshold
 CORNERS := tt ss ff
 
 .PHONY: all lock check unit signoff pending project plots plot-tuning plot-lock plot-phases step-check step-check-vco \
-	step-check-loop clean
+	step-check-loop amplitude-dynamics clean
 
 all:
 	$(SIGNOFF) validate $(CONFIG)
@@ -68,6 +68,24 @@ step-check-loop: all $(STEP_CONFIG)
 	half=$$?; wait $$full && [ $$half -eq 0 ]
 	$(PYTHON) bench/step_check.py loop_phase $(STEP_CHECK)/loop-full/spec/loop_phase/tt/command.log \
 		$(STEP_CHECK)/loop-half/spec/loop_phase/tt/command.log
+
+# the amplitude loop's dynamic cases, outside CI through a configuration of their own
+# The vco bench's entry is copied with its cells, so both read the same netlist.
+DYNAMICS := build/amplitude-dynamics
+DYNAMICS_CONFIG := $(DYNAMICS)/amplitude-dynamics.toml
+DYNAMICS_MINUTES := 120
+
+$(DYNAMICS_CONFIG): $(CONFIG)
+	@mkdir -p $(dir $@)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\n' > $@
+	sed -n '/^name = "vco"$$/,/^minutes/p' $(CONFIG) | sed -e 's/^name = .*/name = "amplitude_dynamics"/' \
+		-e 's|^command = .*|command = "bench/run vco dynamics"|' -e 's/^minutes = .*/minutes = $(DYNAMICS_MINUTES)/' >> $@
+
+amplitude-dynamics: all $(DYNAMICS_CONFIG)
+	@status=0; for corner in $(CORNERS); do rm -rf $(DYNAMICS)/$$corner; \
+		$(SIGNOFF) sim $(DYNAMICS_CONFIG) amplitude_dynamics --corner $$corner --out $(DYNAMICS)/$$corner \
+			|| status=1; \
+	done; exit $$status
 
 plots: plot-tuning plot-lock plot-phases
 

@@ -1,6 +1,6 @@
-"""vco bench: every band at five vctrl points with the amplitude loop running, band 0 started from vtail at vdd
-and the band nearest 5 GHz from vtail at 0, the headroom with vtail at vdd, the tail's pull and the loop's
-chatter, all through bench/vco.sp."""
+"""vco bench: the tuning of every band with the amplitude loop running, and with the argument dynamics the
+amplitude loop's starts, chatter, tail pull, correction, wake and pump figures, all through bench/vco.sp
+and bench/vco_held.sp."""
 import bisect
 import concurrent.futures
 import os
@@ -13,13 +13,13 @@ import measure
 import oscillator
 from ngspice_run import (ROOT, BenchError, collect, corner_value, environment, kit_cells, need,
                          read_columns, report, run_deck)
-
-# the loop bench takes its oscillator runs from here
 from oscillator import WORKERS
+from phases import read_state
 
 DECK = os.path.join(ROOT, "bench", "vco.sp")
+HELD_DECK = os.path.join(ROOT, "bench", "vco_held.sp")
 PARENT = os.path.join(ROOT, "spice", "vco.sp")
-POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
+POINTS = (0.25, 0.35, 0.45)
 VMID = 0.35
 TARGET = oscillator.TARGET_AMPLITUDE
 SILENT_V = 0.020
@@ -32,13 +32,47 @@ POINTS_PER_CYCLE = float(os.environ.get("VCO_POINTS_PER_CYCLE", 50))
 STEP_CAP_PS = 5.0 * 50 / POINTS_PER_CYCLE
 PROBE_GHZ = 10.0
 
-# staircase timing (ns)
-HOLD_NS = 2.0
-FIRST_SETTLE_NS = 3.0
-SETTLE_NS = 2.0
+# held parent
+# With vtail held by a source the comparator and the amplitude pump are idle, so the held deck's copy of
+# the vco leaves them out, and the two decision nets with them, which would otherwise float.
+HELD_NAME = "vco_held"
+HELD_DROPPED = ("Xcomparator", "Xpump", "Cw_dectop", "Cw_decbottom")
+HELD_ABSENT = ("xvco.xpump.", "xvco.xcomparator.", "xvco.dectop", "xvco.decbottom")
+
+# nodes that a deck drives or sets itself, never taken from a saved state
+DRIVEN = {"vdd", "bias_en", "en", "arm", "hold", "holdrelease", "vctrl", "vtail", "vbn", "vbp",
+          "b0", "b1", "b2", "b3", "a0", "a1", "a2"}
+BAND_NODES = ("xvco.xbands.", "xvco.d0", "xvco.d1", "xvco.d2", "xvco.d3")
+
+# vtail preset, band 0 at vmid
+# The held search's first run starts from an operating point found with the ring still, whose amplitude
+# settled within 0.1% in 6 ns at tt. A step of vtail from 0.56 to 0.44 V took longer than 4 ns to settle
+# at tt, so every later run is 6 ns long, from the last one's saved state, and the search ends within 3%
+# of its aim, since it only has to start the loop above its band.
+PRESET_BAND = 0
+PRESET_ABOVE = 1.10
+PRESET_HOLD_NS = 0.5
+PRESET_CHECK_NS = 4.0
+PRESET_SPAN_NS = 8.0
+PRESET_LIMIT_NS = 160.0
+SEARCH_SHARES = (0.80, 0.62)
+SEARCH_FIRST_NS = 6.0
+SEARCH_LEVEL_NS = 6.0
+SEARCH_TOLERANCE = 0.03
+SEARCH_RUNS = 6
+
+# band points (ns)
+# Each point is a run of its own from the preset's state, because after a step of vctrl the varactor
+# gates take about 7 ns to relax, and a staircase read 2 to 4 ns after the step was about 1% slow at
+# 0.45 V in band 15 at tt. From the state the frequency moved by less than 0.03% after the first ns.
+POINT_HOLD_NS = 0.5
+POINT_SETTLE_NS = 1.0
 MEASURE_NS = 2.0
 DRIFT_V = 0.0025
 DRIFT_V_PER_NS = 0.25e-3
+
+# vtail held at the start of a start run (ns)
+HOLD_NS = 2.0
 
 # start from a rail, band 0 only
 START_BAND = 0
@@ -56,8 +90,13 @@ TOLERANCE = 0.08
 # chatter read's 0.25 mV/ns and gave the band runs at ss a preset taken while vtail still slewed down.
 START_DRIFT_V_PER_NS = 0.02e-3
 
-HEADROOM_NS = 4.0
-PROBE_NS = 4.0
+# The end bands are first run briefly at vdd for the steps of the later runs. Started from the preset's
+# state with vtail at vdd, the amplitude of band 15 at tt fell from 316 to 276 mV over 10 ns while the
+# lift gates followed, so the headroom is read 10 to 12 ns after the start.
+VDD_PROBE_NS = 2.0
+VDD_PROBE_WINDOW_NS = 1.0
+HEADROOM_NS = 12.0
+PROBE_NS = POINT_SETTLE_NS + MEASURE_NS
 PULL_V = 0.010
 # the operating point is found with the ring still, so cm_feedback takes about 15 ns to settle the
 # lift gates once it oscillates
@@ -127,17 +166,48 @@ class Context:
         self.kit = kit
         self.vdd = vdd
         self.bias = bias
+        self.held = os.path.join(folder, HELD_NAME + ".sp")
+
+
+def held_parent(text):
+    """The vco parent's text without the comparator and the amplitude pump, as subcircuit vco_held."""
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith(HELD_DROPPED)]
+    if len(lines) - len(kept) != len(HELD_DROPPED):
+        raise BenchError(f"{PARENT}: {len(lines) - len(kept)} lines start with {', '.join(HELD_DROPPED)}, "
+                         f"{len(HELD_DROPPED)} are expected")
+    opening = [index for index, line in enumerate(kept) if line.startswith(".subckt vco ")]
+    closing = [index for index, line in enumerate(kept) if line.strip() == ".ends vco"]
+    if len(opening) != 1 or len(closing) != 1:
+        raise BenchError(f"{PARENT}: no single .subckt vco with its .ends")
+    kept[opening[0]] = kept[opening[0]].replace(".subckt vco ", f".subckt {HELD_NAME} ", 1)
+    kept[closing[0]] = f".ends {HELD_NAME}"
+    return "\n".join(kept) + "\n"
+
+
+def state_words(state, held=False):
+    """v(node)=value words of a saved state for a run's initial conditions.
+
+    The nodes that a deck drives, the band code's nets (a run may be in another band) and, for the held
+    deck, the nodes of the blocks that it leaves out are not taken.
+    """
+    words = []
+    for node, value in sorted(state.items()):
+        if node in DRIVEN or node.startswith(BAND_NODES) or (held and node.startswith(HELD_ABSENT)):
+            continue
+        words.append(f"v({node})={value:.6g}")
+    return words
 
 
 def staircase(levels, first_ns, level_ns):
-    """PWL text for vctrl holding each level in turn, and each level's (begin, end) in ns."""
+    """PWL text for a source holding each level in turn, and each level's (begin, end) in ns."""
     windows = []
     points = []
     begin = 0.0
     for index, level in enumerate(levels):
         end = begin + (first_ns if index == 0 else level_ns)
-        points.append(f"{begin if index == 0 else begin + 0.02:.3f}n {level}")
-        points.append(f"{end:.3f}n {level}")
+        points.append(f"{begin if index == 0 else begin + 0.02:.3f}n {level:.6g}")
+        points.append(f"{end:.3f}n {level:.6g}")
         windows.append((begin, end))
         begin = end
     return "pwl(" + " ".join(points) + ")", windows
@@ -145,20 +215,32 @@ def staircase(levels, first_ns, level_ns):
 
 def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
              level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0, method=0,
-             uic=False, cases=None):
+             uic=False, cases=None, state=None, handover=True, keep=False):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns.
 
     A uic run starts with every node not given at 0 V, as after power-up, and sets vbn, vbp and both
-    sides of the pump's latches; any other run starts from an operating point, which finds the lift gates.
+    sides of the pump's latches. A run with a state starts from an operating point with every node of
+    that state held but the pump's, whose latches start as near lock, or for a start armed with its
+    blanking over. Any other run starts from an operating point with the ring's slow nodes preset,
+    which finds the lift gates with the ring still. A start without handover ends once settled, before
+    the landing timer has run out. A run that keeps its state saves every node and writes the last
+    point to state.raw.
     """
     source, windows = staircase(levels, first_ns or stop_ns, level_ns or stop_ns)
-    words = oscillator.ring_initial(context.vdd, "xvco", started=settle_every_ns == 0, uic=uic)
+    started = settle_every_ns == 0
+    words = oscillator.ring_initial(context.vdd, "xvco", started=started, uic=uic)
     if uic:
         words += [f"v(vbn)={context.bias[0]:.5f}", f"v(vbp)={context.bias[1]:.5f}"]
+    elif state is not None:
+        latches = {"ramp": context.vdd, "entered": context.vdd * started, "land": context.vdd * started}
+        words = [word for word in state_words(state) if not word.startswith("v(xvco.xpump.")]
+        words += [f"v(xvco.xpump.{node})={level:.4f}" for node, level in latches.items()]
     else:
         words = [word for word in words if not word.startswith("v(xvco.lift)=")]
     initial = "\n".join(oscillator.ic_lines(words))
     cases = cases or Cases()
+    saved = "" if keep else (".save v(o0) v(o3) v(vtail) v(xvco.xpump.started) v(xvco.xpump.trickledown) "
+                             "v(xvco.xpump.trickleup) i(vsupply)")
     text = f"""* {name}
 .include {context.header}
 .include {context.netlist}
@@ -168,17 +250,54 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 .param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
 .param drift_limit={START_DRIFT_V_PER_NS * 1e9:.6g} settle_limit={stop_ns - hold_after_ns - cases.span_ns()}n
-.param hold_after={hold_after_ns}n
+.param hold_after={hold_after_ns}n handover={int(handover)}
 {cases.text()}
 vcontrol vctrl 0 {source}
 {initial}
 {operating_point(method, context.vdd)}
+{saved}
 .tran 0.2p {stop_ns}n {record_ns}n {step_ps:.4g}p{" uic" if uic else ""}
 .control
 set wavefile=wave.txt
+{"set state=state.raw" if keep else ""}
 .endc
 """
     return text, windows
+
+
+def held_settings(context, name, band, vctrl, vtails, stop_ns, step_ps, first_ns=None, level_ns=None, method=0,
+                  state=None, keep=False):
+    """Text of run.sp for one run of bench/vco_held.sp, and each vtail level's (begin, end) in ns.
+
+    vtail is driven through its levels in turn. A run with a state starts from an operating point with
+    every node of that state held, else with the ring's slow nodes preset. A run that keeps its state
+    saves every node and writes the last point to state.raw.
+    """
+    source, windows = staircase(vtails, first_ns or stop_ns, level_ns or stop_ns)
+    if state is not None:
+        words = state_words(state, held=True)
+    else:
+        words = [word for word in oscillator.ring_initial(context.vdd, "xvco", uic=False)
+                 if not word.startswith(("v(xvco.lift)=", "v(xvco.xpump."))]
+    lines = [
+        f"* {name}",
+        f".include {context.header}",
+        f".include {context.netlist}",
+        f".include {context.kit}",
+        f".include {context.held}",
+        f".param band={band} vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}",
+        f"vcontrol vctrl 0 {vctrl}",
+        f"vheld vtail 0 {source}",
+        *oscillator.ic_lines(words),
+        operating_point(method, context.vdd),
+    ]
+    if not keep:
+        lines.append(".save v(o0) v(o3) v(vtail) i(vsupply)")
+    lines += [f".tran 0.2p {stop_ns}n 0 {step_ps:.4g}p", ".control", "set wavefile=wave.txt"]
+    if keep:
+        lines.append("set state=state.raw")
+    lines += [".endc", ""]
+    return "\n".join(lines), windows
 
 
 class Cases:
@@ -239,11 +358,14 @@ def method_order(first):
     return methods[first:] + methods[:first]
 
 
-def spice(context, name, band, vtail, stop_ns, step_ps, **options):
-    """Writes run.sp for one run of bench/vco.sp, runs it and returns (columns, level windows in ns)."""
+def simulate(context, name, deck, step_ps, write, count, early=False):
+    """Runs one deck in its own folder through every operating point method and finer step it may need.
+
+    write(method, step_ps) writes run.sp and returns the level windows. Returns (columns, windows,
+    measured values); the wrdata file must hold count columns.
+    """
     workdir = os.path.join(context.folder, name)
     os.makedirs(workdir, exist_ok=True)
-    early = options.get("settle_every_ns", 0.0) > 0
     log_path = os.path.join(workdir, "vco.log")
     wave = os.path.join(workdir, "wave.txt")
     # the corner's first method, then the later ones, then the earlier ones
@@ -252,14 +374,12 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
     refined = 0
     original = step_ps
     while True:
-        text, windows = settings(context, name, band, vtail, stop_ns, step_ps, method=method, **options)
-        with open(os.path.join(workdir, "run.sp"), "w") as out:
-            out.write(text)
+        windows = write(method, step_ps)
         if os.path.exists(wave):
             os.remove(wave)
         try:
             # a start run's own pauses print "simulation interrupted"
-            values = run_deck(workdir, name, DECK, log_path, TIMEOUT_S,
+            values = run_deck(workdir, name, deck, log_path, TIMEOUT_S,
                               allowed=("simulation interrupted",) if early else ())
             break
         except BenchError:
@@ -281,12 +401,53 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
         REFINED.append(name)
     need(values, "supply", name)
     columns = read_columns(wave, name)
-    if len(columns) != 8:
-        raise BenchError(f"run {name}: {wave} holds {len(columns)} columns, 8 are expected")
+    if len(columns) != count:
+        raise BenchError(f"run {name}: {wave} holds {len(columns)} columns, {count} are expected")
     with open(log_path) as log:
         found = ANALYSIS.findall(log.read())
     COSTS.append((name, step_ps, columns[0][-1] * 1e9, len(columns[0]), float(found[-1]) if found else float("nan")))
     return columns, windows, values
+
+
+def spice(context, name, band, vtail, stop_ns, step_ps, **options):
+    """Runs one run of bench/vco.sp and returns (columns, vctrl level windows in ns, measured values); a run
+    that keeps its state adds it to the values under the key state."""
+    workdir = os.path.join(context.folder, name)
+
+    def write(method, step):
+        text, windows = settings(context, name, band, vtail, stop_ns, step, method=method, **options)
+        with open(os.path.join(workdir, "run.sp"), "w") as out:
+            out.write(text)
+        return windows
+
+    columns, windows, values = simulate(context, name, DECK, step_ps, write, 8,
+                                        early=options.get("settle_every_ns", 0.0) > 0)
+    if options.get("keep"):
+        values["state"] = read_state(os.path.join(workdir, "state.raw"), name)
+        os.remove(os.path.join(workdir, "state.raw"))
+    return columns, windows, values
+
+
+def held_spice(context, name, band, vctrl, vtails, stop_ns, step_ps, keep=False, **options):
+    """Runs one run of bench/vco_held.sp and returns (columns, vtail level windows in ns, saved state or None)."""
+    workdir = os.path.join(context.folder, name)
+    state_path = os.path.join(workdir, "state.raw")
+
+    def write(method, step):
+        text, windows = held_settings(context, name, band, vctrl, vtails, stop_ns, step, method=method, keep=keep,
+                                      **options)
+        with open(os.path.join(workdir, "run.sp"), "w") as out:
+            out.write(text)
+        return windows
+
+    columns, windows, _ = simulate(context, name, HELD_DECK, step_ps, write, 6)
+    if columns[0][-1] < (stop_ns - 0.01) * 1e-9:
+        raise BenchError(f"run {name}: the waveform ends at {columns[0][-1] * 1e9:.3f} ns, before {stop_ns} ns")
+    final = None
+    if keep:
+        final = read_state(state_path, name)
+        os.remove(state_path)
+    return columns, windows, final
 
 
 def point(name, columns, begin_ns, end_ns):
@@ -302,15 +463,90 @@ def point(name, columns, begin_ns, end_ns):
     return frequency, amplitude, level, drift
 
 
-def band_run(context, band, vtail, frequency):
-    """One band at the five points as a staircase, each level measured over its last MEASURE_NS."""
-    first = HOLD_NS + FIRST_SETTLE_NS + MEASURE_NS
-    level = SETTLE_NS + MEASURE_NS
-    stop = first + level * (len(POINTS) - 1)
-    name = f"band{band}"
-    columns, windows, _ = spice(context, name, band, vtail, stop, step_for(frequency), levels=POINTS, first_ns=first,
-                             level_ns=level)
-    return [point(name, columns, end - MEASURE_NS, end) for _, end in windows]
+def next_vtail(points, target, low, high):
+    """vtail for the target amplitude by the secant through the two (vtail, amplitude) points nearest it,
+    kept within low and high."""
+    if len(points) < 2:
+        raise ValueError(f"{len(points)} points given, at least 2 are needed")
+    nearest = sorted(points, key=lambda found: abs(found[1] - target))[:2]
+    (vtail_a, amplitude_a), (vtail_b, amplitude_b) = sorted(nearest)
+    if not vtail_b > vtail_a:
+        raise ValueError(f"the two nearest points share vtail {vtail_a!r}")
+    slope = (amplitude_b - amplitude_a) / (vtail_b - vtail_a)
+    if not slope > 0:
+        raise ValueError(f"the amplitude does not rise with vtail between {vtail_a:.4f} and {vtail_b:.4f} V")
+    return min(max(vtail_a + (target - amplitude_a) / slope, low), high)
+
+
+def held_search(context, frequency, aim):
+    """vtail at which band 0 at vmid reaches aim times the target amplitude, from held runs, with the saved
+    state of the last run.
+
+    The first run holds vtail at two shares of vdd, the higher first, and each later run at the secant's
+    next level, from the last run's state, until the amplitude is within SEARCH_TOLERANCE of its aim.
+    """
+    vdd = context.vdd
+    wanted = aim * TARGET
+    levels = [round(share * vdd, 5) for share in SEARCH_SHARES]
+    first = SEARCH_FIRST_NS + MEASURE_NS
+    stop = first + SEARCH_LEVEL_NS * (len(levels) - 1)
+    columns, windows, state = held_spice(context, "search0", PRESET_BAND, VMID, levels, stop, step_for(frequency),
+                                         keep=True, first_ns=first, level_ns=SEARCH_LEVEL_NS)
+    found = [(level, point("search0", columns, end - MEASURE_NS, end)[1]) for level, (_, end) in zip(levels, windows)]
+    for number in range(1, SEARCH_RUNS):
+        name = f"search{number}"
+        try:
+            level = round(next_vtail(found, wanted, 0.0, vdd), 5)
+        except ValueError as error:
+            raise BenchError(f"run {name}: {error}")
+        columns, _, state = held_spice(context, name, PRESET_BAND, VMID, [level], SEARCH_LEVEL_NS,
+                                       step_for(frequency), keep=True, state=state)
+        amplitude = point(name, columns, SEARCH_LEVEL_NS - MEASURE_NS, SEARCH_LEVEL_NS)[1]
+        found.append((level, amplitude))
+        if abs(amplitude / wanted - 1) <= SEARCH_TOLERANCE:
+            return level, state
+        if level == vdd and amplitude < wanted:
+            break
+    raise BenchError(f"run search{len(found) - 2}: the amplitude is {found[-1][1] * 1e3:.2f} mV at "
+                     f"{found[-1][0]:.4f} V after {len(found) - 1} held runs, not within "
+                     f"{SEARCH_TOLERANCE * 100:g}% of {wanted * 1e3:.0f} mV")
+
+
+def preset_run(context, frequency):
+    """vtail where the amplitude loop settles in band 0 at vmid, coming down from above its band as after a
+    start from vdd, with the run's saved state.
+
+    The start runs armed, with its blanking over, from a held vtail that puts the amplitude PRESET_ABOVE
+    over the target, so it slews down into the band, lands and holds as the start from vdd ends.
+    """
+    vtail, state = held_search(context, frequency, PRESET_ABOVE)
+    name = "preset"
+    columns, _, values = spice(context, name, PRESET_BAND, vtail, PRESET_LIMIT_NS, step_for(frequency),
+                               release_ns=PRESET_HOLD_NS, settle_every_ns=PRESET_CHECK_NS, settle_span_ns=PRESET_SPAN_NS,
+                               state=state, handover=False, keep=True)
+    if need(values, "settled", name) < 1:
+        raise BenchError(f"run {name}: the amplitude loop has not settled within {PRESET_LIMIT_NS:g} ns")
+    end = columns[0][-1] * 1e9
+    frequency, amplitude, level, drift = point(name, columns, end - MEASURE_NS, end)
+    return level, values["state"], {"start_vtail": vtail, "amplitude": amplitude, "settled_ns": end}
+
+
+def point_run(context, band, vctrl, vtail, frequency, state):
+    """One point of a band with the amplitude loop running, from the preset's state, measured over its last
+    MEASURE_NS."""
+    name = f"band{band}_{vctrl:g}"
+    stop = POINT_SETTLE_NS + MEASURE_NS
+    columns, _, _ = spice(context, name, band, vtail, stop, step_for(frequency), levels=(vctrl,),
+                          release_ns=POINT_HOLD_NS, state=state)
+    return point(name, columns, stop - MEASURE_NS, stop)
+
+
+def band_points(context, pool, bands, vtail, expected, state):
+    """Every point of the given bands, each band's step from its expected frequency at the window's top."""
+    jobs = {(band, vctrl): pool.submit(point_run, context, band, vctrl, vtail, expected[band], state)
+            for band in bands for vctrl in POINTS}
+    results = collect(jobs)
+    return {band: [results[band, vctrl] for vctrl in POINTS] for band in bands}
 
 
 def unsettled(results, limit=DRIFT_V):
@@ -423,11 +659,10 @@ def read_cases(name, columns, values, cases):
     return found
 
 
-def held_run(context, name, band, vctrl, vtail, stop_ns, frequency):
-    """vtail held at its preset for the whole run, measured over the last MEASURE_NS."""
-    columns, _, _ = spice(context, name, band, vtail, stop_ns, step_for(frequency), levels=(vctrl,),
-                       release_ns=stop_ns + 1)
-    return point(name, columns, stop_ns - MEASURE_NS, stop_ns)
+def held_run(context, name, band, vctrl, vtail, stop_ns, frequency, state=None, window_ns=MEASURE_NS):
+    """vtail held at one level by the held deck for the whole run, measured over its last window_ns."""
+    columns, _, _ = held_spice(context, name, band, vctrl, [vtail], stop_ns, step_for(frequency), state=state)
+    return point(name, columns, stop_ns - window_ns, stop_ns)
 
 
 def amplitude_error(amplitude):
@@ -440,7 +675,12 @@ def setup():
     vdd = corner_value("vdd")
     kit = kit_cells(folder, oscillator.KIT_CELLS)
     bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=step_for(PROBE_GHZ * 1e9))
-    return started, Context(folder, header, netlist, kit, vdd, bias, corner_value("cscale"))
+    context = Context(folder, header, netlist, kit, vdd, bias, corner_value("cscale"))
+    with open(PARENT) as source:
+        text = held_parent(source.read())
+    with open(context.held, "w") as out:
+        out.write(text)
+    return started, context
 
 
 def nearest_point(bands, frequency):
@@ -450,10 +690,6 @@ def nearest_point(bands, frequency):
     if not candidates:
         raise BenchError("every band point is silent, so no point is near 5 GHz")
     return min(candidates, key=lambda key: abs(bands[key[0]][key[1]][0] - frequency))
-
-
-def fastest(results):
-    return max(range(len(POINTS)), key=lambda index: results[index][0] or 0)
 
 
 def cpu_seconds(started):
@@ -519,40 +755,138 @@ def report_cases(found, kvtail):
         report("wake_error_mhz", error / 1e6)
 
 
-def main():
+def vdd_probes(context, pool):
+    """Period line of the bands with vtail at vdd at the window's top, from short runs of the end bands.
+
+    Every later run starts at the first operating point method that both runs needed, because at ff the
+    first two fail on every run and cost about 17 s each time.
+    """
+    top = POINTS[-1]
+    jobs = {band: pool.submit(held_run, context, f"vdd_band{band}", band, top, context.vdd, VDD_PROBE_NS,
+                              PROBE_GHZ * 1e9, window_ns=VDD_PROBE_WINDOW_NS) for band in (0, BANDS - 1)}
+    probes = collect(jobs)
+    methods = dict(METHODS)
+    context.first_method = min(methods[f"vdd_band{band}"] for band in probes)
+    return period_line(*[(band, silent_probe(f"vdd_band{band}", probes[band])) for band in probes])
+
+
+def headroom_jobs(context, pool, state):
+    """Held runs of the end bands at the window's top with vtail at vdd, from the preset's state."""
+    return {band: pool.submit(held_run, context, f"headroom_band{band}", band, POINTS[-1], context.vdd, HEADROOM_NS,
+                              PROBE_GHZ * 1e9, state) for band in (0, BANDS - 1)}
+
+
+def probe_lines(context, pool, vtail, state, at_vdd, levels):
+    """Expected frequency of every band at each vctrl level with the preset vtail, from held runs of the
+    end bands started from the preset's state."""
+    jobs = {(band, vctrl): pool.submit(held_run, context, f"probe_band{band}_{vctrl:g}", band, vctrl, vtail, PROBE_NS,
+                                       at_vdd[band], state)
+            for band in (0, BANDS - 1) for vctrl in levels}
+    probes = collect(jobs)
+    return {vctrl: period_line(*[(band, silent_probe(f"probe_band{band}_{vctrl:g}", probes[band, vctrl]))
+                                 for band in (0, BANDS - 1)]) for vctrl in levels}
+
+
+def tuning_table(folder, bands):
+    """Writes tuning.csv and returns the band figures of every point that the bench read."""
+    found = {"frequencies": [], "amplitude_errors": [], "ranges": [], "vtails": [], "ratios": [], "drifting": 0,
+             "over_limit": 0}
+    with open(os.path.join(folder, "tuning.csv"), "w") as table:
+        table.write("band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n")
+        for band in sorted(bands):
+            results = bands[band]
+            found["drifting"] += unsettled(results)
+            found["over_limit"] += unsettled(results, DRIFT_V_PER_NS * MEASURE_NS)
+            oscillating = []
+            for vctrl, (frequency, amplitude, level, _) in zip(POINTS, results):
+                found["amplitude_errors"].append(amplitude_error(amplitude))
+                found["vtails"].append(level)
+                shown = "" if frequency is None else f"{frequency / 1e9:.4f}"
+                table.write(f"{band},{vctrl},{shown},{amplitude * 1e3:.1f},{level:.4f}\n")
+                if frequency is not None:
+                    oscillating.append((vctrl, frequency))
+            found["frequencies"] += [frequency for _, frequency in oscillating]
+            found["ranges"].append((min(f for _, f in oscillating), max(f for _, f in oscillating))
+                                   if len(oscillating) >= 2 else None)
+            if len(oscillating) == len(POINTS):
+                gains = measure.local_gains([v for v, _ in oscillating], [f for _, f in oscillating])
+                try:
+                    found["ratios"].append(measure.gain_ratio(gains))
+                except ValueError as error:
+                    raise BenchError(f"run band{band}: {error}")
+    return found
+
+
+def centre_gain(bands):
+    """(band, point index, local gain) of the oscillating point nearest 5 GHz."""
+    centre, index = nearest_point(bands, 5e9)
+    oscillating = [(v, result[0]) for v, result in zip(POINTS, bands[centre]) if result[0] is not None]
+    position = [v for v, _ in oscillating].index(POINTS[index])
+    try:
+        gain = measure.gain_at([v for v, _ in oscillating], [f for _, f in oscillating], position)
+    except ValueError as error:
+        raise BenchError(f"run band{centre}: {error}")
+    return centre, index, gain
+
+
+def report_common(context, started):
+    write_costs(context.folder)
+    report("operating_point_retries", sum(method > 0 for _, method in METHODS))
+    report("first_operating_point_method", context.first_method)
+    report("fine_step_retries", len(REFINED))
+    report("cpu_s", cpu_seconds(started))
+
+
+def tuning():
+    """The figures of the vco rows: range, overlap, amplitude, gain ratio, headroom and vtail margin."""
+    started, context = setup()
+    top = POINTS[-1]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        at_vdd = vdd_probes(context, pool)
+
+        # the settled vtail moves by a few mV over the bands, so one preset serves them all
+        vtail, state, preset = preset_run(context, at_vdd[PRESET_BAND])
+        headroom = headroom_jobs(context, pool, state)
+        expected = probe_lines(context, pool, vtail, state, at_vdd, (top,))
+        bands = band_points(context, pool, range(BANDS), vtail, expected[top], state)
+        headroom = collect(headroom)
+
+    figures = tuning_table(context.folder, bands)
+    centre, index, kvco = centre_gain(bands)
+    if figures["frequencies"]:
+        report("fmin_ghz", measure.worst(figures["frequencies"], "min") / 1e9)
+        report("fmax_ghz", measure.worst(figures["frequencies"], "max") / 1e9)
+    report("overlap_min_pct", measure.overlap_with_silent_pct(figures["ranges"]))
+    report("amp_err_pct", measure.worst(figures["amplitude_errors"], "max"))
+    if figures["ratios"]:
+        report("kvco_ratio", measure.worst(figures["ratios"], "max"))
+    report("headroom_mv", measure.worst([result[1] for result in headroom.values()], "min") * 1e3)
+    report("vtail_margin_v", context.vdd - measure.worst(figures["vtails"], "max"))
+    report("kvco_centre_ghz_per_v", kvco / 1e9)
+    report("centre_band", centre)
+    report("centre_vctrl_v", POINTS[index])
+    report("preset_vtail_v", vtail)
+    report("preset_amplitude_mv", preset["amplitude"] * 1e3)
+    report("preset_settled_ns", preset["settled_ns"])
+    report("silent_points", sum(error == 100 for error in figures["amplitude_errors"]))
+    report("unsettled_points", figures["drifting"])
+    report("points_over_drift_limit", figures["over_limit"])
+    report_common(context, started)
+
+
+def dynamics():
+    """The amplitude loop's dynamic cases: starts from vtail at vdd and at 0, chatter, hand-over, correction,
+    wake, the pump module and the tail's pull at the point nearest 5 GHz."""
     started, context = setup()
     vdd = context.vdd
     top = POINTS[-1]
-    probe_step = 1e9 * PROBE_GHZ
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        # headroom of the end bands first, whose frequencies with vtail at vdd set the other runs' steps
-        headroom_jobs = {band: pool.submit(held_run, context, f"headroom_band{band}", band, top, vdd, HEADROOM_NS,
-                                           probe_step) for band in (0, BANDS - 1)}
         pump_job = pool.submit(amp_pump.figures, context.folder, context.header, context.netlist, vdd,
-                               corner_value("cscale"))
-        headroom = collect(headroom_jobs)
-
-        # Every later run starts at the first operating point method that both end bands needed,
-        # because at ff the first two fail on every run and cost about 17 s each time.
-        methods = dict(METHODS)
-        context.first_method = min(methods[f"headroom_band{band}"] for band in (0, BANDS - 1))
-        at_vdd = period_line(*[(band, silent_probe(f"headroom_band{band}", headroom[band])) for band in headroom])
-
-        # the starts need a figure only once, and the end bands' starts ended together in every corner
+                               context.cscale)
+        at_vdd = vdd_probes(context, pool)
         from_vdd_job = pool.submit(start_run, context, START_BAND, vdd, "vdd", at_vdd[START_BAND])
-        for band in range(1, BANDS - 1):
-            headroom_jobs[band] = pool.submit(held_run, context, f"headroom_band{band}", band, top, vdd,
-                                              HEADROOM_NS, at_vdd[band])
-        from_vdd = collect({"vdd": from_vdd_job})["vdd"]
-
-        # the settled vtail moves by a few mV over the bands, so one preset serves them all
-        preset = from_vdd["vtail"]
-        probe_jobs = {(band, vctrl): pool.submit(held_run, context, f"probe_band{band}_{vctrl:g}", band, vctrl, preset,
-                                                 PROBE_NS, at_vdd[band])
-                      for band in (0, BANDS - 1) for vctrl in (VMID, top)}
-        probes = collect(probe_jobs)
-        expected = {vctrl: period_line(*[(band, silent_probe(f"probe_band{band}_{vctrl:g}", probes[band, vctrl]))
-                                         for band in (0, BANDS - 1)]) for vctrl in (VMID, top)}
+        vtail, state, _ = preset_run(context, at_vdd[PRESET_BAND])
+        expected = probe_lines(context, pool, vtail, state, at_vdd, (VMID, top))
 
         # the start from vtail at 0 runs in the band nearest 5 GHz at vmid and goes on into the chatter read;
         # it starts by uic, as after power-up, because its operating point failed at ff
@@ -565,112 +899,36 @@ def main():
                       -pump["vtail_droop_mv"] * 1e-3 * hold / (SLEEP_NS * 1e-9))
         from_zero_job = pool.submit(start_run, context, guess, 0.0, "zero", expected[VMID][guess], chatter=True,
                                     uic=True, cases=cases)
-        band_jobs = {band: pool.submit(band_run, context, band, preset, expected[top][band]) for band in range(BANDS)}
-        bands = collect(band_jobs)
-        headroom = collect(headroom_jobs)
 
-        # tail pull at the point nearest 5 GHz, preset from its settled staircase level
-        centre, index = nearest_point(bands, 5e9)
-        results = bands[centre]
-        frequency, _, vtail, _ = results[index]
-        pull_jobs = {offset: pool.submit(held_run, context, f"pull_{'up' if offset > 0 else 'down'}", centre,
-                                         POINTS[index], vtail + offset, PULL_NS, frequency)
-                     for offset in (-PULL_V, PULL_V)}
-
-        # headroom again where a band's fastest point is not the top of the window
-        again = {band: pool.submit(held_run, context, f"headroom_band{band}_point{fastest(bands[band])}", band,
-                                   POINTS[fastest(bands[band])], vdd, HEADROOM_NS, at_vdd[band])
-                 for band in range(BANDS) if fastest(bands[band]) != len(POINTS) - 1}
-        headroom.update(collect(again))
-        pulls = collect(pull_jobs)
+        # tail pull at the point nearest 5 GHz among the bands about the guess, preset from its settled level
+        near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < BANDS]
+        bands = band_points(context, pool, near, vtail, expected[top], state)
+        centre, index, kvco = centre_gain(bands)
+        frequency, _, level, _ = bands[centre][index]
+        pulls = collect({offset: pool.submit(held_run, context, f"pull_{'up' if offset > 0 else 'down'}", centre,
+                                             POINTS[index], level + offset, PULL_NS, frequency, state)
+                         for offset in (-PULL_V, PULL_V)})
+        from_vdd = collect({"vdd": from_vdd_job})["vdd"]
         from_zero = collect({"zero": from_zero_job})["zero"]
-        ripple = from_zero["chatter"]
-    write_costs(context.folder)
-
-    # tuning table and band figures
-    frequencies = []
-    amplitude_errors = []
-    ranges = []
-    vtails = []
-    ratios = []
-    drifting = 0
-    over_limit = 0
-    with open(os.path.join(context.folder, "tuning.csv"), "w") as table:
-        table.write("band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n")
-        for band in range(BANDS):
-            results = bands[band]
-            drifting += unsettled(results)
-            over_limit += unsettled(results, DRIFT_V_PER_NS * MEASURE_NS)
-            found = []
-            for vctrl, (point_frequency, amplitude, level, _) in zip(POINTS, results):
-                amplitude_errors.append(amplitude_error(amplitude))
-                vtails.append(level)
-                shown = "" if point_frequency is None else f"{point_frequency / 1e9:.4f}"
-                table.write(f"{band},{vctrl},{shown},{amplitude * 1e3:.1f},{level:.4f}\n")
-                if point_frequency is not None:
-                    found.append((vctrl, point_frequency))
-            frequencies += [f for _, f in found]
-            ranges.append((min(f for _, f in found), max(f for _, f in found)) if len(found) >= 2 else None)
-            if len(found) == len(POINTS):
-                gains = measure.local_gains([v for v, _ in found], [f for _, f in found])
-                try:
-                    ratios.append(measure.gain_ratio(gains))
-                except ValueError as error:
-                    raise BenchError(f"run band{band}: {error}")
 
     for offset, result in pulls.items():
         if result[0] is None:
             raise BenchError(f"run pull_{'up' if offset > 0 else 'down'}: the ring is silent")
     kvtail = (pulls[PULL_V][0] - pulls[-PULL_V][0]) / (2 * PULL_V)
-    results = bands[centre]
-    oscillating = [(v, result[0]) for v, result in zip(POINTS, results) if result[0] is not None]
-    position = [v for v, _ in oscillating].index(POINTS[index])
-    try:
-        kvco = measure.gain_at([v for v, _ in oscillating], [f for _, f in oscillating], position)
-    except ValueError as error:
-        raise BenchError(f"run band{centre}: {error}")
-
     starts = {"zero": from_zero, "vdd": from_vdd}
     start_errors = [amplitude_error(result["amplitude"]) for result in starts.values()]
     start_times = {label: result["end"] if result["settled"] is None else result["settled"]
                    for label, result in starts.items()}
-    start_unsettled = sum(result["settled"] is None for result in starts.values())
 
-    if frequencies:
-        report("fmin_ghz", measure.worst(frequencies, "min") / 1e9)
-        report("fmax_ghz", measure.worst(frequencies, "max") / 1e9)
-    report("overlap_min_pct", measure.overlap_with_silent_pct(ranges))
-    report("amp_err_pct", measure.worst(amplitude_errors + start_errors, "max"))
-    if ratios:
-        report("kvco_ratio", measure.worst(ratios, "max"))
-    report("kvtail_ratio", abs(kvtail / kvco))
-    report("kvtail_ghz_per_v", kvtail / 1e9)
-    report("kvco_centre_ghz_per_v", kvco / 1e9)
-    report("headroom_mv", measure.worst([result[1] for result in headroom.values()], "min") * 1e3)
-    report("vtail_margin_v", vdd - measure.worst(vtails, "max"))
     report("start_ns", measure.worst(list(start_times.values()), "max") * 1e9)
     report("start_zero_ns", start_times["zero"] * 1e9)
     report("start_vdd_ns", start_times["vdd"] * 1e9)
     report("start_amp_err_pct", measure.worst(start_errors, "max"))
-    report("start_unsettled", start_unsettled)
-
-    # chatter
-    if isinstance(ripple, str):
-        print(f"vco bench: {ripple}", file=sys.stderr)
-        report("chatter_settled", 0)
-    else:
-        report("chatter_settled", 1)
-        report("chatter_drift_mv_per_ns", ripple.drift * 1e-6)
-        report("chatter_mv_pp", ripple.ripple_pp * 1e3)
-        report("chatter_tone", int(ripple.tone))
-        if ripple.tone:
-            report("chatter_mhz", ripple.frequency / 1e6)
-            report("vtail_ripple_mv", 2 * ripple.amplitude * 1e3)
-            spur = measure.fm_spur_dbc(kvtail, ripple.amplitude, ripple.frequency)
-        else:
-            # no tone above three bins: the whole ripple placed at the lowest accepted frequency bounds the spur
-            spur = measure.fm_spur_dbc(kvtail, max(ripple.ripple_pp, 1e-9) / 2, ripple.lowest)
-        report("chatter_spur_dbc", spur)
+    report("start_unsettled", sum(result["settled"] is None for result in starts.values()))
+    report("kvtail_ratio", abs(kvtail / kvco))
+    report("kvtail_ghz_per_v", kvtail / 1e9)
+    report("kvco_centre_ghz_per_v", kvco / 1e9)
+    report_chatter(from_zero["chatter"], kvtail)
     report_handover(starts)
     report_cases(from_zero["cases"], kvtail)
     for name, value in pump.items():
@@ -678,17 +936,38 @@ def main():
     report("centre_band", centre)
     report("chatter_band", guess)
     report("centre_vctrl_v", POINTS[index])
-    report("silent_points", sum(error == 100 for error in amplitude_errors))
-    report("unsettled_points", drifting)
-    report("points_over_drift_limit", over_limit)
-    report("operating_point_retries", sum(method > 0 for _, method in METHODS))
-    report("first_operating_point_method", context.first_method)
-    report("fine_step_retries", len(REFINED))
-    report("cpu_s", cpu_seconds(started))
+    report("preset_vtail_v", vtail)
+    report_common(context, started)
+
+
+def report_chatter(ripple, kvtail):
+    """vtail ripple of the settled start and its spur, or its flag with the failure named."""
+    if isinstance(ripple, str):
+        print(f"vco bench: {ripple}", file=sys.stderr)
+        report("chatter_settled", 0)
+        return
+    report("chatter_settled", 1)
+    report("chatter_drift_mv_per_ns", ripple.drift * 1e-6)
+    report("chatter_mv_pp", ripple.ripple_pp * 1e3)
+    report("chatter_tone", int(ripple.tone))
+    if ripple.tone:
+        report("chatter_mhz", ripple.frequency / 1e6)
+        report("vtail_ripple_mv", 2 * ripple.amplitude * 1e3)
+        spur = measure.fm_spur_dbc(kvtail, ripple.amplitude, ripple.frequency)
+    else:
+        # no tone above three bins: the whole ripple placed at the lowest accepted frequency bounds the spur
+        spur = measure.fm_spur_dbc(kvtail, max(ripple.ripple_pp, 1e-9) / 2, ripple.lowest)
+    report("chatter_spur_dbc", spur)
+
+
+MODES = {"tuning": tuning, "dynamics": dynamics}
 
 
 if __name__ == "__main__":
+    mode = sys.argv[1] if len(sys.argv) > 1 else "tuning"
+    if mode not in MODES or len(sys.argv) > 2:
+        sys.exit(f"vco bench: usage: bench/run vco [{'|'.join(MODES)}]")
     try:
-        main()
+        MODES[mode]()
     except BenchError as error:
         sys.exit(f"vco bench: {error}")

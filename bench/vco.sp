@@ -65,13 +65,12 @@ Cwire5 ph5 0 5f
 .nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
 .ic v(vtail)={vtail_start}
 
-.save v(o0) v(o3) v(vtail) v(xvco.xpump.started) v(xvco.xpump.trickledown) v(xvco.xpump.trickleup) i(vsupply)
-* run.sp holds the .tran line, with uic for a start as after power-up
+* run.sp holds the .tran line, with uic for a start as after power-up, and the saved vectors
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
-* settle_span with vtail's drift under drift_limit and the pump's start mode has handed over, because
-* the start from a rail is the longest part of the bench and its last vtail presets the other runs. A
-* start that also serves the chatter read runs on for hold_after once settled.
+* settle_span with vtail's drift under drift_limit and, where handover is set, the pump's start mode
+* has handed over, because a start from a rail is the longest run of the bench. A start that also
+* serves the chatter read runs on for hold_after once settled.
 .csparam settle_every = {settle_every}
 .csparam settle_span = {settle_span}
 .csparam target = {target}
@@ -79,6 +78,7 @@ Cwire5 ph5 0 5f
 .csparam drift_limit = {drift_limit}
 .csparam settle_limit = {settle_limit}
 .csparam hold_after = {hold_after}
+.csparam handover = {handover}
 .csparam cases = {cases}
 .csparam drift_fast = {drift_fast}
 .csparam drift_slow = {drift_slow}
@@ -129,6 +129,10 @@ if settle_every > 0
         let settled = 1
         break
       end
+      if handover < 1
+        let settled = 1
+        break
+      end
     end
     let check = check + settle_every
     delete all
@@ -136,6 +140,7 @@ if settle_every > 0
     resume
     let reached = time[length(time) - 1]
   end
+  print settled
   if settled > 0
     let later = check
     if hold_after > 0
@@ -205,6 +210,11 @@ else
 end
 wrdata $wavefile v(o0) v(o3) v(vtail) v(xvco.xpump.started)
 meas tran supply avg i(vsupply)
+* every node's voltage lets a later run start where this one ended
+if $?state
+  set filetype=binary
+  write $state
+end
 rusage
 .endc
 .end

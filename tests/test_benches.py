@@ -238,6 +238,7 @@ def test_staircase_holds_each_level_in_its_window():
 
 
 class FakeContext:
+    held = "/corner/held.sp"
     header = "/corner/header.spice"
     netlist = "/corner/cells.spice"
     kit = "/corner/kitcells.sp"
@@ -246,7 +247,7 @@ class FakeContext:
 
 
 def test_settings_give_every_parameter_the_deck_reads():
-    text, windows = vco.settings(FakeContext(), "band3", 3, 0.51, 13.0, 2.5, levels=vco.POINTS, first_ns=5.0,
+    text, windows = vco.settings(FakeContext(), "band3", 3, 0.51, 9.0, 2.5, levels=vco.POINTS, first_ns=5.0,
                                  level_ns=2.0)
     with open(vco.DECK) as deck:
         body = deck.read()
@@ -257,12 +258,131 @@ def test_settings_give_every_parameter_the_deck_reads():
     assert defined == {"bit0", "bit1", "bit2", "bit3"}
     assert used - defined - {"vdd"} == given
     assert ".param band=3 " in text
-    assert windows[-1] == (11.0, 13.0)
+    assert windows[-1] == (7.0, 9.0)
     assert "vcontrol vctrl 0 pwl(" in text
     assert "set wavefile=" in text
     assert ".ic v(xvco.xstage0.tap0)=" in text
     assert "v(xvco.lift)=" not in text
-    assert ".tran 0.2p 13.0n 0.0n 2.5p\n" in text
+    assert ".tran 0.2p 9.0n 0.0n 2.5p\n" in text
+
+
+def test_window_points_are_both_ends_and_vmid():
+    assert vco.POINTS == (0.25, vco.VMID, 0.45)
+
+
+PARENT_TEXT = """.subckt vco vctrl b0 vtail vdd vss
+Xstage0 o0 o3 o1 o4 vctrl vtail lift en vdd vss ring_stage
+Xcomparator outd outr vbn dectop decbottom vdd vss current_comparator
+Xpump dectop decbottom hold en arm vbn vbp vtail vdd vss amp_pump
+Cw_dectop dectop vss {cwire}
+Cw_decbottom decbottom vss {cwire}
+Cw_lift lift vss {cwire}
+.ends vco
+"""
+
+
+def test_held_parent_leaves_out_the_comparator_and_the_pump():
+    text = vco.held_parent(PARENT_TEXT)
+    assert text.splitlines() == [".subckt vco_held vctrl b0 vtail vdd vss",
+                                 "Xstage0 o0 o3 o1 o4 vctrl vtail lift en vdd vss ring_stage",
+                                 "Cw_lift lift vss {cwire}", ".ends vco_held"]
+
+
+def test_held_parent_of_the_project_vco_parses():
+    with open(vco.PARENT) as source:
+        text = vco.held_parent(source.read())
+    assert "current_comparator" not in text and "amp_pump" not in text and "ring_stage" in text
+
+
+@pytest.mark.parametrize("missing", ["Xpump", "Cw_decbottom", ".ends vco"])
+def test_held_parent_refuses_a_parent_it_does_not_know(missing):
+    text = "\n".join(line for line in PARENT_TEXT.splitlines() if not line.startswith(missing))
+    with pytest.raises(vco.BenchError):
+        vco.held_parent(text)
+
+
+STATE = {"vdd": 0.7, "vtail": 0.43, "vbn": 0.37, "vctrl": 0.35, "b0": 0.0, "xvco.d0": 0.7, "xvco.xbands.bar0": 0.0,
+         "xvco.lift": 0.512, "xvco.xstage0.gatep0": 0.441, "o0": 0.6, "xvco.xpump.land": 0.7,
+         "xvco.xcomparator.first": 0.3, "xvco.dectop": 0.7, "xvco.det": 0.21}
+
+
+def test_state_words_keep_the_free_nodes_only():
+    words = dict(word[2:].split(")=") for word in vco.state_words(STATE))
+    assert set(words) == {"xvco.lift", "xvco.xstage0.gatep0", "o0", "xvco.xpump.land", "xvco.xcomparator.first",
+                          "xvco.dectop", "xvco.det"}
+    assert float(words["xvco.lift"]) == pytest.approx(0.512)
+    held = dict(word[2:].split(")=") for word in vco.state_words(STATE, held=True))
+    assert set(held) == {"xvco.lift", "xvco.xstage0.gatep0", "o0", "xvco.det"}
+
+
+def test_settings_from_a_state_take_its_lift_and_set_the_latches_near_lock():
+    text, _ = vco.settings(FakeContext(), "band3", 3, 0.43, 9.0, 2.5, levels=vco.POINTS, first_ns=5.0, level_ns=2.0,
+                           state=STATE)
+    assert "v(xvco.lift)=0.512" in text and "v(xvco.xpump.entered)=0.7000" in text
+    # the state's own latch node and the band code's nets are not taken
+    assert "v(xvco.xpump.land)=0.7 " not in text + " " and "xvco.d0" not in text
+    assert "xvco.xstage1.tap0" not in text
+
+
+def test_held_settings_give_every_parameter_the_held_deck_reads():
+    text, windows = vco.held_settings(FakeContext(), "preset0", 0, 0.35, [0.434, 0.56], 22.0, 5.0, first_ns=18.0,
+                                      level_ns=4.0)
+    with open(vco.HELD_DECK) as deck:
+        body = deck.read()
+    expressions = " ".join(re.findall(r"\{([^}]*)\}", body))
+    used = set(re.findall(r"(?<![0-9.])\b([a-z_][a-z_0-9]*)", expressions)) - {"floor"}
+    defined = set(re.findall(r"^\.param (\w+) =", body, re.MULTILINE))
+    given = set(re.findall(r"\b(\w+)=", " ".join(line for line in text.splitlines() if line.startswith(".param"))))
+    assert used - defined - {"vdd"} == given
+    assert windows == [(0.0, 18.0), (18.0, 22.0)]
+    assert "vheld vtail 0 pwl(0.000n 0.434 18.000n 0.434 18.020n 0.56 22.000n 0.56)" in text
+    assert "vcontrol vctrl 0 0.35" in text
+    assert ".include /corner/held.sp" in text
+    assert ".save v(o0) v(o3) v(vtail) i(vsupply)" in text and "set state" not in text
+    assert "v(xvco.lift)=" not in text and "xpump" not in text
+    assert ".tran 0.2p 22.0n 0 5p\n" in text
+
+
+def test_held_settings_that_keep_their_state_save_every_node():
+    text, _ = vco.held_settings(FakeContext(), "preset1", 0, 0.35, [0.45], 4.0, 5.0, state=STATE, keep=True)
+    assert ".save" not in text and "set state=state.raw" in text
+    assert "v(xvco.lift)=0.512" in text and "xpump" not in text and "xcomparator" not in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_vtail_follows_the_secant_through_the_nearest_points(order):
+    # amplitude = 1.5 * (vtail - 0.3): the target of 0.2 V is at 0.4333 V
+    points = [(0.35, 0.075), (0.45, 0.225), (0.60, 0.45)][::order]
+    assert vco.next_vtail(points, 0.2, 0.0, 0.7) == pytest.approx(0.3 + 0.2 / 1.5)
+
+
+def test_next_vtail_stays_inside_its_limits_and_refuses_a_falling_amplitude():
+    assert vco.next_vtail([(0.40, 0.01), (0.41, 0.011)], 0.2, 0.0, 0.7) == 0.7
+    assert vco.next_vtail([(0.40, 0.39), (0.41, 0.40)], 0.2, 0.3, 0.7) == 0.3
+    with pytest.raises(ValueError):
+        vco.next_vtail([(0.40, 0.21), (0.45, 0.19)], 0.2, 0.0, 0.7)
+    with pytest.raises(ValueError):
+        vco.next_vtail([(0.40, 0.21)], 0.2, 0.0, 0.7)
+    with pytest.raises(ValueError):
+        vco.next_vtail([(0.40, 0.21), (0.40, 0.19)], 0.2, 0.0, 0.7)
+
+
+def test_tuning_table_reads_every_point(tmp_path):
+    bands = {
+        0: [(2.0e9, 0.190, 0.430, 0.0), (2.2e9, 0.200, 0.431, 0.0), (2.3e9, 0.212, 0.432, 0.003)],
+        1: [(None, 0.0, 0.430, 0.0), (2.4e9, 0.205, 0.436, 0.0), (2.6e9, 0.195, 0.433, 0.0)],
+    }
+    found = vco.tuning_table(str(tmp_path), bands)
+    assert found["frequencies"] == [2.0e9, 2.2e9, 2.3e9, 2.4e9, 2.6e9]
+    assert max(found["amplitude_errors"]) == pytest.approx(100.0)
+    assert sorted(found["amplitude_errors"])[-2] == pytest.approx(6.0)
+    # gains of 2 and 1 GHz/V in band 0; band 1 has a silent point and no ratio
+    assert found["ratios"] == [pytest.approx(2.0)]
+    assert found["ranges"] == [(2.0e9, 2.3e9), (2.4e9, 2.6e9)]
+    assert found["drifting"] == 1 and max(found["vtails"]) == pytest.approx(0.436)
+    lines = (tmp_path / "tuning.csv").read_text().splitlines()
+    assert lines[0] == "band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v"
+    assert lines[1] == "0,0.25,2.0000,190.0,0.4300" and lines[4] == "1,0.25,,0.0,0.4300"
 
 
 def test_uic_settings_start_as_after_power_up():
