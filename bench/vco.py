@@ -63,8 +63,9 @@ SEARCH_RUNS = 6
 
 # band points (ns)
 # Each point is a run of its own from the preset's state, because after a step of vctrl the varactor
-# gates take about 7 ns to relax, and a staircase read 2 to 4 ns after the step was about 1% slow at
-# 0.45 V in band 15 at tt. From the state the frequency moved by less than 0.03% after the first ns.
+# gates relax with a time constant of about 7 ns, and a staircase read 2 to 4 ns after the step was
+# about 1% slow at 0.35 V in band 15 at tt. From the state the frequency moved by less than 0.03%
+# after the first ns (study runs in /work/runs/s29/vco/exp, schematic).
 POINT_HOLD_NS = 0.5
 POINT_SETTLE_NS = 1.0
 MEASURE_NS = 2.0
@@ -91,11 +92,12 @@ TOLERANCE = 0.08
 START_DRIFT_V_PER_NS = 0.02e-3
 
 # The end bands are first run briefly at vdd for the steps of the later runs. Started from the preset's
-# state with vtail at vdd, the amplitude of band 15 at tt fell from 316 to 276 mV over 10 ns while the
-# lift gates followed, so the headroom is read 10 to 12 ns after the start.
+# state with vtail at vdd, the amplitude of band 15 fell from 316 to 276 mV over 10 ns at tt while the
+# lift gates followed, and at ss it still fell by 0.5 mV in the 12th ns, so the headroom is read 14 to
+# 16 ns after the start.
 VDD_PROBE_NS = 2.0
 VDD_PROBE_WINDOW_NS = 1.0
-HEADROOM_NS = 12.0
+HEADROOM_NS = 16.0
 PROBE_NS = POINT_SETTLE_NS + MEASURE_NS
 PULL_V = 0.010
 # the operating point is found with the ring still, so cm_feedback takes about 15 ns to settle the
