@@ -47,19 +47,21 @@ BAND_NODES = ("xvco.xbands.", "xvco.d0", "xvco.d1", "xvco.d2", "xvco.d3")
 # vtail preset, band 0 at vmid
 # The held search's first run starts from an operating point found with the ring still, whose amplitude
 # settled within 0.1% in 6 ns at tt. A step of vtail from 0.56 to 0.44 V took longer than 4 ns to settle
-# at tt, so every later run is 6 ns long, from the last one's saved state, and the search ends within 3%
-# of its aim, since it only has to start the loop above its band.
+# at tt, and one from 0.59 to 0.46 V at ff read an amplitude that rose as vtail fell, so every later run
+# is 6 ns long, from the last one's saved state, and moves vtail by at most 40 mV. The search ends
+# within 3% of its aim, since it only has to start the loop above its band.
 PRESET_BAND = 0
 PRESET_ABOVE = 1.10
 PRESET_HOLD_NS = 0.5
 PRESET_CHECK_NS = 4.0
 PRESET_SPAN_NS = 8.0
 PRESET_LIMIT_NS = 160.0
-SEARCH_SHARES = (0.80, 0.62)
+SEARCH_SHARES = (0.65, 0.69)
 SEARCH_FIRST_NS = 6.0
 SEARCH_LEVEL_NS = 6.0
+SEARCH_STEP_V = 0.040
 SEARCH_TOLERANCE = 0.03
-SEARCH_RUNS = 6
+SEARCH_RUNS = 10
 
 # band points (ns)
 # Each point is a run of its own from the preset's state, because after a step of vctrl the varactor
@@ -465,27 +467,34 @@ def point(name, columns, begin_ns, end_ns):
     return frequency, amplitude, level, drift
 
 
-def next_vtail(points, target, low, high):
-    """vtail for the target amplitude by the secant through the two (vtail, amplitude) points nearest it,
-    kept within low and high."""
+def next_vtail(points, target, low, high, largest):
+    """Next held vtail toward the target amplitude from the (vtail, amplitude) points found so far.
+
+    The secant through the two points nearest the target gives it, and where they do not rise with vtail
+    (a reading taken before the ring settled) a step of largest toward the target from the last point.
+    The move from the last point is at most largest, because a larger step took longer to settle, and
+    the result stays within low and high.
+    """
     if len(points) < 2:
         raise ValueError(f"{len(points)} points given, at least 2 are needed")
+    last_vtail, last_amplitude = points[-1]
     nearest = sorted(points, key=lambda found: abs(found[1] - target))[:2]
     (vtail_a, amplitude_a), (vtail_b, amplitude_b) = sorted(nearest)
-    if not vtail_b > vtail_a:
-        raise ValueError(f"the two nearest points share vtail {vtail_a!r}")
-    slope = (amplitude_b - amplitude_a) / (vtail_b - vtail_a)
-    if not slope > 0:
-        raise ValueError(f"the amplitude does not rise with vtail between {vtail_a:.4f} and {vtail_b:.4f} V")
-    return min(max(vtail_a + (target - amplitude_a) / slope, low), high)
+    slope = (amplitude_b - amplitude_a) / (vtail_b - vtail_a) if vtail_b > vtail_a else 0.0
+    if slope > 0:
+        guess = vtail_a + (target - amplitude_a) / slope
+    else:
+        guess = last_vtail + (largest if last_amplitude < target else -largest)
+    guess = min(max(guess, last_vtail - largest), last_vtail + largest)
+    return min(max(guess, low), high)
 
 
 def held_search(context, frequency, aim):
     """vtail at which band 0 at vmid reaches aim times the target amplitude, from held runs, with the saved
     state of the last run.
 
-    The first run holds vtail at two shares of vdd, the higher first, and each later run at the secant's
-    next level, from the last run's state, until the amplitude is within SEARCH_TOLERANCE of its aim.
+    The first run holds vtail at two shares of vdd, and each later run at the next level toward the aim,
+    from the last run's state, until the amplitude is within SEARCH_TOLERANCE of it.
     """
     vdd = context.vdd
     wanted = aim * TARGET
@@ -498,7 +507,7 @@ def held_search(context, frequency, aim):
     for number in range(1, SEARCH_RUNS):
         name = f"search{number}"
         try:
-            level = round(next_vtail(found, wanted, 0.0, vdd), 5)
+            level = round(next_vtail(found, wanted, 0.0, vdd, SEARCH_STEP_V), 5)
         except ValueError as error:
             raise BenchError(f"run {name}: {error}")
         columns, _, state = held_spice(context, name, PRESET_BAND, VMID, [level], SEARCH_LEVEL_NS,
@@ -529,7 +538,10 @@ def preset_run(context, frequency):
     if need(values, "settled", name) < 1:
         raise BenchError(f"run {name}: the amplitude loop has not settled within {PRESET_LIMIT_NS:g} ns")
     end = columns[0][-1] * 1e9
-    frequency, amplitude, level, drift = point(name, columns, end - MEASURE_NS, end)
+    _, amplitude, level, _ = point(name, columns, end - MEASURE_NS, end)
+    if not level < vtail:
+        raise BenchError(f"run {name}: vtail settled at {level:.4f} V from {vtail:.4f} V, so the start did not "
+                         "come down into the band")
     return level, values["state"], {"start_vtail": vtail, "amplitude": amplitude, "settled_ns": end}
 
 

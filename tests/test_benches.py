@@ -353,18 +353,27 @@ def test_held_settings_that_keep_their_state_save_every_node():
 def test_next_vtail_follows_the_secant_through_the_nearest_points(order):
     # amplitude = 1.5 * (vtail - 0.3): the target of 0.2 V is at 0.4333 V
     points = [(0.35, 0.075), (0.45, 0.225), (0.60, 0.45)][::order]
-    assert vco.next_vtail(points, 0.2, 0.0, 0.7) == pytest.approx(0.3 + 0.2 / 1.5)
+    points.append((0.44, 0.21))
+    assert vco.next_vtail(points, 0.2, 0.0, 0.7, 0.04) == pytest.approx(0.3 + 0.2 / 1.5)
 
 
-def test_next_vtail_stays_inside_its_limits_and_refuses_a_falling_amplitude():
-    assert vco.next_vtail([(0.40, 0.01), (0.41, 0.011)], 0.2, 0.0, 0.7) == 0.7
-    assert vco.next_vtail([(0.40, 0.39), (0.41, 0.40)], 0.2, 0.3, 0.7) == 0.3
+def test_next_vtail_moves_at_most_its_largest_step_and_stays_inside_its_limits():
+    assert vco.next_vtail([(0.40, 0.01), (0.41, 0.011)], 0.2, 0.0, 0.7, 0.04) == pytest.approx(0.45)
+    assert vco.next_vtail([(0.40, 0.39), (0.41, 0.40)], 0.2, 0.0, 0.7, 0.04) == pytest.approx(0.37)
+    assert vco.next_vtail([(0.66, 0.01), (0.68, 0.011)], 0.2, 0.0, 0.7, 0.04) == 0.7
+    assert vco.next_vtail([(0.40, 0.39), (0.41, 0.40)], 0.2, 0.38, 0.7, 0.04) == 0.38
+
+
+@pytest.mark.parametrize("amplitude, expected", [(0.19, 0.49), (0.23, 0.41)])
+def test_next_vtail_steps_toward_the_target_where_the_amplitude_falls_with_vtail(amplitude, expected):
+    # an unsettled reading falls as vtail rises, so the step follows the last point's side of the target
+    points = [(0.40, 0.25), (0.45, amplitude)]
+    assert vco.next_vtail(points, 0.2, 0.0, 0.7, 0.04) == pytest.approx(expected)
+
+
+def test_next_vtail_needs_two_points():
     with pytest.raises(ValueError):
-        vco.next_vtail([(0.40, 0.21), (0.45, 0.19)], 0.2, 0.0, 0.7)
-    with pytest.raises(ValueError):
-        vco.next_vtail([(0.40, 0.21)], 0.2, 0.0, 0.7)
-    with pytest.raises(ValueError):
-        vco.next_vtail([(0.40, 0.21), (0.40, 0.19)], 0.2, 0.0, 0.7)
+        vco.next_vtail([(0.40, 0.21)], 0.2, 0.0, 0.7, 0.04)
 
 
 def test_tuning_table_reads_every_point(tmp_path):
