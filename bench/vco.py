@@ -535,6 +535,10 @@ def preset_run(context, frequency):
     columns, _, values = spice(context, name, PRESET_BAND, vtail, PRESET_LIMIT_NS, step_for(frequency),
                                release_ns=PRESET_HOLD_NS, settle_every_ns=PRESET_CHECK_NS, settle_span_ns=PRESET_SPAN_NS,
                                state=state, handover=False, keep=True)
+
+    # every run of bench/vco.sp from the preset's state starts at the method that this one needed,
+    # because at ff the first three failed on it and on every band point, about 6 s each time
+    context.first_method = dict(METHODS)[name]
     if need(values, "settled", name) < 1:
         raise BenchError(f"run {name}: the amplitude loop has not settled within {PRESET_LIMIT_NS:g} ns")
     end = columns[0][-1] * 1e9

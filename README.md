@@ -171,34 +171,49 @@ prints its own CPU seconds as `cpu_s`.
 
 The vco bench sets every run's largest step to a fiftieth of the period it expects
 (`VCO_POINTS_PER_CYCLE`, 50 by default), within a 5 ps cap that scales with it, because at 7 ps
-and more a Newton iterate turned NaN in band 0. Every run starts from an operating point with vtail
-held at its preset, the ring's outputs one side off their metastable point and the varactor taps at
-their dividers, and vtail is released after 2 ns. The headroom runs of bands 0 and 15 go first with a
-2 ps step, and their periods, taken as linear in the band code, give the other bands' headroom
-steps. Band 0 is then started from vtail at vdd. A start ends once the amplitude has stayed
-within 8% of its target, and vtail within 0.02 mV/ns (a tenth of the slowest hold slew), for 20 ns (checked every 10 ns, at most
-480 ns), and start_ns is the worst of the two starts. The settled vtail of the vdd start presets every
-later run, because it moves by a few mV over the bands. Four 4 ns runs at that vtail in bands 0 and
-15 at 0.35 and 0.45 V give each staircase's step in the same way and the band nearest 5 GHz at
-0.35 V, which is started from vtail at 0. That start alone starts by uic, as after power-up, from
-vbn, vbp, the ring's slow nodes and both sides of each pump latch, every other node at 0 V, because
-its operating point failed at ff. A run whose operating point is lost is run again with gmin
-stepping from the start, then with a 10 Gohm shunt on every node, then with 100 gmin steps and 300
-iterations, then with the shunt and a first guess for each phase buffer's amplifier nodes, each
-corner's later runs starting at the first method that its end bands needed, and
-operating_point_retries counts them. The amplitude pump's start latch and landing timer are set in every deck, with the start mode over in a run
-preset near lock and armed in a start. The first level of a staircase is read 3 ns after
-the release and every later level 2 ns after its step, each over 2 ns. unsettled_points counts the
-points whose vtail moves more than 2.5 mV over that window, and points_over_drift_limit those that
-move faster than 0.25 mV/ns. The pulls hold vtail 10 mV either side of the staircase's value at the
-point nearest 5 GHz for 16 ns, because cm_feedback takes about 15 ns to settle the lift gates once
-the ring oscillates. The start from vtail at 0 runs on for 200 ns once it has settled, and those
-200 ns are the chatter window (chatter_band). The reader removes the window's least-squares line, gives the
-ripple's peak to peak and its strongest tone, and refuses a window that drifts faster than
+and more a Newton iterate turned NaN in band 0. Runs with vtail held by a source use
+`bench/vco_held.sp`, whose copy of the vco leaves out the comparator and the amplitude pump, and
+every other run uses `bench/vco.sp`. Two 2 ns runs of bands 0 and 15 at 0.45 V with vtail at vdd, from
+an operating point, give the steps of the later runs (their periods taken as linear in the band
+code) and the corner's first operating point method. The preset comes from band 0 at 0.35 V. Held
+runs, the first from an operating point at 0.65 and 0.69 of vdd and each later one 6 ns long from
+the last one's saved state, move vtail by at most 40 mV a run until the amplitude is within 3% of
+1.1 times its target. From there a start, armed with its blanking over, slews down into the
+amplitude loop's band and lands as a start from vdd ends. It is checked every 4 ns and ends once the
+amplitude has stayed within 8% of its target and vtail within 0.02 mV/ns for 8 ns (at most 160 ns),
+and its last vtail and saved state preset every later run. Each band is read at 0.25, 0.35 and
+0.45 V, every point a 3 ns run of its own from that state with the pump's start mode over and vtail
+released after 0.5 ns, read over its last 2 ns, because after a step of vctrl the varactor gates
+relax for about 7 ns (failure note: vco bench read before the ring settled). Two held runs of bands 0
+and 15 at 0.45 V with the preset vtail give each band's step. The headroom is the lesser amplitude
+of bands 0 and 15 at 0.45 V with vtail held at vdd, read 14 to 16 ns after a start from the preset's
+state, and kvco_ratio the largest ratio of a band's two local gains. A run whose operating point is
+lost is run again with gmin stepping from the start, then with a 10 Gohm shunt on every node, then
+with 100 gmin steps and 300 iterations, then with the shunt and a first guess for each phase
+buffer's amplifier nodes, each corner's later runs starting at the first method that its end bands
+needed, and operating_point_retries counts them. unsettled_points counts the points whose vtail
+moves more than 2.5 mV over their window, and points_over_drift_limit those that move faster than
+0.25 mV/ns. Each run's step, length, points and analysis time go to `runs.csv` in the run folder.
+
+`make amplitude-dynamics` runs the amplitude loop's dynamic cases outside CI, through
+`bench/run vco dynamics` in a configuration that it writes under `build/` with the vco bench's
+cells, at every corner in `CORNERS` (tt, ss and ff by default), and leaves each corner's run in
+`build/amplitude-dynamics/CORNER`. It finds the same preset, then starts band 0 from vtail at vdd
+and the band nearest 5 GHz at 0.35 V from vtail at 0. A start ends once the amplitude has stayed
+within 8% of its target, and vtail within 0.02 mV/ns (a tenth of the slowest hold slew), for 20 ns,
+checked every 10 ns, at most 480 ns, and once the pump's start mode has handed over, and start_ns
+is the worse of the two starts. The start from vtail at 0 alone starts by uic, as after power-up,
+from vbn, vbp, the ring's slow nodes and both sides of each pump latch, every other node at 0 V,
+because its operating point failed at ff. It runs on for 200 ns once it has settled, and those
+200 ns are the chatter window (chatter_band). The reader removes the window's least-squares line,
+gives the ripple's peak to peak and its strongest tone, and refuses a window that drifts faster than
 0.25 mV/ns (chatter_settled = 0, without chatter figures). A tone is accepted only above three bins
 (15 MHz). Without one, chatter_tone is 0, chatter_mhz is left out, and the spur is bounded by the
-whole ripple placed at 15 MHz. Each run's step, length, points and analysis time go to `runs.csv` in
-the run folder.
+whole ripple placed at 15 MHz. The correction and standby cases follow the chatter window in the
+same run. The pulls hold vtail 10 mV either side of its value at the point nearest 5 GHz among the
+band of that start and its two neighbours, for 16 ns from the preset's state, and the local gain
+there comes from the same three-point reading as in the vco bench. The amplitude pump's figures
+come from `bench/amp_pump.py`.
 
 loop_phase finds its preset at its own corner. An 80 ns oscillator run, vtail held for its first
 20 ns and the pump's start mode armed, gives a first vtail, which every band run then holds for its
