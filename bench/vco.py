@@ -37,6 +37,7 @@ PROBE_GHZ = 10.0
 # the vco leaves them out, and the two decision nets with them, which would otherwise float.
 HELD_NAME = "vco_held"
 HELD_DROPPED = ("Xcomparator", "Xpump", "Cw_dectop", "Cw_decbottom")
+WATCH_DROPPED = ("Xpump",)
 HELD_ABSENT = ("xvco.xpump.", "xvco.xcomparator.", "xvco.dectop", "xvco.decbottom")
 
 # nodes that a deck drives or sets itself, never taken from a saved state
@@ -45,23 +46,19 @@ DRIVEN = {"vdd", "bias_en", "en", "arm", "hold", "holdrelease", "vctrl", "vtail"
 BAND_NODES = ("xvco.xbands.", "xvco.d0", "xvco.d1", "xvco.d2", "xvco.d3")
 
 # vtail preset, band 0 at vmid
-# The held search's first run starts from an operating point found with the ring still, whose amplitude
-# settled within 0.1% in 6 ns at tt. A step of vtail from 0.56 to 0.44 V took longer than 4 ns to settle
-# at tt, and one from 0.59 to 0.46 V at ff read an amplitude that rose as vtail fell, so every later run
-# is 6 ns long, from the last one's saved state, and moves vtail by at most 40 mV. The search ends
-# within 3% of its aim, since it only has to start the loop above its band.
+# The watched staircase and the held run start from an operating point found with the ring still,
+# whose amplitude settled within 0.1% in 6 ns at tt, and each later level of the staircase moves vtail
+# by 40 mV. The start from the level found slews down by at most that much before it meets the band.
 PRESET_BAND = 0
-PRESET_ABOVE = 1.10
+PRESET_STEP_V = 0.040
+PRESET_FLOOR_V = 0.30
+PRESET_FIRST_NS = 8.0
+PRESET_LEVEL_NS = 5.0
+DECISION_NS = 1.0
 PRESET_HOLD_NS = 0.5
 PRESET_CHECK_NS = 4.0
 PRESET_SPAN_NS = 8.0
 PRESET_LIMIT_NS = 160.0
-SEARCH_SHARES = (0.65, 0.69)
-SEARCH_FIRST_NS = 6.0
-SEARCH_LEVEL_NS = 6.0
-SEARCH_STEP_V = 0.040
-SEARCH_TOLERANCE = 0.03
-SEARCH_RUNS = 10
 
 # band points (ns)
 # Each point is a run of its own from the preset's state, because after a step of vctrl the varactor
@@ -171,15 +168,18 @@ class Context:
         self.vdd = vdd
         self.bias = bias
         self.held = os.path.join(folder, HELD_NAME + ".sp")
+        self.watch = os.path.join(folder, "vco_watch.sp")
 
 
-def held_parent(text):
-    """The vco parent's text without the comparator and the amplitude pump, as subcircuit vco_held."""
+def held_parent(text, comparator=False):
+    """The vco parent's text without the amplitude pump and, unless comparator is set, without the
+    comparator and its decision nets, as subcircuit vco_held."""
+    dropped = WATCH_DROPPED if comparator else HELD_DROPPED
     lines = text.splitlines()
-    kept = [line for line in lines if not line.startswith(HELD_DROPPED)]
-    if len(lines) - len(kept) != len(HELD_DROPPED):
-        raise BenchError(f"{PARENT}: {len(lines) - len(kept)} lines start with {', '.join(HELD_DROPPED)}, "
-                         f"{len(HELD_DROPPED)} are expected")
+    kept = [line for line in lines if not line.startswith(dropped)]
+    if len(lines) - len(kept) != len(dropped):
+        raise BenchError(f"{PARENT}: {len(lines) - len(kept)} lines start with {', '.join(dropped)}, "
+                         f"{len(dropped)} are expected")
     opening = [index for index, line in enumerate(kept) if line.startswith(".subckt vco ")]
     closing = [index for index, line in enumerate(kept) if line.strip() == ".ends vco"]
     if len(opening) != 1 or len(closing) != 1:
@@ -219,7 +219,7 @@ def staircase(levels, first_ns, level_ns):
 
 def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
              level_ns=None, record_ns=0.0, settle_every_ns=0.0, settle_span_ns=0.0, hold_after_ns=0.0, method=0,
-             uic=False, cases=None, state=None, handover=True, keep=False):
+             uic=False, cases=None, state=None, handover=True, keep=False, quiet_from_ns=0.0):
     """Text of run.sp for one run of bench/vco.sp, and each vctrl level's (begin, end) in ns.
 
     A uic run starts with every node not given at 0 V, as after power-up, and sets vbn, vbp and both
@@ -254,7 +254,7 @@ def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), relea
 .param vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}
 .param settle_every={settle_every_ns}n settle_span={settle_span_ns}n target={TARGET} tolerance={TOLERANCE}
 .param drift_limit={START_DRIFT_V_PER_NS * 1e9:.6g} settle_limit={stop_ns - hold_after_ns - cases.span_ns()}n
-.param hold_after={hold_after_ns}n handover={int(handover)}
+.param hold_after={hold_after_ns}n handover={int(handover)} quiet_from={quiet_from_ns}n
 {cases.text()}
 vcontrol vctrl 0 {source}
 {initial}
@@ -270,14 +270,21 @@ set wavefile=wave.txt
 
 
 def held_settings(context, name, band, vctrl, vtails, stop_ns, step_ps, first_ns=None, level_ns=None, method=0,
-                  state=None, keep=False):
+                  state=None, keep=False, watch=False):
     """Text of run.sp for one run of bench/vco_held.sp, and each vtail level's (begin, end) in ns.
 
     vtail is driven through its levels in turn. A run with a state starts from an operating point with
     every node of that state held, else with the ring's slow nodes preset. A run that keeps its state
-    saves every node and writes the last point to state.raw.
+    saves every node and writes the last point to state.raw. A watched run keeps the comparator and
+    measures both decisions over the last DECISION_NS of each level (top0, bottom0 and so on).
     """
     source, windows = staircase(vtails, first_ns or stop_ns, level_ns or stop_ns)
+    decisions = []
+    if watch:
+        for index, (_, end) in enumerate(windows):
+            for label, node in (("top", "dectop"), ("bottom", "decbottom")):
+                decisions.append(f".meas tran {label}{index} avg v(xvco.{node}) from={end - DECISION_NS:.3f}n "
+                                 f"to={end:.3f}n")
     if state is not None:
         words = state_words(state, held=True)
     else:
@@ -288,7 +295,7 @@ def held_settings(context, name, band, vctrl, vtails, stop_ns, step_ps, first_ns
         f".include {context.header}",
         f".include {context.netlist}",
         f".include {context.kit}",
-        f".include {context.held}",
+        f".include {context.watch if watch else context.held}",
         f".param band={band} vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}",
         f"vcontrol vctrl 0 {vctrl}",
         f"vheld vtail 0 {source}",
@@ -296,7 +303,8 @@ def held_settings(context, name, band, vctrl, vtails, stop_ns, step_ps, first_ns
         operating_point(method, context.vdd),
     ]
     if not keep:
-        lines.append(".save v(o0) v(o3) v(vtail) i(vsupply)")
+        lines.append(".save v(o0) v(o3) v(vtail) i(vsupply)" + (" v(xvco.dectop) v(xvco.decbottom)" if watch else ""))
+    lines += decisions
     lines += [f".tran 0.2p {stop_ns}n 0 {step_ps:.4g}p", ".control", "set wavefile=wave.txt"]
     if keep:
         lines.append("set state=state.raw")
@@ -433,9 +441,9 @@ def spice(context, name, band, vtail, stop_ns, step_ps, **options):
 
 
 def held_spice(context, name, band, vctrl, vtails, stop_ns, step_ps, keep=False, **options):
-    """Runs one run of bench/vco_held.sp and returns (columns, vtail level windows in ns, saved state or None)."""
+    """Runs one run of bench/vco_held.sp and returns (columns, vtail level windows in ns, measured values); a
+    run that keeps its state adds it to the values under the key state."""
     workdir = os.path.join(context.folder, name)
-    state_path = os.path.join(workdir, "state.raw")
 
     def write(method, step):
         text, windows = held_settings(context, name, band, vctrl, vtails, stop_ns, step, method=method, keep=keep,
@@ -444,14 +452,13 @@ def held_spice(context, name, band, vctrl, vtails, stop_ns, step_ps, keep=False,
             out.write(text)
         return windows
 
-    columns, windows, _ = simulate(context, name, HELD_DECK, step_ps, write, 6)
+    columns, windows, values = simulate(context, name, HELD_DECK, step_ps, write, 6)
     if columns[0][-1] < (stop_ns - 0.01) * 1e-9:
         raise BenchError(f"run {name}: the waveform ends at {columns[0][-1] * 1e9:.3f} ns, before {stop_ns} ns")
-    final = None
     if keep:
-        final = read_state(state_path, name)
-        os.remove(state_path)
-    return columns, windows, final
+        values["state"] = read_state(os.path.join(workdir, "state.raw"), name)
+        os.remove(os.path.join(workdir, "state.raw"))
+    return columns, windows, values
 
 
 def point(name, columns, begin_ns, end_ns):
@@ -467,74 +474,45 @@ def point(name, columns, begin_ns, end_ns):
     return frequency, amplitude, level, drift
 
 
-def next_vtail(points, target, low, high, largest):
-    """Next held vtail toward the target amplitude from the (vtail, amplitude) points found so far.
-
-    The secant through the two points nearest the target gives it, and where they do not rise with vtail
-    (a reading taken before the ring settled) a step of largest toward the target from the last point.
-    The move from the last point is at most largest, because a larger step took longer to settle, and
-    the result stays within low and high.
-    """
-    if len(points) < 2:
-        raise ValueError(f"{len(points)} points given, at least 2 are needed")
-    last_vtail, last_amplitude = points[-1]
-    nearest = sorted(points, key=lambda found: abs(found[1] - target))[:2]
-    (vtail_a, amplitude_a), (vtail_b, amplitude_b) = sorted(nearest)
-    slope = (amplitude_b - amplitude_a) / (vtail_b - vtail_a) if vtail_b > vtail_a else 0.0
-    if slope > 0:
-        guess = vtail_a + (target - amplitude_a) / slope
-    else:
-        guess = last_vtail + (largest if last_amplitude < target else -largest)
-    guess = min(max(guess, last_vtail - largest), last_vtail + largest)
-    return min(max(guess, low), high)
-
-
-def held_search(context, frequency, aim):
-    """vtail at which band 0 at vmid reaches aim times the target amplitude, from held runs, with the saved
-    state of the last run.
-
-    The first run holds vtail at two shares of vdd, and each later run at the next level toward the aim,
-    from the last run's state, until the amplitude is within SEARCH_TOLERANCE of it.
-    """
-    vdd = context.vdd
-    wanted = aim * TARGET
-    levels = [round(share * vdd, 5) for share in SEARCH_SHARES]
-    first = SEARCH_FIRST_NS + MEASURE_NS
-    stop = first + SEARCH_LEVEL_NS * (len(levels) - 1)
-    columns, windows, state = held_spice(context, "search0", PRESET_BAND, VMID, levels, stop, step_for(frequency),
-                                         keep=True, first_ns=first, level_ns=SEARCH_LEVEL_NS)
-    found = [(level, point("search0", columns, end - MEASURE_NS, end)[1]) for level, (_, end) in zip(levels, windows)]
-    for number in range(1, SEARCH_RUNS):
-        name = f"search{number}"
-        try:
-            level = round(next_vtail(found, wanted, 0.0, vdd, SEARCH_STEP_V), 5)
-        except ValueError as error:
-            raise BenchError(f"run {name}: {error}")
-        columns, _, state = held_spice(context, name, PRESET_BAND, VMID, [level], SEARCH_LEVEL_NS,
-                                       step_for(frequency), keep=True, state=state)
-        amplitude = point(name, columns, SEARCH_LEVEL_NS - MEASURE_NS, SEARCH_LEVEL_NS)[1]
-        found.append((level, amplitude))
-        if abs(amplitude / wanted - 1) <= SEARCH_TOLERANCE:
-            return level, state
-        if level == vdd and amplitude < wanted:
-            break
-    raise BenchError(f"run search{len(found) - 2}: the amplitude is {found[-1][1] * 1e3:.2f} mV at "
-                     f"{found[-1][0]:.4f} V after {len(found) - 1} held runs, not within "
-                     f"{SEARCH_TOLERANCE * 100:g}% of {wanted * 1e3:.0f} mV")
+def start_level(name, levels, values, vdd):
+    """The lowest of a descending staircase's vtail levels at which both decisions still read above the band,
+    the next level down reading otherwise."""
+    above = []
+    for index in range(len(levels)):
+        top, bottom = need(values, f"top{index}", name), need(values, f"bottom{index}", name)
+        above.append(top > vdd / 2 and bottom > vdd / 2)
+    if not above[0]:
+        raise BenchError(f"run {name}: the decisions do not read above the band at vtail {levels[0]:.4f} V")
+    if all(above):
+        raise BenchError(f"run {name}: the decisions read above the band down to vtail {levels[-1]:.4f} V")
+    return levels[above.index(False) - 1]
 
 
 def preset_run(context, frequency):
     """vtail where the amplitude loop settles in band 0 at vmid, coming down from above its band as after a
     start from vdd, with the run's saved state.
 
-    The start runs armed, with its blanking over, from a held vtail that puts the amplitude PRESET_ABOVE
-    over the target, so it slews down into the band, lands and holds as the start from vdd ends.
+    A held run with the comparator watching steps vtail down from vdd, and the lowest level at which both
+    decisions still read above the band is held again from an operating point until the ring has
+    settled. From that run's state the loop starts, armed with its blanking over, so that it slews down
+    into the band and lands as the start from vdd ends.
     """
-    vtail, state = held_search(context, frequency, PRESET_ABOVE)
+    vdd = context.vdd
+    count = int((vdd - PRESET_FLOOR_V) / PRESET_STEP_V + 1e-9) + 1
+    levels = [round(vdd - PRESET_STEP_V * index, 5) for index in range(count)]
+    first = PRESET_FIRST_NS
+    stop = first + PRESET_LEVEL_NS * (count - 1)
+    watched = "preset_watch"
+    _, _, values = held_spice(context, watched, PRESET_BAND, VMID, levels, stop, step_for(frequency),
+                              first_ns=first, level_ns=PRESET_LEVEL_NS, watch=True)
+    vtail = start_level(watched, levels, values, vdd)
+    _, _, values = held_spice(context, "preset_hold", PRESET_BAND, VMID, [vtail], PRESET_FIRST_NS,
+                              step_for(frequency), keep=True)
+
     name = "preset"
     columns, _, values = spice(context, name, PRESET_BAND, vtail, PRESET_LIMIT_NS, step_for(frequency),
                                release_ns=PRESET_HOLD_NS, settle_every_ns=PRESET_CHECK_NS, settle_span_ns=PRESET_SPAN_NS,
-                               state=state, handover=False, keep=True)
+                               state=values["state"], handover=False, keep=True, quiet_from_ns=PRESET_HOLD_NS)
 
     # every run of bench/vco.sp from the preset's state starts at the method that this one needed,
     # because at ff the first three failed on it and on every band point, about 6 s each time
@@ -695,9 +673,10 @@ def setup():
     bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=step_for(PROBE_GHZ * 1e9))
     context = Context(folder, header, netlist, kit, vdd, bias, corner_value("cscale"))
     with open(PARENT) as source:
-        text = held_parent(source.read())
-    with open(context.held, "w") as out:
-        out.write(text)
+        text = source.read()
+    for path, comparator in ((context.held, False), (context.watch, True)):
+        with open(path, "w") as out:
+            out.write(held_parent(text, comparator))
     return started, context
 
 

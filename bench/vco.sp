@@ -68,9 +68,9 @@ Cwire5 ph5 0 5f
 * run.sp holds the .tran line, with uic for a start as after power-up, and the saved vectors
 
 * A start run pauses every settle_every and ends once the amplitude has stayed within tolerance for
-* settle_span with vtail's drift under drift_limit and, where handover is set, the pump's start mode
-* has handed over, because a start from a rail is the longest run of the bench. A start that also
-* serves the chatter read runs on for hold_after once settled.
+* settle_span after quiet_from with vtail's drift under drift_limit and, where handover is set, the
+* pump's start mode has handed over, because a start from a rail is the longest run of the bench. A
+* start that also serves the chatter read runs on for hold_after once settled.
 .csparam settle_every = {settle_every}
 .csparam settle_span = {settle_span}
 .csparam target = {target}
@@ -79,6 +79,7 @@ Cwire5 ph5 0 5f
 .csparam settle_limit = {settle_limit}
 .csparam hold_after = {hold_after}
 .csparam handover = {handover}
+.csparam quiet_from = {quiet_from}
 .csparam cases = {cases}
 .csparam drift_fast = {drift_fast}
 .csparam drift_slow = {drift_slow}
@@ -120,6 +121,9 @@ if settle_every > 0
         let quiet = 0
       end
     else
+      let quiet = 0
+    end
+    if check <= quiet_from
       let quiet = 0
     end
     let last = length(time) - 1

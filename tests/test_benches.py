@@ -239,6 +239,7 @@ def test_staircase_holds_each_level_in_its_window():
 
 class FakeContext:
     held = "/corner/held.sp"
+    watch = "/corner/watch.sp"
     header = "/corner/header.spice"
     netlist = "/corner/cells.spice"
     kit = "/corner/kitcells.sp"
@@ -349,31 +350,42 @@ def test_held_settings_that_keep_their_state_save_every_node():
     assert "v(xvco.lift)=0.512" in text and "xpump" not in text and "xcomparator" not in text
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_next_vtail_follows_the_secant_through_the_nearest_points(order):
-    # amplitude = 1.5 * (vtail - 0.3): the target of 0.2 V is at 0.4333 V
-    points = [(0.35, 0.075), (0.45, 0.225), (0.60, 0.45)][::order]
-    points.append((0.44, 0.21))
-    assert vco.next_vtail(points, 0.2, 0.0, 0.7, 0.04) == pytest.approx(0.3 + 0.2 / 1.5)
+def decisions(*pairs):
+    return {f"{label}{index}": value for index, pair in enumerate(pairs) for label, value in zip(("top", "bottom"), pair)}
 
 
-def test_next_vtail_moves_at_most_its_largest_step_and_stays_inside_its_limits():
-    assert vco.next_vtail([(0.40, 0.01), (0.41, 0.011)], 0.2, 0.0, 0.7, 0.04) == pytest.approx(0.45)
-    assert vco.next_vtail([(0.40, 0.39), (0.41, 0.40)], 0.2, 0.0, 0.7, 0.04) == pytest.approx(0.37)
-    assert vco.next_vtail([(0.66, 0.01), (0.68, 0.011)], 0.2, 0.0, 0.7, 0.04) == 0.7
-    assert vco.next_vtail([(0.40, 0.39), (0.41, 0.40)], 0.2, 0.38, 0.7, 0.04) == 0.38
+def test_start_level_is_the_last_one_read_above_the_band():
+    levels = [0.70, 0.66, 0.62, 0.58]
+    # above at the first two levels, then inside the band (one decision low), then below
+    values = decisions((0.7, 0.69), (0.68, 0.7), (0.0, 0.7), (0.0, 0.0))
+    assert vco.start_level("watch", levels, values, 0.7) == 0.66
+    values = decisions((0.7, 0.69), (0.7, 0.02), (0.7, 0.7), (0.0, 0.0))
+    assert vco.start_level("watch", levels, values, 0.7) == 0.70
 
 
-@pytest.mark.parametrize("amplitude, expected", [(0.19, 0.49), (0.23, 0.41)])
-def test_next_vtail_steps_toward_the_target_where_the_amplitude_falls_with_vtail(amplitude, expected):
-    # an unsettled reading falls as vtail rises, so the step follows the last point's side of the target
-    points = [(0.40, 0.25), (0.45, amplitude)]
-    assert vco.next_vtail(points, 0.2, 0.0, 0.7, 0.04) == pytest.approx(expected)
+def test_start_level_refuses_a_staircase_that_never_crosses_the_band_or_a_missing_decision():
+    levels = [0.70, 0.66]
+    with pytest.raises(vco.BenchError, match="run watch: the decisions read above the band down to"):
+        vco.start_level("watch", levels, decisions((0.7, 0.7), (0.7, 0.7)), 0.7)
+    with pytest.raises(vco.BenchError, match="do not read above the band at vtail 0.7000"):
+        vco.start_level("watch", levels, decisions((0.0, 0.7), (0.0, 0.0)), 0.7)
+    with pytest.raises(vco.BenchError, match="bottom1"):
+        vco.start_level("watch", levels, {"top0": 0.7, "bottom0": 0.7, "top1": 0.0}, 0.7)
 
 
-def test_next_vtail_needs_two_points():
-    with pytest.raises(ValueError):
-        vco.next_vtail([(0.40, 0.21)], 0.2, 0.0, 0.7, 0.04)
+def test_watched_held_settings_keep_the_comparator_and_measure_each_level():
+    text, windows = vco.held_settings(FakeContext(), "preset_watch", 0, 0.35, [0.7, 0.66], 13.0, 5.0, first_ns=8.0,
+                                      level_ns=5.0, watch=True)
+    assert ".include /corner/watch.sp" in text
+    assert ".meas tran top0 avg v(xvco.dectop) from=7.000n to=8.000n" in text
+    assert ".meas tran bottom1 avg v(xvco.decbottom) from=12.000n to=13.000n" in text
+    assert "v(xvco.dectop) v(xvco.decbottom)" in text.split(".save", 1)[1].splitlines()[0]
+
+
+def test_held_parent_with_the_comparator_leaves_out_the_pump_alone():
+    text = vco.held_parent(PARENT_TEXT, comparator=True)
+    assert "Xcomparator" in text and "Cw_dectop" in text and "Xpump" not in text
+    assert text.splitlines()[0] == ".subckt vco_held vctrl b0 vtail vdd vss"
 
 
 def test_tuning_table_reads_every_point(tmp_path):
