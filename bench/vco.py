@@ -46,14 +46,18 @@ DRIVEN = {"vdd", "bias_en", "en", "arm", "hold", "holdrelease", "vctrl", "vtail"
 BAND_NODES = ("xvco.xbands.", "xvco.d0", "xvco.d1", "xvco.d2", "xvco.d3")
 
 # vtail preset, band 0 at vmid
-# The watched staircase and the held run start from an operating point found with the ring still,
-# whose amplitude settled within 0.1% in 6 ns at tt, and each later level of the staircase moves vtail
-# by 40 mV. The start from the level found slews down by at most that much before it meets the band.
+# The watched staircase starts from an operating point found with the ring still, whose amplitude
+# settled within 0.1% in 6 ns at tt, and each later level moves vtail by 40 mV. The held run at the
+# level found starts from the staircase's last state, because from an operating point it took gmin
+# stepping and 103 s at tt, and it lasts 12 ns, since the lift gates follow a step of vtail for about
+# 10 ns.
+# The start from there slews down by at most 40 mV before it meets the band.
 PRESET_BAND = 0
 PRESET_STEP_V = 0.040
 PRESET_FLOOR_V = 0.30
 PRESET_FIRST_NS = 8.0
 PRESET_LEVEL_NS = 5.0
+PRESET_SETTLE_NS = 12.0
 DECISION_NS = 1.0
 PRESET_HOLD_NS = 0.5
 PRESET_CHECK_NS = 4.0
@@ -493,9 +497,9 @@ def preset_run(context, frequency):
     start from vdd, with the run's saved state.
 
     A held run with the comparator watching steps vtail down from vdd, and the lowest level at which both
-    decisions still read above the band is held again from an operating point until the ring has
-    settled. From that run's state the loop starts, armed with its blanking over, so that it slews down
-    into the band and lands as the start from vdd ends.
+    decisions still read above the band is held again from that run's state until the lift gates have
+    followed. From there the loop starts, armed with its blanking over, so that it slews down into the
+    band and lands as the start from vdd ends.
     """
     vdd = context.vdd
     count = int((vdd - PRESET_FLOOR_V) / PRESET_STEP_V + 1e-9) + 1
@@ -503,11 +507,11 @@ def preset_run(context, frequency):
     first = PRESET_FIRST_NS
     stop = first + PRESET_LEVEL_NS * (count - 1)
     watched = "preset_watch"
-    _, _, values = held_spice(context, watched, PRESET_BAND, VMID, levels, stop, step_for(frequency),
+    _, _, values = held_spice(context, watched, PRESET_BAND, VMID, levels, stop, step_for(frequency), keep=True,
                               first_ns=first, level_ns=PRESET_LEVEL_NS, watch=True)
     vtail = start_level(watched, levels, values, vdd)
-    _, _, values = held_spice(context, "preset_hold", PRESET_BAND, VMID, [vtail], PRESET_FIRST_NS,
-                              step_for(frequency), keep=True)
+    _, _, values = held_spice(context, "preset_hold", PRESET_BAND, VMID, [vtail], PRESET_SETTLE_NS,
+                              step_for(frequency), keep=True, state=values["state"])
 
     name = "preset"
     columns, _, values = spice(context, name, PRESET_BAND, vtail, PRESET_LIMIT_NS, step_for(frequency),
