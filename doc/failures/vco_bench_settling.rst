@@ -16,11 +16,18 @@ a preset run in band 0 at vmid. From that state the varactor gates already sit n
 mean, and the frequency of band 15 at 0.45 V moved by less than 0.03% after the first ns. The
 headroom runs start from the same state and are read 14 to 16 ns after their start, since at ss
 the amplitude still fell by 0.5 mV in the 12th ns. Read this way, the end bands' headroom at ss is
-below the plan's 216 mV (vtail-headroom-ss in signoff/pending).
+below the plan's 216 mV.
 
-The preset's held search first held vtail at 0.80 and then 0.62 of vdd. At ff (signoff sim, run
-/work/runs/s29/vco/short_ff1, schematic) the amplitude 2 to 4 ns after that 132 mV step read
-196 mV and then 268 mV while vtail stayed at 0.456 V, and the secant through that reading walked
-vtail down to 0.311 V, where the search gave up after six runs. The search now starts at 0.65 and
-0.69 of vdd, moves vtail by at most 40 mV a run, and steps toward its aim wherever two readings
-fall with vtail.
+The first preset searched with held runs for the vtail that put the amplitude 10% over its target and
+started the loop there. At ss (signoff sim, run /work/runs/s29/vco/short_ss1, schematic) the reading
+that the search accepted, 230 mV at 0.560 V, was taken 2 to 4 ns after a step of 147 mV, before the
+lift gates had followed. The amplitude there was already inside the loop's band, so the start did not
+come down from above it, and the loop settled 22 mV lower than after the start from vdd. At ff
+(run /work/runs/s29/vco/short_ff1) a reading after a step of 132 mV rose as vtail fell, and the
+secant walked vtail to 0.311 V. The amplitude is a poor guide at ss in any case, because there the
+ring's amplitude rises by only about 0.16 mV a mV of vtail near the band. The preset now steps a
+held vtail down from vdd by 40 mV a level with the comparator in the deck, and starts the loop from
+the lowest level at which both decisions still read above the band. At ss it settled 0.7 mV above
+the earlier bench's start from vdd (runs /work/runs/s29/vco/short_ss2 and base_ss), and at tt at
+424.381 mV against 424.38 mV (run short_tt2 against a run of the earlier bench that was stopped and
+not kept).
