@@ -279,16 +279,10 @@ def held_settings(context, name, band, vctrl, vtails, stop_ns, step_ps, first_ns
 
     vtail is driven through its levels in turn. A run with a state starts from an operating point with
     every node of that state held, else with the ring's slow nodes preset. A run that keeps its state
-    saves every node and writes the last point to state.raw. A watched run keeps the comparator and
-    measures both decisions over the last DECISION_NS of each level (top0, bottom0 and so on).
+    saves every node and writes the last point to state.raw. A watched run keeps the comparator and ends
+    at the first level after which both decisions no longer read above the band.
     """
     source, windows = staircase(vtails, first_ns or stop_ns, level_ns or stop_ns)
-    decisions = []
-    if watch:
-        for index, (_, end) in enumerate(windows):
-            for label, node in (("top", "dectop"), ("bottom", "decbottom")):
-                decisions.append(f".meas tran {label}{index} avg v(xvco.{node}) from={end - DECISION_NS:.3f}n "
-                                 f"to={end:.3f}n")
     if state is not None:
         words = state_words(state, held=True)
     else:
@@ -301,6 +295,8 @@ def held_settings(context, name, band, vctrl, vtails, stop_ns, step_ps, first_ns
         f".include {context.kit}",
         f".include {context.watch if watch else context.held}",
         f".param band={band} vbn_start={context.bias[0]:.5f} vbp_start={context.bias[1]:.5f}",
+        f".param watch_levels={len(vtails) if watch else 0} watch_first={windows[0][1]:.3f}n "
+        f"watch_level={(level_ns or stop_ns):.3f}n decision={DECISION_NS}n",
         f"vcontrol vctrl 0 {vctrl}",
         f"vheld vtail 0 {source}",
         *oscillator.ic_lines(words),
@@ -308,7 +304,6 @@ def held_settings(context, name, band, vctrl, vtails, stop_ns, step_ps, first_ns
     ]
     if not keep:
         lines.append(".save v(o0) v(o3) v(vtail) i(vsupply)" + (" v(xvco.dectop) v(xvco.decbottom)" if watch else ""))
-    lines += decisions
     lines += [f".tran 0.2p {stop_ns}n 0 {step_ps:.4g}p", ".control", "set wavefile=wave.txt"]
     if keep:
         lines.append("set state=state.raw")
@@ -386,7 +381,7 @@ def simulate(context, name, deck, step_ps, write, count, early=False):
     wave = os.path.join(workdir, "wave.txt")
     # the corner's first method, then the later ones, then the earlier ones
     order = method_order(context.first_method)
-    method = order.pop(0)
+    method = order_first = order.pop(0)
     refined = 0
     original = step_ps
     while True:
@@ -413,6 +408,10 @@ def simulate(context, name, deck, step_ps, write, count, early=False):
             else:
                 raise
     METHODS.append((name, method))
+
+    # later runs start at a method that a run needed, because at ff the first ones fail again and again
+    if method != order_first:
+        context.first_method = method
     if refined:
         REFINED.append(name)
     need(values, "supply", name)
@@ -456,8 +455,9 @@ def held_spice(context, name, band, vctrl, vtails, stop_ns, step_ps, keep=False,
             out.write(text)
         return windows
 
-    columns, windows, values = simulate(context, name, HELD_DECK, step_ps, write, 6)
-    if columns[0][-1] < (stop_ns - 0.01) * 1e-9:
+    watch = options.get("watch", False)
+    columns, windows, values = simulate(context, name, HELD_DECK, step_ps, write, 6, early=watch)
+    if not watch and columns[0][-1] < (stop_ns - 0.01) * 1e-9:
         raise BenchError(f"run {name}: the waveform ends at {columns[0][-1] * 1e9:.3f} ns, before {stop_ns} ns")
     if keep:
         values["state"] = read_state(os.path.join(workdir, "state.raw"), name)
@@ -478,18 +478,16 @@ def point(name, columns, begin_ns, end_ns):
     return frequency, amplitude, level, drift
 
 
-def start_level(name, levels, values, vdd):
-    """The lowest of a descending staircase's vtail levels at which both decisions still read above the band,
-    the next level down reading otherwise."""
-    above = []
-    for index in range(len(levels)):
-        top, bottom = need(values, f"top{index}", name), need(values, f"bottom{index}", name)
-        above.append(top > vdd / 2 and bottom > vdd / 2)
-    if not above[0]:
-        raise BenchError(f"run {name}: the decisions do not read above the band at vtail {levels[0]:.4f} V")
-    if all(above):
+def start_level(name, levels, values):
+    """The lowest of a watched staircase's vtail levels at which both decisions still read above the band."""
+    if need(values, "above", name) > 0:
         raise BenchError(f"run {name}: the decisions read above the band down to vtail {levels[-1]:.4f} V")
-    return levels[above.index(False) - 1]
+    index = need(values, "level", name)
+    if index != int(index) or not 0 <= index < len(levels):
+        raise BenchError(f"run {name}: level {index:g} is not one of the {len(levels)} levels")
+    if index == 0:
+        raise BenchError(f"run {name}: the decisions do not read above the band at vtail {levels[0]:.4f} V")
+    return levels[int(index) - 1]
 
 
 def preset_run(context, frequency):
@@ -509,7 +507,7 @@ def preset_run(context, frequency):
     watched = "preset_watch"
     _, _, values = held_spice(context, watched, PRESET_BAND, VMID, levels, stop, step_for(frequency), keep=True,
                               first_ns=first, level_ns=PRESET_LEVEL_NS, watch=True)
-    vtail = start_level(watched, levels, values, vdd)
+    vtail = start_level(watched, levels, values)
     _, _, values = held_spice(context, "preset_hold", PRESET_BAND, VMID, [vtail], PRESET_SETTLE_NS,
                               step_for(frequency), keep=True, state=values["state"])
 

@@ -48,8 +48,48 @@ Cwire5 ph5 0 5f
 
 .nodeset v(vbn)={vbn_start} v(vbp)={vbp_start}
 
+* A watched run steps vtail down through watch_levels levels and ends at the first level after which
+* the two decisions no longer both read above the band. It prints that level's index as level, and
+* above = 1 when every level read above.
+.csparam watch_levels = {watch_levels}
+.csparam watch_first = {watch_first}
+.csparam watch_level = {watch_level}
+.csparam decision = {decision}
+.csparam rail = {vdd}
+
 .control
-run
+if watch_levels > 0
+  let level = 0
+  let check = watch_first
+  stop when time > $&check
+  run
+  while level < watch_levels
+    let begin = check - decision
+    meas tran top avg v(xvco.dectop) from=$&begin to=$&check
+    meas tran bottom avg v(xvco.decbottom) from=$&begin to=$&check
+    let above = 0
+    if top > rail / 2
+      if bottom > rail / 2
+        let above = 1
+      end
+    end
+    if above < 1
+      break
+    end
+    let level = level + 1
+    if level >= watch_levels
+      break
+    end
+    let check = check + watch_level
+    delete all
+    stop when time > $&check
+    resume
+  end
+  print level
+  print above
+else
+  run
+end
 wrdata $wavefile v(o0) v(o3) v(vtail)
 meas tran supply avg i(vsupply)
 * every node's voltage lets a later run start where this one ended

@@ -20,7 +20,7 @@ def read(path):
 
 
 def tuning(paths, out, run):
-    """One panel a corner, every band at its five vctrl points."""
+    """One panel a corner, every band at its vctrl points."""
     figure, panels = plt.subplots(1, len(paths), figsize=(3.2 * len(paths), 3.6), dpi=110, sharey=True)
     for axes, (corner, path) in zip(panels, paths):
         rows = read(path)

@@ -350,36 +350,32 @@ def test_held_settings_that_keep_their_state_save_every_node():
     assert "v(xvco.lift)=0.512" in text and "xpump" not in text and "xcomparator" not in text
 
 
-def decisions(*pairs):
-    return {f"{label}{index}": value for index, pair in enumerate(pairs) for label, value in zip(("top", "bottom"), pair)}
-
-
 def test_start_level_is_the_last_one_read_above_the_band():
     levels = [0.70, 0.66, 0.62, 0.58]
-    # above at the first two levels, then inside the band (one decision low), then below
-    values = decisions((0.7, 0.69), (0.68, 0.7), (0.0, 0.7), (0.0, 0.0))
-    assert vco.start_level("watch", levels, values, 0.7) == 0.66
-    values = decisions((0.7, 0.69), (0.7, 0.02), (0.7, 0.7), (0.0, 0.0))
-    assert vco.start_level("watch", levels, values, 0.7) == 0.70
+    assert vco.start_level("watch", levels, {"level": 2, "above": 0}) == 0.66
+    assert vco.start_level("watch", levels, {"level": 1, "above": 0}) == 0.70
 
 
-def test_start_level_refuses_a_staircase_that_never_crosses_the_band_or_a_missing_decision():
+def test_start_level_refuses_a_staircase_that_never_crosses_the_band_or_a_missing_reading():
     levels = [0.70, 0.66]
     with pytest.raises(vco.BenchError, match="run watch: the decisions read above the band down to"):
-        vco.start_level("watch", levels, decisions((0.7, 0.7), (0.7, 0.7)), 0.7)
+        vco.start_level("watch", levels, {"level": 2, "above": 1})
     with pytest.raises(vco.BenchError, match="do not read above the band at vtail 0.7000"):
-        vco.start_level("watch", levels, decisions((0.0, 0.7), (0.0, 0.0)), 0.7)
-    with pytest.raises(vco.BenchError, match="bottom1"):
-        vco.start_level("watch", levels, {"top0": 0.7, "bottom0": 0.7, "top1": 0.0}, 0.7)
+        vco.start_level("watch", levels, {"level": 0, "above": 0})
+    with pytest.raises(vco.BenchError, match="not one of the 2 levels"):
+        vco.start_level("watch", levels, {"level": 1.5, "above": 0})
+    with pytest.raises(vco.BenchError, match="measure level found nothing"):
+        vco.start_level("watch", levels, {"above": 0})
 
 
-def test_watched_held_settings_keep_the_comparator_and_measure_each_level():
+def test_watched_held_settings_keep_the_comparator_and_step_through_the_levels():
     text, windows = vco.held_settings(FakeContext(), "preset_watch", 0, 0.35, [0.7, 0.66], 13.0, 5.0, first_ns=8.0,
                                       level_ns=5.0, watch=True)
     assert ".include /corner/watch.sp" in text
-    assert ".meas tran top0 avg v(xvco.dectop) from=7.000n to=8.000n" in text
-    assert ".meas tran bottom1 avg v(xvco.decbottom) from=12.000n to=13.000n" in text
+    assert ".param watch_levels=2 watch_first=8.000n watch_level=5.000n decision=1.0n" in text
     assert "v(xvco.dectop) v(xvco.decbottom)" in text.split(".save", 1)[1].splitlines()[0]
+    quiet, _ = vco.held_settings(FakeContext(), "probe", 0, 0.35, [0.45], 3.0, 5.0)
+    assert ".param watch_levels=0 " in quiet and ".include /corner/held.sp" in quiet
 
 
 def test_held_parent_with_the_comparator_leaves_out_the_pump_alone():
