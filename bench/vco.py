@@ -153,10 +153,12 @@ BUFFER_GUESS_METHOD = 4
 BUFFER_GUESS = {"amp": 0.53, "diode": 0.53, "mid": 0.53, "tail": 0.24}
 LOST_OPERATING_POINT = "operating point could not be simulated"
 
-# a transient that stops at an edge is run again at four fifths of its step, then at a fifth
+# a transient that stops at an edge is run again with the methods not yet tried, and then with the
+# first method that stopped at four fifths of its step, then at a fifth
 # The start from vdd at ff stopped 3 ns in at every method and order tried, and ran through at 1 ps.
 # At ff the 5 ps runs from an operating point found through the shunt stop within 60 ps and run
-# through at 4 ps, which costs a fifth of the 1 ps retry.
+# through at 4 ps, which costs a fifth of the 1 ps retry. The band points from a saved state at ff
+# stopped with the shunt and ran through with 100 gmin steps at their own step.
 STOPPED = "timestep too small"
 FINE_SHARES = (0.8, 0.2)
 
@@ -384,6 +386,7 @@ def simulate(context, name, deck, step_ps, write, count, early=False):
     method = order_first = order.pop(0)
     refined = 0
     original = step_ps
+    stopped_method = None
     while True:
         windows = write(method, step_ps)
         if os.path.exists(wave):
@@ -397,20 +400,25 @@ def simulate(context, name, deck, step_ps, write, count, early=False):
             with open(log_path) as log:
                 failure = log.read()
             lost = LOST_OPERATING_POINT in failure
+            stopped = not lost and STOPPED in failure.lower()
+            if stopped and stopped_method is None:
+                stopped_method = method
             tag = f"method{method}" + (f"_fine{refined}" if refined else "")
-            if lost and order:
+            if (lost or stopped) and order:
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
                 method = order.pop(0)
-            elif not lost and STOPPED in failure.lower() and refined < len(FINE_SHARES):
+            elif stopped_method is not None and refined < len(FINE_SHARES):
                 os.replace(log_path, os.path.join(workdir, f"vco_{tag}.log"))
+                method = stopped_method
                 step_ps = original * FINE_SHARES[refined]
                 refined += 1
             else:
                 raise
     METHODS.append((name, method))
 
-    # later runs start at a method that a run needed, because at ff the first ones fail again and again
-    if method != order_first:
+    # later runs start at a method that a run needed at its own step, because at ff the first ones fail
+    # again and again
+    if method != order_first and not refined:
         context.first_method = method
     if refined:
         REFINED.append(name)
