@@ -51,7 +51,9 @@ BAND_NODES = ("xvco.xbands.", "xvco.d0", "xvco.d1", "xvco.d2", "xvco.d3")
 # level found starts from the staircase's last state, because from an operating point it took gmin
 # stepping and 103 s at tt, and it lasts 12 ns, since the lift gates follow a step of vtail for about
 # 10 ns.
-# The start from there slews down by at most 40 mV before it meets the band.
+# The start from there slews down by at most 40 mV before it meets the band. Its vtail is held for
+# 4 ns first, because the held run's state has no comparator, and a start released at once at ss set
+# its latch on the comparator's first reading and came down at the landing slew.
 PRESET_BAND = 0
 PRESET_STEP_V = 0.040
 PRESET_FLOOR_V = 0.30
@@ -59,7 +61,8 @@ PRESET_FIRST_NS = 8.0
 PRESET_LEVEL_NS = 5.0
 PRESET_SETTLE_NS = 12.0
 DECISION_NS = 1.0
-PRESET_HOLD_NS = 0.5
+PRESET_HOLD_NS = 4.0
+PRESET_SLEW_V_PER_NS = 1.0e-3
 PRESET_CHECK_NS = 4.0
 PRESET_SPAN_NS = 8.0
 PRESET_LIMIT_NS = 160.0
@@ -531,9 +534,13 @@ def preset_run(context, frequency):
         raise BenchError(f"run {name}: the amplitude loop has not settled within {PRESET_LIMIT_NS:g} ns")
     end = columns[0][-1] * 1e9
     _, amplitude, level, _ = point(name, columns, end - MEASURE_NS, end)
-    if not level < vtail:
-        raise BenchError(f"run {name}: vtail settled at {level:.4f} V from {vtail:.4f} V, so the start did not "
-                         "come down into the band")
+    try:
+        slew = measure.slope(columns[0], columns[5], (PRESET_HOLD_NS + 0.5) * 1e-9, (PRESET_HOLD_NS + 2.5) * 1e-9)
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+    if not slew < -PRESET_SLEW_V_PER_NS * 1e9:
+        raise BenchError(f"run {name}: vtail moved {slew * 1e-6:+.3f} mV/ns after its release, so the start did not "
+                         "slew down from above the band")
     return level, values["state"], {"start_vtail": vtail, "amplitude": amplitude, "settled_ns": end}
 
 
