@@ -27,7 +27,10 @@ come down from above it, and the loop settled 22 mV lower than after the start f
 secant walked vtail to 0.311 V. The amplitude is a poor guide at ss in any case, because there the
 ring's amplitude rises by only about 0.16 mV a mV of vtail near the band. The preset now steps a
 held vtail down from vdd by 40 mV a level with the comparator in the deck, and starts the loop from
-the lowest level at which both decisions still read above the band. At ss it settled 0.7 mV above
+the lowest level at which both decisions still read above the band. Released at once from the held
+run's state, which holds no comparator, the start at ss set its latch on the comparator's first
+reading and came down at the landing slew, unsettled after 160 ns (run short_ss3), so its vtail is now
+held for 4 ns first and a start that does not slew down at once is named. At ss it settled 0.7 mV above
 the earlier bench's start from vdd (runs /work/runs/s29/vco/short_ss2 and base_ss), and at tt at
 424.381 mV against 424.38 mV (run short_tt2 against a run of the earlier bench that was stopped and
 not kept).

@@ -175,23 +175,25 @@ and more a Newton iterate turned NaN in band 0. Runs with vtail held by a source
 `bench/vco_held.sp`, whose copy of the vco leaves out the comparator and the amplitude pump, and
 every other run uses `bench/vco.sp`. Two 2 ns runs of bands 0 and 15 at 0.45 V with vtail at vdd, from
 an operating point, give the steps of the later runs (their periods taken as linear in the band
-code) and the corner's first operating point method. The preset comes from band 0 at 0.35 V. Held
-runs, the first from an operating point at 0.65 and 0.69 of vdd and each later one 6 ns long from
-the last one's saved state, move vtail by at most 40 mV a run until the amplitude is within 3% of
-1.1 times its target. From there a start, armed with its blanking over, slews down into the
-amplitude loop's band and lands as a start from vdd ends. It is checked every 4 ns and ends once the
-amplitude has stayed within 8% of its target and vtail within 0.02 mV/ns for 8 ns (at most 160 ns),
-and its last vtail and saved state preset every later run. Each band is read at 0.25, 0.35 and
+code) and the corner's first operating point method. The preset comes from band 0 at 0.35 V. A
+held run with the comparator in the deck steps vtail down from vdd by 40 mV every 5 ns (8 ns for the
+first level) and ends at the first level where the two decisions no longer both read above the
+band. The level above it is held for 12 ns from that run's state, and from there a start, armed
+with its blanking over and released after 4 ns, slews down into the amplitude loop's band and lands
+as a start from vdd ends. It is checked every 4 ns and ends once the amplitude has stayed within 8%
+of its target and vtail within 0.02 mV/ns for 8 ns (at most 160 ns), and its last vtail and saved
+state preset every later run. A start that does not slew down at once, or does not settle, is named. Each band is read at 0.25, 0.35 and
 0.45 V, every point a 3 ns run of its own from that state with the pump's start mode over and vtail
 released after 0.5 ns, read over its last 2 ns, because after a step of vctrl the varactor gates
 relax for about 7 ns (failure note: vco bench read before the ring settled). Two held runs of bands 0
 and 15 at 0.45 V with the preset vtail give each band's step. The headroom is the lesser amplitude
 of bands 0 and 15 at 0.45 V with vtail held at vdd, read 14 to 16 ns after a start from the preset's
 state, and kvco_ratio the largest ratio of a band's two local gains. A run whose operating point is
-lost is run again with gmin stepping from the start, then with a 10 Gohm shunt on every node, then
-with 100 gmin steps and 300 iterations, then with the shunt and a first guess for each phase
-buffer's amplifier nodes, each corner's later runs starting at the first method that its end bands
-needed, and operating_point_retries counts them. unsettled_points counts the points whose vtail
+lost, or whose transient stops at an edge, is run again with gmin stepping from the start, then with
+a 10 Gohm shunt on every node, then with 100 gmin steps and 300 iterations, then with the shunt and a
+first guess for each phase buffer's amplifier nodes, and a run that stopped with every method at
+four fifths and then a fifth of its step. Later runs start at the last method that a run needed at
+its own step, and operating_point_retries and fine_step_retries count the runs that needed them. unsettled_points counts the points whose vtail
 moves more than 2.5 mV over their window, and points_over_drift_limit those that move faster than
 0.25 mV/ns. Each run's step, length, points and analysis time go to `runs.csv` in the run folder.
 
