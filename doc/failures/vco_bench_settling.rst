@@ -9,7 +9,11 @@ settled. After a step of vctrl from 0.25 to 0.35 V in band 15 the frequency stil
 its slice's own capacitance and relaxes through its feed with a time constant of about 7 ns. The
 staircase therefore read that level about 1% low. The amplitude of band 15 with vtail at vdd read
 308 mV 2 to 4 ns into the run and 276 mV 10 ns later, once the lift gates had followed the tail
-current.
+current. At ss the first level of every staircase, 0.25 V, read 212 to 214 mV and band 0 there
+2.177 GHz (signoff sim run /work/runs/s29/vco/base_ss of the bench at commit 2dd6a50, without its
+dynamic cases, schematic), against 204 to 206 mV and 2.226 GHz read settled at the same vtail within
+1 mV (run short_ss4), so the amplitude row's 7.01% and range_low's 2.18 GHz at ss were readings of
+that settling.
 
 Fix: every band point is a 3 ns run of its own, read over its last 2 ns, from the settled state of
 a preset run in band 0 at vmid. From that state the varactor gates already sit near their settled
