@@ -46,14 +46,11 @@ DRIVEN = {"vdd", "bias_en", "en", "arm", "hold", "holdrelease", "vctrl", "vtail"
 BAND_NODES = ("xvco.xbands.", "xvco.d0", "xvco.d1", "xvco.d2", "xvco.d3")
 
 # vtail preset, band 0 at vmid
-# The watched staircase starts from an operating point found with the ring still, whose amplitude
-# settled within 0.1% in 6 ns at tt, and each later level moves vtail by 40 mV. The held run at the
-# level found starts from the staircase's last state, because from an operating point it took gmin
-# stepping and 103 s at tt, and it lasts 12 ns, since the lift gates follow a step of vtail for about
-# 10 ns.
-# The start from there slews down by at most 40 mV before it meets the band. Its vtail is held for
-# 4 ns first, because the held run's state has no comparator, and a start released at once at ss set
-# its latch on the comparator's first reading and came down at the landing slew.
+# The held run at the level found starts from the watched staircase's last state, because from an
+# operating point it took gmin stepping and 103 s at tt, and it lasts 12 ns, since the lift gates
+# follow a step of vtail for about 10 ns. The start from there holds vtail for 4 ns first, because the
+# held run's state has no comparator, and a start released at once at ss set its latch on the
+# comparator's first reading and came down at the landing slew.
 PRESET_BAND = 0
 PRESET_STEP_V = 0.040
 PRESET_FLOOR_V = 0.30
@@ -106,8 +103,7 @@ VDD_PROBE_WINDOW_NS = 1.0
 HEADROOM_NS = 16.0
 PROBE_NS = POINT_SETTLE_NS + MEASURE_NS
 PULL_V = 0.010
-# the operating point is found with the ring still, so cm_feedback takes about 15 ns to settle the
-# lift gates once it oscillates
+# the pulls keep the 16 ns that cm_feedback took to settle the lift gates from an operating point
 PULL_NS = 16.0
 
 # start hand-over: vtail counts as settled within this of its level at the end of the start
