@@ -157,7 +157,7 @@ LOST_OPERATING_POINT = "operating point could not be simulated"
 # The start from vdd at ff stopped 3 ns in at every method and order tried, and ran through at 1 ps.
 # At ff the 5 ps runs from an operating point found through the shunt stop within 60 ps and run
 # through at 4 ps, which costs a fifth of the 1 ps retry. The band points from a saved state at ff
-# stopped with the shunt and ran through with 100 gmin steps at their own step.
+# lost their operating point or stopped with every method and ran through with the shunt at 4 ps.
 STOPPED = "timestep too small"
 FINE_SHARES = (0.8, 0.2)
 
@@ -167,6 +167,7 @@ class Context:
         self.folder = folder
         self.cscale = cscale
         self.first_method = 0
+        self.first_refined = 0
         self.header = header
         self.netlist = netlist
         self.kit = kit
@@ -383,8 +384,10 @@ def simulate(context, name, deck, step_ps, write, count, early=False):
     # the corner's first method, then the later ones, then the earlier ones
     order = method_order(context.first_method)
     method = order_first = order.pop(0)
-    refined = 0
+    refined = refined_first = context.first_refined
     original = step_ps
+    if refined:
+        step_ps = original * FINE_SHARES[refined - 1]
     stopped_method = None
     while True:
         windows = write(method, step_ps)
@@ -415,10 +418,10 @@ def simulate(context, name, deck, step_ps, write, count, early=False):
                 raise
     METHODS.append((name, method))
 
-    # later runs start at a method that a run needed at its own step, because at ff the first ones fail
-    # again and again
-    if method != order_first and not refined:
-        context.first_method = method
+    # later runs start at the method and step that a run needed, because at ff the first ones fail again
+    # and again
+    if (method, refined) != (order_first, refined_first):
+        context.first_method, context.first_refined = method, refined
     if refined:
         REFINED.append(name)
     need(values, "supply", name)
