@@ -192,8 +192,8 @@ state, and kvco_ratio the largest ratio of a band's two local gains. A run whose
 lost, or whose transient stops at an edge, is run again with gmin stepping from the start, then with
 a 10 Gohm shunt on every node, then with 100 gmin steps and 300 iterations, then with the shunt and a
 first guess for each phase buffer's amplifier nodes, and a run that stopped with every method at
-four fifths and then a fifth of its step. Later runs start at the last method that a run needed at
-its own step, and operating_point_retries and fine_step_retries count the runs that needed them. unsettled_points counts the points whose vtail
+four fifths and then a fifth of its step. Later runs start at the last method and step that a run
+needed, and operating_point_retries and fine_step_retries count the runs that needed them. unsettled_points counts the points whose vtail
 moves more than 2.5 mV over their window, and points_over_drift_limit those that move faster than
 0.25 mV/ns. Each run's step, length, points and analysis time go to `runs.csv` in the run folder.
 
