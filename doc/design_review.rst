@@ -414,3 +414,63 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
        two held levels, and the reference input's own delay taken off the reference. Studied on
        loop_phase at tt but not yet in the bench.
      - loop_phase at tt (pending as review-DR37).
+
+Findings before the loop model
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR38
+     - The oscillator benches alone spent 232 CPU minutes in one CI run, because the benches' shares
+       assumed three to twelve times the decks' measured speed.
+     - CI over its time, refused on a smaller machine
+     - Shares rebased on each deck's measured speed. The vco bench in CI keeps every band's ends and
+       vmid with the amplitude loop running and the end bands' headroom, each deck started from its
+       settled slow nodes. Its starts, chatter, pulls, correction, wake and pump module moved to
+       ``make amplitude-dynamics``, outside CI.
+     - cpu_s of every bench in one clean-clone CI log, tabled in the README with their sum.
+   * - DR39
+     - The whole transistor loop at tt needs about 80 CPU minutes, over the specification's 30-minute
+       rule, and was CI's longest path.
+     - CI over its time
+     - loop_phase runs the two-run form at every corner, tt included, and lock_typical is judged on its
+       settling run. The whole transistor loop at tt is ``make lock``, outside CI.
+     - loop_phase at tt, ss and ff in CI; ``make lock`` from a named run in the README.
+   * - DR40
+     - At ss, 4 to 7 of 20 seeds held vtail within 25 to 50 mV of vdd, still pumping and about 3% under
+       target.
+     - Lock, relock and jitter at ss on a quarter of parts
+     - DR13 on every seed: each seed's settled vtail at least 0.1 V below vdd and the ring's ceiling
+       with vtail at vdd at least 1.2 times the target at ss, both printed by the phases bench.
+     - The phases bench's vtail_margin_min_v and ceiling_pct at every corner (pending as
+       vtail-margin-ss until the wider tail is built).
+   * - DR41
+     - The ff lock figure was mostly the pump's fixed charge at a pump code that the product never
+       sets, because the loop bench took its code from the corner's passives.
+     - lock_corners and phase_margin at ff
+     - The loop benches take their pump code from the register table's generator. The pump's net
+       charge per reference cycle at zero phase error is budgeted at 0.024 fC.
+     - The pump bench's charge_fc at every corner and loop_phase's pump_code, read from the generated
+       table.
+   * - DR42
+     - The model bench's list missed the pump's fixed charge, the amplitude pump's trickle, deadband
+       and blanking, which set the settled error and the wake.
+     - model_phase_step, relock
+     - The model bench measures the net charge per cycle at the lock code and vctrl, the trickle
+       slews, the deadband's edges and the blanking, and the model carries them.
+     - The model bench at every corner, which writes them into the model's parameter file.
+   * - DR43
+     - The divider set to N = 8 divided by 8 and 7 in turn below about 3 GHz of input at every corner,
+       so the loop at N = 8 locked the ring to 7.5 times the reference.
+     - The 2.5 GHz end of the range, the band search at N = 8
+     - Every ratio from 8 to 16 counts right from the lowest band's frequency at each corner to 1.1
+       times the top band.
+     - The divider bench at every corner, every ratio at its own frequency and at both ends of that
+       range (ratio_errors).
