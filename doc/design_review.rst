@@ -69,8 +69,10 @@ Findings on the plan
      - Blocks bandwidth_high
      - Crossover 5.4 MHz, pump entries from each band's gain at the ratio's own frequency, gain
        measured locally at each lock point.
-     - loop_phase sets its pump code from the locally measured gain at 5.4 MHz. The model bench that
-       judges bandwidth is not built yet (pending).
+     - The model bench at tt, ss and ff, every ratio from 8 to 16 in the band that the search picks,
+       at the lock point's own gain and the generated table's code: bw_min_mhz 7.25, 8.35 and 6.38,
+       bw_max_mhz 8.19, 10.62 and 7.61 (signoff sim runs /work/runs/s29/modelbench/tt2, ss2 and ff2;
+       block figures from the schematic, loop figures from the model).
    * - DR8
      - An offset on one half-wave follower moves the detector's mean, so two-fin followers give about
        7% amplitude sigma.
@@ -322,7 +324,9 @@ their failing cases.
        at ff.
      - Blocks phase_margin at ff
      - The pump's reference current a fixed voltage across a resistor of the filter's kind.
-     - The model bench and the pump bench, not built yet (pending as review-DR29).
+     - The model bench's pm_min_deg at every corner: 61.55, 60.42 and 54.56 at tt, ss and ff (runs
+       tt2, ss2 and ff2). The pump's reference across a resistor of the filter's kind is not built, so
+       phase_margin misses at ff (pending as review-DR29).
    * - DR30
      - 300 ns of settling leaves 3 ps of margin at tt and none at ff.
      - Blocks lock_corners, lock_typical marginal
