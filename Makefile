@@ -11,8 +11,22 @@ all:
 	$(SIGNOFF) validate $(CONFIG)
 	$(PYTHON) -m py_compile bench/*.py doc/plot.py
 
-lock: all
-	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt
+# the whole transistor loop at tt, outside CI, through a configuration that adds its bench
+RATIO := 16
+LOCK_CONFIG := build/lock.toml
+LOCK_OUT := build/lock-n$(RATIO)
+LOOP_CELLS := "ring_stage", "cap_bank", "band_driver", "norm_detector", "amp_reference", "current_comparator", \
+	"amp_pump", "cm_feedback", "bias", "cml2cmos", "pfd", "charge_pump", "loop_filter", "vctrl_monitor", "prescaler", \
+	"div_cell", "phase_load"
+
+$(LOCK_CONFIG): $(CONFIG)
+	@mkdir -p $(dir $@)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "loop_whole"\ncommand = "bench/run loop_phase whole"\ncell = [%s]\nminutes = 240\n' \
+		'$(LOOP_CELLS)' > $@
+
+lock: all $(LOCK_CONFIG)
+	$(SIGNOFF) validate $(LOCK_CONFIG)
+	LOOP_RATIO=$(RATIO) $(SIGNOFF) sim $(LOCK_CONFIG) loop_whole --corner tt --out $(LOCK_OUT)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -34,7 +48,7 @@ project: all
 	cat build/project/*.log; \
 	if grep -l "exited with\|had not finished" build/project/*.log; then status=1; fi; exit $$status
 
-# the block benches run beside the signoff run, which the whole loop at tt holds up
+# the block benches run beside the signoff run
 check: all unit pending
 	$(MAKE) --no-print-directory -j2 project signoff
 
@@ -84,9 +98,8 @@ plot-phases: all
 	-$(SIGNOFF) sim $(CONFIG) phases --corner tt --out build/plots/phases
 	$(PYTHON) doc/plot.py phases "$(RUN)" build/plots/phases/spec/phases/tt/phases.csv doc
 
-plot-lock: all
-	$(SIGNOFF) sim $(CONFIG) loop_phase --corner tt --out build/plots/loop_phase
-	$(PYTHON) doc/plot.py lock build/plots/loop_phase/spec/loop_phase/tt/lock_transient.csv doc
+plot-lock: lock
+	$(PYTHON) doc/plot.py lock $(LOCK_OUT)/spec/loop_whole/tt/lock_transient.csv doc
 
 clean:
 	rm -rf build

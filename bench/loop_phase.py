@@ -1,51 +1,40 @@
-"""loop_phase bench: the loop at N = 16 and 5 GHz, preset in lock, after a 100 ps reference step."""
+"""loop_phase bench: the loop at N = 16 and 5 GHz, started in lock, after a 100 ps reference step."""
 import concurrent.futures
 import math
 import os
+import re
 import sys
 import time
 
 import measure
 import oscillator
-from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, need, read_columns, report, run
+from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, read_columns, report, run
 from oscillator import WORKERS, oscillator_run
+from phases import read_state
 
 REFERENCE_HZ = 312.5e6
-RATIO = 16
+RATIO = int(os.environ.get("LOOP_RATIO", 16))
 TARGET_HZ = REFERENCE_HZ * RATIO
+PERIOD_S = 1 / REFERENCE_HZ
 PHASE_STEP_S = 100e-12
 CYCLES_BEFORE_STEP = 3
 SETTLE_NS = 400
-FULL_RUN_CORNERS = ("tt",)
-START_NS = 30
 HOLD_NS = 20
+PUMP_TABLE = os.path.join(ROOT, "model", "pump_table.txt")
+
 # The first settling run starts with the amplitude pump's start mode armed, which takes vtail to its
 # level at the start slew within about 30 ns; its vtail holds the band runs, whose frequencies only
 # place the band and a first vctrl, since the trim corrects vctrl in the whole deck.
 FIRST_SETTLE_NS = 80
-# band runs hold vtail for the whole run and are read over their last BAND_WINDOW_NS, once the ring has settled
-BAND_STOP_NS = 14
+# Band runs hold vtail for the whole run, and the bias lines and the lift gate for their first ns, and are
+# read over their last BAND_WINDOW_NS. With those holds a band 13 run at ss read 5.204 GHz over 8 to 16 ns
+# and 5.238 GHz over 32 to 40 ns, against 4.738 and 5.178 GHz without them.
+BAND_STOP_NS = 16
 BAND_WINDOW_NS = 8
-# Outside tt the uic start disturbs the ring for longer: at ss a held band 13 run at vctrl 0.35 V and vtail
-# 0.5424 V read 4.75 GHz and 224 mV until 16 ns and came to 5.21 GHz and 198.6 mV only after 34 ns, and at ff
-# its 14 ns reading was 1.7% below the settled one (scratch runs, schematic); so the band runs there stop at 40 ns.
-SETTLED_BAND_STOP_NS = 40
 
-
-def band_stop_ns(corner):
-    """Stop of a band run at this corner, past the start's disturbance of the ring."""
-    return BAND_STOP_NS if corner in FULL_RUN_CORNERS else SETTLED_BAND_STOP_NS
-VTAIL_WINDOW_NS = 10
-VTAIL_DRIFT_V = 1e-3
-# The trim runs the whole deck open loop at the lock band and vctrl with the start mode armed again, so
-# the amplitude loop settles there after vtail's release at HOLD_NS; it counts whole feedback periods from
-# TRIM_FROM_NS, and its settled vtail over the last VTAIL_WINDOW_NS presets the loop decks.
-TRIM_FROM_NS = 40
-TRIM_PERIODS = 20
 STEP_PS = float(os.environ.get("LOOP_STEP_PS", 2.5))
 LOOP_ZERO_CAP = 14e-12
 LOOP_POLE_CAP = 0.7e-12
-CROSSOVER_HZ = 5.4e6
 KIT_CELLS = oscillator.KIT_CELLS + ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
                                    "NOR2xp33_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"]
 SOURCE_OHMS = float(os.environ.get("LOOP_SOURCE_OHMS", 1000))
@@ -53,39 +42,107 @@ WIRE_FF = 10
 EDGE_PS = 15
 # about 10 CPU seconds a nanosecond on a loaded machine, with room for a slower one
 LOOP_SECONDS_PER_NS = 20
+
+# start in lock
+# Devices' internal nodes start at 0 V under uic and take their charge from vctrl in the first step, so
+# vctrl is clamped to its preset until just before the pump is enabled, and the bias lines and the
+# ring's lift gate are held for the first ns while the common-mode loop and the taps settle.
+CLAMP_OHMS = 10
+START_HOLD_NS = 3
+CLAMP_LEAD_NS = 0.5
+PUMP_LEAD_NS = 1.0
+SETTLE_START_NS = 8
+WHOLE_START_NS = 12
+REFERENCE_PULSE_NS = 2
+PRESET_DEV_MV = 2
+PRE_STEP_PS = 5
+# refuse a run whose start is off
+START_REFUSED = True
+
+# two-level trim of the whole deck
+# The second level lies 2.5% of the target below the first by the local gain; vctrl and the seeds of
+# the later decks are interpolated between the two levels to the target.
+TRIM_SHARE = 0.025
+SHORT_TRIM_FROM_NS = 12
+SHORT_TRIM_PERIODS = 4
+# With the amplitude loop running the trim lets vtail settle from the start mode at the lock point.
+SETTLED_TRIM_FROM_NS = 40
+SETTLED_TRIM_PERIODS = 12
+SEED_WINDOW_NS = 3
+# the align run keeps every node over its last ns, whose last point starts the closed-loop deck
+SNAPSHOT_NS = 10
+ALIGN_NS = 30
+RESTART_NS = 2
+VTAIL_RELEASE_NS = 8
+
 # two-run form
 TEN_CYCLES = 10
-TEN_TRIM_PERIODS = 4
-# the edges before the step must lie within this of the reference for the run to count as started in lock
-TEN_START_PS = 25
+OFFSET_CYCLES = 12
 # a correction smaller than this share of the step's charge over the cycles after it is no correction
 LEAST_CORRECTION_SHARE = 0.25
+TABLE_LINE = re.compile(r"^code_n(\d+)_b(\d+)\s*=\s*(\d+)$")
 
 
-def pump_code(kvco_hz_per_v, cscale):
-    """Pump code from Icp = N wc^2 (Cz + Cp) / (Kvco sqrt(1 + Cz/Cp)), 4 uA plus 2 uA a step."""
-    zero, pole = LOOP_ZERO_CAP * cscale, LOOP_POLE_CAP * cscale
-    omega = 2 * math.pi * CROSSOVER_HZ
-    current = RATIO * omega ** 2 * (zero + pole) / (kvco_hz_per_v * math.sqrt(1 + zero / pole))
-    return min(31, max(0, round((current - 4e-6) / 2e-6))), current
+def pump_table(path=PUMP_TABLE):
+    """Pump codes of the register table, keyed by (ratio, band); comment lines start with #."""
+    if not os.path.isfile(path):
+        raise BenchError(f"pump table {path} does not exist; it is written by tools/pump_table.py")
+    codes = {}
+    with open(path) as table:
+        for number, line in enumerate(table, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            found = TABLE_LINE.match(text)
+            if not found:
+                raise BenchError(f"pump table {path}:{number}: unparsed line: {text}")
+            ratio, band, code = (int(group) for group in found.groups())
+            if (ratio, band) in codes:
+                raise BenchError(f"pump table {path}:{number}: code_n{ratio}_b{band} is given twice")
+            if not 0 <= code <= 31:
+                raise BenchError(f"pump table {path}:{number}: code {code} is not a 5-bit code")
+            codes[(ratio, band)] = code
+    return codes
+
+
+def table_code(codes, ratio, band):
+    if (ratio, band) not in codes:
+        raise BenchError(f"pump table {PUMP_TABLE}: no entry code_n{ratio}_b{band}")
+    return codes[(ratio, band)]
+
+
+def pump_current(code):
+    return 4e-6 + 2e-6 * code
 
 
 def preset(folder, context):
-    """Band, vctrl, vtail and local gain for 5 GHz from short oscillator runs at this corner."""
-    _, _, vtail, _, _ = oscillator_run(folder, "preset_settle", FIRST_SETTLE_NS, context=context, band=12,
-                                       vctrl=0.35, vtail=0.5, step_ps=STEP_PS, hold_ns=HOLD_NS, started=False)
+    """Band, vctrl, vtail and local gain for the target from short oscillator runs at this corner."""
+    vdd, bias = context[3], context[4]
+    columns = oscillator.waveform_run(folder, "preset_settle", FIRST_SETTLE_NS, context=context, band=12, vctrl=0.35,
+                                      vtail=0.5, step_ps=STEP_PS, hold_ns=HOLD_NS, started=False,
+                                      saves=["v(xvco.lift)", "v(xvco.cm)"])
+    if len(columns) != 10:
+        raise BenchError(f"run preset_settle: {len(columns)} columns, 10 expected")
+    try:
+        _, _, vtail, _, _ = oscillator.read_run(columns, (FIRST_SETTLE_NS - 10) * 1e-9)
+    except ValueError as error:
+        raise BenchError(f"run preset_settle: {error}")
+    lift, common = (sum(columns[index]) / len(columns[index]) for index in (7, 9))
 
-    stop_ns = band_stop_ns(os.environ.get("SIGNOFF_CORNER"))
+    # the band runs start with the bias lines and the lift gate at their settled levels
+    holds = start_holds(vdd, None, False, [("vbn", bias[0]), ("vbp", bias[1]), ("xvco.lift", lift)])
+
+    stop_ns = BAND_STOP_NS
 
     def sweep(runs):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             jobs = {key: pool.submit(oscillator_run, folder, f"preset_band{key[0]}_v{int(key[1] * 100)}", stop_ns,
                                      window_ns=BAND_WINDOW_NS, context=context, band=key[0], vctrl=key[1],
-                                     vtail=vtail, step_ps=STEP_PS, hold=True)
+                                     vtail=vtail, step_ps=STEP_PS, hold=True, lines=holds)
                     for key in runs}
             return collect(jobs)
 
-    # the frequency rises with the band code, so a bisection at vmid finds the two bands around 5 GHz
+    # the frequency rises with the band code, so a bisection at vmid finds the two bands around the target
     coarse = {}
     low, high = 0, 15
     while high - low > 1:
@@ -113,8 +170,9 @@ def preset(folder, context):
             raise BenchError(f"run preset_band{band}: frequency does not rise with vctrl")
         vctrl -= (frequency - TARGET_HZ) / gain
     if not 0.25 <= vctrl <= 0.45:
-        raise BenchError(f"run preset_band{band}: 5 GHz needs vctrl = {vctrl:.3f} V, outside the window")
-    return band, vctrl, gain, vtail, (y1, x1, (slope_low + slope_high) / 2, curvature)
+        raise BenchError(f"run preset_band{band}: the target needs vctrl = {vctrl:.3f} V, outside the window")
+    return band, vctrl, gain, vtail, (y1, x1, (slope_low + slope_high) / 2, curvature), {"xdut.xvco.lift": lift,
+                                                                                       "xdut.xvco.cm": common}
 
 
 def digital(name, value, vdd):
@@ -123,23 +181,30 @@ def digital(name, value, vdd):
 
 def reference_source(first_edge, stop, vdd):
     """PWL reference: 50% duty, 15 ps edges, 100 ps later from the step on."""
-    period = 1 / REFERENCE_HZ
-    step_time = first_edge + CYCLES_BEFORE_STEP * period
+    step_time = first_edge + CYCLES_BEFORE_STEP * PERIOD_S
     points = [(0.0, 0.0)]
     edge = EDGE_PS * 1e-12
     k = 0
     while True:
-        rise = first_edge + k * period
-        if rise >= step_time - period / 4:
+        rise = first_edge + k * PERIOD_S
+        if rise >= step_time - PERIOD_S / 4:
             rise += PHASE_STEP_S
         if rise > stop:
             break
-        fall = rise + period / 2
+        fall = rise + PERIOD_S / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
         k += 1
     pairs = [f"{t * 1e9:.6f}n {v:.4f}" for t, v in points]
     body = "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
     return f"vreference source 0 pwl({body})", step_time
+
+
+def reference_pulse(vdd):
+    """One reference pulse while the pump is off, from which the reference input's delay is read."""
+    start = REFERENCE_PULSE_NS
+    edge = EDGE_PS * 1e-3
+    fall = start + PERIOD_S * 1e9 / 2
+    return f"vreference source 0 pwl(0 0 {start}n 0 {start + edge}n {vdd} {fall}n {vdd} {fall + edge}n 0)"
 
 
 def pump_and_reference(pump_on_ns, reference, vdd):
@@ -153,8 +218,52 @@ def pump_and_reference(pump_on_ns, reference, vdd):
             f"Cwire_ref ref 0 {WIRE_FF}f"]
 
 
+def start_holds(vdd, vctrl, clamp_ns, held):
+    """Bench switches: vctrl clamped to its preset until clamp_ns (None: the whole run, False: never), and each
+    (node, level) of held tied to its level for the first START_HOLD_NS."""
+    lines = [f".model bench_switch sw(vt={vdd / 2} vh=0 ron={CLAMP_OHMS} roff=1e12)"]
+    if clamp_ns is not False:
+        lines.append(f"vclamp_level clamp_level 0 {vctrl:.6f}")
+        if clamp_ns is None:
+            lines.append(f"vclamp_on clamp_on 0 {vdd}")
+        else:
+            lines.append(f"vclamp_on clamp_on 0 pwl(0 {vdd} {clamp_ns:.4f}n {vdd} {clamp_ns + 0.02:.4f}n 0)")
+        lines.append("Sclamp vctrl clamp_level clamp_on 0 bench_switch")
+    if held:
+        lines.append(f"vstart_on start_on 0 pwl(0 {vdd} {START_HOLD_NS}n {vdd} {START_HOLD_NS + 0.02}n 0)")
+    for k, (node, level) in enumerate(held):
+        lines += [f"vheld{k} held{k} 0 {level:.6f}", f"Sheld{k} {node} held{k} start_on 0 bench_switch"]
+    return lines
+
+
+def seed_nodes(vco="xdut.xvco"):
+    """The ring's slow nodes: varactor taps and gates, the lift gate and the common-mode detector's output."""
+    nodes = [f"{vco}.xstage{stage}.{kind}{tap}" for stage in range(3) for tap in range(4)
+             for kind in ("tap", "gatep", "gaten")]
+    return nodes + [f"{vco}.lift", f"{vco}.cm"]
+
+
+def seeded_initial(vdd, started, seeds):
+    """The ring's initial conditions, with every seeded node at its given level."""
+    words, placed = [], set()
+    for word in oscillator.ring_initial(vdd, "xdut.xvco", "xdut.", started=started):
+        node = word[2:word.index(")")]
+        words.append(f"v({node})={seeds[node]:.5f}" if node in seeds else word)
+        placed.add(node)
+    return words + [f"v({node})={level:.5f}" for node, level in seeds.items() if node not in placed]
+
+
 def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform, pump_on_ns=None,
-              reference=None, step_ps=STEP_PS, started=True, extra=()):
+              reference=None, step_ps=STEP_PS, started=True, extra=(), clamp_ns=None, seeds=None,
+              hold_ns=START_HOLD_NS, vtail_clamp=True, state=None, snapshot=None):
+    """The whole transistor deck.
+
+    hold (the amplitude pump's hold and the filter's isolation) is released at hold_ns. With vtail_clamp
+    vtail is also tied to its preset for the whole run, as the amplitude loop is idle in lock. A deck
+    with a state starts from its node voltages; one with a snapshot path keeps every node over its
+    last SNAPSHOT_NS and writes them there.
+    """
+    seeds = seeds or {}
     lines = [
         "* loop_phase",
         f".include {header}",
@@ -180,7 +289,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         digital("arm", 1, vdd),
         f"vdiv_en div_en 0 pwl(0 0 0.5n 0 0.52n {vdd})",
         digital("preset", 0, vdd),
-        oscillator.hold_source(vdd, hold_ns=HOLD_NS),
+        digital("hold", 0, vdd) if state else oscillator.hold_source(vdd, hold_ns=hold_ns),
     ]
     lines += pump_and_reference(pump_on_ns, reference, vdd)
     lines += [
@@ -190,60 +299,41 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
     for k in range(6):
         lines.append(f"Xlane{k} 0 lane_vdd ph{k} lane{k} {oscillator.LANE_LOAD}")
         lines.append(f"Cwire{k} ph{k} 0 5f")
-    lines.append(f".ic v(vctrl)={vctrl:.5f} v(xdut.xfilter.nz)={vctrl:.5f} v(xdut.vtail)={vtail:.5f} "
-                 f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f}")
-    lines += oscillator.ic_lines(oscillator.ring_initial(vdd, "xdut.xvco", "xdut.", started=started))
+    held = [("xdut.vbn", bias[0]), ("xdut.vbp", bias[1])]
+    if "xdut.xvco.lift" in seeds:
+        held.append(("xdut.xvco.lift", seeds["xdut.xvco.lift"]))
+    lines += start_holds(vdd, vctrl, clamp_ns, [] if state else held)
+    if vtail_clamp:
+        lines += [f"vtail_level tail_level 0 {vtail:.6f}", "Stail xdut.vtail tail_level tail_on 0 bench_switch",
+                  f"vtail_on tail_on 0 {vdd}"]
+    if state:
+        driven = {line.split()[1] for line in lines if line.lower().startswith("v")}
+        lines += oscillator.ic_lines([f"v({node})={level:.7g}" for node, level in sorted(state.items())
+                                      if node not in driven])
+    else:
+        lines.append(f".ic v(vctrl)={vctrl:.5f} v(xdut.xfilter.nz)={vctrl:.5f} v(xdut.vtail)={vtail:.5f} "
+                     f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f}")
+        lines += oscillator.ic_lines(seeded_initial(vdd, started, seeds))
+    kept = "v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)"
+    start_ns = stop_ns - SNAPSHOT_NS if snapshot else 0
+    lines.append(".option klu")
+    if not snapshot:
+        lines.append(" ".join([f".save {kept}", *extra]))
     lines += [
-        ".option klu",
-        " ".join([".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)", *extra]),
         # 0.2 ps first step: a uic start from the preset nodes failed at 5 ps
-        f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
+        f".tran 0.2p {stop_ns}n {start_ns} {step_ps}p uic",
         ".control",
         "run",
-        " ".join([f"wrdata {waveform} v(ref) v(fb) v(vctrl) v(xdut.vtail)", *extra]),
-        f"meas tran supply avg i(vsupply) from={max(0.0, stop_ns - 16 / REFERENCE_HZ * 1e9):.3f}n to={stop_ns}n",
-        ".endc",
-        ".end",
+        " ".join([f"wrdata {waveform} {kept}", *extra]),
     ]
+    if snapshot:
+        lines += ["set filetype=binary", f"write {snapshot}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def feedback_after(folder, name, deck, after_ns, vdd):
-    """Runs an open-loop deck and returns the divider's rising edges after after_ns."""
-    waveform = os.path.join(folder, name + ".txt")
-    run(folder, name, deck(waveform))
-    columns = read_columns(waveform, name)
-    return [edge for edge in measure.crossings(columns[2], columns[3], vdd / 2, "rise") if edge > after_ns * 1e-9]
-
-
-def trimmed_vctrl(name, vctrl, deck_hz, kvco):
-    """vctrl moved by the whole deck's frequency error at the local gain, within the control window."""
-    trimmed = vctrl + (TARGET_HZ - deck_hz) / kvco
-    if not 0.25 <= trimmed <= 0.45:
-        raise BenchError(f"run {name}: 5 GHz needs vctrl = {trimmed:.3f} V in the whole deck, outside the window")
-    return trimmed
-
-
-def aligned_edge(folder, name, context, band, code, vctrl, vtail):
-    """The divider's first rising edge after START_NS in an open-loop run of the whole deck."""
-    header, netlist, kit, vdd, bias = context
-    feedback = feedback_after(folder, name, lambda waveform: loop_deck(
-        header, netlist, kit, vdd, bias, band, code, vctrl, vtail, START_NS + 5, waveform), START_NS, vdd)
-    if not feedback:
-        raise BenchError(f"run {name}: the divider gave no feedback edge after {START_NS} ns")
-    return feedback[0]
-
-
-def write_transient(path, errors, step_time):
-    """Edge errors against the time from the step, as a table for the lock transient plot."""
-    with open(path, "w") as table:
-        table.write("time_ns,error_ps\n")
-        for edge, error in errors:
-            table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
-
-
 def settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, waveform, pump_on_ns=None,
-                reference=None, step_ps=STEP_PS):
+                reference=None, step_ps=STEP_PS, clamp_ns=None, extra=()):
     """Settling run of the two-run form: oscillator and divider stood in, transistor pfd, pump and filter."""
     frequency, control, gain, curvature = curve
     lines = [
@@ -260,7 +350,7 @@ def settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, wa
         digital("bias_en", 1, vdd),
         digital("osc_en", 1, vdd),
         digital("preset", 0, vdd),
-        oscillator.hold_source(vdd, hold_ns=HOLD_NS),
+        oscillator.hold_source(vdd, hold_ns=START_HOLD_NS),
     ]
     lines += pump_and_reference(pump_on_ns, reference, vdd)
 
@@ -278,14 +368,15 @@ def settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, wa
     ]
     for node in ("vbn", "vbp", "up", "dn", "upb", "dnb", "vcp"):
         lines.append(f"Cw_{node} {node} 0 {{cwire}}")
+    lines += start_holds(vdd, vctrl, clamp_ns, [("vbn", bias[0]), ("vbp", bias[1])])
     lines += [
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.nz)={vctrl:.5f} v(vbn)={bias[0]:.5f} v(vbp)={bias[1]:.5f}",
         ".option klu",
-        ".save v(ref) v(fb) v(vctrl)",
+        " ".join([".save v(ref) v(fb) v(vctrl)", *extra]),
         f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
         ".control",
         "run",
-        f"wrdata {waveform} v(ref) v(fb) v(vctrl)",
+        " ".join([f"wrdata {waveform} v(ref) v(fb) v(vctrl)", *extra]),
         ".endc",
         ".end",
     ]
@@ -297,265 +388,441 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
-def settling_run(folder, context, code, vctrl, curve):
-    """lock_err_ps and the step's peak error from the settling run of the two-run form."""
-    header, netlist, kit, vdd, bias = context
-    feedback = feedback_after(folder, "settle_align", lambda waveform: settle_deck(
-        header, netlist, kit, vdd, bias, code, vctrl, curve, START_NS + 5, waveform), START_NS, vdd)
-    if not feedback:
-        raise BenchError(f"run settle_align: the behavioural divider gave no feedback edge after {START_NS} ns")
-    first_edge = feedback[0]
-
-    stop_ns = (first_edge + CYCLES_BEFORE_STEP / REFERENCE_HZ) * 1e9 + SETTLE_NS
-    reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
-
-    # A Newton iterate can turn NaN at a pfd reset release and end the run at any largest step. The run
-    # is then retaken once at half the step, which moves the time points past the event.
-    name, step_ps = "settle", STEP_PS
-    while True:
-        waveform = os.path.join(folder, name + ".txt")
-        try:
-            run(folder, name, settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, waveform,
-                                          pump_on_ns=first_edge * 1e9 - 1.0, reference=reference, step_ps=step_ps),
-                timeout=LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps)
-            break
-        except BenchError as error:
-            with open(os.path.join(folder, name + ".log")) as log:
-                stopped = "timestep too small" in log.read().lower()
-            if name != "settle" or not stopped:
-                raise
-            print(f"loop_phase: {error}; the settling run is retaken at {STEP_PS / 2:g} ps as settle_fine",
-                  file=sys.stderr)
-            name, step_ps = "settle_fine", STEP_PS / 2
-    print(f"loop_phase: lock_err_ps from run {name} at a {step_ps:g} ps largest step", file=sys.stderr)
-    columns = read_columns(waveform, name)
+def edges_of(columns, name, vdd):
+    """Reference and feedback rising edges of a wrdata table whose first two vectors are v(ref) and v(fb)."""
     try:
-        reference_edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
-        feedback_edges = measure.crossings(columns[0], columns[3], vdd / 2, "rise")
+        return (measure.crossings(columns[0], columns[1], vdd / 2, "rise"),
+                measure.crossings(columns[0], columns[3], vdd / 2, "rise"))
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+
+
+def reference_delay(columns, name, vdd):
+    """Delay from the pulse's start at the source to the reference input's vdd/2 crossing."""
+    reference, _ = edges_of(columns, name, vdd)
+    if not reference:
+        raise BenchError(f"run {name}: the reference input never crossed vdd/2")
+    return reference[0] - REFERENCE_PULSE_NS * 1e-9
+
+
+def fixed_charge_error(times, vctrl, zero, errors, skip, capacitors, current):
+    """Edge error at which the pump's fixed charge is balanced, and that charge a cycle.
+
+    The filter's charge is read halfway between reference edges, where the pump is idle, from the
+    skip-th edge on. Each cycle's change less the charge of its edge error (feedback late by e gives
+    Icp e) is the fixed charge q, and the loop settles with the feedback early by q/Icp.
+    errors are the (reference edge, error) pairs of the run and capacitors (Cz, Cp).
+    """
+    edges = [edge for edge, _ in errors]
+    if len(edges) < skip + 4:
+        raise ValueError(f"{max(0, len(edges) - skip - 1)} whole reference cycles after edge {skip}, "
+                         "at least 3 are needed")
+    half = (edges[-1] - edges[0]) / (len(edges) - 1) / 8
+    middles = [(begin + end) / 2 for begin, end in zip(edges[skip:], edges[skip + 1:])]
+    charges = [capacitors[0] * measure.mean_value(times, zero, middle - half, middle + half)
+               + capacitors[1] * measure.mean_value(times, vctrl, middle - half, middle + half)
+               for middle in middles]
+    fixed = [after - before - current * errors[skip + 1 + k][1]
+             for k, (before, after) in enumerate(zip(charges, charges[1:]))]
+    charge = sum(fixed) / len(fixed)
+    return -charge / current, charge
+
+
+def run_settle_deck(folder, name, deck, stop_ns, step_ps):
+    """A settling-run deck; one that stops with "timestep too small" is retaken once at half the step."""
+    # A Newton iterate can turn NaN at a pfd reset release and end the run at any largest step. The run
+    # is then retaken at half the step, which moves the time points past the event.
+    try:
+        run(folder, name, deck(name, step_ps), timeout=LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps)
+        return name, step_ps
+    except BenchError as error:
+        with open(os.path.join(folder, name + ".log")) as log:
+            stopped = "timestep too small" in log.read().lower()
+        if not stopped:
+            raise
+        print(f"loop_phase: {error}; retaken at {step_ps / 2:g} ps as {name}_fine", file=sys.stderr)
+    run(folder, name + "_fine", deck(name + "_fine", step_ps / 2), timeout=2 * LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps)
+    return name + "_fine", step_ps / 2
+
+
+def settling_run(folder, context, code, vctrl, curve, cscale):
+    """Settling run of the two-run form, started in lock at the pump's fixed-charge error."""
+    header, netlist, kit, vdd, bias = context
+
+    # open-loop run: the reference input's delay and the stand-in's feedback edges
+    waveform = os.path.join(folder, "settle_align.txt")
+    run(folder, "settle_align", settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve,
+                                            SETTLE_START_NS + 4, waveform, reference=reference_pulse(vdd)))
+    columns = read_columns(waveform, "settle_align")
+    delay = reference_delay(columns, "settle_align", vdd)
+    feedback = [edge for edge in edges_of(columns, "settle_align", vdd)[1] if edge > SETTLE_START_NS * 1e-9]
+    if not feedback:
+        raise BenchError(f"run settle_align: the stand-in gave no feedback edge after {SETTLE_START_NS} ns")
+    first_edge = feedback[0]
+    pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
+    clamp_ns = pump_on_ns - CLAMP_LEAD_NS
+
+    # closed loop at zero error: the pump's fixed charge a cycle and the error that balances it
+    stop_ns = (first_edge + (OFFSET_CYCLES + 0.25) * PERIOD_S) * 1e9
+    period_edges = [first_edge - delay + k * PERIOD_S for k in range(OFFSET_CYCLES + 1)]
+    reference = pulse_train(period_edges, vdd)
+    name, _ = run_settle_deck(folder, "settle_offset", lambda name, step: settle_deck(
+        header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, os.path.join(folder, name + ".txt"),
+        pump_on_ns=pump_on_ns, reference=reference, step_ps=step, clamp_ns=clamp_ns, extra=("v(xfilter.nz)",)),
+        stop_ns, STEP_PS)
+    columns = read_columns(os.path.join(folder, name + ".txt"), name)
+    if len(columns) != 8:
+        raise BenchError(f"run {name}: {len(columns)} columns, 8 expected")
+    try:
+        errors = measure.edge_errors(*edges_of(columns, name, vdd))
+        offset, charge = fixed_charge_error(columns[0], columns[5], columns[7], errors, 1,
+                                            (LOOP_ZERO_CAP * cscale, LOOP_POLE_CAP * cscale), pump_current(code))
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+
+    # settling run, its reference placed at that error
+    stop_ns = (first_edge + CYCLES_BEFORE_STEP * PERIOD_S) * 1e9 + SETTLE_NS
+    reference, step_time = reference_source(first_edge - delay - offset, stop_ns * 1e-9, vdd)
+    name, step_ps = run_settle_deck(folder, "settle", lambda name, step: settle_deck(
+        header, netlist, kit, vdd, bias, code, vctrl, curve, stop_ns, os.path.join(folder, name + ".txt"),
+        pump_on_ns=pump_on_ns, reference=reference, step_ps=step, clamp_ns=clamp_ns), stop_ns, STEP_PS)
+    print(f"loop_phase: lock_err_ps from run {name} at a {step_ps:g} ps largest step", file=sys.stderr)
+    columns = read_columns(os.path.join(folder, name + ".txt"), name)
+    reference_edges, feedback_edges = edges_of(columns, name, vdd)
+    try:
         errors = measure.edge_errors(reference_edges, feedback_edges)
         lock_error = measure.lock_error(reference_edges, feedback_edges, 16)
+        settled = measure.settled_error(reference_edges, feedback_edges, 16)
+        pre_step = measure.pre_step_error(errors, step_time, settled)
+        departure = measure.departure_from(columns[0], columns[5], vctrl, 1e-9, step_time)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
     write_transient(os.path.join(folder, "settle_transient.csv"), errors, step_time)
-    peak = max(abs(error) for edge, error in errors if edge > step_time)
-    return lock_error, peak, stop_ns, step_ps
+    return {
+        "name": name,
+        "lock_error": lock_error,
+        "settled": settled,
+        "pre_step": pre_step,
+        "departure": departure,
+        "peak": max(abs(error) for edge, error in errors if edge > step_time),
+        "offset": offset,
+        "charge": charge,
+        "delay": delay,
+        "stop_ns": stop_ns,
+        "step_ps": step_ps,
+    }
 
 
-def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale):
-    """Count and correction from ten reference cycles of the whole transistor deck."""
+def pulse_train(rises, vdd):
+    """PWL reference with 50% duty and 15 ps edges rising at the given times."""
+    points = [(0.0, 0.0)]
+    edge = EDGE_PS * 1e-12
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + PERIOD_S / 2, vdd), (rise + PERIOD_S / 2 + edge, 0.0)]
+    pairs = [f"{t * 1e9:.6f}n {v:.4f}" for t, v in points]
+    body = "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+    return f"vreference source 0 pwl({body})"
+
+
+def write_transient(path, errors, step_time):
+    """Edge errors against the time from the step, as a table for the lock transient plot."""
+    with open(path, "w") as table:
+        table.write("time_ns,error_ps\n")
+        for edge, error in errors:
+            table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
+
+
+def trim(folder, context, band, code, vctrl, kvco, vtail, start_seeds, settled_amplitude):
+    """Two open-loop runs of the whole deck with vctrl clamped, at the preset and 2.5% of the target below it.
+
+    Returns vctrl for the target, interpolated between the two, with vtail and the ring's slow nodes
+    interpolated likewise, and the frequency at the preset.
+    """
     header, netlist, kit, vdd, bias = context
-    period = 1 / REFERENCE_HZ
+    lower = max(0.25, vctrl - TRIM_SHARE * TARGET_HZ / kvco)
+    if settled_amplitude:
+        read_from, periods, started, hold_ns = SETTLED_TRIM_FROM_NS, SETTLED_TRIM_PERIODS, False, HOLD_NS
+    else:
+        read_from, periods, started, hold_ns = SHORT_TRIM_FROM_NS, SHORT_TRIM_PERIODS, True, START_HOLD_NS
+    stop_ns = read_from + (periods + 1.5) * RATIO / TARGET_HZ * 1e9
+    nodes = seed_nodes()
 
-    # open-loop run of the whole deck at the preset trims vctrl
-    trim_ns = START_NS + (TEN_TRIM_PERIODS + 1.5) * RATIO / TARGET_HZ * 1e9
-    waveform = os.path.join(folder, "ten_trim.txt")
-    run(folder, "ten_trim", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, trim_ns, waveform),
-        timeout=LOOP_SECONDS_PER_NS * trim_ns)
-    columns = read_columns(waveform, "ten_trim")
-    try:
-        settled = [edge for edge in measure.crossings(columns[0], columns[3], vdd / 2, "rise")
-                   if edge > START_NS * 1e-9]
-        deck_hz = measure.divided_frequency(settled, RATIO, TEN_TRIM_PERIODS)
-        drift = measure.slope(columns[0], columns[7], START_NS * 1e-9, columns[0][-1]) * (
-            columns[0][-1] - START_NS * 1e-9)
-    except ValueError as error:
-        raise BenchError(f"run ten_trim: {error}")
-    trimmed = trimmed_vctrl("ten_trim", vctrl, deck_hz, kvco)
+    def one(name, level):
+        waveform = os.path.join(folder, name + ".txt")
+        run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, level, vtail, stop_ns, waveform,
+                                    started=started, hold_ns=hold_ns, vtail_clamp=not settled_amplitude,
+                                    seeds=start_seeds,
+                                    extra=[f"v({node})" for node in nodes]),
+            timeout=LOOP_SECONDS_PER_NS * stop_ns)
+        columns = read_columns(waveform, name)
+        if len(columns) != 2 * (5 + len(nodes)):
+            raise BenchError(f"run {name}: {len(columns)} columns in {waveform}, {2 * (5 + len(nodes))} expected")
+        try:
+            edges = [edge for edge in measure.crossings(columns[0], columns[3], vdd / 2, "rise")
+                     if edge > read_from * 1e-9]
+            periods_ps = [(end - begin) * 1e12 for begin, end in zip(edges, edges[1:])]
+            frequency = measure.divided_frequency(edges, RATIO, periods)
+            window = (columns[0][-1] - SEED_WINDOW_NS * 1e-9, columns[0][-1])
+            seeds = {node: measure.mean_value(columns[0], columns[11 + 2 * k], *window)
+                     for k, node in enumerate(nodes)}
+            seeds["vtail"] = measure.mean_value(columns[0], columns[7], *window)
+            drift = measure.slope(columns[0], columns[7], read_from * 1e-9, columns[0][-1]) * (
+                columns[0][-1] - read_from * 1e-9)
+        except ValueError as error:
+            raise BenchError(f"run {name}: {error}")
+        print(f"run {name}: vctrl {level:.5f} V, divided periods from {read_from} ns "
+              f"{', '.join(f'{p:.1f}' for p in periods_ps)} ps", file=sys.stderr)
+        return frequency, seeds, drift
 
-    # open-loop run at the trimmed vctrl places the reference on the divider's own edges
-    first_edge = aligned_edge(folder, "ten_align", (header, netlist, kit, vdd, bias), band, code, trimmed, vtail)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {"upper": pool.submit(one, "trim_upper", vctrl), "lower": pool.submit(one, "trim_lower", lower)}
+        result = collect(jobs)
+    (upper_hz, upper_seeds, drift), (lower_hz, lower_seeds, _) = result["upper"], result["lower"]
+    if not upper_hz > lower_hz:
+        raise BenchError(f"runs trim_upper and trim_lower: {upper_hz / 1e9:.4f} GHz at {vctrl:.4f} V is not "
+                         f"above {lower_hz / 1e9:.4f} GHz at {lower:.4f} V")
+    share = (TARGET_HZ - lower_hz) / (upper_hz - lower_hz)
+    trimmed = lower + share * (vctrl - lower)
+    if not 0.25 <= trimmed <= 0.45:
+        raise BenchError(f"runs trim_upper and trim_lower: the target needs vctrl = {trimmed:.3f} V in the whole "
+                         "deck, outside the window")
+    seeds = {node: lower_seeds[node] + share * (upper_seeds[node] - lower_seeds[node]) for node in upper_seeds}
+    return {"vctrl": trimmed, "seeds": seeds, "preset_hz": upper_hz, "drift": drift,
+            "gain": (upper_hz - lower_hz) / (vctrl - lower)}
 
-    # the step comes after CYCLES_BEFORE_STEP cycles, so seven of the ten follow it
-    stop_ns = (first_edge + (TEN_CYCLES + 0.25) * period) * 1e9
-    reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
-    waveform = os.path.join(folder, "ten_cycle.txt")
-    run(folder, "ten_cycle", loop_deck(header, netlist, kit, vdd, bias, band, code, trimmed, vtail, stop_ns, waveform,
-                                       pump_on_ns=first_edge * 1e9 - 1.0, reference=reference, extra=("v(ph0)",)),
+
+def whole_runs(folder, context, band, code, trimmed, delay, target_error, cycles_after, amplitude_loop, name):
+    """The whole deck settled open loop, then closed from its last state, with the step after three cycles.
+
+    The reference is placed so that its input crosses target_error ahead of the divider's own edges,
+    which continue those of the open-loop run at its last period.
+    """
+    header, netlist, kit, vdd, bias = context
+    vctrl, seeds = trimmed["vctrl"], dict(trimmed["seeds"])
+    vtail = seeds.pop("vtail")
+
+    # open-loop run at the trimmed vctrl, whose last point starts the closed-loop deck
+    align = name + "_align"
+    waveform = os.path.join(folder, align + ".txt")
+    snapshot = os.path.join(folder, align + ".raw")
+    run(folder, align, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, ALIGN_NS, waveform,
+                                 seeds=seeds, hold_ns=VTAIL_RELEASE_NS if amplitude_loop else START_HOLD_NS,
+                                 vtail_clamp=not amplitude_loop, snapshot=snapshot),
+        timeout=LOOP_SECONDS_PER_NS * ALIGN_NS)
+    columns = read_columns(waveform, align)
+    feedback = edges_of(columns, align, vdd)[1]
+    if len(feedback) < 3:
+        raise BenchError(f"run {align}: {len(feedback)} feedback edges in its last {SNAPSHOT_NS} ns, 3 are needed")
+    state = read_state(snapshot, align)
+    os.remove(snapshot)
+    period = (feedback[-1] - feedback[-3]) / 2
+    last = feedback[-1] - columns[0][-1]
+    first_edge = last + period * math.ceil((RESTART_NS * 1e-9 - last) / period)
+    pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
+
+    stop_ns = (first_edge + cycles_after * PERIOD_S) * 1e9
+    reference, step_time = reference_source(first_edge - delay - target_error, stop_ns * 1e-9, vdd)
+    waveform = os.path.join(folder, name + ".txt")
+    run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform,
+                                pump_on_ns=pump_on_ns, reference=reference, extra=("v(ph0)",),
+                                clamp_ns=pump_on_ns - CLAMP_LEAD_NS, vtail_clamp=not amplitude_loop, state=state),
         timeout=LOOP_SECONDS_PER_NS * stop_ns)
-    columns = read_columns(waveform, "ten_cycle")
-    if len(columns) < 10:
-        raise BenchError(f"run ten_cycle: {len(columns)} columns in {waveform}, 10 expected")
+    columns = read_columns(waveform, name)
+    if len(columns) != 12:
+        raise BenchError(f"run {name}: {len(columns)} columns in {waveform}, 12 expected")
+    reference_edges, feedback_edges = edges_of(columns, name, vdd)
+    try:
+        errors = measure.edge_errors(reference_edges, feedback_edges)
+        pre_step = measure.pre_step_error(errors, step_time, target_error)
+        departure = measure.departure_from(columns[0], columns[5], vctrl, 1e-9, step_time)
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+    return {"columns": columns, "reference_edges": reference_edges, "feedback_edges": feedback_edges,
+            "errors": errors, "step_time": step_time, "pre_step": pre_step, "departure": departure,
+            "vctrl": vctrl, "stop_ns": stop_ns, "align_period": period}
+
+
+def supply_power(columns, start, stop, vdd):
+    """Supply power over whole reference cycles from the saved supply current."""
+    try:
+        return -measure.mean_value(columns[0], columns[9], start, stop) * vdd
+    except ValueError as error:
+        raise BenchError(f"supply current: {error}")
+
+
+def ten_cycle_run(folder, context, band, code, trimmed, delay, target_error, kvco, cscale):
+    """Count, correction and power from ten reference cycles of the whole transistor deck, started in lock."""
+    vdd = context[3]
+    ten = whole_runs(folder, context, band, code, trimmed, delay, target_error, TEN_CYCLES + 0.25, False, "ten_cycle")
+    columns, reference_edges, feedback_edges = ten["columns"], ten["reference_edges"], ten["feedback_edges"]
 
     # a later reference leaves the feedback early, so the pump must slow the ring
     demanded = -1 if PHASE_STEP_S * kvco > 0 else 1
     try:
-        reference_edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
-        feedback_edges = measure.crossings(columns[0], columns[3], vdd / 2, "rise")
-        ring_edges = measure.crossings(columns[0], columns[9], vdd / 2, "rise")
-        counted = [edge for edge in feedback_edges if edge > reference_edges[0] - period / 2]
+        ring_edges = measure.crossings(columns[0], columns[11], vdd / 2, "rise")
+        counted = [edge for edge in feedback_edges if edge > reference_edges[0] - PERIOD_S / 2]
         counts = measure.cycle_counts(ring_edges, counted)
-        errors = measure.edge_errors(reference_edges, feedback_edges)
         after = len(reference_edges) - 1 - CYCLES_BEFORE_STEP
-        current = 4e-6 + 2e-6 * code
-        least = (LEAST_CORRECTION_SHARE * current * PHASE_STEP_S * after
+        least = (LEAST_CORRECTION_SHARE * pump_current(code) * PHASE_STEP_S * after
                  / ((LOOP_ZERO_CAP + LOOP_POLE_CAP) * cscale))
         move, sign = measure.step_correction(columns[0], columns[5], reference_edges, CYCLES_BEFORE_STEP, demanded,
                                              least)
-        start_error = max(abs(error) for edge, error in errors if edge < step_time)
-        step_error = next(error for edge, error in errors if edge > step_time)
-    except (ValueError, IndexError, StopIteration) as error:
+        step_error = next(error for edge, error in ten["errors"] if edge > ten["step_time"])
+    except (ValueError, StopIteration) as error:
         raise BenchError(f"run ten_cycle: {error or 'no reference edge after the step'}")
-    return {
-        "trim_mhz": (TARGET_HZ - deck_hz) / 1e6,
-        "vtail_drift_mv": drift * 1e3,
-        "counts": counts,
-        "start_err_ps": start_error * 1e12,
-        "step_err_ps": step_error * 1e12,
-        "errors": errors,
-        "step_time": step_time,
-        "move": move,
-        "least": least,
-        "sign": sign,
-        "stop_ns": stop_ns,
-    }
+    ten.update(counts=counts, move=move, least=least, sign=sign, step_error=step_error,
+               power=supply_power(columns, reference_edges[0], reference_edges[-1], vdd))
+    return ten
 
 
-def two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, cscale, started):
+def start_failures(name, departure, pre_step):
+    """Named failures of a run whose start is off."""
+    failures = []
+    if abs(departure) > PRESET_DEV_MV * 1e-3:
+        failures.append(f"run {name}: vctrl left its preset by {departure * 1e3:+.2f} mV before the step, over "
+                        f"{PRESET_DEV_MV} mV")
+    if abs(pre_step) > PRE_STEP_PS * 1e-12:
+        failures.append(f"run {name}: an edge before the step lay {pre_step * 1e12:+.2f} ps from the settled "
+                        f"error, over {PRE_STEP_PS} ps")
+    return failures
+
+
+def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started):
     corner = os.environ.get("SIGNOFF_CORNER")
     print(f"loop_phase: two-run form at {corner}: lock_err_ps from the settling run (behavioural oscillator and "
-          "divider fitted here, transistor bias, pfd, pump and filter); count and correction from run ten_cycle "
-          "(whole transistor deck)", file=sys.stderr)
+          "divider fitted here, transistor bias, pfd, pump and filter); count, correction and power_mw from run "
+          "ten_cycle (whole transistor deck)", file=sys.stderr)
     report("two_run", 1)
     report("preset_band", band)
     report("preset_vctrl_v", vctrl)
     report("preset_kvco_ghz_per_v", kvco / 1e9)
     report("pump_code", code)
-    report("pump_ua", current * 1e6)
+    report("pump_ua", pump_current(code) * 1e6)
+    report("preset_cpu_s", time.process_time() - started + children_cpu())
 
     before = children_cpu()
-    lock_error, peak, settle_stop, settle_step = settling_run(folder, context, code, vctrl, curve)
-    report("lock_err_ps", lock_error * 1e12)
-    report("settle_step_ps", settle_step)
-    report("settle_step_peak_ps", peak * 1e12)
-    report("settle_sim_ns", settle_stop)
+    settle = settling_run(folder, context, code, vctrl, curve, cscale)
+    report("lock_err_ps", settle["lock_error"] * 1e12)
+    report("settle_settled_err_ps", settle["settled"] * 1e12)
+    report("settle_preset_dev_mv", settle["departure"] * 1e3)
+    report("settle_pre_step_err_ps", settle["pre_step"] * 1e12)
+    report("settle_charge_fc", settle["charge"] * 1e15)
+    report("settle_start_err_ps", settle["offset"] * 1e12)
+    report("reference_delay_ps", settle["delay"] * 1e12)
+    report("settle_step_ps", settle["step_ps"])
+    report("settle_step_peak_ps", settle["peak"] * 1e12)
+    report("settle_sim_ns", settle["stop_ns"])
     report("settle_cpu_s", children_cpu() - before)
 
     before = children_cpu()
-    ten = ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, cscale)
-    for edge, error in ten["errors"]:
-        print(f"run ten_cycle: edge at {(edge - ten['step_time']) * 1e9:.2f} ns from the step, feedback minus "
-              f"reference {error * 1e12:.1f} ps", file=sys.stderr)
+    trimmed = trim(folder, context, band, code, vctrl, kvco, vtail, start_seeds, False)
+    ten = ten_cycle_run(folder, context, band, code, trimmed, settle["delay"], settle["settled"], kvco, cscale)
+    with open(os.path.join(folder, "ten_transient.csv"), "w") as table:
+        table.write("time_ns,error_ps\n")
+        for edge, error in ten["errors"]:
+            table.write(f"{(edge - ten['step_time']) * 1e9:.3f},{error * 1e12:.2f}\n")
     print(f"run ten_cycle: ring cycles per feedback cycle {ten['counts']}", file=sys.stderr)
     counts = ten["counts"]
-    report("ten_trim_mhz", ten["trim_mhz"])
-    report("ten_vtail_drift_mv", ten["vtail_drift_mv"])
+    report("power_mw", ten["power"] * 1e3)
+    report("ten_trim_mhz", (TARGET_HZ - trimmed["preset_hz"]) / 1e6)
+    report("ten_trim_kvco_ghz_per_v", trimmed["gain"] / 1e9)
+    report("ten_vctrl_v", ten["vctrl"])
+    report("ten_preset_dev_mv", ten["departure"] * 1e3)
+    report("ten_pre_step_err_ps", ten["pre_step"] * 1e12)
     report("ten_ratio", sum(counts) / len(counts))
     report("ten_count_min", min(counts))
     report("ten_count_max", max(counts))
-    report("ten_start_err_ps", ten["start_err_ps"])
-    report("ten_step_err_ps", ten["step_err_ps"])
+    report("ten_step_err_ps", ten["step_error"] * 1e12)
     report("correction_mv", ten["move"] * 1e3)
     report("correction_sign", ten["sign"])
     report("ten_sim_ns", ten["stop_ns"])
     report("ten_cpu_s", children_cpu() - before)
     report("cpu_s", time.process_time() - started + children_cpu())
 
+    failures = []
+    if START_REFUSED:
+        failures += start_failures(settle["name"], settle["departure"], settle["pre_step"])
+        failures += start_failures("ten_cycle", ten["departure"], ten["pre_step"])
     if min(counts) != RATIO or max(counts) != RATIO:
-        raise BenchError(f"run ten_cycle: the ring ran {counts} cycles per feedback cycle, not {RATIO}")
-    if ten["start_err_ps"] > TEN_START_PS:
-        raise BenchError(f"run ten_cycle: an edge before the step lay {ten['start_err_ps']:.1f} ps from the "
-                         f"reference, over the {TEN_START_PS} ps of a start in lock, so no correction is judged")
+        failures.append(f"run ten_cycle: the ring ran {counts} cycles per feedback cycle, not {RATIO}")
     if ten["sign"] == 0:
-        raise BenchError(f"run ten_cycle: vctrl moved {ten['move'] * 1e3:.3f} mV after the step, under the "
-                         f"{ten['least'] * 1e3:.3f} mV that a correction gives")
+        failures.append(f"run ten_cycle: vctrl moved {ten['move'] * 1e3:.3f} mV after the step, under the "
+                        f"{ten['least'] * 1e3:.3f} mV that a correction gives")
     if ten["sign"] < 0:
-        raise BenchError(f"run ten_cycle: vctrl moved {ten['move'] * 1e3:+.3f} mV after the step, against the "
-                         "correction it needs")
+        failures.append(f"run ten_cycle: vctrl moved {ten['move'] * 1e3:+.3f} mV after the step, against the "
+                        "correction it needs")
+    if failures:
+        raise BenchError("; ".join(failures))
 
-def main():
+
+def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, started):
+    """The whole transistor loop from a start in lock through SETTLE_NS after the step."""
+    report("preset_band", band)
+    report("preset_kvco_ghz_per_v", kvco / 1e9)
+    report("pump_code", code)
+    report("pump_ua", pump_current(code) * 1e6)
+    vdd = context[3]
+
+    # the reference input's delay, from the settling deck's open-loop run
+    header, netlist, kit, _, bias = context
+    curve = (TARGET_HZ, vctrl, kvco, 0.0)
+    waveform = os.path.join(folder, "reference_delay.txt")
+    run(folder, "reference_delay", settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve,
+                                               REFERENCE_PULSE_NS + 2, waveform, reference=reference_pulse(vdd)))
+    delay = reference_delay(read_columns(waveform, "reference_delay"), "reference_delay", vdd)
+
+    trimmed = trim(folder, context, band, code, vctrl, kvco, vtail, start_seeds, True)
+    loop = whole_runs(folder, context, band, code, trimmed, delay, 0.0,
+                      CYCLES_BEFORE_STEP + SETTLE_NS * 1e-9 / PERIOD_S, True, "loop")
+    reference_edges, feedback_edges = loop["reference_edges"], loop["feedback_edges"]
+    try:
+        lock_error = measure.lock_error(reference_edges, feedback_edges, 16)
+        settled = measure.settled_error(reference_edges, feedback_edges, 16)
+        pre_step = measure.pre_step_error(loop["errors"], loop["step_time"], settled)
+    except ValueError as error:
+        raise BenchError(f"run loop: {error}")
+    write_transient(os.path.join(folder, "lock_transient.csv"), loop["errors"], loop["step_time"])
+
+    report("lock_err_ps", lock_error * 1e12)
+    report("power_mw", supply_power(loop["columns"], reference_edges[-17], reference_edges[-1], vdd) * 1e3)
+    report("preset_vctrl_v", loop["vctrl"])
+    report("trim_mhz", (TARGET_HZ - trimmed["preset_hz"]) / 1e6)
+    report("trim_vtail_drift_mv", trimmed["drift"] * 1e3)
+    report("reference_delay_ps", delay * 1e12)
+    report("step_peak_ps", max(abs(error) for edge, error in loop["errors"] if edge > loop["step_time"]) * 1e12)
+    report("settled_err_ps", settled * 1e12)
+    report("pre_step_err_ps", pre_step * 1e12)
+    report("preset_dev_mv", loop["departure"] * 1e3)
+    report("sim_ns", loop["stop_ns"])
+    report("cpu_s", time.process_time() - started + children_cpu())
+    failures = start_failures("loop", loop["departure"], pre_step) if START_REFUSED else []
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def main(mode):
     started = time.process_time()
     header, netlist, folder = environment()
     vdd = corner_value("vdd")
     cscale = corner_value("cscale")
+    codes = pump_table()
     kit = kit_cells(folder, KIT_CELLS)
     bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=STEP_PS)
     context = (header, netlist, kit, vdd, bias)
 
-    band, vctrl, kvco, vtail, curve = preset(folder, context)
-    code, current = pump_code(kvco, cscale)
-    if os.environ.get("SIGNOFF_CORNER") not in FULL_RUN_CORNERS:
-        two_run(folder, context, band, code, current, vctrl, kvco, vtail, curve, cscale, started)
-        return
-
-    # open-loop run of the whole deck trims vctrl, because the oscillator runs read about 1% fast, and its
-    # settled vtail presets the loop decks
-    trim_ns = TRIM_FROM_NS + (TRIM_PERIODS + 1.5) * RATIO / TARGET_HZ * 1e9
-    waveform = os.path.join(folder, "trim.txt")
-    run(folder, "trim", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, trim_ns, waveform,
-                                  started=False))
-    columns = read_columns(waveform, "trim")
-    try:
-        measure.held_level(columns[0], columns[7], TRIM_FROM_NS * 1e-9, columns[0][-1], VTAIL_DRIFT_V)
-        vtail = measure.held_level(columns[0], columns[7], columns[0][-1] - VTAIL_WINDOW_NS * 1e-9, columns[0][-1],
-                                   VTAIL_DRIFT_V)
-        settled = [edge for edge in measure.crossings(columns[0], columns[3], vdd / 2, "rise")
-                   if edge > TRIM_FROM_NS * 1e-9]
-        deck_hz = measure.divided_frequency(settled, RATIO, TRIM_PERIODS)
-    except ValueError as error:
-        raise BenchError(f"run trim: {error}")
-    vctrl = trimmed_vctrl("trim", vctrl, deck_hz, kvco)
-
-    # open-loop run places the reference on the divider's own edges
-    first_edge = aligned_edge(folder, "align", (header, netlist, kit, vdd, bias), band, code, vctrl, vtail)
-
-    settle_ns = float(os.environ.get("LOOP_SETTLE_NS", SETTLE_NS))
-    if settle_ns != SETTLE_NS:
-        print(f"loop_phase: {settle_ns:g} ns slice after the step for its CPU time; no lock figure is judged "
-              "from it", file=sys.stderr)
-    stop_ns = (first_edge + CYCLES_BEFORE_STEP / REFERENCE_HZ) * 1e9 + settle_ns
-    reference, step_time = reference_source(first_edge, stop_ns * 1e-9, vdd)
-    waveform = os.path.join(folder, "loop.txt")
-    before = os.times()
-    values = run(folder, "loop", loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform,
-                                           pump_on_ns=first_edge * 1e9 - 1.0, reference=reference),
-                 timeout=LOOP_SECONDS_PER_NS * stop_ns)
-    after = os.times()
-    loop_cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    supply = need(values, "supply", "loop")
-    columns = read_columns(waveform, "loop")
-    children = os.times()
-    if settle_ns != SETTLE_NS:
-        edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
-        for edge, error in measure.edge_errors(edges, measure.crossings(columns[0], columns[3], vdd / 2, "rise")):
-            print(f"edge at {edge * 1e9:.2f} ns, feedback minus reference {error * 1e12:.1f} ps", file=sys.stderr)
-        report("slice_ns", settle_ns)
-        report("loop_cpu_s", loop_cpu)
-        report("slice_cpu_s", time.process_time() - started + children.children_user + children.children_system)
-        return
-    try:
-        reference_edges = measure.crossings(columns[0], columns[1], vdd / 2, "rise")
-        feedback_edges = measure.crossings(columns[0], columns[3], vdd / 2, "rise")
-        errors = measure.edge_errors(reference_edges, feedback_edges)
-        lock_error = measure.lock_error(reference_edges, feedback_edges, 16)
-        # the start in lock: vctrl against its preset and the edges against the settled error before the step
-        settled_error = measure.settled_error(reference_edges, feedback_edges, 16)
-        pre_step_error = measure.pre_step_error(errors, step_time, settled_error)
-        preset_departure = measure.departure_from(columns[0], columns[5], vctrl, columns[0][0], step_time)
-    except ValueError as error:
-        raise BenchError(f"run loop: {error}")
-    write_transient(os.path.join(folder, "lock_transient.csv"), errors, step_time)
-
-    report("lock_err_ps", lock_error * 1e12)
-    report("power_mw", -supply * vdd * 1e3)
-    report("preset_band", band)
-    report("preset_vctrl_v", vctrl)
-    report("trim_mhz", (TARGET_HZ - deck_hz) / 1e6)
-    report("preset_kvco_ghz_per_v", kvco / 1e9)
-    report("pump_code", code)
-    report("pump_ua", current * 1e6)
-    report("step_peak_ps", max(abs(error) for edge, error in errors if edge > step_time) * 1e12)
-    report("settled_err_ps", settled_error * 1e12)
-    report("pre_step_err_ps", pre_step_error * 1e12)
-    report("preset_dev_mv", preset_departure * 1e3)
-    report("sim_ns", stop_ns)
-    report("settle_ns", settle_ns)
-    report("loop_cpu_s", loop_cpu)
-    children = os.times()
-    report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
+    band, vctrl, kvco, vtail, curve, start_seeds = preset(folder, context)
+    report("preset_lift_v", start_seeds["xdut.xvco.lift"])
+    code = table_code(codes, RATIO, band)
+    if mode == "whole":
+        whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, started)
+    else:
+        two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started)
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2 or sys.argv[1:] not in ([], ["whole"]):
+        sys.exit(f"loop_phase bench: usage: loop_phase.py [whole], not {' '.join(sys.argv[1:])}")
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "two_run")
     except BenchError as error:
         sys.exit(f"loop_phase bench: {error}")

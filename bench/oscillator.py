@@ -140,19 +140,22 @@ def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buff
 
 
 def frequency_run(header, netlist, kit, vdd, band, vctrl, vtail, stop_ns, step_ps, waveform,
-                  hold=False, buffers=True, window_ns=10, bias=None, hold_ns=3, started=True):
-    """Deck that writes o0, o3 and vtail over the run's last window and measures the supply current.
+                  hold=False, buffers=True, window_ns=10, bias=None, hold_ns=3, started=True, lines=(), saves=()):
+    """Deck that writes o0, o3 and vtail (then saves) over the run's last window and measures the supply current.
 
-    The transient's first step is 0.2 ps: a uic start from preset nodes failed with a 5 ps first step.
+    lines are added to the circuit. The transient's first step is 0.2 ps: a uic start from preset nodes
+    failed with a 5 ps first step.
     """
     start = stop_ns - window_ns
     deck = "* vco run\n" + circuit(header, netlist, kit, vdd, band, vctrl, vtail, hold, buffers, bias, hold_ns,
                                    started)
-    deck += f""".save v(o0) v(o3) v(vtail) i(vsupply)
+    deck += "".join(line + "\n" for line in lines)
+    saved = " ".join(["v(o0) v(o3) v(vtail)", *saves])
+    deck += f""".save {saved} i(vsupply)
 .tran 0.2p {stop_ns}n {start}n {step_ps}p uic
 .control
 run
-wrdata {waveform} v(o0) v(o3) v(vtail)
+wrdata {waveform} {saved}
 meas tran supply avg i(vsupply) from={start}n to={stop_ns}n
 .endc
 .end

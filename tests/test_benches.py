@@ -15,30 +15,36 @@ import oscillator  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-# pump code from the local gain
+# pump code from the register table
 
-def test_pump_code_at_five_gigahertz_per_volt():
-    # 16 * (2 pi 5.4 MHz)^2 * 14.7 pF / (5 GHz/V * sqrt(21)) = 11.8 uA, code 4 (12 uA)
-    code, current = loop_phase.pump_code(5e9, 1.0)
-    assert current == pytest.approx(11.82e-6, rel=0.01)
-    assert code == 4
-
-
-def test_pump_code_falls_as_the_gain_rises():
-    low_gain, _ = loop_phase.pump_code(2.5e9, 1.0)
-    high_gain, _ = loop_phase.pump_code(10e9, 1.0)
-    assert low_gain > high_gain
-    assert loop_phase.pump_code(2.5e9, 1.0)[1] == pytest.approx(2 * loop_phase.pump_code(5e9, 1.0)[1])
+def write_table(tmp_path, text):
+    path = tmp_path / "pump_table.txt"
+    path.write_text(text)
+    return str(path)
 
 
-def test_pump_code_follows_the_capacitor_spread():
-    # both capacitors scale together, so the current scales with cscale
-    assert loop_phase.pump_code(5e9, 1.2)[1] == pytest.approx(1.2 * loop_phase.pump_code(5e9, 1.0)[1])
+def test_pump_table_gives_each_ratio_and_band_its_code(tmp_path):
+    codes = loop_phase.pump_table(write_table(tmp_path, "# generated\ncode_n16_b13 = 2\ncode_n16_b14 = 3\n\n"
+                                                       "code_n8_b14 = 11\n"))
+    assert loop_phase.table_code(codes, 16, 14) == 3
+    assert loop_phase.table_code(codes, 16, 13) == 2
+    assert loop_phase.table_code(codes, 8, 14) == 11
+    assert loop_phase.pump_current(3) == pytest.approx(10e-6)
 
 
-def test_pump_code_is_clamped_to_five_bits():
-    assert loop_phase.pump_code(0.1e9, 1.0)[0] == 31
-    assert loop_phase.pump_code(100e9, 1.0)[0] == 0
+def test_pump_table_without_the_entry_fails(tmp_path):
+    codes = loop_phase.pump_table(write_table(tmp_path, "code_n16_b13 = 2\n"))
+    with pytest.raises(loop_phase.BenchError, match="code_n16_b14"):
+        loop_phase.table_code(codes, 16, 14)
+
+
+def test_missing_or_garbled_pump_table_fails(tmp_path):
+    with pytest.raises(loop_phase.BenchError, match="does not exist"):
+        loop_phase.pump_table(str(tmp_path / "none.txt"))
+    for text in ("code_n16_b13 = two\n", "code_n16_b13 = 2\ncode_n16_b13 = 3\n", "code_n16_b13 = 40\n",
+                 "icp_n16_b13 = 2\n"):
+        with pytest.raises(loop_phase.BenchError, match="pump table"):
+            loop_phase.pump_table(write_table(tmp_path, text))
 
 
 # reference source with its phase step
@@ -84,13 +90,47 @@ def whole_deck(**settings):
 def test_loop_deck_saves_the_same_vectors_without_extras():
     lines = whole_deck().splitlines()
     assert ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)" in lines
-    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xdut.vtail)" in lines
+    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)" in lines
 
 
 def test_ten_cycle_deck_saves_a_ring_phase_last():
     lines = whole_deck(extra=("v(ph0)",)).splitlines()
     assert ".save v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply) v(ph0)" in lines
-    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xdut.vtail) v(ph0)" in lines
+    assert "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply) v(ph0)" in lines
+
+
+def test_whole_deck_starts_in_lock():
+    seeds = {"xdut.xvco.lift": 0.5123, "xdut.xvco.cm": 0.4987, "xdut.xvco.xstage1.tap2": 0.3012}
+    lines = whole_deck(clamp_ns=9.5, seeds=seeds).splitlines()
+    assert "vclamp_level clamp_level 0 0.376000" in lines
+    assert "vclamp_on clamp_on 0 pwl(0 0.7 9.5000n 0.7 9.5200n 0)" in lines
+    assert "Sclamp vctrl clamp_level clamp_on 0 bench_switch" in lines
+    assert "Sheld0 xdut.vbn held0 start_on 0 bench_switch" in lines and "vheld0 held0 0 0.370000" in lines
+    assert "Sheld2 xdut.xvco.lift held2 start_on 0 bench_switch" in lines and "vheld2 held2 0 0.512300" in lines
+    assert "Stail xdut.vtail tail_level tail_on 0 bench_switch" in lines
+    initial = " ".join(line for line in lines if line.startswith(".ic"))
+    for node, level in seeds.items():
+        assert f"v({node})={level:.5f}" in initial
+        assert initial.count(f"v({node})=") == 1
+
+
+def test_whole_deck_restarts_from_a_state_and_writes_one():
+    state = {"vdd": 0.7, "b0": 0.0, "xdut.xvco.xstage0.tap0": 0.4354, "vctrl": 0.3669, "xdut.vtail": 0.4273}
+    lines = whole_deck(state=state, clamp_ns=2.5).splitlines()
+    initial = " ".join(line for line in lines if line.startswith(".ic"))
+    assert "v(xdut.xvco.xstage0.tap0)=0.4354" in initial and "v(vctrl)=0.3669" in initial
+    assert "v(vdd)" not in initial and "v(b0)" not in initial and "xpump.ramp" not in initial
+    assert "vhold hold 0 0" in lines and not any(line.startswith("Sheld") for line in lines)
+    written = whole_deck(snapshot="align.raw").splitlines()
+    assert not any(line.startswith(".save") for line in written)
+    assert f".tran 0.2p 100n {100 - loop_phase.SNAPSHOT_NS} 2.5p uic" in written
+    assert written[-4:-2] == ["set filetype=binary", "write align.raw"]
+
+
+def test_whole_deck_with_the_amplitude_loop_leaves_vtail_free():
+    deck = whole_deck(vtail_clamp=False, hold_ns=8)
+    assert "Stail" not in deck
+    assert "vclamp_on clamp_on 0 0.7" in deck
 
 
 def test_settling_deck_holds_stand_ins_for_the_oscillator_and_divider_only():
@@ -437,19 +477,6 @@ def test_only_the_last_method_guesses_the_buffer_nodes():
     assert all(".nodeset" not in vco.operating_point(method, 0.7) for method in range(vco.BUFFER_GUESS_METHOD))
 
 
-def test_band_runs_outside_tt_stop_past_the_start_disturbance():
-    assert loop_phase.band_stop_ns("tt") == loop_phase.BAND_STOP_NS == 14
-    assert loop_phase.band_stop_ns("ss") == loop_phase.band_stop_ns("ff") == 40
-    assert loop_phase.band_stop_ns("ss") - loop_phase.BAND_WINDOW_NS >= 32
-
-
-def test_trim_moves_vctrl_by_the_frequency_error_at_the_local_gain():
-    assert loop_phase.trimmed_vctrl("trim", 0.35, loop_phase.TARGET_HZ - 50e6, 5e9) == pytest.approx(0.36)
-    assert loop_phase.trimmed_vctrl("trim", 0.35, loop_phase.TARGET_HZ + 50e6, 5e9) == pytest.approx(0.34)
-    with pytest.raises(loop_phase.BenchError, match="run ten_trim"):
-        loop_phase.trimmed_vctrl("ten_trim", 0.44, loop_phase.TARGET_HZ - 100e6, 5e9)
-
-
 def test_pump_and_reference_lines():
     still = loop_phase.pump_and_reference(None, None, 0.7)
     assert still[:2] == ["vpump_en pump_en 0 0", "vreference source 0 0"]
@@ -462,3 +489,74 @@ def test_transient_table_counts_time_from_the_step(tmp_path):
     path = tmp_path / "transient.csv"
     loop_phase.write_transient(str(path), [(10e-9, 5e-12), (13.2e-9, -100e-12)], 13e-9)
     assert path.read_text() == "time_ns,error_ps\n-3.000,5.00\n0.200,-100.00\n"
+
+
+# start in lock
+
+def filter_levels(fixed, errors, current, capacitors):
+    """vctrl and the zero's node of a filter that takes fixed plus current times each edge's error at the edge."""
+    times = [k * 5e-12 for k in range(int(45e-9 / 5e-12))]
+    vctrl, zero = [], []
+    for moment in times:
+        charge = sum(fixed + current * error for edge, error in errors if edge <= moment)
+        since = [moment - edge for edge, _ in errors if edge <= moment]
+        # each pulse lands on Cp and relaxes into Cz within a quarter of the cycle
+        kick = 1e-3 * math.exp(-since[-1] / 0.1e-9) if since else 0.0
+        level = 0.376 + charge / sum(capacitors)
+        vctrl.append(level + kick)
+        zero.append(level - kick * capacitors[1] / capacitors[0])
+    return times, vctrl, zero
+
+
+@pytest.mark.parametrize("fixed", [88.2e-18, -88.2e-18])
+def test_fixed_charge_error_takes_the_edge_charge_off(fixed):
+    # 88.2 aC a cycle balanced by 8 uA with the feedback 11.0 ps early, read while the edges drift
+    capacitors = (14e-12, 0.7e-12)
+    errors = [(1e-9 + k * 3.2e-9, -0.4e-12 * k) for k in range(13)]
+    times, vctrl, zero = filter_levels(fixed, errors, 8e-6, capacitors)
+    error, charge = loop_phase.fixed_charge_error(times, vctrl, zero, errors, 1, capacitors, 8e-6)
+    assert charge == pytest.approx(fixed, rel=0.01)
+    assert error == pytest.approx(-fixed / 8e-6, rel=0.01)
+
+
+def test_fixed_charge_error_needs_three_cycles():
+    times = [k * 1e-11 for k in range(1000)]
+    flat = [0.35] * len(times)
+    errors = [(1e-9, 0.0), (4.2e-9, 0.0), (7.4e-9, 0.0)]
+    with pytest.raises(ValueError, match="whole reference cycles"):
+        loop_phase.fixed_charge_error(times, flat, flat, errors, 1, (14e-12, 0.7e-12), 8e-6)
+
+
+def test_start_failures_name_each_budget_either_way():
+    assert loop_phase.start_failures("ten_cycle", 1.9e-3, -4.9e-12) == []
+    assert loop_phase.start_failures("ten_cycle", -1.9e-3, 4.9e-12) == []
+    failures = loop_phase.start_failures("settle", -2.1e-3, 5.1e-12)
+    assert len(failures) == 2 and all(failure.startswith("run settle:") for failure in failures)
+    assert "-2.10 mV" in failures[0] and "+5.10 ps" in failures[1]
+    assert len(loop_phase.start_failures("settle", 2.1e-3, -1e-12)) == 1
+
+
+def test_supply_power_over_whole_cycles():
+    times = [k * 1e-11 for k in range(1001)]
+    current = [-1e-3 if k < 500 else -3e-3 for k in range(1001)]
+    columns = [times, [0.0] * 1001] * 4 + [times, current]
+    assert loop_phase.supply_power(columns, 1e-9, 4e-9, 0.7) == pytest.approx(0.7e-3, rel=1e-3)
+    assert loop_phase.supply_power(columns, 1e-9, 9e-9, 0.7) == pytest.approx(1.4e-3, rel=1e-2)
+    with pytest.raises(loop_phase.BenchError, match="supply current"):
+        loop_phase.supply_power(columns, 1e-9, 20e-9, 0.7)
+
+
+def test_reference_delay_from_the_pulse_start():
+    times = [k * 1e-12 for k in range(4000)]
+    start = loop_phase.REFERENCE_PULSE_NS * 1e-9
+    ramp = [0.0 if t < start + 10e-12 else min(0.7, 0.7 * (t - start - 10e-12) / 20e-12) for t in times]
+    delay = loop_phase.reference_delay([times, ramp, times, [0.0] * 4000], "settle_align", 0.7)
+    assert delay == pytest.approx(20e-12, abs=0.5e-12)
+    with pytest.raises(loop_phase.BenchError, match="run settle_align"):
+        loop_phase.reference_delay([times, [0.0] * 4000, times, [0.0] * 4000], "settle_align", 0.7)
+
+
+def test_mode_argument_is_checked():
+    script = os.path.join(ROOT, "bench", "loop_phase.py")
+    result = subprocess.run([sys.executable, script, "hole"], capture_output=True, text=True)
+    assert result.returncode != 0 and "usage" in result.stderr
