@@ -59,21 +59,17 @@ PRE_STEP_PS = 5
 # refuse a run whose start is off
 START_REFUSED = True
 
-# two-level trim of the whole deck
-# The second level lies 2.5% of the target below the first by the local gain; vctrl and the seeds of
-# the later decks are interpolated between the two levels to the target.
-TRIM_SHARE = 0.025
-SHORT_TRIM_FROM_NS = 12
-SHORT_TRIM_PERIODS = 4
-# With the amplitude loop running the trim lets vtail settle from the start mode at the lock point.
-SETTLED_TRIM_FROM_NS = 40
-SETTLED_TRIM_PERIODS = 12
-SEED_WINDOW_NS = 3
-# the align run keeps every node over its last ns, whose last point starts the closed-loop deck
+# open-loop runs of the whole deck
+# Each keeps every node over its last SNAPSHOT_NS, and the next deck starts from its last point. The
+# first runs at the preset vctrl, the second from its state at vctrl trimmed by the local gain, and the
+# closed-loop deck from the second's state at vctrl trimmed once more, since the ring's frequency follows
+# a step of vctrl only in part at once and the rest within about 10 ns, as the varactor gates settle.
 SNAPSHOT_NS = 10
-ALIGN_NS = 30
+FIRST_OPEN_NS = 30
+SECOND_OPEN_NS = 24
+# with the amplitude loop running the first run lets vtail settle from the start mode at the lock point
+SETTLED_FIRST_OPEN_NS = 80
 RESTART_NS = 2
-VTAIL_RELEASE_NS = 8
 
 # two-run form
 TEN_CYCLES = 10
@@ -128,6 +124,7 @@ def preset(folder, context):
     except ValueError as error:
         raise BenchError(f"run preset_settle: {error}")
     lift, common = (sum(columns[index]) / len(columns[index]) for index in (7, 9))
+    outputs = sum(plus + minus for plus, minus in zip(columns[1], columns[3])) / (2 * len(columns[1]))
 
     # the band runs start with the bias lines and the lift gate at their settled levels
     holds = start_holds(vdd, None, False, [("vbn", bias[0]), ("vbp", bias[1]), ("xvco.lift", lift)])
@@ -171,8 +168,12 @@ def preset(folder, context):
         vctrl -= (frequency - TARGET_HZ) / gain
     if not 0.25 <= vctrl <= 0.45:
         raise BenchError(f"run preset_band{band}: the target needs vctrl = {vctrl:.3f} V, outside the window")
-    return band, vctrl, gain, vtail, (y1, x1, (slope_low + slope_high) / 2, curvature), {"xdut.xvco.lift": lift,
-                                                                                       "xdut.xvco.cm": common}
+    # The outputs start at their settled common mode, one pair set apart, because a start at the
+    # feedback's reference level kicked the varactor taps about 30 mV through the coupling capacitors,
+    # and the taps took about 8 ns a time constant to come back.
+    seeds = {"xdut.xvco.lift": lift, "xdut.xvco.cm": common}
+    seeds.update({f"xdut.o{k}": outputs + {0: 0.05, 3: -0.05}.get(k, 0.0) for k in range(6)})
+    return band, vctrl, gain, vtail, (y1, x1, (slope_low + slope_high) / 2, curvature), seeds
 
 
 def digital(name, value, vdd):
@@ -234,13 +235,6 @@ def start_holds(vdd, vctrl, clamp_ns, held):
     for k, (node, level) in enumerate(held):
         lines += [f"vheld{k} held{k} 0 {level:.6f}", f"Sheld{k} {node} held{k} start_on 0 bench_switch"]
     return lines
-
-
-def seed_nodes(vco="xdut.xvco"):
-    """The ring's slow nodes: varactor taps and gates, the lift gate and the common-mode detector's output."""
-    nodes = [f"{vco}.xstage{stage}.{kind}{tap}" for stage in range(3) for tap in range(4)
-             for kind in ("tap", "gatep", "gaten")]
-    return nodes + [f"{vco}.lift", f"{vco}.cm"]
 
 
 def seeded_initial(vdd, started, seeds):
@@ -321,7 +315,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         lines.append(" ".join([f".save {kept}", *extra]))
     lines += [
         # 0.2 ps first step: a uic start from the preset nodes failed at 5 ps
-        f".tran 0.2p {stop_ns}n {start_ns} {step_ps}p uic",
+        f".tran 0.2p {stop_ns}n {start_ns}n {step_ps}p uic",
         ".control",
         "run",
         " ".join([f"wrdata {waveform} {kept}", *extra]),
@@ -445,8 +439,9 @@ def run_settle_deck(folder, name, deck, stop_ns, step_ps):
     return name + "_fine", step_ps / 2
 
 
-def settling_run(folder, context, code, vctrl, curve, cscale):
-    """Settling run of the two-run form, started in lock at the pump's fixed-charge error."""
+def fixed_charge(folder, context, code, vctrl, curve, cscale):
+    """The reference input's delay, the stand-in's first feedback edge after SETTLE_START_NS, and the pump's
+    fixed charge a cycle with the edge error that balances it, from two short runs of the settling deck."""
     header, netlist, kit, vdd, bias = context
 
     # open-loop run: the reference input's delay and the stand-in's feedback edges
@@ -479,6 +474,15 @@ def settling_run(folder, context, code, vctrl, curve, cscale):
                                             (LOOP_ZERO_CAP * cscale, LOOP_POLE_CAP * cscale), pump_current(code))
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
+    return delay, first_edge, offset, charge
+
+
+def settling_run(folder, context, code, vctrl, curve, cscale):
+    """Settling run of the two-run form, started in lock at the pump's fixed-charge error."""
+    header, netlist, kit, vdd, bias = context
+    delay, first_edge, offset, charge = fixed_charge(folder, context, code, vctrl, curve, cscale)
+    pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
+    clamp_ns = pump_on_ns - CLAMP_LEAD_NS
 
     # settling run, its reference placed at that error
     stop_ns = (first_edge + CYCLES_BEFORE_STEP * PERIOD_S) * 1e9 + SETTLE_NS
@@ -532,99 +536,76 @@ def write_transient(path, errors, step_time):
             table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
 
 
-def trim(folder, context, band, code, vctrl, kvco, vtail, start_seeds, settled_amplitude):
-    """Two open-loop runs of the whole deck with vctrl clamped, at the preset and 2.5% of the target below it.
-
-    Returns vctrl for the target, interpolated between the two, with vtail and the ring's slow nodes
-    interpolated likewise, and the frequency at the preset.
-    """
+def open_loop(folder, name, context, band, code, vctrl, vtail, stop_ns, start_seeds=None, state=None,
+              amplitude_loop=False):
+    """Open-loop run of the whole deck with vctrl clamped; returns its divided period over its last two
+    periods, its last feedback edge from its end, its final state and its vtail."""
     header, netlist, kit, vdd, bias = context
-    lower = max(0.25, vctrl - TRIM_SHARE * TARGET_HZ / kvco)
-    if settled_amplitude:
-        read_from, periods, started, hold_ns = SETTLED_TRIM_FROM_NS, SETTLED_TRIM_PERIODS, False, HOLD_NS
+    if state:
+        state = dict(state, **{"vctrl": vctrl, "xdut.xfilter.nz": vctrl})
+        settings = {"state": state}
+    elif amplitude_loop:
+        settings = {"seeds": start_seeds, "started": False, "hold_ns": HOLD_NS}
     else:
-        read_from, periods, started, hold_ns = SHORT_TRIM_FROM_NS, SHORT_TRIM_PERIODS, True, START_HOLD_NS
-    stop_ns = read_from + (periods + 1.5) * RATIO / TARGET_HZ * 1e9
-    nodes = seed_nodes()
+        settings = {"seeds": start_seeds}
+    waveform = os.path.join(folder, name + ".txt")
+    snapshot = os.path.join(folder, name + ".raw")
+    run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform,
+                                vtail_clamp=not amplitude_loop, snapshot=snapshot, **settings),
+        timeout=LOOP_SECONDS_PER_NS * stop_ns)
+    columns = read_columns(waveform, name)
+    feedback = edges_of(columns, name, vdd)[1]
+    if len(feedback) < 3:
+        raise BenchError(f"run {name}: {len(feedback)} feedback edges in its last {SNAPSHOT_NS} ns, 3 are needed")
+    final = read_state(snapshot, name)
+    os.remove(snapshot)
+    periods = [end - begin for begin, end in zip(feedback, feedback[1:])]
+    print(f"run {name}: vctrl {vctrl:.5f} V, divided periods over its last {SNAPSHOT_NS} ns "
+          f"{', '.join(f'{period * 1e12:.2f}' for period in periods)} ps", file=sys.stderr)
+    return {"period": (feedback[-1] - feedback[-3]) / 2, "last": feedback[-1] - columns[0][-1], "state": final,
+            "vtail": final["xdut.vtail"], "vctrl": vctrl}
 
-    def one(name, level):
-        waveform = os.path.join(folder, name + ".txt")
-        run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, level, vtail, stop_ns, waveform,
-                                    started=started, hold_ns=hold_ns, vtail_clamp=not settled_amplitude,
-                                    seeds=start_seeds,
-                                    extra=[f"v({node})" for node in nodes]),
-            timeout=LOOP_SECONDS_PER_NS * stop_ns)
-        columns = read_columns(waveform, name)
-        if len(columns) != 2 * (5 + len(nodes)):
-            raise BenchError(f"run {name}: {len(columns)} columns in {waveform}, {2 * (5 + len(nodes))} expected")
-        try:
-            edges = [edge for edge in measure.crossings(columns[0], columns[3], vdd / 2, "rise")
-                     if edge > read_from * 1e-9]
-            periods_ps = [(end - begin) * 1e12 for begin, end in zip(edges, edges[1:])]
-            frequency = measure.divided_frequency(edges, RATIO, periods)
-            window = (columns[0][-1] - SEED_WINDOW_NS * 1e-9, columns[0][-1])
-            seeds = {node: measure.mean_value(columns[0], columns[11 + 2 * k], *window)
-                     for k, node in enumerate(nodes)}
-            seeds["vtail"] = measure.mean_value(columns[0], columns[7], *window)
-            drift = measure.slope(columns[0], columns[7], read_from * 1e-9, columns[0][-1]) * (
-                columns[0][-1] - read_from * 1e-9)
-        except ValueError as error:
-            raise BenchError(f"run {name}: {error}")
-        print(f"run {name}: vctrl {level:.5f} V, divided periods from {read_from} ns "
-              f"{', '.join(f'{p:.1f}' for p in periods_ps)} ps", file=sys.stderr)
-        return frequency, seeds, drift
 
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {"upper": pool.submit(one, "trim_upper", vctrl), "lower": pool.submit(one, "trim_lower", lower)}
-        result = collect(jobs)
-    (upper_hz, upper_seeds, drift), (lower_hz, lower_seeds, _) = result["upper"], result["lower"]
-    if not upper_hz > lower_hz:
-        raise BenchError(f"runs trim_upper and trim_lower: {upper_hz / 1e9:.4f} GHz at {vctrl:.4f} V is not "
-                         f"above {lower_hz / 1e9:.4f} GHz at {lower:.4f} V")
-    share = (TARGET_HZ - lower_hz) / (upper_hz - lower_hz)
-    trimmed = lower + share * (vctrl - lower)
+def trimmed_vctrl(name, vctrl, period, kvco):
+    """vctrl moved by the divided period's frequency error at the local gain, within the control window."""
+    trimmed = vctrl + (TARGET_HZ - RATIO / period) / kvco
     if not 0.25 <= trimmed <= 0.45:
-        raise BenchError(f"runs trim_upper and trim_lower: the target needs vctrl = {trimmed:.3f} V in the whole "
-                         "deck, outside the window")
-    seeds = {node: lower_seeds[node] + share * (upper_seeds[node] - lower_seeds[node]) for node in upper_seeds}
-    return {"vctrl": trimmed, "seeds": seeds, "preset_hz": upper_hz, "drift": drift,
-            "gain": (upper_hz - lower_hz) / (vctrl - lower)}
+        raise BenchError(f"run {name}: the target needs vctrl = {trimmed:.3f} V in the whole deck, outside the "
+                         "window")
+    return trimmed
 
 
-def whole_runs(folder, context, band, code, trimmed, delay, target_error, cycles_after, amplitude_loop, name):
-    """The whole deck settled open loop, then closed from its last state, with the step after three cycles.
+def settled_open_loop(folder, context, band, code, vctrl, kvco, vtail, start_seeds, amplitude_loop, name):
+    """Two open-loop runs that bring the whole deck to the target, each trimming vctrl once."""
+    first = open_loop(folder, name + "_open", context, band, code, vctrl, vtail,
+                      SETTLED_FIRST_OPEN_NS if amplitude_loop else FIRST_OPEN_NS, start_seeds=start_seeds,
+                      amplitude_loop=amplitude_loop)
+    second = open_loop(folder, name + "_trim", context, band, code,
+                       trimmed_vctrl(name + "_open", vctrl, first["period"], kvco), first["vtail"], SECOND_OPEN_NS,
+                       state=first["state"], amplitude_loop=amplitude_loop)
+    second["trimmed"] = trimmed_vctrl(name + "_trim", second["vctrl"], second["period"], kvco)
+    second["preset_hz"] = RATIO / first["period"]
+    second["trim_hz"] = RATIO / second["period"]
+    return second
+
+
+def whole_runs(folder, context, band, code, opened, delay, target_error, cycles_after, amplitude_loop, name):
+    """The whole deck closed from the state of its open-loop runs, with the step after three cycles.
 
     The reference is placed so that its input crosses target_error ahead of the divider's own edges,
     which continue those of the open-loop run at its last period.
     """
     header, netlist, kit, vdd, bias = context
-    vctrl, seeds = trimmed["vctrl"], dict(trimmed["seeds"])
-    vtail = seeds.pop("vtail")
-
-    # open-loop run at the trimmed vctrl, whose last point starts the closed-loop deck
-    align = name + "_align"
-    waveform = os.path.join(folder, align + ".txt")
-    snapshot = os.path.join(folder, align + ".raw")
-    run(folder, align, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, ALIGN_NS, waveform,
-                                 seeds=seeds, hold_ns=VTAIL_RELEASE_NS if amplitude_loop else START_HOLD_NS,
-                                 vtail_clamp=not amplitude_loop, snapshot=snapshot),
-        timeout=LOOP_SECONDS_PER_NS * ALIGN_NS)
-    columns = read_columns(waveform, align)
-    feedback = edges_of(columns, align, vdd)[1]
-    if len(feedback) < 3:
-        raise BenchError(f"run {align}: {len(feedback)} feedback edges in its last {SNAPSHOT_NS} ns, 3 are needed")
-    state = read_state(snapshot, align)
-    os.remove(snapshot)
-    period = (feedback[-1] - feedback[-3]) / 2
-    last = feedback[-1] - columns[0][-1]
-    first_edge = last + period * math.ceil((RESTART_NS * 1e-9 - last) / period)
+    vctrl, period = opened["trimmed"], opened["period"]
+    first_edge = opened["last"] + period * math.ceil((RESTART_NS * 1e-9 - opened["last"]) / period)
     pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
+    state = dict(opened["state"], **{"vctrl": vctrl, "xdut.xfilter.nz": vctrl})
 
     stop_ns = (first_edge + cycles_after * PERIOD_S) * 1e9
     reference, step_time = reference_source(first_edge - delay - target_error, stop_ns * 1e-9, vdd)
     waveform = os.path.join(folder, name + ".txt")
-    run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform,
-                                pump_on_ns=pump_on_ns, reference=reference, extra=("v(ph0)",),
+    run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, opened["vtail"], stop_ns,
+                                waveform, pump_on_ns=pump_on_ns, reference=reference, extra=("v(ph0)",),
                                 clamp_ns=pump_on_ns - CLAMP_LEAD_NS, vtail_clamp=not amplitude_loop, state=state),
         timeout=LOOP_SECONDS_PER_NS * stop_ns)
     columns = read_columns(waveform, name)
@@ -639,7 +620,7 @@ def whole_runs(folder, context, band, code, trimmed, delay, target_error, cycles
         raise BenchError(f"run {name}: {error}")
     return {"columns": columns, "reference_edges": reference_edges, "feedback_edges": feedback_edges,
             "errors": errors, "step_time": step_time, "pre_step": pre_step, "departure": departure,
-            "vctrl": vctrl, "stop_ns": stop_ns, "align_period": period}
+            "vctrl": vctrl, "stop_ns": stop_ns}
 
 
 def supply_power(columns, start, stop, vdd):
@@ -650,10 +631,10 @@ def supply_power(columns, start, stop, vdd):
         raise BenchError(f"supply current: {error}")
 
 
-def ten_cycle_run(folder, context, band, code, trimmed, delay, target_error, kvco, cscale):
+def ten_cycle_run(folder, context, band, code, opened, delay, target_error, kvco, cscale):
     """Count, correction and power from ten reference cycles of the whole transistor deck, started in lock."""
     vdd = context[3]
-    ten = whole_runs(folder, context, band, code, trimmed, delay, target_error, TEN_CYCLES + 0.25, False, "ten_cycle")
+    ten = whole_runs(folder, context, band, code, opened, delay, target_error, TEN_CYCLES + 0.25, False, "ten_cycle")
     columns, reference_edges, feedback_edges = ten["columns"], ten["reference_edges"], ten["feedback_edges"]
 
     # a later reference leaves the feedback early, so the pump must slow the ring
@@ -715,8 +696,8 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("settle_cpu_s", children_cpu() - before)
 
     before = children_cpu()
-    trimmed = trim(folder, context, band, code, vctrl, kvco, vtail, start_seeds, False)
-    ten = ten_cycle_run(folder, context, band, code, trimmed, settle["delay"], settle["settled"], kvco, cscale)
+    opened = settled_open_loop(folder, context, band, code, vctrl, kvco, vtail, start_seeds, False, "ten")
+    ten = ten_cycle_run(folder, context, band, code, opened, settle["delay"], settle["settled"], kvco, cscale)
     with open(os.path.join(folder, "ten_transient.csv"), "w") as table:
         table.write("time_ns,error_ps\n")
         for edge, error in ten["errors"]:
@@ -724,8 +705,8 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     print(f"run ten_cycle: ring cycles per feedback cycle {ten['counts']}", file=sys.stderr)
     counts = ten["counts"]
     report("power_mw", ten["power"] * 1e3)
-    report("ten_trim_mhz", (TARGET_HZ - trimmed["preset_hz"]) / 1e6)
-    report("ten_trim_kvco_ghz_per_v", trimmed["gain"] / 1e9)
+    report("ten_trim_mhz", (TARGET_HZ - opened["preset_hz"]) / 1e6)
+    report("ten_second_trim_mhz", (TARGET_HZ - opened["trim_hz"]) / 1e6)
     report("ten_vctrl_v", ten["vctrl"])
     report("ten_preset_dev_mv", ten["departure"] * 1e3)
     report("ten_pre_step_err_ps", ten["pre_step"] * 1e12)
@@ -755,7 +736,7 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
         raise BenchError("; ".join(failures))
 
 
-def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, started):
+def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started):
     """The whole transistor loop from a start in lock through SETTLE_NS after the step."""
     report("preset_band", band)
     report("preset_kvco_ghz_per_v", kvco / 1e9)
@@ -763,16 +744,13 @@ def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, started)
     report("pump_ua", pump_current(code) * 1e6)
     vdd = context[3]
 
-    # the reference input's delay, from the settling deck's open-loop run
-    header, netlist, kit, _, bias = context
-    curve = (TARGET_HZ, vctrl, kvco, 0.0)
-    waveform = os.path.join(folder, "reference_delay.txt")
-    run(folder, "reference_delay", settle_deck(header, netlist, kit, vdd, bias, code, vctrl, curve,
-                                               REFERENCE_PULSE_NS + 2, waveform, reference=reference_pulse(vdd)))
-    delay = reference_delay(read_columns(waveform, "reference_delay"), "reference_delay", vdd)
+    # the reference input's delay and the start's edge error, from the settling deck
+    delay, _, offset, charge = fixed_charge(folder, context, code, vctrl, curve, cscale)
+    report("settle_charge_fc", charge * 1e15)
+    report("start_err_ps", offset * 1e12)
 
-    trimmed = trim(folder, context, band, code, vctrl, kvco, vtail, start_seeds, True)
-    loop = whole_runs(folder, context, band, code, trimmed, delay, 0.0,
+    opened = settled_open_loop(folder, context, band, code, vctrl, kvco, vtail, start_seeds, True, "loop")
+    loop = whole_runs(folder, context, band, code, opened, delay, offset,
                       CYCLES_BEFORE_STEP + SETTLE_NS * 1e-9 / PERIOD_S, True, "loop")
     reference_edges, feedback_edges = loop["reference_edges"], loop["feedback_edges"]
     try:
@@ -786,8 +764,9 @@ def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, started)
     report("lock_err_ps", lock_error * 1e12)
     report("power_mw", supply_power(loop["columns"], reference_edges[-17], reference_edges[-1], vdd) * 1e3)
     report("preset_vctrl_v", loop["vctrl"])
-    report("trim_mhz", (TARGET_HZ - trimmed["preset_hz"]) / 1e6)
-    report("trim_vtail_drift_mv", trimmed["drift"] * 1e3)
+    report("trim_mhz", (TARGET_HZ - opened["preset_hz"]) / 1e6)
+    report("second_trim_mhz", (TARGET_HZ - opened["trim_hz"]) / 1e6)
+    report("preset_vtail_v", opened["vtail"])
     report("reference_delay_ps", delay * 1e12)
     report("step_peak_ps", max(abs(error) for edge, error in loop["errors"] if edge > loop["step_time"]) * 1e12)
     report("settled_err_ps", settled * 1e12)
@@ -814,7 +793,7 @@ def main(mode):
     report("preset_lift_v", start_seeds["xdut.xvco.lift"])
     code = table_code(codes, RATIO, band)
     if mode == "whole":
-        whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, started)
+        whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started)
     else:
         two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started)
 

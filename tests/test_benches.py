@@ -123,7 +123,7 @@ def test_whole_deck_restarts_from_a_state_and_writes_one():
     assert "vhold hold 0 0" in lines and not any(line.startswith("Sheld") for line in lines)
     written = whole_deck(snapshot="align.raw").splitlines()
     assert not any(line.startswith(".save") for line in written)
-    assert f".tran 0.2p 100n {100 - loop_phase.SNAPSHOT_NS} 2.5p uic" in written
+    assert f".tran 0.2p 100n {100 - loop_phase.SNAPSHOT_NS}n 2.5p uic" in written
     assert written[-4:-2] == ["set filetype=binary", "write align.raw"]
 
 
@@ -560,3 +560,13 @@ def test_mode_argument_is_checked():
     script = os.path.join(ROOT, "bench", "loop_phase.py")
     result = subprocess.run([sys.executable, script, "hole"], capture_output=True, text=True)
     assert result.returncode != 0 and "usage" in result.stderr
+
+
+def test_trim_moves_vctrl_by_the_divided_period_at_the_local_gain():
+    # a divided period 1% long is 50 MHz slow at 5 GHz, 10 mV at 5 GHz/V
+    slow = loop_phase.RATIO / (loop_phase.TARGET_HZ - 50e6)
+    fast = loop_phase.RATIO / (loop_phase.TARGET_HZ + 50e6)
+    assert loop_phase.trimmed_vctrl("ten_open", 0.35, slow, 5e9) == pytest.approx(0.36)
+    assert loop_phase.trimmed_vctrl("ten_open", 0.35, fast, 5e9) == pytest.approx(0.34)
+    with pytest.raises(loop_phase.BenchError, match="run ten_trim"):
+        loop_phase.trimmed_vctrl("ten_trim", 0.44, loop_phase.RATIO / (loop_phase.TARGET_HZ - 100e6), 5e9)
