@@ -1,6 +1,5 @@
 """loop_phase bench: the loop at N = 16 and 5 GHz, started in lock, after a 100 ps reference step."""
 import concurrent.futures
-import math
 import os
 import re
 import sys
@@ -10,7 +9,6 @@ import measure
 import oscillator
 from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, read_columns, report, run
 from oscillator import WORKERS, oscillator_run
-from phases import read_state
 
 REFERENCE_HZ = 312.5e6
 RATIO = int(os.environ.get("LOOP_RATIO", 16))
@@ -60,16 +58,17 @@ PRE_STEP_PS = 5
 START_REFUSED = True
 
 # open-loop runs of the whole deck
-# Each keeps every node over its last SNAPSHOT_NS, and the next deck starts from its last point. The
-# first runs at the preset vctrl, the second from its state at vctrl trimmed by the local gain, and the
-# closed-loop deck from the second's state at vctrl trimmed once more, since the ring's frequency follows
-# a step of vctrl only in part at once and the rest within about 10 ns, as the varactor gates settle.
-SNAPSHOT_NS = 10
-FIRST_OPEN_NS = 30
-SECOND_OPEN_NS = 24
+# The first runs at the preset vctrl and trims it by the local gain. The align run at the trimmed vctrl
+# is the closed-loop deck's own start, identical up to the pump's enable, so its divider edges place the
+# reference. A deck restarted from a saved state was tried and drifted, because the devices' internal
+# nodes start at 0 V again (failure note: Loop deck started out of lock).
+OPEN_NS = 30
 # with the amplitude loop running the first run lets vtail settle from the start mode at the lock point
-SETTLED_FIRST_OPEN_NS = 80
-RESTART_NS = 2
+SETTLED_OPEN_NS = 80
+OPEN_WINDOW_NS = 10
+# the pump is enabled ahead of the first divider edge after this
+CLOSE_NS = 26
+VTAIL_RELEASE_NS = 8
 
 # two-run form
 TEN_CYCLES = 10
@@ -168,9 +167,7 @@ def preset(folder, context):
         vctrl -= (frequency - TARGET_HZ) / gain
     if not 0.25 <= vctrl <= 0.45:
         raise BenchError(f"run preset_band{band}: the target needs vctrl = {vctrl:.3f} V, outside the window")
-    # The outputs start at their settled common mode, one pair set apart, because a start at the
-    # feedback's reference level kicked the varactor taps about 30 mV through the coupling capacitors,
-    # and the taps took about 8 ns a time constant to come back.
+    # outputs at their settled common mode, one pair set apart
     seeds = {"xdut.xvco.lift": lift, "xdut.xvco.cm": common}
     seeds.update({f"xdut.o{k}": outputs + {0: 0.05, 3: -0.05}.get(k, 0.0) for k in range(6)})
     return band, vctrl, gain, vtail, (y1, x1, (slope_low + slope_high) / 2, curvature), seeds
@@ -249,13 +246,11 @@ def seeded_initial(vdd, started, seeds):
 
 def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform, pump_on_ns=None,
               reference=None, step_ps=STEP_PS, started=True, extra=(), clamp_ns=None, seeds=None,
-              hold_ns=START_HOLD_NS, vtail_clamp=True, state=None, snapshot=None):
+              hold_ns=START_HOLD_NS, vtail_clamp=True):
     """The whole transistor deck.
 
     hold (the amplitude pump's hold and the filter's isolation) is released at hold_ns. With vtail_clamp
-    vtail is also tied to its preset for the whole run, as the amplitude loop is idle in lock. A deck
-    with a state starts from its node voltages; one with a snapshot path keeps every node over its
-    last SNAPSHOT_NS and writes them there.
+    vtail is also tied to its preset for the whole run, as the amplitude loop is idle in lock.
     """
     seeds = seeds or {}
     lines = [
@@ -283,7 +278,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
         digital("arm", 1, vdd),
         f"vdiv_en div_en 0 pwl(0 0 0.5n 0 0.52n {vdd})",
         digital("preset", 0, vdd),
-        digital("hold", 0, vdd) if state else oscillator.hold_source(vdd, hold_ns=hold_ns),
+        oscillator.hold_source(vdd, hold_ns=hold_ns),
     ]
     lines += pump_and_reference(pump_on_ns, reference, vdd)
     lines += [
@@ -296,33 +291,25 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
     held = [("xdut.vbn", bias[0]), ("xdut.vbp", bias[1])]
     if "xdut.xvco.lift" in seeds:
         held.append(("xdut.xvco.lift", seeds["xdut.xvco.lift"]))
-    lines += start_holds(vdd, vctrl, clamp_ns, [] if state else held)
+    lines += start_holds(vdd, vctrl, clamp_ns, held)
     if vtail_clamp:
         lines += [f"vtail_level tail_level 0 {vtail:.6f}", "Stail xdut.vtail tail_level tail_on 0 bench_switch",
                   f"vtail_on tail_on 0 {vdd}"]
-    if state:
-        driven = {line.split()[1] for line in lines if line.lower().startswith("v")}
-        lines += oscillator.ic_lines([f"v({node})={level:.7g}" for node, level in sorted(state.items())
-                                      if node not in driven])
-    else:
-        lines.append(f".ic v(vctrl)={vctrl:.5f} v(xdut.xfilter.nz)={vctrl:.5f} v(xdut.vtail)={vtail:.5f} "
-                     f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f}")
-        lines += oscillator.ic_lines(seeded_initial(vdd, started, seeds))
+    lines.append(f".ic v(vctrl)={vctrl:.5f} v(xdut.xfilter.nz)={vctrl:.5f} v(xdut.vtail)={vtail:.5f} "
+                 f"v(xdut.vbn)={bias[0]:.5f} v(xdut.vbp)={bias[1]:.5f}")
+    lines += oscillator.ic_lines(seeded_initial(vdd, started, seeds))
     kept = "v(ref) v(fb) v(vctrl) v(xdut.vtail) i(vsupply)"
-    start_ns = stop_ns - SNAPSHOT_NS if snapshot else 0
-    lines.append(".option klu")
-    if not snapshot:
-        lines.append(" ".join([f".save {kept}", *extra]))
     lines += [
+        ".option klu",
+        " ".join([f".save {kept}", *extra]),
         # 0.2 ps first step: a uic start from the preset nodes failed at 5 ps
-        f".tran 0.2p {stop_ns}n {start_ns}n {step_ps}p uic",
+        f".tran 0.2p {stop_ns}n 0 {step_ps}p uic",
         ".control",
         "run",
         " ".join([f"wrdata {waveform} {kept}", *extra]),
+        ".endc",
+        ".end",
     ]
-    if snapshot:
-        lines += ["set filetype=binary", f"write {snapshot}"]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -536,34 +523,26 @@ def write_transient(path, errors, step_time):
             table.write(f"{(edge - step_time) * 1e9:.3f},{error * 1e12:.2f}\n")
 
 
-def open_loop(folder, name, context, band, code, vctrl, vtail, stop_ns, start_seeds=None, state=None,
-              amplitude_loop=False):
-    """Open-loop run of the whole deck with vctrl clamped; returns its divided period over its last two
-    periods, its last feedback edge from its end, its final state and its vtail."""
+def open_loop(folder, name, context, band, code, vctrl, vtail, stop_ns, settings):
+    """Open-loop run of the whole deck with vctrl clamped; returns its divider edges over its last
+    OPEN_WINDOW_NS and its mean vtail there."""
     header, netlist, kit, vdd, bias = context
-    if state:
-        state = dict(state, **{"vctrl": vctrl, "xdut.xfilter.nz": vctrl})
-        settings = {"state": state}
-    elif amplitude_loop:
-        settings = {"seeds": start_seeds, "started": False, "hold_ns": HOLD_NS}
-    else:
-        settings = {"seeds": start_seeds}
     waveform = os.path.join(folder, name + ".txt")
-    snapshot = os.path.join(folder, name + ".raw")
     run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns, waveform,
-                                vtail_clamp=not amplitude_loop, snapshot=snapshot, **settings),
+                                **settings),
         timeout=LOOP_SECONDS_PER_NS * stop_ns)
     columns = read_columns(waveform, name)
-    feedback = edges_of(columns, name, vdd)[1]
+    feedback = [edge for edge in edges_of(columns, name, vdd)[1] if edge > (stop_ns - OPEN_WINDOW_NS) * 1e-9]
     if len(feedback) < 3:
-        raise BenchError(f"run {name}: {len(feedback)} feedback edges in its last {SNAPSHOT_NS} ns, 3 are needed")
-    final = read_state(snapshot, name)
-    os.remove(snapshot)
+        raise BenchError(f"run {name}: {len(feedback)} feedback edges in its last {OPEN_WINDOW_NS} ns, 3 are needed")
     periods = [end - begin for begin, end in zip(feedback, feedback[1:])]
-    print(f"run {name}: vctrl {vctrl:.5f} V, divided periods over its last {SNAPSHOT_NS} ns "
+    print(f"run {name}: vctrl {vctrl:.5f} V, divided periods over its last {OPEN_WINDOW_NS} ns "
           f"{', '.join(f'{period * 1e12:.2f}' for period in periods)} ps", file=sys.stderr)
-    return {"period": (feedback[-1] - feedback[-3]) / 2, "last": feedback[-1] - columns[0][-1], "state": final,
-            "vtail": final["xdut.vtail"], "vctrl": vctrl}
+    try:
+        level = measure.mean_value(columns[0], columns[7], (stop_ns - OPEN_WINDOW_NS) * 1e-9, columns[0][-1])
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+    return {"feedback": feedback, "period": (feedback[-1] - feedback[-3]) / 2, "vtail": level}
 
 
 def trimmed_vctrl(name, vctrl, period, kvco):
@@ -575,38 +554,34 @@ def trimmed_vctrl(name, vctrl, period, kvco):
     return trimmed
 
 
-def settled_open_loop(folder, context, band, code, vctrl, kvco, vtail, start_seeds, amplitude_loop, name):
-    """Two open-loop runs that bring the whole deck to the target, each trimming vctrl once."""
-    first = open_loop(folder, name + "_open", context, band, code, vctrl, vtail,
-                      SETTLED_FIRST_OPEN_NS if amplitude_loop else FIRST_OPEN_NS, start_seeds=start_seeds,
-                      amplitude_loop=amplitude_loop)
-    second = open_loop(folder, name + "_trim", context, band, code,
-                       trimmed_vctrl(name + "_open", vctrl, first["period"], kvco), first["vtail"], SECOND_OPEN_NS,
-                       state=first["state"], amplitude_loop=amplitude_loop)
-    second["trimmed"] = trimmed_vctrl(name + "_trim", second["vctrl"], second["period"], kvco)
-    second["preset_hz"] = RATIO / first["period"]
-    second["trim_hz"] = RATIO / second["period"]
-    return second
+def whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, target_error, cycles_after,
+               amplitude_loop, name):
+    """The whole deck trimmed open loop, then closed from a start in lock, with the step after three cycles.
 
-
-def whole_runs(folder, context, band, code, opened, delay, target_error, cycles_after, amplitude_loop, name):
-    """The whole deck closed from the state of its open-loop runs, with the step after three cycles.
-
-    The reference is placed so that its input crosses target_error ahead of the divider's own edges,
-    which continue those of the open-loop run at its last period.
+    The reference is placed so that its input crosses target_error ahead of the align run's divider edges.
     """
     header, netlist, kit, vdd, bias = context
-    vctrl, period = opened["trimmed"], opened["period"]
-    first_edge = opened["last"] + period * math.ceil((RESTART_NS * 1e-9 - opened["last"]) / period)
+    start = {"seeds": start_seeds, "vtail_clamp": not amplitude_loop,
+             "hold_ns": VTAIL_RELEASE_NS if amplitude_loop else START_HOLD_NS}
+    if amplitude_loop:
+        first = open_loop(folder, name + "_open", context, band, code, vctrl, vtail, SETTLED_OPEN_NS,
+                          dict(start, started=False, hold_ns=HOLD_NS))
+        vtail = first["vtail"]
+    else:
+        first = open_loop(folder, name + "_open", context, band, code, vctrl, vtail, OPEN_NS, start)
+    trimmed = trimmed_vctrl(name + "_open", vctrl, first["period"], kvco)
+
+    # the align run is the closed-loop deck's start, so its edges are that deck's edges up to the pump's enable
+    align = open_loop(folder, name + "_align", context, band, code, trimmed, vtail, OPEN_NS, start)
+    first_edge = next(edge for edge in align["feedback"] if edge > CLOSE_NS * 1e-9)
     pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
-    state = dict(opened["state"], **{"vctrl": vctrl, "xdut.xfilter.nz": vctrl})
 
     stop_ns = (first_edge + cycles_after * PERIOD_S) * 1e9
     reference, step_time = reference_source(first_edge - delay - target_error, stop_ns * 1e-9, vdd)
     waveform = os.path.join(folder, name + ".txt")
-    run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, opened["vtail"], stop_ns,
-                                waveform, pump_on_ns=pump_on_ns, reference=reference, extra=("v(ph0)",),
-                                clamp_ns=pump_on_ns - CLAMP_LEAD_NS, vtail_clamp=not amplitude_loop, state=state),
+    run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, trimmed, vtail, stop_ns, waveform,
+                                pump_on_ns=pump_on_ns, reference=reference, extra=("v(ph0)",),
+                                clamp_ns=pump_on_ns - CLAMP_LEAD_NS, **start),
         timeout=LOOP_SECONDS_PER_NS * stop_ns)
     columns = read_columns(waveform, name)
     if len(columns) != 12:
@@ -615,12 +590,13 @@ def whole_runs(folder, context, band, code, opened, delay, target_error, cycles_
     try:
         errors = measure.edge_errors(reference_edges, feedback_edges)
         pre_step = measure.pre_step_error(errors, step_time, target_error)
-        departure = measure.departure_from(columns[0], columns[5], vctrl, 1e-9, step_time)
+        departure = measure.departure_from(columns[0], columns[5], trimmed, 1e-9, step_time)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
     return {"columns": columns, "reference_edges": reference_edges, "feedback_edges": feedback_edges,
             "errors": errors, "step_time": step_time, "pre_step": pre_step, "departure": departure,
-            "vctrl": vctrl, "stop_ns": stop_ns}
+            "vctrl": trimmed, "stop_ns": stop_ns, "preset_hz": RATIO / first["period"],
+            "align_hz": RATIO / align["period"], "vtail": vtail}
 
 
 def supply_power(columns, start, stop, vdd):
@@ -631,10 +607,11 @@ def supply_power(columns, start, stop, vdd):
         raise BenchError(f"supply current: {error}")
 
 
-def ten_cycle_run(folder, context, band, code, opened, delay, target_error, kvco, cscale):
+def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, target_error, cscale):
     """Count, correction and power from ten reference cycles of the whole transistor deck, started in lock."""
     vdd = context[3]
-    ten = whole_runs(folder, context, band, code, opened, delay, target_error, TEN_CYCLES + 0.25, False, "ten_cycle")
+    ten = whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, target_error,
+                     TEN_CYCLES + 0.25, False, "ten_cycle")
     columns, reference_edges, feedback_edges = ten["columns"], ten["reference_edges"], ten["feedback_edges"]
 
     # a later reference leaves the feedback early, so the pump must slow the ring
@@ -696,17 +673,14 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("settle_cpu_s", children_cpu() - before)
 
     before = children_cpu()
-    opened = settled_open_loop(folder, context, band, code, vctrl, kvco, vtail, start_seeds, False, "ten")
-    ten = ten_cycle_run(folder, context, band, code, opened, settle["delay"], settle["settled"], kvco, cscale)
-    with open(os.path.join(folder, "ten_transient.csv"), "w") as table:
-        table.write("time_ns,error_ps\n")
-        for edge, error in ten["errors"]:
-            table.write(f"{(edge - ten['step_time']) * 1e9:.3f},{error * 1e12:.2f}\n")
+    ten = ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, settle["delay"],
+                        settle["settled"], cscale)
+    write_transient(os.path.join(folder, "ten_transient.csv"), ten["errors"], ten["step_time"])
     print(f"run ten_cycle: ring cycles per feedback cycle {ten['counts']}", file=sys.stderr)
     counts = ten["counts"]
     report("power_mw", ten["power"] * 1e3)
-    report("ten_trim_mhz", (TARGET_HZ - opened["preset_hz"]) / 1e6)
-    report("ten_second_trim_mhz", (TARGET_HZ - opened["trim_hz"]) / 1e6)
+    report("ten_trim_mhz", (TARGET_HZ - ten["preset_hz"]) / 1e6)
+    report("ten_align_err_mhz", (ten["align_hz"] - TARGET_HZ) / 1e6)
     report("ten_vctrl_v", ten["vctrl"])
     report("ten_preset_dev_mv", ten["departure"] * 1e3)
     report("ten_pre_step_err_ps", ten["pre_step"] * 1e12)
@@ -749,8 +723,7 @@ def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, c
     report("settle_charge_fc", charge * 1e15)
     report("start_err_ps", offset * 1e12)
 
-    opened = settled_open_loop(folder, context, band, code, vctrl, kvco, vtail, start_seeds, True, "loop")
-    loop = whole_runs(folder, context, band, code, opened, delay, offset,
+    loop = whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, offset,
                       CYCLES_BEFORE_STEP + SETTLE_NS * 1e-9 / PERIOD_S, True, "loop")
     reference_edges, feedback_edges = loop["reference_edges"], loop["feedback_edges"]
     try:
@@ -764,9 +737,9 @@ def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, c
     report("lock_err_ps", lock_error * 1e12)
     report("power_mw", supply_power(loop["columns"], reference_edges[-17], reference_edges[-1], vdd) * 1e3)
     report("preset_vctrl_v", loop["vctrl"])
-    report("trim_mhz", (TARGET_HZ - opened["preset_hz"]) / 1e6)
-    report("second_trim_mhz", (TARGET_HZ - opened["trim_hz"]) / 1e6)
-    report("preset_vtail_v", opened["vtail"])
+    report("trim_mhz", (TARGET_HZ - loop["preset_hz"]) / 1e6)
+    report("align_err_mhz", (loop["align_hz"] - TARGET_HZ) / 1e6)
+    report("preset_vtail_v", loop["vtail"])
     report("reference_delay_ps", delay * 1e12)
     report("step_peak_ps", max(abs(error) for edge, error in loop["errors"] if edge > loop["step_time"]) * 1e12)
     report("settled_err_ps", settled * 1e12)

@@ -114,19 +114,6 @@ def test_whole_deck_starts_in_lock():
         assert initial.count(f"v({node})=") == 1
 
 
-def test_whole_deck_restarts_from_a_state_and_writes_one():
-    state = {"vdd": 0.7, "b0": 0.0, "xdut.xvco.xstage0.tap0": 0.4354, "vctrl": 0.3669, "xdut.vtail": 0.4273}
-    lines = whole_deck(state=state, clamp_ns=2.5).splitlines()
-    initial = " ".join(line for line in lines if line.startswith(".ic"))
-    assert "v(xdut.xvco.xstage0.tap0)=0.4354" in initial and "v(vctrl)=0.3669" in initial
-    assert "v(vdd)" not in initial and "v(b0)" not in initial and "xpump.ramp" not in initial
-    assert "vhold hold 0 0" in lines and not any(line.startswith("Sheld") for line in lines)
-    written = whole_deck(snapshot="align.raw").splitlines()
-    assert not any(line.startswith(".save") for line in written)
-    assert f".tran 0.2p 100n {100 - loop_phase.SNAPSHOT_NS}n 2.5p uic" in written
-    assert written[-4:-2] == ["set filetype=binary", "write align.raw"]
-
-
 def test_whole_deck_with_the_amplitude_loop_leaves_vtail_free():
     deck = whole_deck(vtail_clamp=False, hold_ns=8)
     assert "Stail" not in deck
