@@ -25,3 +25,8 @@ commit 6c8b4ba) the edges before the step read -15.7, +49.6 and +93.0 ps and the
 The one linear trim over 394 MHz left the deck about 2% slow at the trimmed vctrl, which vctrl's
 slow recovery from its sag also moves, so the start at ss is still open. A second trim at the
 trimmed vctrl, or the start that holds vctrl at its preset (review DR37), would be the next step.
+
+The ten-cycle run now starts as the failure note Loop deck started out of lock describes: vctrl
+clamped until just before the pump's enable, an open-loop run that trims vctrl, and an align run
+that is the closed-loop deck's own start, with the reference placed at the settling run's settled
+error. A start is judged against 2 mV of vctrl and 5 ps of edge error (DR37) in place of the 25 ps.
