@@ -655,12 +655,12 @@ def write_parameters(path, entries, comments):
             out.write(f"{key} = {value:.9g}\n")
 
 
-def main():
-    started = time.process_time()
-    header, netlist, folder = environment()
-    vdd = corner_value("vdd")
-    rscale = corner_value("rscale")
-    cscale = corner_value("cscale")
+def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None, notes=()):
+    """Measures every entry of the model's parameter file at this corner and writes it to folder.
+
+    given holds entries that the caller measured itself at this corner in the same run; they replace the
+    bench's own readings. Returns the file's path, its entries, the figures that the model bench prints and
+    the staircases' repeat errors."""
     codes = charge.read_table(TABLE, RATIOS, range(BANDS))
     resistance, zero_cap, pole_cap = passives()
     ring_folder = os.path.join(folder, "ring")
@@ -826,54 +826,78 @@ def main():
     })
     parameters = os.path.join(folder, "model_parameters.txt")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    entries.update(given or {})
     write_parameters(parameters, entries, [
         f"loop model parameters at corner {corner}, written by bench/model.py from its own runs in this folder",
         f"tuning with vtail held at {vtail:.4f} V, the level at which the calibration run's amplitude met the "
-        "comparator band's centre"])
+        "comparator band's centre"] + list(notes))
+    printed = [
+        ("kvco_ghz_per_v", kvco / 1e9),
+        ("lock_vctrl_v", lock_vctrl),
+        ("lock_band", top_band),
+        ("lock_code", lock_code),
+        ("icp_ua", lock_current * 1e6),
+        ("charge_fc", found["zero"] * 1e15),
+        ("charge_late_fc", found["late"] * 1e15),
+        ("charge_early_fc", found["early"] * 1e15),
+        ("charge_cycle_change_fc", charge_change * 1e15),
+        ("dead_zone_ps", dead_zone * 1e12),
+        ("pfd_reset_ps", reset * 1e12),
+        ("skew_window_ps", skew * 1e12),
+        ("divider_delay_ps", blocks["divider"] * 1e12),
+        ("leak_na", leak * 1e9),
+        ("kvtail_ghz_per_v", kvtail / 1e9),
+        ("amp_slope_v_per_v", amp_slope),
+        ("vtail_held_v", vtail),
+        ("vtail_v", settled_vtail),
+        ("amp_band_low_mv", entries["amp_band_low_v"] * 1e3),
+        ("amp_band_high_mv", entries["amp_band_high_v"] * 1e3),
+        ("amp_trickle_up_mv_per_ns", pumps["trickle_up"] * 1e-6),
+        ("amp_trickle_down_mv_per_ns", pumps["trickle_down"] * 1e-6),
+        ("amp_hold_mv_per_ns", pumps["hold"] * 1e-6),
+        ("amp_start_mv_per_ns", pumps["start"] * 1e-6),
+        ("amp_delay_ns", amp_delay * 1e9),
+        ("amp_blanking_ns", pumps["blanking"] * 1e9),
+        ("vtail_droop_mv_per_us", pumps["droop"] * 1e-3),
+    ]
+    return parameters, entries, printed, repeats
+
+
+def repeat_failures(repeats):
+    """Named failures of the staircases whose repeated first level moved past its limit."""
+    failures = []
+    for name, error in repeats.items():
+        limit = SCAN_REPEAT_LIMIT if name.startswith("vmid") else TUNING_REPEAT_LIMIT
+        if abs(error) > limit:
+            failures.append(f"run {name}: its repeated first level read {error * 100:+.3f}% from the first reading, "
+                            f"over the {limit * 100:g}% allowed")
+    return failures
+
+
+def main():
+    started = time.process_time()
+    header, netlist, folder = environment()
+    vdd = corner_value("vdd")
+    rscale = corner_value("rscale")
+    cscale = corner_value("cscale")
+    parameters, _, printed, repeats = measured_parameters(folder, header, netlist, vdd, rscale, cscale)
     figures = sweep(parameters)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         need(figures, name, "model sweep")
 
     for name, value in figures.items():
         report(name, value)
-    report("kvco_ghz_per_v", kvco / 1e9)
-    report("lock_vctrl_v", lock_vctrl)
-    report("lock_band", top_band)
-    report("lock_code", lock_code)
-    report("icp_ua", lock_current * 1e6)
-    report("charge_fc", found["zero"] * 1e15)
-    report("charge_late_fc", found["late"] * 1e15)
-    report("charge_early_fc", found["early"] * 1e15)
-    report("charge_cycle_change_fc", charge_change * 1e15)
-    report("dead_zone_ps", dead_zone * 1e12)
-    report("pfd_reset_ps", reset * 1e12)
-    report("skew_window_ps", skew * 1e12)
-    report("divider_delay_ps", blocks["divider"] * 1e12)
-    report("leak_na", leak * 1e9)
-    report("kvtail_ghz_per_v", kvtail / 1e9)
-    report("amp_slope_v_per_v", amp_slope)
-    report("vtail_held_v", vtail)
-    report("vtail_v", settled_vtail)
-    report("amp_band_low_mv", entries["amp_band_low_v"] * 1e3)
-    report("amp_band_high_mv", entries["amp_band_high_v"] * 1e3)
-    report("amp_trickle_up_mv_per_ns", pumps["trickle_up"] * 1e-6)
-    report("amp_trickle_down_mv_per_ns", pumps["trickle_down"] * 1e-6)
-    report("amp_hold_mv_per_ns", pumps["hold"] * 1e-6)
-    report("amp_start_mv_per_ns", pumps["start"] * 1e-6)
-    report("amp_delay_ns", amp_delay * 1e9)
-    report("amp_blanking_ns", pumps["blanking"] * 1e9)
-    report("vtail_droop_mv_per_us", pumps["droop"] * 1e-3)
+    for name, value in printed:
+        report(name, value)
     for name, error in repeats.items():
         report(f"repeat_{name}_pct", error * 100)
     report("repeat_pct", max(repeats.values(), key=abs) * 100)
     children = os.times()
     report("retaken_runs", len(RETAKEN))
     report("cpu_s", time.process_time() - started + children.children_user + children.children_system)
-    for name, error in repeats.items():
-        limit = SCAN_REPEAT_LIMIT if name.startswith("vmid") else TUNING_REPEAT_LIMIT
-        if abs(error) > limit:
-            raise BenchError(f"run {name}: its repeated first level read {error * 100:+.3f}% from the first reading, "
-                             f"over the {limit * 100:g}% allowed")
+    failures = repeat_failures(repeats)
+    if failures:
+        raise BenchError(failures[0])
 
 
 
