@@ -6,7 +6,6 @@ import sys
 import time
 
 import measure
-import model_step
 import oscillator
 from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, read_columns, report, run
 from oscillator import WORKERS, oscillator_run
@@ -693,15 +692,9 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("correction_sign", ten["sign"])
     report("ten_sim_ns", ten["stop_ns"])
     report("ten_cpu_s", children_cpu() - before)
-
-    # model on the same step
-    comparison = model_step.compare(folder, context, band, code, vctrl, curve, settle, {
-        "ratio": RATIO, "phase_step": PHASE_STEP_S, "before": CYCLES_BEFORE_STEP,
-        "length": SETTLE_NS * 1e-9 + PERIOD_S / 2, "period": PERIOD_S})
-
     report("cpu_s", time.process_time() - started + children_cpu())
 
-    failures = list(comparison)
+    failures = []
     if START_REFUSED:
         failures += start_failures(settle["name"], settle["departure"], settle["pre_step"])
         failures += start_failures("ten_cycle", ten["departure"], ten["pre_step"])

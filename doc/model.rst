@@ -221,40 +221,6 @@ takes the gain at the nearer end of the window. A silent point (empty frequency)
 band with fewer than three running points stops the generator. A unit test fails when the
 committed outputs differ from a fresh generation.
 
-Comparison with the loop bench
-------------------------------
-
-After its two runs at a corner, loop_phase runs the model on the same step. The parameter file is
-measured in ``model/`` of its run folder by the model bench's own code (``measured_parameters`` in
-``bench/model.py``), with two kinds of entry taken from loop_phase's own runs at that corner instead:
-the preset band's tuning at 0.30, 0.35 and 0.40 V, which the settling run's stand-in oscillator
-follows, and ``pump_charge_c``, the net charge a cycle that the settling deck's offset run reads. The
-file's comment lines say so. The ``step`` call uses ratio 16, the preset band, the table's code, the
-100 ps step with three cycles before it, and the settling run's 400 ns plus half a period, so that its
-last edge is matched.
-
-The transistor runs' edge times are taken from the reference source's unmoved step, so the reference
-input's delay (``reference_delay_ps``) is taken off them before the edges are matched. Every
-transistor edge is matched to the model edge nearest in time from the step, and an edge with no model
-edge within a quarter period stops the comparison. For each run the largest difference between the
-model's and the transistors' errors is taken as a percentage of that run's largest error.
-
-=====================  ============================================================================
-figure                 meaning
-=====================  ============================================================================
-model_err_pct          the worse of the two percentages below
-model_settle_err_pct   against the settling run, over its whole length
-model_ten_err_pct      against the ten cycles of the whole transistor deck
-model_pre_step_ps      the model's mean error over the edges before the step
-settle_pre_step_ps     the settling run's mean error over the same edges
-model_cpu_s            CPU time of the block runs and the model, included in cpu_s
-=====================  ============================================================================
-
-The model's edge errors are written as ``model_transient.csv`` beside ``settle_transient.csv`` and
-``ten_transient.csv``. The lock figures are printed before the comparison starts. A comparison that
-cannot run (a block run or the model failing, a missing or garbled csv, an unmatched edge) still ends
-the bench with a named failure.
-
 Exit conditions
 ---------------
 

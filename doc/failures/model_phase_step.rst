@@ -11,7 +11,7 @@ charge deck of the pump bench, run as a study at the loop's code and vctrl (/wor
 schematic), reads the charge beyond that at zero error. A feedback edge 100 ps early moved 0.53 fC
 at tt and 0.67 fC at ss, 64% and 68% of the DN current times 100 ps, while one 100 ps late moved 98%
 and 93% of the UP current's. After the step every pulse is a long DN pulse, so the transistor loop
-corrects at about two thirds of the model's rate and crosses zero about 25 ns later at ss.
+corrects at about two thirds of the model's rate and crosses zero about 30 ns later at ss.
 
 Cause, ten cycles: the whole deck's divided period is still shortening when the trim reads it
 (3209 to 3198.5 ps from 20 to 30 ns in run ten_cycle_align at tt) and goes on to 3197.0 ps, so the
@@ -21,3 +21,8 @@ ten-cycle run reaches the step with its edges drifting 1 to 3 ps earlier a cycle
 Fix, not yet made: the model bench measures the pump's charge at the errors of the step (±30 and
 ±100 ps as well as ±1 ps) and the model's pump takes its charge from that curve. The ten-cycle run
 needs its trim read after the ring's slow nodes have settled, which belongs to the loop bench's start.
+
+At ff the bench with the comparison (signoff sim run /work/runs/s29/compare/ff, one ngspice worker)
+was stopped at its 40-minute limit while the model's block runs were being retaken at a finer step,
+after its two runs had taken 2018 CPU s. The comparison is therefore not called from loop_phase until
+the bench runs through at every corner within its time.
