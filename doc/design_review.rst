@@ -414,10 +414,14 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - The loop deck started by uic with nodes at 0 V that shared charge with the filter, so vctrl
        fell 178 mV in 0.55 ns and the phase step landed in a re-acquisition.
      - The phase step response and the trim are not shown
-     - vctrl held at its preset by a bench switch through the start and the trim, the trim read at
-       two held levels, and the reference input's own delay taken off the reference. Studied on
-       loop_phase at tt but not yet in the bench.
-     - loop_phase at tt (pending as review-DR37).
+     - Every deck of the two-run form starts with vctrl clamped to its preset until just before the
+       pump's enable, the bias lines and the lift gate held for 3 ns, the slow nodes at their settled
+       levels, and the reference placed at the expected settled error with the input's own delay
+       taken off.
+     - loop_phase at every corner prints preset_dev_mv and pre_step_err_ps for both runs: within
+       2 mV and 5 ps at tt and ss, 5.31 ps for the settling run at ff (signoff sim runs
+       /work/runs/s29/loop/tt4, ss and ff), so a start that is off is not yet refused (pending as
+       review-DR37); model_phase_step compares the model with both runs (pending).
 
 Findings before the loop model
 ------------------------------
