@@ -137,8 +137,10 @@ plot-phases: all
 	-$(SIGNOFF) sim $(CONFIG) phases --corner tt --out build/plots/phases
 	$(PYTHON) doc/plot.py phases "$(RUN)" build/plots/phases/spec/phases/tt/phases.csv doc
 
+# MODEL_CSV, the model's step run on parameters measured at tt, is drawn over the transistors when given
+MODEL_CSV :=
 plot-lock: lock
-	$(PYTHON) doc/plot.py lock $(LOCK_OUT)/spec/loop_whole/tt/lock_transient.csv doc
+	$(PYTHON) doc/plot.py lock "make lock, $(RUN), schematic" $(LOCK_OUT)/spec/loop_whole/tt/lock_transient.csv doc $(MODEL_CSV)
 
 clean:
 	rm -rf build

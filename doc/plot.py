@@ -2,6 +2,7 @@
 import csv
 import os
 import sys
+import textwrap
 
 import matplotlib
 
@@ -60,15 +61,22 @@ def phases(path, out, run):
     figure.savefig(os.path.join(out, "phases_tt.png"))
 
 
-def transient(path, out):
+def transient(path, out, run, model=None):
     rows = read(path)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
-    axes.plot([float(row["time_ns"]) for row in rows], [float(row["error_ps"]) for row in rows], linewidth=1)
+    axes.plot([float(row["time_ns"]) for row in rows], [float(row["error_ps"]) for row in rows], linewidth=1,
+              label="transistors (schematic)")
+    if model:
+        # the model writes seconds from the step
+        edges = read(model)
+        axes.plot([float(row["edge_s"]) * 1e9 for row in edges], [float(row["error_s"]) * 1e12 for row in edges],
+                  linewidth=0.8, linestyle="--", label="model")
+        axes.legend(fontsize=7)
     axes.axhline(10, color="0.6", linewidth=0.8, linestyle="--")
     axes.axhline(-10, color="0.6", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time after the 100 ps reference step (ns)")
     axes.set_ylabel("feedback minus reference (ps)")
-    axes.set_title("Lock transient, N = 16, 5 GHz, tt (schematic)", fontsize=9)
+    axes.set_title("Lock transient, N = 16, 5 GHz, tt\n" + textwrap.fill(f"({run})", 80), fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "lock_transient_tt.png"))
 
@@ -76,7 +84,7 @@ def transient(path, out):
 if __name__ == "__main__":
     usage = ("usage: plot.py tuning RUN OUTPUT_FOLDER CORNER=CSV...\n"
              "       plot.py phases RUN CSV OUTPUT_FOLDER\n"
-             "       plot.py lock CSV OUTPUT_FOLDER")
+             "       plot.py lock RUN CSV OUTPUT_FOLDER [MODEL_CSV]")
     if len(sys.argv) >= 5 and sys.argv[1] == "tuning":
         corners = [argument.split("=", 1) for argument in sys.argv[4:]]
         if any(len(pair) != 2 for pair in corners):
@@ -84,7 +92,7 @@ if __name__ == "__main__":
         tuning(corners, sys.argv[3], sys.argv[2])
     elif len(sys.argv) == 5 and sys.argv[1] == "phases":
         phases(sys.argv[3], sys.argv[4], sys.argv[2])
-    elif len(sys.argv) == 4 and sys.argv[1] == "lock":
-        transient(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) in (5, 6) and sys.argv[1] == "lock":
+        transient(sys.argv[3], sys.argv[4], sys.argv[2], sys.argv[5] if len(sys.argv) == 6 else None)
     else:
         sys.exit(usage)
