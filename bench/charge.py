@@ -189,15 +189,8 @@ def flat_runs_merged(times, values, tolerance):
     return [times[index] for index in kept], [values[index] for index in kept]
 
 
-def charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):
-    """Net charge in C of each case over the last reference cycle, positive when it raises vcp, and the
-    largest change from the cycle before, which shows whether the pump had settled."""
-    labels = [case[0] for case in cases]
-    if len(set(labels)) != len(labels) or not labels:
-        raise BenchError(f"run {name}: the charge cases need distinct labels")
-    workdir = os.path.join(folder, name)
-    os.makedirs(workdir, exist_ok=True)
-    values = run(workdir, name, charge_deck(header, netlist, cells, vdd, bias, cases, nodes))
+def read_charges(values, labels, name):
+    """Each case's charge in C from a charge deck's figures, and the largest change from the cycle before."""
     found, change = {}, 0.0
     for label in labels:
         value = need(values, f"q_{label}", name)
@@ -207,6 +200,18 @@ def charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):
         found[label] = value
         change = max(change, abs(value - previous))
     return found, change
+
+
+def charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):
+    """Net charge in C of each case over the last reference cycle, positive when it raises vcp, and the
+    largest change from the cycle before, which shows whether the pump had settled."""
+    labels = [case[0] for case in cases]
+    if len(set(labels)) != len(labels) or not labels:
+        raise BenchError(f"run {name}: the charge cases need distinct labels")
+    workdir = os.path.join(folder, name)
+    os.makedirs(workdir, exist_ok=True)
+    values = run(workdir, name, charge_deck(header, netlist, cells, vdd, bias, cases, nodes))
+    return read_charges(values, labels, name)
 
 
 def replayed_charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):
@@ -227,14 +232,7 @@ def replayed_charges(folder, name, header, netlist, cells, vdd, bias, cases, nod
     if len(waves) != 8:
         raise BenchError(f"run {name}_pfd: {record} holds {len(waves)} columns, 8 are expected")
     values = run(workdir, name, replay_deck(header, netlist, vdd, bias, cases, nodes, waves))
-    found, change = {}, 0.0
-    for label, _, _ in cases:
-        value = need(values, f"q_{label}", name)
-        previous = need(values, f"p_{label}", name)
-        if not (math.isfinite(value) and math.isfinite(previous)):
-            raise BenchError(f"run {name}: the charge of case {label} reads {value}")
-        found[label] = value
-        change = max(change, abs(value - previous))
+    found, change = read_charges(values, [label for label, _, _ in cases], name)
     return found, change, found[cases[0][0]] - driven
 
 

@@ -393,3 +393,19 @@ def test_sweep_failure_ends_with_the_model_message(tmp_path, monkeypatch):
     fake_model(tmp_path, monkeypatch, "echo 'konringlock-model: tuning_b3_v300_hz: band 3 does not rise' >&2\nexit 1\n")
     with pytest.raises(BenchError, match="exited with 1: konringlock-model: tuning_b3_v300_hz: band 3 does not rise"):
         model.sweep("params.txt")
+
+
+def test_read_charges_gives_each_case_and_the_largest_change_in_either_order():
+    values = {"q_a": 1e-17, "p_a": 3e-17, "q_b": -2e-17, "p_b": -2.5e-17}
+    found, change = charge.read_charges(values, ["a", "b"], "charge")
+    assert found == {"a": 1e-17, "b": -2e-17}
+    assert change == pytest.approx(2e-17)
+    _, change = charge.read_charges(values, ["b", "a"], "charge")
+    assert change == pytest.approx(2e-17)
+
+
+def test_read_charges_refuses_a_missing_or_garbled_case():
+    with pytest.raises(BenchError, match="q_b"):
+        charge.read_charges({"q_a": 1e-17, "p_a": 1e-17}, ["a", "b"], "charge")
+    with pytest.raises(BenchError, match="case a"):
+        charge.read_charges({"q_a": math.nan, "p_a": 1e-17}, ["a"], "charge")
