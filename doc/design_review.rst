@@ -443,14 +443,18 @@ Findings before the loop model
        vmid with the amplitude loop running and the end bands' headroom, each deck started from its
        settled slow nodes. Its starts, chatter, pulls, correction, wake and pump module moved to
        ``make amplitude-dynamics``, outside CI.
-     - cpu_s of every bench in one clean-clone CI log, tabled in the README with their sum.
+     - cpu_s of every bench in the clean-clone CI log of commit b308108, tabled in the README: 15496
+       CPU seconds with the faults' reruns (258 CPU minutes) and 52 minutes, both still over budget
+       (pending as ci-time); the vco bench 578, 659 and 812 CPU s a corner.
    * - DR39
      - The whole transistor loop at tt needs about 80 CPU minutes, over the specification's 30-minute
        rule, and was CI's longest path.
      - CI over its time
      - loop_phase runs the two-run form at every corner, tt included, and lock_typical is judged on its
        settling run. The whole transistor loop at tt is ``make lock``, outside CI.
-     - loop_phase at tt, ss and ff in CI; ``make lock`` from a named run in the README.
+     - loop_phase at tt, ss and ff in the clean-clone CI run of commit b308108: lock_err_ps 7.00, 3.87
+       and 14.98 (lock_typical met, lock_corners pending at ff); ``make lock`` at tt (7.02 ps, run
+       /work/runs/s29/loop/lock_tt) and at ratio 8 (1.46 ps, run /work/runs/s29/lock8_run), schematic.
    * - DR40
      - At ss, 4 to 7 of 20 seeds held vtail within 25 to 50 mV of vdd, still pumping and about 3% under
        target.
@@ -480,5 +484,9 @@ Findings before the loop model
      - The 2.5 GHz end of the range, the band search at N = 8
      - Every ratio from 8 to 16 counts right from the lowest band's frequency at each corner to 1.1
        times the top band.
-     - The divider bench at every corner, every ratio at its own frequency and at both ends of that
-       range (ratio_errors).
+     - The divider bench at every corner, every ratio at its own frequency, at 1.2 GHz and at 1.1 times
+       the top band: ratio_errors 0 at tt, ss and ff in the clean-clone CI run of commit b308108 (7 with
+       the former prescaler, signoff sim run /work/runs/s29/divider/unmended2_tt); the whole transistor
+       loop at ratio 8 locked with lock_err_ps 1.46 (``make lock RATIO=8``, run
+       /work/runs/s29/lock8_run, schematic). The fix moved the prescaler's static input next to its
+       dynamic node (failure note: Divider set to 8 divided by 8 and 7 at low input frequency).

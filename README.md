@@ -38,73 +38,72 @@ bias: vbn, vbp to the detector, comparator, pumps, buffers and monitor
 
 ## Results
 
-The vco, phases, amp_threshold and loop_phase rows come from the clean-clone CI run of commit 500ae35 where they say so; the other rows are from the runs they name. All figures are from transistor-level schematics with ideal resistors and capacitors and 0.15 fF of
-wire on every local net. None is from the model or an extracted layout. The run that made each figure
-is named in the last column. `make check` runs the block benches (pfd, pump, divider, buffer) at every
-corner through `signoff sim` and then `signoff run` on the whole configuration.
+The rows below come from the clean-clone CI run of commit b308108 (CI) where they say so, and
+otherwise from the runs they name. Figures marked schematic are from transistor-level schematics with
+ideal resistors and capacitors and 0.15 fF of wire on every local net. Figures marked model come from
+the C++ loop model on block figures that the model bench measured on the schematic at that corner.
+None is from an extracted layout. `make check` runs the block benches (pfd, pump, divider, buffer,
+amp_threshold) at every corner through `signoff sim` and then `signoff run` on the whole
+configuration.
 
 | figure | tt | ss | ff | limit or budget | run |
 |---|---|---|---|---|---|
-| lowest and highest frequency over all bands (GHz) | 1.61, 6.63 | 2.18, 7.79 | 1.41, 6.67 | at most 2.5, at least 5.0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| least overlap of adjacent bands (%) | 57.1 | 62.3 | 53.8 | at least 10 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| amplitude error against 200 mV, every band point and the starts (%) | 4.00 | 7.01 | 4.69 | at most 8 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8% | 168, 104, 0 | 270, 10, 0 | 118, 96, 0 | 300 from 0 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| worst local gain ratio in a band over 0.27 to 0.43 V | 1.43 | 1.56 | 1.71 | 1.6 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| local gain at the point nearest 5 GHz (GHz/V), band, vctrl (V) | 7.05, 14, 0.35 | 6.38, 13, 0.30 | 8.05, 14, 0.40 |  | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| df/dvtail there (GHz/V), its ratio to the local gain | 8.50, 1.21 | 6.12, 0.96 | 7.02, 0.87 | ratio 0.25 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| least amplitude with vtail at vdd (mV), settled vtail below vdd (V) | 297, 0.275 | 242, 0.098 | 320, 0.335 | 216, 0.1 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| vtail chatter (mV pp), its strongest tone (GHz), chatter spur (dBc) | 6.6e-5, 29.4 (the ring's own ripple), -167.0 | 2.2e-5, 31.6, -180.0 | 1.4e-4, 28.4, -161.4 | 2 mV pp, -50 dBc | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| vtail droop over 100 us, held and idle inside the band (mV) | 1.11, 1.11 | 2.93, 2.93 | 1.21, 1.21 | 2 at ss | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
-| start hand-over: vtail's distance from its settled level (mV), settling after it (ns) | 0.0001, 0 | 0.0006, 0 | 0.001, 0 | half the band, 20 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| one correction in lock: vtail's move (mV), the ring's step (MHz) | 0.137, 1.16 | no correction read | 0.142, 1.00 | 1.5 MHz | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| wake after 100 ns of standby with the held droop: vtail's largest move in 50 ns (mV), frequency error 50 ns after wake (MHz) | 0.38, -12.5 | 0.26, -18.0 | 0.14, -7.1 | 1 mV | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic) |
-| amplitude band: centre (mV), half-width (%), worse delay of the two decisions (ns) | 199.8, 0.83, 1.72 | 197.6, 1.43, 2.01 | 199.0, 0.62, 1.41 | centre within 2% of 200 | amp_threshold, clean-clone CI run of 500ae35 |
-| amplitude band over 20 seeds: sigma of the centre (%), least and greatest half-width (%) | 0.60, 0.58 to 1.04 | 0.66, 1.08 to 1.71 | 0.57, 0.40 to 0.81 | 0.7 | amp_threshold, clean-clone CI run of c1c33ee (no seed's band turned over) |
-| amplitude pump trickle slew up, down (mV/ns), worst up/down ratio | 0.050, 0.051, 1.202 | 0.043, 0.041, 1.200 | 0.062, 0.065, 1.184 | ratio 1.2 | vco bench, signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff of the tree at commit c433e8f (schematic), pump module |
-| amplitude pump start slew (mV/ns), blanking (ns), landing slew (mV/ns) and time (ns) | 2.53, 10.1, 0.30, 53.5 | 2.00, 14.8, 0.25, 79.2 | 3.25, 6.35, 0.37, 33.6 | | vco bench (pump module), signoff sim runs /work/runs/s23/vco4_tt, vco4_ss and vco4_ff |
-| phases: seeds unsettled after three parts (of 20), rms spacing error at the buffers and at the ring (degrees) | 2, 4.65, 0.75 | 7, 4.98, 0.73 | 3, 6.88, 0.72 | 2.5 (spacing) | signoff sim runs /work/runs/s25/phases/tt3, ss3 and ff3 of commit 16ff8fb (schematic); see amplitude_seeds and phase_spacing in signoff/pending |
-| phases: amplitude of the seeds (mV), amp_err_pct, CPU s | 198.6 to 210.4, 5.22, 1605 | 192.4 to 204.1, 3.78, 1950 | 199.8 to 210.7, 5.37, 1614 | 184 to 216 | runs tt3, ss3 and ff3, every seed counted |
-| pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, clean-clone CI run of 97b3a81 |
-| pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0, 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, clean-clone CI run of 97b3a81 |
-| pump current at code 6, UP and DN (uA) | 16.11, 16.11 | 16.22, 16.40 | 16.29, 16.25 | 16 | pump bench, clean-clone CI run of 97b3a81 |
-| pump mismatch over 0.25 to 0.45 V, codes 6 and 31 (%) | 0.62 | 1.64 | 0.62 | 3 at ss | pump bench, clean-clone CI run of 97b3a81 |
-| pump static offset at zero phase error (ps) | 0.97 | 0.30 | 5.33 | 4 | pump bench, clean-clone CI run of 97b3a81 |
-| pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, clean-clone CI run of 97b3a81 |
-| divider: ratios 8 to 16 wrong, highest tested input (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, clean-clone CI run of 97b3a81 |
-| divider power at 5 GHz, N = 16 (uW) | 9.1 | 8.2 | 10.6 | 400 | divider bench, clean-clone CI run of 97b3a81 |
-| phase buffer duty at 5 GHz (%), delay (ps) | 52.3, 51.7 | 51.3, 68.8 | 52.4, 39.3 | 50 +- 5 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer power with its load (uW), input capacitance (fF) | 43.4, 0.69 | 37.5, 0.62 | 52.4, 0.73 | 500 | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| phase buffer rising-edge spread at 5 GHz over the same seeds: sigma (ps, degrees), worst (ps) | 1.62, 2.92, 4.53 | 2.02, 3.64, 5.29 | 1.33, 2.39, 3.81 | | buffer bench, signoff sim runs /work/runs/s23/buf2_tt, _ss and _ff of commit c433e8f (schematic, at 0.72 of vdd through 450 ohm) |
-| bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, clean-clone CI run of 97b3a81 |
-| supply power at 5 GHz, buffers included (mW) | 2.92 | | | 16 (power row) | loop_phase, clean-clone CI run of 1fd075b |
-| lock_err_ps after a 100 ps reference step, N = 16 | 6.40 (met, 3.60 ps of margin) | 1.45 (two-run form, met) | 21.7 (two-run form, not met) | 10 (lock_typical at tt, lock_corners) | loop_phase, clean-clone CI run of 1fd075b; at ss and ff run settle |
-| start in lock at tt: vctrl's largest departure from its preset (mV), largest edge error before the step less the settled error (ps), settled error (ps) | -177.8, 37.4, -6.20 | | | 2 mV, 5 ps (the plan's DR37 budget) | loop_phase, clean-clone CI run of 1fd075b |
-| loop preset: band, vctrl after the trim (V), local gain (GHz/V), pump code (uA) | 14, 0.376, 7.52, 2 (7.9) | | | | loop_phase, clean-clone CI run of 1fd075b |
+| lowest and highest frequency over all bands (GHz) | 1.60, 6.64 | 2.23, 7.85 | 1.40, 6.71 | at most 2.5, at least 5.0 | vco bench, CI (schematic) |
+| least overlap of adjacent bands (%) | 58.6 | 58.3 | 56.0 | at least 10 | vco bench, CI (schematic) |
+| amplitude error against 200 mV at every band point (%) | 4.00 | 2.79 | 4.64 | at most 8 | vco bench, CI (schematic) |
+| worst ratio of a band's two local gains over 0.25 to 0.45 V | 1.19 | 1.12 | 1.28 | 1.6 | vco bench, CI (schematic) |
+| least amplitude of bands 0 and 15 with vtail at vdd (mV), settled vtail below vdd (V) | 275, 0.276 | 212, 0.097 | 313, 0.336 | 216, 0.1 | vco bench, CI (schematic) |
+| starts from vtail at 0 and at vdd: within 8% (ns), starts never within 8%, amplitude error (%) | 168, 104, 0, 3.22 | | | 300 from 0 | make amplitude-dynamics at tt, signoff sim run /work/runs/s29/vco/dynamics_tt of the tree at commit 80a2657 (schematic); ss and ff not run |
+| df/dvtail at band 14, 0.35 V (GHz/V), its ratio to the local gain | 8.48, 1.22 | | | ratio 0.25 | same run |
+| vtail chatter (mV pp), its strongest tone (GHz), chatter spur (dBc) | 6.5e-5, 29.4 (the ring's own ripple), -167.0 | | | 2 mV pp, -50 dBc | same run |
+| start hand-over remainder (mV), settling after it (ns) | 0.00014, 0 | | | half the band, 20 | same run |
+| one correction in lock: vtail's move (mV), the ring's step (MHz) | 0.138, 1.17 | | | 1.5 MHz | same run |
+| wake after 100 ns of standby: vtail's largest move in 50 ns (mV), frequency error (MHz) | 1.06, 1.69 | | | 1 mV | same run |
+| amplitude pump trickle up, down (mV/ns), ratio; landing slew (mV/ns), time (ns); start slew (mV/ns); blanking (ns); held droop in 100 us (mV) | 0.0495, 0.0512, 1.202; 0.299, 53.5; 2.53; 10.06; 1.108 | | | ratio 1.2, droop 2 at ss | same run |
+| amplitude band: centre (mV), half-width (%), worse delay of the two decisions (ns) | 199.8, 0.83, 1.72 | 197.5, 1.43, 2.01 | 199.0, 0.62, 1.41 | centre within 2% of 200 | amp_threshold, CI |
+| amplitude band over 20 seeds: sigma of the centre (%), least and greatest half-width (%) | 0.60, 0.58 to 1.04 | 0.66, 1.08 to 1.71 | 0.57, 0.40 to 0.81 | 0.7 | amp_threshold, CI (no seed's band turned over) |
+| phases: seeds unsettled after three parts (of 20), rms spacing error at the buffers and at the ring (degrees) | 2, 4.67, 0.75 | 4, 5.01, 0.74 | 2, 7.47, 0.72 | 2.5 (spacing) | phases bench, CI (schematic); see phase_spacing in signoff/pending |
+| phases: amp_err_pct over the 20 seeds, vtail_margin_min_v (V), ceiling_pct | 5.35, 0.265, 139.1 | 3.82, 0.015, 107.7 | 6.73, 0.329, 157.9 | 8; 0.1 and 120 (DR40) | phases bench, CI (schematic) |
+| pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, CI |
+| pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0; 0 at +30, else 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, CI |
+| pump current at code 6, UP and DN (uA); mismatch over 0.25 to 0.45 V, codes 6 and 31 (%) | 16.11, 16.11; 0.62 | 16.22, 16.40; 1.64 | 16.29, 16.25; 0.62 | 16; 3 at ss | pump bench, CI |
+| pump net charge per reference cycle at zero phase error, worst over the table's smallest code and the ratio-16 codes of bands 13 to 15 at 0.25, 0.35 and 0.45 V (fC), code, vctrl (V) | -0.098, 0, 0.25 | -0.254, 0, 0.45 | -0.220, 3, 0.25 | 0.024 (DR41) | pump bench, CI |
+| pump tri-state leakage (nA) | 0.014 | 0.008 | 0.019 | 0.5 net at 125 C | pump bench, CI |
+| divider: wrong output periods over ratios 8 to 16 at their own frequencies, at 1.2 GHz and at 1.1 times the top band; highest tested input for N = 8 and 16 (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, CI |
+| divider power at 5 GHz, N = 16 (uW), clk input capacitance (fF) | 9.07, 0.450 | 8.14, 0.399 | 10.53, 0.530 | 400 | divider bench, CI |
+| phase buffer duty at 5 GHz (%), delay (ps), power (uW) | 52.3, 51.7, 43.4 | 51.3, 68.8, 37.5 | 52.4, 39.3, 52.4 | 50 +- 5, 500 uW | buffer bench, CI |
+| phase buffer input-referred offset over 20 seeds: sigma, nominal, worst (mV) | 5.61, 4.58, 16.3 | 5.98, 7.74, 20.7 | 5.43, 4.01, 15.6 | sigma 2.5 (DR26) | buffer bench, CI |
+| bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, CI |
+| loop bandwidth over ratios 8 to 16: least, greatest (MHz); least phase margin (deg) | 7.25, 8.19; 61.55 | 8.35, 10.62; 60.42 | 6.38, 7.61; 54.56 | at least 5, at most 15; at least 55 | model bench, CI (model on block figures from the schematic) |
+| ratio-16 lock point in the model bench: band, vctrl (V), local gain (GHz/V), table code, pump current (uA) | 14, 0.370, 7.40, 2, 8.19 | 13, 0.326, 5.92, 3, 9.80 | 14, 0.390, 7.94, 2, 8.71 | | model bench, CI (schematic) |
+| net charge per cycle at that code and vctrl (fC); pfd reset, skew window, divider delay (ps); df/dvtail (GHz/V) | -0.017; 87.2, 23, 45.2; 10.79 | -0.006; 125.4, 29, 60.9; 3.62 | -0.020; 61.5, 17, 34.5; 12.74 | 0.024 | model bench, CI (schematic) |
+| lock_err_ps after a 100 ps reference step, N = 16, two-run form's settling run | 7.00 (met, 3.0 ps of margin) | 3.87 (met) | 14.98 (not met) | 10 (lock_typical at tt, lock_corners) | loop_phase, CI (schematic) |
+| settling run: settled error (ps), preset_dev_mv, pre_step_err_ps, fixed charge (fC a cycle) | -6.22, -0.53, -0.15, 0.050 | -3.25, -0.46, -2.10, 0.053 | -14.86, -0.67, 5.31, 0.076 | 2 mV, 5 ps (DR37) | loop_phase, CI (schematic) |
+| ten transistor cycles: ring cycles a feedback period, correction sign and vctrl's move (mV), preset_dev_mv, pre_step_err_ps | 16, +1, -1.38, -0.54, -3.17 | 16, +1, -0.28, -0.69, -1.48 | 16, +1, -1.03, -0.57, -2.71 | 16, +1; 2 mV, 5 ps | loop_phase, CI (schematic) |
+| supply power at 5 GHz in lock, buffers included, over whole reference cycles of the ten-cycle run (mW) | 2.93 | 2.93 | 3.56 | 16 (power row at tt) | loop_phase, CI (schematic) |
+| loop preset: band, vctrl (V), local gain (GHz/V), table pump code (uA) | 14, 0.369, 7.57, 2 (8) | 13, 0.316, 5.90, 3 (10) | 14, 0.391, 8.24, 2 (8) | | loop_phase, CI (schematic) |
+| whole transistor loop (`make lock`), N = 16: lock_err_ps, power_mw, settled error (ps), preset_dev_mv, pre_step_err_ps | 7.02, 2.94, -6.39, -0.46, 6.20 (start off) | | | 10, 16, 2 mV, 5 ps | signoff sim run /work/runs/s29/loop/lock_tt (loop bench as of commit 79762a9, schematic) |
+| whole transistor loop (`make lock RATIO=8`), 2.5 GHz: lock_err_ps, power_mw, settled error (ps), preset_dev_mv, pre_step_err_ps; band, code | 1.46, 2.85, 0.95, -0.54, 2.43; 7, 6 | | | 10, 16, 2 mV, 5 ps | signoff sim run /work/runs/s29/lock8_run of the tree at commit ba903db (schematic) |
+| model on `make lock`'s step at tt: largest edge difference as a share of the transistors' largest error (%) | 15.3 | | | 20 | the model's step run on parameters measured at tt in signoff sim run /work/runs/s29/compare/tt, against run /work/runs/s29/loop/lock_tt, compared with bench/model_step.py's error_pct outside any bench (model and schematic) |
+| model on loop_phase's two-run form: model_err_pct (settling run, ten cycles) | 45.6 (18.5, 45.6) | 50.5 (19.5, 50.5) | not run through | 20 (model_phase_step) | loop_phase with the comparison, signoff sim runs /work/runs/s29/compare/tt and ss of commit 169fdba (model and schematic); not called in CI |
 
-The lock figures come from loop_phase in the clean-clone CI run of commit 1fd075b (schematic). At tt
-the preset put the loop in band 14, the whole deck ran 1.46 MHz fast at the preset's vctrl, and the
-trim moved vctrl to 0.376 V. The largest error over the last 16 reference cycles after the step is
-6.40 ps against the 10 ps of lock_typical. The deck still starts out of lock: vctrl falls 178 mV from
-its preset in the first nanosecond, and the edges before the step differ from the settled error by
-up to 37.4 ps (failure note: Loop deck started out of lock).
-
-At ss and ff the figures come from the two-run form (schematic, transistor bias, pfd, pump and
-filter around the oscillator and divider stood in at that corner). Its band runs stop at 40 ns
-there, because a shorter held run reads inside the uic start's disturbance of the ring (at ss, 4.75
-against 5.21 GHz settled). The settling run reads 1.45 ps at ss, and at ff its error swings negative
-after its peak and reads 21.7 ps, still falling at the end (failure note: Loop at ss and ff not
-settled 400 ns after the step). The ten-cycle transistor run started within 18.2 and 15.9 ps of its
-settled error at ss and ff, counted 16 ring cycles in each of its ten feedback periods and corrected
-with the right sign (correction_sign +1). The bench took 2741 CPU s at ss and 3088 at ff, over the
-plan's 10 CPU minutes a corner. Neither settling figure has been checked at half the step.
+The two-run form's runs start in lock at tt and ss, within 0.7 mV of their preset and 3.2 ps of
+their settled error before the step. At ff the settling run starts 5.31 ps from its settled error,
+and its lock_err_ps is the pump's fixed charge: the loop settles at about -15 ps, so lock_corners is
+not met there (pending). The whole transistor loop of `make lock` at tt started 6.20 ps off after its
+one trim (failure note: Whole loop started 7 MHz slow), and settled at -6.39 ps, the error that the
+pump's fixed charge gives at code 2. At ratio 8 the whole loop locked the ring to 2.5 GHz, so the
+divider now counts right at N = 8 (DR43). The model reproduces the settling runs' error before the
+step within 0.2 ps but corrects faster than the transistors after it (failure note: Loop model faster
+than the transistors after the phase step), so model_phase_step stays open.
 
 `doc/tuning.png` shows the tuning curves of every band at five vctrl points at tt, ss and ff, and
 `doc/phases_tt.png` each seed's six spacings at the buffer outputs at tt, drawn by `doc/plot.py`
 from the tables of the vco and phases benches in the clean-clone CI run of commit 97b3a81
-(schematic). `doc/lock_transient_tt.png` shows the feedback error after the step at tt from the
-loop_phase table of the same run. `make plot-tuning`, `make plot-phases` and `make plot-lock` remake
-them from fresh runs and need matplotlib.
+(schematic), before this release's benches. `doc/lock_transient_tt.png` shows the feedback error
+after the step of `make lock`'s whole transistor loop at tt (run /work/runs/s29/loop/lock_tt), with
+the model's step run drawn over it. `make plot-tuning`, `make plot-phases` and `make plot-lock`
+(with `MODEL_CSV` for the model's run) remake them from fresh runs and need matplotlib.
 
 ## Blocks
 
@@ -296,38 +295,32 @@ Kit cells (the lane's INVx4 load and the pfd's gates) are written at run time by
 `bench/kitcells.py` from the kit's netlists. Their parasitic resistors, all under 60 ohm, are merged
 and every parasitic capacitance is kept.
 
-### Time of the transistor loop
+### CPU time
 
-Every BSIM-CMG device of the loop is evaluated at every time step. With the 2.5 ps largest step the
-loop deck at tt (441 ns, 400 ns of it after the step) took 2848 CPU seconds in the clean-clone CI
-run of the table below, and the whole tt bench, presets and trim included, 4666 s, over the 30 CPU
-minutes that the plan gives the tt loop (pending as loop-cpu-tt). The loop deck runs at about 6.5
-CPU seconds a simulated nanosecond, so 400 ns of settling at ss or ff would take about as long, far
-over the 10 CPU minutes that the plan gives a corner other than tt.
-The loop therefore takes these forms:
+Every BSIM-CMG device of a deck is evaluated at every time step, so a bench's cost is its simulated
+nanoseconds times its deck's speed: about 7 CPU seconds a simulated nanosecond for the whole loop
+deck, about 1.3 for the two-run form's settling deck and about 2.5 to 3.5 for the oscillator decks.
+The whole transistor loop at tt takes about 70 CPU minutes (`make lock`, 4230 CPU s in run
+/work/runs/s29/loop/lock_tt), so CI runs the two-run form at every corner.
 
-| corner | form | lock_err_ps from |
-|---|---|---|
-| tt | whole transistor loop, 400 ns after the step | loop_phase (lock_typical) |
-| ss, ff | two-run form: settling run with the oscillator and divider stood in, ten transistor cycles | loop_phase run settle (lock_corners) |
-
-The two-run form replaces the 50 ns slice of the whole deck that was timed at ss and ff before. Its
-runs, their figures and CPU seconds are given under Results.
-
-CPU seconds from the clean-clone CI run of commit 1fd075b (8 cores, empty HOME; exit 0, SIGNOFF OPEN, 87
-minutes; two vco runs in signoff sim with two workers each ran beside it from its 50th minute):
+CPU seconds from the clean-clone CI run of commit b308108 (8 cores, empty HOME; exit 0, SIGNOFF OPEN,
+52 minutes, 258 CPU minutes by the shell's own count):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop_phase (whole loop at tt, two-run form at ss and ff) | 4905 | 2741 | 3088 |
-| vco | 2982 | 3537 | 3671 |
-| phases | 1467 | 1780 | 1601 |
-| amp_threshold, pump, divider, buffer | 178, 36, 97, 65 | 179, 37, 95, 64 | 180, 36, 95, 74 |
+| loop_phase (two-run form) | 1859 | 1709 | 1832 |
+| phases | 1111 | 1042 | 1253 |
+| vco | 578 | 659 | 812 |
+| model | 343 | 366 | 471 |
+| divider, amp_threshold, pump, pfd, buffer | 227, 125, 84, 56, 52 | 215, 124, 84, 56, 49 | 241, 125, 85, 56, 57 |
+| comparator polarity fault (phases, nominal part) | 254 | 263 | 242 |
+| pump mirror fault (model) | 322 | 339 | 405 |
 
-The benches that printed their CPU time add up to about 26900 CPU seconds (448 CPU minutes; the pfd
-bench prints none, and the comparator polarity fault's phases reruns, 322 s of wall time, are not
-counted), and the whole run took 87 minutes, over the plan's 45 minutes and 200 CPU minutes and over
-75 minutes. It stands in `signoff/pending` as ci-time, and the vco bench's own share as vco-cpu.
+The benches add up to 13671 CPU seconds and the faults' reruns to 1825, 15496 in all (258 CPU
+minutes), over the plan's 240, and the run took 52 minutes, over its 45. signoff starts the benches
+in the order of the limits file's rows, eight at a time, so loop_phase, the longest, starts only
+when the first oscillator and model runs have ended, about ten minutes in. Both stand in
+`signoff/pending` as ci-time.
 
 ## Setting up and running
 
