@@ -113,16 +113,7 @@ def step_for(frequency):
 
 
 def staircase(values, first_ns, level_ns):
-    """PWL text holding each value in turn, and each level's (begin, end) in ns."""
-    points, windows = [], []
-    begin = 0.0
-    for index, value in enumerate(values):
-        end = begin + (first_ns if index == 0 else level_ns)
-        points.append(f"{begin + (0.02 if index else 0.0):.3f}n {value:.5f}")
-        points.append(f"{end:.3f}n {value:.5f}")
-        windows.append((begin, end))
-        begin = end
-    return "pwl(" + " ".join(points) + ")", windows
+    return oscillator.staircase(values, first_ns, level_ns, ".5f")
 
 
 def seed_nodes():

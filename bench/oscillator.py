@@ -105,6 +105,20 @@ meas tran vbp_final avg v(vbp) from=50n to=60n
     return need(values, "vbn_final", "bias_point"), need(values, "vbp_final", "bias_point")
 
 
+def staircase(levels, first_ns, level_ns, value_format=".6g"):
+    """PWL text for a source holding each level in turn, and each level's (begin, end) in ns."""
+    windows = []
+    points = []
+    begin = 0.0
+    for index, level in enumerate(levels):
+        end = begin + (first_ns if index == 0 else level_ns)
+        points.append(f"{begin if index == 0 else begin + 0.02:.3f}n {level:{value_format}}")
+        points.append(f"{end:.3f}n {level:{value_format}}")
+        windows.append((begin, end))
+        begin = end
+    return "pwl(" + " ".join(points) + ")", windows
+
+
 def circuit(header, netlist, kit, vdd, band, vctrl, vtail=None, hold=False, buffers=True, bias=None, hold_ns=3,
             started=True):
     """Deck body: supplies, bias, vco and the six loaded buffers, with vctrl from an ideal source."""

@@ -13,7 +13,7 @@ import measure
 import oscillator
 from ngspice_run import (ROOT, BenchError, collect, corner_value, environment, kit_cells, need,
                          read_columns, report, run_deck)
-from oscillator import WORKERS
+from oscillator import WORKERS, staircase
 from phases import read_state
 
 DECK = os.path.join(ROOT, "bench", "vco.sp")
@@ -207,20 +207,6 @@ def state_words(state, held=False):
             continue
         words.append(f"v({node})={value:.6g}")
     return words
-
-
-def staircase(levels, first_ns, level_ns):
-    """PWL text for a source holding each level in turn, and each level's (begin, end) in ns."""
-    windows = []
-    points = []
-    begin = 0.0
-    for index, level in enumerate(levels):
-        end = begin + (first_ns if index == 0 else level_ns)
-        points.append(f"{begin if index == 0 else begin + 0.02:.3f}n {level:.6g}")
-        points.append(f"{end:.3f}n {level:.6g}")
-        windows.append((begin, end))
-        begin = end
-    return "pwl(" + " ".join(points) + ")", windows
 
 
 def settings(context, name, band, vtail, stop_ns, step_ps, levels=(VMID,), release_ns=HOLD_NS, first_ns=None,
