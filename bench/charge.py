@@ -275,7 +275,10 @@ def read_table(path, ratios=range(8, 17), bands=range(16)):
             found = pattern.match(text)
             if not found:
                 raise BenchError(f"{path} line {number} is not a code_nN_bB = C entry: {line.strip()}")
-            codes[(int(found.group(1)), int(found.group(2)))] = int(found.group(3))
+            key = (int(found.group(1)), int(found.group(2)))
+            if key in codes:
+                raise BenchError(f"{path} line {number} gives code_n{key[0]}_b{key[1]} again")
+            codes[key] = int(found.group(3))
     missing = [f"code_n{ratio}_b{band}" for ratio in ratios for band in bands if (ratio, band) not in codes]
     if missing:
         raise BenchError(f"{path} lacks {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")

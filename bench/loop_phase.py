@@ -1,10 +1,10 @@
 """loop_phase bench: the loop at N = 16 and 5 GHz, started in lock, after a 100 ps reference step."""
 import concurrent.futures
 import os
-import re
 import sys
 import time
 
+import charge
 import measure
 import oscillator
 from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, read_columns, report, run
@@ -76,29 +76,14 @@ TEN_CYCLES = 10
 OFFSET_CYCLES = 12
 # a correction smaller than this share of the step's charge over the cycles after it is no correction
 LEAST_CORRECTION_SHARE = 0.25
-TABLE_LINE = re.compile(r"^code_n(\d+)_b(\d+)\s*=\s*(\d+)$")
 
 
 def pump_table(path=PUMP_TABLE):
-    """Pump codes of the register table, keyed by (ratio, band); comment lines start with #."""
-    if not os.path.isfile(path):
-        raise BenchError(f"pump table {path} does not exist; it is written by tools/pump_table.py")
-    codes = {}
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            found = TABLE_LINE.match(text)
-            if not found:
-                raise BenchError(f"pump table {path}:{number}: unparsed line: {text}")
-            ratio, band, code = (int(group) for group in found.groups())
-            if (ratio, band) in codes:
-                raise BenchError(f"pump table {path}:{number}: code_n{ratio}_b{band} is given twice")
-            if not 0 <= code <= 31:
-                raise BenchError(f"pump table {path}:{number}: code {code} is not a 5-bit code")
-            codes[(ratio, band)] = code
-    return codes
+    """Pump codes of the register table, keyed by (ratio, band); only the entry in use must be there."""
+    try:
+        return charge.read_table(path, ratios=(), bands=())
+    except BenchError as error:
+        raise BenchError(f"pump table: {error}; it is written by tools/pump_table.py")
 
 
 def table_code(codes, ratio, band):
