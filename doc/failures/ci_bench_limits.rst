@@ -1,7 +1,7 @@
 Block bench past its time limit in CI
 =====================================
 
-In the first clean-clone CI run of this release (commit 1e3a28e, stopped after 16 minutes) the divider
+In the first clean-clone CI run of this release (commit 1e3a28e, stopped by hand after about 16 minutes) the divider
 bench at ff passed its 10-minute limit and `make project` failed. The bench needs about 230 CPU s, but
 `make check` starts the block benches beside `signoff run`, every bench but loop_phase runs at nice 10,
 and the machine carried about 30 runnable processes on 8 cores, so the divider's nine sequential runs
