@@ -286,3 +286,20 @@ def read_table(path, ratios=range(8, 17), bands=range(16)):
     if outside:
         raise BenchError(f"{path}: code_n{outside[0][0]}_b{outside[0][1]} is outside 0 to {CODES - 1}")
     return codes
+
+
+def passives():
+    """Nominal filter values from spice/loop_filter.sp: R, Cz and Cp."""
+    units = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9}
+    found = {}
+    with open(os.path.join(ROOT, "spice", "loop_filter.sp")) as source:
+        for line in source:
+            fields = line.split()
+            if fields and fields[0] in ("Rz", "Cz", "Cp"):
+                value = re.fullmatch(r"\{([0-9.]+)([kpfn]?)\*[rc]scale\}", fields[3])
+                if not value:
+                    raise BenchError(f"loop_filter: {fields[0]} is not written as a scaled value")
+                found[fields[0]] = float(value.group(1)) * units[value.group(2)]
+    if len(found) != 3:
+        raise BenchError("loop_filter: Rz, Cz and Cp are not all found")
+    return found["Rz"], found["Cz"], found["Cp"]

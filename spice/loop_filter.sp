@@ -2,7 +2,7 @@
 
 * filter
 Rz vctrl nz {8k*rscale}
-Cz nz vss {14p*cscale}
+Cz nz vss {17p*cscale} ; raised from 14 pF for the phase margin at ff, where the pump current times R falls 15%
 Cp vctrl vss {0.7p*cscale}
 
 * control inverters
@@ -25,10 +25,18 @@ Ngld gdiode gdiode vdd vdd pmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 p
 Ngmo vcp gdiode vdd vdd pmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; mirror output
 
 * preset to vmid
+* The weak divider holds vmid at all times. The strong one runs only in preset and drives vctrl and
+* Cz's node both, so the preset settles in tens of ns rather than through R and Cz.
 Rmh vdd vmid {100k*rscale}
 Rml vmid vss {100k*rscale}
-Npsn vctrl preset vmid vss nmos_sram nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; sram threshold keeps the open switch leakage in the pA range
-Npsp vctrl presetb vmid vdd pmos_sram nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; sram threshold keeps the open switch leakage in the pA range
+Nmhead mtop presetb vdd vdd pmos_lvt nfin=22 l=20n asej=2.02e-14 adej=2.02e-14 psej=6.62e-07 pdej=6.62e-07 ; on in preset only, 22 against the footer's 16 puts vmid within 3 mV of vdd/2 at every corner
+Rmhs mtop vmid {2k*rscale}
+Rmls vmid mbot {2k*rscale}
+Nmfoot mbot preset vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 ; on in preset only
+Npsn vctrl preset vmid vss nmos_sram nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 ; sram threshold keeps the open switch leakage low, 8 fins for under 1 kohm closed
+Npsp vctrl presetb vmid vdd pmos_sram nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 ; sram threshold keeps the open switch leakage low, 8 fins for under 1 kohm closed
+Nzsn nz preset vmid vss nmos_sram nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 ; Cz's own preset path, past Rz
+Nzsp nz presetb vmid vdd pmos_sram nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 ; Cz's own preset path, past Rz
 
 * wire load
 Cw_nz nz vss {cwire}
@@ -38,5 +46,7 @@ Cw_gbias gbias vss {cwire}
 Cw_gtail gtail vss {cwire}
 Cw_gdiode gdiode vss {cwire}
 Cw_vmid vmid vss {cwire}
+Cw_mtop mtop vss {cwire}
+Cw_mbot mbot vss {cwire}
 
 .ends loop_filter

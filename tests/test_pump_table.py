@@ -11,8 +11,8 @@ spec.loader.exec_module(pump_table)
 
 HEADER = "band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v\n"
 OMEGA = 2 * math.pi * 5.4e6
-LOOP_CAP = 14.7e-12
-SPREAD = math.sqrt(1 + 14 / 0.7)
+LOOP_CAP = 17.7e-12
+SPREAD = math.sqrt(1 + 17 / 0.7)
 VCTRL = (0.25, 0.30, 0.35, 0.40, 0.45)
 
 
@@ -164,3 +164,12 @@ def test_committed_table_is_fresh(tmp_path):
         assert not present, f"{', '.join(present)} committed without model/tuning_tt.csv"
         return
     fresh("model/tuning_tt.csv", outputs, tmp_path)
+
+
+def test_table_filter_is_the_netlist_filter():
+    import sys
+    sys.path.insert(0, os.path.join(ROOT, "bench"))
+    import charge
+    _, zero_cap, pole_cap = charge.passives()
+    assert pump_table.ZERO_CAP_F == pytest.approx(zero_cap)
+    assert pump_table.POLE_CAP_F == pytest.approx(pole_cap)

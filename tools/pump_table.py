@@ -1,7 +1,7 @@
 """Pump code for every ratio and band, from the typical tuning table.
 
 Each entry is Icp = N wc^2 (Cz + Cp) / (Kvco sqrt(1 + Cz / Cp)) with wc = 2 pi 5.4 MHz and the typical
-filter (Cz = 14 pF, Cp = 0.7 pF), rounded to the pump's 4 uA plus 2 uA a code and clamped to 0 to 31.
+filter (Cz = 17 pF, Cp = 0.7 pF), rounded to the pump's 4 uA plus 2 uA a code and clamped to 0 to 31.
 Kvco is the local gain of the band at N times 312.5 MHz, from the quadratic through the band's three
 measured points nearest that frequency; a band that cannot reach it within 0.25 to 0.45 V takes the gain at
 the nearer end of the window. `python3 tools/pump_table.py` (or `make pump-table`) writes
@@ -16,7 +16,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REFERENCE_HZ = 312.5e6
 CROSSOVER_HZ = 5.4e6
-ZERO_CAP_F = 14e-12
+ZERO_CAP_F = 17e-12
 POLE_CAP_F = 0.7e-12
 LEAST_CURRENT_A = 4e-6
 CODE_STEP_A = 2e-6

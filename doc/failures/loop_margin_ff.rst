@@ -13,6 +13,11 @@ against 10.18 uA at tt (run /work/runs/s29/modelbench/tt2), 6.6% more while the 
 so Icp times R falls by 15%. The code table is built from typical figures and cannot follow the
 corner (DR29, DR41).
 
-Fix, not yet made: the pump's reference current taken as a fixed voltage across a resistor of the
-filter's kind, so that Icp times R and the crossover's place above the zero hold over the corners, and
-Cz raised to about 17 pF if the margin at ff is still short.
+Fix: Cz is raised from 14 to 17 pF, which moves the zero down by the same ratio, and the register
+table is regenerated from the same typical tuning for the new filter. The model bench then reads
+pm_min_deg 64.16, 61.10 and 59.55 at tt, ss and ff, with bandwidths of 7.68 to 8.99, 8.27 to 11.24
+and 6.60 to 8.29 MHz (signoff sim runs /work/runs/s30/model17_tt, model17_ss and model17_ff). The same
+sweep with the model alone on the ff parameters and tables regenerated for 15, 16 and 18 pF read 57.0,
+58.3 and 60.6 degrees (scratch runs in /work/runs/s30/cz). The pump's reference current taken as a
+fixed voltage across a resistor of the filter's kind, so that Icp times R holds over the corners, is
+still not built.
