@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """model bench: the block figures that the loop model needs, measured at this corner, then the model's sweep
-over every ratio in the band that the search picks."""
+over every ratio in the band that the search picks, and cold lock and relock through the Verilated control."""
 import concurrent.futures
+import fcntl
 import math
 import os
 import re
@@ -377,23 +378,6 @@ def between(x, points):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
-def passives():
-    """Nominal filter values from spice/loop_filter.sp: R, Cz and Cp."""
-    units = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9}
-    found = {}
-    with open(os.path.join(ROOT, "spice", "loop_filter.sp")) as source:
-        for line in source:
-            fields = line.split()
-            if fields and fields[0] in ("Rz", "Cz", "Cp"):
-                value = re.fullmatch(r"\{([0-9.]+)([kpfn]?)\*[rc]scale\}", fields[3])
-                if not value:
-                    raise BenchError(f"loop_filter: {fields[0]} is not written as a scaled value")
-                found[fields[0]] = float(value.group(1)) * units[value.group(2)]
-    if len(found) != 3:
-        raise BenchError("loop_filter: Rz, Cz and Cp are not all found")
-    return found["Rz"], found["Cz"], found["Cp"]
-
-
 # block decks
 
 def skew_window(folder, header, netlist, vdd):
@@ -487,6 +471,40 @@ def edge_delay(clocks, feedback, periods, edge):
             raise ValueError(f"fewer than {n + 1} clock edges")
         delays.append(feedback[index][edge] - clocks[index][n])
     return sum(delays) / 2
+
+
+PRESET_STEP_V = 0.01
+
+
+def preset_strength(folder, header, netlist, vdd):
+    """The vctrl preset's level and its resistance from a discharged filter, from a dc sweep of vctrl."""
+    name = "preset"
+    workdir = os.path.join(folder, name)
+    os.makedirs(workdir, exist_ok=True)
+    lines = ["* vctrl preset", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {vdd}",
+             f"vpreset preset 0 {vdd}", "vhold hold 0 0", "vforce vctrl 0 0",
+             "xfilter vcp vctrl preset hold vdd 0 loop_filter", ".control",
+             f"dc vforce 0 {vdd} {PRESET_STEP_V}", "wrdata preset.txt i(vforce)", ".endc", ".end", ""]
+    run(workdir, name, "\n".join(lines))
+    columns = read_columns(os.path.join(workdir, "preset.txt"), name)
+    try:
+        return thevenin(columns[0], columns[1])
+    except ValueError as error:
+        raise BenchError(f"run {name}: {error}")
+
+
+def thevenin(voltages, currents):
+    """Level at which the current into the node crosses zero and the resistance from 0 V to it, the
+    current being positive into the node below the level."""
+    if len(voltages) != len(currents) or len(voltages) < 2:
+        raise ValueError("the sweep needs two or more points")
+    if voltages[0] != 0 or not currents[0] > 0:
+        raise ValueError("the sweep must start at 0 V with current into the node")
+    for (v0, i0), (v1, i1) in zip(zip(voltages, currents), zip(voltages[1:], currents[1:])):
+        if i0 > 0 >= i1:
+            level = v0 + (v1 - v0) * i0 / (i0 - i1)
+            return level, level / currents[0]
+    raise ValueError("the current never crosses zero")
 
 
 AMP_READ_NS = (7.0, 8.0)
@@ -607,20 +625,25 @@ def threshold_band(folder, header, netlist_path, vdd):
 
 
 def build_model():
-    """make -s model from the project root; returns its failure text or None."""
-    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    """make -s model from the project root; returns its failure text or None.
+
+    Benches that run at once share build/, so each build waits for the others' on a lock file."""
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "model.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         return (result.stderr or result.stdout).strip().splitlines()[-1:] or [f"exit {result.returncode}"]
     return None
 
 
-def sweep(parameters):
-    """Runs the model's sweep and returns its name = value lines."""
-    result = subprocess.run([BINARY, "sweep", parameters, TABLE], capture_output=True, text=True)
+def sweep(parameters, mode="sweep"):
+    """Runs one of the model's calls on the parameter file and returns its name = value lines."""
+    result = subprocess.run([BINARY, mode, parameters, TABLE], capture_output=True, text=True)
     if result.returncode != 0:
         message = (result.stderr.strip() or result.stdout.strip() or f"exit {result.returncode}").splitlines()[-1]
-        raise BenchError(f"model sweep exited with {result.returncode}: {message}")
-    return parse_lines(result.stdout, "model sweep")
+        raise BenchError(f"model {mode} exited with {result.returncode}: {message}")
+    return parse_lines(result.stdout, f"model {mode}")
 
 
 def parse_lines(text, name):
@@ -653,7 +676,7 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
     bench's own readings. Returns the file's path, its entries, the figures that the model bench prints and
     the staircases' repeat errors."""
     codes = charge.read_table(TABLE, RATIOS, range(BANDS))
-    resistance, zero_cap, pole_cap = passives()
+    resistance, zero_cap, pole_cap = charge.passives()
     ring_folder = os.path.join(folder, "ring")
     os.makedirs(ring_folder, exist_ok=True)
     kit = kit_cells(ring_folder, oscillator.KIT_CELLS)
@@ -674,6 +697,7 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
             "levels": pool.submit(limited, charge.pump_levels, folder, header, netlist, vdd, bias),
             "skew": pool.submit(limited, skew_window, folder, header, netlist, vdd),
             "divider": pool.submit(limited, divider_delay, folder, header, netlist, vdd),
+            "preset": pool.submit(limited, preset_strength, folder, header, netlist, vdd),
         }
         blocks = gather(jobs)
     vtail, guess, seeds, _ = blocks["calibration"]
@@ -814,6 +838,8 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
         "amp_loop_delay_s": amp_delay,
         "amp_blanking_s": pumps["blanking"],
         "vtail_droop_v_per_s": pumps["droop"],
+        "preset_v": blocks["preset"][0],
+        "preset_r_ohm": blocks["preset"][1],
     })
     parameters = os.path.join(folder, "model_parameters.txt")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -850,6 +876,8 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
         ("amp_delay_ns", amp_delay * 1e9),
         ("amp_blanking_ns", pumps["blanking"] * 1e9),
         ("vtail_droop_mv_per_us", pumps["droop"] * 1e-3),
+        ("preset_v", blocks["preset"][0]),
+        ("preset_r_kohm", blocks["preset"][1] * 1e-3),
     ]
     return parameters, entries, printed, repeats
 
@@ -875,6 +903,12 @@ def main():
     figures = sweep(parameters)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         need(figures, name, "model sweep")
+
+    # cold lock at N = 8, 12 and 16 and relock after 100 us of standby, through the Verilated control
+    for mode, name in (("cold", "cold_lock_ns"), ("relock", "relock_ns")):
+        found = sweep(parameters, mode)
+        need(found, name, f"model {mode}")
+        figures.update(found)
 
     for name, value in figures.items():
         report(name, value)

@@ -59,7 +59,11 @@ Oscillator
 
    .. math:: f = f_B(v_{ctrl}) + k_{vtail} (v_{tail} - v_{tail,settled})
 
-   f_B is the quadratic through the band's three measured points nearest N times reference_hz. Since
+   f_B is the quadratic through the band's three measured points nearest N times reference_hz. The
+   control's runs leave the lock point, so there f_B is that quadratic between the outer of the three
+   points, straight with the end gains from there to 0.25 and 0.45 V, and flat beyond, where nothing is
+   measured and the varactor's step has flattened. A band measured at 350 mV alone takes the shape of
+   the nearest band with three points, scaled to its own frequency at 350 mV. Since
    vctrl is a constant plus a ramp plus one exponential between events, and vtail a ramp, the ring's
    phase, the integral of f, is written in closed form with terms in t, t², t³, e^(-t/τ),
    t e^(-t/τ) and e^(-2t/τ).
@@ -84,14 +88,32 @@ Amplitude pump
    ================  =====================================  ==================================
 
 Control
-   The control logic's side is the abstract class ``Control`` in ``model/control.hpp``, called on
-   every reference and feedback edge with the skew bit, the vctrl monitor's flags (0.43 V and 0.27 V)
-   and the feedback edge count. It returns the ratio, band, pump code, pump enable, vctrl preset,
-   standby and amplitude arm. ``FixedControl`` returns fixed codes and drives the ``step`` call. A
-   preset holds vctrl and Cz's node at 0.35 V. Standby stops the ring, holds the divider and vtail and
-   tri-states the pump. The wake restarts the ring and the divider's count on that reference edge
-   and blanks the amplitude pump. The ring restarts at once, so its start-up time is not modelled,
-   and the first feedback edge after a wake is late by the divider's delay.
+   The control logic's side is the abstract class ``Control`` in ``model/control.hpp``, called on both
+   edges of the reference and of the feedback clock with the skew bit as the PFD last sampled it (clear
+   while the pump is off), the vctrl monitor's flags and the feedback edge count. It returns the
+   ratio, band, pump code and the enables of the table below. ``FixedControl`` returns fixed codes
+   and drives the ``sweep`` and ``step`` calls. ``VerilatedControl`` drives the Verilated
+   ``konringlock_ctrl`` (see Control runs).
+
+   ==========  ===================================================================================
+   output      effect in the model
+   ==========  ===================================================================================
+   osc_en      with bias_en, the ring runs. Off, it makes no edges and vtail is held.
+   arm         the start latch is cleared while arm is low, so once the ring is on with arm high
+               after arm was low, the amplitude pump runs its start mode. The ring is silent until
+               vtail first reaches the band, so the start from vtail at 0 is the start-up time.
+               Otherwise the ring restarts at once from the held vtail and the pump is blanked, as
+               on a wake with arm kept high through standby.
+   div_en      low holds the divider at a count of 0. It counts from the reference edge that
+               raises div_en.
+   pump_en     low tri-states the pump, whose leakage then reaches vctrl, and clears the PFD.
+   preset      the preset's Thevenin source (``preset_v`` behind ``preset_r_ohm``) on vctrl.
+   hold        vtail held with its droop, and the pump kept off the filter.
+   ==========  ===================================================================================
+
+   With the preset on, the two filter nodes decay to the preset's level with the network's two
+   eigenvalues, so vctrl is a constant and two exponentials between events and the ring's phase stays
+   closed-form. The pump pushes vctrl no further than 0 V and 0.7 V.
 
 Accuracy
 --------
@@ -129,6 +151,9 @@ Calls
    konringlock-model sweep PARAMS TABLE
    konringlock-model step PARAMS TABLE --ratio N --band B --code C --vctrl V \
        --phase-step S --before K --settle T --out FILE.csv [--warmup W] [--edge-tolerance E]
+   konringlock-model cold PARAMS TABLE [--ratio N] [--edge-tolerance E] [--trace PREFIX]
+   konringlock-model relock PARAMS TABLE [--ratio N] [--edge-tolerance E] [--trace PREFIX]
+   konringlock-model logic PARAMS TABLE [--edge-tolerance E]
 
 For every ratio from 8 to 16, ``sweep`` picks the band that the band search picks (of the two bands
 whose frequencies at 350 mV bracket N times reference_hz, the nearer), solves that band's quadratic
@@ -168,11 +193,111 @@ before_step_err_ps     mean error over the last 16 reference edges before the st
 step_peak_ps           largest \|error\| from the first moved edge on
 =====================  ==============================================================
 
+Control runs
+------------
+
+``make model`` Verilates ``rtl/konringlock_ctrl.sv`` and its blocks into ``build/verilated`` and links them
+into the model. The Verilated control takes its inputs on each edge event of the loop: the reference's
+rising and falling edges, the feedback's rising edge and its fall half a divided period later, the
+skew bit, and hi and lo from vctrl against 0.43 and 0.27 V (``monitor_high_v`` and ``monitor_low_v``
+when the parameter file gives them). Register writes are taken on the next reference rising edge. The
+control's own pump table sets the pump code, so TABLE serves the logic cases' check of that code.
+
+A run starts after power-up, with both filter nodes and vtail at 0 V. Reset is held for four
+reference cycles, the ratio is written when it is not 16, and control.start is written. The cold lock
+time runs from the reference edge that takes control.start to the edge on which locked is first read
+high.
+
+``cold`` runs ratios 8, 12 and 16 (or N) and prints ``cold_lock_nN_ns``, ``cold_locked_nN`` and
+``cold_band_nN`` for each, and their worst as ``cold_lock_ns``. A ratio that has not locked 20 µs after
+start prints 20000 ns, a lower bound, with ``cold_locked_nN = 0``. ``relock`` locks in the same way,
+waits 1 µs, holds standby for 100 µs and prints the time from its release to locked as
+``relock_nN_ns`` and ``relock_ns``. A relock counts only when locked fell in standby. ``--trace`` writes
+one CSV row a reference edge to PREFIX_nN.csv (vctrl, Cz's node, vtail, the ring's frequency, the
+codes, the status register and the enables).
+
+``logic`` runs the logic bench's cases on one parameter file and prints ``case_NAME = 0`` for a case
+that passed and ``= 1`` for one that failed, with the reason on stderr, and ``failures``, the count of
+failed cases. A lock counts in a case only when, 1 µs after locked rose, the ring is within 0.1% of its
+target and the last 16 edges within 50 ps, and cal_fail stayed clear.
+
+=====================  =================================================================================
+case                   what is checked
+=====================  =================================================================================
+cold_nN                lock at N = 8, 12, 15 and 16 within 10 µs, cal_done set, pump code from the table
+top_n16_sS             the target S% (50, 70, 90) of a band step above band 14's vmid frequency at N = 16,
+                       reached by moving reference_hz: lock
+top_n15_s70            the same at 70% and N = 15
+bottom_n8_sS           the same above band 0's vmid frequency at N = 8
+cannot_lock            the target 1.3 times band 15's vmid frequency: cal_fail within 40 µs, locked never
+                       set, and the pump off and the band kept after cal_fail
+feedback_sweep         in lock, the feedback that the control counts swept from 0 to 0.45 of a period
+                       late in 6 µs and on to 0.45 early in 12 µs, on raised-cosine legs, while the
+                       PFD's inputs follow the loop: locked held and lol clear
+two_count_slip         in lock, two divider counts without a feedback edge: lol, then relock from a preset
+ratio_write            in lock at N = 8, ratio 16 written: locked falls, preset, lock at 16
+standby_in_search      standby for 1 µs after 100 search cycles: preset again and lock after the wake
+reset_in_search        reset after 100 search cycles: every output at its reset value, lock after start
+frequency_error        in lock, the pump's charge cut off and the ring 0.5% fast: lol within 300 cycles
+phase_XNof8            the divider's count at the release with pump enable preset to -6/8 to 6/8 of N, so
+                       the first feedback edge lands that share of a period off: lock within one band of
+                       the plain cold run's at N = 16, with vctrl between the monitor's thresholds
+lock_timer             at N = 12, the target on the picked band's vmid frequency and the preset's level
+                       lowered by a band step's vctrl, so the search ends a band high: at least one band
+                       step with the pump on, lock, and no second search
+ratio_write_7, _17     refused: the ratio register and output kept, bad_write set
+unused_address         writes to 6, 7 and 5: 6 and 7 read 0, registers 0 to 5 unchanged
+=====================  =================================================================================
+
+The model bench's runs /work/runs/s30/params19/tt, ss and ff (``make model-params`` with the strong
+preset and Cz of 17 pF; block figures from the schematic, loop and control from the model) read the
+following. The logic bench (signoff sim run /work/runs/s30/logic19) passed all 87 cases over the
+three parameter files, and the reset test read no unknown output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - cold lock at N = 8, 12, 16 (ns)
+     - 2150, 2272, 2288
+     - 2352, 2464, 2221
+     - 2102, 2106, 2125
+     - 4000
+   * - band in lock at N = 8, 12, 16
+     - 7, 12, 14
+     - 3, 10, 13
+     - 8, 12, 14
+     -
+   * - relock after 100 µs of standby at N = 8, 12, 16 (ns)
+     - 185, 162, 156
+     - 156, 153, 159
+     - 204, 178, 169
+     - 500
+   * - preset level (V), resistance from 0 V (kohm)
+     - 0.350, 2.16
+     - 0.330, 2.98
+     - 0.370, 1.58
+     -
+
+Every search ends on the band that its own rule picks from the bands' frequencies at 350 mV. With the
+former weak preset (about 50 kohm) vctrl was still between 0.17 and 0.30 V through the search, which
+then ended a band high, and the rail step brought the band back (failure note: Cold search ends a band
+high behind the weak vmid preset). Relock is mostly the control's own wait: 16 cycles of restart and 16
+qualifying cycles.
+
+.. image:: cold_lock.png
+
 Parameter file
 --------------
 
 ``name = value`` lines in SI units. A ``#`` starts a comment and blank lines are allowed. Every entry
-is required.
+is required, except the preset's, which only the control's runs need, and the monitor's.
+``model/params_tt.txt``, ``params_ss.txt`` and ``params_ff.txt`` are the model bench's files of one run
+at each corner, which the logic bench reads.
 
 ================================================  ==========================================================
 name                                              meaning
@@ -199,6 +324,10 @@ amp_hold_slew_v_per_s, amp_start_slew_v_per_s     hold and start slews
 amp_loop_delay_s                                  detector and comparator delay
 amp_blanking_s                                    pump idle time after a wake
 vtail_droop_v_per_s                               held vtail droop (signed)
+preset_v, preset_r_ohm                            the preset's level and its resistance from 0 V, from a dc
+                                                  sweep of vctrl with preset high; needed by the control's
+                                                  runs only
+monitor_high_v, monitor_low_v                     vctrl monitor thresholds, optional
 ================================================  ==========================================================
 
 The pump table (TABLE) holds ``code_nN_bB = C`` for every ratio from 8 to 16 and band from 0 to 15.
@@ -214,7 +343,7 @@ entry is
 .. math:: I_{cp} = \frac{N \omega_c^2 (C_z + C_p)}{K_{vco} \sqrt{1 + C_z / C_p}}, \qquad
           \mathrm{code} = \mathrm{round}\!\left(\frac{I_{cp} - 4\ \mu A}{2\ \mu A}\right)
 
-with ωc = 2π 5.4 MHz, Cz = 14 pF and Cp = 0.7 pF, the code clamped to 0 to 31 and halves rounded up.
+with ωc = 2π 5.4 MHz, Cz = 17 pF and Cp = 0.7 pF, the code clamped to 0 to 31 and halves rounded up.
 Kvco is the local gain of band B at N times 312.5 MHz, from the quadratic through the band's three
 running points nearest that frequency. A band that cannot reach the frequency within 0.25 to 0.45 V
 takes the gain at the nearer end of the window. A silent point (empty frequency) is skipped, and a
@@ -227,7 +356,8 @@ Exit conditions
 The model prints its figures and exits with 0 only when the run is complete. It exits with 1 and a
 message that names the entry or option when
 
-* a parameter or table entry is missing, is not a number, is unknown or is given twice,
+* a parameter or table entry is missing, is not a number, is unknown or is given twice, or a
+  control's run lacks ``preset_r_ohm`` or ``preset_v``,
 * a band's tuning does not rise with vctrl, or lacks its 350 mV point or three points where it locks,
 * a table code is not a whole number from 0 to 31,
 * a ratio lies outside 8 to 16 (``--ratio``), or a step's band or code outside its range,

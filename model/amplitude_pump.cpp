@@ -12,6 +12,12 @@ void AmplitudePump::settle(double vtail)
     mode_ = AmplitudeMode::trickle;
 }
 
+void AmplitudePump::rest(double vtail)
+{
+    settle(vtail);
+    mode_ = AmplitudeMode::held;
+}
+
 Zone AmplitudePump::zone_of(double vtail) const
 {
     const double offset = vtail - p_.vtail_v;

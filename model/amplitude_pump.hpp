@@ -14,6 +14,8 @@ public:
     explicit AmplitudePump(const Parameters& p);
 
     void settle(double vtail);
+    // at rest with the ring off, as after power-up
+    void rest(double vtail);
     void advance(double t);
 
     double vtail() const { return vtail_; }

@@ -14,16 +14,21 @@ struct ControlOutputs {
     int pump_code;
     bool pump_enable;
     bool vctrl_preset;
-    bool standby;
+    bool hold;
     bool amplitude_arm;
+    bool oscillator_enable = true;
+    bool divider_enable = true;
+    bool bias_enable = true;
 };
 
-// the control logic's side of the loop, called on every reference and feedback edge
+// the control logic's side of the loop, called on both edges of the reference and of the feedback clock
 class Control {
 public:
     virtual ~Control() = default;
     virtual ControlOutputs reference_edge(const ControlInputs& inputs) = 0;
+    virtual ControlOutputs reference_fall(const ControlInputs& inputs) = 0;
     virtual ControlOutputs feedback_edge(const ControlInputs& inputs) = 0;
+    virtual ControlOutputs feedback_fall(const ControlInputs& inputs) = 0;
 };
 
 class FixedControl : public Control {
@@ -31,7 +36,9 @@ public:
     explicit FixedControl(const ControlOutputs& outputs) : outputs_(outputs) {}
 
     ControlOutputs reference_edge(const ControlInputs&) override { return outputs_; }
+    ControlOutputs reference_fall(const ControlInputs&) override { return outputs_; }
     ControlOutputs feedback_edge(const ControlInputs&) override { return outputs_; }
+    ControlOutputs feedback_fall(const ControlInputs&) override { return outputs_; }
 
 private:
     ControlOutputs outputs_;

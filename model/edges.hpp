@@ -8,6 +8,7 @@ public:
     Reference(double period_s, long step_index, double step_s);
 
     double edge(long index) const;
+    double fall(long index) const { return edge(index) + period_ / 2; }
     double step_time() const { return step_index_ * period_; }
     double period() const { return period_; }
 

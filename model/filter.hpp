@@ -1,11 +1,14 @@
 #pragma once
 
-// vctrl(t) = a + b t + c exp(-t / tau) while the pump current is constant
+// vctrl(t) = a + b t + c exp(-t / tau) + d exp(-t / tau2) while the pump current is constant; the second
+// exponential is there only while the preset pulls vctrl
 struct ControlPath {
     double a;
     double b;
     double c;
     double tau;
+    double d = 0;
+    double tau2 = 1;
 
     double at(double t) const;
 };
@@ -16,6 +19,8 @@ public:
     Filter(double r_ohm, double cz_f, double cp_f);
 
     void set(double vctrl, double vzero);
+    // the preset's Thevenin source on vctrl, off at a conductance of 0
+    void set_preset(double conductance_s, double voltage);
     void advance(double current_a, double t);
     void inject(double charge_c);
 
@@ -27,6 +32,7 @@ public:
     double cz() const { return cz_; }
     double cp() const { return cp_; }
     double tau() const { return tau_; }
+    bool presetting() const { return preset_g_ > 0; }
 
 private:
     double r_;
@@ -36,4 +42,6 @@ private:
     double tau_;
     double vctrl_ = 0;
     double vzero_ = 0;
+    double preset_g_ = 0;
+    double preset_v_ = 0;
 };

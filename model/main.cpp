@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -8,6 +10,7 @@
 #include <vector>
 
 #include "analysis.hpp"
+#include "control_runs.hpp"
 #include "loop.hpp"
 #include "parameters.hpp"
 #include "tuning.hpp"
@@ -147,11 +150,94 @@ int step(const Parameters& p, const std::map<std::string, std::string>& options)
     return 0;
 }
 
+constexpr double standby_s = 100e-6;
+
+std::vector<int> ratios_of(const std::map<std::string, std::string>& options)
+{
+    if (!options.count("--ratio"))
+        return {8, 12, 16};
+    const double value = parse_number("--ratio", options.at("--ratio"));
+    if (value != std::floor(value) || value < ratio_min || value > ratio_max)
+        throw InputError("--ratio " + options.at("--ratio") + " is not a whole number from 8 to 16");
+    return {static_cast<int>(value)};
+}
+
+double tolerance_of(const std::map<std::string, std::string>& options)
+{
+    const double tolerance = options.count("--edge-tolerance")
+                                 ? parse_number("--edge-tolerance", options.at("--edge-tolerance"))
+                                 : default_edge_tolerance_s;
+    if (!(tolerance > 0))
+        throw InputError("--edge-tolerance must be positive");
+    return tolerance;
+}
+
+// A ratio that does not lock within the run prints the run's length as its time, a lower bound, and
+// cold_locked_nN = 0.
+int cold(const Parameters& p, const std::map<std::string, std::string>& options)
+{
+    require_control_entries(p);
+    double worst = 0;
+    for (int ratio : ratios_of(options)) {
+        const std::string suffix = "_n" + std::to_string(ratio);
+        const std::string trace = options.count("--trace") ? options.at("--trace") + suffix + ".csv" : "";
+        const ColdResult result = run_cold(p, ratio, tolerance_of(options), trace);
+        const double time = result.locked ? result.lock_time_s : lock_timeout_s;
+        print("cold_lock" + suffix + "_ns", time * 1e9);
+        print("cold_locked" + suffix, result.locked ? 1 : 0);
+        print("cold_band" + suffix, result.band);
+        worst = std::max(worst, time);
+    }
+    print("cold_lock_ns", worst * 1e9);
+    flush_figures();
+    return 0;
+}
+
+int relock(const Parameters& p, const std::map<std::string, std::string>& options)
+{
+    require_control_entries(p);
+    double worst = 0;
+    for (int ratio : ratios_of(options)) {
+        const std::string suffix = "_n" + std::to_string(ratio);
+        const std::string trace = options.count("--trace") ? options.at("--trace") + suffix + ".csv" : "";
+        const RelockResult result = run_relock(p, ratio, standby_s, tolerance_of(options), trace);
+        if (!result.cold.locked)
+            throw std::runtime_error("relock at ratio " + std::to_string(ratio) + ": no cold lock to start from");
+        const double time = result.relocked ? result.relock_time_s : lock_timeout_s;
+        print("relock" + suffix + "_ns", time * 1e9);
+        print("relocked" + suffix, result.relocked ? 1 : 0);
+        worst = std::max(worst, time);
+    }
+    print("relock_ns", worst * 1e9);
+    flush_figures();
+    return 0;
+}
+
+// case_NAME = 0 for a case that passed and 1 for one that failed, whose reason goes to stderr
+int logic(const Parameters& p, const PumpTable& table, const std::map<std::string, std::string>& options)
+{
+    require_control_entries(p);
+    int failures = 0;
+    for (const auto& result : run_logic_cases(p, table, tolerance_of(options))) {
+        print("case_" + result.name, result.passed ? 0 : 1);
+        if (!result.passed) {
+            ++failures;
+            std::fprintf(stderr, "konringlock-model: case %s failed: %s\n", result.name.c_str(), result.reason.c_str());
+        }
+    }
+    print("failures", failures);
+    flush_figures();
+    return 0;
+}
+
 int usage()
 {
     std::cerr << "usage: konringlock-model sweep PARAMS TABLE\n"
                  "       konringlock-model step PARAMS TABLE --ratio N --band B --code C --vctrl V\n"
-                 "           --phase-step S --before K --settle T --out FILE.csv [--warmup W] [--edge-tolerance E]\n";
+                 "           --phase-step S --before K --settle T --out FILE.csv [--warmup W] [--edge-tolerance E]\n"
+                 "       konringlock-model cold PARAMS TABLE [--ratio N] [--edge-tolerance E] [--trace PREFIX]\n"
+                 "       konringlock-model relock PARAMS TABLE [--ratio N] [--edge-tolerance E] [--trace PREFIX]\n"
+                 "       konringlock-model logic PARAMS TABLE [--edge-tolerance E]\n";
     return 2;
 }
 
@@ -169,27 +255,31 @@ int main(int argc, char** argv)
         if (mode == "sweep" && argc == 4)
             return sweep(parameters, table);
 
-        if (mode == "step") {
-            std::map<std::string, std::string> options;
-            for (int k = 4; k < argc; k += 2) {
-                const std::string name = argv[k];
-                if (name.rfind("--", 0) != 0 || k + 1 >= argc)
-                    throw InputError("option " + name + " needs a value");
-                if (!options.emplace(name, argv[k + 1]).second)
-                    throw InputError("option " + name + " is given twice");
-            }
-            static const char* known[] = {"--ratio", "--band", "--code", "--vctrl", "--phase-step", "--before",
-                                          "--settle", "--out", "--warmup", "--edge-tolerance"};
-            for (const auto& [name, value] : options) {
-                bool found = false;
-                for (const char* candidate : known)
-                    found = found || name == candidate;
-                if (!found)
-                    throw InputError("option " + name + " is not known");
-            }
-            return step(parameters, options);
+        if (mode != "step" && mode != "cold" && mode != "relock" && mode != "logic")
+            return usage();
+        std::map<std::string, std::string> options;
+        for (int k = 4; k < argc; k += 2) {
+            const std::string name = argv[k];
+            if (name.rfind("--", 0) != 0 || k + 1 >= argc)
+                throw InputError("option " + name + " needs a value");
+            if (!options.emplace(name, argv[k + 1]).second)
+                throw InputError("option " + name + " is given twice");
         }
-        return usage();
+        const std::vector<std::string> known =
+            mode == "step" ? std::vector<std::string>{"--ratio", "--band", "--code", "--vctrl", "--phase-step", "--before",
+                                                      "--settle", "--out", "--warmup", "--edge-tolerance"}
+            : mode == "logic" ? std::vector<std::string>{"--edge-tolerance"}
+                              : std::vector<std::string>{"--ratio", "--edge-tolerance", "--trace"};
+        for (const auto& [name, value] : options)
+            if (std::find(known.begin(), known.end(), name) == known.end())
+                throw InputError("option " + name + " is not known");
+        if (mode == "step")
+            return step(parameters, options);
+        if (mode == "cold")
+            return cold(parameters, options);
+        if (mode == "relock")
+            return relock(parameters, options);
+        return logic(parameters, table, options);
     } catch (const std::exception& error) {
         std::cerr << "konringlock-model: " << error.what() << "\n";
         return 1;

@@ -32,28 +32,35 @@ Oscillator::Oscillator(const Quadratic& tuning, double kvtail_hz_per_v, double v
 
 double Oscillator::frequency(const ControlPath& control, const TailPath& tail, double t) const
 {
-    return tuning_.frequency(control.at(t)) + kvtail_ * (tail.level + tail.slope * t - vtail_v_);
+    return scale_ * (tuning_.frequency(control.at(t)) + kvtail_ * (tail.level + tail.slope * t - vtail_v_));
 }
 
-// The integral of the quadratic in x = vctrl - v0 = A + b t + c exp(-t / tau) is closed-form.
+// The integral of the quadratic in x = vctrl - v0 = A + b t + sum of c_i exp(-t / tau_i) is closed-form.
 double Oscillator::cycles(const ControlPath& control, const TailPath& tail, double t) const
 {
-    const double tau = control.tau;
     const double a = control.a - tuning_.v0;
     const double b = control.b;
-    const double c = control.c;
-    const double x = t / tau;
+    const int terms = control.d != 0 ? 2 : 1;
+    const double amplitude[2] = {control.c, control.d};
+    const double tau[2] = {control.tau, control.tau2};
 
-    const double decay = -tau * std::expm1(-x);
-    const double ramp_decay = tau * tau * one_less_exp_times(x);
-    const double double_decay = -tau / 2 * std::expm1(-2 * x);
+    // integral of exp(-t / tau) and of t exp(-t / tau)
+    const auto decay = [t](double time_constant) { return -time_constant * std::expm1(-t / time_constant); };
+    const auto ramp_decay = [t](double time_constant) {
+        return time_constant * time_constant * one_less_exp_times(t / time_constant);
+    };
 
-    const double linear = a * t + b * t * t / 2 + c * decay;
-    const double square = a * a * t + a * b * t * t + b * b * t * t * t / 3 + 2 * a * c * decay +
-                          2 * b * c * ramp_decay + c * c * double_decay;
+    double linear = a * t + b * t * t / 2;
+    double square = a * a * t + a * b * t * t + b * b * t * t * t / 3;
+    for (int i = 0; i < terms; ++i) {
+        linear += amplitude[i] * decay(tau[i]);
+        square += 2 * a * amplitude[i] * decay(tau[i]) + 2 * b * amplitude[i] * ramp_decay(tau[i]);
+        for (int j = 0; j < terms; ++j)
+            square += amplitude[i] * amplitude[j] * decay(tau[i] * tau[j] / (tau[i] + tau[j]));
+    }
     const double tail_term = (tail.level - vtail_v_) * t + tail.slope * t * t / 2;
 
-    return tuning_.f0 * t + tuning_.k1 * linear + tuning_.k2 * square + kvtail_ * tail_term;
+    return scale_ * (tuning_.f0 * t + tuning_.k1 * linear + tuning_.k2 * square + kvtail_ * tail_term);
 }
 
 double Oscillator::time_to(double cycles_left, const ControlPath& control, const TailPath& tail, double horizon,

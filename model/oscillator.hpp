@@ -22,10 +22,13 @@ public:
                    double tolerance) const;
 
     void set_tuning(const Quadratic& tuning) { tuning_ = tuning; }
+    // every frequency times (1 + error), for a steady frequency error that the loop does not see
+    void set_error(double error) { scale_ = 1 + error; }
     const Quadratic& tuning() const { return tuning_; }
 
 private:
     Quadratic tuning_;
     double kvtail_;
     double vtail_v_;
+    double scale_ = 1;
 };

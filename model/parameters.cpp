@@ -31,6 +31,11 @@ public:
         return parse_number(name, found->second);
     }
 
+    double optional(const std::string& name, double fallback)
+    {
+        return entries_.count(name) ? number(name) : fallback;
+    }
+
     void mark_used(const std::string& name) { used_.push_back(name); }
 
     void refuse_unused() const
@@ -165,6 +170,11 @@ Parameters read_parameters(const std::string& path)
     p.amp_loop_delay_s = entries.number("amp_loop_delay_s");
     p.amp_blanking_s = entries.number("amp_blanking_s");
     p.vtail_droop_v_per_s = entries.number("vtail_droop_v_per_s");
+    p.path = path;
+    p.preset_r_ohm = entries.optional("preset_r_ohm", p.preset_r_ohm);
+    p.preset_v = entries.optional("preset_v", p.preset_v);
+    p.monitor_high_v = entries.optional("monitor_high_v", p.monitor_high_v);
+    p.monitor_low_v = entries.optional("monitor_low_v", p.monitor_low_v);
 
     // tuning points
     for (const auto& [name, text] : entries.all()) {
@@ -216,7 +226,17 @@ Parameters read_parameters(const std::string& path)
     require(p.amp_start_slew_v_per_s > 0, path, "amp_start_slew_v_per_s", "must be positive");
     require(p.amp_loop_delay_s >= 0, path, "amp_loop_delay_s", "must not be negative");
     require(p.amp_blanking_s >= 0, path, "amp_blanking_s", "must not be negative");
+    require(!(p.preset_r_ohm <= 0), path, "preset_r_ohm", "must be positive");
+    require(p.monitor_low_v < p.monitor_high_v, path, "monitor_low_v", "must lie below monitor_high_v");
     return p;
+}
+
+void require_control_entries(const Parameters& p)
+{
+    for (const auto& [name, value] : {std::pair<const char*, double>{"preset_r_ohm", p.preset_r_ohm},
+                                      std::pair<const char*, double>{"preset_v", p.preset_v}})
+        if (std::isnan(value))
+            throw InputError(p.path + ": " + name + " is missing, and the control's vctrl preset needs it");
 }
 
 int PumpTable::at(int ratio, int band) const

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <limits>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -55,6 +56,13 @@ struct Parameters {
     double amp_blanking_s;
     double vtail_droop_v_per_s;
 
+    // entries that only the control's runs need; a run that needs a missing one names it
+    std::string path;
+    double preset_r_ohm = std::numeric_limits<double>::quiet_NaN();
+    double preset_v = std::numeric_limits<double>::quiet_NaN();
+    double monitor_high_v = 0.43;
+    double monitor_low_v = 0.27;
+
     double reference_period() const { return 1.0 / reference_hz; }
     double pump_up(int code) const;
     double pump_dn(int code) const;
@@ -69,5 +77,6 @@ struct PumpTable {
 
 std::map<std::string, std::string> read_entries(const std::string& path);
 Parameters read_parameters(const std::string& path);
+void require_control_entries(const Parameters& p);
 PumpTable read_pump_table(const std::string& path);
 double parse_number(const std::string& name, const std::string& text);

@@ -16,6 +16,7 @@ public:
     bool dead_zone_ends(int generation);
     void reset();
     void clear();
+    void clear_skew() { skew_ = false; }
 
     bool up() const { return up_; }
     bool down() const { return down_; }

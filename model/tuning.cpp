@@ -87,3 +87,44 @@ int search_band(const Parameters& p, double target_hz)
     }
     return bands.back();
 }
+
+Quadratic BandCurve::piece(double vctrl) const
+{
+    if (vctrl < vctrl_low_v || vctrl > vctrl_high_v) {
+        const double edge = vctrl < vctrl_low_v ? vctrl_low_v : vctrl_high_v;
+        return {edge, piece(edge).frequency(edge), 0, 0};
+    }
+    if (vctrl < low || vctrl > high) {
+        const double edge = vctrl < low ? low : high;
+        return {edge, scale * inner.frequency(edge), scale * inner.gain(edge), 0};
+    }
+    return {inner.v0, scale * inner.f0, scale * inner.k1, scale * inner.k2};
+}
+
+BandCurve band_curve(const Parameters& p, int band, double target_hz)
+{
+    int shape = band;
+    if (p.tuning.at(static_cast<std::size_t>(band)).size() < 3) {
+        shape = -1;
+        for (int distance = 1; distance < band_count && shape < 0; ++distance)
+            for (int candidate : {band - distance, band + distance})
+                if (shape < 0 && candidate >= 0 && candidate < band_count &&
+                    p.tuning[static_cast<std::size_t>(candidate)].size() >= 3)
+                    shape = candidate;
+        if (shape < 0)
+            throw InputError("tuning: no band has 3 points to shape band " + std::to_string(band) + "'s tuning");
+    }
+    const double scale = vmid_frequency(p, band) / vmid_frequency(p, shape);
+    const Quadratic inner = band_tuning(p, shape, target_hz / scale);
+
+    // the span of the three points that the quadratic passes through
+    std::vector<TuningPoint> points = p.tuning[static_cast<std::size_t>(shape)];
+    const double reach = target_hz / scale;
+    std::stable_sort(points.begin(), points.end(), [reach](const TuningPoint& a, const TuningPoint& b) {
+        return std::abs(a.frequency - reach) < std::abs(b.frequency - reach);
+    });
+    points.resize(3);
+    const auto [lowest, highest] = std::minmax_element(
+        points.begin(), points.end(), [](const TuningPoint& a, const TuningPoint& b) { return a.vctrl < b.vctrl; });
+    return {inner, lowest->vctrl, highest->vctrl, scale};
+}

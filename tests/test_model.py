@@ -322,3 +322,38 @@ def test_step_option_missing_is_named(tmp_path):
 def test_tuning_entry_of_no_band_is_named(tmp_path):
     refused(run("sweep", edited(tmp_path, PARAMS, add=["tuning_b16_v350_hz = 7e9"]), TABLE), "tuning_b16_v350_hz")
     refused(run("sweep", edited(tmp_path, PARAMS, add=["tuning_b3_v35x_hz = 2e9"]), TABLE), "tuning_b3_v35x_hz")
+
+
+# the control's runs
+
+def with_preset(folder):
+    return edited(folder, PARAMS, add=["preset_r_ohm = 53e3", "preset_v = 0.35"])
+
+
+def test_control_runs_name_a_missing_preset_entry(tmp_path):
+    for mode in ("cold", "relock", "logic"):
+        refused(run(mode, PARAMS, TABLE), "preset_r_ohm")
+    refused(run("cold", edited(tmp_path, PARAMS, add=["preset_r_ohm = 53e3"]), TABLE), "preset_v")
+
+
+def test_cold_prints_each_ratio_and_the_worst(tmp_path):
+    result = run("cold", with_preset(tmp_path), TABLE)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout, ["cold_lock_n8_ns", "cold_lock_n12_ns", "cold_lock_n16_ns", "cold_lock_ns"])
+    assert found["cold_lock_ns"] == max(found[f"cold_lock_n{ratio}_ns"] for ratio in (8, 12, 16))
+    # bias, start and search alone take 176 + 4 x 24 + 2 x 96 reference cycles
+    assert found["cold_lock_ns"] > 464 * PERIOD * 1e9
+
+
+def test_relock_is_shorter_than_a_cold_lock(tmp_path):
+    result = run("relock", with_preset(tmp_path), TABLE, "--ratio", "16")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout, ["relock_n16_ns", "relocked_n16", "relock_ns"])
+    assert found["relocked_n16"] == 1
+    # the restart wait and the 16 qualifying cycles at least
+    assert 32 * PERIOD * 1e9 < found["relock_ns"] < 1000
+
+
+def test_control_run_option_outside_its_call_is_refused(tmp_path):
+    refused(run("logic", with_preset(tmp_path), TABLE, "--ratio", "8"), "--ratio")
+    refused(run("cold", with_preset(tmp_path), TABLE, "--ratio", "17"), "--ratio")

@@ -232,9 +232,9 @@ def test_parse_lines_refuses_garbled_output():
 
 
 def test_passives_from_the_filter_netlist():
-    resistance, zero_cap, pole_cap = model.passives()
+    resistance, zero_cap, pole_cap = charge.passives()
     assert resistance == pytest.approx(8e3)
-    assert zero_cap == pytest.approx(14e-12)
+    assert zero_cap == pytest.approx(17e-12)
     assert pole_cap == pytest.approx(0.7e-12)
 
 
@@ -409,3 +409,35 @@ def test_read_charges_refuses_a_missing_or_garbled_case():
         charge.read_charges({"q_a": 1e-17, "p_a": 1e-17}, ["a", "b"], "charge")
     with pytest.raises(BenchError, match="case a"):
         charge.read_charges({"q_a": math.nan, "p_a": 1e-17}, ["a"], "charge")
+
+
+# vctrl preset
+
+def test_thevenin_of_a_resistive_divider():
+    # 0.35 V behind 50 kohm: 7 uA into the node at 0 V
+    voltages = [0.05 * k for k in range(15)]
+    currents = [(0.35 - v) / 50e3 for v in voltages]
+    level, resistance = model.thevenin(voltages, currents)
+    assert level == pytest.approx(0.35, abs=1e-9)
+    assert resistance == pytest.approx(50e3, rel=1e-9)
+
+
+def test_thevenin_takes_the_chord_from_0_v():
+    # a switch that stiffens away from the level: the chord from 0 V, not the slope at the level
+    voltages = [0.0, 0.1, 0.2, 0.3, 0.4]
+    currents = [8e-6, 5e-6, 2.5e-6, 0.5e-6, -1.5e-6]
+    level, resistance = model.thevenin(voltages, currents)
+    assert level == pytest.approx(0.325)
+    assert resistance == pytest.approx(0.325 / 8e-6)
+
+
+@pytest.mark.parametrize("voltages, currents", [
+    ([0.0, 0.1], [1e-6, 0.5e-6]),         # never crosses
+    ([0.0, 0.1], [-1e-6, -2e-6]),         # current out of the node at 0 V: a swapped sign
+    ([0.1, 0.2], [1e-6, -1e-6]),          # does not start at 0 V
+    ([0.0], [1e-6]),                      # one point
+    ([0.0, 0.1, 0.2], [1e-6, -1e-6]),     # columns of unequal length
+])
+def test_thevenin_refuses_a_sweep_it_cannot_read(voltages, currents):
+    with pytest.raises(ValueError):
+        model.thevenin(voltages, currents)

@@ -48,10 +48,17 @@ public:
     {
         ++reference_calls;
         ControlOutputs outputs = locked;
-        outputs.standby = reference_calls > sleep_ && reference_calls <= wake_;
+        const bool asleep = reference_calls > sleep_ && reference_calls <= wake_;
+        outputs.hold = asleep;
+        outputs.oscillator_enable = !asleep;
+        outputs.divider_enable = !asleep;
+        outputs.pump_enable = !asleep;
         last_ = outputs;
         return outputs;
     }
+
+    ControlOutputs reference_fall(const ControlInputs&) override { return last_; }
+    ControlOutputs feedback_fall(const ControlInputs&) override { return last_; }
 
     ControlOutputs feedback_edge(const ControlInputs&) override
     {
