@@ -1,13 +1,14 @@
 """loop_phase bench: the loop at N = 16 and 5 GHz, started in lock, after a 100 ps reference step."""
 import concurrent.futures
 import os
+import re
 import sys
 import time
 
 import charge
 import measure
 import oscillator
-from ngspice_run import BenchError, ROOT, collect, corner_value, environment, kit_cells, read_columns, report, run
+from ngspice_run import RUN_CPU, BenchError, ROOT, collect, corner_value, environment, kit_cells, read_columns, report, run
 from oscillator import WORKERS, oscillator_run
 
 REFERENCE_HZ = 312.5e6
@@ -19,20 +20,20 @@ CYCLES_BEFORE_STEP = 3
 SETTLE_NS = 400
 HOLD_NS = 20
 PUMP_TABLE = os.path.join(ROOT, "model", "pump_table.txt")
+TYPICAL_TUNING = os.path.join(ROOT, "model", "tuning_tt.csv")
 
 # The first settling run starts with the amplitude pump's start mode armed, which takes vtail to its
 # level at the start slew within about 30 ns; its vtail holds the band runs, whose frequencies only
 # place the band and a first vctrl, since the trim corrects vctrl in the whole deck.
 FIRST_SETTLE_NS = 80
-# Band runs hold vtail for the whole run, and the bias lines and the lift gate for their first ns, and are
-# read over their last BAND_WINDOW_NS. With those holds a band 13 run at ss read 5.204 GHz over 8 to 16 ns
-# and 5.238 GHz over 32 to 40 ns, against 4.738 and 5.178 GHz without them.
+# Band runs hold vtail for the whole run, and the bias lines, the lift gate and the varactor taps for their
+# first ns, and are read over their last BAND_WINDOW_NS. With the bias and lift holds alone a band 13 run at
+# ss read 5.204 GHz over 8 to 16 ns and 5.238 GHz over 32 to 40 ns, against 4.738 and 5.178 GHz without them.
 BAND_STOP_NS = 16
 BAND_WINDOW_NS = 8
 
 STEP_PS = float(os.environ.get("LOOP_STEP_PS", 2.5))
-LOOP_ZERO_CAP = 14e-12
-LOOP_POLE_CAP = 0.7e-12
+_, LOOP_ZERO_CAP, LOOP_POLE_CAP = charge.passives()
 KIT_CELLS = oscillator.KIT_CELLS + ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
                                    "NOR2xp33_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"]
 SOURCE_OHMS = float(os.environ.get("LOOP_SOURCE_OHMS", 1000))
@@ -43,8 +44,10 @@ LOOP_SECONDS_PER_NS = 20
 
 # start in lock
 # Devices' internal nodes start at 0 V under uic and take their charge from vctrl in the first step, so
-# vctrl is clamped to its preset until just before the pump is enabled, and the bias lines and the
-# ring's lift gate are held for the first ns while the common-mode loop and the taps settle.
+# vctrl is clamped to its preset until just before the pump is enabled, and the bias lines, the ring's
+# lift gate and the varactor taps and gates are held for the first ns. Without the tap holds the varactors'
+# first charge lifted the taps by 17 mV, which decayed over about 7 ns, and the divided period of the whole
+# deck at tt still moved 2 ps a cycle 26 ns in; with them it settled within 1 ps by 9 ns.
 CLAMP_OHMS = 10
 START_HOLD_NS = 3
 CLAMP_LEAD_NS = 0.5
@@ -63,8 +66,14 @@ START_REFUSED = False
 # is the closed-loop deck's own start, identical up to the pump's enable, so its divider edges place the
 # reference. A deck restarted from a saved state was tried and drifted, because the devices' internal
 # nodes start at 0 V again (failure note: Loop deck started out of lock).
+# With vtail clamped the runs close after CLAMPED_CLOSE_NS. At ss the divided period still fell by 3 and
+# 2 ps a cycle at 11 and 14 ns and held within 0.3 ps from 18 ns, while at tt and ff it held from 9 ns;
+# a close at 12 ns left that drift in the cycles before the step, and the correction read against their
+# trend came out with the wrong sign. With the amplitude loop running the first run lets vtail settle
+# from the start mode at the lock point, and the loop closes later.
+CLAMPED_OPEN_NS = 24
+CLAMPED_CLOSE_NS = 20
 OPEN_NS = 30
-# with the amplitude loop running the first run lets vtail settle from the start mode at the lock point
 SETTLED_OPEN_NS = 80
 OPEN_WINDOW_NS = 10
 # the pump is enabled ahead of the first divider edge after this
@@ -73,6 +82,7 @@ VTAIL_RELEASE_NS = 8
 
 # two-run form
 TEN_CYCLES = 10
+RETAKE_SHARE = 0.8
 OFFSET_CYCLES = 12
 # a correction smaller than this share of the step's charge over the cycles after it is no correction
 LEAST_CORRECTION_SHARE = 0.25
@@ -96,6 +106,35 @@ def pump_current(code):
     return 4e-6 + 2e-6 * code
 
 
+def typical_vmid(path=TYPICAL_TUNING):
+    """Each band's frequency at vmid in the committed typical tuning table."""
+    bands = {}
+    try:
+        with open(path) as table:
+            rows = [line.strip().split(",") for line in table if line.strip() and not line.startswith("#")]
+        for row in rows[1:]:
+            if float(row[1]) == 0.35:
+                bands[int(row[0])] = float(row[2]) * 1e9
+    except (OSError, ValueError, IndexError) as error:
+        raise BenchError(f"typical tuning {path}: {error}")
+    if sorted(bands) != list(range(16)):
+        raise BenchError(f"typical tuning {path}: bands {sorted(bands)} at vmid, 0 to 15 expected")
+    return bands
+
+
+def bracket(measured, typical):
+    """The two adjacent bands around the target at vmid: measured where they were run, else the typical
+    frequency scaled by the nearest measured band's ratio to it."""
+    def frequency(band):
+        if (band, 0.35) in measured:
+            return measured[(band, 0.35)][0]
+        nearest = min((key[0] for key in measured), key=lambda known: abs(known - band))
+        return typical[band] * measured[(nearest, 0.35)][0] / typical[nearest]
+
+    low = max([band for band in range(16) if frequency(band) < TARGET_HZ], default=0)
+    return (low, low + 1) if low < 15 else (14, 15)
+
+
 def preset(folder, context):
     """Band, vctrl, vtail and local gain for the target from short oscillator runs at this corner."""
     vdd, bias = context[3], context[4]
@@ -112,7 +151,8 @@ def preset(folder, context):
     outputs = sum(plus + minus for plus, minus in zip(columns[1], columns[3])) / (2 * len(columns[1]))
 
     # the band runs start with the bias lines and the lift gate at their settled levels
-    holds = start_holds(vdd, None, False, [("vbn", bias[0]), ("vbp", bias[1]), ("xvco.lift", lift)])
+    holds = start_holds(vdd, None, False, [("vbn", bias[0]), ("vbp", bias[1]), ("xvco.lift", lift)]
+                        + varactor_holds(vdd, "xvco"))
 
     stop_ns = BAND_STOP_NS
 
@@ -124,18 +164,16 @@ def preset(folder, context):
                     for key in runs}
             return collect(jobs)
 
-    # the frequency rises with the band code, so a bisection at vmid finds the two bands around the target
-    coarse = {}
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        coarse.update(sweep([(middle, 0.35)]))
-        if coarse[(middle, 0.35)][0] < TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    coarse.update(sweep([(edge, 0.35) for edge in (low, high) if (edge, 0.35) not in coarse]))
-    band = min(coarse, key=lambda key: abs(coarse[key][0] - TARGET_HZ))[0]
+    # the typical tuning places the first band, and the corner scales every band alike
+    typical = typical_vmid()
+    coarse = sweep([(min(typical, key=lambda b: abs(typical[b] - TARGET_HZ)), 0.35)])
+    while True:
+        low, high = bracket(coarse, typical)
+        missing = [(edge, 0.35) for edge in (low, high) if (edge, 0.35) not in coarse]
+        if not missing:
+            break
+        coarse.update(sweep(missing))
+    band = min((low, high), key=lambda b: abs(coarse[(b, 0.35)][0] - TARGET_HZ))
     fine = sweep([(band, 0.30), (band, 0.40)])
     points = [(0.30, fine[(band, 0.30)][0]), (0.35, coarse[(band, 0.35)][0]), (0.40, fine[(band, 0.40)][0])]
 
@@ -220,6 +258,16 @@ def start_holds(vdd, vctrl, clamp_ns, held):
     return lines
 
 
+def varactor_holds(vdd, vco):
+    """(node, level) of every varactor tap and gate of the vco instance at its divider voltage."""
+    holds = []
+    for word in oscillator.ring_initial(vdd, vco, started=True):
+        node, level = word[2:].split(")=")
+        if re.fullmatch(r".*\.xstage\d\.(tap|gatep|gaten)\d", node):
+            holds.append((node, float(level)))
+    return holds
+
+
 def seeded_initial(vdd, started, seeds):
     """The ring's initial conditions, with every seeded node at its given level."""
     words, placed = [], set()
@@ -277,6 +325,7 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
     held = [("xdut.vbn", bias[0]), ("xdut.vbp", bias[1])]
     if "xdut.xvco.lift" in seeds:
         held.append(("xdut.xvco.lift", seeds["xdut.xvco.lift"]))
+    held += [(node, seeds.get(node, level)) for node, level in varactor_holds(vdd, "xdut.xvco")]
     lines += start_holds(vdd, vctrl, clamp_ns, held)
     if vtail_clamp:
         lines += [f"vtail_level tail_level 0 {vtail:.6f}", "Stail xdut.vtail tail_level tail_on 0 bench_switch",
@@ -355,6 +404,11 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
+def runs_cpu(prefix):
+    """CPU seconds of the finished runs whose names start with prefix."""
+    return sum(seconds for name, seconds in RUN_CPU.items() if name.startswith(prefix))
+
+
 def edges_of(columns, name, vdd):
     """Reference and feedback rising edges of a wrdata table whose first two vectors are v(ref) and v(fb)."""
     try:
@@ -395,20 +449,28 @@ def fixed_charge_error(times, vctrl, zero, errors, skip, capacitors, current):
     return -charge / current, charge
 
 
+def stopped_on_step(folder, name):
+    """Whether a run's log shows it stopped on a time step too small."""
+    log = os.path.join(folder, name + ".log")
+    if not os.path.isfile(log):
+        return False
+    with open(log) as text:
+        return "timestep too small" in text.read().lower()
+
+
 def run_settle_deck(folder, name, deck, stop_ns, step_ps):
     """A settling-run deck; one that stops with "timestep too small" is retaken once at half the step."""
     # A Newton iterate can turn NaN at a pfd reset release and end the run at any largest step. The run
     # is then retaken at half the step, which moves the time points past the event.
+    timeout = LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps
     try:
-        run(folder, name, deck(name, step_ps), timeout=LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps)
+        run(folder, name, deck(name, step_ps), timeout=timeout)
         return name, step_ps
     except BenchError as error:
-        with open(os.path.join(folder, name + ".log")) as log:
-            stopped = "timestep too small" in log.read().lower()
-        if not stopped:
+        if not stopped_on_step(folder, name):
             raise
         print(f"loop_phase: {error}; retaken at {step_ps / 2:g} ps as {name}_fine", file=sys.stderr)
-    run(folder, name + "_fine", deck(name + "_fine", step_ps / 2), timeout=2 * LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps)
+    run(folder, name + "_fine", deck(name + "_fine", step_ps / 2), timeout=2 * timeout)
     return name + "_fine", step_ps / 2
 
 
@@ -450,10 +512,10 @@ def fixed_charge(folder, context, code, vctrl, curve, cscale):
     return delay, first_edge, offset, charge
 
 
-def settling_run(folder, context, code, vctrl, curve, cscale):
+def settling_run(folder, context, code, vctrl, curve, fixed):
     """Settling run of the two-run form, started in lock at the pump's fixed-charge error."""
     header, netlist, kit, vdd, bias = context
-    delay, first_edge, offset, charge = fixed_charge(folder, context, code, vctrl, curve, cscale)
+    delay, first_edge, offset, charge = fixed
     pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
     clamp_ns = pump_on_ns - CLAMP_LEAD_NS
 
@@ -549,26 +611,47 @@ def whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, del
     header, netlist, kit, vdd, bias = context
     start = {"seeds": start_seeds, "vtail_clamp": not amplitude_loop,
              "hold_ns": VTAIL_RELEASE_NS if amplitude_loop else START_HOLD_NS}
+    open_ns, close_ns = (OPEN_NS, CLOSE_NS) if amplitude_loop else (CLAMPED_OPEN_NS, CLAMPED_CLOSE_NS)
     if amplitude_loop:
         first = open_loop(folder, name + "_open", context, band, code, vctrl, vtail, SETTLED_OPEN_NS,
                           dict(start, started=False, hold_ns=HOLD_NS))
         vtail = first["vtail"]
     else:
-        first = open_loop(folder, name + "_open", context, band, code, vctrl, vtail, OPEN_NS, start)
+        first = open_loop(folder, name + "_open", context, band, code, vctrl, vtail, open_ns, start)
     trimmed = trimmed_vctrl(name + "_open", vctrl, first["period"], kvco)
 
-    # the align run is the closed-loop deck's start, so its edges are that deck's edges up to the pump's enable
-    align = open_loop(folder, name + "_align", context, band, code, trimmed, vtail, OPEN_NS, start)
-    first_edge = next(edge for edge in align["feedback"] if edge > CLOSE_NS * 1e-9)
-    pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
+    def closed(run_name, step_ps):
+        """The align run and the closed deck that it starts, both at step_ps."""
+        # the align run is the closed-loop deck's start, so its edges are that deck's edges up to the pump's
+        # enable
+        align = open_loop(folder, run_name + "_align", context, band, code, trimmed, vtail, open_ns,
+                          dict(start, step_ps=step_ps))
+        try:
+            first_edge = next(edge for edge in align["feedback"] if edge > close_ns * 1e-9)
+        except StopIteration:
+            raise BenchError(f"run {run_name}_align: no feedback edge after {close_ns} ns") from None
+        pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
+        stop_ns = (first_edge + cycles_after * PERIOD_S) * 1e9
+        reference, step_time = reference_source(first_edge - delay - target_error, stop_ns * 1e-9, vdd)
+        run(folder, run_name, loop_deck(header, netlist, kit, vdd, bias, band, code, trimmed, vtail, stop_ns,
+                                        os.path.join(folder, run_name + ".txt"), pump_on_ns=pump_on_ns,
+                                        reference=reference, step_ps=step_ps, extra=("v(ph0)",),
+                                        clamp_ns=pump_on_ns - CLAMP_LEAD_NS, **start),
+            timeout=LOOP_SECONDS_PER_NS * stop_ns * STEP_PS / step_ps)
+        return align, stop_ns, step_time, run_name, step_ps
 
-    stop_ns = (first_edge + cycles_after * PERIOD_S) * 1e9
-    reference, step_time = reference_source(first_edge - delay - target_error, stop_ns * 1e-9, vdd)
-    waveform = os.path.join(folder, name + ".txt")
-    run(folder, name, loop_deck(header, netlist, kit, vdd, bias, band, code, trimmed, vtail, stop_ns, waveform,
-                                pump_on_ns=pump_on_ns, reference=reference, extra=("v(ph0)",),
-                                clamp_ns=pump_on_ns - CLAMP_LEAD_NS, **start),
-        timeout=LOOP_SECONDS_PER_NS * stop_ns)
+    # A Newton iterate can turn NaN at a pfd event and stop the closed deck at its largest step. The align
+    # run and the closed deck are then retaken together at a smaller step, so that the closed deck's edges
+    # before the pump's enable stay those of its own align run; a closed deck retaken alone at half the
+    # step started 48 ps off its settled error at ff.
+    try:
+        align, stop_ns, step_time, run_name, step_ps = closed(name, STEP_PS)
+    except BenchError as error:
+        if not stopped_on_step(folder, name):
+            raise
+        print(f"loop_phase: {error}; retaken with its align run at {STEP_PS * RETAKE_SHARE:g} ps", file=sys.stderr)
+        align, stop_ns, step_time, run_name, step_ps = closed(name + "_retake", STEP_PS * RETAKE_SHARE)
+    waveform = os.path.join(folder, run_name + ".txt")
     columns = read_columns(waveform, name)
     if len(columns) != 12:
         raise BenchError(f"run {name}: {len(columns)} columns in {waveform}, 12 expected")
@@ -582,7 +665,7 @@ def whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, del
     return {"columns": columns, "reference_edges": reference_edges, "feedback_edges": feedback_edges,
             "errors": errors, "step_time": step_time, "pre_step": pre_step, "departure": departure,
             "vctrl": trimmed, "stop_ns": stop_ns, "preset_hz": RATIO / first["period"],
-            "align_hz": RATIO / align["period"], "vtail": vtail}
+            "align_hz": RATIO / align["period"], "vtail": vtail, "step_ps": step_ps}
 
 
 def supply_power(columns, start, stop, vdd):
@@ -644,8 +727,16 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("pump_ua", pump_current(code) * 1e6)
     report("preset_cpu_s", time.process_time() - started + children_cpu())
 
-    before = children_cpu()
-    settle = settling_run(folder, context, code, vctrl, curve, cscale)
+    # The settling run and the whole deck's ten cycles share only the fixed charge's figures, so they run
+    # side by side, and the ten cycles start at the fixed charge's error rather than the settled one.
+    fixed = fixed_charge(folder, context, code, vctrl, curve, cscale)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {"settle": pool.submit(settling_run, folder, context, code, vctrl, curve, fixed),
+                "ten": pool.submit(ten_cycle_run, folder, context, band, code, vctrl, kvco, vtail, start_seeds,
+                                   fixed[0], fixed[2], cscale)}
+        results = collect(jobs)
+    settle, ten = results["settle"], results["ten"]
+
     report("lock_err_ps", settle["lock_error"] * 1e12)
     report("settle_settled_err_ps", settle["settled"] * 1e12)
     report("settle_preset_dev_mv", settle["departure"] * 1e3)
@@ -656,11 +747,7 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("settle_step_ps", settle["step_ps"])
     report("settle_step_peak_ps", settle["peak"] * 1e12)
     report("settle_sim_ns", settle["stop_ns"])
-    report("settle_cpu_s", children_cpu() - before)
-
-    before = children_cpu()
-    ten = ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, settle["delay"],
-                        settle["settled"], cscale)
+    report("settle_cpu_s", runs_cpu("settle"))
     write_transient(os.path.join(folder, "ten_transient.csv"), ten["errors"], ten["step_time"])
     print(f"run ten_cycle: ring cycles per feedback cycle {ten['counts']}", file=sys.stderr)
     counts = ten["counts"]
@@ -677,7 +764,8 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("correction_mv", ten["move"] * 1e3)
     report("correction_sign", ten["sign"])
     report("ten_sim_ns", ten["stop_ns"])
-    report("ten_cpu_s", children_cpu() - before)
+    report("ten_step_ps", ten["step_ps"])
+    report("ten_cpu_s", runs_cpu("ten_cycle"))
     report("cpu_s", time.process_time() - started + children_cpu())
 
     failures = []

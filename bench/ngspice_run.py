@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
@@ -15,6 +16,8 @@ class BenchError(Exception):
 
 
 RUNNING = set()
+# CPU seconds of each finished run, by run name
+RUN_CPU = {}
 
 
 def stop_all():
@@ -81,13 +84,27 @@ def run_deck(folder, name, deck_path, log_path, timeout=3600, allowed=()):
     process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     RUNNING.add(process)
-    try:
-        log, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
         process.kill()
-        raise BenchError(f"run {name}: ngspice passed its {timeout} s limit")
+
+    # the run is reaped here rather than by communicate, so that its own CPU time is known when several
+    # runs of one bench overlap
+    timer = threading.Timer(timeout, expire)
+    timer.start()
+    try:
+        log = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     finally:
+        timer.cancel()
+        process.stdout.close()
         RUNNING.discard(process)
+    if expired.is_set():
+        raise BenchError(f"run {name}: ngspice passed its {timeout} s limit")
+    RUN_CPU[name] = usage.ru_utime + usage.ru_stime
     with open(log_path, "w") as out:
         out.write(log)
     if process.returncode != 0:

@@ -1,4 +1,5 @@
-"""Draws the tuning curves and the lock transient from the csv files that the vco and loop_phase benches write."""
+"""Draws the tuning curves and the lock transient from the csv files that the vco and loop_phase benches write,
+and the cold lock from the model's traces."""
 import csv
 import os
 import sys
@@ -81,10 +82,38 @@ def transient(path, out, run, model=None):
     figure.savefig(os.path.join(out, "lock_transient_tt.png"))
 
 
+def cold(paths, out, run):
+    """vctrl and the band code from power-up to lock, one column a corner, a line a ratio."""
+    figure, panels = plt.subplots(2, len(paths), figsize=(3.2 * len(paths), 4.4), dpi=110, sharex=True,
+                                  sharey="row", squeeze=False)
+    for column, (corner, traces) in enumerate(paths):
+        for trace in traces.split(","):
+            rows = read(trace)
+            ratio = os.path.basename(trace).rsplit("_n", 1)[-1].split(".")[0]
+            times = [float(row["time_s"]) * 1e6 for row in rows]
+            panels[0][column].plot(times, [float(row["vctrl_v"]) for row in rows], linewidth=0.9, label=f"N = {ratio}")
+            panels[1][column].step(times, [int(row["band"]) for row in rows], where="post", linewidth=0.9)
+            locked = next((t for t, row in zip(times, rows) if int(row["status"]) & 1), None)
+            if locked is not None:
+                panels[0][column].axvline(locked, color="0.7", linewidth=0.6, linestyle=":")
+        for level in (0.27, 0.43):
+            panels[0][column].axhline(level, color="0.6", linewidth=0.6, linestyle="--")
+        panels[0][column].set_title(corner, fontsize=9)
+        panels[1][column].set_xlabel("time from reset (us)")
+    panels[0][0].set_ylabel("vctrl (V)")
+    panels[1][0].set_ylabel("band")
+    panels[0][0].legend(fontsize=7)
+    figure.suptitle(textwrap.fill(f"Cold lock from a discharged filter, dotted at locked (model, {run})", 90),
+                    fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "cold_lock.png"))
+
+
 if __name__ == "__main__":
     usage = ("usage: plot.py tuning RUN OUTPUT_FOLDER CORNER=CSV...\n"
              "       plot.py phases RUN CSV OUTPUT_FOLDER\n"
-             "       plot.py lock RUN CSV OUTPUT_FOLDER [MODEL_CSV]")
+             "       plot.py lock RUN CSV OUTPUT_FOLDER [MODEL_CSV]\n"
+             "       plot.py cold RUN OUTPUT_FOLDER CORNER=CSV,CSV...")
     if len(sys.argv) >= 5 and sys.argv[1] == "tuning":
         corners = [argument.split("=", 1) for argument in sys.argv[4:]]
         if any(len(pair) != 2 for pair in corners):
@@ -94,5 +123,10 @@ if __name__ == "__main__":
         phases(sys.argv[3], sys.argv[4], sys.argv[2])
     elif len(sys.argv) in (5, 6) and sys.argv[1] == "lock":
         transient(sys.argv[3], sys.argv[4], sys.argv[2], sys.argv[5] if len(sys.argv) == 6 else None)
+    elif len(sys.argv) >= 5 and sys.argv[1] == "cold":
+        corners = [argument.split("=", 1) for argument in sys.argv[4:]]
+        if any(len(pair) != 2 for pair in corners):
+            sys.exit(usage)
+        cold(corners, sys.argv[3], sys.argv[2])
     else:
         sys.exit(usage)
