@@ -13,7 +13,7 @@ import oscillator
 from mismatch import (SEED_COUNT, SIGMA_ONE_FIN, check_seeds, seeded_offset, subcircuits,  # noqa: F401
                       unique_copy, with_offset)
 from ngspice_run import (ROOT, BenchError, collect, corner_value, environment, kit_cells, need,
-                         read_columns, report, run_deck)
+                         read_columns, report, run, run_deck)
 
 SEEDS = list(range(20))
 TARGET_HZ = 5e9
@@ -33,9 +33,15 @@ CEILING_NS = 14
 CEILING_WINDOW_NS = 4
 FREQUENCY_TOLERANCE = 0.005
 PART_NS = 6
-NEXT_PART_NS = 6
+NEXT_PART_NS = 4
 MEASURE_NS = 2
 MAX_PARTS = 3
+PROBE_NS = 4
+PROBE_WINDOW_NS = 3
+CHECK_NS = 4.5
+MAX_CHECKS = 3
+BIAS_NS = 30
+BIAS_WINDOW_NS = 5
 NOMINAL_PARTS = 10
 HOLD_FREE_NS = 0.01
 SETTLED_SLEW = 0.02e-3
@@ -43,12 +49,13 @@ SLOPE_STEP_V = 0.008
 JUMP_MIN_V = 0.002
 JUMP_MAX_V = 0.05
 SETTLED_AMPLITUDE = 0.03
+SETTLING_RATIO = 0.8
 SILENT_V = 0.02
 RUNAWAY_PCT = 10
 RUNAWAY_GROWTH_PCT = 0.25
 DECK = os.path.join(ROOT, "bench", "phases.sp")
 # Three seeds at a time by default: in CI the bench shares the cores with every other bench, and its time limit
-# is the tightest limit for its CPU time (about 830 to 1030 s a corner in signoff sim with two workers).
+# is the tightest limit for its CPU time (about 630 to 720 s a corner in signoff sim with one worker).
 WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 3)))
 # simulated length of every run, for the count of parts the bench prints
 RUNS = []
@@ -58,9 +65,11 @@ TOP = [("phases_vco", "vco"), ("phases_bias", "bias")] + [(f"phases_buffer{k}", 
 # each buffer's amplifier nodes near their balanced levels, as shares of vdd
 BUFFER_NODESET = {"amp": 0.53, "diode": 0.53, "mid": 0.53, "tail": 0.24}
 DRIVEN = {"vdd", "en", "hold", "vctrl", "b0", "b1", "b2", "b3", "a0", "a1", "a2"}
-# nodes of the amplitude pump and comparator, which a held netlist leaves out
+# nodes of the amplitude pump and comparator, which a held netlist leaves out, and of the pump alone
 LEFT_OUT = ("xvco.xpump.", "xvco.xcomparator.")
-COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail", "dectop", "decbottom"]
+PUMP_OUT = ("xvco.xpump.",)
+COLUMNS = [f"ph{k}" for k in range(6)] + [f"o{k}" for k in range(6)] + ["vtail", "dectop", "decbottom", "lift"]
+LIFT = "xvco.lift"
 
 
 def seed_netlist(netlist_text, vco_text, seed):
@@ -83,12 +92,12 @@ def instance_nodes(words, definitions):
     return child, dict(zip(ports, words[1:1 + len(ports)]))
 
 
-def held_netlist(text):
+def held_netlist(text, comparator=False):
     """A seed's netlist with vtail from a source, its amplitude pump left out and its comparator cut to its loads.
 
     The text is the seed's whole netlist, so the devices that stay keep their offsets. Only the
     comparator's resistors between its own ports stay, since they set the target pair's drains, which
-    load the detector.
+    load the detector. With comparator the whole comparator stays, so its decisions can be read.
     """
     definitions = subcircuits(text)
     vco = "phases_vco"
@@ -121,10 +130,11 @@ def held_netlist(text):
         elif inside and words and words[0] == found["pump"][0]:
             nodes = found["pump"][1]
             line = f"Vheld {nodes['vtail']} {nodes['vss']} {{vtail}}"
-        elif inside and words and words[0] == found["comparator"][0]:
+        elif inside and words and words[0] == found["comparator"][0] and not comparator:
             line = " ".join(words[:-1] + [loads_name])
         lines.append(line)
-    lines += [f".subckt {loads_name} {' '.join(ports)}"] + loads + [f".ends {loads_name}", ""]
+    if not comparator:
+        lines += [f".subckt {loads_name} {' '.join(ports)}"] + loads + [f".ends {loads_name}", ""]
     return "\n".join(lines)
 
 
@@ -175,17 +185,18 @@ def read_state(path, name):
 
 
 def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None,
-             uic=False, held=False):
+             uic=False, left_out=()):
     """Runs phases.sp in its own folder; returns the waveforms of the saved window and the final state.
 
     With uic the run starts without an operating point: from the state's node voltages where there
     is one, else as after power-up, with the ring's slow nodes and each buffer's amplifier nodes
     preset. A run from a state whose operating point fails starts again from it with uic. A held
-    netlist (held_netlist) takes no initial condition on the nodes it leaves out.
+    netlist (held_netlist) takes no initial condition on the nodes it leaves out, named by the
+    prefixes in left_out.
     """
     try:
         return simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail,
-                             held, uic)
+                             left_out, uic)
     except BenchError as error:
         if uic or state is None:
             raise
@@ -195,10 +206,11 @@ def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, ho
         if os.path.isfile(log):
             os.replace(log, os.path.join(folder, name, "phases_operating_point.log"))
         return simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail,
-                             held, True)
+                             left_out, True)
 
 
-def simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, held, uic):
+def simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, left_out,
+                  uic):
     header, kit, vdd, bias = context
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
@@ -210,13 +222,13 @@ def simulate_once(folder, name, context, netlist, band, vctrl, stop_ns, window_n
         for node, value in state.items():
             if node in start:
                 start[node] = value
-            elif node not in DRIVEN and not (held and node.startswith(LEFT_OUT)):
+            elif node not in DRIVEN and not (left_out and node.startswith(left_out)):
                 initial.append(f".ic v({node})={value:.7g}")
     if vtail is not None:
         start["vtail"] = vtail
     if uic and state is None:
         words = [word for word in oscillator.ring_initial(vdd, "xvco", started=False)
-                 if not word.startswith(("v(o0)", "v(o3)")) and not (held and word[2:].startswith(LEFT_OUT))]
+                 if not word.startswith(("v(o0)", "v(o3)")) and not (left_out and word[2:].startswith(left_out))]
         words += [f"v(xbuffer{k}.{node})={share * vdd:.4g}" for k in range(6) for node, share in BUFFER_NODESET.items()]
         initial += oscillator.ic_lines(words)
     elif state is None:
@@ -278,19 +290,21 @@ def figures(name, times, waves, vdd, start, stop):
             "vtail": vtail}
 
 
-def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False, length=None):
+def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None, uic=False, length=None,
+             left_out=LEFT_OUT):
     """Ring frequency and amplitudes at a held vtail, from a short run of a held netlist.
 
     The first run starts from an operating point and takes SEARCH_STOP_NS, while a run from a saved
     state, whose ring is already running, takes HELD_NS, unless length gives the run's length and
-    window in ns. The buffers need not follow the top bands.
+    window in ns. The buffers need not follow the top bands. A netlist that keeps its comparator
+    takes PUMP_OUT as left_out.
     """
     if length is not None:
         stop, window = length
     else:
         stop, window = (SEARCH_STOP_NS, SEARCH_WINDOW_NS) if state is None else (HELD_NS, HELD_WINDOW_NS)
     times, waves, final = simulate(folder, name, context, netlist, band, vctrl, stop, window, stop + 1, state, vtail,
-                                   uic, held=True)
+                                   uic, left_out)
     difference = [plus - minus for plus, minus in zip(waves["o0"], waves["o3"])]
     try:
         period = measure.mean_period(times, difference, 0.0)
@@ -301,8 +315,30 @@ def held_run(folder, name, context, netlist, band, vctrl, state=None, vtail=None
     halves = [ring_amplitudes(name, times, waves, start, stop)[0]
               for start, stop in ((times[0], middle), (middle, times[-1]))]
     change = halves[1] / halves[0] - 1 if halves[0] > 0 else math.inf
+    span = (times[-1] - times[0]) / 3
+    thirds = [(times[0] + k * span, times[0] + (k + 1) * span) for k in range(3)]
+    try:
+        lifts = [mean_between(times, waves["lift"], start, stop) for start, stop in thirds]
+        lift = settling_level(lifts)
+        settling = settling_level([ring_amplitudes(name, times, waves, start, stop)[0] for start, stop in thirds])
+    except (ValueError, BenchError) as error:
+        raise BenchError(f"run {name}: {error}")
     return {"frequency": 1 / period, "amplitude": amplitudes[0], "amplitudes": amplitudes, "vtail": final["vtail"],
-            "change": change, "state": final}
+            "change": change, "state": final, "lift": lift, "settling": settling}
+
+
+def settling_level(values):
+    """Level that three equally spaced readings of a first-order settling approach (Aitken's extrapolation).
+
+    The readings must close in on their level by a ratio under SETTLING_RATIO from one to the next,
+    so that the extrapolation stays within a few steps; otherwise the last reading is returned.
+    """
+    if len(values) != 3 or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"three finite readings are needed to extrapolate a settling level, not {values}")
+    first, second = values[1] - values[0], values[2] - values[1]
+    if first == 0 or not 0 < second / first < SETTLING_RATIO:
+        return values[2]
+    return values[2] + second * (second / first) / (1 - second / first)
 
 
 def mean_between(times, values, start, stop):
@@ -324,8 +360,6 @@ def vtail_drift(name, times, waves, span):
 
 # the amplitude pump's start latch and landing timer as just armed, with the blanking over
 ARMED = {"ramp": 1, "readyb": 0, "entered": 0, "enteredb": 1, "land": 0, "landedb": 1, "started": 0}
-# the landing timer alone emptied, so a seed's few mV from the nominal vtail return at the landing slew
-LANDING = {"land": 0, "landedb": 1, "started": 0}
 
 
 class Runaway(BenchError):
@@ -354,11 +388,6 @@ def with_pump(state, vdd, levels):
 def armed(state, vdd):
     """A state with the amplitude pump's start mode armed again, so the loop slews to its own level fast."""
     return with_pump(state, vdd, ARMED)
-
-
-def landing(state, vdd):
-    """A state with the landing timer emptied and the start latch kept, so the hold source corrects."""
-    return with_pump(state, vdd, LANDING)
 
 
 def start_over(state, vdd):
@@ -413,46 +442,20 @@ def amplitude_slope(points):
     return slope
 
 
-def next_vtail(points, slope, aim, drift, vdd):
-    """vtail aimed at the amplitude aim from a seed's (vtail, amplitude) part ends, or None to leave it to the pump.
-
-    The step comes by secant through the last two ends, or by the nominal slope, and is taken only
-    when it goes the way the pump is moving vtail and is more than JUMP_MIN_V, which the landing slew
-    covers within a part.
-    """
-    vtail, amplitude = points[-1]
-    if len(points) > 1:
-        previous_vtail, previous = points[-2]
-        if abs(vtail - previous_vtail) >= 1e-3 and (amplitude - previous) / (vtail - previous_vtail) > 0:
-            slope = (amplitude - previous) / (vtail - previous_vtail)
-    step = (aim - amplitude) / slope
-    if abs(step) < JUMP_MIN_V or step * drift <= 0:
-        return None
-    return min(vdd, max(0.0, vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))))
-
-
-def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS, aim=None, flag=False):
+def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=MAX_PARTS):
     """Runs the free amplitude loop in parts, each from the last one's state, until it has settled.
 
     An armed run slews vtail at the start slew (about 2.5 mV/ns at tt) until the amplitude is first
     neither below nor above the band, then the landing slew (about 0.25 mV/ns) takes back the start's
     overshoot of a few mV until the landing timer trips, after which the trickle alone corrects. A run
-    with arm "landing" keeps the state's latch and empties the landing timer, so a seed started from
-    the nominal part's settled state corrects at the landing slew. A run that is not armed keeps the
-    state as it is. Inside the band the pump is idle at every slew, so a part has settled once vtail's
-    means over the two halves of its last MEASURE_NS window agree within SETTLED_SLEW (mV/ns, under
-    half of the trickle's slew at every corner) times the halves' distance, so a part still pumping
-    at any slew has not settled, and the o0-o3 amplitude over its last two windows within
-    SETTLED_AMPLITUDE, whether or not the landing timer has tripped. A seed that lands early in its
-    first part is then read there.
+    that is not armed keeps the state as it is. Inside the band the pump is idle at every slew, so a
+    part has settled once vtail's means over the two halves of its last MEASURE_NS window agree within
+    SETTLED_SLEW (mV/ns, under half of the trickle's slew at every corner) times the halves' distance,
+    so a part still pumping at any slew has not settled, and the o0-o3 amplitude over its last two
+    windows within SETTLED_AMPLITUDE, whether or not the landing timer has tripped. An armed run's
+    first part is PART_NS long, every other part NEXT_PART_NS, since it goes on from a running loop.
 
-    With aim (the nominal amplitude's rise with vtail and its settled amplitude) a part that ends
-    still pumping hands the next part a vtail aimed at that amplitude (next_vtail) and the landing
-    timer emptied again, since at ss the landing slew takes a seed's level tens of ns to reach.
-    The first part is PART_NS long, the later ones NEXT_PART_NS, since they go on from a saved state.
-
-    A run that has not settled when its parts run out fails, or with flag returns the figures of its
-    last window marked unsettled, with the reason.
+    A run that has not settled when its parts run out fails.
 
     A silent ring ends the run with a Runaway error of 100%. A ring more than RUNAWAY_PCT from its
     target, with vtail moving it farther away, runs on while its error grows by more than RUNAWAY_GROWTH_PCT points between the windows,
@@ -462,15 +465,12 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
     vdd = context[2]
     simulated = 0.0
     first_vtail = state["vtail"]
-    if arm == "landing":
-        state = landing(state, vdd)
-    elif arm:
+    if arm:
         state = armed(state, vdd)
     growing = False
-    ends = []
     for part in range(1, parts + 1):
         part_name = name if part == 1 else f"{name}_part{part}"
-        length = PART_NS if part == 1 else NEXT_PART_NS
+        length = PART_NS if part == 1 and arm else NEXT_PART_NS
         times, waves, state = simulate(folder, part_name, context, netlist, band, vctrl, length, 2 * MEASURE_NS,
                                        HOLD_FREE_NS, state)
         simulated += length
@@ -500,11 +500,6 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
             result.update(state=state, simulated=simulated, parts=part, drift=abs(still), change=change,
                           settled=True, reason="")
             return result
-        if aim is not None and part < parts:
-            ends.append((state["vtail"], after[0]))
-            vtail = next_vtail(ends, *aim, drift, vdd)
-            if vtail is not None:
-                state = landing(dict(state, vtail=vtail), vdd)
     if error_after > RUNAWAY_PCT and away:
         raise Runaway(f"run {name}: the amplitude is still {error_after:.1f}% from its target after {simulated:.0f} ns "
                       f"({'moving away from it' if growing else 'not settled'}), with vtail at "
@@ -517,29 +512,149 @@ def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts=M
               f"amplitude {error_after:.2f}% from the target, both decisions below the band for "
               f"{100 * below:.0f}% and above it for {100 * above:.0f}% of that time, start mode "
               f"{'over' if start_over(state, vdd) else 'still on'})")
-    if not flag:
-        raise BenchError(reason)
-    result = figures(part_name, times, waves, vdd, middle, end)
-    result.update(state=state, simulated=simulated, parts=parts, drift=abs(drift), change=change, settled=False,
-                  reason=reason)
+    raise BenchError(reason)
+
+
+def seed_run(folder, seed, context, netlist, band, vctrl, nominal, slope, lift_slope):
+    """A seed's settled amplitude loop, with vtail held where its own comparator leaves the pump idle.
+
+    The netlist is the seed's held netlist with its comparator kept. The seed starts from the nominal
+    part's settled state with its own bias cell's vbn and vbp (seed_bias_point), because the bias
+    lines settle over tens of ns from the nominal levels on their gate load. A probe at the nominal
+    vtail reads the level that its amplitude and the common-mode lift approach (settling_level), and
+    the checks go on from the probe's state at the vtail where the nominal slope puts the nominal
+    part's amplitude (at most JUMP_MAX_V away). Each check starts with the lift, which settles over
+    several ns at ss, moved by lift_slope for its step of vtail, the first from the probe's settled
+    level and every later one from the last check's end. The amplitude pump is
+    idle unless both decisions agree, so a check whose decisions never agree over its last
+    MEASURE_NS window, and whose amplitude moved within SETTLED_AMPLITUDE between its last two
+    windows, holds the level at which the free loop stays. A check whose decisions still agree at its
+    end hands the next one a vtail stepped the pump's way (next_level), and one whose decisions have
+    turned into the band by then is run again at the same vtail. A seed still pumping after
+    MAX_CHECKS, or at a rail that its pump pushes against, is read over its last window and marked
+    unsettled, with the reason.
+
+    A silent ring, or one more than RUNAWAY_PCT from its target whose decisions would drive it
+    farther away, ends the seed with a Runaway error carrying its error.
+    """
+    header, _, vdd, _ = context
+    name = run_name(seed)
+    level, aim = nominal["state"]["vtail"], nominal["amplitudes"][0]
+    vbn, vbp = seed_bias_point(folder, name, header, netlist, vdd)
+    probe = held_run(folder, f"{name}_held", context, netlist, band, vctrl, dict(nominal["state"], vbn=vbn, vbp=vbp),
+                     level, length=(PROBE_NS, PROBE_WINDOW_NS), left_out=PUMP_OUT)
+    if LIFT not in probe["state"]:
+        raise BenchError(f"run {name}_held: the saved state holds no {LIFT}")
+    step = max(-JUMP_MAX_V, min(JUMP_MAX_V, (aim - probe["settling"]) / slope))
+    vtail = min(vdd, max(0.0, level + step))
+    state = dict(probe["state"], **{LIFT: probe["lift"]})
+    simulated = PROBE_NS
+    levels = []
+    for check in range(1, MAX_CHECKS + 1):
+        check_name = name if check == 1 else f"{name}_check{check}"
+        state = dict(state, **{LIFT: state[LIFT] + lift_slope * (vtail - state["vtail"])})
+        times, waves, state = simulate(folder, check_name, context, netlist, band, vctrl, CHECK_NS, 2 * MEASURE_NS,
+                                       CHECK_NS + 1, state, vtail, left_out=PUMP_OUT)
+        simulated += CHECK_NS
+        end = times[-1]
+        middle, begin = end - MEASURE_NS * 1e-9, end - 2 * MEASURE_NS * 1e-9
+        before = ring_amplitudes(check_name, times, waves, begin, middle)
+        after = ring_amplitudes(check_name, times, waves, middle, end)
+        if min(after) == 0.0:
+            raise Runaway(f"run {check_name}: the ring has stopped after {simulated:.0f} ns with vtail at "
+                          f"{vtail:.4f} V", 100.0, vtail)
+        try:
+            below, above = pumping_shares(times, waves["dectop"], waves["decbottom"], vdd, middle)
+        except BenchError as error:
+            raise BenchError(f"run {check_name}: {error}")
+        change = abs(after[0] / before[0] - 1)
+        error_after = amplitude_error_pct(after)
+        direction = pump_direction(below, above)
+        ending = pump_direction(*pumping_shares(times[-2:], waves["dectop"][-2:], waves["decbottom"][-2:], vdd, 0))
+        if error_after > RUNAWAY_PCT and direction * (after[0] / oscillator.TARGET_AMPLITUDE - 1) > 0:
+            raise Runaway(f"run {check_name}: the amplitude is {error_after:.1f}% from its target after "
+                          f"{simulated:.0f} ns with vtail held at {vtail:.4f} V, and both decisions would drive vtail "
+                          f"{'up' if direction > 0 else 'down'}, away from it", error_after, vtail)
+        settled = direction == 0 and change <= SETTLED_AMPLITUDE
+        # a pump pushing vtail past a rail moves it no further
+        railed = (ending > 0 and vtail >= vdd) or (ending < 0 and vtail <= 0.0)
+        if settled or railed or check == MAX_CHECKS:
+            break
+        # Decisions that turned into the band within the window, near its edge where the comparator is
+        # slowest, leave vtail where it is, as the free loop would stop there.
+        if ending == 0:
+            continue
+        levels.append((vtail, after[0], ending))
+        vtail = next_level(levels, slope, aim, vdd)
+    result = figures(check_name, times, waves, vdd, middle, end)
+    reason = "" if settled else (
+        f"run {name}: the amplitude loop has not settled after {simulated:.0f} ns (vtail held at {vtail:.4f} V, "
+        f"the amplitude {error_after:.2f}% from the target and {100 * change:.2f}% moved between the last two "
+        f"{MEASURE_NS} ns windows, both decisions below the band for {100 * below:.0f}% and above it for "
+        f"{100 * above:.0f}% of the last)")
+    result.update(state=state, simulated=simulated, parts=check, pumping=max(below, above), change=change,
+                  settled=settled, reason=reason)
     return result
 
 
-def seed_run(folder, seed, context, netlist, held, band, vctrl, nominal, slope):
-    """A seed's free amplitude loop from the nominal part's settled state, with its vtail aimed first.
+def seed_bias_point(folder, name, header, netlist, vdd):
+    """vbn and vbp of a seed's own bias cell (phases_bias) after it has started, from a short run of the cell alone.
 
-    A held run of the seed at the nominal vtail reads its amplitude, and the free run goes on from
-    that run's state, with the nominal part's pump and comparator and the landing timer emptied, at
-    the vtail where the nominal slope puts the nominal part's amplitude (at most JUMP_MAX_V away).
+    The lines carry only gates, so the cell alone sets their level, and a gate load on each stands in
+    for the lines' capacitance.
     """
-    vdd = context[2]
-    name = run_name(seed)
-    level, aim = nominal["state"]["vtail"], nominal["amplitudes"][0]
-    probe = held_run(folder, f"{name}_held", context, held, band, vctrl, nominal["state"], level)
-    step = max(-JUMP_MAX_V, min(JUMP_MAX_V, (aim - probe["amplitude"]) / slope))
-    state = dict(nominal["state"], **probe["state"])
-    state["vtail"] = min(vdd, max(0.0, level + step))
-    return settled_run(folder, name, context, netlist, band, vctrl, state, "landing", MAX_PARTS, (slope, aim), True)
+    workdir = os.path.join(folder, f"{name}_bias")
+    os.makedirs(workdir, exist_ok=True)
+    deck = f"""* seed bias start
+.include {header}
+.include {netlist}
+vsupply vdd 0 {vdd}
+venable en 0 pwl(0 0 1n 0 1.05n {vdd})
+Xbias en vbn vbp vdd 0 phases_bias
+Nload_n 0 vbn 0 0 nmos_lvt nfin=60 l=40n
+Nload_p vdd vbp vdd vdd pmos_lvt nfin=60 l=40n
+.tran 5p {BIAS_NS}n 0 5p uic
+.control
+run
+meas tran vbn_final avg v(vbn) from={BIAS_NS - BIAS_WINDOW_NS}n to={BIAS_NS}n
+meas tran vbp_final avg v(vbp) from={BIAS_NS - BIAS_WINDOW_NS}n to={BIAS_NS}n
+.endc
+.end
+"""
+    values = run(workdir, f"{name}_bias", deck)
+    return need(values, "vbn_final", f"{name}_bias"), need(values, "vbp_final", f"{name}_bias")
+
+
+def pump_direction(below, above):
+    """+1 or -1 where both decisions agree below or above the band for any of the window, else 0."""
+    if below == 0 and above == 0:
+        return 0
+    return 1 if below >= above else -1
+
+
+def next_level(levels, slope, aim, vdd):
+    """The next held vtail of a seed whose pump would still move it, from its (vtail, amplitude, direction) checks.
+
+    The step aims at the amplitude aim by secant through the last two checks, or by the nominal slope,
+    and is taken the pump's way and at least JUMP_MIN_V, since the pump's landing slew covers that
+    within a part. It stops halfway to the nearest check that the pump left the other way, because the
+    band lies between the two, and stays within JUMP_MAX_V and the supply.
+    """
+    vtail, amplitude, direction = levels[-1]
+    if len(levels) > 1:
+        previous_vtail, previous, _ = levels[-2]
+        if abs(vtail - previous_vtail) >= 1e-3 and (amplitude - previous) / (vtail - previous_vtail) > 0:
+            slope = (amplitude - previous) / (vtail - previous_vtail)
+    step = (aim - amplitude) / slope
+    if step * direction < JUMP_MIN_V:
+        step = direction * JUMP_MIN_V
+    level = vtail + max(-JUMP_MAX_V, min(JUMP_MAX_V, step))
+    beyond = [other for other, _, sense in levels if sense == -direction and (other - vtail) * direction > 0]
+    if beyond:
+        nearest = min(beyond, key=lambda other: abs(other - vtail))
+        if (level - nearest) * direction >= 0:
+            level = (vtail + nearest) / 2
+    return min(vdd, max(0.0, level))
 
 
 def parallel(jobs):
@@ -655,12 +770,14 @@ def main():
         netlists[seed] = os.path.join(folder, f"netlist_{run_name(seed)}.sp")
         with open(netlists[seed], "w") as out:
             out.write(seed_netlist(netlist_text, vco_text, seed))
-    helds = {}
-    for seed in [None] + SEEDS:
-        helds[seed] = os.path.join(folder, f"netlist_{run_name(seed)}_held.sp")
-        with open(netlists[seed]) as source, open(helds[seed], "w") as out:
-            out.write(held_netlist(source.read()))
-    held = helds[None]
+    held = os.path.join(folder, "netlist_nominal_held.sp")
+    with open(netlists[None]) as source, open(held, "w") as out:
+        out.write(held_netlist(source.read()))
+    compared = {}
+    for seed in SEEDS:
+        compared[seed] = os.path.join(folder, f"netlist_{run_name(seed)}_compared.sp")
+        with open(netlists[seed]) as source, open(compared[seed], "w") as out:
+            out.write(held_netlist(source.read(), comparator=True))
     kit = kit_cells(folder, oscillator.KIT_CELLS)
     context = (header, kit, vdd, oscillator.bias_point(folder, header, netlist_path, vdd))
 
@@ -677,6 +794,8 @@ def main():
         "ceiling": (held_run, folder, "ceiling", context, held, band, vctrl, state, vdd, False,
                     (CEILING_NS, CEILING_WINDOW_NS))})
     slope = amplitude_slope([(held_runs[key]["vtail"], held_runs[key]["amplitude"]) for key in ("low", "high")])
+    lift_slope = ((held_runs["high"]["lift"] - held_runs["low"]["lift"])
+                  / (held_runs["high"]["vtail"] - held_runs["low"]["vtail"]))
     ceiling = min(held_runs["ceiling"]["amplitudes"])
 
     # The nominal part starts armed with its amplitude START_BELOW under the target, so that its loop
@@ -711,8 +830,8 @@ def main():
 
     # every seed from the nominal part's settled state, all run even when one fails so that the table is whole
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {seed: pool.submit(seed_run, folder, seed, context, netlists[seed], helds[seed], band, vctrl, nominal,
-                                  slope) for seed in SEEDS}
+        jobs = {seed: pool.submit(seed_run, folder, seed, context, compared[seed], band, vctrl, nominal, slope,
+                                  lift_slope) for seed in SEEDS}
     results, runaways, failures = {}, {}, {}
     for seed, job in jobs.items():
         error = job.exception()
@@ -742,7 +861,7 @@ def main():
             print(f"phases bench: seed {seed} counts {runaways[seed].error_pct:.1f}%: {runaways[seed]}",
                   file=sys.stderr)
         elif not results[seed]["settled"]:
-            print(f"phases bench: seed {seed} unsettled after {results[seed]['parts']} parts, read at "
+            print(f"phases bench: seed {seed} unsettled after {results[seed]['parts']} checks, read at "
                   f"{results[seed]['amplitudes'][0] * 1e3:.2f} mV with vtail at {results[seed]['vtail']:.4f} V: "
                   f"{results[seed]['reason']}", file=sys.stderr)
     errors = [error.error_pct for error in runaways.values()]
@@ -763,6 +882,7 @@ def main():
     report("amp_err_o0_pct", max(errors_o0))
     unsettled = [seed for seed in results if not results[seed]["settled"]]
     report("unsettled_seeds", len(unsettled))
+    report("pumping_seeds", sum(result["pumping"] > 0 for result in results.values()))
     report("runaway_seeds", len(runaways))
     if unsettled:
         report("unsettled_amp_err_pct",
@@ -785,7 +905,6 @@ def main():
     report("ceiling_change_pct", 100 * held_runs["ceiling"]["change"])
     settled = [result for result in results.values() if result["settled"]]
     if settled:
-        report("settle_vtail_drift_mv", max(result["drift"] for result in settled) * 1e3)
         report("settle_amp_change_pct", max(result["change"] for result in settled) * 100)
     report("amp_slope_pct_per_mv", slope / oscillator.TARGET_AMPLITUDE * 0.1)
     report("search_cpu_s", clock[1] - clock[0])

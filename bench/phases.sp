@@ -57,7 +57,7 @@ Xload5 ph5 vdd 0 phase_load
 .options rshunt=1e12
 .control
 run
-wrdata $output v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(vtail) v(xvco.dectop) v(xvco.decbottom)
+wrdata $output v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(vtail) v(xvco.dectop) v(xvco.decbottom) v(xvco.lift)
 * every node's voltage lets the next run start where this one ended
 if $?state
   set filetype=binary

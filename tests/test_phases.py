@@ -374,10 +374,11 @@ def part_waves(amplitudes, vtails, points=40, cycles=50, vtail_at=None):
         waves["vtail"].append(vtails[0] + slope * (cycle - 20) if vtail_at is None else vtail_at(moment / PERIOD))
         waves["dectop"].append(0.0)
         waves["decbottom"].append(0.0)
+        waves["lift"].append(0.5 - 0.01 * half)
     return times, waves
 
 
-def run_parts(monkeypatch, parts, started=0.7, arm=False, count=5, flag=False):
+def run_parts(monkeypatch, parts, started=0.7, arm=False, count=5):
     """settled_run over scripted parts, each (amplitudes of its two windows, vtails of its two windows)."""
     script = iter(parts)
     calls = []
@@ -390,14 +391,14 @@ def run_parts(monkeypatch, parts, started=0.7, arm=False, count=5, flag=False):
 
     monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
     monkeypatch.setattr(phases, "simulate", simulate)
-    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(started), arm, count,
-                                flag=flag)
+    result = phases.settled_run("", "nominal", (None, None, 0.7, None), "", 0, 0.35, pump_state(started), arm, count)
     return result, calls
 
 
 def test_a_quiet_part_settles_at_once(monkeypatch):
+    # a run going on from a running loop takes parts of NEXT_PART_NS
     result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))])
-    assert result["simulated"] == phases.PART_NS and len(calls) == 1
+    assert result["simulated"] == phases.NEXT_PART_NS and len(calls) == 1
     assert result["amplitudes"] == pytest.approx([0.2] * 3, rel=0.01)
     assert calls[0]["xvco.xpump.started"] == 0.7
 
@@ -405,7 +406,7 @@ def test_a_quiet_part_settles_at_once(monkeypatch):
 def test_a_part_still_trickling_has_not_settled(monkeypatch):
     # 0.2 mV between the windows is the trickle's slew, so the second part is read
     result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.4502)), ((0.2, 0.2), (0.4502, 0.4502))])
-    assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
+    assert result["simulated"] == 2 * phases.NEXT_PART_NS
 
 
 def run_shaped_part(monkeypatch, vtail_at):
@@ -415,8 +416,7 @@ def run_shaped_part(monkeypatch, vtail_at):
 
     monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
     monkeypatch.setattr(phases, "simulate", simulate)
-    return phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), "landing", 1,
-                              flag=True)
+    return phases.settled_run("", "nominal", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), False, 1)
 
 
 def test_a_part_that_lands_in_its_second_last_window_settles(monkeypatch):
@@ -427,9 +427,8 @@ def test_a_part_that_lands_in_its_second_last_window_settles(monkeypatch):
 
 def test_a_part_trickling_through_its_last_window_has_not_settled(monkeypatch):
     # the slowest trickle (0.041 mV/ns at ss) moves the halves' means 0.08 mV apart in 4 ns windows
-    result = run_shaped_part(monkeypatch, lambda cycle: 0.45 + 0.041e-3 * cycle * PERIOD / 1e-9)
-    assert not result["settled"]
-    assert "0.082 mV between the halves of the last" in result["reason"]
+    with pytest.raises(BenchError, match="0.082 mV between the halves of the last"):
+        run_shaped_part(monkeypatch, lambda cycle: 0.45 + 0.041e-3 * cycle * PERIOD / 1e-9)
 
 
 def test_a_part_slewing_in_its_landing_has_not_settled(monkeypatch):
@@ -441,12 +440,6 @@ def test_a_part_slewing_in_its_landing_has_not_settled(monkeypatch):
 def test_an_armed_part_idle_in_the_band_settles_before_the_timer_trips(monkeypatch):
     result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], started=0.0, arm=True)
     assert calls[0]["xvco.xpump.entered"] == 0
-    assert result["simulated"] == phases.PART_NS
-
-
-def test_a_landing_run_empties_the_timer_keeps_the_latch_and_settles_before_it_trips(monkeypatch):
-    result, calls = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], started=0.0, arm="landing")
-    assert calls[0]["xvco.xpump.entered"] == 0.7 and calls[0]["xvco.xpump.started"] == 0
     assert result["simulated"] == phases.PART_NS
 
 
@@ -480,7 +473,7 @@ def test_a_start_closing_on_its_target_is_no_runaway(monkeypatch):
     # 30% above the target and falling: not settled, and not a runaway until the parts run out
     parts = [((0.27, 0.26), (0.5, 0.49)), ((0.21, 0.2), (0.46, 0.45)), ((0.2, 0.2), (0.45, 0.45))]
     result, _ = run_parts(monkeypatch, parts)
-    assert result["simulated"] == phases.PART_NS + 2 * phases.NEXT_PART_NS
+    assert result["simulated"] == 3 * phases.NEXT_PART_NS
 
 
 def bench_folder(monkeypatch, tmp_path):
@@ -499,7 +492,8 @@ def held_search(monkeypatch, ceiling=(0.25, 0.24, 0.245)):
     def held_run(folder, name, context, netlist, band, vctrl, state, vtail, *options):
         amplitudes = list(ceiling) if name == "ceiling" else [0.199 if name.endswith("low") else 0.201] * 3
         return {"amplitude": amplitudes[0], "amplitudes": amplitudes, "vtail": 0.42 if name.endswith("low") else 0.44,
-                "frequency": 5e9, "change": 0.001, "state": {"vtail": vtail, "o0": 0.6}}
+                "frequency": 5e9, "change": 0.001, "lift": 0.51 if name.endswith("low") else 0.49,
+                "state": {"vtail": vtail, "o0": 0.6}}
     monkeypatch.setattr(phases, "held_run", held_run)
 
 
@@ -521,7 +515,7 @@ def test_a_nominal_runaway_is_a_figure_not_a_crash(monkeypatch, tmp_path, capsys
 def test_a_seed_far_off_with_its_pump_closing_is_no_runaway(monkeypatch):
     # 15% low and growing while the ring settles, but vtail rising toward the target
     parts = [((0.175, 0.17), (0.54, 0.5402))] * 2
-    with pytest.raises(phases.BenchError, match=f"not settled after {phases.PART_NS + phases.NEXT_PART_NS} ns") as caught:
+    with pytest.raises(phases.BenchError, match=f"not settled after {2 * phases.NEXT_PART_NS} ns") as caught:
         run_parts(monkeypatch, parts, count=2)
     assert not isinstance(caught.value, phases.Runaway)
 
@@ -572,74 +566,12 @@ def test_slope_that_does_not_rise_fails():
         phases.amplitude_slope([(0.43, 0.19), (0.43, 0.21)])
 
 
-def test_next_vtail_by_the_nominal_slope_then_by_secant():
-    # 6 mV of amplitude short at 0.3 V/V is 20 mV of vtail
-    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45)
-    # the secant through the two ends reads 0.1 V/V
-    assert phases.next_vtail([(0.43, 0.194), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.49)
-    # a secant that falls is not used
-    assert phases.next_vtail([(0.43, 0.197), (0.45, 0.196)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.45 + 0.004 / 0.3)
-
-
-def test_next_vtail_leaves_small_steps_and_steps_against_the_pump_alone():
-    assert phases.next_vtail([(0.43, 0.1995)], 0.3, 0.2, 1e-4, 0.7) is None
-    assert phases.next_vtail([(0.43, 0.194)], 0.3, 0.2, -1e-4, 0.7) is None
-
-
-def test_next_vtail_stays_within_its_step_and_the_supply():
-    assert phases.next_vtail([(0.43, 0.15)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.43 + phases.JUMP_MAX_V)
-    assert phases.next_vtail([(0.43, 0.25)], 0.3, 0.2, -1e-4, 0.7) == pytest.approx(0.43 - phases.JUMP_MAX_V)
-    assert phases.next_vtail([(0.68, 0.19)], 0.3, 0.2, 1e-4, 0.7) == pytest.approx(0.7)
-
-
-def test_a_seed_still_pumping_starts_its_next_part_at_the_aimed_vtail(monkeypatch):
-    parts = [((0.196, 0.196), (0.45, 0.4502)), ((0.2, 0.2), (0.46, 0.46))]
-    script = iter(parts)
-    calls = []
-
-    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state=None, vtail=None):
-        calls.append((stop_ns, dict(state)))
-        amplitudes, vtails = next(script)
-        return (*part_waves(amplitudes, vtails), dict(pump_state(0.7), vtail=vtails[1]))
-
-    monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
-    monkeypatch.setattr(phases, "simulate", simulate)
-    result = phases.settled_run("", "seed1", (None, None, 0.7, None), "", 0, 0.35, pump_state(0.7), "landing", 5,
-                                (0.3, 0.2))
-    assert [length for length, _ in calls] == [phases.PART_NS, phases.NEXT_PART_NS]
-    assert calls[1][1]["vtail"] == pytest.approx(0.4502 + 0.004 / 0.3, rel=1e-3)
-    assert calls[1][1]["xvco.xpump.land"] == 0 and calls[1][1]["xvco.xpump.entered"] == 0.7
-    assert result["simulated"] == phases.PART_NS + phases.NEXT_PART_NS
-
-
-# seeds that end unsettled or run away
-
-def test_a_flagged_seed_still_pumping_returns_its_last_window(monkeypatch):
-    parts = [((0.19, 0.191), (0.54, 0.5408))] * 3
-    result, calls = run_parts(monkeypatch, parts, count=3, flag=True)
-    assert len(calls) == 3 and not result["settled"] and result["parts"] == 3
-    assert result["simulated"] == phases.PART_NS + 2 * phases.NEXT_PART_NS
-    assert result["amplitudes"] == pytest.approx([0.191] * 3, rel=0.01)
-    assert result["vtail"] == pytest.approx(0.5408)
-    assert f"not settled after {phases.PART_NS + 2 * phases.NEXT_PART_NS} ns" in result["reason"]
-
-
-def test_a_flagged_seed_that_settles_is_marked_settled(monkeypatch):
-    result, _ = run_parts(monkeypatch, [((0.2, 0.2), (0.45, 0.45))], flag=True)
-    assert result["settled"] and result["parts"] == 1 and result["reason"] == ""
-
-
-def test_a_flagged_seed_that_stops_is_still_a_runaway(monkeypatch):
-    with pytest.raises(phases.Runaway, match="stopped"):
-        run_parts(monkeypatch, [((0.05, 0.0), (0.1, 0.05))], flag=True)
-
-
 def seed_result(amplitude, vtail, settled=True):
     times, waves = ring_waves([60] * 6)
     return {"spacings": [60.0] * 6, "ring_spacings": [60.0] * 6, "amplitudes": [amplitude] * 3, "vtail": vtail,
-            "frequency": 5e9, "simulated": 10 if settled else 26, "parts": 1 if settled else 3, "drift": 1e-5,
-            "change": 0.001, "settled": settled, "reason": "" if settled else "run seed: not settled",
-            "state": pump_state(0.7)}
+            "frequency": 5e9, "simulated": 11 if settled else 23, "parts": 1 if settled else 4, "drift": 1e-5,
+            "pumping": 0.0 if settled else 1.0, "change": 0.001, "settled": settled,
+            "reason": "" if settled else "run seed: not settled", "state": pump_state(0.7)}
 
 
 def run_bench(monkeypatch, tmp_path, seeds, ceiling=(0.25, 0.24, 0.245)):
@@ -648,16 +580,19 @@ def run_bench(monkeypatch, tmp_path, seeds, ceiling=(0.25, 0.24, 0.245)):
     held_search(monkeypatch, ceiling)
     starts = {}
 
-    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, *args, **options):
-        if name == "nominal":
-            starts.update(state=state, arm=arm)
-            return seed_result(0.2, 0.43)
-        outcome = seeds.get(int(name[4:]), seed_result(0.2, 0.43))
+    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, *args):
+        starts.update(state=state, arm=arm)
+        return seed_result(0.2, 0.43)
+
+    def seed_run(folder, seed, context, netlist, band, vctrl, nominal, slope, lift_slope):
+        assert netlist.endswith(f"netlist_seed{seed}_compared.sp") and lift_slope == pytest.approx(-1)
+        outcome = seeds.get(seed, seed_result(0.2, 0.43))
         if isinstance(outcome, Exception):
             raise outcome
         return outcome
 
     monkeypatch.setattr(phases, "settled_run", settled_run)
+    monkeypatch.setattr(phases, "seed_run", seed_run)
     phases.main()
     return starts
 
@@ -675,11 +610,12 @@ def test_an_unsettled_seed_counts_in_the_amplitude_error_and_is_named(monkeypatc
     assert values["unsettled_amp_err_pct"] == pytest.approx(8.0)
     assert values["seed_vtail_headroom_mv_min"] == pytest.approx(50)
     assert "spacing_rms_deg" in values
-    assert "seed 4 unsettled after 3 parts, read at 184.00 mV with vtail at 0.6500 V" in printed.err
+    assert values["pumping_seeds"] == 1
+    assert "seed 4 unsettled after 4 checks, read at 184.00 mV with vtail at 0.6500 V" in printed.err
     with open(tmp_path / "phases.csv", newline="") as source:
         table = list(csv.reader(source))
     assert table[0][-4:] == ["settle_ns", "parts", "state", "reason"]
-    assert table[6][0] == "seed4" and table[6][-4:] == ["26", "3", "unsettled", "run seed: not settled"]
+    assert table[6][0] == "seed4" and table[6][-4:] == ["23", "4", "unsettled", "run seed: not settled"]
     assert all(len(row) == len(table[0]) for row in table)
 
 
@@ -765,6 +701,15 @@ def test_held_netlist_holds_vtail_and_keeps_only_the_comparator_loads():
     assert offsets(held, "Npair") == offsets(text, "Npair") and offsets(held, "Nin") == offsets(text, "Nin")
 
 
+def test_held_netlist_with_its_comparator_keeps_the_comparator_and_holds_vtail():
+    text = phases.seed_netlist(NETLIST, VCO, 3)
+    held = phases.held_netlist(text, comparator=True)
+    assert "Vheld tail vss {vtail}" in held
+    assert "Xcomparator a b top bottom vdd vss phases_vco_comparator\n" in held
+    assert "phases_vco_comparator_loads" not in held and "Xpump" not in held.split(".subckt phases_vco ")[1]
+    assert offsets(held, "Nsecond") == offsets(text, "Nsecond") and offsets(held, "Nsecond")
+
+
 def test_held_netlist_of_a_swapped_comparator_keeps_its_loads():
     text = phases.seed_netlist(NETLIST, VCO.replace("Xcomparator a b", "Xcomparator b a"), None)
     assert "Xcomparator b a top bottom vdd vss phases_vco_comparator_loads" in phases.held_netlist(text)
@@ -780,11 +725,17 @@ def test_held_netlist_without_a_pump_or_comparator_fails():
 
 def test_held_run_leaves_the_pump_and_comparator_nodes_out(monkeypatch, tmp_path):
     state = dict(pump_state(0.7), **{"xvco.xcomparator.x2": 0.6, "xvco.xdetector.det": 0.2})
-    text = run_text(monkeypatch, tmp_path, state=state, held=True)
+    text = run_text(monkeypatch, tmp_path, state=state, left_out=phases.LEFT_OUT)
     assert "xpump" not in text and "xcomparator" not in text
     assert ".ic v(xvco.xdetector.det)=0.2" in text
-    text = run_text(monkeypatch, tmp_path, uic=True, held=True)
+    text = run_text(monkeypatch, tmp_path, uic=True, left_out=phases.LEFT_OUT)
     assert "xpump" not in text and "v(xvco.xstage0.tap0)=" in text
+
+
+def test_held_run_with_its_comparator_leaves_the_pump_nodes_alone_out(monkeypatch, tmp_path):
+    state = dict(pump_state(0.7), **{"xvco.xcomparator.x2": 0.6, "xvco.xdetector.det": 0.2})
+    text = run_text(monkeypatch, tmp_path, state=state, left_out=phases.PUMP_OUT)
+    assert "xpump" not in text and ".ic v(xvco.xcomparator.x2)=0.6" in text
 
 
 def test_first_aim_step_goes_the_way_the_amplitude_must_move():
@@ -854,55 +805,239 @@ def test_vtail_margin_counts_a_runaway_at_the_rail(monkeypatch, tmp_path, capsys
     assert figures_printed(capsys.readouterr().out)["vtail_margin_min_v"] == pytest.approx(0.0)
 
 
-def run_seed(monkeypatch, amplitude):
-    calls = {}
+DECISIONS = {"below": (0.0, 0.0), "above": (0.7, 0.7), "band": (0.0, 0.7)}
 
-    def held_run(folder, name, context, netlist, band, vctrl, state, vtail):
-        calls.update(held=(name, netlist, state, vtail))
-        return {"amplitude": amplitude, "state": {"vtail": vtail, "o0": 0.61, "xvco.lift": 0.5}}
 
-    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, parts, aim, flag):
-        calls.update(free=(name, netlist, state, arm, aim, flag))
-        return "result"
+def run_seed(monkeypatch, settling, checks, vdd=0.7):
+    """seed_run with a probe settling toward settling and scripted checks of (amplitude, decisions).
 
+    An amplitude given as a pair is that of the check's last two windows."""
+    script = iter(checks)
+    calls = {"checks": []}
+
+    def held_run(folder, name, context, netlist, band, vctrl, state, vtail, length=None, left_out=None):
+        calls.update(probe=(name, netlist, state, vtail, length, left_out))
+        return {"amplitude": settling + 0.003, "settling": settling, "lift": 0.48,
+                "state": {"vtail": vtail, "o0": 0.61, "xvco.lift": 0.5}}
+
+    def seed_bias_point(folder, name, header, netlist, vdd):
+        calls.update(bias=(name, header, netlist, vdd))
+        return 0.33, 0.31
+
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, left_out=()):
+        calls["checks"].append((name, stop_ns, vtail, dict(state), left_out))
+        amplitude, decisions = next(script)
+        times, waves = part_waves(amplitude if isinstance(amplitude, tuple) else (amplitude, amplitude), (vtail, vtail))
+        if decisions == "turning":
+            # both below until the last window's first quarter, then inside the band
+            turn = len(times) * 5 // 8
+            waves["dectop"] = [0.0] * len(times)
+            waves["decbottom"] = [0.0] * turn + [0.7] * (len(times) - turn)
+        else:
+            waves["dectop"] = [DECISIONS[decisions][0]] * len(times)
+            waves["decbottom"] = [DECISIONS[decisions][1]] * len(times)
+        return times, waves, {"vtail": vtail, "o0": 0.6, "xvco.lift": 0.47}
+
+    monkeypatch.setattr(phases, "MEASURE_NS", PERIOD * 20 / 1e-9)
     monkeypatch.setattr(phases, "held_run", held_run)
-    monkeypatch.setattr(phases, "settled_run", settled_run)
-    nominal = {"state": dict(pump_state(0.7), vtail=0.43, **{"xvco.lift": 0.49}), "amplitudes": [0.2, 0.21, 0.19]}
-    assert phases.seed_run("", 4, (None, None, 0.7, None), "seed.sp", "held.sp", 12, 0.36, nominal, 0.5) == "result"
-    return calls
+    monkeypatch.setattr(phases, "simulate", simulate)
+    monkeypatch.setattr(phases, "seed_bias_point", seed_bias_point)
+    nominal = {"state": dict(pump_state(0.7), vtail=0.43, vbn=0.35, vbp=0.3, **{"xvco.lift": 0.49}),
+               "amplitudes": [0.2, 0.21, 0.19]}
+    result = phases.seed_run("", 4, ("header.sp", None, vdd, None), "seed.sp", 12, 0.36, nominal, 0.5, -2.0)
+    return result, calls
 
 
-def test_a_seed_starts_at_the_vtail_its_held_run_aims_at(monkeypatch):
+def test_a_seed_starts_at_the_vtail_its_probe_aims_at(monkeypatch):
     # 4 mV short at 0.5 V/V is 8 mV of vtail, either way
-    calls = run_seed(monkeypatch, 0.196)
-    assert calls["held"][1:] == ("held.sp", calls["held"][2], 0.43) and calls["held"][0] == "seed4_held"
-    name, netlist, state, arm, aim, flag = calls["free"]
-    assert (name, netlist, arm, aim, flag) == ("seed4", "seed.sp", "landing", (0.5, 0.2), True)
-    assert state["vtail"] == pytest.approx(0.438)
-    assert state["o0"] == 0.61 and state["xvco.lift"] == 0.5 and state["xvco.xpump.entered"] == 0.7
-    assert run_seed(monkeypatch, 0.204)["free"][2]["vtail"] == pytest.approx(0.422)
+    result, calls = run_seed(monkeypatch, 0.196, [(0.2, "band")])
+    name, netlist, state, vtail, length, left_out = calls["probe"]
+    assert (name, netlist, vtail, length, left_out) == ("seed4_held", "seed.sp", 0.43,
+                                                        (phases.PROBE_NS, phases.PROBE_WINDOW_NS), phases.PUMP_OUT)
+    # the probe starts from the nominal state with the seed's own bias lines
+    assert calls["bias"] == ("seed4", "header.sp", "seed.sp", 0.7)
+    assert state["xvco.lift"] == 0.49 and (state["vbn"], state["vbp"]) == (0.33, 0.31)
+    assert [check[:3] for check in calls["checks"]] == [("seed4", phases.CHECK_NS, pytest.approx(0.438))]
+    # the lift starts at the probe's settled level, moved by -2 V/V for the 8 mV step
+    assert calls["checks"][0][3]["xvco.lift"] == pytest.approx(0.48 - 0.016) and calls["checks"][0][4] == phases.PUMP_OUT
+    assert result["settled"] and result["parts"] == 1 and result["pumping"] == 0 and result["reason"] == ""
+    assert result["simulated"] == phases.PROBE_NS + phases.CHECK_NS
+    assert result["amplitudes"] == pytest.approx([0.2] * 3, rel=0.01)
+    _, calls = run_seed(monkeypatch, 0.204, [(0.2, "band")])
+    assert calls["checks"][0][2] == pytest.approx(0.422)
 
 
 def test_a_seed_aim_stays_within_its_step(monkeypatch):
-    assert run_seed(monkeypatch, 0.1)["free"][2]["vtail"] == pytest.approx(0.43 + phases.JUMP_MAX_V)
-    assert run_seed(monkeypatch, 0.0)["free"][2]["vtail"] == pytest.approx(0.43 + phases.JUMP_MAX_V)
+    _, calls = run_seed(monkeypatch, 0.1, [(0.2, "band")])
+    assert calls["checks"][0][2] == pytest.approx(0.43 + phases.JUMP_MAX_V)
+    _, calls = run_seed(monkeypatch, 0.3, [(0.2, "band")])
+    assert calls["checks"][0][2] == pytest.approx(0.43 - phases.JUMP_MAX_V)
+
+
+def test_a_seed_pumping_up_steps_at_least_the_least_step_and_settles(monkeypatch):
+    # 0.1 mV short is 0.2 mV of vtail, so the pump's least step is taken
+    result, calls = run_seed(monkeypatch, 0.2, [(0.1999, "below"), (0.2, "band")])
+    assert [check[1:3] for check in calls["checks"]] == [(phases.CHECK_NS, pytest.approx(0.43)),
+                                                         (phases.CHECK_NS, pytest.approx(0.43 + phases.JUMP_MIN_V))]
+    assert calls["checks"][1][0] == "seed4_check2"
+    assert result["settled"] and result["parts"] == 2
+    assert result["simulated"] == phases.PROBE_NS + 2 * phases.CHECK_NS
+    # the next check's lift goes on from the last one's end, moved for the 2 mV step
+    assert calls["checks"][1][3]["xvco.lift"] == pytest.approx(0.47 - 0.004)
+
+
+def test_a_seed_pumping_down_steps_by_the_slope(monkeypatch):
+    _, calls = run_seed(monkeypatch, 0.2, [(0.21, "above"), (0.2, "band")])
+    assert calls["checks"][1][2] == pytest.approx(0.43 - 0.02)
+
+
+def test_a_seed_stops_halfway_to_a_level_the_pump_left_the_other_way(monkeypatch):
+    # the band lies above the aim: the least step up reads above, and the secant's 3 mV down would pass 0.43 V
+    _, calls = run_seed(monkeypatch, 0.2, [(0.205, "below"), (0.215, "above"), (0.2, "band")])
+    assert [check[2] for check in calls["checks"]] == [pytest.approx(0.43), pytest.approx(0.432), pytest.approx(0.431)]
+    _, calls = run_seed(monkeypatch, 0.2, [(0.195, "above"), (0.185, "below"), (0.2, "band")])
+    assert [check[2] for check in calls["checks"]] == [pytest.approx(0.43), pytest.approx(0.428), pytest.approx(0.429)]
+
+
+def test_a_seed_still_pumping_after_its_checks_is_read_unsettled(monkeypatch):
+    result, calls = run_seed(monkeypatch, 0.2, [(0.1999, "below")] * phases.MAX_CHECKS)
+    assert len(calls["checks"]) == phases.MAX_CHECKS and not result["settled"] and result["pumping"] == 1
+    assert result["parts"] == phases.MAX_CHECKS
+    assert result["simulated"] == phases.PROBE_NS + phases.MAX_CHECKS * phases.CHECK_NS
+    assert result["amplitudes"] == pytest.approx([0.1999] * 3, rel=0.01)
+    assert "both decisions below the band for 100% and above it for 0% of the last" in result["reason"]
+
+
+def test_a_seed_whose_amplitude_still_moves_is_not_settled(monkeypatch):
+    # the first check's amplitude moves 5% between its windows, so the next one runs at the same vtail
+    result, calls = run_seed(monkeypatch, 0.2, [((0.2, 0.21), "band"), (0.2, "band")])
+    assert [check[2] for check in calls["checks"]] == [pytest.approx(0.43)] * 2 and result["parts"] == 2
+
+
+def test_a_seed_whose_decisions_turn_into_the_band_is_checked_again_where_it_is(monkeypatch):
+    # pumping for the window's first part only, so the next check keeps vtail
+    result, calls = run_seed(monkeypatch, 0.2, [(0.2, "turning"), (0.2, "band")])
+    assert [check[2] for check in calls["checks"]] == [pytest.approx(0.43)] * 2
+    assert result["settled"] and result["parts"] == 2
+
+
+def test_a_seed_whose_pump_pushes_at_the_rail_is_read_there_unsettled(monkeypatch):
+    # 60 mV short at 0.5 V/V would be 120 mV, so the aim stops at the 0.47 V supply of this check
+    result, calls = run_seed(monkeypatch, 0.14, [(0.19, "below")], vdd=0.47)
+    assert len(calls["checks"]) == 1 and calls["checks"][0][2] == pytest.approx(0.47)
+    assert not result["settled"] and result["pumping"] == 1
+
+
+def test_a_seed_that_stops_is_a_runaway(monkeypatch):
+    with pytest.raises(phases.Runaway, match="stopped") as caught:
+        run_seed(monkeypatch, 0.2, [(0.01, "below")])
+    assert caught.value.error_pct == 100 and caught.value.vtail == pytest.approx(0.43)
+
+
+def test_a_seed_far_off_whose_pump_drives_it_away_is_a_runaway(monkeypatch):
+    with pytest.raises(phases.Runaway, match="from its target .* would drive vtail down, away from it") as caught:
+        run_seed(monkeypatch, 0.2, [(0.17, "above")])
+    assert caught.value.error_pct == pytest.approx(15, abs=0.5)
+    with pytest.raises(phases.Runaway):
+        run_seed(monkeypatch, 0.2, [(0.23, "below")])
+
+
+def test_a_seed_far_off_whose_pump_closes_on_it_steps_on(monkeypatch):
+    result, calls = run_seed(monkeypatch, 0.2, [(0.17, "below"), (0.2, "band")])
+    assert result["settled"] and calls["checks"][1][2] == pytest.approx(0.43 + phases.JUMP_MAX_V)
+
+
+def test_pump_direction_reads_either_agreement():
+    assert phases.pump_direction(0.0, 0.0) == 0
+    assert phases.pump_direction(0.3, 0.0) == 1 and phases.pump_direction(0.0, 0.3) == -1
+    assert phases.pump_direction(0.3, 0.1) == 1 and phases.pump_direction(0.1, 0.3) == -1
+
+
+# settling level of a probe
+
+def test_settling_level_of_a_first_order_approach():
+    # 20 mV of excess halving each step settles at 180 mV, from above or below
+    assert phases.settling_level([0.19, 0.185, 0.1825]) == pytest.approx(0.18)
+    assert phases.settling_level([0.17, 0.175, 0.1775]) == pytest.approx(0.18)
+
+
+def test_settling_level_of_readings_that_do_not_close_in_is_the_last():
+    assert phases.settling_level([0.2, 0.2, 0.2]) == 0.2
+    assert phases.settling_level([0.19, 0.185, 0.187]) == 0.187
+    assert phases.settling_level([0.19, 0.185, 0.1805]) == 0.1805
+    assert phases.settling_level([0.2, 0.21, 0.23]) == 0.23
+
+
+def test_settling_level_of_garbled_readings_fails():
+    with pytest.raises(BenchError, match="three finite readings"):
+        phases.settling_level([0.19, float("nan"), 0.18])
+    with pytest.raises(BenchError, match="three finite readings"):
+        phases.settling_level([0.19, 0.18])
 
 
 def test_held_run_reads_the_change_between_its_window_halves_and_takes_its_length(monkeypatch):
     calls = []
 
     def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, uic,
-                 held=False):
-        calls.append((stop_ns, window_ns, held))
+                 left_out=()):
+        calls.append((stop_ns, window_ns, left_out))
         times, waves = part_waves((0.2, 0.21), (vtail, vtail))
         return times, waves, {"vtail": vtail}
 
     monkeypatch.setattr(phases, "simulate", simulate)
     result = phases.held_run("", "ceiling", None, "", 12, 0.36, {"vtail": 0.43}, 0.7, False, (14, 4))
-    assert calls == [(14, 4, True)]
+    assert calls == [(14, 4, phases.LEFT_OUT)]
     assert result["change"] == pytest.approx(0.05, rel=0.02) and result["vtail"] == 0.7
     phases.held_run("", "slope_vlow", None, "", 12, 0.36, {"vtail": 0.43}, 0.42)
-    assert calls[-1] == (phases.HELD_NS, phases.HELD_WINDOW_NS, True)
+    assert calls[-1] == (phases.HELD_NS, phases.HELD_WINDOW_NS, phases.LEFT_OUT)
+
+
+def test_held_run_reads_the_settling_levels_over_its_window_thirds(monkeypatch):
+    # the amplitude and lift step at the window's middle, so the thirds read 0.2, between, and 0.21
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, uic,
+                 left_out=()):
+        return (*part_waves((0.2, 0.21), (vtail, vtail)), {"vtail": vtail})
+
+    monkeypatch.setattr(phases, "simulate", simulate)
+    monkeypatch.setattr(phases, "settling_level", lambda values: tuple(values))
+    result = phases.held_run("", "seed4_held", None, "", 12, 0.36, {"vtail": 0.43}, 0.43)
+    assert result["settling"][0] == pytest.approx(0.2, rel=0.01) and result["settling"][2] == pytest.approx(0.21, rel=0.01)
+    assert result["settling"][0] < result["settling"][1] < result["settling"][2]
+    assert result["lift"][0] == pytest.approx(0.5) and result["lift"][2] == pytest.approx(0.49)
+
+
+def test_held_run_without_a_lift_trace_fails(monkeypatch):
+    def simulate(folder, name, context, netlist, band, vctrl, stop_ns, window_ns, hold_ns, state, vtail, uic,
+                 left_out=()):
+        times, waves = part_waves((0.2, 0.2), (vtail, vtail))
+        waves["lift"] = [math.nan] * len(times)
+        return times, waves, {"vtail": vtail}
+
+    monkeypatch.setattr(phases, "simulate", simulate)
+    with pytest.raises(BenchError, match="run seed4_held: three finite readings"):
+        phases.held_run("", "seed4_held", None, "", 12, 0.36, {"vtail": 0.43}, 0.43)
+
+
+# a seed's own bias lines
+
+def test_seed_bias_point_runs_the_seed_bias_cell_alone(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(folder, name, deck):
+        decks[name] = deck
+        return {"vbn_final": 0.33, "vbp_final": 0.31}
+
+    monkeypatch.setattr(phases, "run", run)
+    assert phases.seed_bias_point(str(tmp_path), "seed4", "header.sp", "seed.sp", 0.7) == (0.33, 0.31)
+    deck = decks["seed4_bias"]
+    assert ".include seed.sp" in deck and "Xbias en vbn vbp vdd 0 phases_bias" in deck
+    assert f"from={phases.BIAS_NS - phases.BIAS_WINDOW_NS}n to={phases.BIAS_NS}n" in deck
+
+
+def test_seed_bias_point_without_its_measure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(phases, "run", lambda folder, name, deck: {"vbn_final": 0.33})
+    with pytest.raises(BenchError, match="run seed4_bias: measure vbp_final found nothing"):
+        phases.seed_bias_point(str(tmp_path), "seed4", "header.sp", "seed.sp", 0.7)
 
 
 def run_nominal_at(monkeypatch, tmp_path, frequency):
@@ -910,14 +1045,19 @@ def run_nominal_at(monkeypatch, tmp_path, frequency):
     held_search(monkeypatch)
     calls = []
 
-    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, *args, **options):
+    def settled_run(folder, name, context, netlist, band, vctrl, state, arm, *args):
         calls.append((name, vctrl, arm))
         result = seed_result(0.2, 0.43)
         if name == "nominal":
             result["frequency"] = frequency
         return result
 
+    def seed_run(folder, seed, context, netlist, band, vctrl, nominal, slope, lift_slope):
+        calls.append((f"seed{seed}", vctrl, None))
+        return seed_result(0.2, 0.43)
+
     monkeypatch.setattr(phases, "settled_run", settled_run)
+    monkeypatch.setattr(phases, "seed_run", seed_run)
     phases.main()
     return calls
 
