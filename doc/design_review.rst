@@ -46,14 +46,17 @@ Findings on the plan
      - Blocks cold_lock
      - Final nearest-of-two decision on 96-cycle counts, one band step on a monitor rail flag, a lock
        timeout with one more search and then cal_fail.
-     - The logic bench, not built yet (pending).
+     - The logic bench's cases top_n16 and bottom_n8 (the target 0.5, 0.7 and 0.9 of a band step from
+       vmid), top_n15, cannot_lock and cold_n8 to cold_n16 at tt, ss and ff, and cold_lock_ns at
+       N = 8, 12 and 16 in the model bench.
    * - DR5
      - Count windows on reference rising edges move by one count in a phase step, so lol fires in
        lock. Restarts count with vctrl at a rail.
      - Blocks the lock rows and cold_lock
      - Windows bounded by reference falling edges, lol only beyond one count, every restart from the
        vmid preset.
-     - The logic bench, not built yet (pending).
+     - The logic bench's cases feedback_sweep (no lol), two_count_slip (lol), ratio_write,
+       standby_in_search and reset_in_search at tt, ss and ff.
    * - DR6
      - The kit flip-flop's reset takes 61 to 74 ps, so UP and DN pulse for 80 to 100 ps each cycle and
        a 50 ps lock window never qualifies.
@@ -86,8 +89,9 @@ Findings on the plan
        pump of tens of fins can leak more than 2 nA.
      - Blocks relock
      - Divider release and pump enable on one reference edge, guarded RVT isolation switch.
-     - pump bench prints the tri-stated leakage and the guarded standby leakage on vctrl. The relock
-       model run is not built yet (pending).
+     - pump bench prints the tri-stated leakage and the guarded standby leakage on vctrl, and the
+       model bench's relock_ns runs the control's wake after 100 us of standby with that leakage and
+       the held vtail's droop at every corner.
    * - DR10
      - The plan's runs add to about 333 CPU minutes, over the CI budget.
      - CI time
@@ -120,31 +124,31 @@ Cases from the second review
      - Blocks cold_lock
      - The lock timer restarts at the band step and is sized for slow-corner settling plus
        qualification.
-     - Rule kept in the control description. The logic bench with slow-corner model figures is not
-       built yet (pending).
+     - The logic bench's case lock_timer (N = 12, search forced a band high) at tt, ss and ff. At ss
+       lock comes within the first 1.2 us, so the restart itself is not exercised (pending).
    * - R2-2
      - The first UP pulses after pump enable lift vctrl past 0.43 V, the band steps the wrong way,
        and the loop cannot return.
      - Blocks cold_lock
      - A rail flag acts only after 32 reference cycles, and the divider is aligned at pump enable in
        the cold sequence too.
-     - Rule kept in the control description. The logic bench sweep of the starting phase is not
-       built yet (pending).
+     - The logic bench's cases phase_m6of8 to phase_p6of8, the first feedback edge swept over three
+       quarters of a period either side at pump enable, at tt, ss and ff.
    * - R2-3
      - A steady 0.9% frequency error never moves a 96-cycle count by more than one, so lol stays
        clear while the loop slips.
      - Wrong clock reported as locked
      - After lock, lol is also set when the skew bit stays set for 16 consecutive cycles.
-     - Rule kept in the control description. The logic bench case with a 0.5% error is not built
-       yet (pending).
+     - The logic bench's case frequency_error (0.5% after lock) at tt, ss and ff.
    * - R2-4
      - Cold lock and relock are judged without the ring's amplitude start-up time or the held vtail's
        droop, so the search can start on a silent ring.
      - Blocks cold_lock and relock
      - The vco bench measures the start-up time and the held vtail's droop at every corner. The
        search start waits for the amplitude, and the model takes both figures.
-     - vco bench start_ns and vtail_droop_mv. The model and logic that use them are not built yet
-       (pending).
+     - The model keeps the ring silent until the armed start brings vtail into the band, at the model
+       bench's start slew, and relock takes the held droop. The ring's own restart after a wake is not
+       modelled (pending).
 
 Findings on the first landing
 -----------------------------
@@ -209,7 +213,9 @@ corner.
        discharged filter.
      - Blocks cold_lock and restarts
      - A stronger divider enabled only in preset, onto vctrl and Cz's node.
-     - The pump bench's preset from either rail, with the loop at every corner (pending).
+     - The model bench measures the preset's level and strength (0.350, 0.330 and 0.370 V behind 2.16,
+       2.98 and 1.58 kohm at tt, ss and ff with the strong divider), and the model's cold lock runs the
+       search behind it. A transient preset from either rail in the pump bench is not built.
    * - DR17
      - Band 12's local Kvco runs from 8.9 to 1.6 GHz/V across the window, so a lock point near the
        top gives 2.5 MHz of bandwidth and 45 degrees of margin.
@@ -324,9 +330,11 @@ their failing cases.
        at ff.
      - Blocks phase_margin at ff
      - The pump's reference current a fixed voltage across a resistor of the filter's kind.
-     - The model bench's pm_min_deg at every corner: 61.55, 60.42 and 54.56 at tt, ss and ff (runs
-       tt2, ss2 and ff2). The pump's reference across a resistor of the filter's kind is not built, so
-       phase_margin misses at ff (pending as review-DR29).
+     - The model bench's pm_min_deg at every corner. With Cz at 14 pF it read 61.55, 60.42 and 54.56
+       at tt, ss and ff (runs /work/runs/s29/modelbench/tt2, ss2 and ff2). Cz is now 17 pF, the
+       plan's own fallback, and the table is regenerated for it: 64.16, 61.10 and 59.55 (signoff sim
+       runs /work/runs/s30/model17_tt, model17_ss and model17_ff). The pump's reference across a
+       resistor of the filter's kind is not built (pending as review-DR29).
    * - DR30
      - 300 ns of settling leaves 3 ps of margin at tt and none at ff.
      - Blocks lock_corners, lock_typical marginal

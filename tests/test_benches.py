@@ -108,6 +108,12 @@ def test_whole_deck_starts_in_lock():
     assert "Sheld0 xdut.vbn held0 start_on 0 bench_switch" in lines and "vheld0 held0 0 0.370000" in lines
     assert "Sheld2 xdut.xvco.lift held2 start_on 0 bench_switch" in lines and "vheld2 held2 0 0.512300" in lines
     assert "Stail xdut.vtail tail_level tail_on 0 bench_switch" in lines
+    held = {line.split()[1]: line.split()[2] for line in lines if line.startswith("Sheld")}
+    levels = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("vheld")}
+    assert len(held) == 3 + 36
+    assert levels[held["xdut.xvco.xstage0.gaten0"]] == pytest.approx(0.434)
+    assert levels[held["xdut.xvco.xstage2.tap3"]] == pytest.approx(0.665)
+    assert levels[held["xdut.xvco.xstage1.tap2"]] == pytest.approx(0.3012)
     initial = " ".join(line for line in lines if line.startswith(".ic"))
     for node, level in seeds.items():
         assert f"v({node})={level:.5f}" in initial
@@ -207,6 +213,19 @@ print half
 """
     values = ngspice_run.run(str(tmp_path), "good", deck)
     assert values["half"] == pytest.approx(0.75)
+    assert ngspice_run.RUN_CPU["good"] >= 0
+
+
+def test_run_past_its_limit_fails_and_is_stopped(tmp_path):
+    deck = """* long
+v1 a 0 sin(0 1 1g)
+r1 a 0 1k
+.tran 1p 100u
+.end
+"""
+    with pytest.raises(ngspice_run.BenchError, match="limit"):
+        ngspice_run.run(str(tmp_path), "long", deck, timeout=1)
+    assert not ngspice_run.RUNNING
 
 
 def test_run_fails_on_a_deck_that_does_not_simulate(tmp_path):
@@ -694,3 +713,62 @@ def test_trim_moves_vctrl_by_the_divided_period_at_the_local_gain():
     assert loop_phase.trimmed_vctrl("ten_open", 0.35, fast, 5e9) == pytest.approx(0.34)
     with pytest.raises(loop_phase.BenchError, match="run ten_trim"):
         loop_phase.trimmed_vctrl("ten_trim", 0.44, loop_phase.RATIO / (loop_phase.TARGET_HZ - 100e6), 5e9)
+
+
+# band search of the loop's preset
+
+def typical_table(tmp_path, frequencies):
+    rows = ["# test table", "band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v"]
+    for band, frequency in enumerate(frequencies):
+        rows += [f"{band},0.25,{frequency * 0.95:.4f},200,0.42", f"{band},0.35,{frequency:.4f},200,0.42",
+                 f"{band},0.45,{frequency * 1.05:.4f},200,0.42"]
+    path = tmp_path / "tuning.csv"
+    path.write_text("\n".join(rows) + "\n")
+    return str(path)
+
+
+def test_typical_vmid_reads_every_band(tmp_path):
+    bands = loop_phase.typical_vmid(typical_table(tmp_path, [1.6 + 0.3 * band for band in range(16)]))
+    assert bands[0] == pytest.approx(1.6e9)
+    assert bands[15] == pytest.approx(6.1e9)
+
+
+def test_typical_vmid_fails_on_a_missing_band_or_garbled_row(tmp_path):
+    with pytest.raises(loop_phase.BenchError, match="bands"):
+        loop_phase.typical_vmid(typical_table(tmp_path, [1.6 + 0.3 * band for band in range(15)]))
+    path = tmp_path / "garbled.csv"
+    path.write_text("band,vctrl_v,frequency_ghz\n0,0.35,fast\n")
+    with pytest.raises(loop_phase.BenchError, match="garbled"):
+        loop_phase.typical_vmid(str(path))
+
+
+def test_bracket_scales_the_typical_tuning_by_the_measured_band():
+    typical = {band: (1.6 + 0.3 * band) * 1e9 for band in range(16)}
+    # 5 GHz lies between bands 11 and 12 at typical, 13 and 14 at a corner 10% slower, 9 and 10 at one 10% faster
+    slow = {(11, 0.35): (0.9 * typical[11],)}
+    assert loop_phase.bracket(slow, typical) == (13, 14)
+    fast = {(11, 0.35): (1.1 * typical[11],)}
+    assert loop_phase.bracket(fast, typical) == (9, 10)
+
+
+def test_bracket_takes_measured_bands_over_the_scaled_ones():
+    typical = {band: (1.6 + 0.3 * band) * 1e9 for band in range(16)}
+    measured = {(11, 0.35): (typical[11],), (12, 0.35): (4.9e9,)}
+    assert loop_phase.bracket(measured, typical) == (12, 13)
+    measured[(12, 0.35)] = (5.1e9,)
+    assert loop_phase.bracket(measured, typical) == (11, 12)
+
+
+def test_bracket_ends_at_the_top_and_bottom_bands():
+    typical = {band: (1.6 + 0.1 * band) * 1e9 for band in range(16)}
+    assert loop_phase.bracket({(15, 0.35): (typical[15],)}, typical) == (14, 15)
+    low = {band: (5.1 + 0.1 * band) * 1e9 for band in range(16)}
+    assert loop_phase.bracket({(0, 0.35): (low[0],)}, low) == (0, 1)
+
+
+def test_stopped_on_step_reads_the_run_log(tmp_path):
+    (tmp_path / "stopped.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.8e-09\n")
+    (tmp_path / "other.log").write_text("Error: singular matrix\n")
+    assert loop_phase.stopped_on_step(str(tmp_path), "stopped")
+    assert not loop_phase.stopped_on_step(str(tmp_path), "other")
+    assert not loop_phase.stopped_on_step(str(tmp_path), "missing")
