@@ -7,9 +7,10 @@ import time
 
 import charge
 import measure
+import model
+import model_step
 import oscillator
 from ngspice_run import RUN_CPU, BenchError, ROOT, collect, corner_value, environment, kit_cells, read_columns, report, run
-from oscillator import WORKERS, oscillator_run
 
 REFERENCE_HZ = 312.5e6
 RATIO = int(os.environ.get("LOOP_RATIO", 16))
@@ -20,18 +21,10 @@ CYCLES_BEFORE_STEP = 3
 SETTLE_NS = 400
 HOLD_NS = 20
 PUMP_TABLE = os.path.join(ROOT, "model", "pump_table.txt")
-TYPICAL_TUNING = os.path.join(ROOT, "model", "tuning_tt.csv")
 
-# The first settling run starts with the amplitude pump's start mode armed, which takes vtail to its
-# level at the start slew within about 30 ns; its vtail holds the band runs, whose frequencies only
-# place the band and a first vctrl, since the trim corrects vctrl in the whole deck.
-FIRST_SETTLE_NS = 80
-# Band runs hold vtail for the whole run, and the bias lines, the lift gate and the varactor taps for their
-# first ns, and are read over their last BAND_WINDOW_NS. With the bias and lift holds alone a band 13 run at
-# ss read 5.204 GHz over 8 to 16 ns and 5.238 GHz over 32 to 40 ns, against 4.738 and 5.178 GHz without them.
-BAND_STOP_NS = 16
-BAND_WINDOW_NS = 8
-
+# The preset is drawn from the model's block runs at the corner (bench/model.py): the band that the search
+# picks, the quadratic through its three tuned points with vtail held at the calibrated level, and the
+# calibration run's settled lift gate and common mode. The trim corrects vctrl in the whole deck.
 STEP_PS = float(os.environ.get("LOOP_STEP_PS", 2.5))
 _, LOOP_ZERO_CAP, LOOP_POLE_CAP = charge.passives()
 KIT_CELLS = oscillator.KIT_CELLS + ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
@@ -106,95 +99,55 @@ def pump_current(code):
     return 4e-6 + 2e-6 * code
 
 
-def typical_vmid(path=TYPICAL_TUNING):
-    """Each band's frequency at vmid in the committed typical tuning table."""
-    bands = {}
+def lock_preset(entries, ring, target=None):
+    """Band, vctrl, local gain, vtail, quadratic and start seeds for the target from the model's block runs.
+
+    The band is the one that the search picks (the nearer of the two whose vmid frequencies bracket the
+    target), the vctrl solves that band's quadratic through its three tuned points, vtail is the level at
+    which the ring's amplitude sits at the comparator band's centre at the ratio-16 lock point, and the
+    seeds are the calibration run's settled lift gate, common-mode reference and outputs.
+    """
+    target = TARGET_HZ if target is None else target
     try:
-        with open(path) as table:
-            rows = [line.strip().split(",") for line in table if line.strip() and not line.startswith("#")]
-        for row in rows[1:]:
-            if float(row[1]) == 0.35:
-                bands[int(row[0])] = float(row[2]) * 1e9
-    except (OSError, ValueError, IndexError) as error:
-        raise BenchError(f"typical tuning {path}: {error}")
-    if sorted(bands) != list(range(16)):
-        raise BenchError(f"typical tuning {path}: bands {sorted(bands)} at vmid, 0 to 15 expected")
-    return bands
-
-
-def bracket(measured, typical):
-    """The two adjacent bands around the target at vmid: measured where they were run, else the typical
-    frequency scaled by the nearest measured band's ratio to it."""
-    def frequency(band):
-        if (band, 0.35) in measured:
-            return measured[(band, 0.35)][0]
-        nearest = min((key[0] for key in measured), key=lambda known: abs(known - band))
-        return typical[band] * measured[(nearest, 0.35)][0] / typical[nearest]
-
-    low = max([band for band in range(16) if frequency(band) < TARGET_HZ], default=0)
-    return (low, low + 1) if low < 15 else (14, 15)
-
-
-def preset(folder, context):
-    """Band, vctrl, vtail and local gain for the target from short oscillator runs at this corner."""
-    vdd, bias = context[3], context[4]
-    columns = oscillator.waveform_run(folder, "preset_settle", FIRST_SETTLE_NS, context=context, band=12, vctrl=0.35,
-                                      vtail=0.5, step_ps=STEP_PS, hold_ns=HOLD_NS, started=False,
-                                      saves=["v(xvco.lift)", "v(xvco.cm)"])
-    if len(columns) != 10:
-        raise BenchError(f"run preset_settle: {len(columns)} columns, 10 expected")
-    try:
-        _, _, vtail, _, _ = oscillator.read_run(columns, (FIRST_SETTLE_NS - 10) * 1e-9)
-    except ValueError as error:
-        raise BenchError(f"run preset_settle: {error}")
-    lift, common = (sum(columns[index]) / len(columns[index]) for index in (7, 9))
-    outputs = sum(plus + minus for plus, minus in zip(columns[1], columns[3])) / (2 * len(columns[1]))
-
-    # the band runs start with the bias lines and the lift gate at their settled levels
-    holds = start_holds(vdd, None, False, [("vbn", bias[0]), ("vbp", bias[1]), ("xvco.lift", lift)]
-                        + varactor_holds(vdd, "xvco"))
-
-    stop_ns = BAND_STOP_NS
-
-    def sweep(runs):
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {key: pool.submit(oscillator_run, folder, f"preset_band{key[0]}_v{int(key[1] * 100)}", stop_ns,
-                                     window_ns=BAND_WINDOW_NS, context=context, band=key[0], vctrl=key[1],
-                                     vtail=vtail, step_ps=STEP_PS, hold=True, lines=holds)
-                    for key in runs}
-            return collect(jobs)
-
-    # the typical tuning places the first band, and the corner scales every band alike
-    typical = typical_vmid()
-    coarse = sweep([(min(typical, key=lambda b: abs(typical[b] - TARGET_HZ)), 0.35)])
-    while True:
-        low, high = bracket(coarse, typical)
-        missing = [(edge, 0.35) for edge in (low, high) if (edge, 0.35) not in coarse]
-        if not missing:
-            break
-        coarse.update(sweep(missing))
-    band = min((low, high), key=lambda b: abs(coarse[(b, 0.35)][0] - TARGET_HZ))
-    fine = sweep([(band, 0.30), (band, 0.40)])
-    points = [(0.30, fine[(band, 0.30)][0]), (0.35, coarse[(band, 0.35)][0]), (0.40, fine[(band, 0.40)][0])]
+        vmid = [entries[f"tuning_b{band}_v350_hz"] for band in range(16)]
+        band = model.pick_band(vmid, target)
+        points = [(vctrl, entries[f"tuning_b{band}_v{round(vctrl * 1000)}_hz"]) for vctrl in (0.30, 0.35, 0.40)]
+        vtail = entries["vtail_v"]
+        seeds = {"xdut.xvco.lift": ring["seeds"]["lift"], "xdut.xvco.cm": ring["cm"]}
+        outputs = ring["outputs"]
+    except KeyError as error:
+        raise BenchError(f"model parameters: {error} is missing for the preset") from None
 
     # quadratic through the three points, solved for the target
     (x0, y0), (x1, y1), (x2, y2) = points
     slope_low = (y1 - y0) / (x1 - x0)
     slope_high = (y2 - y1) / (x2 - x1)
     curvature = (slope_high - slope_low) / (x2 - x0)
-    vctrl = x1 + (TARGET_HZ - y1) / ((slope_low + slope_high) / 2)
+    vctrl = x1 + (target - y1) / ((slope_low + slope_high) / 2)
     for _ in range(20):
         frequency = y1 + (slope_low + slope_high) / 2 * (vctrl - x1) + curvature * (vctrl - x1) ** 2
         gain = (slope_low + slope_high) / 2 + 2 * curvature * (vctrl - x1)
         if gain <= 0:
-            raise BenchError(f"run preset_band{band}: frequency does not rise with vctrl")
-        vctrl -= (frequency - TARGET_HZ) / gain
+            raise BenchError(f"band {band}: frequency does not rise with vctrl")
+        vctrl -= (frequency - target) / gain
     if not 0.25 <= vctrl <= 0.45:
-        raise BenchError(f"run preset_band{band}: the target needs vctrl = {vctrl:.3f} V, outside the window")
+        raise BenchError(f"band {band}: the target needs vctrl = {vctrl:.3f} V, outside the window")
     # outputs at their settled common mode, one pair set apart
-    seeds = {"xdut.xvco.lift": lift, "xdut.xvco.cm": common}
     seeds.update({f"xdut.o{k}": outputs + {0: 0.05, 3: -0.05}.get(k, 0.0) for k in range(6)})
     return band, vctrl, gain, vtail, (y1, x1, (slope_low + slope_high) / 2, curvature), seeds
+
+
+def preset(folder, context):
+    """The model's block runs at this corner, in folder/model, and the lock preset drawn from them.
+
+    Returns the preset and the measured model parameters, which the comparison after the two runs reuses."""
+    header, netlist, _, vdd, _ = context
+    workdir = os.path.join(folder, "model")
+    os.makedirs(workdir, exist_ok=True)
+    measured = model.measured_parameters(workdir, header, netlist, vdd, corner_value("rscale"),
+                                         corner_value("cscale"))
+    _, entries, _, _, ring = measured
+    return lock_preset(entries, ring), measured
 
 
 def digital(name, value, vdd):
@@ -602,11 +555,13 @@ def trimmed_vctrl(name, vctrl, period, kvco):
     return trimmed
 
 
-def whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, target_error, cycles_after,
+def whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, placement, cycles_after,
                amplitude_loop, name):
     """The whole deck trimmed open loop, then closed from a start in lock, with the step after three cycles.
 
-    The reference is placed so that its input crosses target_error ahead of the align run's divider edges.
+    placement() gives the reference input's delay and the target error, and is called once the align run
+    has ended, so that the open-loop runs go on beside the settling deck's runs that find them. The
+    reference is placed so that its input crosses the target error ahead of the align run's divider edges.
     """
     header, netlist, kit, vdd, bias = context
     start = {"seeds": start_seeds, "vtail_clamp": not amplitude_loop,
@@ -632,6 +587,7 @@ def whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, del
             raise BenchError(f"run {run_name}_align: no feedback edge after {close_ns} ns") from None
         pump_on_ns = first_edge * 1e9 - PUMP_LEAD_NS
         stop_ns = (first_edge + cycles_after * PERIOD_S) * 1e9
+        delay, target_error = placement()
         reference, step_time = reference_source(first_edge - delay - target_error, stop_ns * 1e-9, vdd)
         run(folder, run_name, loop_deck(header, netlist, kit, vdd, bias, band, code, trimmed, vtail, stop_ns,
                                         os.path.join(folder, run_name + ".txt"), pump_on_ns=pump_on_ns,
@@ -676,11 +632,13 @@ def supply_power(columns, start, stop, vdd):
         raise BenchError(f"supply current: {error}")
 
 
-def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, target_error, cscale):
-    """Count, correction and power from ten reference cycles of the whole transistor deck, started in lock."""
+def ten_cycle_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, fixed, cscale):
+    """Count, correction and power from ten reference cycles of the whole transistor deck, started in lock.
+
+    fixed is the future of the fixed charge's runs, whose reference delay and error place the reference."""
     vdd = context[3]
-    ten = whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, target_error,
-                     TEN_CYCLES + 0.25, False, "ten_cycle")
+    ten = whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds,
+                     lambda: (fixed.result()[0], fixed.result()[2]), TEN_CYCLES + 0.25, False, "ten_cycle")
     columns, reference_edges, feedback_edges = ten["columns"], ten["reference_edges"], ten["feedback_edges"]
 
     # a later reference leaves the feedback early, so the pump must slow the ring
@@ -714,26 +672,27 @@ def start_failures(name, departure, pre_step):
     return failures
 
 
-def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started):
+def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started, measured):
     corner = os.environ.get("SIGNOFF_CORNER")
     print(f"loop_phase: two-run form at {corner}: lock_err_ps from the settling run (behavioural oscillator and "
           "divider fitted here, transistor bias, pfd, pump and filter); count, correction and power_mw from run "
           "ten_cycle (whole transistor deck)", file=sys.stderr)
     report("two_run", 1)
     report("preset_band", band)
+    report("preset_vtail_v", vtail)
     report("preset_vctrl_v", vctrl)
     report("preset_kvco_ghz_per_v", kvco / 1e9)
     report("pump_code", code)
     report("pump_ua", pump_current(code) * 1e6)
-    report("preset_cpu_s", time.process_time() - started + children_cpu())
 
     # The settling run and the whole deck's ten cycles share only the fixed charge's figures, so they run
-    # side by side, and the ten cycles start at the fixed charge's error rather than the settled one.
-    fixed = fixed_charge(folder, context, code, vctrl, curve, cscale)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {"settle": pool.submit(settling_run, folder, context, code, vctrl, curve, fixed),
-                "ten": pool.submit(ten_cycle_run, folder, context, band, code, vctrl, kvco, vtail, start_seeds,
-                                   fixed[0], fixed[2], cscale)}
+    # side by side, and the ten cycles start at the fixed charge's error rather than the settled one. The
+    # ten cycles' open-loop runs need neither, so they start beside the fixed charge's runs.
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        fixed = pool.submit(fixed_charge, folder, context, code, vctrl, curve, cscale)
+        jobs = {"ten": pool.submit(ten_cycle_run, folder, context, band, code, vctrl, kvco, vtail, start_seeds,
+                                   fixed, cscale),
+                "settle": pool.submit(lambda: settling_run(folder, context, code, vctrl, curve, fixed.result()))}
         results = collect(jobs)
     settle, ten = results["settle"], results["ten"]
 
@@ -766,9 +725,13 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("ten_sim_ns", ten["stop_ns"])
     report("ten_step_ps", ten["step_ps"])
     report("ten_cpu_s", runs_cpu("ten_cycle"))
+
+    # the model on the same step, with the parameters that placed the preset
+    failures = model_step.compare(folder, measured, band, code, vctrl, settle, {
+        "ratio": RATIO, "phase_step": PHASE_STEP_S, "before": CYCLES_BEFORE_STEP, "length": SETTLE_NS * 1e-9,
+        "period": PERIOD_S})
     report("cpu_s", time.process_time() - started + children_cpu())
 
-    failures = []
     if START_REFUSED:
         failures += start_failures(settle["name"], settle["departure"], settle["pre_step"])
         failures += start_failures("ten_cycle", ten["departure"], ten["pre_step"])
@@ -797,7 +760,7 @@ def whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, c
     report("settle_charge_fc", charge * 1e15)
     report("start_err_ps", offset * 1e12)
 
-    loop = whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, delay, offset,
+    loop = whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, lambda: (delay, offset),
                       CYCLES_BEFORE_STEP + SETTLE_NS * 1e-9 / PERIOD_S, True, "loop")
     reference_edges, feedback_edges = loop["reference_edges"], loop["feedback_edges"]
     try:
@@ -836,13 +799,14 @@ def main(mode):
     bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=STEP_PS)
     context = (header, netlist, kit, vdd, bias)
 
-    band, vctrl, kvco, vtail, curve, start_seeds = preset(folder, context)
+    (band, vctrl, kvco, vtail, curve, start_seeds), measured = preset(folder, context)
     report("preset_lift_v", start_seeds["xdut.xvco.lift"])
+    report("preset_cpu_s", time.process_time() - started + children_cpu())
     code = table_code(codes, RATIO, band)
     if mode == "whole":
         whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started)
     else:
-        two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started)
+        two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started, measured)
 
 
 if __name__ == "__main__":

@@ -176,7 +176,7 @@ def calibration_text(context, aim, vtail, share=1.0):
              f"vcontrol vctrl 0 {VMID}", f"vtailsrc vtail 0 {vtail:.5f}"]
     lines += [f"vband{bit} b{bit} 0 {vdd * (CALIBRATION_BAND >> bit & 1)}" for bit in range(4)]
     lines += oscillator.ic_lines(initial_words(vdd, None))
-    lines += [".save v(o0) v(o3) " + " ".join(f"v({node})" for node in seed_nodes()),
+    lines += [".save v(o0) v(o3) " + " ".join(f"v({node})" for node in seed_nodes() + ["cm"]),
               f".tran 0.2p {stop}n 0 {step_for(6e9) * share:.4g}p", ""]
     return "\n".join(lines)
 
@@ -200,8 +200,9 @@ def retaken(workdir, name, allowed):
 
 
 def calibration(folder, context, aim):
-    """vtail at which the ring's amplitude in CALIBRATION_BAND at vmid meets aim, the ring's frequency there
-    and its slow nodes' levels, from one run that moves vtail by the secant."""
+    """vtail at which the ring's amplitude in CALIBRATION_BAND at vmid meets aim, the ring's frequency there,
+    its slow nodes' levels, the staircase's levels and the common-mode reference and outputs' mean levels,
+    from one run that moves vtail by the secant."""
     name = "calibration"
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
@@ -225,19 +226,22 @@ def calibration(folder, context, aim):
             raise BenchError(f"run {name}: {error}")
     columns = read_columns(os.path.join(workdir, "ring.txt"), name)
     nodes = seed_nodes()
-    if len(columns) != 2 * (2 + len(nodes)):
-        raise BenchError(f"run {name}: ring.txt holds {len(columns)} columns, {2 * (2 + len(nodes))} are expected")
+    if len(columns) != 2 * (3 + len(nodes)):
+        raise BenchError(f"run {name}: ring.txt holds {len(columns)} columns, {2 * (3 + len(nodes))} are expected")
     end = levels[-1][0]
     begin = end - MEASURE_NS * 1e-9
     try:
         frequency, _ = measure.oscillation(columns[0], columns[1], columns[3], begin, end, SILENT_V)
         seeds = {node: measure.mean_value(columns[0], columns[5 + 2 * index], begin, end)
                  for index, node in enumerate(nodes)}
+        common = {"cm": measure.mean_value(columns[0], columns[-1], begin, end),
+                  "outputs": (measure.mean_value(columns[0], columns[1], begin, end)
+                              + measure.mean_value(columns[0], columns[3], begin, end)) / 2}
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
     if frequency is None:
         raise BenchError(f"run {name}: the ring is silent in band {CALIBRATION_BAND} with vtail at {levels[-1][1]:.4f} V")
-    return vtail, frequency, seeds, levels
+    return vtail, frequency, seeds, levels, common
 
 
 def calibration_levels(text):
@@ -673,8 +677,9 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
     """Measures every entry of the model's parameter file at this corner and writes it to folder.
 
     given holds entries that the caller measured itself at this corner in the same run; they replace the
-    bench's own readings. Returns the file's path, its entries, the figures that the model bench prints and
-    the staircases' repeat errors."""
+    bench's own readings. Returns the file's path, its entries, the figures that the model bench prints,
+    the staircases' repeat errors and the calibration's settled ring (vtail held, slow nodes, common mode),
+    from which the loop benches start their decks."""
     codes = charge.read_table(TABLE, RATIOS, range(BANDS))
     resistance, zero_cap, pole_cap = charge.passives()
     ring_folder = os.path.join(folder, "ring")
@@ -700,7 +705,7 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
             "preset": pool.submit(limited, preset_strength, folder, header, netlist, vdd),
         }
         blocks = gather(jobs)
-    vtail, guess, seeds, _ = blocks["calibration"]
+    vtail, guess, seeds, _, common = blocks["calibration"]
     currents, _, leak = blocks["levels"]
     reset, skew = blocks["skew"]
 
@@ -879,7 +884,8 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
         ("preset_v", blocks["preset"][0]),
         ("preset_r_kohm", blocks["preset"][1] * 1e-3),
     ]
-    return parameters, entries, printed, repeats
+    ring = {"vtail_held": vtail, "seeds": seeds, **common}
+    return parameters, entries, printed, repeats, ring
 
 
 def repeat_failures(repeats):
@@ -899,7 +905,7 @@ def main():
     vdd = corner_value("vdd")
     rscale = corner_value("rscale")
     cscale = corner_value("cscale")
-    parameters, _, printed, repeats = measured_parameters(folder, header, netlist, vdd, rscale, cscale)
+    parameters, _, printed, repeats, _ = measured_parameters(folder, header, netlist, vdd, rscale, cscale)
     figures = sweep(parameters)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         need(figures, name, "model sweep")

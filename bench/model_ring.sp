@@ -127,8 +127,8 @@ if calibrate > 0
     stop when time > $&check
     resume
   end
-  * the slow nodes at the last level seed the later runs
-  wrdata ring.txt v(o0) v(o3) v(lift) v(xstage0.tap0) v(xstage0.gatep0) v(xstage0.gaten0) v(xstage0.tap1) v(xstage0.gatep1) v(xstage0.gaten1) v(xstage0.tap2) v(xstage0.gatep2) v(xstage0.gaten2) v(xstage0.tap3) v(xstage0.gatep3) v(xstage0.gaten3) v(xstage1.tap0) v(xstage1.gatep0) v(xstage1.gaten0) v(xstage1.tap1) v(xstage1.gatep1) v(xstage1.gaten1) v(xstage1.tap2) v(xstage1.gatep2) v(xstage1.gaten2) v(xstage1.tap3) v(xstage1.gatep3) v(xstage1.gaten3) v(xstage2.tap0) v(xstage2.gatep0) v(xstage2.gaten0) v(xstage2.tap1) v(xstage2.gatep1) v(xstage2.gaten1) v(xstage2.tap2) v(xstage2.gatep2) v(xstage2.gaten2) v(xstage2.tap3) v(xstage2.gatep3) v(xstage2.gaten3)
+  * the slow nodes at the last level seed the later runs, and the common mode starts the loop decks
+  wrdata ring.txt v(o0) v(o3) v(lift) v(xstage0.tap0) v(xstage0.gatep0) v(xstage0.gaten0) v(xstage0.tap1) v(xstage0.gatep1) v(xstage0.gaten1) v(xstage0.tap2) v(xstage0.gatep2) v(xstage0.gaten2) v(xstage0.tap3) v(xstage0.gatep3) v(xstage0.gaten3) v(xstage1.tap0) v(xstage1.gatep0) v(xstage1.gaten0) v(xstage1.tap1) v(xstage1.gatep1) v(xstage1.gaten1) v(xstage1.tap2) v(xstage1.gatep2) v(xstage1.gaten2) v(xstage1.tap3) v(xstage1.gatep3) v(xstage1.gaten3) v(xstage2.tap0) v(xstage2.gatep0) v(xstage2.gaten0) v(xstage2.tap1) v(xstage2.gatep1) v(xstage2.gaten1) v(xstage2.tap2) v(xstage2.gatep2) v(xstage2.gaten2) v(xstage2.tap3) v(xstage2.gatep3) v(xstage2.gaten3) v(cm)
 else
   run
   wrdata ring.txt v(o0) v(o3)

@@ -6,9 +6,7 @@ import subprocess
 import time
 
 import model
-from ngspice_run import BenchError, corner_value, need, report
-
-TUNING_POINTS = (0.30, 0.35, 0.40)
+from ngspice_run import BenchError, need, report
 
 
 def read_edges(path, columns, scales):
@@ -87,16 +85,6 @@ def pre_step(edges):
     return sum(before) / len(before)
 
 
-def given_entries(band, curve, charge):
-    """Parameter entries that loop_phase measured in the same run: the preset band's tuning at the three points
-    of its quadratic, and the pump's net charge a cycle from the settling deck."""
-    frequency, control, gain, curvature = curve
-    entries = {f"tuning_b{band}_v{round(vctrl * 1000)}_hz":
-               frequency + gain * (vctrl - control) + curvature * (vctrl - control) ** 2 for vctrl in TUNING_POINTS}
-    entries["pump_charge_c"] = charge
-    return entries
-
-
 def step_run(parameters, out, ratio, band, code, vctrl, phase_step, before, length):
     """The model's step call; returns its figures."""
     command = [model.BINARY, "step", parameters, model.TABLE, "--ratio", str(ratio), "--band", str(band),
@@ -116,22 +104,23 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
-def compare(folder, context, band, code, vctrl, curve, settle, step):
+def compare(folder, measured, band, code, vctrl, settle, step):
     """Runs the model on loop_phase's step at this corner and prints model_err_pct and its parts.
 
-    step holds ratio, phase_step, before, length and period. Returns the named failures; a comparison that
-    cannot run is one.
+    measured is what model.measured_parameters returned for this corner in the same run, and the pump's net
+    charge a cycle is the settling deck's own. step holds ratio, phase_step, before, length and period.
+    Returns the named failures; a comparison that cannot run is one.
     """
     started = time.process_time() + children_cpu()
-    header, netlist, _, vdd, _ = context
     workdir = os.path.join(folder, "model")
     os.makedirs(workdir, exist_ok=True)
     try:
-        parameters, _, printed, repeats = model.measured_parameters(
-            workdir, header, netlist, vdd, corner_value("rscale"), cscale=corner_value("cscale"),
-            given=given_entries(band, curve, settle["charge"]),
-            notes=[f"band {band} tuning at 0.30, 0.35 and 0.40 V and pump_charge_c from loop_phase's own runs "
-                   "in the folder above"])
+        _, entries, printed, repeats, _ = measured
+        parameters = os.path.join(workdir, "step_parameters.txt")
+        model.write_parameters(parameters, dict(entries, pump_charge_c=settle["charge"]), [
+            f"loop model parameters at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')} for loop_phase's step, "
+            "written by bench/model_step.py: model_parameters.txt in this folder with pump_charge_c from the "
+            "settling deck in the folder above"])
         failures = model.repeat_failures(repeats)
         out = os.path.join(folder, "model_transient.csv")
         if os.path.exists(out):

@@ -717,53 +717,56 @@ def test_trim_moves_vctrl_by_the_divided_period_at_the_local_gain():
 
 # band search of the loop's preset
 
-def typical_table(tmp_path, frequencies):
-    rows = ["# test table", "band,vctrl_v,frequency_ghz,amplitude_mv,vtail_v"]
-    for band, frequency in enumerate(frequencies):
-        rows += [f"{band},0.25,{frequency * 0.95:.4f},200,0.42", f"{band},0.35,{frequency:.4f},200,0.42",
-                 f"{band},0.45,{frequency * 1.05:.4f},200,0.42"]
-    path = tmp_path / "tuning.csv"
-    path.write_text("\n".join(rows) + "\n")
-    return str(path)
+def preset_entries(scale=1.0, gain=5e9):
+    """Model parameter entries of a tuning that rises 0.3 GHz a band and gain in every band."""
+    entries = {"vtail_v": 0.42}
+    for band in range(16):
+        for vctrl in (0.30, 0.35, 0.40):
+            entries[f"tuning_b{band}_v{round(vctrl * 1000)}_hz"] = scale * (1.0e9 + 0.3e9 * band + gain * (vctrl - 0.35))
+    return entries
 
 
-def test_typical_vmid_reads_every_band(tmp_path):
-    bands = loop_phase.typical_vmid(typical_table(tmp_path, [1.6 + 0.3 * band for band in range(16)]))
-    assert bands[0] == pytest.approx(1.6e9)
-    assert bands[15] == pytest.approx(6.1e9)
+RING = {"seeds": {"lift": 0.52}, "cm": 0.41, "outputs": 0.43}
 
 
-def test_typical_vmid_fails_on_a_missing_band_or_garbled_row(tmp_path):
-    with pytest.raises(loop_phase.BenchError, match="bands"):
-        loop_phase.typical_vmid(typical_table(tmp_path, [1.6 + 0.3 * band for band in range(15)]))
-    path = tmp_path / "garbled.csv"
-    path.write_text("band,vctrl_v,frequency_ghz\n0,0.35,fast\n")
-    with pytest.raises(loop_phase.BenchError, match="garbled"):
-        loop_phase.typical_vmid(str(path))
+def test_lock_preset_takes_the_searched_band_and_solves_its_tuning():
+    # 5 GHz lies 1/3 of a band above band 13 at vmid, so the search picks band 13 and vctrl 0.37 V
+    band, vctrl, gain, vtail, curve, seeds = loop_phase.lock_preset(preset_entries(), RING)
+    assert band == 13
+    assert vctrl == pytest.approx(0.35 + 0.1e9 / 5e9)
+    assert gain == pytest.approx(5e9)
+    assert vtail == 0.42
+    assert curve[1] == 0.35 and curve[3] == pytest.approx(0.0, abs=1e-3)
+    assert seeds["xdut.xvco.lift"] == 0.52 and seeds["xdut.xvco.cm"] == 0.41
+    assert seeds["xdut.o0"] == pytest.approx(0.48) and seeds["xdut.o3"] == pytest.approx(0.38)
+    assert seeds["xdut.o1"] == pytest.approx(0.43)
 
 
-def test_bracket_scales_the_typical_tuning_by_the_measured_band():
-    typical = {band: (1.6 + 0.3 * band) * 1e9 for band in range(16)}
-    # 5 GHz lies between bands 11 and 12 at typical, 13 and 14 at a corner 10% slower, 9 and 10 at one 10% faster
-    slow = {(11, 0.35): (0.9 * typical[11],)}
-    assert loop_phase.bracket(slow, typical) == (13, 14)
-    fast = {(11, 0.35): (1.1 * typical[11],)}
-    assert loop_phase.bracket(fast, typical) == (9, 10)
+def test_lock_preset_curve_passes_through_the_tuned_points():
+    entries = preset_entries()
+    entries["tuning_b13_v300_hz"] -= 20e6
+    entries["tuning_b13_v400_hz"] += 30e6
+    _, _, _, _, (frequency, control, gain, curvature), _ = loop_phase.lock_preset(entries, RING)
+    for vctrl in (0.30, 0.35, 0.40):
+        assert frequency + gain * (vctrl - control) + curvature * (vctrl - control) ** 2 == pytest.approx(
+            entries[f"tuning_b13_v{round(vctrl * 1000)}_hz"])
 
 
-def test_bracket_takes_measured_bands_over_the_scaled_ones():
-    typical = {band: (1.6 + 0.3 * band) * 1e9 for band in range(16)}
-    measured = {(11, 0.35): (typical[11],), (12, 0.35): (4.9e9,)}
-    assert loop_phase.bracket(measured, typical) == (12, 13)
-    measured[(12, 0.35)] = (5.1e9,)
-    assert loop_phase.bracket(measured, typical) == (11, 12)
+def test_lock_preset_follows_a_slower_corner():
+    band, _, _, _, _, _ = loop_phase.lock_preset(preset_entries(0.9), RING)
+    assert band == 15
 
 
-def test_bracket_ends_at_the_top_and_bottom_bands():
-    typical = {band: (1.6 + 0.1 * band) * 1e9 for band in range(16)}
-    assert loop_phase.bracket({(15, 0.35): (typical[15],)}, typical) == (14, 15)
-    low = {band: (5.1 + 0.1 * band) * 1e9 for band in range(16)}
-    assert loop_phase.bracket({(0, 0.35): (low[0],)}, low) == (0, 1)
+def test_lock_preset_names_a_missing_entry_and_a_target_outside_the_window():
+    entries = preset_entries()
+    del entries["tuning_b13_v400_hz"]
+    with pytest.raises(loop_phase.BenchError, match="tuning_b13_v400_hz"):
+        loop_phase.lock_preset(entries, RING)
+    # at 1 GHz/V the target 0.149 GHz above band 13's vmid needs vctrl 0.499 V
+    with pytest.raises(loop_phase.BenchError, match="outside the window"):
+        loop_phase.lock_preset(preset_entries(gain=1e9), RING, target=1.0e9 + 0.3e9 * 13 + 0.149e9)
+    with pytest.raises(loop_phase.BenchError, match="cm"):
+        loop_phase.lock_preset(preset_entries(), {"seeds": {"lift": 0.5}, "outputs": 0.4})
 
 
 def test_stopped_on_step_reads_the_run_log(tmp_path):

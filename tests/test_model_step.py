@@ -141,15 +141,3 @@ def test_a_garbled_csv_fails(tmp_path, text):
     path = write(tmp_path / "ten_transient.csv", text)
     with pytest.raises(BenchError):
         model_step.transistor_edges(path, 0.0)
-
-
-# entries passed to the model
-
-def test_given_tuning_reproduces_the_preset_points():
-    # quadratic through 4.9, 5.0 and 5.2 GHz at 0.30, 0.35 and 0.40 V
-    curve = (5.0e9, 0.35, 3.0e9, 20.0e9)
-    given = model_step.given_entries(14, curve, 5e-17)
-    assert given["tuning_b14_v300_hz"] == pytest.approx(4.9e9)
-    assert given["tuning_b14_v350_hz"] == pytest.approx(5.0e9)
-    assert given["tuning_b14_v400_hz"] == pytest.approx(5.2e9)
-    assert given["pump_charge_c"] == 5e-17

@@ -265,13 +265,14 @@ there comes from the same three-point reading as in the vco bench. The amplitude
 come from `bench/amp_pump.py`.
 
 loop_phase runs the two-run form at every corner, because the whole transistor loop takes about 80
-CPU minutes at tt, over the specification's 30 minutes a corner. It finds its preset at its own
-corner. An 80 ns oscillator run with the pump's start mode armed gives a first vtail, which every
-band run then holds for its 16 ns, read over the last 8 ns, with the bias lines and the ring's lift
-gate held for the first ns. Oscillator runs at vctrl 0.35 V bisect the band code, the nearer of the
-two bands around 5 GHz is taken, two more runs at 0.30 and 0.40 V give the local gain, and a
-quadratic through the three points gives vctrl for 5 GHz. The pump code is the register table's
-entry for ratio 16 in that band (`model/pump_table.txt`), as the product sets it.
+CPU minutes at tt, over the specification's 30 minutes a corner. It first makes the model bench's
+block runs at its own corner (in the run folder's `model/`), and its preset comes from them: the band
+that the search picks for 5 GHz (the nearer of the two whose vmid frequencies bracket it), vctrl from
+the quadratic through that band's three tuned points, vtail at the level where the ring's amplitude
+sits at the comparator band's centre, and the lift gate, common mode and outputs of the calibration
+run. The pump code is the register table's entry for ratio 16 in that band (`model/pump_table.txt`),
+as the product sets it. After its two runs the model runs on the same step with these parameters,
+and model_err_pct is printed (see the comparison below).
 
 The settling run (`settle`) holds the transistor bias, pfd, pump, loop filter and vctrl monitor. The
 oscillator and divider are stood in by `oscillator_divided_behavioural` of `bench/behavioural.sp`,
@@ -287,7 +288,7 @@ that stops with "timestep too small" is retaken once at 1.25 ps.
 The transistor half starts the whole deck by uic with vctrl clamped to its preset until 0.5 ns
 before the pump's enable, the bias lines and the lift gate held for the first 3 ns, and the
 detector's common mode and the outputs at their settled levels (failure note: Loop deck started out
-of lock). A 30 ns open-loop run at the preset trims vctrl by the local gain, and an align run at the
+of lock). A 24 ns open-loop run at the preset trims vctrl by the local gain, and an align run at the
 trimmed vctrl, identical to the closed deck up to the pump's enable, places the reference on its
 divider edges at the settling run's settled error. The whole deck (`ten_cycle`) then runs ten
 reference cycles with the step after the third. The ring cycles in each feedback period are counted
