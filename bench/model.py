@@ -27,7 +27,8 @@ BANDS = 16
 VMID = 0.35
 WINDOW = (0.25, 0.45)
 TUNING_POINTS = (0.30, 0.35, 0.40)
-WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
+# four slots, because the bench is a chain of rounds of up to five block runs each
+WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 4)))
 DECK = os.path.join(ROOT, "bench", "model_ring.sp")
 TABLE = os.path.join(ROOT, "model", "pump_table.txt")
 BINARY = os.path.join(ROOT, "build", "model", "konringlock-model")
