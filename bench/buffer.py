@@ -20,8 +20,8 @@ COMMON_MODE_SPREAD = 0.06
 AMPLITUDE = 0.1
 SOURCE_OHMS = "{450*rscale}"
 WIRE_FF = 5
-CYCLES = 24
-MEASURED_CYCLES = 12
+CYCLES = 8
+MEASURED_CYCLES = 4
 LOAD_FINS = 96
 
 # input-referred offset: a slow ramp of the differential input at the ring's common mode, one
@@ -32,12 +32,15 @@ OFFSET_SEEDS = list(range(20))
 OFFSET_SPAN = 0.05
 OFFSET_RATE = 2e6
 OFFSET_START = 2e-9
+# a run that stops with timestep too small is retaken at half the step, because 40 ps stopped at tt and ff
+OFFSET_STEP = 20e-12
 
 # edge timing of the same copies at 5 GHz: a mismatch moves an edge through the offset and through
-# the delay, which at 5 GHz spreads more than the offset alone says (0.29 degrees a mV)
+# the delay, which at 5 GHz spreads more than the offset alone says (0.29 degrees a mV); every copy's
+# shift has settled by the second rising edge, so three edges after 0.4 ns are read
 EDGE_HZ = 5e9
-EDGE_STOP = 2.4e-9
-EDGE_WINDOW = 1.0e-9
+EDGE_STOP = 1.0e-9
+EDGE_WINDOW = 0.6e-9
 
 
 def header(kit):
@@ -233,7 +236,7 @@ def offset_names(seeds):
     return ["nominal"] + [f"seed{seed}" for seed in seeds]
 
 
-def offset_deck(kit, copies, names, common_mode, vbn):
+def offset_deck(kit, copies, names, common_mode, vbn, run_name="offset", step=OFFSET_STEP):
     """Every copy on the same differential input v(inp) - v(inn) = v(vd), ramped at the common mode.
 
     The supply, the enable and vbn (the bias cell's own level, from its run) rise from zero in the
@@ -248,7 +251,7 @@ def offset_deck(kit, copies, names, common_mode, vbn):
         lines.append(f"Xload_{name} 0 vdd out_{name} lane_{name} {INVERTER}")
         lines.append(f"Cwire_{name} out_{name} 0 {WIRE_FF}f")
     outputs = " ".join(f"v(out_{name})" for name in names)
-    return f"""buffer offset
+    return f"""buffer {run_name}
 {header(kit)}.include {copies}
 Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 Ven en 0 pwl(0 0 0.5n {{vdd}})
@@ -260,8 +263,8 @@ En inn cm vd 0 -0.5
 {chr(10).join(lines)}
 .control
 set wr_singlescale
-tran 10p {start + ramp:.6g} 0 10p
-wrdata offset.dat v(vd) {outputs}
+tran 10p {start + ramp:.6g} 0 {step:.4g}
+wrdata {run_name}.dat v(vd) {outputs}
 .endc
 .end
 """
@@ -313,8 +316,9 @@ def offset_figures(kit, netlist_path, common_mode, vbn):
     with open(copies, "w") as out:
         out.write(offset_netlist(netlist_text, OFFSET_SEEDS))
     names = offset_names(OFFSET_SEEDS)
-    ng.run(FOLDER, "offset", offset_deck(kit, copies, names, common_mode, vbn))
-    offsets = read_offsets(os.path.join(FOLDER, "offset.dat"), names, VDD / 2)
+    run_name, _ = ng.run_retaken(FOLDER, "offset", lambda name, step: offset_deck(
+        kit, copies, names, common_mode, vbn, name, step), OFFSET_STEP)
+    offsets = read_offsets(os.path.join(FOLDER, run_name + ".dat"), names, VDD / 2)
     sigma, worst = offset_spread([offsets[name] for name in names[1:]])
     with open(os.path.join(FOLDER, "offset.csv"), "w") as table:
         table.write("copy,offset_mv\n")

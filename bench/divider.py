@@ -16,7 +16,9 @@ RATIOS_PER_RUN = 3
 REFERENCE_GHZ = 0.3125
 FREQUENCIES_GHZ = [5.0, 6.0, 6.6, 7.3, 8.0, 9.0, 10.0]
 EDGE = 20e-12
-POINTS_PER_CYCLE = 50
+# Half the oscillator benches' 50 points a cycle, since the clk edges set most of the steps here and
+# every figure read the same at 50.
+POINTS_PER_CYCLE = int(os.environ.get("DIVIDER_POINTS_PER_CYCLE", 25))
 # The charge tolerance is set near a divider node's own charge, because at the default 1e-14 C the
 # 1.2 GHz runs took steps of 10 ps and more across switching edges and the Newton iterate turned NaN.
 # A run that still stops so is retaken once at half its step, and each run holds three ratios to keep
@@ -31,6 +33,11 @@ TOLERANCE_PERIODS = 0.25
 # input range of the band search, below band 0 at every corner and up to 1.1 times band 15 at that corner
 LOW_GHZ = 1.2
 TOP_GHZ = {"tt": 7.29, "ss": 8.57, "ff": 7.34}
+
+# The 1.2 GHz runs keep their 50 points a cycle, because at 20 ps and more the first of them stopped at
+# ff with a NaN iterate before the first clk edge. The cap scales with the points a cycle, so a step
+# check's half run halves every step.
+LARGEST_STEP = 1e-9 / LOW_GHZ / (2 * POINTS_PER_CYCLE)
 
 
 class Window:
@@ -85,7 +92,7 @@ def pwl(name, node, points):
 
 
 def largest_step(windows):
-    return min(window.period for window in windows) / POINTS_PER_CYCLE
+    return min(min(window.period for window in windows) / POINTS_PER_CYCLE, LARGEST_STEP)
 
 
 def deck(name, windows, header, netlist, cells, vdd, step):
@@ -149,22 +156,10 @@ def describe(name, wrong):
 def run_with_retake(folder, name, windows, header, netlist, cells, vdd):
     """Runs the deck at its largest step and, if it stops with timestep too small, once more at half that
     step as NAME_fine; returns the name of the run that finished."""
-    step = largest_step(windows)
-    try:
-        ng.run(folder, name, deck(name, windows, header, netlist, cells, vdd, step))
-        return name
-    except ng.BenchError:
-        log = os.path.join(folder, name + ".log")
-        if not os.path.isfile(log):
-            raise
-        with open(log) as source:
-            if "timestep too small" not in source.read().lower():
-                raise
-    fine = name + "_fine"
-    print(f"run {name}: timestep too small at a {step * 1e12:.3g} ps largest step, retaken as {fine}",
-          file=sys.stderr)
-    ng.run(folder, fine, deck(fine, windows, header, netlist, cells, vdd, step / 2))
-    return fine
+    def deck_at(run_name, step):
+        return deck(run_name, windows, header, netlist, cells, vdd, step)
+
+    return ng.run_retaken(folder, name, deck_at, largest_step(windows))[0]
 
 
 def simulate(folder, name, windows, header, netlist, cells, vdd, named=True):
@@ -222,6 +217,22 @@ def top_ghz(corner):
     return TOP_GHZ[corner]
 
 
+def highest_passing(frequencies, passes):
+    """The highest of the ascending frequencies at which passes holds, or 0.0 if it holds at none. The top is
+    tried first, since a divider that counts right there needs no search, and below it a binary search
+    assumes that a divider which fails at one frequency fails at every higher one."""
+    if passes(frequencies[-1]):
+        return frequencies[-1]
+    low, high = -1, len(frequencies) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if passes(frequencies[middle]):
+            low = middle
+        else:
+            high = middle
+    return frequencies[low] if low >= 0 else 0.0
+
+
 def main():
     header, netlist, folder = ng.environment()
     vdd = ng.corner_value("vdd")
@@ -242,20 +253,12 @@ def main():
             windows = schedule(ratios, [1e-9 / frequency] * len(ratios))
             ratio_errors += len(simulate(folder, f"{name}_{index}", windows, header, netlist, cells, vdd)[0])
 
-    # binary search of the list, assuming a divider that fails at one frequency fails at every higher one
-    low, high = -1, len(FREQUENCIES_GHZ)
-    for _ in range(len(FREQUENCIES_GHZ)):
-        if high - low <= 1:
-            break
-        middle = (low + high) // 2
-        frequency = FREQUENCIES_GHZ[middle]
+    def counts_right(frequency):
         name = f"fmax_{frequency:g}".replace(".", "p")
         windows = schedule([16, 8], [1e-9 / frequency] * 2)
-        if simulate(folder, name, windows, header, netlist, cells, vdd, named=False)[0]:
-            high = middle
-        else:
-            low = middle
-    fmax_ghz = FREQUENCIES_GHZ[low] if low >= 0 else 0.0
+        return not simulate(folder, name, windows, header, netlist, cells, vdd, named=False)[0]
+
+    fmax_ghz = highest_passing(FREQUENCIES_GHZ, counts_right)
 
     ng.report("ratio_errors", ratio_errors)
     ng.report("fmax_ghz", fmax_ghz)

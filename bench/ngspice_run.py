@@ -125,6 +125,24 @@ def run_deck(folder, name, deck_path, log_path, timeout=3600, allowed=()):
     return values
 
 
+def run_retaken(folder, name, deck_at, step):
+    """Runs deck_at(name, step) and, if ngspice stops with timestep too small, once more at half the step as
+    NAME_fine. Returns the name of the run that finished and its name = value lines."""
+    try:
+        return name, run(folder, name, deck_at(name, step))
+    except BenchError:
+        log = os.path.join(folder, name + ".log")
+        if not os.path.isfile(log):
+            raise
+        with open(log) as source:
+            if "timestep too small" not in source.read().lower():
+                raise
+    fine = name + "_fine"
+    print(f"run {name}: timestep too small at a {step * 1e12:.3g} ps largest step, retaken as {fine}",
+          file=sys.stderr)
+    return fine, run(folder, fine, deck_at(fine, step / 2))
+
+
 def need(values, name, run_name):
     if name not in values:
         raise BenchError(f"run {run_name}: measure {name} found nothing")

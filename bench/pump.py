@@ -24,7 +24,8 @@ WORKERS = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
 PERIOD = 3.2e-9
 DELAY = 0.4e-9
 EDGE = 15e-12
-CYCLES = 5
+# the pump's nodes settle from zero within three reference cycles at ff, so the fourth is read
+CYCLES = 4
 
 
 def header_lines(header, netlist):

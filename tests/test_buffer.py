@@ -207,3 +207,18 @@ def test_an_edge_count_that_differs_or_a_silent_copy_fails():
         buffer.edge_shifts(times, outputs, VDD / 2, 0.5e-9)
     with pytest.raises(BenchError, match="nominal has 0 rising edges"):
         buffer.edge_shifts(times, {"nominal": [0.0] * len(times)}, VDD / 2, 0.5e-9)
+
+
+def test_offset_deck_runs_at_its_step_and_writes_under_its_own_name(monkeypatch):
+    monkeypatch.setattr(buffer, "HEADER", "header.spice", raising=False)
+    monkeypatch.setattr(buffer, "NETLIST", "cells.spice", raising=False)
+    lines = buffer.offset_deck("kit.sp", "copies.sp", ["nominal", "seed0"], 0.5, 0.37, "offset_fine", 10e-12).splitlines()
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[4]) == pytest.approx(10e-12)
+    assert any(line.startswith("wrdata offset_fine.dat v(vd) v(out_nominal) v(out_seed0)") for line in lines)
+    assert lines[0] == "buffer offset_fine"
+
+
+def test_edges_are_read_over_whole_periods_after_the_first():
+    assert buffer.EDGE_WINDOW * buffer.EDGE_HZ >= 2
+    assert buffer.EDGE_STOP - buffer.EDGE_WINDOW >= 1 / buffer.EDGE_HZ

@@ -137,9 +137,18 @@ def test_unknown_corner_fails():
 
 # deck and runs
 
-def test_step_is_a_fiftieth_of_the_shortest_period():
-    assert divider.largest_step(divider.schedule([16, 8], [1 / 1.2e9] * 2)) == pytest.approx(1 / 1.2e9 / 50)
-    assert divider.largest_step(own_windows()) == pytest.approx(4e-12)
+def test_step_is_a_share_of_the_shortest_period():
+    points = divider.POINTS_PER_CYCLE
+    assert divider.largest_step(own_windows()) == pytest.approx(0.2e-9 / points)
+    assert divider.largest_step(divider.schedule([16, 8], [1 / 7.29e9] * 2)) == pytest.approx(1 / 7.29e9 / points)
+
+
+def test_the_low_frequency_runs_keep_twice_the_points_a_cycle():
+    points = divider.POINTS_PER_CYCLE
+    assert divider.largest_step(divider.schedule([16, 8], [1 / 1.2e9] * 2)) == pytest.approx(1 / 1.2e9 / (2 * points))
+    for ratios in divider.groups(divider.RATIOS):
+        windows = divider.schedule(ratios, [1e-9 / (ratio * divider.REFERENCE_GHZ) for ratio in ratios])
+        assert divider.largest_step(windows) == pytest.approx(windows[-1].period / points)
 
 
 def test_deck_tightens_the_charge_tolerance():
@@ -179,7 +188,8 @@ def test_a_run_stopped_by_the_step_is_retaken_once_at_half_the_step(monkeypatch,
     windows = divider.schedule([8, 9], [1 / 1.2e9] * 2)
     name = divider.run_with_retake(str(tmp_path), "low_1", windows, "h", "n", "k", VDD)
     assert name == "low_1_fine"
-    assert steps == [("low_1", pytest.approx(1 / 1.2e9 / 50)), ("low_1_fine", pytest.approx(1 / 1.2e9 / 100))]
+    step = divider.LARGEST_STEP
+    assert steps == [("low_1", pytest.approx(step)), ("low_1_fine", pytest.approx(step / 2))]
 
 
 def test_a_second_stop_and_other_failures_are_not_retaken(monkeypatch, tmp_path):
@@ -191,6 +201,32 @@ def test_a_second_stop_and_other_failures_are_not_retaken(monkeypatch, tmp_path)
     with pytest.raises(BenchError, match="low_1"):
         divider.run_with_retake(str(tmp_path), "low_1", windows, "h", "n", "k", VDD)
     assert len(steps) == 1
+
+
+# highest input frequency
+
+def search(frequencies, highest):
+    """highest_passing on a divider that counts right up to highest, and the frequencies it tried."""
+    tried = []
+
+    def passes(frequency):
+        tried.append(frequency)
+        return frequency <= highest
+
+    return divider.highest_passing(frequencies, passes), tried
+
+
+def test_a_divider_right_at_the_top_needs_one_run():
+    found, tried = search(divider.FREQUENCIES_GHZ, 12.0)
+    assert found == divider.FREQUENCIES_GHZ[-1] and tried == [divider.FREQUENCIES_GHZ[-1]]
+
+
+@pytest.mark.parametrize("highest", [4.0, 5.0, 5.5, 6.0, 6.6, 7.3, 8.0, 9.0, 9.5])
+def test_below_the_top_the_search_finds_the_highest_frequency_that_passes(highest):
+    found, tried = search(divider.FREQUENCIES_GHZ, highest)
+    passing = [frequency for frequency in divider.FREQUENCIES_GHZ if frequency <= highest]
+    assert found == (passing[-1] if passing else 0.0)
+    assert len(tried) <= 4 and len(set(tried)) == len(tried)
 
 
 # power and input capacitance
