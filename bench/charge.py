@@ -103,12 +103,12 @@ def read_levels(values, codes, name):
     return currents, nodes, leak
 
 
-def charge_deck(header, netlist, cells, vdd, bias, cases, nodes, record=None):
+def charge_deck(header, netlist, cells, vdd, bias, cases, nodes, record=None, cycles=CYCLES):
     """pfd and pump pairs, one a case of (label, code, vcp, feedback offset in s), each pump's output held by a
-    source and its current integrated over the last of CYCLES reference cycles. record names a file for the
+    source and its current integrated over the last of cycles reference cycles. record names a file for the
     first pair's pfd outputs."""
     high = REFERENCE_PERIOD / 2 - EDGE
-    start = FIRST_EDGE + (CYCLES - 1) * REFERENCE_PERIOD - REFERENCE_PERIOD / 4
+    start = FIRST_EDGE + (cycles - 1) * REFERENCE_PERIOD - REFERENCE_PERIOD / 4
     lines = ["* pfd and pump net charge", f".include {header}", f".include {cells}", f".include {netlist}",
              f".include {os.path.join(ROOT, 'spice', 'pfd.sp')}", ".option method=trap",
              f"Vdd vdd 0 {vdd}", f"Vbn vbn 0 {bias[0]:.5f}", f"Vbp vbp 0 {bias[1]:.5f}",
@@ -202,15 +202,15 @@ def read_charges(values, labels, name):
     return found, change
 
 
-def charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes):
-    """Net charge in C of each case over the last reference cycle, positive when it raises vcp, and the
-    largest change from the cycle before, which shows whether the pump had settled."""
+def charges(folder, name, header, netlist, cells, vdd, bias, cases, nodes, cycles=CYCLES):
+    """Net charge in C of each case over the last of cycles reference cycles, positive when it raises vcp, and
+    the largest change from the cycle before, which shows whether the pump had settled."""
     labels = [case[0] for case in cases]
     if len(set(labels)) != len(labels) or not labels:
         raise BenchError(f"run {name}: the charge cases need distinct labels")
     workdir = os.path.join(folder, name)
     os.makedirs(workdir, exist_ok=True)
-    values = run(workdir, name, charge_deck(header, netlist, cells, vdd, bias, cases, nodes))
+    values = run(workdir, name, charge_deck(header, netlist, cells, vdd, bias, cases, nodes, cycles=cycles))
     return read_charges(values, labels, name)
 
 

@@ -69,6 +69,11 @@ TUNING_REPEAT_LIMIT = 0.005
 
 # fb later than ref by this is the error that must still give charge for no dead zone
 DEAD_ZONE_PROBE_S = 1e-12
+# errors either way, beside the probe's, at which the model's charge curve is measured
+CURVE_ERRORS_S = (30e-12, 100e-12)
+# Each case of the charge run is a pfd and pump of its own, so the run stops after the third reference cycle.
+# In a study at tt with every case the third cycle's charges read within 0.004 fC of the fourth's.
+CHARGE_CYCLES = 3
 DEAD_ZONE_STEPS_S = (3e-12, 10e-12, 30e-12)
 # The skew window is a nand of the two pulses, alike either way, so it is read with the feedback late only.
 SKEW_OFFSETS_PS = (8, 14, 20, 26, 32, 45)
@@ -784,7 +789,7 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
         raise BenchError(f"runs tune300 and tune400: the amplitude does not rise with vtail ({amp_slope:.3g} V/V)")
     settled_vtail = vtail + (band_centre - amp_lock) / amp_slope
 
-    # net charge at the lock code and vctrl, and at a 1 ps error either way for the dead zone
+    # net charge at the lock code and vctrl, at a 1 ps error either way for the dead zone, and at the curve's errors
     lock_code = codes[(max(RATIOS), top_band)]
     lock_current = sum(currents[lock_code]) / 2
     charge_folder = os.path.join(folder, "charge")
@@ -792,9 +797,16 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
     cells = kit_cells(charge_folder, charge.PFD_CELLS)
     cases = [("zero", lock_code, lock_vctrl, 0.0), ("late", lock_code, lock_vctrl, DEAD_ZONE_PROBE_S),
              ("early", lock_code, lock_vctrl, -DEAD_ZONE_PROBE_S)]
+    cases += [(f"{side}{round(error * 1e12)}", lock_code, lock_vctrl, error if side == "late" else -error)
+              for error in CURVE_ERRORS_S for side in ("late", "early")]
     _, idle, _ = charge.pump_levels(folder, header, netlist, vdd, bias, [lock_code], vcp=lock_vctrl,
                                     name="lock_levels")
-    found, charge_change = charge.charges(folder, "charge", header, netlist, cells, vdd, bias, cases, idle)
+    found, charge_change = charge.charges(folder, "charge", header, netlist, cells, vdd, bias, cases, idle,
+                                          cycles=CHARGE_CYCLES)
+    try:
+        curve = error_charges(found, (DEAD_ZONE_PROBE_S,) + CURVE_ERRORS_S)
+    except ValueError as error:
+        raise BenchError(f"run charge: {error}")
     dead_zone = 0.0
     if not charge.resolves(found["zero"], found["early"], found["late"], lock_current, DEAD_ZONE_PROBE_S):
         cases = [(f"{sign}{int(error * 1e12)}", lock_code, lock_vctrl, error if sign == "late" else -error)
@@ -823,6 +835,8 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
         entries[f"pump_dn_a_c{code}"] = currents[code][1]
     entries.update({
         "pump_charge_c": found["zero"],
+        "pump_error_charge_code": lock_code,
+        **curve,
         "pump_leak_a": leak,
         "pfd_reset_s": reset,
         "pfd_skew_window_s": skew,
@@ -863,6 +877,7 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
         ("charge_late_fc", found["late"] * 1e15),
         ("charge_early_fc", found["early"] * 1e15),
         ("charge_cycle_change_fc", charge_change * 1e15),
+        *[(name.removeprefix("pump_").removesuffix("_c") + "_fc", value * 1e15) for name, value in curve.items()],
         ("dead_zone_ps", dead_zone * 1e12),
         ("pfd_reset_ps", reset * 1e12),
         ("skew_window_ps", skew * 1e12),
@@ -886,6 +901,24 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
     ]
     ring = {"vtail_held": vtail, "seeds": seeds, **common}
     return parameters, entries, printed, repeats, ring
+
+
+def error_charges(found, errors):
+    """The model's charge curve entries from the charge run's cases: at each error either way, the net charge a
+    cycle less the zero case's. The probe's cases are labelled late and early, the others with their error in
+    ps."""
+    entries = {}
+    for error in errors:
+        picoseconds = round(error * 1e12)
+        for side in ("late", "early"):
+            label = side if error == DEAD_ZONE_PROBE_S else f"{side}{picoseconds}"
+            if label not in found or "zero" not in found:
+                raise ValueError(f"the case {label if 'zero' in found else 'zero'} was not run")
+            value = found[label] - found["zero"]
+            if not math.isfinite(value):
+                raise ValueError(f"the case {label} reads {found[label]}")
+            entries[f"pump_error_charge_{side}_{picoseconds}ps_c"] = value
+    return entries
 
 
 def repeat_failures(repeats):

@@ -225,7 +225,7 @@ void Loop::handle(const Event& event)
     case EventKind::pfd_reset:
         if (pfd_.pending_reset() && pfd_.generation() == event.value) {
             if (!open_)
-                filter_.inject(pump_.reset_charge());
+                filter_.inject(pump_.reset_charge(pfd_));
             pfd_.reset();
         }
         break;

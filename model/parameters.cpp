@@ -127,6 +127,11 @@ std::map<std::string, std::string> read_entries(const std::string& path)
     return entries;
 }
 
+std::string error_charge_entry(const std::string& side, int picoseconds)
+{
+    return "pump_error_charge_" + side + "_" + std::to_string(picoseconds) + "ps_c";
+}
+
 double Parameters::pump_up(int code) const
 {
     return pump_up_a.at(static_cast<std::size_t>(code));
@@ -153,6 +158,24 @@ Parameters read_parameters(const std::string& path)
     }
     p.pump_charge_c = entries.number("pump_charge_c");
     p.pump_leak_a = entries.number("pump_leak_a");
+
+    // charge curve, straight through zero at zero error
+    const double curve_code = entries.number("pump_error_charge_code");
+    require(curve_code == std::floor(curve_code) && curve_code >= 0 && curve_code < code_count, path,
+            "pump_error_charge_code", "is not a code from 0 to 31");
+    p.pump_error_charge_code = static_cast<int>(curve_code);
+    std::vector<ChargePoint> points{{0, 0}};
+    for (int picoseconds : charge_errors_ps) {
+        points.push_back({picoseconds * 1e-12, entries.number(error_charge_entry("late", picoseconds))});
+        points.push_back({-picoseconds * 1e-12, entries.number(error_charge_entry("early", picoseconds))});
+    }
+    const std::string code_suffix = "_a_c" + std::to_string(p.pump_error_charge_code);
+    require(p.pump_up(p.pump_error_charge_code) > 0, path, "pump_up" + code_suffix,
+            "must be positive at pump_error_charge_code");
+    require(p.pump_dn(p.pump_error_charge_code) > 0, path, "pump_dn" + code_suffix,
+            "must be positive at pump_error_charge_code");
+    p.pump_error_charge =
+        ChargeCurve(points, p.pump_up(p.pump_error_charge_code), p.pump_dn(p.pump_error_charge_code));
 
     p.pfd_reset_s = entries.number("pfd_reset_s");
     p.pfd_skew_window_s = entries.number("pfd_skew_window_s");

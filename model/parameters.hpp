@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "charge_curve.hpp"
+
 constexpr int band_count = 16;
 constexpr int code_count = 32;
 constexpr int ratio_min = 8;
@@ -14,6 +16,8 @@ constexpr int ratio_max = 16;
 constexpr double vctrl_low_v = 0.25;
 constexpr double vctrl_high_v = 0.45;
 constexpr double vmid_v = 0.35;
+// phase errors either way of zero at which the pump's charge a cycle is measured
+constexpr std::array<int, 3> charge_errors_ps{1, 30, 100};
 
 class InputError : public std::runtime_error {
 public:
@@ -34,6 +38,9 @@ struct Parameters {
     std::array<double, code_count> pump_up_a;
     std::array<double, code_count> pump_dn_a;
     double pump_charge_c;
+    // what the phase error adds to pump_charge_c, measured at pump_error_charge_code
+    int pump_error_charge_code;
+    ChargeCurve pump_error_charge;
     double pump_leak_a;
 
     double pfd_reset_s;
@@ -79,4 +86,6 @@ std::map<std::string, std::string> read_entries(const std::string& path);
 Parameters read_parameters(const std::string& path);
 void require_control_entries(const Parameters& p);
 PumpTable read_pump_table(const std::string& path);
+// pump_error_charge_late_1ps_c and the like
+std::string error_charge_entry(const std::string& side, int picoseconds);
 double parse_number(const std::string& name, const std::string& text);

@@ -36,6 +36,7 @@ bool Pfd::edge(Side side, double t)
 
     // Both outputs conduct through the overlap. A lead shorter than the dead zone gives no charge.
     difference_ = t - first_edge_;
+    lead_conducted_ = leading_ == Side::up ? up_conducts_ : down_conducts_;
     up_conducts_ = true;
     down_conducts_ = true;
     return true;

@@ -25,6 +25,9 @@ public:
     bool skew() const { return skew_; }
     bool pending_reset() const { return up_ && down_; }
     Side leading() const { return leading_; }
+    // the last pair's phase error, feedback less reference, and whether its lead passed its charge
+    double error() const { return leading_ == Side::up ? difference_ : -difference_; }
+    bool lead_conducted() const { return lead_conducted_; }
     int generation() const { return generation_; }
     double reset_delay() const { return reset_s_; }
     double dead_zone() const { return dead_zone_s_; }
@@ -40,6 +43,7 @@ private:
     bool up_conducts_ = false;
     bool down_conducts_ = false;
     bool skew_ = false;
+    bool lead_conducted_ = false;
     Side leading_ = Side::up;
     double first_edge_ = 0;
     double difference_ = 0;

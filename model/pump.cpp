@@ -2,6 +2,8 @@
 
 Pump::Pump(const Parameters& p) : p_(p)
 {
+    if (p_.pump_error_charge.empty())
+        throw InputError("the pump's charge curve (pump_error_charge_*) is missing");
 }
 
 void Pump::set_code(int code)
@@ -25,9 +27,25 @@ double Pump::current(const Pfd& pfd) const
     return (pfd.up_conducts() ? up_a_ : 0) - (pfd.down_conducts() ? down_a_ : 0);
 }
 
-double Pump::reset_charge() const
+// q(e) = q_cycle + (I_lead / I_lead,m) dq_m(e), the curve measured at code m scaled to the leading output's
+// current at the code in use
+double Pump::cycle_charge(double error) const
+{
+    const ChargeCurve& curve = p_.pump_error_charge;
+    const double share = error >= 0 ? up_a_ / curve.up_a() : down_a_ / curve.down_a();
+    return p_.pump_charge_c + share * curve.at(error);
+}
+
+// The pulses carried I_lead e through the lead and (I_UP - I_DN) t_reset through the overlap, so the reset
+// places the rest of q(e). A lead that the dead zone dropped carries no charge and adds none.
+double Pump::reset_charge(const Pfd& pfd) const
 {
     if (!enabled_)
         return 0;
-    return p_.pump_charge_c - (up_a_ - down_a_) * p_.pfd_reset_s;
+    const double overlap = (up_a_ - down_a_) * p_.pfd_reset_s;
+    if (!pfd.lead_conducted())
+        return p_.pump_charge_c - overlap;
+    const double error = pfd.error();
+    const double lead = (error >= 0 ? up_a_ : down_a_) * error;
+    return cycle_charge(error) - lead - overlap;
 }

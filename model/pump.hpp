@@ -3,8 +3,8 @@
 #include "parameters.hpp"
 #include "pfd.hpp"
 
-// Current per code from the table. The fixed charge at each reset is the measured charge per cycle less the
-// overlap's own mismatch charge, so a cycle at zero phase error delivers exactly pump_charge_c.
+// Current per code from the table while an output conducts. The charge placed at each reset makes up the
+// cycle's charge to the measured curve's at the pair's phase error.
 class Pump {
 public:
     explicit Pump(const Parameters& p);
@@ -13,7 +13,8 @@ public:
     void set_enabled(bool enabled) { enabled_ = enabled; }
 
     double current(const Pfd& pfd) const;
-    double reset_charge() const;
+    double cycle_charge(double error) const;
+    double reset_charge(const Pfd& pfd) const;
     double up_a() const { return up_a_; }
     double down_a() const { return down_a_; }
     bool enabled() const { return enabled_; }

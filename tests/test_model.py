@@ -219,7 +219,9 @@ def linear_step(icp, kvco, ratio, r, cz, cp, phase_step, stop, points_per_period
 
 
 def test_step_agrees_with_the_linear_loop(tmp_path):
-    params = quiet(tmp_path, **{f"pump_dn_a_c3": 10e-6})
+    # DN as strong as UP, and the charge curve of both currents times the error
+    even = {f"pump_error_charge_early_{error}ps_c": -10e-6 * error * PS for error in (1, 30, 100)}
+    params = quiet(tmp_path, pump_dn_a_c3=10e-6, **even)
     result, out = step(tmp_path, params=params, before=200)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout, STEP_FIGURES)
@@ -275,6 +277,29 @@ def test_missing_entry_is_named(tmp_path):
 
 def test_non_numeric_entry_is_named(tmp_path):
     refused(run("sweep", edited(tmp_path, PARAMS, replace={"pump_charge_c": "0.02f"}), TABLE), "pump_charge_c")
+
+
+def test_charge_curve_entry_missing_or_not_finite_is_named(tmp_path):
+    for name in ("pump_error_charge_code", "pump_error_charge_early_100ps_c", "pump_error_charge_late_1ps_c"):
+        refused(run("sweep", edited(tmp_path, PARAMS, drop=[name]), TABLE), f"{name} is missing")
+    for value in ("nan", "-inf"):
+        params = edited(tmp_path, PARAMS, replace={"pump_error_charge_late_30ps_c": value})
+        refused(step(tmp_path, params=params)[0], "pump_error_charge_late_30ps_c is not a number")
+
+
+def test_step_follows_a_weaker_down_curve(tmp_path):
+    # DN leading passes two thirds of its dc charge, so the loop pulls a feedback edge that the step left early
+    # in more slowly
+    weak = {f"pump_error_charge_early_{error}ps_c": -9.9e-6 * error * PS * 2 / 3 for error in (1, 30, 100)}
+    found = {}
+    for name, replace in (("even", {}), ("weak", weak)):
+        folder = tmp_path / name
+        folder.mkdir()
+        result, out = step(folder, params=quiet(folder, **replace), settle=40e-9)
+        assert result.returncode == 0, result.stderr
+        found[name] = [error for edge, error in read_errors(out) if edge > 0]
+    assert found["weak"][0] == pytest.approx(found["even"][0], abs=1e-18)
+    assert found["weak"][9] < found["even"][9] - 10 * PS
 
 
 def test_unknown_entry_is_named(tmp_path):

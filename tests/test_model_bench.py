@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -441,3 +442,37 @@ def test_thevenin_takes_the_chord_from_0_v():
 def test_thevenin_refuses_a_sweep_it_cannot_read(voltages, currents):
     with pytest.raises(ValueError):
         model.thevenin(voltages, currents)
+
+
+# charge curve
+
+def test_error_charges_are_each_case_less_the_zero_case():
+    found = {"zero": -0.02e-15, "late": -0.013e-15, "early": -0.029e-15, "late30": 0.35e-15, "early30": -0.22e-15,
+             "late100": 0.93e-15, "early100": -0.68e-15}
+    curve = model.error_charges(found, (1e-12, 30e-12, 100e-12))
+    assert curve == pytest.approx({
+        "pump_error_charge_late_1ps_c": 0.007e-15, "pump_error_charge_early_1ps_c": -0.009e-15,
+        "pump_error_charge_late_30ps_c": 0.37e-15, "pump_error_charge_early_30ps_c": -0.2e-15,
+        "pump_error_charge_late_100ps_c": 0.95e-15, "pump_error_charge_early_100ps_c": -0.66e-15}, abs=1e-24)
+
+
+def test_error_charges_name_a_case_not_run():
+    found = {"zero": 0.0, "late": 1e-17, "early": -1e-17, "late30": 3e-16}
+    with pytest.raises(ValueError, match="early30"):
+        model.error_charges(found, (1e-12, 30e-12))
+    with pytest.raises(ValueError, match="zero"):
+        model.error_charges({"late": 1e-17, "early": -1e-17}, (1e-12,))
+
+
+def test_error_charges_refuse_a_charge_that_is_not_a_number():
+    with pytest.raises(ValueError, match="late"):
+        model.error_charges({"zero": 0.0, "late": math.nan, "early": -1e-17}, (1e-12,))
+
+
+def test_curve_errors_are_those_the_model_reads():
+    with open(os.path.join(ROOT, "model", "parameters.hpp")) as source:
+        found = re.search(r"charge_errors_ps\{([0-9, ]+)\}", source.read())
+    assert found, "model/parameters.hpp gives no charge_errors_ps"
+    read = [int(text) for text in found.group(1).split(",")]
+    written = [round(error * 1e12) for error in (model.DEAD_ZONE_PROBE_S,) + model.CURVE_ERRORS_S]
+    assert read == written

@@ -3,6 +3,7 @@
 #include "check.hpp"
 #include "control_runs.hpp"
 #include "filter.hpp"
+#include "ideal_curve.hpp"
 #include "loop.hpp"
 #include "oscillator.hpp"
 #include "tuning.hpp"
@@ -46,6 +47,7 @@ Parameters control_parameters()
         p.pump_up_a[code] = 4e-6 + 2e-6 * code;
         p.pump_dn_a[code] = 4e-6 + 2e-6 * code;
     }
+    set_ideal_curve(p, 3);
     p.pump_leak_a = -20e-12;
     p.pfd_reset_s = 90e-12;
     p.pfd_skew_window_s = 25e-12;

@@ -1,6 +1,7 @@
 #include <cmath>
 
 #include "check.hpp"
+#include "ideal_curve.hpp"
 #include "loop.hpp"
 
 namespace {
@@ -17,6 +18,7 @@ Parameters loop_parameters()
         p.pump_dn_a[code] = 4e-6 + 2e-6 * code;
     }
     p.pump_charge_c = 0;
+    set_ideal_curve(p, 3);
     p.pump_leak_a = -20e-12;
     p.pfd_reset_s = 90e-12;
     p.pfd_skew_window_s = 30e-12;
