@@ -614,7 +614,7 @@ def whole_runs(folder, context, band, code, vctrl, kvco, vtail, start_seeds, pla
     reference_edges, feedback_edges = edges_of(columns, name, vdd)
     try:
         errors = measure.edge_errors(reference_edges, feedback_edges)
-        pre_step = measure.pre_step_error(errors, step_time, target_error)
+        pre_step = measure.pre_step_error(errors, step_time, placement()[1])
         departure = measure.departure_from(columns[0], columns[5], trimmed, 1e-9, step_time)
     except ValueError as error:
         raise BenchError(f"run {name}: {error}")
