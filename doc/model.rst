@@ -34,15 +34,25 @@ PFD
 
 Pump
    I_UP and I_DN are the measured currents at the code in use. While the pump is enabled each output
-   passes its current, and at every reset a fixed charge
+   passes its current while it conducts, and at every reset the charge
 
-   .. math:: q_{fixed} = q_{cycle} - (I_{UP} - I_{DN})\, t_{reset}
+   .. math:: q_{reset} = q(e) - I_{lead}\, e - (I_{UP} - I_{DN})\, t_{reset}
 
-   is placed on Cp, so that a cycle at zero phase error delivers exactly ``pump_charge_c``
-   (q_cycle). That measured charge already holds whatever the enabled pump leaks, so
-   ``pump_leak_a`` acts only while the pump is tri-stated. A type-II loop then settles where the
-   lead's charge cancels q_cycle, at an error of -q_cycle / I_DN for a positive q_cycle and
-   -q_cycle / I_UP for a negative one.
+   is placed on Cp, so that the cycle delivers exactly the charge q(e) of its phase error e. I_lead is
+   I_UP when the feedback edge is late (e > 0) and I_DN when it is early. The charge a cycle is read
+   from the pump's measured charge curve:
+
+   .. math:: q(e) = q_{cycle} + \frac{I_{lead}}{I_{lead,m}}\, \Delta q_m(e)
+
+   q_cycle is ``pump_charge_c``, the net charge at zero error. Δq_m is what the error adds to it,
+   measured at the lock code m (``pump_error_charge_code``) at errors of ±1, ±30 and ±100 ps. Between
+   these points and zero it is taken in straight lines, and beyond ±100 ps it goes on at the slope of
+   the leading output's current at code m. The ratio of the leading output's currents scales the
+   curve to the code in use. A lead that the dead zone dropped passes no current and adds nothing to
+   q_cycle.
+
+   The measured charge already holds whatever the enabled pump leaks, so ``pump_leak_a`` acts only
+   while the pump is tri-stated. A type-II loop then settles at the error where q(e) is zero.
 
 Filter
    R in series with Cz, and Cp across, from vctrl to ground. Under a constant current I the stored
@@ -307,6 +317,10 @@ filter_r_ohm, filter_cz_f, filter_cp_f            loop filter at the corner
 pump_up_a_cK, pump_dn_a_cK                        UP and DN current at code K (0 to 31) at vmid
 pump_charge_c                                     net charge a reference cycle at zero phase error, at the
                                                   lock code and vctrl
+pump_error_charge_code                            the lock code, at which the charge curve is measured
+pump_error_charge_late_Eps_c,                     net charge a cycle less pump_charge_c with the feedback
+pump_error_charge_early_Eps_c                     edge E ps late or early (E = 1, 30 and 100), at the lock
+                                                  code and vctrl
 pump_leak_a                                       net current into vctrl with the pump tri-stated
 pfd_reset_s                                       reset delay, the least UP and DN pulse
 pfd_skew_window_s                                 phase error above which the skew bit is set
@@ -362,7 +376,8 @@ message that names the entry or option when
 * a table code is not a whole number from 0 to 31,
 * a ratio lies outside 8 to 16 (``--ratio``), or a step's band or code outside its range,
 * a lock vctrl lies outside 0.25 to 0.45 V (``ratioN_vctrl_v``),
-* a pump current at a code in use is not positive (``pump_up_a_cK``, ``pump_dn_a_cK``),
+* a pump current at a code in use or at ``pump_error_charge_code`` is not positive (``pump_up_a_cK``,
+  ``pump_dn_a_cK``), or ``pump_error_charge_code`` is not a code from 0 to 31,
 * the loop gain does not cross 1, the ring's frequency turns negative, or fewer than 16 reference
   edges have a feedback edge within half a period.
 
