@@ -3,6 +3,8 @@
 over every ratio in the band that the search picks, and cold lock and relock through the Verilated control."""
 import concurrent.futures
 import fcntl
+import glob
+import hashlib
 import math
 import os
 import re
@@ -72,9 +74,10 @@ TUNING_REPEAT_LIMIT = 0.005
 DEAD_ZONE_PROBE_S = 1e-12
 # errors either way, beside the probe's, at which the model's charge curve is measured
 CURVE_ERRORS_S = (30e-12, 100e-12)
-# Each case of the charge run is a pfd and pump of its own, so the run stops after the third reference cycle.
-# In a study at tt with every case the third cycle's charges read within 0.004 fC of the fourth's.
-CHARGE_CYCLES = 3
+# The curve's cases run in a deck of their own beside the charge run, with a zero case of their own, and stop
+# after the third reference cycle: at tt the third cycle's differences from zero read within 0.004 fC of the
+# fourth's (signoff sim runs of the model bench with both decks at three and at four cycles).
+CURVE_CYCLES = 3
 DEAD_ZONE_STEPS_S = (3e-12, 10e-12, 30e-12)
 # The skew window is a nand of the two pulses, alike either way, so it is read with the feedback late only.
 SKEW_OFFSETS_PS = (8, 14, 20, 26, 32, 45)
@@ -671,6 +674,52 @@ def parse_lines(text, name):
     return values
 
 
+# What a parameter file was measured on: the corner's header and the sources that the measurement reads. A
+# bench that takes a committed parameter file refuses one whose fingerprint is not its own.
+FINGERPRINT_FILES = ("bench/model.py", "bench/model_ring.sp", "bench/charge.py", "bench/oscillator.py",
+                     "model/pump_table.txt")
+FINGERPRINT_TEXT = "measured on sources and corner sha256 "
+
+
+def fingerprint(header):
+    """sha256 over the corner's header, every block in spice/ and the measurement's own sources."""
+    digest = hashlib.sha256()
+    paths = sorted(glob.glob(os.path.join(ROOT, "spice", "*.sp")))
+    paths += [os.path.join(ROOT, name) for name in FINGERPRINT_FILES]
+    with open(header, "rb") as source:
+        digest.update(source.read())
+    for path in paths:
+        digest.update(os.path.relpath(path, ROOT).encode() + b"\0")
+        with open(path, "rb") as source:
+            digest.update(source.read())
+    return digest.hexdigest()
+
+
+def read_parameters(path):
+    """Entries of a parameter file and the fingerprint that its comments give (None when there is none)."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} does not exist (make model-params writes it)")
+    entries, found = {}, None
+    with open(path) as source:
+        for number, line in enumerate(source, 1):
+            text = line.strip()
+            if text.startswith("#"):
+                if FINGERPRINT_TEXT in text:
+                    found = text.split(FINGERPRINT_TEXT, 1)[1].strip()
+                continue
+            if not text:
+                continue
+            name, equals, value = text.partition("=")
+            try:
+                number_value = float(value)
+            except ValueError:
+                number_value = math.nan
+            if not equals or not name.strip() or not math.isfinite(number_value):
+                raise BenchError(f"{path}:{number}: unparsed line '{text}'")
+            entries[name.strip()] = number_value
+    return entries, found
+
+
 def write_parameters(path, entries, comments):
     with open(path, "w") as out:
         for line in comments:
@@ -798,14 +847,22 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
     cells = kit_cells(charge_folder, charge.PFD_CELLS)
     cases = [("zero", lock_code, lock_vctrl, 0.0), ("late", lock_code, lock_vctrl, DEAD_ZONE_PROBE_S),
              ("early", lock_code, lock_vctrl, -DEAD_ZONE_PROBE_S)]
-    cases += [(f"{side}{round(error * 1e12)}", lock_code, lock_vctrl, error if side == "late" else -error)
-              for error in CURVE_ERRORS_S for side in ("late", "early")]
+    curve_cases = [("zero", lock_code, lock_vctrl, 0.0)]
+    curve_cases += [(f"{side}{round(error * 1e12)}", lock_code, lock_vctrl, error if side == "late" else -error)
+                    for error in CURVE_ERRORS_S for side in ("late", "early")]
     _, idle, _ = charge.pump_levels(folder, header, netlist, vdd, bias, [lock_code], vcp=lock_vctrl,
                                     name="lock_levels")
-    found, charge_change = charge.charges(folder, "charge", header, netlist, cells, vdd, bias, cases, idle,
-                                          cycles=CHARGE_CYCLES)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        probe = pool.submit(limited, charge.charges, folder, "charge", header, netlist, cells, vdd, bias, cases,
+                            idle)
+        far = pool.submit(limited, charge.charges, folder, "charge_curve", header, netlist, cells, vdd, bias,
+                          curve_cases, idle, CURVE_CYCLES)
+        done = gather({"charge": probe, "charge_curve": far})
+    found, charge_change = done["charge"]
+    far_found, _ = done["charge_curve"]
     try:
-        curve = error_charges(found, (DEAD_ZONE_PROBE_S,) + CURVE_ERRORS_S)
+        curve = error_charges(found, (DEAD_ZONE_PROBE_S,))
+        curve.update(error_charges(far_found, CURVE_ERRORS_S))
     except ValueError as error:
         raise BenchError(f"run charge: {error}")
     dead_zone = 0.0
@@ -864,8 +921,11 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
     parameters = os.path.join(folder, "model_parameters.txt")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     entries.update(given or {})
+    # the calibration run's settled ring, which the model does not read and the loop benches start from
+    entries.update({"ring_lift_v": seeds["lift"], "ring_cm_v": common["cm"], "ring_outputs_v": common["outputs"]})
     write_parameters(parameters, entries, [
         f"loop model parameters at corner {corner}, written by bench/model.py from its own runs in this folder",
+        FINGERPRINT_TEXT + fingerprint(header),
         f"tuning with vtail held at {vtail:.4f} V, the level at which the calibration run's amplitude met the "
         "comparator band's centre"] + list(notes))
     printed = [

@@ -320,7 +320,9 @@ pump_charge_c                                     net charge a reference cycle a
 pump_error_charge_code                            the lock code, at which the charge curve is measured
 pump_error_charge_late_Eps_c,                     net charge a cycle less pump_charge_c with the feedback
 pump_error_charge_early_Eps_c                     edge E ps late or early (E = 1, 30 and 100), at the lock
-                                                  code and vctrl
+                                                  code and vctrl; the 1 ps pair from the same four-cycle
+                                                  run as pump_charge_c, the others from a three-cycle run
+                                                  of their own with its own zero case
 pump_leak_a                                       net current into vctrl with the pump tri-stated
 pfd_reset_s                                       reset delay, the least UP and DN pulse
 pfd_skew_window_s                                 phase error above which the skew bit is set
@@ -342,7 +344,16 @@ preset_v, preset_r_ohm                            the preset's level and its res
                                                   sweep of vctrl with preset high; needed by the control's
                                                   runs only
 monitor_high_v, monitor_low_v                     vctrl monitor thresholds, optional
+ring_lift_v, ring_cm_v, ring_outputs_v            the calibration run's settled lift gate, common mode
+                                                  and mean output level; not read by the model, but by
+                                                  loop_phase, whose whole deck starts from them
 ================================================  ==========================================================
+
+The model bench writes a comment ``measured on sources and corner sha256 H``, where H is the sha256 of
+the corner's header (models, temperature, supply, rscale, cscale, cwire), every block in ``spice/``,
+``bench/model.py``, ``bench/model_ring.sp``, ``bench/charge.py``, ``bench/oscillator.py`` and the pump
+table. loop_phase computes the same from its own corner and the tree, and refuses a file whose H
+differs, or that has none, naming the file and ``make model-params``.
 
 The pump table (TABLE) holds ``code_nN_bB = C`` for every ratio from 8 to 16 and band from 0 to 15.
 

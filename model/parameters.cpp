@@ -198,6 +198,10 @@ Parameters read_parameters(const std::string& path)
     p.preset_v = entries.optional("preset_v", p.preset_v);
     p.monitor_high_v = entries.optional("monitor_high_v", p.monitor_high_v);
     p.monitor_low_v = entries.optional("monitor_low_v", p.monitor_low_v);
+    // the calibration run's settled ring, from which the loop benches start their decks; the model
+    // checks that they are numbers and does not use them
+    for (const char* name : {"ring_lift_v", "ring_cm_v", "ring_outputs_v"})
+        entries.optional(name, 0.0);
 
     // tuning points
     for (const auto& [name, text] : entries.all()) {

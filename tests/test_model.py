@@ -306,6 +306,12 @@ def test_unknown_entry_is_named(tmp_path):
     refused(run("sweep", edited(tmp_path, PARAMS, add=["pump_gain = 1"]), TABLE), "pump_gain")
 
 
+def test_ring_start_levels_are_taken_and_must_be_numbers(tmp_path):
+    result = run("sweep", edited(tmp_path, PARAMS, add=["ring_lift_v = 0.46", "ring_cm_v = 0.47"]), TABLE)
+    assert result.returncode == 0, result.stderr
+    refused(run("sweep", edited(tmp_path, PARAMS, add=["ring_cm_v = low"]), TABLE), "ring_cm_v")
+
+
 def test_band_whose_tuning_does_not_rise_is_named(tmp_path):
     params = edited(tmp_path, PARAMS, replace={"tuning_b5_v400_hz": 2.8e9})
     refused(run("sweep", params, TABLE), "tuning_b5")
