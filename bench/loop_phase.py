@@ -37,12 +37,19 @@ LOOP_SECONDS_PER_NS = 20
 
 # start in lock
 # Devices' internal nodes start at 0 V under uic and take their charge from vctrl in the first step, so
-# vctrl is clamped to its preset until just before the pump is enabled, and the bias lines, the ring's
-# lift gate and the varactor taps and gates are held for the first ns. Without the tap holds the varactors'
-# first charge lifted the taps by 17 mV, which decayed over about 7 ns, and the divided period of the whole
-# deck at tt still moved 2 ps a cycle 26 ns in; with them it settled within 1 ps by 9 ns.
+# vctrl is clamped to its preset until just before the pump is enabled, and the bias lines and the ring's
+# lift gate are held for the first START_HOLD_NS. Without holds on the varactor taps the varactors' first
+# charge lifted the taps by 17 mV, which decayed over about 7 ns, and the divided period of the whole deck
+# at tt still moved 2 ps a cycle 26 ns in.
 CLAMP_OHMS = 10
 START_HOLD_NS = 3
+# The taps are held longer and the varactor gates not at all. A gate held at its tap's level is cut from the
+# ring's swing, so at its release its coupling capacitor keeps the output's instantaneous level at that
+# moment, and at ss the gates' mean jumped 80 mV and pushed the taps, whose divider takes about 20 ns to
+# recover; the ring then still sped up 3 MHz a feedback period at the step. With the gates free and the
+# taps held until the gates have settled onto them (about 3.7 ns for 10 kohm and the gate's capacitance),
+# the taps leave their hold at their divider level (failure note: Ten-cycle ring still settling at ss).
+TAP_HOLD_NS = 12
 CLAMP_LEAD_NS = 0.5
 PUMP_LEAD_NS = 1.0
 SETTLE_START_NS = 8
@@ -50,9 +57,6 @@ WHOLE_START_NS = 12
 REFERENCE_PULSE_NS = 2
 PRESET_DEV_MV = 2
 PRE_STEP_PS = 5
-# A run whose start is off is not yet refused, because the settling run at ff starts 5.3 ps from its
-# settled error; the figures are printed either way.
-START_REFUSED = False
 
 # open-loop runs of the whole deck
 # The first runs at the preset vctrl and trims it by the local gain. The align run at the trimmed vctrl
@@ -99,7 +103,7 @@ def pump_current(code):
     return 4e-6 + 2e-6 * code
 
 
-def lock_preset(entries, ring, target=None):
+def lock_preset(entries, target=None):
     """Band, vctrl, local gain, vtail, quadratic and start seeds for the target from the model's block runs.
 
     The band is the one that the search picks (the nearer of the two whose vmid frequencies bracket the
@@ -113,8 +117,8 @@ def lock_preset(entries, ring, target=None):
         band = model.pick_band(vmid, target)
         points = [(vctrl, entries[f"tuning_b{band}_v{round(vctrl * 1000)}_hz"]) for vctrl in (0.30, 0.35, 0.40)]
         vtail = entries["vtail_v"]
-        seeds = {"xdut.xvco.lift": ring["seeds"]["lift"], "xdut.xvco.cm": ring["cm"]}
-        outputs = ring["outputs"]
+        seeds = {"xdut.xvco.lift": entries["ring_lift_v"], "xdut.xvco.cm": entries["ring_cm_v"]}
+        outputs = entries["ring_outputs_v"]
     except KeyError as error:
         raise BenchError(f"model parameters: {error} is missing for the preset") from None
 
@@ -138,16 +142,18 @@ def lock_preset(entries, ring, target=None):
 
 
 def preset(folder, context):
-    """The model's block runs at this corner, in folder/model, and the lock preset drawn from them.
+    """The lock preset drawn from the model's parameter file of this corner, which make model-params writes
+    from the model bench's block runs and which must have been measured on this tree's sources and corner.
 
-    Returns the preset and the measured model parameters, which the comparison after the two runs reuses."""
-    header, netlist, _, vdd, _ = context
-    workdir = os.path.join(folder, "model")
-    os.makedirs(workdir, exist_ok=True)
-    measured = model.measured_parameters(workdir, header, netlist, vdd, corner_value("rscale"),
-                                         corner_value("cscale"))
-    _, entries, _, _, ring = measured
-    return lock_preset(entries, ring), measured
+    Returns the preset and the file's entries, which the comparison after the two runs reuses."""
+    header = context[0]
+    path = model_step.parameter_file(os.environ.get("SIGNOFF_CORNER", "unknown"))
+    entries, measured_on = model.read_parameters(path)
+    own = model.fingerprint(header)
+    if measured_on != own:
+        raise BenchError(f"{os.path.relpath(path, ROOT)} was measured on other sources or another corner "
+                         f"({measured_on or 'no fingerprint'}, this tree {own}); make model-params writes it anew")
+    return lock_preset(entries), entries
 
 
 def digital(name, value, vdd):
@@ -193,9 +199,10 @@ def pump_and_reference(pump_on_ns, reference, vdd):
             f"Cwire_ref ref 0 {WIRE_FF}f"]
 
 
-def start_holds(vdd, vctrl, clamp_ns, held):
-    """Bench switches: vctrl clamped to its preset until clamp_ns (None: the whole run, False: never), and each
-    (node, level) of held tied to its level for the first START_HOLD_NS."""
+def start_holds(vdd, vctrl, clamp_ns, held, taps=()):
+    """Bench switches: vctrl clamped to its preset until clamp_ns (None: the whole run, False: never), each
+    (node, level) of held tied to its level for the first START_HOLD_NS, and each of taps for the first
+    TAP_HOLD_NS."""
     lines = [f".model bench_switch sw(vt={vdd / 2} vh=0 ron={CLAMP_OHMS} roff=1e12)"]
     if clamp_ns is not False:
         lines.append(f"vclamp_level clamp_level 0 {vctrl:.6f}")
@@ -208,15 +215,19 @@ def start_holds(vdd, vctrl, clamp_ns, held):
         lines.append(f"vstart_on start_on 0 pwl(0 {vdd} {START_HOLD_NS}n {vdd} {START_HOLD_NS + 0.02}n 0)")
     for k, (node, level) in enumerate(held):
         lines += [f"vheld{k} held{k} 0 {level:.6f}", f"Sheld{k} {node} held{k} start_on 0 bench_switch"]
+    if taps:
+        lines.append(f"vtap_on tap_on 0 pwl(0 {vdd} {TAP_HOLD_NS}n {vdd} {TAP_HOLD_NS + 0.02}n 0)")
+    for k, (node, level) in enumerate(taps):
+        lines += [f"vtap{k} tap{k} 0 {level:.6f}", f"Stap{k} {node} tap{k} tap_on 0 bench_switch"]
     return lines
 
 
 def varactor_holds(vdd, vco):
-    """(node, level) of every varactor tap and gate of the vco instance at its divider voltage."""
+    """(node, level) of every varactor tap of the vco instance at its divider voltage."""
     holds = []
     for word in oscillator.ring_initial(vdd, vco, started=True):
         node, level = word[2:].split(")=")
-        if re.fullmatch(r".*\.xstage\d\.(tap|gatep|gaten)\d", node):
+        if re.fullmatch(r".*\.xstage\d\.tap\d", node):
             holds.append((node, float(level)))
     return holds
 
@@ -278,8 +289,8 @@ def loop_deck(header, netlist, kit, vdd, bias, band, code, vctrl, vtail, stop_ns
     held = [("xdut.vbn", bias[0]), ("xdut.vbp", bias[1])]
     if "xdut.xvco.lift" in seeds:
         held.append(("xdut.xvco.lift", seeds["xdut.xvco.lift"]))
-    held += [(node, seeds.get(node, level)) for node, level in varactor_holds(vdd, "xdut.xvco")]
-    lines += start_holds(vdd, vctrl, clamp_ns, held)
+    taps = [(node, seeds.get(node, level)) for node, level in varactor_holds(vdd, "xdut.xvco")]
+    lines += start_holds(vdd, vctrl, clamp_ns, held, taps)
     if vtail_clamp:
         lines += [f"vtail_level tail_level 0 {vtail:.6f}", "Stail xdut.vtail tail_level tail_on 0 bench_switch",
                   f"vtail_on tail_on 0 {vdd}"]
@@ -732,9 +743,9 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
         "period": PERIOD_S})
     report("cpu_s", time.process_time() - started + children_cpu())
 
-    if START_REFUSED:
-        failures += start_failures(settle["name"], settle["departure"], settle["pre_step"])
-        failures += start_failures("ten_cycle", ten["departure"], ten["pre_step"])
+    # a run that did not start in lock shows nothing about the step
+    failures += start_failures(settle["name"], settle["departure"], settle["pre_step"])
+    failures += start_failures("ten_cycle", ten["departure"], ten["pre_step"])
     if min(counts) != RATIO or max(counts) != RATIO:
         failures.append(f"run ten_cycle: the ring ran {counts} cycles per feedback cycle, not {RATIO}")
     if ten["sign"] == 0:

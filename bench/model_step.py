@@ -104,24 +104,28 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
-def compare(folder, measured, band, code, vctrl, settle, step):
+def parameter_file(corner):
+    """The model's committed parameter file of a corner, written by make model-params."""
+    return os.path.join(model.ROOT, "model", f"params_{corner}.txt")
+
+
+def compare(folder, entries, band, code, vctrl, settle, step):
     """Runs the model on loop_phase's step at this corner and prints model_err_pct and its parts.
 
-    measured is what model.measured_parameters returned for this corner in the same run, and the pump's net
-    charge a cycle is the settling deck's own. step holds ratio, phase_step, before, length and period.
-    Returns the named failures; a comparison that cannot run is one.
+    entries are those of the corner's parameter file, and the pump's net charge a cycle is the settling
+    deck's own. step holds ratio, phase_step, before, length and period. Returns the named failures; a
+    comparison that cannot run is one.
     """
     started = time.process_time() + children_cpu()
     workdir = os.path.join(folder, "model")
     os.makedirs(workdir, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     try:
-        _, entries, printed, repeats, _ = measured
         parameters = os.path.join(workdir, "step_parameters.txt")
         model.write_parameters(parameters, dict(entries, pump_charge_c=settle["charge"]), [
-            f"loop model parameters at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')} for loop_phase's step, "
-            "written by bench/model_step.py: model_parameters.txt in this folder with pump_charge_c from the "
-            "settling deck in the folder above"])
-        failures = model.repeat_failures(repeats)
+            f"loop model parameters at corner {corner} for loop_phase's step, written by bench/model_step.py: "
+            f"model/params_{corner}.txt with pump_charge_c from the settling deck in the folder above"])
+        failures = []
         out = os.path.join(folder, "model_transient.csv")
         if os.path.exists(out):
             os.remove(out)
@@ -150,8 +154,10 @@ def compare(folder, measured, band, code, vctrl, settle, step):
     report("settle_pre_step_ps", settle_pre * 1e12)
     report("model_step_peak_ps", figures["step_peak_ps"])
     report("model_vctrl_v", figures["vctrl_v"])
-    for name, value in printed:
-        if name in ("icp_ua", "kvco_ghz_per_v", "charge_fc", "dead_zone_ps", "divider_delay_ps", "lock_band"):
-            report(f"model_{name}", value)
+    report("model_lock_band", band)
+    report("model_icp_ua", (entries[f"pump_up_a_c{code}"] + entries[f"pump_dn_a_c{code}"]) / 2 * 1e6)
+    report("model_charge_fc", entries["pump_charge_c"] * 1e15)
+    report("model_dead_zone_ps", entries["pfd_dead_zone_s"] * 1e12)
+    report("model_divider_delay_ps", entries["divider_delay_s"] * 1e12)
     report("model_cpu_s", time.process_time() + children_cpu() - started)
     return failures
