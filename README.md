@@ -265,14 +265,17 @@ there comes from the same three-point reading as in the vco bench. The amplitude
 come from `bench/amp_pump.py`.
 
 loop_phase runs the two-run form at every corner, because the whole transistor loop takes about 80
-CPU minutes at tt, over the specification's 30 minutes a corner. It first makes the model bench's
-block runs at its own corner (in the run folder's `model/`), and its preset comes from them: the band
-that the search picks for 5 GHz (the nearer of the two whose vmid frequencies bracket it), vctrl from
-the quadratic through that band's three tuned points, vtail at the level where the ring's amplitude
-sits at the comparator band's centre, and the lift gate, common mode and outputs of the calibration
-run. The pump code is the register table's entry for ratio 16 in that band (`model/pump_table.txt`),
-as the product sets it. After its two runs the model runs on the same step with these parameters,
-and model_err_pct is printed (see the comparison below).
+CPU minutes at tt, over the specification's 30 minutes a corner. Its preset and its model comparison
+take the model's parameter file of the corner (`model/params_CORNER.txt`, written by `make
+model-params` from the model bench's block runs): the band that the search picks for 5 GHz (the
+nearer of the two whose vmid frequencies bracket it), vctrl from the quadratic through that band's
+three tuned points, vtail at the level where the ring's amplitude sits at the comparator band's
+centre, and the lift gate, common mode and outputs of the calibration run. The file carries a sha256
+of the corner's header, every block in `spice/` and the measurement's sources; a file measured on
+anything else ends the bench with a named failure, so the figures of a changed block are never read
+from an older file. The pump code is the register table's entry for ratio 16 in that band
+(`model/pump_table.txt`), as the product sets it. After its two runs the model runs on the same step
+with these parameters, and model_err_pct is printed (see the comparison below).
 
 The settling run (`settle`) holds the transistor bias, pfd, pump, loop filter and vctrl monitor. The
 oscillator and divider are stood in by `oscillator_divided_behavioural` of `bench/behavioural.sp`,
@@ -286,19 +289,19 @@ measured at the pfd's inputs, and lock_typical and lock_corners are judged on it
 that stops with "timestep too small" is retaken once at 1.25 ps.
 
 The transistor half starts the whole deck by uic with vctrl clamped to its preset until 0.5 ns
-before the pump's enable, the bias lines and the lift gate held for the first 3 ns, and the
-detector's common mode and the outputs at their settled levels (failure note: Loop deck started out
-of lock). A 24 ns open-loop run at the preset trims vctrl by the local gain, and an align run at the
-trimmed vctrl, identical to the closed deck up to the pump's enable, places the reference on its
-divider edges at the settling run's settled error. The whole deck (`ten_cycle`) then runs ten
-reference cycles with the step after the third. The ring cycles in each feedback period are counted
+before the pump's enable, the bias lines and the lift gate held for the first 3 ns, the varactor
+taps held at their divider levels for the first 12 ns while the varactor gates settle onto them
+unheld, and the detector's common mode and the outputs at their settled levels (failure notes: Loop
+deck started out of lock, Ten-cycle ring still settling at ss). A 24 ns open-loop run at the preset
+trims vctrl by the local gain, and an align run at the trimmed vctrl, identical to the closed deck up
+to the pump's enable, places the reference on its divider edges at the settling run's settled error.
+The whole deck (`ten_cycle`) then runs ten reference cycles with the step after the third. The ring cycles in each feedback period are counted
 on ph0 (ten_ratio, ten_count_min and ten_count_max must read 16), vctrl's move after the step must
 have the sign that slows the ring (correction_sign +1), and power_mw is the supply power averaged
 over its whole reference cycles. Each run prints preset_dev_mv, vctrl's largest departure from its
 preset before the step (budget 2 mV), and pre_step_err_ps, the largest difference between an edge
-error before the step and the settled error (budget 5 ps). A start that is off is not yet refused,
-because the settling run at ff starts 5.3 ps from its settled error (pending as review-DR37). The
-per-edge errors go to `settle_transient.csv` and `ten_transient.csv` in the run folder.
+error before the step and the settled error (budget 5 ps); a run over either budget ends the bench
+with a failure that names it, since it shows nothing about the step. The per-edge errors go to `settle_transient.csv` and `ten_transient.csv` in the run folder.
 
 `make lock` runs the whole transistor loop at tt, outside CI, through a configuration written under
 `build/` (`bench/run loop_phase whole`), from the same preset, trim and align through 400 ns after
