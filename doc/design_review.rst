@@ -250,8 +250,8 @@ corner.
      - CI over its limit on fewer cores
      - The vco bench within 15 CPU minutes a corner, the sum of cpu_s of one CI run within 240 CPU
        minutes.
-     - cpu_s of every bench in the CI log, tabled in the README (pending as ci-time and, for the vco
-       bench's 12 minutes a corner, vco-cpu).
+     - cpu_s of every bench in the CI log, tabled in the README: the clean-clone CI run of commit dd9358a read 14058 CPU s (234 CPU minutes) and 39 minutes, within 240 and 45; the vco bench's 12 minutes
+       a corner are over at ff (pending as vco-cpu).
    * - DR22
      - No device of the project's blocks carries junction areas, so the schematics have no junction
        capacitance.
@@ -323,8 +323,8 @@ their failing cases.
      - About 26000 CPU seconds in one CI run would take over 3.5 hours on two cores.
      - CI refused on a smaller machine
      - Everything CI starts within 200 CPU minutes, cut by stimulus and start.
-     - cpu_s of every bench in the CI log, tabled in the README (pending as ci-time and, for the vco
-       bench's 12 minutes a corner, vco-cpu).
+     - cpu_s of every bench in the CI log, tabled in the README: the clean-clone CI run of commit dd9358a read 14058 CPU s (234 CPU minutes) and 39 minutes, within 240 and 45, against the plan's 240 CPU
+       minutes, which later findings (DR38) set in place of 200.
    * - DR29
      - The pump code ignores the filter resistor's spread, which leaves 52 to 53 degrees of margin
        at ff.
@@ -416,20 +416,21 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - The benches cut by stimulus and start: the phases seeds start from the nominal part's settled
        state and end by count (at most three parts a seed, a seed still pumping then counted as
        unsettled), and the vco bench's new cases continue its start run.
-     - cpu_s of every bench in one clean-clone CI log, tabled in the README (pending as ci-time and
-       vco-cpu).
+     - cpu_s of every bench in one clean-clone CI log, tabled in the README: the clean-clone CI run of commit dd9358a read 14058 CPU s (234 CPU minutes) and 39 minutes, within 240 and 45; the benches'
+       shares are over at some corners (pending as vco-cpu, phases-cpu, loop-cpu and model-cpu).
    * - DR37
      - The loop deck started by uic with nodes at 0 V that shared charge with the filter, so vctrl
        fell 178 mV in 0.55 ns and the phase step landed in a re-acquisition.
      - The phase step response and the trim are not shown
      - Every deck of the two-run form starts with vctrl clamped to its preset until just before the
-       pump's enable, the bias lines and the lift gate held for 3 ns, the slow nodes at their settled
-       levels, and the reference placed at the expected settled error with the input's own delay
-       taken off.
-     - loop_phase at every corner prints preset_dev_mv and pre_step_err_ps for both runs: within
-       2 mV and 5 ps at tt and ss, 5.31 ps for the settling run at ff (signoff sim runs
-       /work/runs/s29/loop/tt4, ss and ff), so a start that is off is not yet refused (pending as
-       review-DR37); model_phase_step compares the model with both runs (pending).
+       pump's enable, the bias lines and the lift gate held for 3 ns, the varactor taps held at their
+       divider levels for 12 ns with the gates free, the slow nodes at their settled levels, and the
+       reference placed at the expected settled error with the input's own delay taken off.
+     - loop_phase at every corner prints preset_dev_mv and pre_step_err_ps for both runs and ends
+       with a named failure when either is over 2 mV or 5 ps; in signoff sim runs
+       /work/runs/s32/loop3_tt, loop3_ss and loop3_ff (schematic) the settling runs start within
+       0.69 mV and 3.21 ps and the ten-cycle runs within 0.59 mV and 0.39 ps. model_phase_step
+       compares the model with both runs: 5.79, 12.51 and 7.83% at tt, ss and ff, against 20.
 
 Findings before the loop model
 ------------------------------
@@ -451,18 +452,19 @@ Findings before the loop model
        vmid with the amplitude loop running and the end bands' headroom, each deck started from its
        settled slow nodes. Its starts, chatter, pulls, correction, wake and pump module moved to
        ``make amplitude-dynamics``, outside CI.
-     - cpu_s of every bench in the clean-clone CI log of commit b308108, tabled in the README: 15496
-       CPU seconds with the faults' reruns (258 CPU minutes) and 52 minutes, both still over budget
-       (pending as ci-time); the vco bench 578, 659 and 812 CPU s a corner.
+     - cpu_s of every bench in the clean-clone CI log of commit dd9358a, tabled in the README: 14058
+       CPU seconds with the faults' reruns (234 CPU minutes) and 39 minutes, within 240 and 45; the
+       vco bench 617, 719 and 865 CPU s a corner (pending as vco-cpu at ff).
    * - DR39
      - The whole transistor loop at tt needs about 80 CPU minutes, over the specification's 30-minute
        rule, and was CI's longest path.
      - CI over its time
      - loop_phase runs the two-run form at every corner, tt included, and lock_typical is judged on its
        settling run. The whole transistor loop at tt is ``make lock``, outside CI.
-     - loop_phase at tt, ss and ff in the clean-clone CI run of commit b308108: lock_err_ps 7.00, 3.87
-       and 14.98 (lock_typical met, lock_corners pending at ff); ``make lock`` at tt (7.02 ps, run
-       /work/runs/s29/loop/lock_tt) and at ratio 8 (1.46 ps, run /work/runs/s29/lock8_run), schematic.
+     - loop_phase at tt, ss and ff in the clean-clone CI run of commit dd9358a: lock_err_ps 3.18, 1.93
+       and 9.66 (lock_typical and lock_corners met), 1474, 1381 and 1459 CPU s; ``make lock`` at tt
+       (3.19 ps, run /work/runs/s30/lock_tt) and at ratio 8 (1.46 ps, run /work/runs/s29/lock8_run),
+       schematic, on earlier trees.
    * - DR40
      - At ss, 4 to 7 of 20 seeds held vtail within 25 to 50 mV of vdd, still pumping and about 3% under
        target.
@@ -485,7 +487,9 @@ Findings before the loop model
      - model_phase_step, relock
      - The model bench measures the net charge per cycle at the lock code and vctrl, the trickle
        slews, the deadband's edges and the blanking, and the model carries them.
-     - The model bench at every corner, which writes them into the model's parameter file.
+     - The model bench at every corner, which writes them into the model's parameter file, with the
+       pump's charge at ±1, ±30 and ±100 ps of phase error; loop_phase's model_phase_step runs the
+       model on that file against both runs of its two-run form.
    * - DR43
      - The divider set to N = 8 divided by 8 and 7 in turn below about 3 GHz of input at every corner,
        so the loop at N = 8 locked the ring to 7.5 times the reference.

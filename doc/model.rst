@@ -259,10 +259,10 @@ ratio_write_7, _17     refused: the ratio register and output kept, bad_write se
 unused_address         writes to 6, 7 and 5: 6 and 7 read 0, registers 0 to 5 unchanged
 =====================  =================================================================================
 
-The model bench's runs /work/runs/s30/params19/tt, ss and ff (``make model-params`` with the strong
-preset and Cz of 17 pF; block figures from the schematic, loop and control from the model) read the
-following. The logic bench (signoff sim run /work/runs/s30/logic19) passed all 87 cases over the
-three parameter files, and the reset test read no unknown output.
+The model bench's runs /work/runs/s32/params/tt, ss and ff (``make model-params`` with the strong
+preset, Cz of 17 pF and the pump's charge curve; block figures from the schematic, loop and control
+from the model) read the following. The logic bench (signoff sim run /work/runs/s32/logic) passed all
+87 cases over the three parameter files, and the reset test read no unknown output.
 
 .. list-table::
    :header-rows: 1
@@ -273,9 +273,9 @@ three parameter files, and the reset test read no unknown output.
      - ff
      - limit
    * - cold lock at N = 8, 12, 16 (ns)
-     - 2150, 2272, 2288
-     - 2352, 2464, 2221
-     - 2102, 2106, 2125
+     - 2205, 2320, 2259
+     - 2410, 2522, 2285
+     - 2093, 2096, 2112
      - 4000
    * - band in lock at N = 8, 12, 16
      - 7, 12, 14
@@ -283,9 +283,9 @@ three parameter files, and the reset test read no unknown output.
      - 8, 12, 14
      -
    * - relock after 100 µs of standby at N = 8, 12, 16 (ns)
-     - 185, 162, 156
-     - 156, 153, 159
-     - 204, 178, 169
+     - 172, 156, 153
+     - 156, 156, 159
+     - 175, 156, 153
      - 500
    * - preset level (V), resistance from 0 V (kohm)
      - 0.350, 2.16

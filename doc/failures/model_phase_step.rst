@@ -18,11 +18,32 @@ Cause, ten cycles: the whole deck's divided period is still shortening when the 
 ten-cycle run reaches the step with its edges drifting 1 to 3 ps earlier a cycle (-6.22, -7.20 and
 -9.38 ps before the step at tt). The model starts in lock and has no such drift.
 
-Fix, not yet made: the model bench measures the pump's charge at the errors of the step (±30 and
-±100 ps as well as ±1 ps) and the model's pump takes its charge from that curve. The ten-cycle run
-needs its trim read after the ring's slow nodes have settled, which belongs to the loop bench's start.
-
 At ff the bench with the comparison (signoff sim run /work/runs/s29/compare/ff, one ngspice worker)
 was stopped at its 40-minute limit while the model's block runs were being retaken at a finer step,
-after its two runs had taken 2018 CPU s. The comparison is therefore not called from loop_phase until
-the bench runs through at every corner within its time.
+after its two runs had taken 2018 CPU s, so the comparison stayed out of CI until it ran through at
+every corner within its time.
+
+Fix: the model bench measures the pump's charge at the errors of the step, ±30 and ±100 ps as well
+as ±1 ps, at the lock code and vctrl, and the model's pump takes each cycle's charge from that curve
+(straight lines between the points, the leading output's current beyond ±100 ps). At tt the curve
+reads 0.373 and 0.956 fC for a feedback edge 30 and 100 ps late and -0.195 and -0.657 fC for one 30
+and 100 ps early (model bench, signoff sim run /work/runs/s32/params/tt, schematic). The curve's
+four cases run in a deck of their own, three cycles long, beside the four-cycle charge run; in one
+deck with the others at three cycles the zero case's charge moved from -0.0128 to -0.0228 fC and the
+dead zone's probe no longer resolved, while the curve itself moved less than 0.004 fC.
+
+The comparison is now called from loop_phase in CI. It first read 5.51, 30.86 and 6.26% at tt, ss
+and ff (signoff sim runs /work/runs/s32/loop_tt, loop_ss and loop_ff, schematic and model), the ss
+figure from the ten transistor cycles, whose ring was still speeding up at the step (failure note:
+Ten-cycle ring still settling at ss). With that start mended it reads 5.79, 12.51 and 7.83% (settling
+run 5.79, 2.85 and 6.26; ten cycles 2.31, 12.51 and 7.83; runs /work/runs/s32/loop3_tt, loop3_ss and
+loop3_ff), so model_phase_step is met at every corner on this, the third recorded attempt. Before the
+step the model sits 1.3 to 2.2 ps further from zero than the settling run (-5.33 against -4.04 ps at
+tt), since its curve runs straight from the 1 ps point to the 30 ps one, while the pump's charge
+near zero rises faster; a study deck with points at 3, 6, 10 and 15 ps as well (/work/runs/s32/
+curve_study, schematic) read -0.015, -0.042, -0.069 and -0.102 fC early, which these points would
+follow more closely.
+
+The model's parameters now come from the committed parameter file of the corner, which carries a
+sha256 of the corner and the sources it was measured on, so that loop_phase no longer repeats the
+model bench's block runs (about 400 CPU s a corner).
