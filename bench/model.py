@@ -677,6 +677,8 @@ def parse_lines(text, name):
 # What a parameter file was measured on: the corner's header and the sources that the measurement reads. A
 # bench that takes a committed parameter file refuses one whose fingerprint is not its own.
 FINGERPRINT_FILES = ("bench/model.py", "bench/model_ring.sp", "bench/charge.py", "bench/oscillator.py",
+                     "bench/pfd.py", "bench/amp_pump.py", "bench/amp_threshold.py", "bench/amp_threshold.sp",
+                     "bench/amp_threshold_load.sp", "bench/measure.py", "bench/ngspice_run.py", "bench/kitcells.py",
                      "model/pump_table.txt")
 FINGERPRINT_TEXT = "measured on sources and corner sha256 "
 

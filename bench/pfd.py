@@ -14,7 +14,10 @@ OFFSETS = (("0", 0), ("p30", 30), ("m30", -30), ("p80", 80), ("m80", -80), ("p5"
 PERIOD = 3.2e-9
 DELAY = 0.4e-9
 EDGE = 15e-12
+# The widths are read in the second reference cycle, from its own edges: under uic every output first
+# rises for about 30 ps at 0 ns, so a count of crossings from the start read the first cycle.
 CYCLE = 2
+READ_LEAD = 0.15e-9
 # Each offset runs in a deck of its own, so that one pfd's edges do not set the steps of the other eight.
 # The Newton iterate turned NaN at the reset release with a 4 ps step at the default charge tolerance,
 # and once in 27 decks with 10 ps at 1e-17 C, so the decks take 5 ps at 1e-17 C and a run that still
@@ -46,11 +49,13 @@ def instance(label, offset_ps, vdd):
 def measures(label, vdd):
     half = vdd / 2
     sample = DELAY + (CYCLE - 0.4) * PERIOD
+    # from just before the cycle's earliest edge (the feedback 80 ps early)
+    start = DELAY + (CYCLE - 1) * PERIOD - READ_LEAD
     return [
-        f".meas tran up_{label} trig v(up_{label}) val={half} rise={CYCLE} "
-        f"targ v(up_{label}) val={half} fall={CYCLE}",
-        f".meas tran dn_{label} trig v(dn_{label}) val={half} rise={CYCLE} "
-        f"targ v(dn_{label}) val={half} fall={CYCLE}",
+        f".meas tran up_{label} trig v(up_{label}) val={half} td={start:.6g} rise=1 "
+        f"targ v(up_{label}) val={half} td={start:.6g} fall=1",
+        f".meas tran dn_{label} trig v(dn_{label}) val={half} td={start:.6g} rise=1 "
+        f"targ v(dn_{label}) val={half} td={start:.6g} fall=1",
         f".meas tran skew_{label} find v(skew_{label}) at={sample}",
     ]
 

@@ -259,9 +259,9 @@ ratio_write_7, _17     refused: the ratio register and output kept, bad_write se
 unused_address         writes to 6, 7 and 5: 6 and 7 read 0, registers 0 to 5 unchanged
 =====================  =================================================================================
 
-The model bench's runs /work/runs/s32/params/tt, ss and ff (``make model-params`` with the strong
+The model bench's runs /work/runs/s32/params2/tt, ss and ff (``make model-params`` with the strong
 preset, Cz of 17 pF and the pump's charge curve; block figures from the schematic, loop and control
-from the model) read the following. The logic bench (signoff sim run /work/runs/s32/logic) passed all
+from the model) read the following. The logic bench (signoff sim run /work/runs/s32/logic2) passed all
 87 cases over the three parameter files, and the reset test read no unknown output.
 
 .. list-table::
@@ -351,8 +351,8 @@ ring_lift_v, ring_cm_v, ring_outputs_v            the calibration run's settled 
 
 The model bench writes a comment ``measured on sources and corner sha256 H``, where H is the sha256 of
 the corner's header (models, temperature, supply, rscale, cscale, cwire), every block in ``spice/``,
-``bench/model.py``, ``bench/model_ring.sp``, ``bench/charge.py``, ``bench/oscillator.py`` and the pump
-table. loop_phase computes the same from its own corner and the tree, and refuses a file whose H
+every bench module and deck that the model bench reads (``bench/model.py`` and what it imports, a list
+that a test checks against the imports) and the pump table. loop_phase computes the same from its own corner and the tree, and refuses a file whose H
 differs, or that has none, naming the file and ``make model-params``.
 
 The pump table (TABLE) holds ``code_nN_bB = C`` for every ratio from 8 to 16 and band from 0 to 15.

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -820,6 +821,26 @@ def test_fingerprint_follows_the_header_and_the_sources(tmp_path, monkeypatch):
     third = model.fingerprint(str(header))
     (root / "spice" / "ring_stage.sp").write_text("Rload outp vdd 451")
     assert model.fingerprint(str(header)) not in (third, second)
+
+
+def test_fingerprint_covers_every_bench_module_and_deck_that_the_model_bench_reads():
+    bench = os.path.join(ROOT, "bench")
+    local = {name[:-3] for name in os.listdir(bench) if name.endswith(".py")}
+    found, queue = set(), ["model"]
+    while queue:
+        module = queue.pop()
+        if module in found:
+            continue
+        found.add(module)
+        with open(os.path.join(bench, module + ".py")) as source:
+            text = source.read()
+        for name in local:
+            if f"import {name}" in text or f"from {name} import" in text:
+                queue.append(name)
+        for deck in re.findall(r'"bench", "([a-z_]+\.sp)"', text):
+            assert f"bench/{deck}" in model.FINGERPRINT_FILES, deck
+    for module in found:
+        assert f"bench/{module}.py" in model.FINGERPRINT_FILES, module
 
 
 def test_preset_refuses_a_parameter_file_of_other_sources(tmp_path, monkeypatch):

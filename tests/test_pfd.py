@@ -32,6 +32,19 @@ def test_every_offset_is_run_once():
     assert sorted(offset for _, offset in pfd.OFFSETS) == [-80, -30, -10, -5, 0, 5, 10, 30, 80]
 
 
+def test_widths_are_read_from_the_second_cycle_edges_after_the_start():
+    lines = [line for line in deck("m80", -80).splitlines() if line.startswith(".meas tran up_m80")]
+    assert len(lines) == 1
+    words = lines[0].split()
+    # both crossings counted from a moment before the second cycle's earliest edge, after the start
+    starts = [float(word[3:]) for word in words if word.startswith("td=")]
+    assert len(starts) == 2 and starts[0] == starts[1]
+    assert pfd.DELAY + 0.1e-9 < starts[0] < pfd.DELAY + pfd.PERIOD - 80e-12
+    assert "rise=1" in words and "fall=1" in words
+    stop = float(next(line for line in deck("m80", -80).splitlines() if line.startswith("tran ")).split()[2])
+    assert stop > pfd.DELAY + pfd.PERIOD + 80e-12 + 0.3e-9
+
+
 def test_capacitance_and_power_are_measured_at_zero_offset_only():
     assert all(name in deck("0", 0) for name in ("qref", "qfb", "idd"))
     assert not any(name in deck("m5", -5) for name in ("qref", "qfb", "idd"))

@@ -70,7 +70,7 @@ configuration.
 | amplitude band over 20 seeds: sigma of the centre (%), least and greatest half-width (%) | 0.60, 0.58 to 1.04 | 0.66, 1.08 to 1.71 | 0.57, 0.40 to 0.81 | 0.7 | amp_threshold, CI (no seed's band turned over) |
 | phases: seeds still pumping after three checks (of 20), rms spacing error at the buffers and at the ring (degrees) | 0, 4.82, 0.75 | 11, 5.16, 0.74 | 3, 7.48, 0.72 | 2.5 (spacing) | phases bench, CI (schematic); see phase_spacing and phases-seeds-unsettled in signoff/pending |
 | phases: amp_err_pct over the 20 seeds, vtail_margin_min_v (V), ceiling_pct | 5.91, 0.262, 139.1 | 4.45, 0.000, 107.7 | 7.39, 0.326, 157.9 | 8; 0.1 and 120 (DR40) | phases bench, CI (schematic) |
-| pfd least UP and DN pulse (ps) | 87.2 | 125.4 | 61.6 | about 90 at tt, 130 at ss | pfd bench, CI |
+| pfd least UP and DN pulse in the second reference cycle (ps) | 87.4 | 125.8 | 61.6 | about 90 at tt, 130 at ss | pfd bench, CI |
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0; 0 at +30, else 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, CI |
 | pump current at code 6, UP and DN (uA); mismatch over 0.25 to 0.45 V, codes 6 and 31 (%) | 16.11, 16.11; 0.62 | 16.22, 16.40; 1.64 | 16.29, 16.25; 0.62 | 16; 3 at ss | pump bench, CI |
 | pump net charge per reference cycle at zero phase error, worst over the table's smallest code and the ratio-16 codes of bands 13 to 15 at 0.25, 0.35 and 0.45 V (fC), code, vctrl (V) | -0.098, 0, 0.25 | -0.254, 0, 0.45 | -0.220, 3, 0.25 | 0.024 (DR41) | pump bench, CI |
@@ -82,7 +82,7 @@ configuration.
 | bias current (uA), start from enable (ns) | 9.99, 10.9 | 9.20, 17.1 | 10.67, 5.8 | 10 | buffer bench, CI |
 | loop bandwidth over ratios 8 to 16: least, greatest (MHz); least phase margin (deg) | 7.68, 8.99; 64.16 | 8.27, 11.24; 61.10 | 6.60, 8.29; 59.55 | at least 5, at most 15; at least 55 | model bench, CI (model on block figures from the schematic), Cz of 17 pF |
 | ratio-16 lock point in the model bench: band, vctrl (V), local gain (GHz/V), table code, pump current (uA) | 14, 0.370, 7.40, 3, 10.18 | 13, 0.326, 5.92, 3, 9.80 | 14, 0.390, 7.94, 3, 10.85 | | model bench, CI (schematic) |
-| net charge per cycle at that code and vctrl (fC); pfd reset, skew window, divider delay (ps); df/dvtail (GHz/V) | -0.013; 87.2, 23, 45.2; 10.79 | -0.006; 125.4, 29, 60.9; 3.62 | -0.016; 61.5, 17, 34.5; 12.74 | 0.024 | model bench, CI (schematic) |
+| net charge per cycle at that code and vctrl (fC); pfd reset, skew window, divider delay (ps); df/dvtail (GHz/V) | -0.013; 87.4, 23, 45.2; 10.79 | -0.006; 125.7, 29, 60.9; 3.62 | -0.016; 61.6, 17, 34.5; 12.74 | 0.024 | model bench, CI (schematic) |
 | charge a cycle beyond zero error's with the feedback edge 30 and 100 ps late, and 30 and 100 ps early (fC), at that code and vctrl | 0.373, 0.956; -0.195, -0.657 | 0.315, 0.904; -0.211, -0.667 | 0.459, 1.038; -0.171, -0.658 | | model bench, CI (schematic); the model's charge curve |
 | lock_err_ps after a 100 ps reference step, N = 16, two-run form's settling run | 3.18 (met) | 1.93 (met) | 9.66 (met; the deck moved 0.55 ps at half its step, see review-DR12) | 10 (lock_typical at tt, lock_corners) | loop_phase, CI (schematic) |
 | settling run: settled error (ps), preset_dev_mv, pre_step_err_ps, fixed charge (fC a cycle) | -2.59, -0.54, -1.48, 0.040 | -1.27, -0.47, -3.21, 0.044 | -9.28, -0.69, 2.48, 0.068 | 2 mV, 5 ps (DR37, refused when over) | loop_phase, CI (schematic) |
