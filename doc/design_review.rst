@@ -250,7 +250,7 @@ corner.
      - CI over its limit on fewer cores
      - The vco bench within 15 CPU minutes a corner, the sum of cpu_s of one CI run within 240 CPU
        minutes.
-     - cpu_s of every bench in the CI log, tabled in the README: the clean-clone CI run of commit dd9358a read 14058 CPU s (234 CPU minutes) and 39 minutes, within 240 and 45; the vco bench's 12 minutes
+     - cpu_s of every bench in the CI log, tabled in the README: the clean-clone CI run of commit bef7c76 read 13700 CPU s (228 CPU minutes) and 37 minutes, within 240 and 45; the vco bench's 12 minutes
        a corner are over at ff (pending as vco-cpu).
    * - DR22
      - No device of the project's blocks carries junction areas, so the schematics have no junction
@@ -323,7 +323,7 @@ their failing cases.
      - About 26000 CPU seconds in one CI run would take over 3.5 hours on two cores.
      - CI refused on a smaller machine
      - Everything CI starts within 200 CPU minutes, cut by stimulus and start.
-     - cpu_s of every bench in the CI log, tabled in the README: the clean-clone CI run of commit dd9358a read 14058 CPU s (234 CPU minutes) and 39 minutes, within 240 and 45, against the plan's 240 CPU
+     - cpu_s of every bench in the CI log, tabled in the README: the clean-clone CI run of commit bef7c76 read 13700 CPU s (228 CPU minutes) and 37 minutes, within 240 and 45, against the plan's 240 CPU
        minutes, which later findings (DR38) set in place of 200.
    * - DR29
      - The pump code ignores the filter resistor's spread, which leaves 52 to 53 degrees of margin
@@ -416,7 +416,7 @@ linear model of the loop, with one wake from a held vtail run in ngspice.
      - The benches cut by stimulus and start: the phases seeds start from the nominal part's settled
        state and end by count (at most three parts a seed, a seed still pumping then counted as
        unsettled), and the vco bench's new cases continue its start run.
-     - cpu_s of every bench in one clean-clone CI log, tabled in the README: the clean-clone CI run of commit dd9358a read 14058 CPU s (234 CPU minutes) and 39 minutes, within 240 and 45; the benches'
+     - cpu_s of every bench in one clean-clone CI log, tabled in the README: the clean-clone CI run of commit bef7c76 read 13700 CPU s (228 CPU minutes) and 37 minutes, within 240 and 45; the benches'
        shares are over at some corners (pending as vco-cpu, phases-cpu, loop-cpu and model-cpu).
    * - DR37
      - The loop deck started by uic with nodes at 0 V that shared charge with the filter, so vctrl
@@ -452,17 +452,17 @@ Findings before the loop model
        vmid with the amplitude loop running and the end bands' headroom, each deck started from its
        settled slow nodes. Its starts, chatter, pulls, correction, wake and pump module moved to
        ``make amplitude-dynamics``, outside CI.
-     - cpu_s of every bench in the clean-clone CI log of commit dd9358a, tabled in the README: 14058
-       CPU seconds with the faults' reruns (234 CPU minutes) and 39 minutes, within 240 and 45; the
-       vco bench 617, 719 and 865 CPU s a corner (pending as vco-cpu at ff).
+     - cpu_s of every bench in the clean-clone CI log of commit bef7c76, tabled in the README: 13700
+       CPU seconds with the faults' reruns (228 CPU minutes) and 37 minutes, within 240 and 45; the
+       vco bench 612, 694 and 827 CPU s a corner (pending as vco-cpu at ff).
    * - DR39
      - The whole transistor loop at tt needs about 80 CPU minutes, over the specification's 30-minute
        rule, and was CI's longest path.
      - CI over its time
      - loop_phase runs the two-run form at every corner, tt included, and lock_typical is judged on its
        settling run. The whole transistor loop at tt is ``make lock``, outside CI.
-     - loop_phase at tt, ss and ff in the clean-clone CI run of commit dd9358a: lock_err_ps 3.18, 1.93
-       and 9.66 (lock_typical and lock_corners met), 1474, 1381 and 1459 CPU s; ``make lock`` at tt
+     - loop_phase at tt, ss and ff in the clean-clone CI run of commit bef7c76: lock_err_ps 3.18, 1.93
+       and 9.66 (lock_typical and lock_corners met), 1371, 1272 and 1341 CPU s; ``make lock`` at tt
        (3.19 ps, run /work/runs/s30/lock_tt) and at ratio 8 (1.46 ps, run /work/runs/s29/lock8_run),
        schematic, on earlier trees.
    * - DR40

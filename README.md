@@ -43,7 +43,7 @@ bias: vbn, vbp to the detector, comparator, pumps, buffers and monitor
 
 ## Results
 
-The rows below come from the clean-clone CI run of commit dd9358a (CI) where they say so, and
+The rows below come from the clean-clone CI run of commit bef7c76 (CI) where they say so, and
 otherwise from the runs they name. The vco and phases benches' figures are those of the clean-clone
 CI run of commit 59c2c8c on the same decks, which this run printed again. Figures marked schematic are from transistor-level schematics with
 ideal resistors and capacitors and 0.15 fF of wire on every local net. Figures marked model come from
@@ -358,33 +358,33 @@ deck, about 1.3 for the two-run form's settling deck and about 2.5 to 3.5 for th
 The whole transistor loop at tt takes about 70 CPU minutes (`make lock`, 4230 CPU s in run
 /work/runs/s29/loop/lock_tt), so CI runs the two-run form at every corner.
 
-CPU seconds from the clean-clone CI run of commit dd9358a (8 cores, empty HOME; 39 minutes, ended with
+CPU seconds from the clean-clone CI run of commit bef7c76 (8 cores, empty HOME; 37 minutes, ended with
 SIGNOFF OPEN, every failed row on the pending list, the three faults caught):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop_phase (two-run form) | 1474 | 1381 | 1459 |
-| phases | 786 | 869 | 918 |
-| vco | 617 | 719 | 865 |
-| model | 424 | 446 | 576 |
+| loop_phase (two-run form) | 1371 | 1272 | 1341 |
+| phases | 760 | 833 | 868 |
+| vco | 612 | 694 | 827 |
+| model | 426 | 448 | 558 |
 | logic (no corner; its build runs in make all) | 1 | | |
-| divider, amp_threshold, pump, pfd, buffer | 211, 149, 92, 22, 30 | 190, 149, 90, 20, 26 | 229, 150, 92, 24, 35 |
-| comparator polarity fault (phases, nominal part) | 257 | 249 | 215 |
-| pump mirror fault (model) | 391 | 411 | 469 |
-| band search direction fault (logic, with its build) | 21 | | |
+| divider, amp_threshold, pump, pfd, buffer | 215, 158, 97, 23, 31 | 190, 156, 96, 21, 27 | 226, 158, 96, 24, 36 |
+| comparator polarity fault (phases, nominal part) | 270 | 263 | 235 |
+| pump mirror fault (model) | 389 | 420 | 536 |
+| band search direction fault (logic, with its build) | 22 | | |
 
-signoff's benches add up to 10535 CPU seconds, the block benches to 1510 and the faults' reruns to
-2014, 14058 in all (234 CPU minutes), within the plan's 240, and the run took 39 minutes, within its
-45 (`time` over the whole of `.ci/run` read 234.7 user and 1.0 system CPU minutes). loop_phase no
+signoff's benches add up to 10011 CPU seconds, the block benches to 1554 and the faults' reruns to
+2135, 13700 in all (228 CPU minutes), within the plan's 240, and the run took 37 minutes, within its
+45 (`time` over the whole of `.ci/run` read 228.7 user and 1.0 system CPU minutes). loop_phase no
 longer repeats the model bench's block runs (about 400 CPU s a corner), and the block benches run at
 longer steps where their figures allow (failure note: Block bench decks stopped at longer steps). The
-same benches read 10 to 46% more CPU time when more simulations share the cores: in this run the
-vco and phases benches, whose decks are unchanged, read 8 to 12% more than in the clean-clone CI run
-of commit 59c2c8c. Each bench is still over its share of the plan's table at some corner (vco 12,
-phases 12, loop_phase 15 and model 6 CPU minutes a corner; pending as vco-cpu, phases-cpu, loop-cpu
-and model-cpu). The clean-clone CI run of commit b50d935, which ran each of signoff's benches one
-simulation at a time beside the block benches at the lowest priority, spent 49 minutes on the
-benches before the faults' reruns began, and that form was taken out again.
+same benches read 10 to 46% more CPU time when more simulations share the cores: the clean-clone CI
+run of commit dd9358a, whose decks differ only in the pfd's read, summed 14058 CPU seconds and took
+39 minutes. Each bench is still over its share of the plan's table at some
+corner (vco 12, phases 12, loop_phase 15 and model 6 CPU minutes a corner; pending as vco-cpu,
+phases-cpu, loop-cpu and model-cpu). The clean-clone CI run of commit b50d935, which ran each of
+signoff's benches one simulation at a time beside the block benches at the lowest priority, spent 49
+minutes on the benches before the faults' reruns began, and that form was taken out again.
 
 ## Setting up and running
 
