@@ -20,10 +20,6 @@ class LogicError(Exception):
     pass
 
 
-def parameters(corner):
-    return os.path.join(ROOT, "model", f"params_{corner}.txt")
-
-
 def parse_cases(text, source):
     """Cases of one model logic run, name to 0 (passed) or 1 (failed); the run's own failures line must
     count its failed cases."""
@@ -71,7 +67,7 @@ def parse_reset(text):
 
 
 def run_corner(corner):
-    path = parameters(corner)
+    path = model.parameter_file(corner)
     if not os.path.isfile(path):
         raise LogicError(f"{path} is missing")
     result = subprocess.run([BINARY, "logic", path, TABLE], capture_output=True, text=True)

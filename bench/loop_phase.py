@@ -22,9 +22,10 @@ SETTLE_NS = 400
 HOLD_NS = 20
 PUMP_TABLE = os.path.join(ROOT, "model", "pump_table.txt")
 
-# The preset is drawn from the model's block runs at the corner (bench/model.py): the band that the search
-# picks, the quadratic through its three tuned points with vtail held at the calibrated level, and the
-# calibration run's settled lift gate and common mode. The trim corrects vctrl in the whole deck.
+# The preset is drawn from the corner's model parameter file (make model-params, from the model bench's
+# block runs): the band that the search picks, the quadratic through its three tuned points with vtail held
+# at the calibrated level, and the calibration run's settled lift gate and common mode. The trim corrects
+# vctrl in the whole deck.
 STEP_PS = float(os.environ.get("LOOP_STEP_PS", 2.5))
 _, LOOP_ZERO_CAP, LOOP_POLE_CAP = charge.passives()
 KIT_CELLS = oscillator.KIT_CELLS + ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
@@ -104,7 +105,7 @@ def pump_current(code):
 
 
 def lock_preset(entries, target=None):
-    """Band, vctrl, local gain, vtail, quadratic and start seeds for the target from the model's block runs.
+    """Band, vctrl, local gain, vtail, quadratic and start seeds for the target from the model's parameters.
 
     The band is the one that the search picks (the nearer of the two whose vmid frequencies bracket the
     target), the vctrl solves that band's quadratic through its three tuned points, vtail is the level at
@@ -147,7 +148,7 @@ def preset(folder, context):
 
     Returns the preset and the file's entries, which the comparison after the two runs reuses."""
     header = context[0]
-    path = model_step.parameter_file(os.environ.get("SIGNOFF_CORNER", "unknown"))
+    path = model.parameter_file(os.environ.get("SIGNOFF_CORNER", "unknown"))
     entries, measured_on = model.read_parameters(path)
     own = model.fingerprint(header)
     if measured_on != own:
@@ -683,7 +684,7 @@ def start_failures(name, departure, pre_step):
     return failures
 
 
-def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started, measured):
+def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started, entries):
     corner = os.environ.get("SIGNOFF_CORNER")
     print(f"loop_phase: two-run form at {corner}: lock_err_ps from the settling run (behavioural oscillator and "
           "divider fitted here, transistor bias, pfd, pump and filter); count, correction and power_mw from run "
@@ -738,7 +739,7 @@ def two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve,
     report("ten_cpu_s", runs_cpu("ten_cycle"))
 
     # the model on the same step, with the parameters that placed the preset
-    failures = model_step.compare(folder, measured, band, code, vctrl, settle, {
+    failures = model_step.compare(folder, entries, band, code, vctrl, settle, {
         "ratio": RATIO, "phase_step": PHASE_STEP_S, "before": CYCLES_BEFORE_STEP, "length": SETTLE_NS * 1e-9,
         "period": PERIOD_S})
     report("cpu_s", time.process_time() - started + children_cpu())
@@ -810,14 +811,14 @@ def main(mode):
     bias = oscillator.bias_point(folder, header, netlist, vdd, step_ps=STEP_PS)
     context = (header, netlist, kit, vdd, bias)
 
-    (band, vctrl, kvco, vtail, curve, start_seeds), measured = preset(folder, context)
+    (band, vctrl, kvco, vtail, curve, start_seeds), entries = preset(folder, context)
     report("preset_lift_v", start_seeds["xdut.xvco.lift"])
     report("preset_cpu_s", time.process_time() - started + children_cpu())
     code = table_code(codes, RATIO, band)
     if mode == "whole":
         whole(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started)
     else:
-        two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started, measured)
+        two_run(folder, context, band, code, vctrl, kvco, vtail, start_seeds, curve, cscale, started, entries)
 
 
 if __name__ == "__main__":

@@ -697,6 +697,11 @@ def fingerprint(header):
     return digest.hexdigest()
 
 
+def parameter_file(corner):
+    """The model's committed parameter file of a corner, written by make model-params."""
+    return os.path.join(ROOT, "model", f"params_{corner}.txt")
+
+
 def read_parameters(path):
     """Entries of a parameter file and the fingerprint that its comments give (None when there is none)."""
     if not os.path.isfile(path):
@@ -730,13 +735,11 @@ def write_parameters(path, entries, comments):
             out.write(f"{key} = {value:.9g}\n")
 
 
-def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None, notes=()):
+def measured_parameters(folder, header, netlist, vdd, rscale, cscale):
     """Measures every entry of the model's parameter file at this corner and writes it to folder.
 
-    given holds entries that the caller measured itself at this corner in the same run; they replace the
-    bench's own readings. Returns the file's path, its entries, the figures that the model bench prints,
-    the staircases' repeat errors and the calibration's settled ring (vtail held, slow nodes, common mode),
-    from which the loop benches start their decks."""
+    Returns the file's path, its entries, the figures that the model bench prints and the staircases' repeat
+    errors."""
     codes = charge.read_table(TABLE, RATIOS, range(BANDS))
     resistance, zero_cap, pole_cap = charge.passives()
     ring_folder = os.path.join(folder, "ring")
@@ -922,14 +925,13 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
     })
     parameters = os.path.join(folder, "model_parameters.txt")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    entries.update(given or {})
     # the calibration run's settled ring, which the model does not read and the loop benches start from
     entries.update({"ring_lift_v": seeds["lift"], "ring_cm_v": common["cm"], "ring_outputs_v": common["outputs"]})
     write_parameters(parameters, entries, [
         f"loop model parameters at corner {corner}, written by bench/model.py from its own runs in this folder",
         FINGERPRINT_TEXT + fingerprint(header),
         f"tuning with vtail held at {vtail:.4f} V, the level at which the calibration run's amplitude met the "
-        "comparator band's centre"] + list(notes))
+        "comparator band's centre"])
     printed = [
         ("kvco_ghz_per_v", kvco / 1e9),
         ("lock_vctrl_v", lock_vctrl),
@@ -962,8 +964,7 @@ def measured_parameters(folder, header, netlist, vdd, rscale, cscale, given=None
         ("preset_v", blocks["preset"][0]),
         ("preset_r_kohm", blocks["preset"][1] * 1e-3),
     ]
-    ring = {"vtail_held": vtail, "seeds": seeds, **common}
-    return parameters, entries, printed, repeats, ring
+    return parameters, entries, printed, repeats
 
 
 def error_charges(found, errors):
@@ -1001,7 +1002,7 @@ def main():
     vdd = corner_value("vdd")
     rscale = corner_value("rscale")
     cscale = corner_value("cscale")
-    parameters, _, printed, repeats, _ = measured_parameters(folder, header, netlist, vdd, rscale, cscale)
+    parameters, _, printed, repeats = measured_parameters(folder, header, netlist, vdd, rscale, cscale)
     figures = sweep(parameters)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         need(figures, name, "model sweep")

@@ -104,11 +104,6 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
-def parameter_file(corner):
-    """The model's committed parameter file of a corner, written by make model-params."""
-    return os.path.join(model.ROOT, "model", f"params_{corner}.txt")
-
-
 def compare(folder, entries, band, code, vctrl, settle, step):
     """Runs the model on loop_phase's step at this corner and prints model_err_pct and its parts.
 

@@ -259,9 +259,9 @@ ratio_write_7, _17     refused: the ratio register and output kept, bad_write se
 unused_address         writes to 6, 7 and 5: 6 and 7 read 0, registers 0 to 5 unchanged
 =====================  =================================================================================
 
-The model bench's runs /work/runs/s32/params2/tt, ss and ff (``make model-params`` with the strong
+The model bench's runs /work/runs/s32/params3/tt, ss and ff (``make model-params`` with the strong
 preset, Cz of 17 pF and the pump's charge curve; block figures from the schematic, loop and control
-from the model) read the following. The logic bench (signoff sim run /work/runs/s32/logic2) passed all
+from the model) read the following. The logic bench (signoff sim run /work/runs/s32/logic3) passed all
 87 cases over the three parameter files, and the reset test read no unknown output.
 
 .. list-table::

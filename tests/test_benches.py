@@ -847,7 +847,7 @@ def test_preset_refuses_a_parameter_file_of_other_sources(tmp_path, monkeypatch)
     header = tmp_path / "header.spice"
     header.write_text("* ss\n")
     path = tmp_path / "params_ss.txt"
-    monkeypatch.setattr(loop_phase.model_step, "parameter_file", lambda corner: str(path))
+    monkeypatch.setattr(loop_phase.model, "parameter_file", lambda corner: str(path))
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     write_parameter_file(path, "0" * 64)
     with pytest.raises(loop_phase.BenchError, match="other sources or another corner"):
