@@ -227,10 +227,11 @@ All figures are reference cycles of 3.2 ns. They are parameters of the modules.
      - bias cell start-up
    * - vctrl preset, then amplitude wait
      - 48 + 96
-     - 48 cycles is the preset's budget to bring vctrl within 5 mV of vmid. From oscillator
-       enable to the first count the ring has 461 ns to start, against the 300 ns start budget
-       of the amplitude loop (the start from vtail at 0 took 168 ns at tt in the schematic run
-       /work/runs/s29/vco/dynamics_tt; ss and ff have not been run).
+     - From a discharged filter vctrl is not yet within 5 mV of vmid after 48 cycles. The preset
+       stays on through the amplitude wait, and the search starts 144 cycles after it began. From
+       oscillator enable to the first count the ring has 461 ns to start, against the 300 ns start
+       budget of the amplitude loop (the start from vtail at 0 took 168 ns at tt in the schematic
+       run /work/runs/s29/vco/dynamics_tt; ss and ff have not been run).
    * - each binary step of the search
      - 8 + 24
      - 8 cycles take the band through its output register, settle the ring on it and fill the

@@ -31,8 +31,8 @@ Findings on the plan
        above 2.5 GHz at ff and the overlap collapses at ss.
      - Blocks range_low, band_overlap
      - Bank and varactor are the same 100 nm nmos_slvt gate capacitance, so step and fine range track.
-     - vco bench at ss and ff (fmin_ghz, fmax_ghz, overlap_min_pct). The passives-against-transistors
-       crossings are not run yet and stand in pending.
+     - vco bench at ss and ff (fmin_ghz, fmax_ghz, overlap_min_pct). At both passives-against-
+       transistors crossings the range misses an end, which stands in pending (crossings).
    * - DR3
      - A cascoded pump at ss needs about 275 mV of its 665 mV supply, so a lock point near a rail
        leaves the UP side in triode and offsets lock by about 10 ps.
@@ -215,7 +215,8 @@ corner.
      - A stronger divider enabled only in preset, onto vctrl and Cz's node.
      - The model bench measures the preset's level and strength (0.350, 0.330 and 0.370 V behind 2.16,
        2.98 and 1.58 kohm at tt, ss and ff with the strong divider), and the model's cold lock runs the
-       search behind it. A transient preset from either rail in the pump bench is not built.
+       search behind it. The preset from either rail misses its 48-cycle budget, and no bench runs
+       it.
    * - DR17
      - Band 12's local Kvco runs from 8.9 to 1.6 GHz/V across the window, so a lock point near the
        top gives 2.5 MHz of bandwidth and 45 degrees of margin.

@@ -74,7 +74,7 @@ configuration.
 | pfd skew bit at 0, +-5, +-10 ps, and at +-30, +-80 ps | 0, 1 | 0; 0 at +30, else 1 | 0, 1 | clear in lock, set at 30 ps | pfd bench, CI |
 | pump current at code 6, UP and DN (uA); mismatch over 0.25 to 0.45 V, codes 6 and 31 (%) | 16.11, 16.11; 0.62 | 16.22, 16.40; 1.64 | 16.29, 16.25; 0.62 | 16; 3 at ss | pump bench, CI |
 | pump net charge per reference cycle at zero phase error, worst over the table's smallest code and the ratio-16 codes of bands 13 to 15 at 0.25, 0.35 and 0.45 V (fC), code, vctrl (V) | -0.098, 0, 0.25 | -0.254, 0, 0.45 | -0.220, 3, 0.25 | 0.024 (DR41) | pump bench, CI |
-| pump tri-state leakage, standby leakage on vctrl with the isolation open (nA) | 0.014, 0.028 | 0.008, 0.026 | 0.019, 0.037 | 0.5 net at 125 C | pump bench, CI |
+| the pump's leakage alone, without the stopped ring's varactors on vctrl: tri-stated, and in standby with the isolation open (nA) | 0.014, 0.028 | 0.008, 0.026 | 0.019, 0.037 | 0.5 net at 125 C | pump bench, CI |
 | divider: wrong output periods over ratios 8 to 16 at their own frequencies, at 1.2 GHz and at 1.1 times the top band; highest tested input for N = 8 and 16 (GHz) | 0, 10 | 0, 10 | 0, 10 | 0, 1.1 times the ring's top | divider bench, CI |
 | divider power at 5 GHz, N = 16 (uW), clk input capacitance (fF) | 9.07, 0.450 | 8.14, 0.399 | 10.53, 0.530 | 400 | divider bench, CI |
 | phase buffer duty at 5 GHz (%), delay (ps), power (uW) | 52.3, 51.7, 43.4 | 51.3, 68.8, 37.5 | 52.4, 39.3, 52.4 | 50 +- 5, 500 uW | buffer bench, CI |
