@@ -31,8 +31,9 @@ Findings on the plan
        above 2.5 GHz at ff and the overlap collapses at ss.
      - Blocks range_low, band_overlap
      - Bank and varactor are the same 100 nm nmos_slvt gate capacitance, so step and fine range track.
-     - vco bench at ss and ff (fmin_ghz, fmax_ghz, overlap_min_pct). At both passives-against-
-       transistors crossings the range misses an end, which stands in pending (crossings).
+     - vco bench at ss and ff (fmin_ghz, fmax_ghz, overlap_min_pct). At both
+       passives-against-transistors crossings the range misses an end, which stands in pending
+       (crossings).
    * - DR3
      - A cascoded pump at ss needs about 275 mV of its 665 mV supply, so a lock point near a rail
        leaves the UP side in triode and offsets lock by about 10 ps.

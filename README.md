@@ -384,7 +384,9 @@ run of commit dd9358a, whose decks differ only in the pfd's read, summed 14058 C
 corner (vco 12, phases 12, loop_phase 15 and model 6 CPU minutes a corner; pending as vco-cpu,
 phases-cpu, loop-cpu and model-cpu). The clean-clone CI run of commit b50d935, which ran each of
 signoff's benches one simulation at a time beside the block benches at the lowest priority, spent 49
-minutes on the benches before the faults' reruns began, and that form was taken out again.
+minutes on the benches before the faults' reruns began, and that form was taken out again. The
+clean-clone CI run of commit 69e6e51, on the same decks as commit 7c2f413, took 48 minutes and summed
+16976 CPU seconds (283 CPU minutes), over both budgets (pending as ci-time).
 
 ## Setting up and running
 
